@@ -1,0 +1,306 @@
+#!/usr/bin/env python3
+"""Closed-loop bench of the PLL core.
+
+Run by `signoff` as a command bench (SIGNOFF_* set), or by hand:
+    benches/loop.py --corner tt [--ratio 8] [--behavioural vco,pfd]
+"""
+import argparse
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+CELLS = ["bias", "pfd", "charge_pump", "loop_filter", "vco", "phase_splitter",
+         "steering_divider", "divider45", "clock_mux", "output_driver"]
+F_REF = 100e6
+T_REF = 1 / F_REF
+STEPS_PER_CYCLE = 50
+WINDOW_LOCK = 20
+WINDOW_SPUR = 30
+PHASE_ERROR = 1.5e-9
+SETTLE_LIMIT = 1.2e-6
+OPEN_LOOP_STOP = 34e-9
+OPEN_LOOP_FROM = 14e-9
+
+
+def log(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def parse_arguments():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--ratio", type=int, choices=(8, 10), default=10)
+    parser.add_argument("--behavioural", default="",
+                        help="comma-separated cells to replace by their behavioural models")
+    parser.add_argument("--tag", default="", help="suffix of the run folder")
+    parser.add_argument("--settle", type=float, default=SETTLE_LIMIT,
+                        help="closed-loop time allowed after hold is released, in seconds")
+    return parser.parse_args()
+
+
+class Setup:
+    """Where the run happens and what it includes."""
+
+    def __init__(self, arguments):
+        self.corner = arguments.corner
+        self.ratio = arguments.ratio
+        self.target = F_REF * self.ratio
+        self.behavioural = [name for name in arguments.behavioural.split(",") if name]
+        unknown = set(self.behavioural) - set(CELLS)
+        if unknown:
+            raise SystemExit(f"loop: no such cell {sorted(unknown)}")
+        self.settle = arguments.settle
+
+        if "SIGNOFF_HEADER" in os.environ:
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+        else:
+            self.header = ROOT / "build" / "headers" / f"{self.corner}.spice"
+            self.folder = ROOT / "build" / "loop" / f"{self.corner}-n{self.ratio}{arguments.tag}"
+            self.netlist = None
+            self.vdd = {"tt": 1.8, "ss": 1.71, "ff": 1.89}[self.corner]
+        if not self.header.is_file():
+            raise SystemExit(f"loop: no header {self.header}")
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.core = self._write_core()
+        if self.netlist is None:
+            self.netlist = self._write_netlist()
+
+    def _write_core(self):
+        text = (ROOT / "circuits" / "pll_core.spice").read_text()
+        for name in self.behavioural:
+            text, count = re.subn(rf"^(x\w+ .*) {name}$", rf"\1 {name}_behav", text, flags=re.M)
+            if count != 1:
+                raise SystemExit(f"loop: {name} is instantiated {count} times in pll_core")
+        path = self.folder / "pll_core.spice"
+        path.write_text(text)
+        return path
+
+    def _write_netlist(self):
+        parts = [(ROOT / "circuits" / f"{name}.spice").read_text()
+                 for name in CELLS if name not in self.behavioural]
+        if self.behavioural:
+            parts.append((ROOT / "benches" / "behavioural.spice").read_text())
+        path = self.folder / "cells.spice"
+        path.write_text("\n".join(parts))
+        return path
+
+
+def pin_driver(name, source):
+    """A bench source behind a kit buffer, as the logic would drive the pin."""
+    return (f"v{name}_source {name}_source 0 {source}\n"
+            f"xbuf_{name} {name}_source 0 0 vbench vbench {name} sky130_fd_sc_hd__buf_2\n")
+
+
+def deck(setup, title, code, vctrl, stop, ref=None, release=None, save=()):
+    """The whole core with its pins driven through kit buffers."""
+    vdd = setup.vdd
+    edge = 60e-12
+    lines = [f"* Loop bench, {title}",
+             f".include {setup.header}",
+             f".include {setup.netlist}",
+             f".include {setup.core}",
+             ".options method=trap",
+             f"vip vdd 0 {vdd}",
+             f"vbench vbench 0 {vdd}"]
+
+    # Drive the static pins
+    static = {"reset_b": 1, "preset": 0, "bypass": 0, "ref_lost": 0, "trim0": 0, "trim1": 0,
+              "five": 1 if setup.ratio == 10 else 0}
+    for bit in range(5):
+        static[f"band{bit}"] = (code >> bit) & 1
+    for name, level in static.items():
+        lines.append(pin_driver(name, f"dc {level * vdd}"))
+
+    # Start the ring after the operating point, so the start is deterministic
+    lines.append(pin_driver("enable", f"pwl(0 0 1n 0 {1e-9 + edge} {vdd})"))
+    if release is None:
+        lines.append(pin_driver("hold", f"dc {vdd}"))
+    else:
+        lines.append(pin_driver("hold", f"pwl(0 {vdd} {release} {vdd} {release + edge} 0)"))
+    if ref is None:
+        lines.append(pin_driver("ref", "dc 0"))
+    else:
+        lines.append(pin_driver("ref", f"pulse(0 {vdd} {ref} {edge} {edge} "
+                                       f"{T_REF / 2 - edge} {T_REF})"))
+
+    # Core, its logic loads and the lane clock spine
+    lines += ["xcore ref enable reset_b preset hold bypass five band0 band1 band2 band3 band4 "
+              "trim0 trim1 ref_lost fb_o up_o down_o out vdd 0 pll_core",
+              "xload_fb fb_o 0 0 vbench vbench fb_load sky130_fd_sc_hd__inv_1",
+              "xload_up up_o 0 0 vbench vbench up_load sky130_fd_sc_hd__inv_1",
+              "xload_down down_o 0 0 vbench vbench down_load sky130_fd_sc_hd__inv_1",
+              "xspine out 0 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2",
+              f".ic v(xcore.vctrl)={vctrl:.6f} v(xcore.xlf.nr)={vctrl:.6f}"]
+
+    step = 1 / (setup.target * 1.3 * STEPS_PER_CYCLE)
+    data = setup.folder / f"{title}.dat"
+    vectors = " ".join(save)
+    lines += [".control",
+              "set num_threads=1",
+              "set wr_singlescale",
+              f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+              f"wrdata {data} {vectors}",
+              ".endc",
+              ".end"]
+    path = setup.folder / f"{title}.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path, data
+
+
+def simulate(setup, path, data):
+    started = time.time()
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=setup.folder,
+                            capture_output=True, text=True)
+    (setup.folder / (path.stem + ".log")).write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not data.is_file():
+        raise SystemExit(f"loop: ngspice failed on {path.name}, see {path.stem}.log")
+    errors = [line for line in result.stdout.splitlines() if re.match(r"\s*Error", line)]
+    if errors:
+        raise SystemExit(f"loop: ngspice reported {errors[0].strip()} on {path.name}")
+    return measure.read_wrdata(data, single_scale=True), time.time() - started
+
+
+def ring_frequency(setup, code, vctrl):
+    """Open-loop ring frequency with the pump held, by the same core."""
+    title = f"open_code{code}_v{vctrl:.4f}"
+    path, data = deck(setup, title, code, vctrl, OPEN_LOOP_STOP, save=["v(xcore.clk)"])
+    columns, seconds = simulate(setup, path, data)
+    t, clk = columns[:, 0], columns[:, 1]
+    edges = measure.rising_edges(t, clk, setup.vdd / 2)
+    edges = edges[edges > OPEN_LOOP_FROM]
+    if len(edges) < 10:
+        raise SystemExit(f"loop: ring gave {len(edges)} edges at code {code}, {vctrl:.3f} V")
+    frequency = (len(edges) - 1) / (edges[-1] - edges[0])
+    log(f"loop: code {code:2d} at {vctrl:.4f} V runs at {frequency / 1e9:.4f} GHz ({seconds:.0f} s)")
+    return frequency
+
+
+def search_band(setup):
+    """The logic's search at vmid: keep a bit while the ring is still too fast."""
+    vmid = setup.vdd / 2
+    seen = {}
+
+    def frequency(code):
+        if code not in seen:
+            seen[code] = ring_frequency(setup, code, vmid)
+        return seen[code]
+
+    code = 0
+    for bit in (16, 8, 4, 2, 1):
+        if frequency(code | bit) > setup.target:
+            code |= bit
+
+    # Compare with the neighbour, as the logic does
+    neighbours = [c for c in (code, code + 1) if 0 <= c <= 31]
+    return min(neighbours, key=lambda c: abs(frequency(c) - setup.target)), seen
+
+
+def search_voltage(setup, code, at_vmid):
+    """Secant steps to the control voltage that gives the target frequency."""
+    low, high = 0.45, setup.vdd - 0.45
+    v0, f0 = setup.vdd / 2, at_vmid
+    v1 = v0 + 0.1 if f0 < setup.target else v0 - 0.1
+    f1 = ring_frequency(setup, code, v1)
+    for _ in range(3):
+        if f1 == f0:
+            break
+        v2 = v1 + (setup.target - f1) * (v1 - v0) / (f1 - f0)
+        v2 = min(max(v2, low), high)
+        v0, f0 = v1, f1
+        v1, f1 = v2, ring_frequency(setup, code, v2)
+        if abs(f1 / setup.target - 1) < 5e-4:
+            break
+    kvco = (f1 - f0) / (v1 - v0) if v1 != v0 else float("nan")
+    return v1, f1, kvco
+
+
+def main():
+    arguments = parse_arguments()
+    setup = Setup(arguments)
+    started = time.time()
+    log(f"loop: corner {setup.corner}, N = {setup.ratio}, folder {setup.folder}")
+
+    # Find the band and the lock voltage open loop
+    code, seen = search_band(setup)
+    vlock, f_open, kvco = search_voltage(setup, code, seen[code])
+    log(f"loop: band {code}, lock voltage {vlock:.4f} V, Kvco {kvco / 1e6:.0f} MHz/V")
+
+    # Find the divided clock's phase with the pump held
+    path, data = deck(setup, "phase", code, vlock, 45e-9, save=["v(xcore.fb)"])
+    columns, _ = simulate(setup, path, data)
+    fb_edges = measure.rising_edges(columns[:, 0], columns[:, 1], setup.vdd / 2)
+    fb_edges = fb_edges[fb_edges > 5e-9]
+    if len(fb_edges) < 3:
+        raise SystemExit("loop: the divider gave fewer than 3 edges in the phase run")
+
+    # Close the loop with the reference late by the phase error
+    first_ref = fb_edges[0] + PHASE_ERROR
+    release = fb_edges[2] - 3e-9
+    cycles = int(np.ceil(setup.settle / T_REF)) + WINDOW_SPUR
+    stop = first_ref + (int(np.ceil((release - first_ref) / T_REF)) + cycles) * T_REF + 1e-9
+    path, data = deck(setup, "closed", code, vlock, stop, ref=first_ref, release=release,
+                      save=["v(ref)", "v(xcore.fb)", "v(out)", "i(vip)", "v(xcore.vctrl)"])
+    columns, seconds = simulate(setup, path, data)
+    log(f"loop: closed-loop run of {stop * 1e9:.0f} ns took {seconds:.0f} s")
+    t, ref, fb, out, supply, vctrl = columns.T
+
+    # Edge offsets from the release on
+    half = setup.vdd / 2
+    ref_edges = measure.rising_edges(t, ref, half)
+    fb_edges = measure.rising_edges(t, fb, half)
+    ref_edges = ref_edges[ref_edges > release]
+    times, offsets = measure.edge_offsets(ref_edges, fb_edges)
+    initial = offsets[0]
+    locked = measure.lock_decision(offsets, window=WINDOW_LOCK)
+    try:
+        settled_at = measure.settle_time(times, offsets, t_start=release)
+    except ValueError:
+        settled_at = None
+        locked = 0
+
+    # Insist on 30 cycles after settling
+    if settled_at is not None and release + settled_at + WINDOW_SPUR * T_REF > times[-1]:
+        log("loop: fewer than 30 reference cycles after settling, lock not held long enough")
+        locked = 0
+
+    # Spur and power over the last whole reference cycles
+    window_stop = times[-1]
+    window_start = window_stop - WINDOW_SPUR * T_REF
+    spur = measure.spur_dbc(t, out, window_start, window_stop, setup.target, F_REF)
+    power = measure.average_power(t, supply, setup.vdd, window_start, window_stop)
+
+    np.savetxt(setup.folder / "lock_transient.csv",
+               np.column_stack([t[::20], vctrl[::20]]), delimiter=",",
+               header="time_s,vctrl_v", comments="")
+    np.savetxt(setup.folder / "phase_error.csv", np.column_stack([times, offsets]),
+               delimiter=",", header="time_s,offset_s", comments="")
+
+    print(f"band_code = {code}")
+    print(f"vlock_v = {vlock:.4f}")
+    print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
+    print(f"initial_error_ps = {initial * 1e12:.0f}")
+    print(f"locked = {locked}")
+    print(f"phase_error_ps = {measure.static_phase_error(offsets, window=WINDOW_LOCK) * 1e12:.2f}")
+    if settled_at is not None:
+        print(f"settle_ns = {settled_at * 1e9:.1f}")
+    print(f"spur_dbc = {spur:.1f}")
+    print(f"power_mw = {power * 1e3:.3f}")
+    print(f"run_minutes = {(time.time() - started) / 60:.1f}")
+    if abs(initial) < 1e-9:
+        raise SystemExit(f"loop: initial phase error {initial * 1e12:.0f} ps is under 1 ns")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,148 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and a second reading of the plan
+followed once the first loop was under way. Each fault below was checked against
+the plan and the PDK's data before it was accepted. The table gives the failing
+case, its severity, the fix that the design carries and the test or run that
+covers it. Where that test belongs to work that is not built yet, the row says
+so and the item stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 9 27 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - A 4-bit bank has its largest step, 8.9 %, at the top. At the slow corner the
+       MIM grows and the window shrinks to 0.81 V, so adjacent top bands overlap by
+       only 2.5 to 3.4 %.
+     - high
+     - A 5-bit bank (top step 4.3 %, 4.8 % at ss), and each band tunes at least
+       12 % across the slow window.
+     - The vco bench at tt, ss and ff (row ``band_overlap``). The crossing runs
+       are not run yet (pending ``crossings``).
+   * - DR-2
+     - Keeping the slowest band that is still too fast can leave the lock point a
+       step and a count below vmid, past the reach of the band. The loop then pins
+       at 0.45 V and slips cycles while the count still reads 64.
+     - high
+     - The search also counts the neighbouring code and keeps the nearer one. Lock
+       also requires that neither pump output is high at a falling edge of fb.
+     - The loop bench's open-loop search applies the neighbour rule on
+       transistors. The logic bench sweep is not built yet (pending ``logic``).
+   * - DR-3
+     - A search that ends at code 0 never counts code 0 at its limit, so a ring
+       that can lock and one that cannot give the same decisions.
+     - high
+     - At an end code the loop still tries, and cal_fail is set when lock is not
+       declared within four windows.
+     - Logic bench cases for both rings, not built yet (pending ``logic``).
+   * - DR-4
+     - At the slow corner R, C and the bias current all rise, so the loop gain
+       reaches 1.39 to 1.53 times nominal and the margin falls to 53 to 55.5 deg.
+     - medium, high at a steep lock point
+     - C1/C2 = 45, Icp = 130 uA, Kvco = 140 MHz/V, 4.3 MHz crossover with 65 deg at
+       tt. The pump current is trimmed per band (see the second review, case 1).
+     - The loop bench at every corner (rows ``lock_typical``, ``lock_corners``).
+       The model bench (row ``phase_margin``) is not built yet (pending ``model``).
+   * - DR-5
+     - A mux of kit flip-flops changes the ring-side enable 0.69 to 0.79 ns after
+       the clock at ss, against a 0.45 ns low phase, so the first and last gated
+       pulses are 0.04 to 0.36 ns.
+     - high
+     - Each clock is gated by a latch that is transparent only while that clock is
+       low, fed from a rising-edge synchroniser.
+     - The clock_mux circuit carries the latch gating. The bypass bench is not
+       built yet (pending ``bypass``).
+   * - DR-6
+     - Kit AND-OR and mux cells skew a 50 % clock to 62 to 73 %.
+     - high
+     - The clock path is two matched inverting stages of sized transistors. Kit
+       cells serve only in the synchronisers.
+     - The duty and bypass benches, not built yet (pending ``duty``, ``bypass``).
+   * - DR-7
+     - In bypass with the reference stopped, or with the ring disabled, the mux
+       waits for an edge that never comes and the output stays static.
+     - medium
+     - ref_lost clears the reference side and enable low clears the ring side at
+       once.
+     - The clock_mux circuit carries the clears. The bypass bench cases are not
+       built yet (pending ``bypass``).
+   * - DR-8
+     - The ref_lost flag reaches the outside through two pclk flops, up to 64 ns
+       late at 50 MHz.
+     - high
+     - ref_lost leaves the logic as a pin straight from its fb-domain flop.
+     - The refloss bench, not built yet (pending ``refloss``).
+   * - DR-9
+     - The monitor arms only after lock is declared, 40 to 75 minutes a corner on
+       transistors.
+     - medium
+     - With the band override set the sequencer skips the wait and the search. The
+       bench starts at its own lock voltage with a 16-cycle window.
+     - The refloss bench run time, not built yet (pending ``refloss``).
+   * - DR-10
+     - The first bench budgets came to 364 CPU-minutes, and the compare bench alone
+       needed 35 to 39 minutes.
+     - medium
+     - Loop benches start from the preset lock point with the phase error as their
+       initial condition, and mismatch samples run as short decks.
+     - The whole ``signoff run`` in CI, whose per-bench times are recorded in its
+       report.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 9 27 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2-1
+     - With Kvco 30 % high at the slow corner the loop gain is about 1.95 times
+       nominal and the margin about 52 deg, but the pump had no trim input, so only
+       the model could apply the trim.
+     - high
+     - The charge pump takes trim0 and trim1 (12.5 % an LSB) through pll_core.
+       The logic must choose the trim per band, and the model must use only pump
+       currents simulated at those codes.
+     - The pump's trim pins are in the circuit. The logic that drives them and the
+       model are not built yet (pending ``trim_path``).
+   * - R2-2
+     - No bench ran the transistor dividers at the search frequencies or in the
+       0.8 GHz mode, so a divider that miscounts at 0.8 GHz and 125 C would pass
+       every row.
+     - high
+     - The divider bench runs phase_splitter, steering_divider and divider45 at
+       0.5, 0.8, 1.05 and 1.6 GHz with both values of five, and requires exact
+       counts. One transistor loop runs with N = 8.
+     - The divider bench at tt, ss and ff (row ``divider_counts``) and the
+       ``make loop8`` run.
+   * - R2-3
+     - Once the divider is drawn, its schematic loses its wire capacitors, so a
+       loop that still includes the schematic runs with no wiring at all.
+     - medium
+     - Once drawn, pll_core must include the extracted divider in every
+       transistor loop bench, and those figures are labelled extracted.
+     - Not built yet, because the divider is not drawn (pending
+       ``divider_extracted``).
+   * - R2-4
+     - One CTRL write of bypass = 1 and enable = 0 can clear the ring side of the
+       mux at once, 100 ps after a rising edge, giving a 100 ps output pulse.
+     - high
+     - When bypass is selected, the logic keeps the core's enable high until the
+       mux has closed the ring side.
+     - Not built yet, because the logic and the bypass bench are not written
+       (pending ``bypass_enable_order``).
