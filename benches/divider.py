@@ -1,0 +1,260 @@
+#!/usr/bin/env python3
+"""Divider chain counts over the band-search frequencies at one corner."""
+
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from measure import read_wrdata, rising_edges  # noqa: E402
+
+FREQUENCIES_HZ = (0.5e9, 0.8e9, 1.05e9, 1.6e9)
+RATIOS = (("div4", 0, 4), ("div5", 1, 5))
+PRESCALE = 2
+EDGE = 60e-12
+T_DELAY = 0.3e-9
+STARTUP_PERIODS = 1
+COUNT_PERIODS = 3
+STEPS_PER_CYCLE = 50
+PERIOD_TOLERANCE = 0.01
+KIT_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+KIT_CELLS = ("sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__dfrtp_1")
+
+
+# Cases
+
+def case_name(frequency, label):
+    """Case label such as 1p6ghz_div5."""
+    return f"{frequency / 1e9:g}".replace(".", "p") + "ghz_" + label
+
+
+def cases():
+    return [(case_name(frequency, label), frequency, five, divide)
+            for frequency in FREQUENCIES_HZ for label, five, divide in RATIOS]
+
+
+def output_period(frequency, divide):
+    return PRESCALE * divide / frequency
+
+
+def t_start(frequency, divide):
+    return T_DELAY + STARTUP_PERIODS * output_period(frequency, divide)
+
+
+def t_stop(frequency, divide):
+    return t_start(frequency, divide) + (COUNT_PERIODS + 2) * output_period(frequency, divide)
+
+
+# Counting
+
+def count_edges(edges, start, stop):
+    """Number of edge times in the half-open window [start, stop)."""
+    edges = np.asarray(edges, dtype=float)
+    return int(np.count_nonzero((edges >= start) & (edges < stop)))
+
+
+def window_start(edges, period, start):
+    """Start of a count window half a period after the signal's first edge in [start, start + period).
+
+    Keeping the window edges half a period away from the signal's own edges
+    makes the count exact for a periodic signal. A signal with no edge there
+    is counted from start, so a dead output shows as a count error.
+    """
+    edges = np.asarray(edges, dtype=float)
+    first = edges[(edges >= start) & (edges < start + period)]
+    return float(first[0] + 0.5 * period) if first.size else float(start)
+
+
+def check_input(t, v_in, vdd, frequency, start, stop):
+    """Raise unless the bench input has rising edges at its set period through [start, stop)."""
+    edges = rising_edges(t, v_in, 0.5 * vdd)
+    inside = edges[(edges >= start - 1 / frequency) & (edges < stop + 1 / frequency)]
+    if inside.size < 3:
+        raise ValueError(f"input shows {inside.size} rising edges between {start:g} and {stop:g} s")
+    period = float(np.median(np.diff(inside)))
+    if abs(period * frequency - 1) > PERIOD_TOLERANCE:
+        raise ValueError(f"input period {period:g} s, expected {1 / frequency:g} s")
+    if np.max(np.diff(inside)) > 1.5 / frequency:
+        raise ValueError("input misses an edge inside the count window")
+
+
+def case_errors(t, v_in, v_half, v_out, vdd, frequency, divide, start, periods=COUNT_PERIODS):
+    """Count errors (divide-by-2, chain) over periods output periods after start.
+
+    The divide-by-2 must give one rising edge per two input cycles and the
+    chain one per PRESCALE * divide input cycles. Each error is the absolute
+    difference from the expected count.
+    """
+    t = np.asarray(t, dtype=float)
+    level = 0.5 * vdd
+    period_out = output_period(frequency, divide)
+    span = periods * period_out
+
+    half_edges = rising_edges(t, v_half, level)
+    out_edges = rising_edges(t, v_out, level)
+
+    out_start = window_start(out_edges, period_out, start)
+    half_start = window_start(half_edges, PRESCALE / frequency, start)
+    end = max(out_start, half_start) + span
+    if end > t[-1]:
+        raise ValueError(f"count window ends at {end:g} s, after the run's end at {t[-1]:g} s")
+    check_input(t, v_in, vdd, frequency, min(out_start, half_start), end)
+
+    half_error = abs(count_edges(half_edges, half_start, half_start + span) - periods * divide)
+    out_error = abs(count_edges(out_edges, out_start, out_start + span) - periods)
+    return half_error, out_error
+
+
+# Deck
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"divider bench: {', '.join(missing)} not set")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(os.environ[name]).is_file():
+            raise SystemExit(f"divider bench: {name} file not found: {os.environ[name]}")
+    run_dir = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    return (Path(os.environ["SIGNOFF_HEADER"]).resolve(), Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
+            run_dir, os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]))
+
+
+def kit_cells(header, netlist, run_dir):
+    """Include line for the bench's kit cells that neither the header nor the netlist defines."""
+    text = header.read_text() + netlist.read_text()
+    if "sky130_fd_sc_hd.spice" in text:
+        return ""
+    missing = [cell for cell in KIT_CELLS if not re.search(rf"(?im)^\.subckt\s+{cell}\s", text)]
+    if not missing:
+        return ""
+    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_LIBRARY
+    if not library.is_file():
+        raise SystemExit(f"divider bench: kit library not found: {library}")
+
+    # Copy only the missing cells, so no cell is defined twice
+    blocks, keep = [], False
+    for line in library.read_text().splitlines():
+        words = line.split()
+        if words[:1] == [".subckt"] and len(words) > 1:
+            keep = words[1] in missing
+        if keep:
+            blocks.append(line)
+        if words[:1] == [".ends"]:
+            keep = False
+    found = {line.split()[1] for line in blocks if line.startswith(".subckt")}
+    if found != set(missing):
+        raise SystemExit(f"divider bench: kit cells not found: {sorted(set(missing) - found)}")
+    path = run_dir / "kit_cells.spice"
+    path.write_text("\n".join(blocks) + "\n")
+    return f".include {path}"
+
+
+def deck(header, netlist, extra, vdd):
+    """Deck that runs one transient per case and writes the input, the divide-by-2 and fb."""
+    lines = [
+        "* Divider chain bench",
+        f".include {header}",
+        f".include {netlist}",
+        extra,
+        ".options method=trap",
+        "",
+        "* supplies, the bench supply feeds drivers and loads",
+        "Vvdd vdd 0 {vdd}",
+        "Vbench vddx 0 {vdd}",
+        "Vvss vss 0 0",
+        "",
+        "* clock through a kit clock buffer in place of the ring's tap buffer",
+        f"Vsrc src 0 pulse(0 {vdd:g} {T_DELAY:g} {EDGE:g} {EDGE:g} 0.44n 1n)",
+        "Xbufclk src vss vss vddx vddx clk_in sky130_fd_sc_hd__clkbuf_4",
+        "Vfive five_in 0 0",
+        "Xbuffive five_in vss vss vddx vddx five sky130_fd_sc_hd__buf_2",
+        "",
+        "Xsplit clk_in clk_p clk_n vdd vss phase_splitter",
+        "Xsteer clk_p clk_n half vdd vss steering_divider",
+        "Xdiv half five fb vdd vss divider45",
+        "",
+        "* fb loads as in the loop, the PFD flip-flop clock and a buffer",
+        "Xpfdff fb vddx vddx vss vss vddx vddx pfd_q sky130_fd_sc_hd__dfrtp_1",
+        "Xfbbuf fb vss vss vddx vddx fb_buf sky130_fd_sc_hd__buf_2",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+    ]
+    for index, (name, frequency, five, divide) in enumerate(cases()):
+        period = 1 / frequency
+        step = period / STEPS_PER_CYCLE
+        lines += [
+            f"alter @vsrc[pulse] = [ 0 {vdd:g} {T_DELAY:g} {EDGE:g} {EDGE:g} "
+            f"{period / 2 - EDGE:.6g} {period:.6g} ]",
+            f"alter vfive dc = {vdd * five:g}",
+            f"tran {step / 5:.4g} {t_stop(frequency, divide):.6g} 0 {step:.4g}",
+            f"wrdata case{index}.txt v(clk_in) v(half) v(fb)",
+            f"echo case {index} done",
+            "destroy all",
+        ]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run(header, netlist, run_dir, corner, vdd):
+    all_cases = cases()
+    for index in range(len(all_cases)):
+        (run_dir / f"case{index}.txt").unlink(missing_ok=True)
+    deck_path = run_dir / "divider.spice"
+    deck_path.write_text(deck(header, netlist, kit_cells(header, netlist, run_dir), vdd))
+    log_path = run_dir / "divider.log"
+    results = {}
+    with log_path.open("w") as log:
+        process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=run_dir, text=True,
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        for line in process.stdout:
+            log.write(line)
+            words = line.split()
+            if len(words) == 3 and words[0] == "case" and words[2] == "done":
+                index = int(words[1])
+                name, frequency, five, divide = all_cases[index]
+                data = read_wrdata(run_dir / f"case{index}.txt", single_scale=True)
+                if data.shape[1] != 4:
+                    raise ValueError(f"case{index}.txt has {data.shape[1]} columns, expected 4")
+                half_error, out_error = case_errors(
+                    data[:, 0], data[:, 1], data[:, 2], data[:, 3], vdd, frequency, divide,
+                    t_start(frequency, divide))
+                results[name] = (half_error, out_error)
+                print(f"divider {corner}: {name}  divide-by-2 error {half_error}, "
+                      f"chain error {out_error}", file=sys.stderr, flush=True)
+        status = process.wait()
+    if status != 0:
+        raise RuntimeError(f"ngspice exited with {status}, see {log_path}")
+    if len(results) != len(all_cases):
+        raise RuntimeError(f"ngspice finished {len(results)} of {len(all_cases)} cases, see {log_path}")
+    return results
+
+
+def main():
+    header, netlist, run_dir, corner, vdd = environment()
+    started = time.time()
+    results = run(header, netlist, run_dir, corner, vdd)
+
+    # Figures
+    errors = {name: half + out for name, (half, out) in results.items()}
+    print(f"count_errors = {sum(1 for value in errors.values() if value)}")
+    for name, value in errors.items():
+        print(f"count_{name} = {value}")
+    print(f"run_time_s = {time.time() - started:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (RuntimeError, ValueError) as error:
+        print(f"divider bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,117 @@
+"""Counting code of the divider chain bench."""
+
+import numpy as np
+import pytest
+
+import divider
+
+VDD = 1.8
+STEP = 5e-12
+
+
+# Synthetic waveforms
+
+def square(t, period, delay, duty=0.5):
+    phase = np.mod(t - delay, period) / period
+    return np.where((t >= delay) & (phase < duty), VDD, 0.0)
+
+
+def chain(frequency, divide, half_ratio=2, out_ratio=None, duty=0.5):
+    """Input, divide-by-2 and fb waveforms with fixed delays through the chain."""
+    out_ratio = out_ratio or 2 * divide
+    t_in = 1 / frequency
+    t = np.arange(0, divider.t_stop(frequency, divide), STEP)
+    v_in = square(t, t_in, divider.T_DELAY)
+    v_half = square(t, half_ratio * t_in, divider.T_DELAY + 0.13e-9)
+    v_out = square(t, out_ratio * t_in, divider.T_DELAY + 0.41e-9, duty)
+    return t, v_in, v_half, v_out
+
+
+def errors(frequency, divide, waveforms):
+    t, v_in, v_half, v_out = waveforms
+    return divider.case_errors(t, v_in, v_half, v_out, VDD, frequency, divide,
+                               divider.t_start(frequency, divide))
+
+
+# Known answers
+
+@pytest.mark.parametrize("frequency", divider.FREQUENCIES_HZ)
+@pytest.mark.parametrize("divide", [4, 5])
+def test_correct_chain_counts_exactly(frequency, divide):
+    print(f"chain at {frequency / 1e9:g} GHz, divide by {divide}")
+    assert errors(frequency, divide, chain(frequency, divide, duty=0.4)) == (0, 0)
+
+
+def test_output_at_twice_the_rate_is_caught():
+    assert errors(1e9, 5, chain(1e9, 5, out_ratio=5)) == (0, divider.COUNT_PERIODS)
+
+
+def test_divide_by_four_in_five_mode_is_caught():
+    half_error, out_error = errors(1e9, 5, chain(1e9, 5, out_ratio=8))
+    assert half_error == 0 and out_error == 1
+
+
+def test_undivided_first_stage_is_caught():
+    half_error, out_error = errors(0.8e9, 4, chain(0.8e9, 4, half_ratio=1))
+    assert half_error >= divider.COUNT_PERIODS * 4 and out_error == 0
+
+
+def test_dead_output_counts_every_missing_edge():
+    t, v_in, v_half, v_out = chain(1.6e9, 4)
+    assert errors(1.6e9, 4, (t, v_in, v_half, np.zeros_like(t))) == (0, divider.COUNT_PERIODS)
+
+
+def test_only_rising_edges_count():
+    t = np.arange(0, 10e-9, STEP)
+    v = np.where((t > 2e-9) & (t < 6e-9), VDD, 0.0)
+    edges = divider.rising_edges(t, v, VDD / 2)
+    assert divider.count_edges(edges, 1e-9, 4e-9) == 1
+    assert divider.count_edges(edges, 4e-9, 9e-9) == 0
+
+
+def test_window_keeps_half_a_period_from_the_edges():
+    edges = np.array([1.0, 2.0, 3.0, 4.0])
+    assert divider.window_start(edges, 1.0, 0.5) == pytest.approx(1.5)
+    assert divider.window_start(np.array([]), 1.0, 0.5) == pytest.approx(0.5)
+
+
+def test_case_names():
+    names = [name for name, *_ in divider.cases()]
+    assert len(names) == 8 and len(set(names)) == 8
+    assert "1p6ghz_div5" in names and "0p8ghz_div4" in names and "1p05ghz_div4" in names
+
+
+# Missing or garbled input
+
+def test_missing_input_raises():
+    t, v_in, v_half, v_out = chain(1e9, 5)
+    with pytest.raises(ValueError):
+        errors(1e9, 5, (t, np.zeros_like(t), v_half, v_out))
+
+
+def test_input_at_the_wrong_frequency_raises():
+    t, v_in, v_half, v_out = chain(1e9, 5)
+    with pytest.raises(ValueError):
+        errors(1e9, 5, (t, square(t, 2e-9, divider.T_DELAY), v_half, v_out))
+
+
+def test_short_run_raises():
+    t, v_in, v_half, v_out = chain(1e9, 5)
+    keep = t < 0.6 * t[-1]
+    with pytest.raises(ValueError):
+        errors(1e9, 5, (t[keep], v_in[keep], v_half[keep], v_out[keep]))
+
+
+def test_garbled_samples_raise():
+    t, v_in, v_half, v_out = chain(1e9, 4)
+    v_out = v_out.copy()
+    v_out[100] = np.nan
+    with pytest.raises(ValueError):
+        errors(1e9, 4, (t, v_in, v_half, v_out))
+
+
+def test_unparsed_wrdata_line_raises(tmp_path):
+    path = tmp_path / "case0.txt"
+    path.write_text("0 0 0 0\n1e-12 0.1 0.1 garbled\n")
+    with pytest.raises(ValueError):
+        divider.read_wrdata(path, single_scale=True)
