@@ -1,0 +1,368 @@
+#!/usr/bin/env python3
+"""VCO band coverage, overlap and gain at one corner."""
+
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from measure import average_power, read_wrdata, rising_edges  # noqa: E402
+
+CODES = 32
+WINDOW_LOW = 0.45
+WINDOW_MARGIN = 0.45
+SS_WINDOW_HIGH = 1.26
+TARGET_HZ = 1.0e9
+KVCO_STEP = 0.1
+SKIP_EDGES = 3
+MIN_CYCLES = 10
+STEPS_PER_CYCLE = 50
+SETTLE_TOLERANCE = 0.01
+FIRST_PERIOD = 0.5e-9
+PROBE_CYCLES = 5
+STEP_MARGIN = 1.2
+
+
+# Measurement
+
+def clock_frequency(t, v, vdd, skip_edges=SKIP_EDGES, min_cycles=MIN_CYCLES):
+    """Mean frequency from the rising mid-rail crossings after the first skip_edges.
+
+    The clock must swing within 10 % of both rails over the measured cycles,
+    show at least min_cycles of them, and run at a steady rate (the mean
+    periods of the two halves agree within SETTLE_TOLERANCE), otherwise this
+    raises.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    edges = rising_edges(t, v, 0.5 * vdd)
+    if edges.size < skip_edges + min_cycles + 1:
+        raise ValueError(
+            f"{edges.size} rising edges, need {skip_edges} to settle and {min_cycles + 1} to measure")
+    edges = edges[skip_edges:]
+    measured = t >= edges[0]
+    low, high = float(np.min(v[measured])), float(np.max(v[measured]))
+    if low > 0.1 * vdd or high < 0.9 * vdd:
+        raise ValueError(f"clock swings {low:.3f} to {high:.3f} V, not full swing at vdd = {vdd:g} V")
+    periods = np.diff(edges)
+    half = periods.size // 2
+    early, late = np.mean(periods[:half]), np.mean(periods[-half:])
+    if abs(late / early - 1) > SETTLE_TOLERANCE:
+        raise ValueError(f"clock has not settled: mean period moves from {early:g} to {late:g} s")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def band_range(f_low, f_high):
+    """Lowest frequency at the window's low end and highest at its high end, over all codes."""
+    f_low = _per_code("f_low", f_low)
+    f_high = _per_code("f_high", f_high)
+    if f_low.size != f_high.size:
+        raise ValueError(f"{f_low.size} low-end and {f_high.size} high-end frequencies")
+    return float(np.min(f_low)), float(np.max(f_high))
+
+
+def overlap_pct(f_low, f_high):
+    """Overlap of each code k+1 with code k, 100*(f_high[k+1]/f_low[k] - 1), for k = 0..n-2."""
+    f_low = _per_code("f_low", f_low)
+    f_high = _per_code("f_high", f_high)
+    if f_low.size != f_high.size:
+        raise ValueError(f"{f_low.size} low-end and {f_high.size} high-end frequencies")
+    if f_low.size < 2:
+        raise ValueError("need at least two codes for an overlap")
+    return 100.0 * (f_high[1:] / f_low[:-1] - 1.0)
+
+
+def worst_overlap(f_low, f_high):
+    """Smallest overlap over adjacent codes and the faster code k of that pair."""
+    overlaps = overlap_pct(f_low, f_high)
+    k = int(np.argmin(overlaps))
+    return float(overlaps[k]), k
+
+
+def code_steps_pct(frequencies):
+    """Step from each code k to the slower code k+1, 100*(f[k]/f[k+1] - 1)."""
+    frequencies = _per_code("frequencies", frequencies, minimum=2)
+    return 100.0 * (frequencies[:-1] / frequencies[1:] - 1.0)
+
+
+def nearest_code(codes, frequencies, target=TARGET_HZ):
+    """Code whose frequency lies nearest target."""
+    codes = np.asarray(codes)
+    frequencies = _per_code("frequencies", frequencies, minimum=1)
+    if codes.size != frequencies.size:
+        raise ValueError(f"{codes.size} codes and {frequencies.size} frequencies")
+    return int(codes[int(np.argmin(np.abs(frequencies - target)))])
+
+
+def gain_and_crossing(vctrl, frequencies, v_center, target=TARGET_HZ):
+    """Slope df/dvctrl at v_center (central difference) and the vctrl where f = target.
+
+    vctrl must be increasing and frequencies must rise with it. The crossing
+    is linearly interpolated and raises when target lies outside the points.
+    """
+    vctrl = _per_code("vctrl", vctrl, minimum=3)
+    frequencies = _per_code("frequencies", frequencies, minimum=3)
+    if vctrl.size != frequencies.size:
+        raise ValueError(f"{vctrl.size} vctrl points and {frequencies.size} frequencies")
+    if np.any(np.diff(vctrl) <= 0):
+        raise ValueError("vctrl points are not increasing")
+    if np.any(np.diff(frequencies) <= 0):
+        raise ValueError("frequency does not rise with vctrl")
+    match = np.nonzero(np.isclose(vctrl[1:-1], v_center, atol=1e-6))[0]
+    if match.size != 1:
+        raise ValueError(f"no interior point at vctrl = {v_center:g} V")
+    i = match[0] + 1
+    gain = (frequencies[i + 1] - frequencies[i - 1]) / (vctrl[i + 1] - vctrl[i - 1])
+    if not frequencies[0] <= target <= frequencies[-1]:
+        raise ValueError(
+            f"{target:g} Hz lies outside {frequencies[0]:g} to {frequencies[-1]:g} Hz")
+    crossing = float(np.interp(target, frequencies, vctrl))
+    return float(gain), crossing
+
+
+def _per_code(name, values, minimum=1):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{name} is not numeric: {error}") from None
+    if array.ndim != 1 or array.size < minimum:
+        raise ValueError(f"{name} needs at least {minimum} values in one dimension")
+    if not np.all(np.isfinite(array)) or np.any(array <= 0):
+        raise ValueError(f"{name} holds a missing, non-finite or non-positive value")
+    return array
+
+
+# Deck
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"vco bench: {', '.join(missing)} not set")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(os.environ[name]).is_file():
+            raise SystemExit(f"vco bench: {name} file not found: {os.environ[name]}")
+    run_dir = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    return (Path(os.environ["SIGNOFF_HEADER"]).resolve(), Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
+            run_dir, os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]))
+
+
+def window(corner, vdd):
+    high = SS_WINDOW_HIGH if corner == "ss" else vdd - WINDOW_MARGIN
+    return WINDOW_LOW, high
+
+
+def deck(header, netlist, vdd, points):
+    """Deck that runs one transient per (code, vctrl) point and writes clk and the supply current.
+
+    Each run takes its time step and length from the period of the run
+    before. A probe run without output goes first and wherever vctrl
+    changes, because the frequency jumps there by the tuning range.
+    """
+    lines = [
+        "* VCO bench",
+        f".include {header}",
+        f".include {netlist}",
+        ".options method=trap",
+        "",
+        "* supplies, the bench supply feeds drivers and loads",
+        "Vvdd vdd 0 {vdd}",
+        "Vbias vddb 0 {vdd}",
+        "Vbench vddx 0 {vdd}",
+        "Vvss vss 0 0",
+        "",
+        "* bias and its pump-side load",
+        "Vbias_enable bias_en_in 0 {vdd}",
+        "Xbufbias bias_en_in vss vss vddx vddx bias_en sky130_fd_sc_hd__buf_2",
+        "Xbias bias_en ibias_pump ibias_vco vmid vddb vss bias",
+        "Xpumpload ibias_pump ibias_pump vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 "
+        "ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "",
+        "* controls through kit buffers",
+        "Venable en_in 0 {vdd}",
+        "Xbufen en_in vss vss vddx vddx en sky130_fd_sc_hd__buf_2",
+    ]
+    for bit in range(5):
+        lines.append(f"Vband{bit} band{bit}_in 0 0")
+        lines.append(f"Xbufb{bit} band{bit}_in vss vss vddx vddx band{bit} sky130_fd_sc_hd__buf_2")
+    lines += [
+        "Vvctrl vctrl 0 0.9",
+        "",
+        "Xvco vctrl band0 band1 band2 band3 band4 ibias_vco en clk vdd vss vco",
+        "",
+        "* clk loads in place of the phase splitter and clock mux",
+        "* The tap buffer isolates the ring from clk, so the real pair moves the frequency by",
+        "* less than 0.1 % and doubles the run time.",
+        "Xload1 clk vss vss vddx vddx clk_load1 sky130_fd_sc_hd__clkinv_2",
+        "Xload2 clk vss vss vddx vddx clk_load2 sky130_fd_sc_hd__clkinv_2",
+        "",
+        "* start the ring from a settled bias instead of its balanced operating point",
+        ".ic v(xvco.o1)=0",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        f"let period = {FIRST_PERIOD:g}",
+    ]
+    measure = [
+        "let measured = 0",
+        f"meas tran measured trig v(clk) val={vdd / 2:g} rise={SKIP_EDGES} "
+        f"targ v(clk) val={vdd / 2:g} rise={SKIP_EDGES + PROBE_CYCLES}",
+        "if measured > 0",
+        f"let period = measured / {PROBE_CYCLES}",
+        "end",
+        "set period_kept = \"$&period\"",
+    ]
+    previous = None
+    for index, (code, vctrl) in enumerate(points):
+        lines.append("")
+        for bit in range(5):
+            lines.append(f"alter vband{bit} dc = {vdd if (code >> bit) & 1 else 0:g}")
+        lines.append(f"alter vvctrl dc = {vctrl:.6g}")
+        if vctrl != previous:
+            lines += [
+                "let period = period * 2",
+                f"let tmax = period / {STEPS_PER_CYCLE * 2.5:g}",
+                f"let tstop = {SKIP_EDGES + PROBE_CYCLES + 2} * period",
+                "let tstep = tmax / 5",
+                "tran $&tstep $&tstop 0 $&tmax",
+                *measure,
+                "destroy all",
+                "let period = $period_kept",
+            ]
+        previous = vctrl
+        lines += [
+            f"let tmax = period / {STEP_MARGIN * STEPS_PER_CYCLE:g}",
+            f"let tstop = {STEP_MARGIN * (SKIP_EDGES + MIN_CYCLES + 2):g} * period",
+            "let tstep = tmax / 5",
+            "tran $&tstep $&tstop 0 $&tmax",
+            *measure,
+            "set tmax_kept = \"$&tmax\"",
+            f"wrdata point{index}.txt v(clk) i(vvdd)",
+            f"echo point {index} done $tmax_kept",
+            "destroy all",
+            "let period = $period_kept",
+        ]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run_points(header, netlist, run_dir, vdd, points, name, on_point):
+    for index in range(len(points)):
+        (run_dir / f"point{index}.txt").unlink(missing_ok=True)
+    deck_path = run_dir / f"{name}.spice"
+    deck_path.write_text(deck(header, netlist, vdd, points))
+    log_path = run_dir / f"{name}.log"
+    results = []
+    with log_path.open("w") as log:
+        process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=run_dir, text=True,
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        try:
+            for line in process.stdout:
+                log.write(line)
+                words = line.split()
+                if len(words) == 4 and words[0] == "point" and words[2] == "done":
+                    index = int(words[1])
+                    data = read_wrdata(run_dir / f"point{index}.txt", single_scale=True)
+                    frequency = on_point(index, data)
+                    if float(words[3]) > 1 / (STEPS_PER_CYCLE * frequency):
+                        raise RuntimeError(
+                            f"point {index}: max step {words[3]} s exceeds 1/{STEPS_PER_CYCLE} "
+                            f"of the period at {frequency:g} Hz")
+                    results.append(frequency)
+            status = process.wait()
+        finally:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+    if status != 0:
+        raise RuntimeError(f"ngspice exited with {status}, see {log_path}")
+    if len(results) != len(points):
+        raise RuntimeError(f"ngspice finished {len(results)} of {len(points)} points, see {log_path}")
+    return results
+
+
+def main():
+    header, netlist, run_dir, corner, vdd = environment()
+    low, high = window(corner, vdd)
+    started = time.time()
+
+    # Sweep the codes up at the low end of the window and down at the high end
+    points = [(code, low) for code in range(CODES)] + [(code, high) for code in reversed(range(CODES))]
+    f_ends = np.zeros((CODES, 2))
+
+    def on_end(index, data):
+        frequency = clock_frequency(data[:, 0], data[:, 1], vdd)
+        code, vctrl = points[index]
+        f_ends[code, int(vctrl == high)] = frequency
+        if vctrl == high:
+            print(f"vco {corner}: code {code:2d}  {f_ends[code, 0] / 1e9:.4f} GHz at {low:.2f} V, "
+                  f"{f_ends[code, 1] / 1e9:.4f} GHz at {high:.2f} V", file=sys.stderr, flush=True)
+        else:
+            print(f"vco {corner}: code {code:2d}  {frequency / 1e9:.4f} GHz at {low:.2f} V",
+                  file=sys.stderr, flush=True)
+        return frequency
+
+    run_points(header, netlist, run_dir, vdd, points, "bands", on_end)
+    f_low_ghz, f_high_ghz = band_range(f_ends[:, 0] / 1e9, f_ends[:, 1] / 1e9)
+    overlap_min, overlap_code = worst_overlap(f_ends[:, 0], f_ends[:, 1])
+
+    # Measure the gain at vdd/2 on the code nearest 1 GHz and its neighbours
+    center = 0.5 * vdd
+    estimate = f_ends[:, 0] + (f_ends[:, 1] - f_ends[:, 0]) * (center - low) / (high - low)
+    guess = nearest_code(np.arange(CODES), estimate)
+    candidates = [code for code in (guess - 1, guess, guess + 1) if 0 <= code < CODES]
+    offsets = (-KVCO_STEP, 0.0, KVCO_STEP)
+    points = [(code, center + offset) for offset in offsets for code in candidates]
+    f_mid = np.zeros((len(candidates), len(offsets)))
+    p_mid = np.zeros((len(candidates), len(offsets)))
+
+    def on_mid(index, data):
+        frequency = clock_frequency(data[:, 0], data[:, 1], vdd)
+        column, row = divmod(index, len(candidates))
+        f_mid[row, column] = frequency
+        p_mid[row, column] = average_power(data[:, 0], data[:, 2], vdd, data[-1, 0] / 3, data[-1, 0])
+        print(f"vco {corner}: code {candidates[row]:2d}  {frequency / 1e9:.4f} GHz at "
+              f"{points[index][1]:.2f} V", file=sys.stderr, flush=True)
+        return frequency
+
+    run_points(header, netlist, run_dir, vdd, points, "gain", on_mid)
+    code_1ghz = nearest_code(candidates, f_mid[:, 1])
+    row = candidates.index(code_1ghz)
+    vctrl = np.array([low, center - KVCO_STEP, center, center + KVCO_STEP, high])
+    frequencies = np.array([f_ends[code_1ghz, 0], *f_mid[row], f_ends[code_1ghz, 1]])
+    kvco, vctrl_1ghz = gain_and_crossing(vctrl, frequencies, center)
+
+    # Figures
+    figures = {
+        "f_low_ghz": f_low_ghz,
+        "f_high_ghz": f_high_ghz,
+        "overlap_min_pct": overlap_min,
+        "overlap_min_code": overlap_code,
+        "step_min_pct": float(np.min(code_steps_pct(f_ends[:, 0]))),
+        "step_max_pct": float(np.max(code_steps_pct(f_ends[:, 0]))),
+        "tuning_min_pct": float(np.min(100 * (f_ends[:, 1] / f_ends[:, 0] - 1))),
+        "code_1ghz": code_1ghz,
+        "f_code_1ghz_ghz": f_mid[row, 1] / 1e9,
+        "kvco_mhz_per_v": kvco / 1e6,
+        "vctrl_1ghz_v": vctrl_1ghz,
+        "power_mw": p_mid[row, 1] * 1e3,
+        "window_low_v": low,
+        "window_high_v": high,
+        "run_time_s": time.time() - started,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError, OSError) as error:
+        print(f"vco bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

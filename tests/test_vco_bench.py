@@ -1,0 +1,183 @@
+# Tests of the VCO bench measurements
+
+import numpy as np
+import pytest
+
+import vco
+
+VDD = 1.8
+NS = 1e-9
+
+
+# Signal helpers
+
+def clock(frequency, t_stop, duty=0.5, step=5e-12, start_period=None):
+    """Full-swing clock from 0 V, optionally with a longer first period."""
+    t = np.arange(0.0, t_stop, step)
+    period = 1.0 / frequency
+    phase = t / period
+    if start_period is not None:
+        late = t >= start_period
+        phase = np.where(late, 1.0 + (t - start_period) / period, t / start_period)
+    high = (phase % 1.0) >= (1.0 - duty)
+    return t, np.where(high, VDD, 0.0)
+
+
+# clock_frequency
+
+def test_frequency_known_answer():
+    print("clock_frequency: 1.25 GHz clock")
+    t, v = clock(1.25e9, 20 * NS)
+    assert vco.clock_frequency(t, v, VDD) == pytest.approx(1.25e9, rel=1e-3)
+
+
+def test_frequency_independent_of_duty():
+    t, v = clock(0.8e9, 25 * NS, duty=0.3)
+    assert vco.clock_frequency(t, v, VDD) == pytest.approx(0.8e9, rel=1e-3)
+
+
+def test_frequency_skips_start_up():
+    t, v = clock(1.0e9, 20 * NS, start_period=3 * NS)
+    assert vco.clock_frequency(t, v, VDD) == pytest.approx(1.0e9, rel=1e-3)
+
+
+def test_frequency_raises_on_too_few_cycles():
+    t, v = clock(1.0e9, 12 * NS)
+    with pytest.raises(ValueError, match="rising edges"):
+        vco.clock_frequency(t, v, VDD)
+
+
+def test_frequency_raises_on_small_swing():
+    t, v = clock(1.0e9, 20 * NS)
+    with pytest.raises(ValueError, match="full swing"):
+        vco.clock_frequency(t, 0.3 + 0.6 * v, VDD)
+
+
+def test_frequency_raises_on_drift():
+    t = np.arange(0.0, 30 * NS, 5e-12)
+    phase = 1.0e9 * t + 0.02e18 * t ** 2
+    v = np.where(phase % 1.0 >= 0.5, VDD, 0.0)
+    with pytest.raises(ValueError, match="not settled"):
+        vco.clock_frequency(t, v, VDD)
+
+
+def test_frequency_raises_on_garbled_input():
+    t, v = clock(1.0e9, 20 * NS)
+    v = v.copy()
+    v[100] = np.nan
+    with pytest.raises(ValueError):
+        vco.clock_frequency(t, v, VDD)
+    with pytest.raises(ValueError):
+        vco.clock_frequency(t[:-5], v, VDD)
+
+
+# band_range and overlap_pct
+
+def test_range_picks_extremes_in_either_order():
+    f_low = [0.9, 0.6, 0.75]
+    f_high = [1.1, 0.7, 1.3]
+    assert vco.band_range(f_low, f_high) == (0.6, 1.3)
+    assert vco.band_range(f_low[::-1], f_high[::-1]) == (0.6, 1.3)
+
+
+def test_range_raises_on_missing_value():
+    with pytest.raises(ValueError):
+        vco.band_range([0.9, np.nan], [1.1, 1.0])
+    with pytest.raises(ValueError):
+        vco.band_range([0.9, 0.8], [1.1])
+    with pytest.raises(ValueError):
+        vco.band_range([0.9, 0.0], [1.1, 1.0])
+
+
+def test_overlap_known_answer():
+    # code 1 is slower and reaches 1.1 against code 0's low end of 1.0
+    overlaps = vco.overlap_pct([1.0, 0.9], [1.2, 1.1])
+    assert overlaps == pytest.approx([10.0])
+
+
+def test_overlap_sign_shows_a_gap():
+    overlaps = vco.overlap_pct([1.0, 0.8], [1.2, 0.95])
+    assert overlaps == pytest.approx([-5.0])
+
+
+def test_worst_overlap_at_either_end():
+    f_low = np.array([1.00, 0.95, 0.90, 0.86])
+    f_high = np.array([1.15, 1.08, 1.00, 0.99])
+    assert vco.overlap_pct(f_low, f_high) == pytest.approx([8.0, 5.263158, 10.0], rel=1e-6)
+    assert vco.worst_overlap(f_low, f_high) == pytest.approx((5.263158, 1), rel=1e-6)
+    assert vco.worst_overlap([1.00, 0.95, 0.90], [1.20, 1.02, 1.05]) == pytest.approx((2.0, 0))
+    assert vco.worst_overlap([1.00, 0.95, 0.90], [1.20, 1.12, 0.97]) == pytest.approx((2.105263, 1), rel=1e-6)
+
+
+def test_overlap_raises_on_bad_input():
+    with pytest.raises(ValueError):
+        vco.overlap_pct([1.0], [1.2])
+    with pytest.raises(ValueError):
+        vco.overlap_pct([1.0, "x"], [1.2, 1.1])
+
+
+def test_code_steps_show_a_reversal():
+    steps = vco.code_steps_pct([1.05, 1.00, 1.01, 0.96])
+    assert steps == pytest.approx([5.0, -0.990099, 5.208333], rel=1e-5)
+    assert np.argmin(steps) == 1
+
+
+def test_code_steps_raise_on_missing_value():
+    with pytest.raises(ValueError):
+        vco.code_steps_pct([1.0, np.nan, 0.9])
+    with pytest.raises(ValueError):
+        vco.code_steps_pct([1.0])
+
+
+# nearest_code and gain_and_crossing
+
+def test_nearest_code_in_either_order():
+    assert vco.nearest_code([7, 8, 9], [1.04e9, 1.01e9, 0.97e9]) == 8
+    assert vco.nearest_code([9, 8, 7], [0.97e9, 1.01e9, 1.04e9]) == 8
+
+
+def test_nearest_code_raises_on_mismatch():
+    with pytest.raises(ValueError):
+        vco.nearest_code([7, 8], [1.0e9])
+
+
+def test_gain_and_crossing_known_answer():
+    vctrl = np.array([0.45, 0.8, 0.9, 1.0, 1.35])
+    frequencies = 1.0e9 + 150e6 * (vctrl - 0.95)
+    gain, crossing = vco.gain_and_crossing(vctrl, frequencies, 0.9)
+    assert gain == pytest.approx(150e6)
+    assert crossing == pytest.approx(0.95)
+
+
+def test_crossing_interpolates():
+    vctrl = np.array([0.45, 0.8, 0.9, 1.0, 1.35])
+    frequencies = np.array([0.90, 0.96, 0.98, 1.00, 1.06]) * 1e9
+    gain, crossing = vco.gain_and_crossing(vctrl, frequencies, 0.9)
+    assert gain == pytest.approx(0.2e9)
+    assert crossing == pytest.approx(1.0)
+    gain, crossing = vco.gain_and_crossing(vctrl, frequencies, 0.9, target=0.99e9)
+    assert crossing == pytest.approx(0.95)
+
+
+def test_gain_raises_on_falling_or_unreached():
+    vctrl = np.array([0.45, 0.8, 0.9, 1.0, 1.35])
+    with pytest.raises(ValueError, match="rise"):
+        vco.gain_and_crossing(vctrl, np.array([1.06, 1.0, 0.98, 0.96, 0.9]) * 1e9, 0.9)
+    with pytest.raises(ValueError, match="outside"):
+        vco.gain_and_crossing(vctrl, np.array([1.1, 1.12, 1.13, 1.14, 1.2]) * 1e9, 0.9)
+    with pytest.raises(ValueError, match="interior"):
+        vco.gain_and_crossing(vctrl, np.array([0.9, 0.96, 0.98, 1.0, 1.06]) * 1e9, 0.85)
+
+
+# Bench environment
+
+def test_bench_refuses_missing_environment(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(SystemExit):
+        vco.environment()
+
+
+def test_slow_corner_window():
+    assert vco.window("ss", 1.71) == (0.45, 1.26)
+    assert vco.window("tt", 1.8) == pytest.approx((0.45, 1.35))

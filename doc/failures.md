@@ -1,0 +1,33 @@
+# Design failures
+
+Each note gives what broke, its cause and the fix. Runs are named by their command.
+
+## Loop bench and integration
+
+**The behavioural divide-by-4/5 did not load.** The first behavioural divider45 picked its ratio with an XSPICE `d_mux`, and ngspice stopped with "unable to find definition of model". Cause: the instance did not fit the model's port form. Fix: both ratios are divided and a behavioural source selects the one that `five` names.
+
+**The loop bench could not read its own waveforms.** `wrdata` was told to write vector names, and the measurement code refuses a line that it cannot parse. Fix: the bench no longer asks for names, and the columns are taken by their order.
+
+## Phase-frequency detector
+
+**The reset delay was too long.** The first cut used L = 0.6 in the delay chain, which gave 812 ps of delay and a 1.05 ns minimum pulse at tt. Cause: a stage's delay grows roughly with the square of L, since drive and gate load both change. Fix: L = 0.25 in the first three stages, for 305 ps at tt, 395 ps at ss and 239 ps at ff.
+
+**The complementary outputs were skewed.** The first cut had up and up_b 12 to 20 ps apart, crossing at 1.07 V, and a wider pass gate made the falling edge worse. Cause: the inverter path was the slow one, not the pass gate. Fix: a stronger first inverter (1.2/0.5) against a 0.84/0.42 pass gate, for under 8 ps at every corner with the pump as load.
+
+## Clock mux and output driver
+
+**A latch clear forced the enable high.** The first netlist took NOR(latch, clear) and inverted it. It was found by reading the netlist before the first run. Fix: an inverter, then NOR(latch_b, clear), so the enable is the latch and not the clear.
+
+**The latch was slow at ss.** With minimum pass gate and NOR, the enable settled 317 ps after the ring's falling edge, only 208 ps before the next rise at 45 % duty. Fix: a wider input pass gate and clear NOR, for about 245 ps after the falling edge.
+
+**The mux and driver shifted the duty cycle.** The first clock gates gave 49.58 % at tt, and the first output stage (20/9) gave 109/80 ps edges and a -0.6 % shift. Fix: a 1.1 um first-stage NMOS (50.05 %) and a 21/8.5 output stage (104/84 ps edges, +0.17 %).
+
+## Phase splitter and dividers
+
+**The first steering divider miscounted at 1.6 GHz at tt.** It had a tail to load ratio of about 2.6 and a NAND set-reset hold, and the divider bench counted 15 and 18 errors. Cause: the load node fell only to about 0.5 V, close to the NAND's NMOS threshold, so the NAND fought itself and the slave never set in the half period. Fix: a 5 x 5 um tail MIM against 1 x 1 um loads, which brings the low level to about 0.3 V, and a lighter output buffer.
+
+**The divider topped out at 1.6 to 2.0 GHz at ss.** Cause: a NAND set-reset flips its two outputs one after the other, so the master's second output was still moving when the slave began to evaluate. Fix: a hold stage that drives both outputs at once, a stronger splitter output (1.26/2.4) and 1.26 um precharge devices.
+
+**The splitter crossing drifted to 54 to 59 % at ss.** Cause: the rise and fall balance moves between 125 C and -40 C once the output stage is strong. Fix: a PMOS to NMOS ratio of 1.9 and a stronger cross-coupled pair, for 43.9 to 55.8 % over corners.
+
+**The divider was sensitive to load on its load nodes.** With 2 fF extra it failed 2.0 GHz at ss, and with 6 fF extra it failed 1.6 GHz at ss. Cause: the evaluation was limited by the series pair and tail switch. Fix: 1.5 um pair and tail switch, 1.5 um set PMOS and 1.26 um reset NMOS. It now divides 2.4 GHz at ss nominally and 1.6 GHz at ss with 6 fF extra. Because about 80 % of the load capacitance is device and wire loading, the ratio will move once the block is drawn.
