@@ -123,8 +123,8 @@ def deck(setup, title, code, vctrl, stop, ref=None, release=None, save=()):
     for name, level in static.items():
         lines.append(pin_driver(name, f"dc {level * vdd}"))
 
-    # Start the ring after the operating point, so the start is deterministic
-    lines.append(pin_driver("enable", f"pwl(0 0 1n 0 {1e-9 + edge} {vdd})"))
+    # Start the ring from one stage held low, so that it leaves its balanced operating point
+    lines.append(pin_driver("enable", f"dc {vdd}"))
     if release is None:
         lines.append(pin_driver("hold", f"dc {vdd}"))
     else:
@@ -142,7 +142,8 @@ def deck(setup, title, code, vctrl, stop, ref=None, release=None, save=()):
               "xload_up up_o 0 0 vbench vbench up_load sky130_fd_sc_hd__inv_1",
               "xload_down down_o 0 0 vbench vbench down_load sky130_fd_sc_hd__inv_1",
               "xspine out 0 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2",
-              f".ic v(xcore.vctrl)={vctrl:.6f} v(xcore.xlf.nr)={vctrl:.6f}"]
+              f".ic v(xcore.vctrl)={vctrl:.6f} v(xcore.xlf.nr)={vctrl:.6f}"
+              + ("" if "vco" in setup.behavioural else " v(xcore.xvco.o1)=0")]
 
     step = 1 / (setup.target * 1.3 * STEPS_PER_CYCLE)
     data = setup.folder / f"{title}.dat"

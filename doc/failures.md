@@ -31,3 +31,19 @@ Each note gives what broke, its cause and the fix. Runs are named by their comma
 **The splitter crossing drifted to 54 to 59 % at ss.** Cause: the rise and fall balance moves between 125 C and -40 C once the output stage is strong. Fix: a PMOS to NMOS ratio of 1.9 and a stronger cross-coupled pair, for 43.9 to 55.8 % over corners.
 
 **The divider was sensitive to load on its load nodes.** With 2 fF extra it failed 2.0 GHz at ss, and with 6 fF extra it failed 1.6 GHz at ss. Cause: the evaluation was limited by the series pair and tail switch. Fix: 1.5 um pair and tail switch, 1.5 um set PMOS and 1.26 um reset NMOS. It now divides 2.4 GHz at ss nominally and 1.6 GHz at ss with 6 fF extra. Because about 80 % of the load capacitance is device and wire loading, the ratio will move once the block is drawn.
+
+## Ring oscillator
+
+**The operating point failed and the initial condition was dropped.** Wire capacitors had been put on misnamed nodes, which left a node with only a capacitor on it, so the matrix was singular. Fix: the names were corrected, and each device net was checked to carry exactly one `cw*` capacitor.
+
+**The V-to-I node solved at 2.4 kV.** After the bench altered vctrl, Newton landed on the negative branch of the voltage coefficient in the xhigh_po model, and tuning looked negative. Fix: the V-to-I resistor is high_po, whose model is linear.
+
+**A slow start corrupted the frequency.** The ring needed about 12 ns to start, and the header gate (about 0.5 pF) kept drifting for 15 cycles, so the bench read 0.89 GHz instead of about 1.27 GHz. Fix: a 50 to 70 uA reference with smaller headers, for a 2.3 ns start, and the bench checks that the clock has settled.
+
+**The ring was not set by its starving current.** With 40 um headers and 4/2 um inverters, tuning came out at -1 %, because the inverters set the speed. Fix: 8/4 um inverters and headers at 9 times the mirror.
+
+**Tuning collapsed at ss.** The first cut tuned 13.4 % at tt but 7.8 % at ss, where the window is narrower, the resistor is higher and the ring answers less to current. Fix: 23 % of tuning at tt for 13 % at ss. The price is a Kvco of 268 MHz/V near 1 GHz at tt, against the plan's 140, so the pump current follows the measured Kvco (see the loop notes).
+
+**Codes were out of order at ss.** Code 16 ran 1.4 % faster than code 15. Cause: the floating plate of an off MIM is clamped near vss by its switch, so the upper bits add less than their weight when hot. Fix: bits 2 to 4 are 5 to 12 % larger, for steps of 1.2 to 5.4 % at every corner. A transmission gate on the top plate would be the cleaner fix.
+
+**The clock duty was 46 to 49 %.** Fix: the first tap-buffer NMOS went from 0.42 to 0.6 um, for 50.4 to 51.5 %.
