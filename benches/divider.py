@@ -12,6 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import read_wrdata, rising_edges  # noqa: E402
+import kit  # noqa: E402
 
 FREQUENCIES_HZ = (0.5e9, 0.8e9, 1.05e9, 1.6e9)
 RATIOS = (("div4", 0, 4), ("div5", 1, 5))
@@ -22,7 +23,6 @@ STARTUP_PERIODS = 1
 COUNT_PERIODS = 3
 STEPS_PER_CYCLE = 50
 PERIOD_TOLERANCE = 0.01
-KIT_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 KIT_CELLS = ("sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__dfrtp_1")
 
 
@@ -126,36 +126,6 @@ def environment():
             run_dir, os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]))
 
 
-def kit_cells(header, netlist, run_dir):
-    """Include line for the bench's kit cells that neither the header nor the netlist defines."""
-    text = header.read_text() + netlist.read_text()
-    if "sky130_fd_sc_hd.spice" in text:
-        return ""
-    missing = [cell for cell in KIT_CELLS if not re.search(rf"(?im)^\.subckt\s+{cell}\s", text)]
-    if not missing:
-        return ""
-    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_LIBRARY
-    if not library.is_file():
-        raise SystemExit(f"divider bench: kit library not found: {library}")
-
-    # Copy only the missing cells, so no cell is defined twice
-    blocks, keep = [], False
-    for line in library.read_text().splitlines():
-        words = line.split()
-        if words[:1] == [".subckt"] and len(words) > 1:
-            keep = words[1] in missing
-        if keep:
-            blocks.append(line)
-        if words[:1] == [".ends"]:
-            keep = False
-    found = {line.split()[1] for line in blocks if line.startswith(".subckt")}
-    if found != set(missing):
-        raise SystemExit(f"divider bench: kit cells not found: {sorted(set(missing) - found)}")
-    path = run_dir / "kit_cells.spice"
-    path.write_text("\n".join(blocks) + "\n")
-    return f".include {path}"
-
-
 def deck(header, netlist, extra, vdd):
     """Deck that runs one transient per case and writes the input, the divide-by-2 and fb."""
     lines = [
@@ -209,7 +179,7 @@ def run(header, netlist, run_dir, corner, vdd):
     for index in range(len(all_cases)):
         (run_dir / f"case{index}.txt").unlink(missing_ok=True)
     deck_path = run_dir / "divider.spice"
-    deck_path.write_text(deck(header, netlist, kit_cells(header, netlist, run_dir), vdd))
+    deck_path.write_text(deck(header, netlist, kit.kit_cells(KIT_CELLS, header, netlist, run_dir), vdd))
     log_path = run_dir / "divider.log"
     results = {}
     with log_path.open("w") as log:

@@ -15,11 +15,13 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import kit  # noqa: E402
 import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ["bias", "pfd", "charge_pump", "loop_filter", "vco", "phase_splitter",
          "steering_divider", "divider45", "clock_mux", "output_driver"]
+KIT_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1")
 F_REF = 100e6
 T_REF = 1 / F_REF
 STEPS_PER_CYCLE = 50
@@ -111,6 +113,7 @@ def deck(setup, title, code, vctrl, stop, ref=None, release=None, save=()):
              f".include {setup.header}",
              f".include {setup.netlist}",
              f".include {setup.core}",
+             kit.kit_cells(KIT_CELLS, setup.header, setup.netlist, setup.folder),
              ".options method=trap",
              f"vip vdd 0 {vdd}",
              f"vbench vbench 0 {vdd}"]

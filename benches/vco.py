@@ -11,7 +11,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import average_power, read_wrdata, rising_edges  # noqa: E402
+import kit  # noqa: E402
 
+KIT_CELLS = ("sky130_fd_sc_hd__buf_2",)
 CODES = 32
 WINDOW_LOW = 0.45
 WINDOW_MARGIN = 0.45
@@ -168,6 +170,7 @@ def deck(header, netlist, vdd, points):
         "* VCO bench",
         f".include {header}",
         f".include {netlist}",
+        kit.kit_cells(KIT_CELLS, header, netlist, Path(os.environ["SIGNOFF_DIR"]).resolve()),
         ".options method=trap",
         "",
         "* supplies, the bench supply feeds drivers and loads",
