@@ -8,6 +8,12 @@ Each note gives what broke, its cause and the fix. Runs are named by their comma
 
 **The loop bench could not read its own waveforms.** `wrdata` was told to write vector names, and the measurement code refuses a line that it cannot parse. Fix: the bench no longer asks for names, and the columns are taken by their order.
 
+**The ring started too slowly in the first transistor loop run.** With the ring swapped in, the open-loop search read 0.24 GHz at code 16, because the bench raised enable at 1 ns and the bias and the ring's header gates took over 20 ns to settle. Fix: enable is high from the start, and the operating point holds the first ring stage low, so the ring leaves its balanced point at once and the same way in every run.
+
+**No bench ran under the sign-off command.** The loop and vco benches used kit buffers at the pins that the sign-off netlist does not carry, since it holds only the cells that the listed blocks use. Fix: each bench includes the kit cells it uses itself, copied from the PDK's library and never defined twice.
+
+**The loop gain came out 1.9 times the plan's.** The ring's measured Kvco near 1 GHz is 264 MHz/V at tt against the plan's 140, because it must still tune 12 % in the narrow slow-corner window. With the plan's 130 uA pump the crossover would sit near 8 MHz. Fix: the pump current follows the measured ring at 70 uA, which puts the product of Icp and Kvco within 2 % of the plan's and leaves R, C1 and C2 as they were.
+
 ## Phase-frequency detector
 
 **The reset delay was too long.** The first cut used L = 0.6 in the delay chain, which gave 812 ps of delay and a 1.05 ns minimum pulse at tt. Cause: a stage's delay grows roughly with the square of L, since drive and gate load both change. Fix: L = 0.25 in the first three stages, for 305 ps at tt, 395 ps at ss and 239 ps at ff.
@@ -47,3 +53,17 @@ Each note gives what broke, its cause and the fix. Runs are named by their comma
 **Codes were out of order at ss.** Code 16 ran 1.4 % faster than code 15. Cause: the floating plate of an off MIM is clamped near vss by its switch, so the upper bits add less than their weight when hot. Fix: bits 2 to 4 are 5 to 12 % larger, for steps of 1.2 to 5.4 % at every corner. A transmission gate on the top plate would be the cleaner fix.
 
 **The clock duty was 46 to 49 %.** Fix: the first tap-buffer NMOS went from 0.42 to 0.6 um, for 50.4 to 51.5 %.
+
+## Bias, charge pump and loop filter
+
+**The bias core sat at the wrong operating point.** The first cut used 4/4 PMOS devices, but pfet_01v8 has a threshold near 1 V at long L, so the diode needed 1.64 V and pushed the other branch into triode. Fix: 16/2 PMOS devices with about 1.2 V of gate drive.
+
+**Preset was too slow through a single-stage amplifier.** The amplifier had to supply the filter's current through its own transconductance, which left 75 mV of error and took 430 ns to reach 18 mV. Fix: the amplifier drives a follower onto vctrl.
+
+**An NMOS follower gave the amplifier an offset.** It put the dump node near 1.5 V and starved the amplifier's PMOS output stage, for a -13 to -18 mV offset. Fix: an LVT PMOS follower with its body on its source, for 2 mV or less.
+
+**The steering switches broke before they made.** The source's common node charged while both switches were off and then emptied into vctrl, about 28 fC a cycle. Fix: skewed drivers so that each pair makes before it breaks.
+
+**The dump node sagged under long one-sided pulses.** With 4 uA tails the amplifier gave only 16 uA, so a 2 ns error every cycle moved the dump node 0.5 V and the pump delivered 79 % of its charge. Fix: 8 uA tails, for 97 %.
+
+**The header fixes the mismatch seed.** The sign-off header's `.option seed=1` fixes the samples, and a later seed option does not change them. The mismatch samples in development ran from a copy of the header without that line. The cp bench must take its seed from the sign-off command.
