@@ -49,8 +49,10 @@ First review
      - At the slow corner R, C and the bias current all rise, so the loop gain
        reaches 1.39 to 1.53 times nominal and the margin falls to 53 to 55.5 deg.
      - medium, high at a steep lock point
-     - C1/C2 = 45, Icp = 130 uA, Kvco = 140 MHz/V, 4.3 MHz crossover with 65 deg at
-       tt. The pump current is trimmed per band (see the second review, case 1).
+     - C1/C2 = 45 and a 4.3 MHz crossover with 65 deg at tt. The ring measured
+       264 MHz/V near 1 GHz at tt rather than 140, so the pump runs at 70 uA
+       and keeps the plan's product of pump current and Kvco. The pump current
+       can be trimmed per band (see the second review, case 1).
      - The loop bench at every corner (rows ``lock_typical``, ``lock_corners``).
        The model bench (row ``phase_margin``) is not built yet (pending ``model``).
    * - DR-5
@@ -128,8 +130,8 @@ Second review
      - The divider bench runs phase_splitter, steering_divider and divider45 at
        0.5, 0.8, 1.05 and 1.6 GHz with both values of five, and requires exact
        counts. One transistor loop runs with N = 8.
-     - The divider bench at tt, ss and ff (row ``divider_counts``) and the
-       ``make loop8`` run.
+     - The divider bench at tt, ss and ff (row ``divider_counts``), and the
+       loop bench with N = 8 at tt (row ``lock_n8``).
    * - R2-3
      - Once the divider is drawn, its schematic loses its wire capacitors, so a
        loop that still includes the schematic runs with no wiring at all.

@@ -17,7 +17,30 @@ The loop is an integer-N charge-pump PLL. A tri-state PFD drives a current-steer
 
 ## Results
 
-RESULTS_TABLE
+Every figure here comes from the schematic, with junction areas and estimated wire loads but no extracted layout. Each was made by `signoff run signoff/pll.toml`, in the bench that the row names, at the corners of the sign-off (tt: 1.8 V and 27 °C; ss: 1.71 V, 125 °C, high R and C; ff: 1.89 V, -40 °C, low R and C).
+
+| figure | bench | limit | tt | ss | ff |
+|---|---|---|---|---|---|
+| loop locked from preset, 1.6 ns initial error | loop | 1 | 1 | 1 | 1 |
+| static phase error (ps) | loop | | 6.3 | -9.9 | -3.5 |
+| settling to ±50 ps (ns) | loop | | 395 | 245 | 315 |
+| reference spur at 100 MHz offset (dBc) | loop | -35 | -68.9 | -60.4 | -65.0 |
+| power of the whole core in lock (mW) | loop | 6 at tt | 3.26 | 2.99 | 3.57 |
+| band and lock voltage found open loop | loop | | 9, 0.947 V | 1, 0.941 V | 17, 0.929 V |
+| Kvco at the lock point (MHz/V) | loop | | 264 | 157 | 373 |
+| lowest frequency of the bands (GHz) | vco | 0.75 | 0.542 | 0.433 | 0.656 |
+| highest frequency of the bands (GHz) | vco | 1.05 | 1.433 | 1.087 | 1.816 |
+| smallest overlap of adjacent bands (%) | vco | 5 | 19.3 | 8.4 | 32.3 |
+| divider cases that miscount, of 8 | divider | 0 | 0 | 0 | 0 |
+| loop locked with N = 8 | loop8 | 1 | 1 | | |
+
+The ring's Kvco near 1 GHz is 264 MHz/V at tt, nearly twice the plan's 140 MHz/V, because each band must still tune 12 % in the slow corner's narrow window. The pump therefore runs at 70 µA rather than 130 µA, so that the product of pump current, filter resistor and Kvco is 1.02 times the plan's at tt, 0.74 times at ss and 1.25 times at ff (from the loop runs' Kvco, R of 15.0, 17.8 and 12.6 kΩ fitted from an AC sweep of loop_filter alone, and pump currents of 70.6, 72.2 and 73.0 µA from a DC run of bias and charge_pump at mid-rail, all on the schematic). The plan's phase-margin window spans 0.5 to 1.7 times.
+
+The rows of jitter, phase margin, loop bandwidth, lock time, model agreement, reference loss, holdover, bypass pulse, duty cycle, pump mismatch, the logic and its flow are not met yet, because their benches, the model and the logic are not built. Each stands in `signoff/pending` with its reason, and `signoff run` still runs and prints them. The stretch row for jitter gates nothing.
+
+![Lock transient at tt](doc/lock_transient.png)
+
+The plot shows vctrl and the reference-to-fb offset in the tt loop run above, drawn by `make plots` from that run's folder.
 
 ## Pins of the core
 
