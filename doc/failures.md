@@ -1,6 +1,6 @@
 # Design failures
 
-Each note gives what broke, its cause and the fix. Runs are named by their command.
+Each note gives what broke, its cause and the fix. The figures in these notes come from development runs of the schematic, in each block's own testbench or in `benches/loop.py` with the blocks named, at the corner given. None of them is a sign-off figure.
 
 ## Loop bench and integration
 
