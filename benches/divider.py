@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import read_wrdata, rising_edges  # noqa: E402
-import kit  # noqa: E402
+import environment  # noqa: E402
 
 FREQUENCIES_HZ = (0.5e9, 0.8e9, 1.05e9, 1.6e9)
 RATIOS = (("div4", 0, 4), ("div5", 1, 5))
@@ -112,20 +112,6 @@ def case_errors(t, v_in, v_half, v_out, vdd, frequency, divide, start, periods=C
 
 # Deck
 
-def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise SystemExit(f"divider bench: {', '.join(missing)} not set")
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not Path(os.environ[name]).is_file():
-            raise SystemExit(f"divider bench: {name} file not found: {os.environ[name]}")
-    run_dir = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    run_dir.mkdir(parents=True, exist_ok=True)
-    return (Path(os.environ["SIGNOFF_HEADER"]).resolve(), Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
-            run_dir, os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]))
-
-
 def deck(header, netlist, extra, vdd):
     """Deck that runs one transient per case and writes the input, the divide-by-2 and fb."""
     lines = [
@@ -179,7 +165,7 @@ def run(header, netlist, run_dir, corner, vdd):
     for index in range(len(all_cases)):
         (run_dir / f"case{index}.txt").unlink(missing_ok=True)
     deck_path = run_dir / "divider.spice"
-    deck_path.write_text(deck(header, netlist, kit.kit_cells(KIT_CELLS, header, netlist, run_dir), vdd))
+    deck_path.write_text(deck(header, netlist, environment.kit_cells(KIT_CELLS, header, netlist, run_dir), vdd))
     log_path = run_dir / "divider.log"
     results = {}
     with log_path.open("w") as log:
@@ -209,7 +195,7 @@ def run(header, netlist, run_dir, corner, vdd):
 
 
 def main():
-    header, netlist, run_dir, corner, vdd = environment()
+    header, netlist, run_dir, corner, vdd = environment.signoff_environment("divider")
     started = time.time()
     results = run(header, netlist, run_dir, corner, vdd)
 

@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import kit  # noqa: E402
+import environment  # noqa: E402
 import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -113,7 +113,7 @@ def deck(setup, title, code, vctrl, stop, ref=None, release=None, save=()):
              f".include {setup.header}",
              f".include {setup.netlist}",
              f".include {setup.core}",
-             kit.kit_cells(KIT_CELLS, setup.header, setup.netlist, setup.folder),
+             environment.kit_cells(KIT_CELLS, setup.header, setup.netlist, setup.folder),
              ".options method=trap",
              f"vip vdd 0 {vdd}",
              f"vbench vbench 0 {vdd}"]

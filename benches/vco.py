@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import average_power, read_wrdata, rising_edges  # noqa: E402
-import kit  # noqa: E402
+import environment  # noqa: E402
 
 KIT_CELLS = ("sky130_fd_sc_hd__buf_2",)
 CODES = 32
@@ -140,20 +140,6 @@ def _per_code(name, values, minimum=1):
 
 # Deck
 
-def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise SystemExit(f"vco bench: {', '.join(missing)} not set")
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not Path(os.environ[name]).is_file():
-            raise SystemExit(f"vco bench: {name} file not found: {os.environ[name]}")
-    run_dir = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    run_dir.mkdir(parents=True, exist_ok=True)
-    return (Path(os.environ["SIGNOFF_HEADER"]).resolve(), Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
-            run_dir, os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]))
-
-
 def window(corner, vdd):
     high = SS_WINDOW_HIGH if corner == "ss" else vdd - WINDOW_MARGIN
     return WINDOW_LOW, high
@@ -170,7 +156,7 @@ def deck(header, netlist, vdd, points):
         "* VCO bench",
         f".include {header}",
         f".include {netlist}",
-        kit.kit_cells(KIT_CELLS, header, netlist, Path(os.environ["SIGNOFF_DIR"]).resolve()),
+        environment.kit_cells(KIT_CELLS, header, netlist, Path(os.environ["SIGNOFF_DIR"]).resolve()),
         ".options method=trap",
         "",
         "* supplies, the bench supply feeds drivers and loads",
@@ -289,7 +275,7 @@ def run_points(header, netlist, run_dir, vdd, points, name, on_point):
 
 
 def main():
-    header, netlist, run_dir, corner, vdd = environment()
+    header, netlist, run_dir, corner, vdd = environment.signoff_environment("vco")
     low, high = window(corner, vdd)
     started = time.time()
 

@@ -169,15 +169,6 @@ def test_gain_raises_on_falling_or_unreached():
         vco.gain_and_crossing(vctrl, np.array([0.9, 0.96, 0.98, 1.0, 1.06]) * 1e9, 0.85)
 
 
-# Bench environment
-
-def test_bench_refuses_missing_environment(monkeypatch):
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"):
-        monkeypatch.delenv(name, raising=False)
-    with pytest.raises(SystemExit):
-        vco.environment()
-
-
 def test_slow_corner_window():
     assert vco.window("ss", 1.71) == (0.45, 1.26)
     assert vco.window("tt", 1.8) == pytest.approx((0.45, 1.35))

@@ -1,4 +1,4 @@
-"""Kit standard cells that a bench uses around the cells under test."""
+"""What a command bench gets from the sign-off command, and the kit cells around its cells."""
 import os
 import re
 from pathlib import Path
@@ -34,3 +34,18 @@ def kit_cells(cells, header, netlist, folder):
     path = Path(folder) / "kit_cells.spice"
     path.write_text("\n".join(blocks) + "\n")
     return f".include {path}"
+
+
+def signoff_environment(bench):
+    """Header, netlist, run folder, corner and supply that the sign-off command sets."""
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"{bench} bench: {', '.join(missing)} not set")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(os.environ[name]).is_file():
+            raise SystemExit(f"{bench} bench: {name} file not found: {os.environ[name]}")
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    return (Path(os.environ["SIGNOFF_HEADER"]).resolve(), Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
+            folder, os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]))
