@@ -50,9 +50,10 @@ First review
        reaches 1.39 to 1.53 times nominal and the margin falls to 53 to 55.5 deg.
      - medium, high at a steep lock point
      - C1/C2 = 45 and a 4.3 MHz crossover with 65 deg at tt. The ring measured
-       264 MHz/V near 1 GHz at tt rather than 140, so the pump runs at 70 uA
-       and keeps the plan's product of pump current and Kvco. The pump current
-       can be trimmed per band (see the second review, case 1).
+       264 MHz/V near 1 GHz at tt in the loop bench on the schematic, rather
+       than 140, so the pump runs at 70 uA and keeps the plan's product of
+       pump current and Kvco. The pump current can be trimmed per band (see
+       the second review, case 1).
      - The loop bench at every corner (rows ``lock_typical``, ``lock_corners``).
        The model bench (row ``phase_margin``) is not built yet (pending ``model``).
    * - DR-5
