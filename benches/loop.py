@@ -63,10 +63,8 @@ class Setup:
         self.settle = arguments.settle
 
         if "SIGNOFF_HEADER" in os.environ:
-            self.header = Path(os.environ["SIGNOFF_HEADER"])
-            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
-            self.folder = Path(os.environ["SIGNOFF_DIR"])
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.header, self.netlist, self.folder, _, self.vdd = \
+                environment.signoff_environment("loop")
         else:
             self.header = ROOT / "build" / "headers" / f"{self.corner}.spice"
             self.folder = ROOT / "build" / "loop" / f"{self.corner}-n{self.ratio}{arguments.tag}"
@@ -78,6 +76,7 @@ class Setup:
         self.core = self._write_core()
         if self.netlist is None:
             self.netlist = self._write_netlist()
+        self.kit = environment.kit_cells(KIT_CELLS, self.header, self.netlist, self.folder)
 
     def _write_core(self):
         text = (ROOT / "circuits" / "pll_core.spice").read_text()
@@ -85,6 +84,8 @@ class Setup:
             text, count = re.subn(rf"^(x\w+ .*) {name}$", rf"\1 {name}_behav", text, flags=re.M)
             if count != 1:
                 raise SystemExit(f"loop: {name} is instantiated {count} times in pll_core")
+        if self.behavioural:
+            text = f".include {ROOT / 'benches' / 'behavioural.spice'}\n" + text
         path = self.folder / "pll_core.spice"
         path.write_text(text)
         return path
@@ -92,8 +93,6 @@ class Setup:
     def _write_netlist(self):
         parts = [(ROOT / "circuits" / f"{name}.spice").read_text()
                  for name in CELLS if name not in self.behavioural]
-        if self.behavioural:
-            parts.append((ROOT / "benches" / "behavioural.spice").read_text())
         path = self.folder / "cells.spice"
         path.write_text("\n".join(parts))
         return path
@@ -113,7 +112,7 @@ def deck(setup, title, code, vctrl, stop, ref=None, release=None, save=()):
              f".include {setup.header}",
              f".include {setup.netlist}",
              f".include {setup.core}",
-             environment.kit_cells(KIT_CELLS, setup.header, setup.netlist, setup.folder),
+             setup.kit,
              ".options method=trap",
              f"vip vdd 0 {vdd}",
              f"vbench vbench 0 {vdd}"]
@@ -238,7 +237,7 @@ def main():
 
     # Find the band and the lock voltage open loop
     code, seen = search_band(setup)
-    vlock, f_open, kvco = search_voltage(setup, code, seen[code])
+    vlock, _, kvco = search_voltage(setup, code, seen[code])
     log(f"loop: band {code}, lock voltage {vlock:.4f} V, Kvco {kvco / 1e6:.0f} MHz/V")
 
     # Find the divided clock's phase with the pump held
