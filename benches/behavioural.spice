@@ -35,7 +35,7 @@ c2 vctrl vss 0.36p
 
 * Ring oscillator
 * f = f_mid(code) + kvco*(vctrl - vdd/2); f_mid falls by 2.6 % a code from 1.4 GHz.
-.subckt vco_behav vctrl band0 band1 band2 band3 band4 ibias enable clk vdd vss
+.subckt vco_behav vctrl band0 band1 band2 band3 band4 ibias enable preset clk vdd vss
 .param kvco=140e6
 bcode code vss v = (v(band0) > 0.9 ? 1 : 0) + 2*(v(band1) > 0.9 ? 1 : 0)
 + + 4*(v(band2) > 0.9 ? 1 : 0) + 8*(v(band3) > 0.9 ? 1 : 0) + 16*(v(band4) > 0.9 ? 1 : 0)

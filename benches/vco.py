@@ -180,9 +180,11 @@ def deck(header, netlist, vdd, points):
         lines.append(f"Vband{bit} band{bit}_in 0 0")
         lines.append(f"Xbufb{bit} band{bit}_in vss vss vddx vddx band{bit} sky130_fd_sc_hd__buf_2")
     lines += [
+        "Vpreset preset_in 0 0",
+        "Xbufpreset preset_in vss vss vddx vddx preset sky130_fd_sc_hd__buf_2",
         "Vvctrl vctrl 0 0.9",
         "",
-        "Xvco vctrl band0 band1 band2 band3 band4 ibias_vco en clk vdd vss vco",
+        "Xvco vctrl band0 band1 band2 band3 band4 ibias_vco en preset clk vdd vss vco",
         "",
         "* clk loads, on the bench supply",
         "Xsplit clk split_p split_n vddx vss phase_splitter",

@@ -7,7 +7,7 @@ xbias enable ibias_pump ibias_vco vmid vdd vss bias
 xpfd ref fb up up_b down down_b vdd vss pfd
 xcp up up_b down down_b hold preset trim0 trim1 ibias_pump vmid vctrl vdd vss charge_pump
 xlf vctrl vss loop_filter
-xvco vctrl band0 band1 band2 band3 band4 ibias_vco enable clk vdd vss vco
+xvco vctrl band0 band1 band2 band3 band4 ibias_vco enable preset clk vdd vss vco
 
 * Feedback divider, N = 2 x (4 or 5)
 xsplit clk clk_p clk_n vdd vss phase_splitter

@@ -1,5 +1,5 @@
 * Current-starved ring oscillator
-.subckt vco vctrl band0 band1 band2 band3 band4 ibias enable clk vdd vss
+.subckt vco vctrl band0 band1 band2 band3 band4 ibias enable preset clk vdd vss
 
 * enable inverter
 Xpen en_b enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -108,6 +108,7 @@ Xnb2d2 d2b d2a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 
 * wire loads
 cwenable enable vss 1f
+cwpreset preset vss 1f
 cwenb en_b vss 2f
 cwibias ibias vss 2f
 cwfl fl vss 0.5f
