@@ -95,6 +95,15 @@ class CornerParameters:
         self.window_v = tuple(self.window_v)
         if len(self.icp_a) != 4 or len(self.trim_table) != 32:
             raise ValueError("need four pump currents and 32 trim table entries")
+        if not all(isinstance(value, (int, float)) and math.isfinite(value) and value > 0
+                   for value in self.icp_a):
+            raise ValueError(f"pump currents must be positive numbers, got {self.icp_a!r}")
+        if any(code not in (0, 1, 2, 3) for code in self.trim_table):
+            raise ValueError("trim table entries must be codes 0 to 3")
+        if (len(self.window_v) != 2
+                or not all(isinstance(v, (int, float)) and math.isfinite(v) for v in self.window_v)
+                or not 0 < self.window_v[0] < self.window_v[1] < self.vdd):
+            raise ValueError(f"window must be two voltages inside the supply, got {self.window_v!r}")
         for name in ("vdd", "r_ohm", "c1_f", "c2_f", "pfd_reset_s", "divider_delay_s"):
             value = getattr(self, name)
             if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
