@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Divider chain counts over the band-search frequencies at one corner."""
+"""Divider chain counts over the band-search frequencies and the ring's top frequency at one corner."""
 
 import os
 import re
@@ -24,6 +24,9 @@ COUNT_PERIODS = 3
 STEPS_PER_CYCLE = 50
 PERIOD_TOLERANCE = 0.01
 KIT_CELLS = ("sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__dfrtp_1")
+RING_SETTLE = 10e-9
+RING_FLOOR_HZ = 0.9e9
+RING_CEILING_HZ = 2.5e9
 
 
 # Cases
@@ -36,6 +39,28 @@ def case_name(frequency, label):
 def cases():
     return [(case_name(frequency, label), frequency, five, divide)
             for frequency in FREQUENCIES_HZ for label, five, divide in RATIOS]
+
+
+def top_cases():
+    """Cases driven by the ring itself at code 0 with vctrl at vdd."""
+    return [(f"top_{label}", five, divide) for label, five, divide in RATIOS]
+
+
+def ring_stop(divide):
+    """Run length that holds the count window down to RING_FLOOR_HZ."""
+    return t_stop(RING_FLOOR_HZ, divide) - T_DELAY + RING_SETTLE
+
+
+def ring_frequency(t, v_clk, vdd, start, stop):
+    """Mean frequency of the ring's clk over its rising edges in [start, stop)."""
+    edges = rising_edges(t, v_clk, 0.5 * vdd)
+    inside = edges[(edges >= start) & (edges < stop)]
+    if inside.size < 3:
+        raise ValueError(f"ring shows {inside.size} rising edges between {start:g} and {stop:g} s")
+    periods = np.diff(inside)
+    if np.max(periods) > 1.2 * np.median(periods) or np.min(periods) < 0.8 * np.median(periods):
+        raise ValueError("ring period moves by more than 20 % inside the count window")
+    return (inside.size - 1) / (inside[-1] - inside[0])
 
 
 def output_period(frequency, divide):
@@ -160,6 +185,109 @@ def deck(header, netlist, extra, vdd):
     return "\n".join(lines)
 
 
+def ring_deck(header, netlist, extra, vdd):
+    """Deck in which the ring at its top frequency drives the chain, one transient per ratio.
+
+    The ring, its bias and its clk loads are those of the core. The step is
+    fixed by RING_CEILING_HZ because the frequency is known only afterwards.
+    """
+    step = 1 / (STEPS_PER_CYCLE * RING_CEILING_HZ)
+    lines = [
+        "* Divider chain driven by the ring at its top frequency",
+        f".include {header}",
+        f".include {netlist}",
+        extra,
+        ".options method=trap",
+        "",
+        "* supplies, the bench supply feeds drivers and loads",
+        "Vvdd vdd 0 {vdd}",
+        "Vbench vddx 0 {vdd}",
+        "Vvss vss 0 0",
+        "",
+        "* controls through kit buffers, code 0, preset low",
+        "Venable en_in 0 {vdd}",
+        "Xbufen en_in vss vss vddx vddx en sky130_fd_sc_hd__buf_2",
+        "Vlow low_in 0 0",
+        "Xbuflow low_in vss vss vddx vddx low sky130_fd_sc_hd__buf_2",
+        "Vfive five_in 0 0",
+        "Xbuffive five_in vss vss vddx vddx five sky130_fd_sc_hd__buf_2",
+        "",
+        "* bias with a pump-side diode, ring at code 0 with vctrl at vdd",
+        "Xbias en ibias_pump ibias_vco vmid vdd vss bias",
+        "Xpumpload ibias_pump ibias_pump vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 "
+        "ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "Vvctrl vctrl 0 {vdd}",
+        "Xvco vctrl low low low low low ibias_vco en low clk vdd vss vco",
+        "",
+        "* the core's clk loads, the chain and the clock mux",
+        "Xsplit clk clk_p clk_n vdd vss phase_splitter",
+        "Xsteer clk_p clk_n half vdd vss steering_divider",
+        "Xdiv half five fb vdd vss divider45",
+        "Xmux clk vss vss vss en vddx mux_out vdd vss clock_mux",
+        "",
+        "* fb loads as in the loop, the PFD flip-flop clock and a buffer",
+        "Xpfdff fb vddx vddx vss vss vddx vddx pfd_q sky130_fd_sc_hd__dfrtp_1",
+        "Xfbbuf fb vss vss vddx vddx fb_buf sky130_fd_sc_hd__buf_2",
+        "",
+        "* kick the ring off its balanced operating point",
+        ".ic v(xvco.o1)=0",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+    ]
+    for index, (name, five, divide) in enumerate(top_cases()):
+        lines += [
+            f"alter vfive dc = {vdd * five:g}",
+            f"tran {step / 5:.4g} {ring_stop(divide):.6g} 0 {step:.4g}",
+            f"wrdata top{index}.txt v(clk) v(half) v(fb)",
+            f"echo top {index} done",
+            "destroy all",
+        ]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run_ring(header, netlist, run_dir, corner, vdd):
+    all_cases = top_cases()
+    for index in range(len(all_cases)):
+        (run_dir / f"top{index}.txt").unlink(missing_ok=True)
+    deck_path = run_dir / "divider_top.spice"
+    deck_path.write_text(ring_deck(header, netlist, environment.kit_cells(KIT_CELLS, header, netlist, run_dir),
+                                   vdd))
+    log_path = run_dir / "divider_top.log"
+    results, frequencies = {}, []
+    with log_path.open("w") as log:
+        process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=run_dir, text=True,
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        for line in process.stdout:
+            log.write(line)
+            words = line.split()
+            if len(words) == 3 and words[0] == "top" and words[2] == "done":
+                index = int(words[1])
+                name, five, divide = all_cases[index]
+                data = read_wrdata(run_dir / f"top{index}.txt", single_scale=True)
+                if data.shape[1] != 4:
+                    raise ValueError(f"top{index}.txt has {data.shape[1]} columns, expected 4")
+                start = RING_SETTLE
+                frequency = ring_frequency(data[:, 0], data[:, 1], vdd, start, data[-1, 0])
+                if frequency > RING_CEILING_HZ:
+                    raise ValueError(f"ring runs at {frequency:g} Hz, above the step's {RING_CEILING_HZ:g} Hz")
+                half_error, out_error = case_errors(
+                    data[:, 0], data[:, 1], data[:, 2], data[:, 3], vdd, frequency, divide,
+                    start + output_period(frequency, divide))
+                results[name] = (half_error, out_error)
+                frequencies.append(frequency)
+                print(f"divider {corner}: {name} at {frequency / 1e9:.4f} GHz  divide-by-2 error "
+                      f"{half_error}, chain error {out_error}", file=sys.stderr, flush=True)
+        status = process.wait()
+    if status != 0:
+        raise RuntimeError(f"ngspice exited with {status}, see {log_path}")
+    if len(results) != len(all_cases):
+        raise RuntimeError(f"ngspice finished {len(results)} of {len(all_cases)} ring cases, see {log_path}")
+    return results, min(frequencies)
+
+
 def run(header, netlist, run_dir, corner, vdd):
     all_cases = cases()
     for index in range(len(all_cases)):
@@ -198,10 +326,13 @@ def main():
     header, netlist, run_dir, corner, vdd = environment.signoff_environment("divider")
     started = time.time()
     results = run(header, netlist, run_dir, corner, vdd)
+    top_results, f_top = run_ring(header, netlist, run_dir, corner, vdd)
+    results.update(top_results)
 
     # Figures
     errors = {name: half + out for name, (half, out) in results.items()}
     print(f"count_errors = {sum(1 for value in errors.values() if value)}")
+    print(f"f_top_ghz = {f_top / 1e9:.6g}")
     for name, value in errors.items():
         print(f"count_{name} = {value}")
     print(f"run_time_s = {time.time() - started:.1f}")

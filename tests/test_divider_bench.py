@@ -115,3 +115,51 @@ def test_unparsed_wrdata_line_raises(tmp_path):
     path.write_text("0 0 0 0\n1e-12 0.1 0.1 garbled\n")
     with pytest.raises(ValueError):
         divider.read_wrdata(path, single_scale=True)
+
+
+# Ring-driven cases
+
+def test_top_cases_cover_both_ratios():
+    names = [name for name, *_ in divider.top_cases()]
+    assert names == ["top_div4", "top_div5"]
+    assert [divide for *_, divide in divider.top_cases()] == [4, 5]
+
+
+@pytest.mark.parametrize("divide", [4, 5])
+def test_ring_run_holds_the_window_at_the_floor(divide):
+    frequency = divider.RING_FLOOR_HZ
+    start = divider.RING_SETTLE + divider.output_period(frequency, divide)
+    needed = start + (divider.COUNT_PERIODS + 1.5) * divider.output_period(frequency, divide)
+    assert divider.ring_stop(divide) >= needed
+
+
+@pytest.mark.parametrize("frequency", [1.1e9, 1.88e9])
+def test_ring_frequency_of_a_clock(frequency):
+    t = np.arange(0, 60e-9, 2e-12)
+    v = square(t, 1 / frequency, 0.1e-9, duty=0.45)
+    print(f"ring clock at {frequency / 1e9:g} GHz")
+    assert divider.ring_frequency(t, v, VDD, 10e-9, 60e-9) == pytest.approx(frequency, rel=2e-3)
+
+
+def test_ring_driven_case_counts_at_the_measured_frequency():
+    frequency = 1.88e9
+    t, v_in, v_half, v_out = chain(frequency, 5)
+    measured = divider.ring_frequency(t, v_in, VDD, divider.T_DELAY, t[-1])
+    start = divider.t_start(frequency, 5)
+    assert divider.case_errors(t, v_in, v_half, v_out, VDD, measured, 5, start) == (0, 0)
+    assert divider.case_errors(t, v_in, v_half, square(t, 5 / frequency, divider.T_DELAY), VDD,
+                               measured, 5, start)[1] == divider.COUNT_PERIODS
+
+
+def test_stopped_ring_raises():
+    t = np.arange(0, 60e-9, 2e-12)
+    with pytest.raises(ValueError):
+        divider.ring_frequency(t, np.zeros_like(t), VDD, 10e-9, 60e-9)
+
+
+def test_ring_that_skips_a_cycle_raises():
+    t = np.arange(0, 60e-9, 2e-12)
+    v = square(t, 0.5e-9, 0.1e-9)
+    v[(t > 30e-9) & (t < 31e-9)] = 0.0
+    with pytest.raises(ValueError):
+        divider.ring_frequency(t, v, VDD, 10e-9, 60e-9)
