@@ -4,7 +4,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv loop loop8 vco divider tables plots test check clean
+.PHONY: all venv loop loop8 vco vco-wires divider bias logic model compare trim-table tables plots test check clean
 
 all: check
 
@@ -28,6 +28,26 @@ vco: venv
 
 divider: venv
 	signoff sim signoff/pll.toml divider --corner tt
+
+# Bias start-up at the crossings of temperature and supply
+bias: venv
+	signoff sim signoff/pll.toml bias --corner tt
+
+# Logic bench around the behavioural loop, and the reset test
+logic: venv
+	signoff sim signoff/pll.toml logic --corner tt
+
+# Block characterisation and the model at the typical corner
+model: venv
+	signoff sim signoff/pll.toml model --corner tt
+
+# The model against the transistor loop on a phase step
+compare: venv
+	signoff sim signoff/pll.toml compare --corner tt
+
+# Pump trim table from the model runs of the three corners
+trim-table: venv
+	$(PYTHON) -m model.trim_table build/signoff/pll.sim.model/spec/model/*/params.json --output rtl/pump_trim.svh
 
 # Sizing tables at the typical corner
 tables: venv
