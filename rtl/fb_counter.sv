@@ -1,0 +1,53 @@
+// Divided clock counters
+`timescale 1ns/1ps
+
+module fb_counter #(
+  parameter int EDGE_WIDTH = 10,
+  parameter int PUMP_WIDTH = 4
+) (
+  input  logic                  fb_clk,
+  input  logic                  rst_n,
+  input  logic                  up,
+  input  logic                  down,
+  output logic [EDGE_WIDTH-1:0] edges_gray,
+  output logic [PUMP_WIDTH-1:0] pumps_gray
+);
+
+  logic [EDGE_WIDTH-1:0] edges;
+  logic [EDGE_WIDTH-1:0] edges_next;
+  logic [PUMP_WIDTH-1:0] pumps;
+  logic [PUMP_WIDTH-1:0] pumps_next;
+  logic                  pump_high;
+
+  assign edges_next = edges + 1'b1;
+  assign pumps_next = pumps + 1'b1;
+
+  // Count rising edges
+  always_ff @(posedge fb_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      edges      <= '0;
+      edges_gray <= '0;
+    end else begin
+      edges      <= edges_next;
+      edges_gray <= edges_next ^ (edges_next >> 1);
+    end
+  end
+
+  // Count pump requests seen at falling edges
+  // The sample flop resolves a request that moves at the falling edge before
+  // the count uses it, one divided period later.
+  always_ff @(negedge fb_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      pump_high  <= 1'b0;
+      pumps      <= '0;
+      pumps_gray <= '0;
+    end else begin
+      pump_high <= up | down;
+      if (pump_high) begin
+        pumps      <= pumps_next;
+        pumps_gray <= pumps_next ^ (pumps_next >> 1);
+      end
+    end
+  end
+
+endmodule

@@ -1,0 +1,239 @@
+// PLL control logic
+`timescale 1ns/1ps
+
+module pll_control #(
+  parameter int WAIT_CYCLES        = 32,
+  parameter int SETTLE_CYCLES      = 8,
+  parameter int BYPASS_ENABLE_HOLD = 4
+) (
+  input  logic       ref_clk,
+  input  logic       fb_clk,
+  input  logic       pclk,
+  input  logic       rst_n,
+
+  input  logic       psel,
+  input  logic       penable,
+  input  logic       pwrite,
+  input  logic [3:0] paddr,
+  input  logic [7:0] pwdata,
+  output logic [7:0] prdata,
+  output logic       pready,
+
+  input  logic       up,
+  input  logic       down,
+
+  output logic [4:0] band,
+  output logic       five,
+  output logic       hold,
+  output logic       preset,
+  output logic       bypass,
+  output logic       enable,
+  output logic [1:0] trim,
+  output logic       ref_lost,
+  output logic       locked,
+  output logic       cal_fail
+);
+
+  localparam int COUNT_WIDTH = 10;
+  localparam int PUMP_WIDTH  = 4;
+
+  logic                   ref_rst_n;
+  logic                   fb_rst_n;
+  logic                   pclk_rst_n;
+  logic                   config_toggle;
+  logic [14:0]            config_pclk;
+  logic [14:0]            config_ref;
+  logic                   cfg_enable;
+  logic                   cfg_five;
+  logic                   cfg_bypass;
+  logic [4:0]             cfg_band_value;
+  logic                   cfg_band_override;
+  logic [1:0]             cfg_window;
+  logic                   cfg_trim_override;
+  logic [1:0]             cfg_trim_value;
+  logic                   cfg_restart_toggle;
+  logic [COUNT_WIDTH-1:0] edges_gray;
+  logic [PUMP_WIDTH-1:0]  pumps_gray;
+  logic [COUNT_WIDTH-1:0] fb_total;
+  logic [PUMP_WIDTH-1:0]  pump_total;
+  logic                   search_start;
+  logic [4:0]             search_code;
+  logic                   search_done;
+  logic [4:0]             search_chosen;
+  logic                   track;
+  logic                   lost;
+  logic                   timeout;
+  logic                   sequencer_hold;
+  logic                   monitor_hold;
+  logic                   ref_lost_ref;
+  logic                   searching;
+  logic [4:0]             code;
+  logic                   code_toggle;
+  logic [4:0]             code_pclk;
+  logic                   locked_pclk;
+  logic                   ref_lost_pclk;
+  logic                   cal_fail_pclk;
+  logic                   searching_pclk;
+
+  // Synchronise reset into each domain
+  reset_sync ref_reset (.clk(ref_clk), .rst_n(rst_n), .rst_n_sync(ref_rst_n));
+  reset_sync fb_reset (.clk(fb_clk), .rst_n(rst_n), .rst_n_sync(fb_rst_n));
+  reset_sync pclk_reset (.clk(pclk), .rst_n(rst_n), .rst_n_sync(pclk_rst_n));
+
+  // Registers
+  pll_registers registers (
+    .pclk         (pclk),
+    .rst_n        (pclk_rst_n),
+    .psel         (psel),
+    .penable      (penable),
+    .pwrite       (pwrite),
+    .paddr        (paddr),
+    .pwdata       (pwdata),
+    .prdata       (prdata),
+    .pready       (pready),
+    .config_toggle(config_toggle),
+    .config_bus   (config_pclk),
+    .locked       (locked_pclk),
+    .ref_lost     (ref_lost_pclk),
+    .cal_fail     (cal_fail_pclk),
+    .searching    (searching_pclk),
+    .code         (code_pclk)
+  );
+
+  // Carry the controls into the reference domain
+  bus_capture #(
+    .WIDTH      (15),
+    .RESET_VALUE(15'b000_0000_0000_0011)
+  ) config_capture (
+    .clk   (ref_clk),
+    .rst_n (ref_rst_n),
+    .toggle(config_toggle),
+    .data  (config_pclk),
+    .q     (config_ref)
+  );
+
+  assign {cfg_restart_toggle, cfg_trim_value, cfg_trim_override, cfg_window,
+          cfg_band_override, cfg_band_value, cfg_bypass, cfg_five, cfg_enable} = config_ref;
+
+  // Count divided edges and pump requests
+  fb_counter #(
+    .EDGE_WIDTH(COUNT_WIDTH),
+    .PUMP_WIDTH(PUMP_WIDTH)
+  ) counter (
+    .fb_clk    (fb_clk),
+    .rst_n     (fb_rst_n),
+    .up        (up),
+    .down      (down),
+    .edges_gray(edges_gray),
+    .pumps_gray(pumps_gray)
+  );
+
+  gray_sync #(.WIDTH(COUNT_WIDTH)) edges_sync (
+    .clk  (ref_clk),
+    .rst_n(ref_rst_n),
+    .gray (edges_gray),
+    .count(fb_total)
+  );
+
+  gray_sync #(.WIDTH(PUMP_WIDTH)) pumps_sync (
+    .clk  (ref_clk),
+    .rst_n(ref_rst_n),
+    .gray (pumps_gray),
+    .count(pump_total)
+  );
+
+  // Search, lock detection and sequencing
+  band_search #(
+    .SETTLE_CYCLES(SETTLE_CYCLES),
+    .COUNT_CYCLES (64),
+    .COUNT_WIDTH  (COUNT_WIDTH)
+  ) search (
+    .clk         (ref_clk),
+    .rst_n       (ref_rst_n),
+    .start       (search_start),
+    .fb_total    (fb_total),
+    .code        (search_code),
+    .done        (search_done),
+    .chosen      (search_chosen)
+  );
+
+  lock_detect #(
+    .COUNT_WIDTH(COUNT_WIDTH),
+    .PUMP_WIDTH (PUMP_WIDTH)
+  ) detect (
+    .clk          (ref_clk),
+    .rst_n        (ref_rst_n),
+    .run          (track),
+    .window_select(cfg_window),
+    .fb_total     (fb_total),
+    .pump_total   (pump_total),
+    .locked       (locked),
+    .lost         (lost),
+    .timeout      (timeout)
+  );
+
+  sync_bit ref_lost_sync (.clk(ref_clk), .rst_n(ref_rst_n), .d(ref_lost), .q(ref_lost_ref));
+
+  sequencer #(
+    .WAIT_CYCLES       (WAIT_CYCLES),
+    .BYPASS_ENABLE_HOLD(BYPASS_ENABLE_HOLD)
+  ) control (
+    .clk           (ref_clk),
+    .rst_n         (ref_rst_n),
+    .enable        (cfg_enable),
+    .five          (cfg_five),
+    .bypass        (cfg_bypass),
+    .restart_toggle(cfg_restart_toggle),
+    .band_override (cfg_band_override),
+    .band_value    (cfg_band_value),
+    .trim_override (cfg_trim_override),
+    .trim_value    (cfg_trim_value),
+    .ref_lost      (ref_lost_ref),
+    .search_start  (search_start),
+    .search_code   (search_code),
+    .search_done   (search_done),
+    .search_chosen (search_chosen),
+    .track         (track),
+    .lost          (lost),
+    .timeout       (timeout),
+    .enable_o      (enable),
+    .five_o        (five),
+    .bypass_o      (bypass),
+    .preset        (preset),
+    .hold          (sequencer_hold),
+    .band          (band),
+    .trim          (trim),
+    .cal_fail      (cal_fail),
+    .searching     (searching),
+    .code          (code),
+    .code_toggle   (code_toggle)
+  );
+
+  // Watch the reference once locked
+  ref_monitor monitor (
+    .ref_clk  (ref_clk),
+    .ref_rst_n(ref_rst_n),
+    .fb_clk   (fb_clk),
+    .fb_rst_n (fb_rst_n),
+    .arm      (locked),
+    .hold     (monitor_hold),
+    .ref_lost (ref_lost)
+  );
+
+  assign hold = sequencer_hold | monitor_hold;
+
+  // Return the status to pclk
+  sync_bit locked_sync (.clk(pclk), .rst_n(pclk_rst_n), .d(locked), .q(locked_pclk));
+  sync_bit ref_lost_status (.clk(pclk), .rst_n(pclk_rst_n), .d(ref_lost), .q(ref_lost_pclk));
+  sync_bit cal_fail_sync (.clk(pclk), .rst_n(pclk_rst_n), .d(cal_fail), .q(cal_fail_pclk));
+  sync_bit searching_sync (.clk(pclk), .rst_n(pclk_rst_n), .d(searching), .q(searching_pclk));
+
+  bus_capture #(.WIDTH(5)) code_capture (
+    .clk   (pclk),
+    .rst_n (pclk_rst_n),
+    .toggle(code_toggle),
+    .data  (code),
+    .q     (code_pclk)
+  );
+
+endmodule

@@ -1,0 +1,103 @@
+# PLL control logic
+
+`pll_control` starts the PLL, chooses its oscillator band, declares lock, watches the reference and holds the registers. It runs on three clocks: the reference (`ref_clk`), the divided clock from the core (`fb_clk`) and the register clock (`pclk`, 50 MHz). Reset (`rst_n`) is asynchronous and active low, and each clock domain releases it through its own two-flop synchroniser. The core's `reset_b` pin takes the same reset and is not driven by the logic.
+
+| module | clock | function |
+|---|---|---|
+| `pll_control` | | top level and clock-domain crossings |
+| `sequencer` | ref | start-up wait, restarts, cal_fail, bypass and enable order, band and trim pins |
+| `band_search` | ref | binary search of the band with the final neighbour comparison |
+| `lock_detect` | ref | lock windows, loss of lock and the four-window limit |
+| `ref_monitor` | fb | hold and `ref_lost` on a missing reference |
+| `fb_counter` | fb | Gray counts of divided edges and of pump requests |
+| `gray_sync`, `bus_capture`, `sync_bit`, `reset_sync` | any | synchronisers |
+| `pll_registers` | pclk | APB3 registers |
+
+`pump_trim.svh` holds the pump trim of each band as one function with a line a band. The model reads the same file, so keep its form.
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| `ref_clk` | in | 100 MHz reference |
+| `fb_clk` | in | divided clock (the core's `fb_o`) |
+| `up`, `down` | in | pump requests (the core's `up_o`, `down_o`) |
+| `pclk`, `psel`, `penable`, `pwrite`, `paddr[3:0]`, `pwdata[7:0]` | in | APB3 register port |
+| `prdata[7:0]`, `pready` | out | APB3 read data, and ready (always high) |
+| `band[4:0]` | out | oscillator band, a higher code runs slower |
+| `five` | out | divide by 5 (N = 10) when high, by 4 (N = 8) when low |
+| `hold`, `preset` | out | pump hold, and preset of vctrl to vdd/2 |
+| `bypass`, `enable` | out | bypass select of the clock mux, and bias and ring enable |
+| `trim[1:0]` | out | pump current trim |
+| `ref_lost` | out | reference lost, straight from its fb-domain flop |
+| `locked`, `cal_fail` | out | lock declared, and calibration failed |
+
+Every output comes from a flop except `pready`, which is tied high, and `hold`, which is the OR of the sequencer's flop and the monitor's flop.
+
+## Registers
+
+| address | name | bits | reset |
+|---|---|---|---|
+| 0x0 | CTRL | 0 enable, 1 five, 2 bypass, 3 restart (write only, reads 0) | 0x03 |
+| 0x1 | BAND | 4:0 band value, 7 override enable | 0x00 |
+| 0x2 | LOCK | 1:0 lock window (0: 64, 1: 32, 2: 16 reference cycles, 3: 64), 2 trim override enable, 4:3 trim value | 0x00 |
+| 0x3 | STATUS | 0 locked, 1 ref_lost, 2 cal_fail, 3 searching (read only) | |
+| 0x4 | CODE | 4:0 band in use, the search's choice or the override (read only) | 0x00 |
+
+The register block answers from the third `pclk` edge after reset is released. Read data is registered in the setup phase, so `prdata` is valid in the access phase. Every write to CTRL, BAND or LOCK flips a toggle, and the reference domain captures all three registers at once when it sees the toggle move, so a multi-bit value never crosses while it changes. Status bits return to `pclk` through two-flop synchronisers, and CODE is captured on a toggle in the same way. A write reaches the pins about four reference cycles after its access phase.
+
+## Operation
+
+After reset the sequencer raises `enable`, holds `preset` and `hold`, and waits 32 reference cycles (parameter `WAIT_CYCLES`) while the ring's current settles. The band search then sets one bit at a time from band4 down. Each trial waits 8 settling cycles between the band pins and the first counted edge (parameter `SETTLE_CYCLES`), counts divided edges over 64 reference cycles, and keeps its bit while the count is above 64, because the ring is then still too fast. The final code c and its slower neighbour c + 1 are compared at the end. Whichever of the two no trial has counted yet is counted (code 0 when every bit was dropped), and the code whose count is nearer 64 is chosen, with c on a tie. The divided edges are counted in the fb domain in Gray code and read in the reference domain, so every count is within one edge of the true value.
+
+The sequencer then releases `preset` and `hold`. Lock is declared after two windows in a row in which the count is the window length ±1 and no pump request was high at a falling edge of fb. Once locked, a window whose count is off by more than 2, or in which a pump request was seen, clears `locked` and starts a new search.
+
+A new search, with the 32-cycle wait, also follows a change of `five`, a write of restart, a lost reference and the return of `enable`. A CTRL write that leaves `five` unchanged does not restart the loop.
+
+## Reference loss
+
+The monitor is armed while `locked` is high. It sees the reference through a toggle flop on `ref_clk` that it samples on every falling edge of fb. The first falling edge with no reference edge since the one before raises `hold` (1.5 reference periods after the last reference edge), and the second raises `ref_lost` (2.5 periods). Both stay up until the reference domain, clocked again by the returned reference, sees `ref_lost`, starts a new search and disarms the monitor. STATUS keeps a synchronised copy of `ref_lost`.
+
+## Calibration failure
+
+When the search ends at an end code (0 or 31) the loop still tries, and `cal_fail` is set if lock is not declared within four windows. A search that ends at any other code and fails to lock within four windows is repeated once, because the ring may have moved during the first search, and `cal_fail` is set if the repeated search fails too. Under the band override `cal_fail` is set after four windows with no second search. In every case the loop keeps trying after `cal_fail`, so lock can still be declared later, and `cal_fail` clears at the next search.
+
+## Band override, trim and bypass
+
+With the override bit of BAND set, the sequencer skips the wait and the search and tracks at once with the override code, so `preset` and `hold` fall about four reference cycles after the write. From reset `preset` stays asserted until that write lands. A new override code, or a loss of lock under the override, restarts tracking without a search.
+
+The pump trim follows the band in use through `pump_trim.svh`. LOCK's trim override replaces it.
+
+When bypass rises, `enable` is held high for 4 more reference cycles (parameter `BYPASS_ENABLE_HOLD`) even if the same write clears enable. The mux moves to the reference on reference edges through two flops and a latch, and it must close its ring side before the ring stops. `locked` falls when `enable` does.
+
+## Verification
+
+`benches/logic.py` runs the self-checking cocotb bench on Icarus, which closes the logic around the behavioural loop of the model (`model/plant.py`), and then the reset test. It prints `failures` (cases that failed, each named on stderr) and `unknown_outputs`. The bench holds 257 cases and takes about 2.5 minutes. The loop figures of the bench (pump 70 µA, R 15 kΩ, C1 16 pF, C2 0.36 pF, PFD reset 300 ps, divider delay 0.5 ns) are its own inputs, typed from the README, around the ring tables `tests/cases/ring_*.csv`.
+
+| case | what must hold |
+|---|---|
+| `registers` | reset values, read-back, read-only STATUS, restart reads 0 |
+| `cold_start_RING_N` | lock on each ring with N = 10 and 8, a band whose count lies within two edges of the best band's in the ring table, plant phase error within 100 ps over 20 cycles, vctrl off the window's edges |
+| `unreachable_slow`, `unreachable_fast` | end code chosen, `cal_fail` set, no lock, the loop still running 3 µs later |
+| `end_code_reachable`, `end_code_unreachable` | band 0 chosen; lock without `cal_fail` when band 0 reaches 1.03 GHz, `cal_fail` when it tops out at 0.99 GHz |
+| `retry` | a band that stops reaching gets one new search, then `cal_fail` |
+| `offset_sweep_N_K` | the slow ring scaled across one band step in 8 points, locking as in a cold start |
+| `ring_sweep_N_SCALE` | the typical ring scaled from 0.75 to 1.30 times in 0.5 % steps, in the slow corner's window (0.45 to 1.26 V), locking as in a cold start |
+| `reference_loss` | `hold` between 1 and 2 periods and `ref_lost` between 2 and 4 periods after the last edge, vctrl within 50 mV, a new search and lock on return |
+| `frequency_jump` | a 15 % reference jump clears `locked` and starts a search |
+| `write_five`, `write_restart` | `locked` clears within 10 cycles, and the loop locks again |
+| `reset_mid_search` | reset values during reset, and lock after it |
+| `band_override` | no search, lock within 2 µs, CODE reads the override, trim override and return |
+| `bypass_enable` | `enable` falls exactly 4 reference cycles after `bypass` rises |
+
+The reset test (`benches/logic/reset_tb.sv`) holds reset, releases it off the clock grid, runs a search, a lock, a lost reference and a second reset, and counts every output bit that is X or Z at any edge of the three clocks from the first reference edge on.
+
+`benches/logic.py --lock-time PARAMS.json --ratio 10` runs the logic from reset around the loop of one corner's parameters and prints `lock_time_us`, or `lock_declared = 0` when lock is not declared within 30 µs.
+
+The tests in `tests/test_logic_*.py` apply two deliberate bugs to a copy of `rtl/` (`tests/cases/logic_*.patch`): an undriven `cal_fail`, which the reset test must see, and a search that keeps a bit when the ring is too slow, which must fail a cold start.
+
+To synthesise the logic:
+
+```
+yosys -p "read_slang -I rtl rtl/*.sv; synth -top pll_control; check -assert; stat"
+```
