@@ -1,6 +1,7 @@
 """Pump trim table from the model's corners"""
 import argparse
 import dataclasses
+import math
 import sys
 from pathlib import Path
 
@@ -13,6 +14,8 @@ from model.parameters import CornerParameters  # noqa: E402
 BANDS = 32
 CODES = 4
 BANDWIDTH_HZ = (4.0e6, 6.0e6)
+NOMINAL_HZ = 4.5e6
+MARGIN_FLOOR = 57.0
 TYPICAL = "tt"
 
 
@@ -22,25 +25,41 @@ def with_trim(params, band, code):
     return dataclasses.replace(params, trim_table=table)
 
 
-def band_margins(corners, band, code):
-    """Phase margin at every corner and ratio where the band locks, as (margin, corner, ratio)."""
-    margins = []
+def band_loops(corners, band, code):
+    """Crossover and margin at every corner and ratio where the band locks.
+
+    Each entry is (crossover_hz, margin_deg, corner, ratio).
+    """
+    loops = []
     for params in corners:
         trimmed = with_trim(params, band, code)
         for ratio in loop.RATIOS:
             vlock = dict(loop.lockable_bands(params, ratio)).get(band)
             if vlock is not None:
-                _, phase_margin = loop.margin(trimmed, band, ratio, vlock)
-                margins.append((phase_margin, params.corner, ratio))
-    return margins
+                crossover, phase_margin = loop.margin(trimmed, band, ratio, vlock)
+                loops.append((crossover, phase_margin, params.corner, ratio))
+    return loops
 
 
-def choose(corners, bandwidth_hz=BANDWIDTH_HZ):
+def band_margins(corners, band, code):
+    """Phase margin at every corner and ratio where the band locks, as (margin, corner, ratio)."""
+    return [(phase_margin, corner, ratio)
+            for _, phase_margin, corner, ratio in band_loops(corners, band, code)]
+
+
+def spread(loops, nominal_hz=NOMINAL_HZ):
+    """Largest distance of a crossover from the nominal one, as |ln(fc / nominal)|."""
+    return max(abs(math.log(crossover / nominal_hz)) for crossover, *_ in loops)
+
+
+def choose(corners, bandwidth_hz=BANDWIDTH_HZ, nominal_hz=NOMINAL_HZ, margin_floor=MARGIN_FLOOR):
     """Trim code of each band and a row of figures for each.
 
-    Each band gets the code with the highest least margin over the corners where
-    it locks at either ratio, the lower code on a tie. On the band that the
-    search picks at 1.0 GHz at tt, only codes whose crossover there lies in
+    Each band gets the code that keeps its crossover nearest the nominal one over
+    every corner and ratio where it locks, so that the loop gain stays level from
+    band to band, among the codes whose least margin there is margin_floor or
+    more (all codes where none is), the lower code on a tie. On the band that
+    the search picks at 1.0 GHz at tt, only codes whose crossover there lies in
     bandwidth_hz are allowed.
     """
     typical = [params for params in corners if params.corner == TYPICAL]
@@ -53,12 +72,13 @@ def choose(corners, bandwidth_hz=BANDWIDTH_HZ):
     for band in range(BANDS):
 
         # Keep code 0 on bands that lock nowhere
-        if not band_margins(corners, band, 0):
+        if not band_loops(corners, band, 0):
             table.append(0)
             rows.append({"band": band, "code": 0, "margin": None, "crossover": None})
             continue
 
-        best = None
+        # Gather every code the bandwidth window allows
+        candidates = []
         for code in range(CODES):
             crossover = None
             if band == searched:
@@ -66,12 +86,17 @@ def choose(corners, bandwidth_hz=BANDWIDTH_HZ):
                 crossover, _ = loop.margin(trimmed, band, loop.OUTPUT_RATIO, vlock)
                 if not bandwidth_hz[0] <= crossover <= bandwidth_hz[1]:
                     continue
-            least = min(band_margins(corners, band, code))
-            if best is None or least[0] > best["margin"][0]:
-                best = {"code": code, "margin": least, "crossover": crossover}
-        if best is None:
+            loops = band_loops(corners, band, code)
+            least = min((phase_margin, corner, ratio) for _, phase_margin, corner, ratio in loops)
+            candidates.append({"code": code, "margin": least, "crossover": crossover,
+                               "spread": spread(loops, nominal_hz)})
+        if not candidates:
             raise ValueError(f"no trim code keeps the crossover of band {band} at {TYPICAL} "
                              f"within {bandwidth_hz[0] / 1e6:g} to {bandwidth_hz[1] / 1e6:g} MHz")
+
+        # Level the gain among the codes that hold the margin
+        safe = [row for row in candidates if row["margin"][0] >= margin_floor] or candidates
+        best = min(safe, key=lambda row: (row["spread"], row["code"]))
         table.append(best["code"])
         rows.append({"band": band, **best})
     return table, rows
@@ -102,7 +127,7 @@ def main(argv=None):
 
     # Choose and print
     table, rows = choose(corners)
-    print("band  trim  least margin (deg)  at       crossover at tt (MHz)")
+    print("band  trim  least margin (deg)  at       crossover at tt (MHz)  spread")
     for row in rows:
         if row["margin"] is None:
             print(f"{row['band']:4d}  {row['code']:4d}  locks at no corner")
@@ -110,7 +135,7 @@ def main(argv=None):
         phase_margin, corner, ratio = row["margin"]
         crossover = "" if row["crossover"] is None else f"{row['crossover'] / 1e6:.2f}"
         print(f"{row['band']:4d}  {row['code']:4d}  {phase_margin:18.1f}  "
-              f"{corner} N={ratio:<2d}  {crossover}")
+              f"{corner} N={ratio:<2d}  {crossover:>21}  {row['spread']:.3f}")
 
     # Print each corner's worst case under the table
     for params in corners:

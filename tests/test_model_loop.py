@@ -363,8 +363,12 @@ def test_trim_table_on_test_cases(tmp_path):
     for row in rows:
         if row["margin"] is None or row["band"] == band:
             continue
-        least = [min(trim_table.band_margins(corners, row["band"], code))[0] for code in range(4)]
-        assert least[row["code"]] == max(least)
+        loops = [trim_table.band_loops(corners, row["band"], code) for code in range(4)]
+        safe = [code for code in range(4)
+                if min(entry[1] for entry in loops[code]) >= trim_table.MARGIN_FLOOR] or list(range(4))
+        spreads = {code: trim_table.spread(loops[code]) for code in safe}
+        assert row["code"] in safe
+        assert spreads[row["code"]] == min(spreads.values())
 
     output = tmp_path / "pump_trim.svh"
     trim_table.main([str(CASES / f"model_{name}.json") for name in ("tt", "ss", "ff")]
@@ -386,10 +390,22 @@ def test_trim_table_holds_crossover_window():
                  for code in range(4)]
     allowed = [code for code in range(4) if crossover[code] <= 4.5e6]
     assert 0 < len(allowed) < 4
-    table, _ = trim_table.choose([params], bandwidth_hz=(0.0, 4.5e6))
-    margins = {code: loop.margin(trim_table.with_trim(params, 0, code), 0, 10, 0.9)[1]
-               for code in allowed}
-    assert table[0] == max(margins, key=margins.get)
+    table, _ = trim_table.choose([params], bandwidth_hz=(0.0, 4.5e6), nominal_hz=8e6,
+                                 margin_floor=0)
+    assert table[0] == min(allowed)
+
+
+def test_trim_table_levels_the_gain():
+    # A band whose crossover sits far above nominal is trimmed down, in either corner order
+    params = corner(closed_form()[0], corner="tt")
+    crossover = [loop.margin(trim_table.with_trim(params, 0, code), 0, 10, 0.9)[0]
+                 for code in range(4)]
+    table, _ = trim_table.choose([params], bandwidth_hz=(0.0, 1e9), nominal_hz=crossover[3],
+                                 margin_floor=0)
+    assert table[0] == 3
+    table, _ = trim_table.choose([params], bandwidth_hz=(0.0, 1e9), nominal_hz=crossover[1],
+                                 margin_floor=0)
+    assert table[0] == 1
 
 
 def test_trim_table_fails_without_typical_or_window():
