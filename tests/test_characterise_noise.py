@@ -1,0 +1,336 @@
+# Tests of the noise characterisation
+
+import importlib.util
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+spec = importlib.util.spec_from_file_location("characterise_noise",
+                                              ROOT / "benches" / "characterise" / "noise.py")
+noise = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(noise)
+
+PERIOD = 1e-9
+FC = 1e-15
+
+
+# Synthetic kick record
+
+def kicked_edges(isf, charges, offsets, cycles=5, settle=20, drift=0.0):
+    """Rising edges of a node whose phase steps by isf(phase) * charge at each kick."""
+    count = settle + (len(offsets) + 2) * cycles
+    n = np.arange(count)
+    edges = n * PERIOD + 0.5 * drift * n ** 2
+    kick_times = []
+    for index, (offset, charge) in enumerate(zip(offsets, charges)):
+        before = settle + (index + 1) * cycles
+        time = edges[before] + offset * (edges[before + 1] - edges[before])
+        kick_times.append(time)
+        edges[before + 1:] -= isf(2 * math.pi * offset) * charge * PERIOD / (2 * math.pi)
+    return edges, np.array(kick_times)
+
+
+def sine_isf(phase):
+    return 0.02 / FC * np.sin(phase) + 0.003 / FC
+
+
+# kick_shifts and kick_phases
+
+def test_shifts_recover_sinusoidal_isf():
+    print("kick_shifts: 30 kicks on a sinusoidal ISF")
+    offsets = np.arange(30) / 30
+    charges = [2 * FC] * 30
+    edges, kicks = kicked_edges(sine_isf, charges, offsets)
+    shifts = noise.kick_shifts(edges, kicks, PERIOD)
+    expected = sine_isf(2 * math.pi * offsets) * 2 * FC
+    assert shifts == pytest.approx(expected, abs=1e-6)
+    phases = noise.kick_phases(edges, kicks, PERIOD)
+    assert phases == pytest.approx(2 * math.pi * offsets, abs=1e-6)
+
+
+def test_advance_is_positive():
+    edges, kicks = kicked_edges(lambda phase: 0.01 / FC, [FC], [0.25])
+    assert noise.kick_shifts(edges, kicks, PERIOD)[0] == pytest.approx(0.01, rel=1e-6)
+    edges, kicks = kicked_edges(lambda phase: -0.01 / FC, [FC], [0.25])
+    assert noise.kick_shifts(edges, kicks, PERIOD)[0] == pytest.approx(-0.01, rel=1e-6)
+
+
+def test_shifts_ignore_slow_drift():
+    print("kick_shifts: period drifting by 1e-5 a cycle")
+    offsets = np.arange(20) / 20
+    edges, kicks = kicked_edges(sine_isf, [2 * FC] * 20, offsets, drift=1e-5 * PERIOD)
+    shifts = noise.kick_shifts(edges, kicks, PERIOD)
+    expected = sine_isf(2 * math.pi * offsets) * 2 * FC
+    assert shifts == pytest.approx(expected, abs=2e-4)
+
+
+def test_kick_phase_quarter_cycle():
+    edges = np.arange(10) * PERIOD
+    assert noise.kick_phases(edges, [3.25 * PERIOD], PERIOD)[0] == pytest.approx(math.pi / 2)
+
+
+def test_missing_edge_fails():
+    edges, kicks = kicked_edges(sine_isf, [FC] * 3, [0.1, 0.4, 0.7])
+    with pytest.raises(ValueError, match="missing or extra"):
+        noise.kick_shifts(np.delete(edges, 30), kicks, PERIOD)
+
+
+def test_garbled_kicks_fail():
+    edges, kicks = kicked_edges(sine_isf, [FC] * 3, [0.1, 0.4, 0.7])
+    with pytest.raises(ValueError):
+        noise.kick_shifts(edges, [kicks[1], kicks[0], kicks[2]], PERIOD)
+    with pytest.raises(ValueError):
+        noise.kick_shifts(edges, [kicks[0], float("nan")], PERIOD)
+    with pytest.raises(ValueError):
+        noise.kick_shifts(edges, [], PERIOD)
+
+
+# ISF
+
+def test_isf_interpolates_sine():
+    phases = 2 * math.pi * (np.arange(30) + 0.3) / 30
+    isf = noise.isf_from_kicks(phases[::-1], sine_isf(phases[::-1]))
+    grid = np.linspace(0, 2 * math.pi, 100)
+    assert isf(grid) == pytest.approx(sine_isf(grid), abs=0.01 * 0.02 / FC)
+    assert isf.rms() == pytest.approx(math.sqrt(0.003 ** 2 + 0.02 ** 2 / 2) / FC, rel=0.01)
+
+
+def test_isf_with_a_gap_fails():
+    phases = np.linspace(0, math.pi, 20)
+    with pytest.raises(ValueError, match="gap"):
+        noise.isf_from_kicks(phases, sine_isf(phases))
+
+
+def test_linearity_error():
+    phases = 2 * math.pi * (np.arange(30) + 0.3) / 30
+    isf = noise.isf_from_kicks(phases, sine_isf(phases))
+    twins = phases[::6]
+    assert noise.linearity_error(isf, twins, sine_isf(twins)) == pytest.approx(0, abs=1e-12)
+    error = noise.linearity_error(isf, twins, 1.05 * sine_isf(twins))
+    expected = math.sqrt(np.mean((0.05 * sine_isf(twins)) ** 2)) / isf.rms()
+    assert error == pytest.approx(expected, rel=1e-6)
+    with pytest.raises(ValueError):
+        noise.linearity_error(isf, twins, sine_isf(twins)[:2])
+
+
+# Phase noise from the ISF and cyclostationary noise
+
+def test_white_noise_on_constant_isf():
+    print("thermal_phase_noise: constant ISF, white current noise")
+    level, psd = 1e13, 1e-24
+    s_phi = noise.thermal_phase_noise(np.full((1, 30), level), np.full((1, 30), psd), [1e6])
+    expected = psd * level ** 2 / (2 * math.pi * 1e6) ** 2
+    assert s_phi[0] == pytest.approx(expected, rel=1e-9)
+    assert noise.dbc(s_phi)[0] == pytest.approx(10 * math.log10(expected / 2), abs=1e-6)
+    assert noise.dbc(s_phi)[0] == pytest.approx(-119.0, abs=0.1)
+
+
+def test_white_noise_on_sine_isf_takes_mean_square():
+    phases = 2 * math.pi * np.arange(40) / 40
+    isf = np.sin(phases)[None, :] * 1e13
+    s_phi = noise.thermal_phase_noise(isf, np.full((1, 40), 1e-24), [1e6])
+    assert s_phi[0] == pytest.approx(0.5 * 1e-24 * 1e26 / (2 * math.pi * 1e6) ** 2, rel=1e-9)
+
+
+def test_white_noise_adds_over_nodes():
+    one = noise.thermal_phase_noise(np.full((1, 10), 1e13), np.full((1, 10), 1e-24), [1e6])
+    three = noise.thermal_phase_noise(np.full((3, 10), 1e13), np.full((3, 10), 1e-24), [1e6])
+    assert three[0] == pytest.approx(3 * one[0])
+
+
+def test_flicker_of_opposite_devices_adds_in_power():
+    print("flicker_phase_noise: pull-up and pull-down on an ISF of both signs")
+    points = 40
+    isf = np.where(np.arange(points) < points // 2, 1e13, -1e13)[None, :]
+    pull_up = np.where(np.arange(points) < points // 2, 1e-20, 0.0)
+    pull_down = np.where(np.arange(points) >= points // 2, 1e-20, 0.0)
+    offsets = np.array([1e5, 1e6])
+    psd = np.stack([np.stack([pull_up, pull_down])[:, None, :] * 1e3 / f for f in offsets])
+    s_phi = noise.flicker_phase_noise(isf, psd, offsets)
+    each = (1e13 * np.sqrt(1e-20 * 1e3 / offsets) / 2) ** 2
+    assert s_phi == pytest.approx(2 * each / (2 * math.pi * offsets) ** 2, rel=1e-9)
+
+
+def test_flicker_garbled_fails():
+    with pytest.raises(ValueError):
+        noise.flicker_phase_noise(np.ones((1, 4)), np.ones((2, 1, 1, 4)), [1e6])
+    with pytest.raises(ValueError):
+        noise.flicker_phase_noise(np.ones((1, 4)), -np.ones((1, 1, 1, 4)), [1e6])
+
+
+def test_white_garbled_fails():
+    with pytest.raises(ValueError):
+        noise.thermal_phase_noise(np.ones((1, 4)), np.ones((1, 5)), [1e6])
+    with pytest.raises(ValueError):
+        noise.thermal_phase_noise(np.ones((1, 4)), np.full((1, 4), np.nan), [1e6])
+    with pytest.raises(ValueError):
+        noise.thermal_phase_noise(np.ones((1, 4)), np.ones((1, 4)), [0.0])
+
+
+def test_power_law_extends_flicker():
+    frequencies = np.array([1e3, 1e4, 1e5, 1e6])
+    flicker = 1e-18 * (1e3 / frequencies) ** 1.1
+    extended = noise.power_law(frequencies, flicker, 1e3, 1e6, np.array([1e7, 1e8]))
+    assert extended == pytest.approx(1e-18 * (1e3 / np.array([1e7, 1e8])) ** 1.1, rel=1e-6)
+
+
+def test_power_law_of_silent_device_is_zero():
+    frequencies = np.array([1e3, 1e4, 1e5, 1e6])
+    assert noise.power_law(frequencies, np.zeros(4), 1e3, 1e6, np.array([1e7])) == [0.0]
+    with pytest.raises(ValueError):
+        noise.power_law(frequencies, np.array([1e-18, 0, 0, 0]), 1e3, 1e6, np.array([1e7]))
+
+
+# Sensitivities, pump and worst point
+
+def test_gate_sensitivity_separates_nets():
+    a, b = -1.4e9, 2.1e9
+    shifts = np.array([[0.01, 0.004], [-0.01, -0.004], [0.0, 0.02], [0.0, -0.02]])
+    frequency_shifts = shifts @ np.array([a, b])
+    assert noise.gate_sensitivity(shifts, frequency_shifts) == pytest.approx([a, b])
+    assert noise.gate_sensitivity(shifts[::-1], frequency_shifts[::-1]) == pytest.approx([a, b])
+
+
+def test_gate_sensitivity_needs_separate_nudges():
+    with pytest.raises(ValueError, match="separate"):
+        noise.gate_sensitivity([[0.01, 0.02], [0.02, 0.04]], [1.0, 2.0])
+    with pytest.raises(ValueError):
+        noise.gate_sensitivity([[0.01, 0.0], [0.0, 0.01]], [1.0])
+
+
+def test_pump_average_weights_states():
+    on, off = np.array([1e-22, 2e-22]), np.array([1e-26, 1e-26])
+    assert noise.pump_average(on, off, 0.05) == pytest.approx(0.05 * on + 0.95 * off)
+    with pytest.raises(ValueError):
+        noise.pump_average(on, off, 1.5)
+    with pytest.raises(ValueError):
+        noise.pump_average(on, -off, 0.05)
+
+
+def test_loudest_point_in_both_orders():
+    quiet = (3, np.array([1e-20, 1e-22]), 1e-24)
+    loud = (7, np.array([5e-20, 1e-22]), 1e-24)
+    assert noise.loudest_point([quiet, loud])[0] == 7
+    assert noise.loudest_point([loud, quiet])[0] == 7
+    with pytest.raises(ValueError):
+        noise.loudest_point([])
+
+
+# Netlist reading
+
+def test_ring_paths_follow_the_netlist():
+    print("ring_paths: test ring")
+    cells = noise.read_cells((CASES / "noise_ring.spice").read_text())
+    paths = noise.ring_paths(cells["ring"])
+    assert paths.nodes == ["a", "a2", "a3"]
+    assert sorted(device.name for device in paths.inverters) == \
+        ["xn1", "xn2", "xn3", "xp1", "xp2", "xp3"]
+    assert sorted((device.name, node) for device, node in paths.starving) == \
+        [("xf1", "a"), ("xf2", "a2"), ("xf3", "a3"), ("xh1", "a"), ("xh2", "a2"), ("xh3", "a3")]
+    assert paths.gates == ["nb", "pb"]
+    assert paths.current_path == {"xdiode", "xfloor", "xvi", "xrvi", "xpd", "xpn", "xnd",
+                                  "xh1", "xh2", "xh3", "xf1", "xf2", "xf3"}
+
+
+def test_continuation_and_comments_are_read():
+    cells = noise.read_cells((CASES / "noise_ring.spice").read_text())
+    device = next(device for device in cells["ring"].devices if device.name == "xn3")
+    assert device.nodes == ["a3", "a2", "sn3", "vss"]
+    tap = next(device for device in cells["ring"].devices if device.name == "xtp")
+    assert tap.model == "sky130_fd_pr__pfet_01v8"
+
+
+def test_even_ring_fails():
+    cells = noise.read_cells((CASES / "noise_ring.spice").read_text())
+    with pytest.raises(ValueError, match="odd ring"):
+        noise.ring_paths(cells["pair"])
+
+
+def test_series_resistor_end():
+    cells = noise.read_cells((CASES / "noise_ring.spice").read_text())
+    assert noise.series_resistor(cells["filter"], "vctrl") == ("nr", ["xr1", "xr2"])
+    with pytest.raises(ValueError):
+        noise.series_resistor(cells["filter"], "vss")
+
+
+def test_garbled_netlist_fails():
+    with pytest.raises(ValueError):
+        noise.read_cells("+ w=1\n")
+    with pytest.raises(ValueError):
+        noise.read_cells(".subckt\n.ends\n")
+
+
+# Noise output
+
+def test_raw_and_device_noise():
+    vectors = noise.read_raw(CASES / "noise_frozen_spectra.txt")
+    assert vectors["frequency"] == pytest.approx([1e3, 1e7])
+    flicker, white = noise.device_noise(vectors)
+    assert flicker[("xvco", "xpi1")] == pytest.approx([2e-22, 2e-25])
+    assert white[("xvco", "xpi1")] == pytest.approx([1e-22, 1e-22])
+    assert white[("xlf", "xr1")] == pytest.approx([4e-23, 4e-23])
+
+
+def test_missing_raw_fails(tmp_path):
+    with pytest.raises(ValueError, match="not found"):
+        noise.read_raw(tmp_path / "absent.raw")
+
+
+def test_garbled_raw_fails(tmp_path):
+    text = (CASES / "noise_frozen_spectra.txt").read_text()
+    path = tmp_path / "short.raw"
+    path.write_text(text.rsplit("\n", 3)[0] + "\n")
+    with pytest.raises(ValueError, match="values"):
+        noise.read_raw(path)
+    path.write_text(text.replace("4.0e-23", "four"))
+    with pytest.raises(ValueError, match="cannot parse"):
+        noise.read_raw(path)
+    path.write_text("Title: nothing\n")
+    with pytest.raises(ValueError, match="not an ASCII rawfile"):
+        noise.read_raw(path)
+
+
+def test_no_device_vectors_fails():
+    with pytest.raises(ValueError):
+        noise.device_noise({"frequency": np.ones(2), "onoise_spectrum": np.ones(2)})
+
+
+def test_gm_table_garbled_fails():
+    good = "".join(f"gm point {point}\n@m.x[gm] = 1e-3\n" for point in range(noise.FROZEN_POINTS))
+    assert noise._gm_table(good, 1).shape == (noise.FROZEN_POINTS, 1)
+    with pytest.raises(RuntimeError):
+        noise._gm_table(good.replace("1e-3", "0", 1), 1)
+    with pytest.raises(RuntimeError):
+        noise._gm_table(good.split("gm point 5")[0], 1)
+
+
+# Entry point
+
+def test_measure_missing_file_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n")
+    with pytest.raises(ValueError, match="not found"):
+        noise.measure(header, tmp_path / "absent.spice", tmp_path, "tt", 1.8, 9, 0.947)
+
+
+def test_measure_netlist_without_cells_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((CASES / "noise_ring.spice").read_text())
+    with pytest.raises(ValueError, match="lacks"):
+        noise.measure(header, netlist, tmp_path, "tt", 1.8, 9, 0.947)
+
+
+def test_measure_bad_lock_point_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n")
+    with pytest.raises(ValueError):
+        noise.measure(header, header, tmp_path, "tt", 1.8, 40, 0.947)
+    with pytest.raises(ValueError):
+        noise.measure(header, header, tmp_path, "tt", 1.8, 9, 2.5)
