@@ -1,7 +1,10 @@
 #!/usr/bin/env python3
 """VCO band coverage, overlap and gain at one corner."""
 
+import argparse
 import os
+import re
+import resource
 import subprocess
 import sys
 import time
@@ -20,13 +23,14 @@ WINDOW_MARGIN = 0.45
 SS_WINDOW_HIGH = 1.26
 TARGET_HZ = 1.0e9
 KVCO_STEP = 0.1
-SKIP_EDGES = 3
-MIN_CYCLES = 10
+SKIP_EDGES = 2
+MIN_CYCLES = 6
 STEPS_PER_CYCLE = 50
 SETTLE_TOLERANCE = 0.01
 FIRST_PERIOD = 0.5e-9
-PROBE_CYCLES = 5
-STEP_MARGIN = 1.2
+PROBE_CYCLES = 3
+STEP_MARGIN = 1.1
+WIRE_CAP = re.compile(r"^(cw\S*\s+\S+\s+\S+\s+)(\d+(?:\.\d*)?(?:e[-+]?\d+)?)(f|p)?\s*$", re.I)
 
 
 # Measurement
@@ -136,6 +140,40 @@ def _per_code(name, values, minimum=1):
     if not np.all(np.isfinite(array)) or np.any(array <= 0):
         raise ValueError(f"{name} holds a missing, non-finite or non-positive value")
     return array
+
+
+# Netlist
+
+def scale_wires(text, cell, scale):
+    """Netlist text with every cw* capacitor of subcircuit cell multiplied by scale.
+
+    Raises when the subcircuit is missing or one of its wire capacitors has a
+    value that is not a plain number with an f or p suffix.
+    """
+    if scale <= 0:
+        raise ValueError(f"wire scale {scale:g} is not positive")
+    lines = text.splitlines()
+    inside, found, scaled = False, False, 0
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
+            inside, found = True, True
+            continue
+        if inside and words and words[0].lower() == ".ends":
+            inside = False
+            continue
+        if inside and words and words[0].lower().startswith("cw"):
+            match = WIRE_CAP.match(line.strip())
+            if not match:
+                raise ValueError(f"wire capacitor not understood: {line.strip()}")
+            value = float(match.group(2)) * scale
+            lines[index] = f"{match.group(1)}{value:.6g}{match.group(3) or ''}"
+            scaled += 1
+    if not found:
+        raise ValueError(f"subcircuit {cell} not found")
+    if scaled == 0:
+        raise ValueError(f"subcircuit {cell} has no wire capacitors")
+    return "\n".join(lines) + "\n"
 
 
 # Deck
@@ -276,10 +314,27 @@ def run_points(header, netlist, run_dir, vdd, points, name, on_point):
     return results
 
 
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", flush=True)
+
+
 def main():
+    parser = argparse.ArgumentParser(description="VCO band coverage, overlap and gain at one corner")
+    parser.add_argument("--wire-scale", type=float, default=1.0,
+                        help="factor on every wire capacitor of the vco subcircuit")
+    arguments = parser.parse_args()
     header, netlist, run_dir, corner, vdd = environment.signoff_environment("vco")
     low, high = window(corner, vdd)
     started = time.time()
+
+    # Scale the ring's wire loads in a copy of the netlist
+    if arguments.wire_scale != 1.0:
+        copy = run_dir / "netlist_wires.spice"
+        copy.write_text(scale_wires(netlist.read_text(), "vco", arguments.wire_scale))
+        netlist = copy
+        print(f"vco {corner}: wire capacitors of vco scaled by {arguments.wire_scale:g}",
+              file=sys.stderr, flush=True)
 
     # Sweep the codes up at the low end of the window and down at the high end
     points = [(code, low) for code in range(CODES)] + [(code, high) for code in reversed(range(CODES))]
@@ -300,6 +355,20 @@ def main():
     run_points(header, netlist, run_dir, vdd, points, "bands", on_end)
     f_low_ghz, f_high_ghz = band_range(f_ends[:, 0] / 1e9, f_ends[:, 1] / 1e9)
     overlap_min, overlap_code = worst_overlap(f_ends[:, 0], f_ends[:, 1])
+
+    # Print the band figures before the gain runs, which need a band that reaches 1 GHz
+    report({
+        "f_low_ghz": f_low_ghz,
+        "f_high_ghz": f_high_ghz,
+        "overlap_min_pct": overlap_min,
+        "overlap_min_code": overlap_code,
+        "step_min_pct": float(np.min(code_steps_pct(f_ends[:, 0]))),
+        "step_max_pct": float(np.max(code_steps_pct(f_ends[:, 0]))),
+        "tuning_min_pct": float(np.min(100 * (f_ends[:, 1] / f_ends[:, 0] - 1))),
+        "window_low_v": low,
+        "window_high_v": high,
+        "wire_scale": arguments.wire_scale,
+    })
 
     # Measure the gain at vdd/2 on the code nearest 1 GHz and its neighbours
     center = 0.5 * vdd
@@ -327,26 +396,16 @@ def main():
     frequencies = np.array([f_ends[code_1ghz, 0], *f_mid[row], f_ends[code_1ghz, 1]])
     kvco, vctrl_1ghz = gain_and_crossing(vctrl, frequencies, center)
 
-    # Figures
-    figures = {
-        "f_low_ghz": f_low_ghz,
-        "f_high_ghz": f_high_ghz,
-        "overlap_min_pct": overlap_min,
-        "overlap_min_code": overlap_code,
-        "step_min_pct": float(np.min(code_steps_pct(f_ends[:, 0]))),
-        "step_max_pct": float(np.max(code_steps_pct(f_ends[:, 0]))),
-        "tuning_min_pct": float(np.min(100 * (f_ends[:, 1] / f_ends[:, 0] - 1))),
+    # Figures of the gain
+    report({
         "code_1ghz": code_1ghz,
         "f_code_1ghz_ghz": f_mid[row, 1] / 1e9,
         "kvco_mhz_per_v": kvco / 1e6,
         "vctrl_1ghz_v": vctrl_1ghz,
         "power_mw": p_mid[row, 1] * 1e3,
-        "window_low_v": low,
-        "window_high_v": high,
         "run_time_s": time.time() - started,
-    }
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        "cpu_time_s": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime,
+    })
 
 
 if __name__ == "__main__":

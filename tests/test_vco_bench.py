@@ -42,7 +42,7 @@ def test_frequency_skips_start_up():
 
 
 def test_frequency_raises_on_too_few_cycles():
-    t, v = clock(1.0e9, 12 * NS)
+    t, v = clock(1.0e9, 8 * NS)
     with pytest.raises(ValueError, match="rising edges"):
         vco.clock_frequency(t, v, VDD)
 
@@ -172,3 +172,58 @@ def test_gain_raises_on_falling_or_unreached():
 def test_slow_corner_window():
     assert vco.window("ss", 1.71) == (0.45, 1.26)
     assert vco.window("tt", 1.8) == pytest.approx((0.45, 1.35))
+
+
+# scale_wires
+
+NETLIST = """* cells
+.subckt bias enable out vdd vss
+cwout out vss 2f
+.ends bias
+.subckt vco vctrl clk vdd vss
+Xn clk vctrl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+cwo1 o1 vss 5.5f
+CWclk clk vss 0.003p
+cwvctrl vctrl vss 2f
+.ends vco
+"""
+
+
+def wire_values(text, cell):
+    values, inside = {}, False
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", cell]:
+            inside = True
+        elif words[:1] == [".ends"]:
+            inside = False
+        elif inside and words and words[0].lower().startswith("cw"):
+            values[words[0]] = words[3]
+    return values
+
+
+def test_scale_wires_known_answer():
+    print("scale_wires: vco doubled, bias untouched")
+    text = vco.scale_wires(NETLIST, "vco", 2.0)
+    assert wire_values(text, "vco") == {"cwo1": "11f", "CWclk": "0.006p", "cwvctrl": "4f"}
+    assert wire_values(text, "bias") == {"cwout": "2f"}
+    assert "Xn clk vctrl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15" in text
+
+
+def test_scale_wires_halves():
+    text = vco.scale_wires(NETLIST, "vco", 0.5)
+    assert wire_values(text, "vco")["cwo1"] == "2.75f"
+
+
+def test_scale_wires_raises_on_missing_cell():
+    with pytest.raises(ValueError, match="not found"):
+        vco.scale_wires(NETLIST, "ring", 2.0)
+    with pytest.raises(ValueError, match="no wire"):
+        vco.scale_wires(".subckt vco a vss\nXn a a vss vss nfet\n.ends vco\n", "vco", 2.0)
+
+
+def test_scale_wires_raises_on_garbled_value():
+    with pytest.raises(ValueError, match="not understood"):
+        vco.scale_wires(NETLIST.replace("5.5f", "{cwire}"), "vco", 2.0)
+    with pytest.raises(ValueError, match="not positive"):
+        vco.scale_wires(NETLIST, "vco", 0.0)
