@@ -26,6 +26,10 @@ loop8: venv
 vco: venv
 	signoff sim signoff/pll.toml vco --corner tt
 
+# The ring at the slow corner with every wire estimate doubled
+vco-wires: venv
+	signoff sim signoff/pll.toml vco_wires --corner ss
+
 divider: venv
 	signoff sim signoff/pll.toml divider --corner tt
 
