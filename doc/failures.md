@@ -54,6 +54,14 @@ Each note gives what broke, its cause and the fix. The figures in these notes co
 
 **The clock duty was 46 to 49 %.** Fix: the first tap-buffer NMOS went from 0.42 to 0.6 um, for 50.4 to 51.5 %.
 
+**The ring's current carried the bias noise straight to its frequency.** About 37 of the 48 uA behind pb was the fixed floor current, mirrored nine times into every header and footer with no filtering. An estimate at tt from simulated sensitivities and device noise (`build/noise/run7-tt`, the design before the repair) put this path at about -74 dBc/Hz at 1 MHz, against about -104 dBc/Hz from the ring's own devices, and near 19 ps of jitter in the closed loop. Fix: the floor has its own diode and an RC filter (10 Mohm xhigh_po and 1.5 pF of MIM, a pole near 11 kHz) on the gates of separate floor headers and footers, and the vctrl path runs its V-to-I at three times the current through 1:3 mirrors. The same estimate now gives -102.5 dBc/Hz for the whole current path and under 1 ps of jitter from it (`build/vco/noise-final-tt`).
+
+**The split floor alone was not enough.** With the floor filtered but the vctrl path still mirrored 1:9, the current path gave -95.7 dBc/Hz at 1 MHz at tt, because the V-to-I and its mirrors then dominated. Fix: the V-to-I runs at three times the headers' current through 1:3 mirrors. Lengthening the vctrl headers to L = 1 gained nothing and dropped pb to 0.81 V, so it was reverted.
+
+**The filter settled too slowly for the sequencer's wait.** A 4 pF filter capacitor took 410 ns to settle after enable at tt, because the diode current slews it from the disable clamp at vdd, and the sequencer waits 320 ns. Fix: 1.5 pF, the fast-settle transmission gate across the filter resistor while preset is high, and the floor diode fed from the unfiltered node. A 1 um gate gave 290 ns at ss, so it is 2 um, for 130, 215 and 145 ns at tt, ss and ff.
+
+**The top band missed at ss once the wire loads were sized from a floor plan.** With ring nodes at 5.5 fF instead of 2 fF, f_high at ss was 1.063 GHz. More floor current raised f_low at ff to 0.784 GHz, past 0.75 GHz, and a 20 % larger bank then gave 1.086 GHz at ss. Cause: the off-state junctions of the switches of bits 2 to 4 loaded the ring. Fix: those switches are half of binary width, for 1.244 GHz at ss, and 1.079 GHz at ss with every wire estimate of the ring doubled (0.99 and 1.05 GHz with the earlier cuts).
+
 ## Bias, charge pump and loop filter
 
 **The bias core sat at the wrong operating point.** The first cut used 4/4 PMOS devices, but pfet_01v8 has a threshold near 1 V at long L, so the diode needed 1.64 V and pushed the other branch into triode. Fix: 16/2 PMOS devices with about 1.2 V of gate drive.
@@ -67,3 +75,25 @@ Each note gives what broke, its cause and the fix. The figures in these notes co
 **The dump node sagged under long one-sided pulses.** With 4 uA tails the amplifier gave only 16 uA, so a 2 ns error every cycle moved the dump node 0.5 V and the pump delivered 79 % of its charge. Fix: 8 uA tails, for 97 %.
 
 **The header fixes the mismatch seed.** The sign-off header's `.option seed=1` fixes the samples, and a later seed option does not change them. The mismatch samples in development ran from a copy of the header without that line. The cp bench must take its seed from the sign-off command.
+
+**The bias did not start when cold.** After a 10 us supply ramp, or enable at a full supply, the bias sat at 1.2 uA instead of 20 uA at tt, -40 C and 1.71 V (0.86 uA at ss), in the bias bench on the design before the repair (`build/bias/sim-bias-old`). Cause: the kick device joined the PMOS and NMOS diodes, which settled at 0.58 V, below the sense transistor's threshold when cold, so the kick never released and the core stayed in weak inversion. Fix: the start-up senses the core's own current. A copy of it (half of the PMOS diode) flows into a 400 kohm xhigh_po resistor, and a NOR of that node and the disable drives the kick devices, which are off once the copy passes about 2 uA. The bias now starts within 1 part in 10^4 of its working point at every corner from -40 to 125 C and 1.71 to 1.89 V, and settles in 143 ns at the worst case (ss, -40 C, 1.89 V).
+
+**A long-channel sink failed at ss.** A w = 0.42 um, l = 20 um NMOS stack as the sense load failed the model's parameter checks at ss, and l = 40 um at that width has no model. Its channel capacitance also released the kick 70 ns late. Fix: a kit xhigh_po resistor as the sense load, which releases in about 12 ns.
+
+**The kick overshot.** An l = 1 um kick on vp drove ibias_vco to 38 uA before it settled 125 ns later. Fix: an l = 2 um kick.
+
+**Longer core devices missed the settling budget.** With the NMOS core at l = 3 um the bias settled in 208 ns at the slow corners, and 152 ns at l = 2.6 um. The NMOS core is l = 2 um (w = 10 um), which lowers the output current's flicker by 5 dB at 10 kHz at tt.
+
+## Logic
+
+**The first register read after reset returned 0.** The pclk reset synchroniser releases the registers only from the third pclk edge. The bench now waits 100 ns after reset before its first access, and the logic's guide says so.
+
+**The reset test counted 29 unknown bits.** Reset was declared low from time zero, so no falling edge reached the fb-domain flops. Fix: the testbench drives reset from X to 0.
+
+**Icarus rejected an enum in a conditional expression.** Fix: an if/else.
+
+## Model and noise estimate
+
+**A fixed 1 uA nudge moved the filtered bias nets by volts.** The ring's sensitivity to its bias nets is found by nudging each net, and the 10 Mohm filter made a fixed current far too large. Fix: each nudge is given in volts and converted through the net's DC resistance.
+
+**The ring's impulse sensitivity showed a false nonlinearity of 8 to 19 %.** The period drifts by about 30 fs a cycle for tens of cycles after the start, and a straight-line fit of the edges before and after a kick read that drift as a phase step. Fix: each phase step is fitted as the jump between two arcs of one parabola.
