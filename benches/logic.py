@@ -8,6 +8,8 @@ import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
+# Fix cocotb's random seed so that every run repeats
+SEED = 1
 ROOT = Path(__file__).resolve().parents[1]
 HERE = Path(__file__).resolve().parent / "logic"
 RTL = ROOT / "rtl"
@@ -63,7 +65,7 @@ def run_cocotb(runner, folder, module, testcase=None, extra_env=None):
     try:
         runner.test(test_module=module, hdl_toplevel=TOP, build_dir=folder / "sim_build",
                     test_dir=folder, results_xml=str(results), testcase=testcase,
-                    extra_env=dict(extra_env or {}))
+                    extra_env=dict(extra_env or {}), seed=SEED)
     except (Exception, SystemExit) as error:
         log(f"{module}: the simulator run ended with {error!r}")
     finally:

@@ -1,0 +1,275 @@
+"""Ring frequency over the bands that the loop can use."""
+import sys
+from pathlib import Path
+
+import numpy as np
+
+BENCHES = str(Path(__file__).resolve().parents[1])
+if BENCHES not in sys.path:
+    sys.path.append(BENCHES)
+import vco  # noqa: E402
+
+CODES = 32
+BITS = 5
+MID_CODES = (0, 1, 2, 4, 8, 16, 31)
+END_CODES = (0, 31)
+CANDIDATE_MARGIN = 0.01
+SEARCH_ROUNDS = 6
+CLOSING_ROUNDS = 4
+CODE_GAP = 3
+NUDGE_V = 1e-6
+LOCK_SPAN = 0.05
+
+
+class Unmeasured(Exception):
+    """The search needs a code that has not been measured."""
+
+
+# Bank fit
+
+def code_bits(codes):
+    codes = np.asarray(codes)
+    if codes.ndim != 1 or np.any(codes < 0) or np.any(codes >= CODES):
+        raise ValueError(f"band codes must lie in 0 to {CODES - 1}")
+    return (codes[:, None].astype(int) >> np.arange(BITS)) & 1
+
+
+def fit_bank(codes, frequencies):
+    """Fit 1/f = a + sum of weight[k] * bit k over the measured codes.
+
+    Each bit adds its own capacitance, so the period grows linearly with
+    every bit. The codes must set each bit on and off at least once.
+    """
+    codes = np.asarray(codes, dtype=int)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if codes.shape != frequencies.shape or codes.ndim != 1:
+        raise ValueError(f"{codes.size} codes and {frequencies.size} frequencies")
+    if not np.all(np.isfinite(frequencies)) or np.any(frequencies <= 0):
+        raise ValueError("frequencies hold a missing or non-positive value")
+    design = np.column_stack([np.ones(codes.size), code_bits(codes)])
+    if np.linalg.matrix_rank(design) < BITS + 1:
+        raise ValueError(f"codes {sorted(set(codes.tolist()))} do not separate the {BITS} bits")
+    solution, *_ = np.linalg.lstsq(design, 1 / frequencies, rcond=None)
+    a, weights = float(solution[0]), solution[1:]
+    if a <= 0 or np.any(weights <= 0):
+        raise ValueError("a higher code must run slower: the fit gives a bit that speeds the ring up")
+    return a, weights
+
+
+def bank_frequency(a, weights, codes):
+    return 1 / (a + code_bits(codes) @ np.asarray(weights, dtype=float))
+
+
+def scale_bank(weights, f_zero, f_full):
+    """Offset and weights at another voltage, from codes 0 and 31 there."""
+    a = 1 / f_zero
+    scale = (1 / f_full - a) / float(np.sum(weights))
+    if scale <= 0:
+        raise ValueError("code 31 does not run slower than code 0")
+    return a, np.asarray(weights) * scale
+
+
+# Band search
+
+def search(frequency, target):
+    """The logic's search: one bit at a time from band4, kept while the ring is too fast.
+
+    It then keeps the nearer of the code and the next slower one. Returns
+    the band and the codes in the order they were counted.
+    """
+    visited = []
+
+    def count(code):
+        value = frequency(code)
+        if code not in visited:
+            visited.append(code)
+        return value
+
+    code = 0
+    for bit in reversed(range(BITS)):
+        trial = code | (1 << bit)
+        if count(trial) > target:
+            code = trial
+    neighbours = [c for c in (code, code + 1) if c < CODES]
+    band = min(neighbours, key=lambda c: abs(count(c) - target))
+    return band, visited
+
+
+def lock_voltage(voltages, frequencies, target):
+    """Control voltage where a band's curve meets target, or None outside the window."""
+    voltages = np.asarray(voltages, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if voltages.size < 2 or voltages.shape != frequencies.shape:
+        raise ValueError("a band needs two or more points of voltage and frequency")
+    order = np.argsort(voltages)
+    voltages, frequencies = voltages[order], frequencies[order]
+    if np.any(np.diff(frequencies) <= 0):
+        raise ValueError("frequency does not rise with vctrl")
+    if not frequencies[0] <= target <= frequencies[-1]:
+        return None
+    return float(np.interp(target, frequencies, voltages))
+
+
+# Measurement
+
+def run_order(points):
+    """The points as the deck runs them, with vctrl nudged by 1 uV where the code jumps.
+
+    The deck probes the period only where vctrl changes and sizes each run
+    from the one before, so a jump of several codes at one voltage needs a
+    change of vctrl to start a probe.
+    """
+    runs, previous = [], None
+    for code, vctrl in points:
+        run_vctrl = vctrl
+        if previous is not None and previous[1] in (vctrl, vctrl + NUDGE_V):
+            if abs(code - previous[0]) > CODE_GAP:
+                run_vctrl = vctrl + NUDGE_V if previous[1] == vctrl else vctrl
+            else:
+                run_vctrl = previous[1]
+        runs.append((code, run_vctrl))
+        previous = (code, run_vctrl)
+    return runs
+
+
+class RingBench:
+    """Measured points of the ring with its real loads, kept across runs."""
+
+    def __init__(self, header, netlist, folder, vdd, log):
+        self.header, self.netlist, self.vdd, self.log = header, netlist, vdd, log
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.found = {}
+        self.runs = 0
+
+    def measure(self, points):
+        points = sorted({(int(c), float(v)) for c, v in points} - set(self.found),
+                        key=lambda point: (point[1], point[0]))
+        if not points:
+            return
+        name = f"ring{self.runs}"
+        self.runs += 1
+
+        runs = run_order(points)
+
+        def on_point(index, data):
+            frequency = vco.clock_frequency(data[:, 0], data[:, 1], self.vdd)
+            code, vctrl = points[index]
+            self.found[(code, vctrl)] = frequency
+            self.log(f"ring: code {code:2d} at {vctrl:.3f} V runs at {frequency / 1e9:.4f} GHz")
+            return frequency
+
+        vco.run_points(self.header, self.netlist, self.folder, self.vdd, runs, name, on_point)
+
+    def at(self, voltage):
+        return {code: f for (code, v), f in self.found.items() if v == voltage}
+
+    def complete(self, voltages):
+        sets = [set(self.at(v)) for v in voltages]
+        return sorted(set.intersection(*sets))
+
+
+def measure(header, netlist, folder, corner, vdd, ratios, f_ref, log=print):
+    """Measure the ring at the window's ends and middle for every band that can lock.
+
+    The searched bands get two more points, either side of their lock
+    voltage. Returns the points as [code, vctrl_v, frequency_hz] rows of the
+    codes measured at all three voltages, the window, the searched band and the
+    codes visited for each ratio, and the lockable bands with their lock
+    voltages.
+    """
+    low, high = vco.window(corner, vdd)
+    mid = 0.5 * vdd
+    if not low < mid < high:
+        raise ValueError(f"vdd/2 = {mid:g} V lies outside the window {low:g} to {high:g} V")
+    voltages = (low, mid, high)
+    bench = RingBench(header, netlist, folder, vdd, log)
+
+    # Measure a few codes and fit the bank
+    bench.measure([(code, mid) for code in MID_CODES]
+                  + [(code, v) for code in END_CODES for v in (low, high)])
+    at_mid = bench.at(mid)
+    a_mid, weights = fit_bank(list(at_mid), list(at_mid.values()))
+    banks = {mid: (a_mid, weights)}
+    for v in (low, high):
+        ends = bench.at(v)
+        banks[v] = scale_bank(weights, ends[0], ends[CODES - 1])
+    codes = np.arange(CODES)
+    predicted = {v: dict(zip(codes.tolist(), bank_frequency(*banks[v], codes))) for v in voltages}
+    fit_error = max(abs(predicted[mid][code] / f - 1) for code, f in at_mid.items())
+    log(f"ring: bank fit within {100 * fit_error:.2f} % of the measured codes at {mid:.3f} V")
+
+    # Follow the logic's search on measured codes
+    targets = {ratio: ratio * f_ref for ratio in ratios}
+    searched, visited = {}, {}
+    for ratio, target in targets.items():
+        for _ in range(SEARCH_ROUNDS):
+            measured = bench.at(mid)
+            _, path = search(lambda code: measured.get(code, predicted[mid][code]), target)
+            missing = [code for code in path if code not in measured]
+            if not missing:
+                break
+            bench.measure([(code, mid) for code in missing])
+        else:
+            raise RuntimeError(f"band search for N = {ratio} did not settle in {SEARCH_ROUNDS} rounds")
+        searched[ratio], visited[ratio] = search(lambda code: bench.at(mid)[code], target)
+        log(f"ring: N = {ratio} search visits {visited[ratio]} and keeps band {searched[ratio]}")
+
+    # Measure every band predicted to reach a target, and the visited ones
+    margin = max(CANDIDATE_MARGIN, 5 * fit_error)
+
+    def reaches(code):
+        return any(predicted[low][code] * (1 - margin) <= target
+                   <= predicted[high][code] * (1 + margin) for target in targets.values())
+
+    wanted = set(END_CODES) | {code for path in visited.values() for code in path}
+    wanted |= {code for code in range(CODES) if reaches(code)}
+    bench.measure([(code, v) for code in wanted for v in voltages])
+    miss = max(abs(predicted[v][code] / f - 1) for (code, v), f in bench.found.items())
+    log(f"ring: bank fit within {100 * miss:.2f} % of every measured point")
+
+    # Close the lockable set on neighbours that the fit cannot rule out
+    lockable = {}
+    for _ in range(CLOSING_ROUNDS):
+        complete = bench.complete(voltages)
+        lockable = {}
+        for ratio, target in targets.items():
+            lockable[ratio] = []
+            for code in complete:
+                curve = [bench.found[(code, v)] for v in voltages]
+                vlock = lock_voltage(voltages, curve, target)
+                if vlock is not None:
+                    lockable[ratio].append((code, vlock))
+        edges = {code + step for bands in lockable.values() for code, _ in bands for step in (-1, 1)}
+        missing = [code for code in edges if 0 <= code < CODES and code not in complete
+                   and (reaches(code) or miss > margin / 2)]
+        if not missing:
+            break
+        bench.measure([(code, v) for code in missing for v in voltages])
+    else:
+        raise RuntimeError(f"lockable bands still growing after {CLOSING_ROUNDS} rounds")
+    for ratio in ratios:
+        if not lockable[ratio]:
+            raise RuntimeError(f"no band reaches {targets[ratio] / 1e9:g} GHz inside the window")
+        if searched[ratio] not in [code for code, _ in lockable[ratio]]:
+            log(f"ring: N = {ratio} searched band {searched[ratio]} cannot reach the target")
+
+    # Measure either side of each searched band's lock point, because the curve bends
+    # and a secant across half the window understates the gain there
+    for ratio in ratios:
+        vlock = dict(lockable[ratio]).get(searched[ratio])
+        if vlock is not None:
+            sides = (round(vlock - LOCK_SPAN, 3), round(vlock + LOCK_SPAN, 3))
+            bench.measure([(searched[ratio], v) for v in sides if low < v < high])
+
+    complete = bench.complete(voltages)
+    points = [[code, v, f] for (code, v), f in sorted(bench.found.items()) if code in complete]
+    return {
+        "points": points,
+        "window_v": (low, high),
+        "searched": searched,
+        "visited": visited,
+        "lockable": lockable,
+        "fit_error": fit_error,
+        "simulated_points": len(bench.found),
+    }

@@ -1,0 +1,117 @@
+# Tests of the ring characterisation
+
+import numpy as np
+import pytest
+
+from characterise import ring
+
+A = 0.75e-9
+WEIGHTS = np.array([0.021, 0.043, 0.090, 0.180, 0.370]) * 1e-9
+
+
+def bank(codes, a=A, weights=WEIGHTS):
+    return ring.bank_frequency(a, weights, np.asarray(codes))
+
+
+# Bank fit
+
+def test_fit_recovers_offset_and_weights():
+    print("fit_bank: known offset and bit weights")
+    codes = [0, 1, 2, 4, 8, 16, 31]
+    a, weights = ring.fit_bank(codes, bank(codes))
+    assert a == pytest.approx(A, rel=1e-9)
+    assert weights == pytest.approx(WEIGHTS, rel=1e-9)
+
+
+def test_fit_predicts_unmeasured_codes():
+    codes = [0, 1, 2, 4, 8, 16]
+    a, weights = ring.fit_bank(codes, bank(codes))
+    assert ring.bank_frequency(a, weights, np.array([13, 27])) == pytest.approx(bank([13, 27]), rel=1e-9)
+
+
+def test_fit_needs_every_bit():
+    with pytest.raises(ValueError, match="separate"):
+        ring.fit_bank([0, 31, 16, 15], bank([0, 31, 16, 15]))
+
+
+def test_fit_rejects_a_bit_that_speeds_up():
+    codes = [0, 1, 2, 4, 8, 16]
+    frequencies = bank(codes)
+    frequencies[-1], frequencies[0] = frequencies[0], frequencies[-1]
+    with pytest.raises(ValueError, match="slower"):
+        ring.fit_bank(codes, frequencies)
+
+
+def test_fit_rejects_missing_values():
+    codes = [0, 1, 2, 4, 8, 16]
+    frequencies = bank(codes)
+    frequencies[2] = np.nan
+    with pytest.raises(ValueError, match="missing"):
+        ring.fit_bank(codes, frequencies)
+    with pytest.raises(ValueError):
+        ring.fit_bank(codes, frequencies[:-1])
+
+
+def test_scale_bank_matches_both_ends():
+    a, weights = ring.scale_bank(WEIGHTS, 1.2e9, 0.6e9)
+    assert ring.bank_frequency(a, weights, np.array([0, 31])) == pytest.approx([1.2e9, 0.6e9])
+    with pytest.raises(ValueError):
+        ring.scale_bank(WEIGHTS, 0.6e9, 1.2e9)
+
+
+# Band search
+
+def test_search_follows_the_logic():
+    print("search: bits from band4, then the nearer neighbour")
+    frequencies = dict(enumerate(bank(range(32))))
+    target = 1.0e9
+    band, visited = ring.search(frequencies.get, target)
+    assert visited[0] == 16
+    faster = max(code for code in range(32) if frequencies[code] > target)
+    assert band in (faster, faster + 1)
+    assert band == min((faster, faster + 1), key=lambda code: abs(frequencies[code] - target))
+
+
+def test_search_takes_the_nearer_neighbour_either_way():
+    frequencies = {code: 2.0e9 - 0.1e9 * code for code in range(32)}
+    band, _ = ring.search(frequencies.get, 1.04e9)
+    assert band == 10
+    band, _ = ring.search(frequencies.get, 1.06e9)
+    assert band == 9
+
+
+def test_search_stops_at_the_slowest_code():
+    frequencies = {code: 3.0e9 for code in range(32)}
+    band, _ = ring.search(frequencies.get, 1.0e9)
+    assert band == 31
+
+
+# Lock voltage
+
+def test_lock_voltage_interpolates():
+    assert ring.lock_voltage([0.45, 0.9, 1.35], [0.8e9, 1.0e9, 1.1e9], 1.05e9) == pytest.approx(1.125)
+    assert ring.lock_voltage([1.35, 0.45, 0.9], [1.1e9, 0.8e9, 1.0e9], 0.9e9) == pytest.approx(0.675)
+
+
+def test_lock_voltage_outside_the_band():
+    assert ring.lock_voltage([0.45, 0.9, 1.35], [0.8e9, 1.0e9, 1.1e9], 1.2e9) is None
+    assert ring.lock_voltage([0.45, 0.9, 1.35], [0.8e9, 1.0e9, 1.1e9], 0.7e9) is None
+
+
+def test_lock_voltage_rejects_a_falling_curve():
+    with pytest.raises(ValueError, match="rise"):
+        ring.lock_voltage([0.45, 0.9, 1.35], [1.1e9, 1.0e9, 0.8e9], 1.0e9)
+
+
+# Run order
+
+def test_run_order_probes_at_code_jumps():
+    print("run_order: a new vctrl wherever the code jumps")
+    runs = ring.run_order([(0, 0.9), (1, 0.9), (8, 0.9), (16, 0.9), (17, 0.9), (0, 1.35)])
+    voltages = [vctrl for _, vctrl in runs]
+    assert [code for code, _ in runs] == [0, 1, 8, 16, 17, 0]
+    assert voltages[0] == voltages[1]
+    assert voltages[2] != voltages[1] and voltages[3] != voltages[2]
+    assert voltages[4] == voltages[3]
+    assert voltages[5] == 1.35
+    assert max(abs(run - 0.9) for run in voltages[:5]) <= 1.5 * ring.NUDGE_V
