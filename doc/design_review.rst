@@ -36,15 +36,22 @@ First review
      - high
      - The search also counts the neighbouring code and keeps the nearer one. Lock
        also requires that neither pump output is high at a falling edge of fb.
-     - The loop bench's open-loop search applies the neighbour rule on
-       transistors. The logic bench sweep is not built yet (pending ``logic``).
+     - The logic bench around the behavioural loop: ``ring_sweep_*`` moves the
+       typical ring from 0.75 to 1.30 times in 0.5 % steps in the slow
+       corner's window with both ratios, and ``offset_sweep_*`` crosses one
+       band step, each judged from the loop's phase error and the locked pin
+       (row ``logic_bench``). The model bench's lock time at every corner
+       (row ``lock_time``), and the loop bench's open-loop search on
+       transistors.
    * - DR-3
      - A search that ends at code 0 never counts code 0 at its limit, so a ring
        that can lock and one that cannot give the same decisions.
      - high
      - At an end code the loop still tries, and cal_fail is set when lock is not
        declared within four windows.
-     - Logic bench cases for both rings, not built yet (pending ``logic``).
+     - Logic bench cases ``end_code_reachable`` (locks, no cal_fail) and
+       ``end_code_unreachable`` (cal_fail set), with ``unreachable_slow`` and
+       ``unreachable_fast`` (row ``logic_bench``).
    * - DR-4
      - At the slow corner R, C and the bias current all rise, so the loop gain
        reaches 1.39 to 1.53 times nominal and the margin falls to 53 to 55.5 deg.
@@ -54,8 +61,11 @@ First review
        than 140, so the pump runs at 70 uA and keeps the plan's product of
        pump current and Kvco. The pump current can be trimmed per band (see
        the second review, case 1).
-     - The loop bench at every corner (rows ``lock_typical``, ``lock_corners``).
-       The model bench (row ``phase_margin``) is not built yet (pending ``model``).
+     - The model bench at every corner over every lockable band and both
+       ratios, with each band's trimmed pump current (row ``phase_margin``),
+       and the loop bench at every corner (rows ``lock_typical``,
+       ``lock_corners``). The crossing runs are not run yet (pending
+       ``crossings``).
    * - DR-5
      - A mux of kit flip-flops changes the ring-side enable 0.69 to 0.79 ns after
        the clock at ss, against a 0.45 ns low phase, so the first and last gated
@@ -84,7 +94,9 @@ First review
        late at 50 MHz.
      - high
      - ref_lost leaves the logic as a pin straight from its fb-domain flop.
-     - The refloss bench, not built yet (pending ``refloss``).
+     - The logic bench case ``reference_loss`` times hold and ref_lost at the
+       pin around the behavioural loop (row ``logic_bench``). The refloss bench
+       on transistors is not built yet (pending ``refloss``).
    * - DR-9
      - The monitor arms only after lock is declared, 40 to 75 minutes a corner on
        transistors.
@@ -121,8 +133,11 @@ Second review
      - The charge pump takes trim0 and trim1 (12.5 % an LSB) through pll_core.
        The logic must choose the trim per band, and the model must use only pump
        currents simulated at those codes.
-     - The pump's trim pins are in the circuit. The logic that drives them and the
-       model are not built yet (pending ``trim_path``).
+     - The logic takes each band's trim from a table that
+       ``model/trim_table.py`` writes from the model bench's runs at tt, ss
+       and ff, and LOCK can override it (logic bench case ``band_override``).
+       The model bench measures the pump at every trim code and uses the
+       table's code for each band (row ``phase_margin``).
    * - R2-2
      - No bench ran the transistor dividers at the search frequencies or in the
        0.8 GHz mode, so a divider that miscounts at 0.8 GHz and 125 C would pass
@@ -147,5 +162,81 @@ Second review
      - high
      - When bypass is selected, the logic keeps the core's enable high until the
        mux has closed the ring side.
-     - Not built yet, because the logic and the bypass bench are not written
-       (pending ``bypass_enable_order``).
+     - The logic holds enable for four reference cycles after bypass rises
+       (logic bench case ``bypass_enable``). The bypass bench that writes both
+       at once on transistors is not built yet (pending
+       ``bypass_enable_order``).
+
+Review of the first loop
+------------------------
+
+The first transistor loop was read block by block, and its benches were rerun
+at the corners and at crossings of the specification's ranges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 9 27 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RL-1
+     - After a slow supply ramp, or enable at a full supply, the bias sat at
+       1.2 uA instead of 20 uA at tt, -40 C, 1.71 V, because the kick joined
+       both diodes at a voltage below the sense transistor's threshold.
+     - high
+     - The start-up senses the core's own current through a resistor and a NOR
+       with the disable, so the kick releases only once the core conducts. The
+       loop and vco benches were rerun at tt with the new bias.
+     - The bias bench with the charge pump and ring as loads, both start cases,
+       at tt, ss and ff with -40, 27 and 125 C and 1.71 and 1.89 V (row
+       ``bias_startup``).
+   * - RL-2
+     - The top band at ss was 3.5 % over the row on a 2 fF wire estimate, and
+       missed it with the ring's estimates doubled.
+     - medium
+     - Wire estimates from a floor-plan sketch of the bank, with the lengths in
+       the ring's netlist, and narrower switches on the upper bits, whose
+       junctions loaded the ring.
+     - The vco bench at every corner (row ``range_high``), and the vco bench
+       at ss with every wire estimate of the ring doubled (row
+       ``range_high_wires``, ``make vco-wires``).
+   * - RL-3
+     - The divider bench stopped at 1.6 GHz while the ring reaches about
+       1.9 GHz at ff with code 0 and vctrl at vdd.
+     - medium
+     - The ring's own top frequency at the corner is a divider case.
+     - The divider bench, cases ``top_div4`` and ``top_div5`` (row
+       ``divider_counts``). The drawn divider's row is not built yet (pending
+       ``steering_divider_layout``).
+   * - RL-4
+     - The 0.8 GHz mode locked on transistors at tt only.
+     - medium
+     - The N = 8 loop runs at every corner.
+     - The loop8 bench at tt, ss and ff (row ``lock_n8``). It misses at ff,
+       where the loop settles 52 ps early, and stands in ``signoff/pending``.
+   * - RL-5
+     - The vco bench ran past its six-minute time-out with many runs sharing
+       the cores.
+     - medium
+     - The vco bench runs fewer settling and probe cycles where no figure moves,
+       and every bench's time-out is at least twice its measured time.
+     - The whole ``signoff run`` in CI, whose per-bench times are recorded in
+       its report.
+   * - RL-6
+     - Noise of the bias and of the ring's mirrors reached the ring's current
+       unfiltered, for about 21 ps of jitter at tt.
+     - high
+     - The ring's floor current has its own diode and an RC filter far below
+       the crossover, with a fast-settle gate across the resistor while preset
+       is high. The vctrl path runs its V-to-I at three times the current, and
+       the bias core is longer. The floor's share of the ring's current rose to
+       about 80 % rather than falling, because the floor is now filtered and a
+       smaller floor would have raised Kvco. The model carries every device
+       that sets the ring's current through the ring's measured sensitivity to
+       its bias nets.
+     - The model bench at every corner (row ``jitter``), whose phase-noise plot
+       shows that path apart.
+
