@@ -4,7 +4,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv loop loop8 vco vco-wires divider bias logic model compare trim-table tables plots test check clean
+.PHONY: all venv loop loop8 vco vco-wires divider bias logic model compare trim-table tables plot-runs plots test check clean
 
 all: check
 
@@ -49,17 +49,32 @@ model: venv
 compare: venv
 	signoff sim signoff/pll.toml compare --corner tt
 
-# Pump trim table from the model runs of the three corners
+# Pump trim table from model runs at the three corners
+TRIM_RUNS := build/trim
 trim-table: venv
-	$(PYTHON) -m model.trim_table build/signoff/pll.sim.model/spec/model/*/params.json --output rtl/pump_trim.svh
+	for corner in tt ss ff; do \
+		signoff sim signoff/pll.toml model --corner $$corner --out $(TRIM_RUNS)/model-$$corner || exit 1; \
+	done
+	$(PYTHON) -m model.trim_table $(TRIM_RUNS)/model-*/spec/model/*/params.json --output rtl/pump_trim.svh
 
 # Sizing tables at the typical corner
 tables: venv
 	$(PYTHON) benches/char/gmid.py
 
-# Lock transient plot from the last `make loop`
+# Runs behind the plots
+PLOT_RUNS := build/plots
+plot-runs: venv
+	signoff sim signoff/pll.toml loop --corner tt --out $(PLOT_RUNS)/loop-tt
+	for corner in tt ss ff; do \
+		signoff sim signoff/pll.toml vco --corner $$corner --out $(PLOT_RUNS)/vco-$$corner || exit 1; \
+	done
+	signoff sim signoff/pll.toml model --corner tt --out $(PLOT_RUNS)/model-tt
+
+# Lock transient, tuning curves and phase noise from those runs
 plots: venv
-	$(PYTHON) benches/plot_lock.py build/signoff/pll.sim.loop/spec/loop/tt doc/lock_transient.png
+	$(PYTHON) benches/plot_lock.py $(PLOT_RUNS)/loop-tt/spec/loop/tt doc/lock_transient.png
+	$(PYTHON) benches/plot_tuning.py -o doc/tuning_curves.png $(PLOT_RUNS)/vco-tt $(PLOT_RUNS)/vco-ss $(PLOT_RUNS)/vco-ff
+	$(PYTHON) benches/plot_noise.py $(PLOT_RUNS)/model-tt/spec/model/tt doc/phase_noise.png
 
 test: venv
 	$(PYTHON) -m pytest -q
