@@ -94,7 +94,7 @@ The reset test (`benches/logic/reset_tb.sv`) holds reset, releases it off the cl
 
 `benches/logic.py --lock-time PARAMS.json --ratio 10` runs the logic from reset around the loop of one corner's parameters and prints `lock_time_us`, or `lock_declared = 0` when lock is not declared within 30 µs.
 
-The tests in `tests/test_logic_*.py` apply two deliberate bugs to a copy of `rtl/` (`tests/cases/logic_*.patch`): an undriven `cal_fail`, which the reset test must see, and a search that keeps a bit when the ring is too slow, which must fail a cold start.
+The tests in `tests/test_logic_*.py` apply two deliberate bugs to a copy of `rtl/` (`tests/cases/logic_*.patch`): an undriven `cal_fail`, which the reset test must see, and a search that keeps a bit when the ring is too slow, which must fail a cold start. The sign-off plants the second one as a fault (`search_keeps_slow_bit`), and the logic bench must then fail.
 
 To synthesise the logic:
 
