@@ -50,32 +50,24 @@ def parse_arguments():
 
 
 class Setup:
-    """Where the run happens and what it includes."""
+    """Where a run of the core happens and what it includes."""
 
-    def __init__(self, arguments):
-        self.corner = arguments.corner
-        self.ratio = arguments.ratio
-        self.target = F_REF * self.ratio
-        self.behavioural = [name for name in arguments.behavioural.split(",") if name]
+    def __init__(self, corner, ratio, header, netlist, folder, vdd, behavioural=()):
+        self.corner = corner
+        self.ratio = ratio
+        self.target = F_REF * ratio
+        self.behavioural = list(behavioural)
         unknown = set(self.behavioural) - set(CELLS)
         if unknown:
             raise SystemExit(f"loop: no such cell {sorted(unknown)}")
-        self.settle = arguments.settle
-
-        if "SIGNOFF_HEADER" in os.environ:
-            self.header, self.netlist, self.folder, _, self.vdd = \
-                environment.signoff_environment("loop")
-        else:
-            self.header = ROOT / "build" / "headers" / f"{self.corner}.spice"
-            self.folder = ROOT / "build" / "loop" / f"{self.corner}-n{self.ratio}{arguments.tag}"
-            self.netlist = None
-            self.vdd = {"tt": 1.8, "ss": 1.71, "ff": 1.89}[self.corner]
+        self.header = Path(header)
+        self.folder = Path(folder)
+        self.vdd = vdd
         if not self.header.is_file():
             raise SystemExit(f"loop: no header {self.header}")
         self.folder.mkdir(parents=True, exist_ok=True)
         self.core = self._write_core()
-        if self.netlist is None:
-            self.netlist = self._write_netlist()
+        self.netlist = Path(netlist) if netlist is not None else self._write_netlist()
         self.kit = environment.kit_cells(KIT_CELLS, self.header, self.netlist, self.folder)
 
     def _write_core(self):
@@ -98,6 +90,19 @@ class Setup:
         return path
 
 
+def setup_from_arguments(arguments):
+    """A run set up by the sign-off command's environment, or by hand under build/loop."""
+    behavioural = [name for name in arguments.behavioural.split(",") if name]
+    if "SIGNOFF_HEADER" in os.environ:
+        header, netlist, folder, _, vdd = environment.signoff_environment("loop")
+    else:
+        header = ROOT / "build" / "headers" / f"{arguments.corner}.spice"
+        folder = ROOT / "build" / "loop" / f"{arguments.corner}-n{arguments.ratio}{arguments.tag}"
+        netlist = None
+        vdd = {"tt": 1.8, "ss": 1.71, "ff": 1.89}[arguments.corner]
+    return Setup(arguments.corner, arguments.ratio, header, netlist, folder, vdd, behavioural)
+
+
 def pin_driver(name, source):
     """A bench source behind a kit buffer, as the logic would drive the pin."""
     return (f"v{name}_source {name}_source 0 {source}\n"
@@ -105,7 +110,11 @@ def pin_driver(name, source):
 
 
 def deck(setup, title, code, vctrl, stop, ref=None, release=None, save=()):
-    """The whole core with its pins driven through kit buffers."""
+    """The whole core with its pins driven through kit buffers.
+
+    ref is the first reference edge of a steady pulse train, or a source
+    specification such as a PWL that places every edge.
+    """
     vdd = setup.vdd
     edge = 60e-12
     lines = [f"* Loop bench, {title}",
@@ -133,6 +142,8 @@ def deck(setup, title, code, vctrl, stop, ref=None, release=None, save=()):
         lines.append(pin_driver("hold", f"pwl(0 {vdd} {release} {vdd} {release + edge} 0)"))
     if ref is None:
         lines.append(pin_driver("ref", "dc 0"))
+    elif isinstance(ref, str):
+        lines.append(pin_driver("ref", ref))
     else:
         lines.append(pin_driver("ref", f"pulse(0 {vdd} {ref} {edge} {edge} "
                                        f"{T_REF / 2 - edge} {T_REF})"))
@@ -231,7 +242,7 @@ def search_voltage(setup, code, at_vmid):
 
 def main():
     arguments = parse_arguments()
-    setup = Setup(arguments)
+    setup = setup_from_arguments(arguments)
     started = time.time()
     log(f"loop: corner {setup.corner}, N = {setup.ratio}, folder {setup.folder}")
 
@@ -251,7 +262,7 @@ def main():
     # Close the loop with the reference late by the phase error
     first_ref = fb_edges[0] + PHASE_ERROR
     release = fb_edges[2] - 3e-9
-    cycles = int(np.ceil(setup.settle / T_REF)) + WINDOW_SPUR
+    cycles = int(np.ceil(arguments.settle / T_REF)) + WINDOW_SPUR
     stop = first_ref + (int(np.ceil((release - first_ref) / T_REF)) + cycles) * T_REF + 1e-9
     path, data = deck(setup, "closed", code, vlock, stop, ref=first_ref, release=release,
                       save=["v(ref)", "v(xcore.fb)", "v(out)", "i(vip)", "v(xcore.vctrl)"])
