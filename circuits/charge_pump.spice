@@ -14,27 +14,31 @@ Xiholdn hold_b hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.
 * switch drivers
 * Preset steers both currents into vctrl, which leaves the dump node free for the preset loop.
 * Each switch pair must make before it breaks, so the p gates fall fast and the n gates rise fast.
-Xauppa1 aup_p up vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.063 pd=1.42 ps=1.42
-Xauppa2 aup_p hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.063 pd=1.42 ps=1.42
-Xauppb up_on_b preset aup_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.063 pd=1.42 ps=1.42
+* The breaking edges must still finish within about 100 ps. A slow break keeps a vctrl switch
+* conducting after its partner has stopped, and the pfet, which turns off once its gate passes
+* about 0.5 V, stays on longest. The surplus up charge is a static phase offset that grows as
+* vctrl falls.
+Xauppa1 aup_p up vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.378 as=0.378 pd=5.62 ps=5.62 $ wider than the other breaks, so that the up switch stops with the down switch
+Xauppa2 aup_p hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.378 as=0.378 pd=5.62 ps=5.62
+Xauppb up_on_b preset aup_p vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
 Xaupna1 up_on_b up aup_n vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.252 as=0.252 pd=3.94 ps=3.94
 Xaupna2 aup_n hold_b vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.252 as=0.252 pd=3.94 ps=3.94
 Xaupnb up_on_b preset vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Xoupna1 oup_n up_b vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.252 as=0.252 pd=3.94 ps=3.94
 Xoupna2 oup_n hold vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.252 as=0.252 pd=3.94 ps=3.94
 Xoupnb up_on preset_b oup_n vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.252 as=0.252 pd=3.94 ps=3.94
-Xouppa1 up_on up_b oup_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.063 pd=1.42 ps=1.42
-Xouppa2 oup_p hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.063 pd=1.42 ps=1.42
-Xouppb up_on preset_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xouppa1 up_on up_b oup_p vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.252 as=0.252 pd=3.94 ps=3.94 $ breaks within 100 ps
+Xouppa2 oup_p hold vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.252 as=0.252 pd=3.94 ps=3.94
+Xouppb up_on preset_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 Xadnpa1 adn_p down vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.504 as=0.504 pd=7.3 ps=7.3
 Xadnpa2 adn_p hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.504 as=0.504 pd=7.3 ps=7.3
 Xadnpb dn_on_b preset adn_p vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.504 as=0.504 pd=7.3 ps=7.3
-Xadnna1 dn_on_b down adn_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.063 pd=1.42 ps=1.42
-Xadnna2 adn_n hold_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.063 pd=1.42 ps=1.42
-Xadnnb dn_on_b preset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xodnna1 odn_n down_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.063 pd=1.42 ps=1.42
-Xodnna2 odn_n hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.063 pd=1.42 ps=1.42
-Xodnnb dn_on preset_b odn_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.063 pd=1.42 ps=1.42
+Xadnna1 dn_on_b down adn_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.126 pd=2.26 ps=2.26 $ breaks within 100 ps
+Xadnna2 adn_n hold_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.126 pd=2.26 ps=2.26
+Xadnnb dn_on_b preset vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xodnna1 odn_n down_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.126 pd=2.26 ps=2.26 $ breaks within 100 ps
+Xodnna2 odn_n hold vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.126 pd=2.26 ps=2.26
+Xodnnb dn_on preset_b odn_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Xodnpa1 dn_on down_b odn_p vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.504 as=0.504 pd=7.3 ps=7.3
 Xodnpa2 odn_p hold vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.504 as=0.504 pd=7.3 ps=7.3
 Xodnpb dn_on preset_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
@@ -74,12 +78,12 @@ Xng1pass ibias trim1_b ng1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as
 Xng1off ng1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * steering switches
-* drop under 20 mV at 130 uA
-Xpup vctrl up_on_b psrc vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xpupd dump up_on psrc vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* drop under 20 mV at 130 uA
-Xndn vctrl dn_on nsnk vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xndnd dump dn_on_b nsnk vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* narrow for little charge injection, saturated at low vctrl with psrc near 1.3 V
+Xpup vctrl up_on_b psrc vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xpupd dump up_on psrc vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* narrow for little charge injection, under 160 mV across it at the bottom of the window
+Xndn vctrl dn_on nsnk vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xndnd dump dn_on_b nsnk vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * replica amplifier inputs
 * In preset the amplifier senses vctrl against vmid and drives vctrl through a follower from the dump node.

@@ -84,6 +84,8 @@ Each note gives what broke, its cause and the fix. The figures in these notes co
 
 **Longer core devices missed the settling budget.** With the NMOS core at l = 3 um the bias settled in 208 ns at the slow corners, and 152 ns at l = 2.6 um. The NMOS core is l = 2 um (w = 10 um), which lowers the output current's flicker by 5 dB at 10 kHz at tt.
 
+**The 0.8 GHz loop missed lock at ff with a static offset of -52 ps.** The lock point there is 0.777 V, on the slowest band (loop8 bench at ff, schematic). Cause: the pump's switch drivers broke each switch pair with 0.42 um devices, so the breaking gate edges took 300 to 400 ps. The up switch is a PMOS that turns off only once its gate passes about 0.5 V, so it conducted about 40 ps longer than the down switch and added 2 fC of up charge a cycle at ff. Gate edges coupling into the sink's large drain added a term that grows as vctrl falls. The pump and PFD alone, with the filter's capacitor held at 0.777 V, balanced their charge at -29 ps. First attempt: break pull-ups of 1.68 um, pull-downs of 0.84 um and steering switches halved to 2 and 1 um, for -38.7 ps in the loop at ff. Fix: the same with 2.52 um break pull-ups on the up switch, so that it stops with the down switch. The pump alone now balances at -9 ps at ff, +4.5 ps at tt and +7.8 ps at ss, the loop with N = 8 locks at ff with -23 ps, and the loop with N = 10 at tt gives -2.5 ps. Most of the remaining offset at ff is the charge that the loop needs to follow a slow fall (3 mV/us) of the ring's floor-filter node during the run, whose cause is not yet found.
+
 ## Logic
 
 **The first register read after reset returned 0.** The pclk reset synchroniser releases the registers only from the third pclk edge. The bench now waits 100 ns after reset before its first access, and the logic's guide says so.
