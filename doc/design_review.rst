@@ -215,8 +215,9 @@ at the corners and at crossings of the specification's ranges.
      - The 0.8 GHz mode locked on transistors at tt only.
      - medium
      - The N = 8 loop runs at every corner.
-     - The loop8 bench at tt, ss and ff (row ``lock_n8``). It misses at ff,
-       where the loop settles 52 ps early, and stands in ``signoff/pending``.
+     - The loop8 bench at tt, ss and ff (row ``lock_n8``). At ff it first
+       settled 52 ps early, outside the lock window, until the pump's switches
+       were made to break within 100 ps.
    * - RL-5
      - The vco bench ran past its six-minute time-out with many runs sharing
        the cores.
