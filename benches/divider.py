@@ -248,77 +248,76 @@ def ring_deck(header, netlist, extra, vdd):
     return "\n".join(lines)
 
 
-def run_ring(header, netlist, run_dir, corner, vdd):
-    all_cases = top_cases()
-    for index in range(len(all_cases)):
-        (run_dir / f"top{index}.txt").unlink(missing_ok=True)
-    deck_path = run_dir / "divider_top.spice"
-    deck_path.write_text(ring_deck(header, netlist, environment.kit_cells(KIT_CELLS, header, netlist, run_dir),
-                                   vdd))
-    log_path = run_dir / "divider_top.log"
-    results, frequencies = {}, []
+def stream_cases(deck_text, run_dir, name, marker, count, on_case):
+    """Run one deck and hand each case's four data columns to on_case as ngspice finishes it.
+
+    The deck writes MARKERn.txt and echoes "MARKER n done" for each case n.
+    """
+    for index in range(count):
+        (run_dir / f"{marker}{index}.txt").unlink(missing_ok=True)
+    deck_path = run_dir / f"{name}.spice"
+    deck_path.write_text(deck_text)
+    log_path = run_dir / f"{name}.log"
+    finished = 0
     with log_path.open("w") as log:
         process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=run_dir, text=True,
                                    stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
         for line in process.stdout:
             log.write(line)
             words = line.split()
-            if len(words) == 3 and words[0] == "top" and words[2] == "done":
+            if len(words) == 3 and words[0] == marker and words[2] == "done":
                 index = int(words[1])
-                name, five, divide = all_cases[index]
-                data = read_wrdata(run_dir / f"top{index}.txt", single_scale=True)
+                data = read_wrdata(run_dir / f"{marker}{index}.txt", single_scale=True)
                 if data.shape[1] != 4:
-                    raise ValueError(f"top{index}.txt has {data.shape[1]} columns, expected 4")
-                start = RING_SETTLE
-                frequency = ring_frequency(data[:, 0], data[:, 1], vdd, start, data[-1, 0])
-                if frequency > RING_CEILING_HZ:
-                    raise ValueError(f"ring runs at {frequency:g} Hz, above the step's {RING_CEILING_HZ:g} Hz")
-                half_error, out_error = case_errors(
-                    data[:, 0], data[:, 1], data[:, 2], data[:, 3], vdd, frequency, divide,
-                    start + output_period(frequency, divide))
-                results[name] = (half_error, out_error)
-                frequencies.append(frequency)
-                print(f"divider {corner}: {name} at {frequency / 1e9:.4f} GHz  divide-by-2 error "
-                      f"{half_error}, chain error {out_error}", file=sys.stderr, flush=True)
+                    raise ValueError(f"{marker}{index}.txt has {data.shape[1]} columns, expected 4")
+                on_case(index, data)
+                finished += 1
         status = process.wait()
     if status != 0:
         raise RuntimeError(f"ngspice exited with {status}, see {log_path}")
-    if len(results) != len(all_cases):
-        raise RuntimeError(f"ngspice finished {len(results)} of {len(all_cases)} ring cases, see {log_path}")
+    if finished != count:
+        raise RuntimeError(f"ngspice finished {finished} of {count} {marker} cases, see {log_path}")
+
+
+def run_ring(header, netlist, run_dir, corner, vdd):
+    all_cases = top_cases()
+    results, frequencies = {}, []
+
+    def on_case(index, data):
+        name, five, divide = all_cases[index]
+        start = RING_SETTLE
+        frequency = ring_frequency(data[:, 0], data[:, 1], vdd, start, data[-1, 0])
+        if frequency > RING_CEILING_HZ:
+            raise ValueError(f"ring runs at {frequency:g} Hz, above the step's {RING_CEILING_HZ:g} Hz")
+        half_error, out_error = case_errors(
+            data[:, 0], data[:, 1], data[:, 2], data[:, 3], vdd, frequency, divide,
+            start + output_period(frequency, divide))
+        results[name] = (half_error, out_error)
+        frequencies.append(frequency)
+        print(f"divider {corner}: {name} at {frequency / 1e9:.4f} GHz  divide-by-2 error "
+              f"{half_error}, chain error {out_error}", file=sys.stderr, flush=True)
+
+    extra = environment.kit_cells(KIT_CELLS, header, netlist, run_dir)
+    stream_cases(ring_deck(header, netlist, extra, vdd), run_dir, "divider_top", "top",
+                 len(all_cases), on_case)
     return results, min(frequencies)
 
 
 def run(header, netlist, run_dir, corner, vdd):
     all_cases = cases()
-    for index in range(len(all_cases)):
-        (run_dir / f"case{index}.txt").unlink(missing_ok=True)
-    deck_path = run_dir / "divider.spice"
-    deck_path.write_text(deck(header, netlist, environment.kit_cells(KIT_CELLS, header, netlist, run_dir), vdd))
-    log_path = run_dir / "divider.log"
     results = {}
-    with log_path.open("w") as log:
-        process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=run_dir, text=True,
-                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-        for line in process.stdout:
-            log.write(line)
-            words = line.split()
-            if len(words) == 3 and words[0] == "case" and words[2] == "done":
-                index = int(words[1])
-                name, frequency, five, divide = all_cases[index]
-                data = read_wrdata(run_dir / f"case{index}.txt", single_scale=True)
-                if data.shape[1] != 4:
-                    raise ValueError(f"case{index}.txt has {data.shape[1]} columns, expected 4")
-                half_error, out_error = case_errors(
-                    data[:, 0], data[:, 1], data[:, 2], data[:, 3], vdd, frequency, divide,
-                    t_start(frequency, divide))
-                results[name] = (half_error, out_error)
-                print(f"divider {corner}: {name}  divide-by-2 error {half_error}, "
-                      f"chain error {out_error}", file=sys.stderr, flush=True)
-        status = process.wait()
-    if status != 0:
-        raise RuntimeError(f"ngspice exited with {status}, see {log_path}")
-    if len(results) != len(all_cases):
-        raise RuntimeError(f"ngspice finished {len(results)} of {len(all_cases)} cases, see {log_path}")
+
+    def on_case(index, data):
+        name, frequency, five, divide = all_cases[index]
+        half_error, out_error = case_errors(
+            data[:, 0], data[:, 1], data[:, 2], data[:, 3], vdd, frequency, divide,
+            t_start(frequency, divide))
+        results[name] = (half_error, out_error)
+        print(f"divider {corner}: {name}  divide-by-2 error {half_error}, "
+              f"chain error {out_error}", file=sys.stderr, flush=True)
+
+    extra = environment.kit_cells(KIT_CELLS, header, netlist, run_dir)
+    stream_cases(deck(header, netlist, extra, vdd), run_dir, "divider", "case", len(all_cases), on_case)
     return results
 
 
