@@ -195,7 +195,7 @@ def deck(header, netlist, vdd, points):
         f".include {header}",
         f".include {netlist}",
         environment.kit_cells(KIT_CELLS, header, netlist, Path(os.environ["SIGNOFF_DIR"]).resolve()),
-        ".options method=trap",
+        ".options method=trap klu",
         "",
         "* supplies, the bench supply feeds drivers and loads",
         "Vvdd vdd 0 {vdd}",
@@ -251,9 +251,10 @@ def deck(header, netlist, vdd, points):
         for bit in range(5):
             lines.append(f"alter vband{bit} dc = {vdd if (code >> bit) & 1 else 0:g}")
         lines.append(f"alter vvctrl dc = {vctrl:.6g}")
+        # Probe four periods ahead, because a jump across the bank can slow the ring threefold
         if vctrl != previous:
             lines += [
-                "let period = period * 2",
+                "let period = period * 4",
                 f"let tmax = period / {STEPS_PER_CYCLE * 2.5:g}",
                 f"let tstop = {SKIP_EDGES + PROBE_CYCLES + 2} * period",
                 "let tstep = tmax / 5",

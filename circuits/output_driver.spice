@@ -12,8 +12,8 @@ xp3 n3 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps
 xn3 n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.02 as=1.02 pd=7.58 ps=7.58
 
 * drive the spine
-xp4 out n3 vdd vdd sky130_fd_pr__pfet_01v8 w=21 l=0.15 ad=6.09 as=6.09 pd=42.58 ps=42.58 $ 250 fF spine in about 100 ps
-xn4 out n3 vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.15 ad=2.47 as=2.47 pd=17.58 ps=17.58 $ p/n ratio set for 50 % duty at tt
+xp4 out n3 vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.15 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ 250 fF spine in about 100 ps, and wider than the tt balance so that ss at -40 C keeps its duty
+xn4 out n3 vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.15 ad=2.47 as=2.47 pd=17.58 ps=17.58 $ p/n ratio about 2.9, duty within about 1.3 points of the mux from ss at -40 C to ss at 125 C
 
 * add wire loads
 cwin in vss 1f

@@ -7,7 +7,13 @@
 * CT/CL = 4.6: CT is a 5x5 MIM (50 fF) plus 3.5 fF of junction, CL a 1x1 MIM (2 fF) plus about
 * 9.5 fF of gate, junction and wire load. The low level is then near vdd/5.6 (0.28 to 0.37 V over
 * corners), a swing of about 1.5 V. Extra layout load on CL raises the low level and slows the
-* evaluation: 6 fF more still divides 1.6 GHz at the slow corner, but not 2.0 GHz.
+* evaluation: 6 fF more still divides 1.6 GHz at the slow corner, but not 2.0 GHz. At ss, -40 C
+* and 1.71 V the budget is smaller. There 4 fF more still divides 1.6 GHz, and 6 fF only 1.4 GHz.
+
+* Both hold latches power up balanced. With standard keepers at ss, -40 C and 1.71 V, vdd is
+* about Vtn + |Vtp|, so a balanced latch has almost no gain and its level (0.70 V) sits below the
+* pair's threshold (0.83 V), and the divider needs about 8 ns to start. LVT keeper pull-ups lift
+* the balanced level to 0.89 V and give the latch gain there, so it starts within 2 ns.
 
 * master latch, evaluates on clk_p high, samples the inverted slave state
 XMmp1 ma clk_p vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ refills 1.5 V on 12 fF within a half period at 2.4 GHz, ss
@@ -30,9 +36,9 @@ XMmubp mqb mb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=
 XMmdn mq mib vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ reset: the other side pulls down in parallel
 XMmdbn mqb mia vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 XMmkn mq mqb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak keepers hold the state through precharge
-XMmkp mq mqb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMmkp mq mqb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ LVT: balanced level 0.89 V, above the pair's 0.83 V threshold at ss -40 C, 1.71 V
 XMmkbn mqb mq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMmkbp mqb mq vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMmkbp mqb mq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * slave latch, evaluates on clk_n high, samples the master state
 XMsp1 sla clk_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
@@ -55,9 +61,9 @@ XMsubp sqb slb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd
 XMsdn sq sib vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 XMsdbn sqb sia vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 XMskn sq sqb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMskp sq sqb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMskp sq sqb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ LVT as in the master hold
 XMskbn sqb sq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMskbp sqb sq vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMskbp sqb sq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * output buffer on sq, matching dummy on sqb keeps the latch balanced
 XMon1 ob sq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ small: keeps the latch node light

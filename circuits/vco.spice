@@ -77,21 +77,26 @@ Xnfv1 sn1 nb vss vss sky130_fd_pr__nfet_01v8_lvt w=11.25 l=0.5 ad=3.26 as=3.26 p
 Xnz1 o1 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * band bank, unit MIM 1 x 1.23 um (3.2 fF), which holds the slowest code at the fast
 * corner under 0.75 GHz at the low end of the window
-* Bits 2 to 4 are 5 to 12 % larger than binary. An off switch clamps its floating plate
-* near vss, so without the margin the upper bits add less than their weight and code 16
-* runs faster than code 15 at ss.
+* Bits 1 to 4 are drawn 4 to 10 % larger than binary. The kit's MIM model adds a fixed
+* length to each drawn side (0.06 um at low C, 0.25 um at high C), and an off switch
+* leaves its junction in series with the floating plate, so a small bit loses more of its
+* weight than a large one as the MIM capacitance falls. The upper bits then add about 5 %
+* less than their weight at ss and up to a third more at ss devices with low R and C.
+* Bits 1 and 4 are sized to hold the carries' overlap at both. Smaller upper bits let
+* code 16 run faster than code 15 at ss, and larger ones shrink the overlap at code 15
+* with low C.
 * Switch width scales with the bit up to bit 1. Bits 2 to 4 get half of that, because
 * an off switch's junction loads the ring at the fastest code, and their on-resistance
 * still gives a time constant under 20 ps.
 Xc1b0 o1 cb10 sky130_fd_pr__cap_mim_m3_1 w=1 l=1.23
 Xns1b0 cb10 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Xc1b1 o1 cb11 sky130_fd_pr__cap_mim_m3_1 w=1 l=2.43
+Xc1b1 o1 cb11 sky130_fd_pr__cap_mim_m3_1 w=1 l=2.7
 Xns1b1 cb11 band1 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 Xc1b2 o1 cb12 sky130_fd_pr__cap_mim_m3_1 w=2 l=2.55
 Xns1b2 cb12 band2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 Xc1b3 o1 cb13 sky130_fd_pr__cap_mim_m3_1 w=2 l=5.13
 Xns1b3 cb13 band3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
-Xc1b4 o1 cb14 sky130_fd_pr__cap_mim_m3_1 w=4 l=5.4
+Xc1b4 o1 cb14 sky130_fd_pr__cap_mim_m3_1 w=4 l=5.3
 Xns1b4 cb14 band4 vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14 ps=14
 
 * stage 2
@@ -104,13 +109,13 @@ Xnfv2 sn2 nb vss vss sky130_fd_pr__nfet_01v8_lvt w=11.25 l=0.5 ad=3.26 as=3.26 p
 Xnz2 o2 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xc2b0 o2 cb20 sky130_fd_pr__cap_mim_m3_1 w=1 l=1.23
 Xns2b0 cb20 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Xc2b1 o2 cb21 sky130_fd_pr__cap_mim_m3_1 w=1 l=2.43
+Xc2b1 o2 cb21 sky130_fd_pr__cap_mim_m3_1 w=1 l=2.7
 Xns2b1 cb21 band1 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 Xc2b2 o2 cb22 sky130_fd_pr__cap_mim_m3_1 w=2 l=2.55
 Xns2b2 cb22 band2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 Xc2b3 o2 cb23 sky130_fd_pr__cap_mim_m3_1 w=2 l=5.13
 Xns2b3 cb23 band3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
-Xc2b4 o2 cb24 sky130_fd_pr__cap_mim_m3_1 w=4 l=5.4
+Xc2b4 o2 cb24 sky130_fd_pr__cap_mim_m3_1 w=4 l=5.3
 Xns2b4 cb24 band4 vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14 ps=14
 
 * stage 3
@@ -123,13 +128,13 @@ Xnfv3 sn3 nb vss vss sky130_fd_pr__nfet_01v8_lvt w=11.25 l=0.5 ad=3.26 as=3.26 p
 Xnz3 o3 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xc3b0 o3 cb30 sky130_fd_pr__cap_mim_m3_1 w=1 l=1.23
 Xns3b0 cb30 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Xc3b1 o3 cb31 sky130_fd_pr__cap_mim_m3_1 w=1 l=2.43
+Xc3b1 o3 cb31 sky130_fd_pr__cap_mim_m3_1 w=1 l=2.7
 Xns3b1 cb31 band1 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 Xc3b2 o3 cb32 sky130_fd_pr__cap_mim_m3_1 w=2 l=2.55
 Xns3b2 cb32 band2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 Xc3b3 o3 cb33 sky130_fd_pr__cap_mim_m3_1 w=2 l=5.13
 Xns3b3 cb33 band3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
-Xc3b4 o3 cb34 sky130_fd_pr__cap_mim_m3_1 w=4 l=5.4
+Xc3b4 o3 cb34 sky130_fd_pr__cap_mim_m3_1 w=4 l=5.3
 Xns3b4 cb34 band4 vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14 ps=14
 
 * tap buffer on o3, clk low while disabled

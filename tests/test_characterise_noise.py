@@ -1,6 +1,7 @@
 # Tests of the noise characterisation
 
 import importlib.util
+import subprocess
 import math
 from pathlib import Path
 
@@ -334,3 +335,23 @@ def test_measure_bad_lock_point_fails(tmp_path):
         noise.measure(header, header, tmp_path, "tt", 1.8, 40, 0.947)
     with pytest.raises(ValueError):
         noise.measure(header, header, tmp_path, "tt", 1.8, 9, 2.5)
+
+
+# Probe of the bias nets' DC resistances, run in ngspice on a resistor network
+
+def test_resistance_lines_resolve_a_kilohm_net(tmp_path):
+    # A kilohm net moves by about a microvolt under the 1 nA probe, which is
+    # below the six digits that a shell variable keeps of a rest voltage
+    deck = ["Probe of DC resistances", "v1 top 0 0.9",
+            "r1 top a 1k", "r2 a 0 1.23456789k", "r3 top b 10meg", "r4 b 0 20meg",
+            "i0 0 a dc 0", "i1 0 b dc 0", ".control"]
+    deck += noise.resistance_lines(["a", "b"], "i") + ["quit", ".endc", ".end", ""]
+    (tmp_path / "probe.spice").write_text("\n".join(deck))
+    result = subprocess.run(["ngspice", "-b", "probe.spice"], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=60)
+    found = [float(line.split()[2]) for line in result.stdout.splitlines()
+             if line.startswith("resistance ")]
+    expected = [1e3 * 1234.56789 / 2234.56789, 10e6 * 20e6 / 30e6]
+    assert len(found) == 2, result.stdout + result.stderr
+    for value, target in zip(found, expected):
+        assert value == pytest.approx(target, rel=1e-3)

@@ -115,3 +115,18 @@ def test_run_order_probes_at_code_jumps():
     assert voltages[4] == voltages[3]
     assert voltages[5] == 1.35
     assert max(abs(run - 0.9) for run in voltages[:5]) <= 1.5 * ring.NUDGE_V
+
+
+# Solver
+
+def test_solver_header_keeps_the_corner_and_selects_klu(tmp_path):
+    print("solver_header: the corner's lines, then KLU")
+    header = tmp_path / "tt.spice"
+    header.write_text(".lib models.spice tt\n.temp 27\n.param vdd=1.8")
+    lines = ring.solver_header(header, tmp_path).read_text().splitlines()
+    assert lines == [".lib models.spice tt", ".temp 27", ".param vdd=1.8", ".options klu"]
+
+
+def test_solver_header_needs_the_corner(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        ring.solver_header(tmp_path / "missing.spice", tmp_path)

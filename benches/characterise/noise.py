@@ -580,6 +580,27 @@ def _check_ring_ports(vco):
         raise ValueError(f"vco ports differ: missing {sorted(missing)}, unknown {sorted(unknown)}")
 
 
+def resistance_lines(nets, source):
+    """Control lines that find each net's DC resistance with a small probe current.
+
+    The current sources are named source0, source1, ... in the order of the
+    nets. The rest voltages stay vectors of the first operating point's plot,
+    because a shell variable keeps six digits, which is a microvolt, as much
+    as 1 nA moves a kilohm net. Each resistance is kept in the shell variable
+    resistanceN, because destroy all drops every vector, and echoed.
+    """
+    lines = ["op", "set restplot = $curplot"]
+    for index, net in enumerate(nets):
+        lines.append(f"let rest{index} = v({net})")
+    for index, net in enumerate(nets):
+        lines += [f"alter {source}{index} dc = {PROBE_CURRENT:g}", "op",
+                  f"let resistance = (v({net}) - {{$restplot}}.rest{index}) / {PROBE_CURRENT:g}",
+                  f"set resistance{index} = \"$&resistance\"",
+                  f"echo resistance {index} $&resistance",
+                  f"alter {source}{index} dc = 0"]
+    return lines
+
+
 def nudge_deck(context, period, runs):
     """Transients at 50 steps a cycle, one for each setting of the nudge fixtures and vctrl.
 
@@ -598,18 +619,8 @@ def nudge_deck(context, period, runs):
     lines += [f".ic v(xvco.{context.paths.nodes[0]})=0", ".control", "set num_threads=1",
               "set wr_singlescale"]
 
-    # Find each net's DC resistance
-    # Keep values in shell variables, because destroy all drops every vector
-    lines.append("op")
-    for index, net in enumerate(gates):
-        lines += [f"let rest = v(xvco.{net})", f"set rest{index} = \"$&rest\""]
+    lines += resistance_lines([f"xvco.{net}" for net in gates], "inudge")
     lines.append("destroy all")
-    for index, net in enumerate(gates):
-        lines += [f"alter inudge{index} dc = {PROBE_CURRENT:g}", "op",
-                  f"let resistance = (v(xvco.{net}) - $rest{index}) / {PROBE_CURRENT:g}",
-                  f"set resistance{index} = \"$&resistance\"",
-                  f"echo resistance {index} $&resistance",
-                  f"alter inudge{index} dc = 0", "destroy all"]
 
     step = period / STEPS_FREQUENCY
     stop = (SETTLE_CYCLES + MEASURE_CYCLES) * period
