@@ -46,6 +46,7 @@ module pll_control #(
   logic                   cfg_enable;
   logic                   cfg_five;
   logic                   cfg_bypass;
+  logic                   bypass_ref;
   logic [4:0]             cfg_band_value;
   logic                   cfg_band_override;
   logic [1:0]             cfg_window;
@@ -198,7 +199,7 @@ module pll_control #(
     .timeout       (timeout),
     .enable_o      (enable),
     .five_o        (five),
-    .bypass_o      (bypass),
+    .bypass_o      (bypass_ref),
     .preset        (preset),
     .hold          (sequencer_hold),
     .band          (band),
@@ -221,6 +222,11 @@ module pll_control #(
   );
 
   assign hold = sequencer_hold | monitor_hold;
+
+  // Take bypass from the register while the reference is lost
+  // The reference domain is frozen then, so a write of bypass could not
+  // reach the mux, which has already cleared its reference side.
+  assign bypass = ref_lost ? config_pclk[2] : bypass_ref;
 
   // Return the status to pclk
   sync_bit locked_sync (.clk(pclk), .rst_n(pclk_rst_n), .d(locked), .q(locked_pclk));

@@ -42,6 +42,7 @@ def table():
         ("reset_mid_search", "reset_mid_search", {}),
         ("band_override", "band_override", {}),
         ("bypass_enable", "bypass_enable", {}),
+        ("bypass_reference_lost", "bypass_reference_lost", {}),
     ]
     return cases
 

@@ -339,6 +339,31 @@ async def bypass_enable(dut):
     assert loop.pins["locked"] == 1, "leaving bypass cleared locked"
 
 
+
+async def bypass_reference_lost(dut):
+    """A write of bypass = 0 reaches the pin while the reference is lost."""
+    loop, params = await start(dut)
+    await check_lock(dut, loop, params, 10)
+    await loop.write(CTRL, CTRL_ENABLE | CTRL_FIVE | CTRL_BYPASS)
+    assert await loop.wait_pin("bypass", 1, SYNC_CYCLES * REF_NS) is not None, "bypass did not rise"
+    last_ps = loop.stop_reference()
+    await Timer(LOSS_NS, "ns")
+    assert first_change(loop, "ref_lost", 1, last_ps) is not None, "ref_lost never rose"
+    assert loop.pins["bypass"] == 1, "bypass left the register's value when the reference stopped"
+
+    # Leave bypass with the reference still stopped
+    write_ps = loop.now_ps()
+    await loop.write(CTRL, CTRL_ENABLE | CTRL_FIVE)
+    fall_ps = await loop.wait_pin("bypass", 0, 100)
+    assert fall_ps is not None, "bypass stayed high without a reference"
+    dut._log.info(f"bypass fell {(fall_ps - write_ps) * 1e-3:.0f} ns after the write")
+
+    # Return to the sequencer's copy without a glitch
+    return_ps = loop.now_ps()
+    loop.start_reference()
+    assert await loop.wait_pin("ref_lost", 0, 2 * SYNC_CYCLES * REF_NS) is not None, "ref_lost stayed up"
+    assert not loop.changes("bypass", return_ps), "bypass moved when the reference returned"
+
 # Register every case under its name
 CASES = {case: globals()[case] for case in {case for _, case, _ in case_list.table()}}
 

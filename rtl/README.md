@@ -32,7 +32,7 @@
 | `ref_lost` | out | reference lost, straight from its fb-domain flop |
 | `locked`, `cal_fail` | out | lock declared, and calibration failed |
 
-Every output comes from a flop except `pready`, which is tied high, and `hold`, which is the OR of the sequencer's flop and the monitor's flop.
+Every output comes from a flop except `pready`, which is tied high, `hold`, which is the OR of the sequencer's flop and the monitor's flop, and `bypass`, which selects between the sequencer's flop and the CTRL register's flop (see below).
 
 ## Registers
 
@@ -70,9 +70,11 @@ The pump trim follows the band in use through `pump_trim.svh`. LOCK's trim overr
 
 When bypass rises, `enable` is held high for 4 more reference cycles (parameter `BYPASS_ENABLE_HOLD`) even if the same write clears enable. The mux moves to the reference on reference edges through two flops and a latch, and it must close its ring side before the ring stops. `locked` falls when `enable` does.
 
+While `ref_lost` is high the reference domain is frozen, so `bypass` then follows the CTRL register's own flop in the pclk domain. A write of bypass = 0 after the reference has stopped therefore reaches the mux at once, and the mux, whose reference side `ref_lost` has already cleared, moves the output to the ring. Once the reference returns and `ref_lost` falls, `bypass` comes from the sequencer again, which has captured the same register value by then.
+
 ## Verification
 
-`benches/logic.py` runs the self-checking cocotb bench on Icarus, which closes the logic around the behavioural loop of the model (`model/plant.py`), and then the reset test. It prints `failures` (cases that failed, each named on stderr) and `unknown_outputs`. The bench holds 257 cases and takes about 2.5 minutes. The loop figures of the bench (pump 70 µA, R 15 kΩ, C1 16 pF, C2 0.36 pF, PFD reset 300 ps, divider delay 0.5 ns) are its own inputs, typed from the README, around the ring tables `tests/cases/ring_*.csv`.
+`benches/logic.py` runs the self-checking cocotb bench on Icarus, which closes the logic around the behavioural loop of the model (`model/plant.py`), and then the reset test. It prints `failures` (cases that failed, each named on stderr) and `unknown_outputs`. The bench holds 258 cases and takes about 2.5 minutes. The loop figures of the bench (pump 70 µA, R 15 kΩ, C1 16 pF, C2 0.36 pF, PFD reset 300 ps, divider delay 0.5 ns) are its own inputs, typed from the README, around the ring tables `tests/cases/ring_*.csv`.
 
 | case | what must hold |
 |---|---|
@@ -89,6 +91,7 @@ When bypass rises, `enable` is held high for 4 more reference cycles (parameter 
 | `reset_mid_search` | reset values during reset, and lock after it |
 | `band_override` | no search, lock within 2 µs, CODE reads the override, trim override and return |
 | `bypass_enable` | `enable` falls exactly 4 reference cycles after `bypass` rises |
+| `bypass_reference_lost` | with the reference stopped in bypass and `ref_lost` up, a write of bypass = 0 reaches the pin, and the pin holds still when the reference returns |
 
 The reset test (`benches/logic/reset_tb.sv`) holds reset, releases it off the clock grid, runs a search, a lock, a lost reference and a second reset, and counts every output bit that is X or Z at any edge of the three clocks from the first reference edge on.
 
