@@ -102,10 +102,10 @@ def lock_time(params_path, ratio):
 
 # Characterisation
 
-def characterise(header, netlist, folder, corner, vdd, figures):
+def characterise(header, netlist, folder, corner, vdd, figures, ratios=RATIOS):
     blocks = {}
     blocks["ring"] = figures.step("ring", lambda: ring.measure(
-        header, netlist, folder / "ring", corner, vdd, RATIOS, F_REF, log))
+        header, netlist, folder / "ring", corner, vdd, ratios, F_REF, log))
     blocks["pump"] = figures.step("pump", lambda: pump.measure(
         header, netlist, folder / "pump", corner, vdd, log))
     searched = blocks["ring"]["searched"][OUTPUT_RATIO] if blocks["ring"] else 0
@@ -143,7 +143,7 @@ def parameters(blocks, corner, vdd, temp):
         })
 
 
-def print_blocks(blocks, params, figures):
+def print_blocks(blocks, params, figures, ratios=RATIOS):
     if blocks["pump"]:
         for code in range(len(blocks["pump"]["icp_a"])):
             figures.print(f"icp_trim{code}_ua", blocks["pump"]["icp_a"][code] * 1e6)
@@ -164,7 +164,7 @@ def print_blocks(blocks, params, figures):
         figures.print("ring_fit_error_pct", 100 * blocks["ring"]["fit_error"])
     if params is None:
         return
-    for ratio in RATIOS:
+    for ratio in ratios:
         band, vlock = loop.searched_lock(params, ratio)
         figures.print(f"band_n{ratio}", band)
         figures.print(f"vlock_n{ratio}_v", vlock)
@@ -235,19 +235,20 @@ def main():
     log(f"model: corner {corner}, vdd {vdd:g} V, folder {folder}")
 
     # Measure every block, then build the corner's parameters
-    blocks = characterise(header, netlist, folder, corner, vdd, figures)
+    # The step runs at N = 10 alone, so the compare bench measures the ring for that ratio
+    ratios = (OUTPUT_RATIO,) if arguments.compare else RATIOS
+    blocks = characterise(header, netlist, folder, corner, vdd, figures, ratios)
     params_path = folder / "params.json"
     params = figures.step("parameters", lambda: parameters(blocks, corner, vdd, temp))
     if params:
         params.to_json(params_path)
-    figures.step("block figures", lambda: print_blocks(blocks, params, figures))
+    figures.step("block figures", lambda: print_blocks(blocks, params, figures, ratios))
     log(f"model: characterisation took {(cpu_seconds() - cpu_started) / 60:.1f} CPU minutes")
 
     if params:
-        run_margin(params, figures)
-
-        # Leave noise and lock time to the model bench, since the step needs neither
+        # Leave margin, noise and lock time to the model bench, since the step needs none of them
         if not arguments.compare:
+            run_margin(params, figures)
             figures.step("noise and lock time", lambda: run_noise_and_lock(
                 params, params_path, header, netlist, folder, corner, vdd, figures))
         else:

@@ -1,0 +1,180 @@
+"""The control logic inside an ngspice run, through d_cosim on Icarus."""
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import loop  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+WRAPPER = ROOT / "benches" / "cosim" / "pll_control_cosim.sv"
+
+# Vector order of the wrapper, first node = most significant bit
+FROM_CORE = ("ref", "fb", "up", "down")
+TO_CORE = ("band4", "band3", "band2", "band1", "band0", "five", "hold", "preset", "bypass",
+           "enable", "trim1", "trim0", "ref_lost", "locked", "cal_fail", "reset_b")
+WITH_REFERENCE = TO_CORE + ("reference", "finish")
+
+# Register addresses and fields
+CTRL, BAND, LOCK = 0x0, 0x1, 0x2
+ENABLE, FIVE, BYPASS, RESTART = 0x01, 0x02, 0x04, 0x08
+OVERRIDE = 0x80
+WINDOW_16 = 0x02
+
+# Bridge timing
+# The logic's outputs leave 300 ps after their clock, about a kit flop's
+# clock-to-output at the typical corner, and reach the core through kit buffers.
+LOGIC_DELAY = 300e-12
+BRIDGE_EDGE = 100e-12
+SAMPLE_DELAY = 1e-12
+
+
+def write_schedule(path, writes, reset_release_ns):
+    """The wrapper's reset and register writes, each (time_ns, address, data)."""
+    lines = [f"wait_until({reset_release_ns:.3f});", "rst_n = 1'b1;"]
+    for time_ns, address, data in sorted(writes):
+        if not 0 <= address <= 15 or not 0 <= data <= 255:
+            raise ValueError(f"register write out of range: {address:#x} {data:#x}")
+        lines.append(f"wait_until({time_ns:.3f});")
+        lines.append(f"apb_write(4'h{address:x}, 8'h{data:02x});")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def reference_parameters(reference):
+    """iverilog options that give the wrapper the bench's own reference.
+
+    reference maps the wrapper's reference parameters (REFERENCE_FIRST_NS,
+    STOP_AFTER_LOCK, STOP_HIGH and the others) to numbers. The wrapper then
+    drives the outputs of WITH_REFERENCE.
+    """
+    known = {"REFERENCE_FIRST_NS", "REFERENCE_PERIOD_NS", "STOP_AFTER_LOCK", "STOP_HIGH",
+             "LOCK_ALLOWANCE", "FLAG_ALLOWANCE", "FINISH_AFTER_FLAG"}
+    unknown = set(reference) - known
+    if unknown:
+        raise ValueError(f"cosim: unknown reference parameters {sorted(unknown)}")
+    options = ["-Ppll_control_cosim.REFERENCE=1"]
+    for name, value in sorted(reference.items()):
+        if isinstance(value, bool):
+            value = int(value)
+        if not isinstance(value, (int, float)) or value < 0:
+            raise ValueError(f"cosim: reference parameter {name} = {value!r}")
+        options.append(f"-Ppll_control_cosim.{name}={value}")
+    return options
+
+
+def build(folder, writes, reset_release_ns=5.0, reference=None, name="logic"):
+    """Compile the logic with the run's writes into folder/NAME.vvp.
+
+    With reference (see reference_parameters) the wrapper also drives the
+    reference and a finish flag. Builds of one folder share its writes.
+    """
+    if shutil.which("iverilog") is None:
+        raise SystemExit("cosim: iverilog not found")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_schedule(folder / "cosim_writes.svh", writes, reset_release_ns)
+    options = [] if reference is None else reference_parameters(reference)
+    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv")) + [str(WRAPPER)]
+    target = folder / f"{name}.vvp"
+    log = folder / ("iverilog.log" if name == "logic" else f"{name}_iverilog.log")
+    result = subprocess.run(["iverilog", "-g2012", "-s", "pll_control_cosim", *options,
+                             "-I", str(ROOT / "rtl"), "-I", str(folder), "-o", str(target)]
+                            + sources, capture_output=True, text=True)
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not target.is_file():
+        raise SystemExit(f"cosim: iverilog failed, see {log}")
+    return target
+
+
+def instance(vvp, vdd, from_core, to_core, supply="vbench", outputs=TO_CORE):
+    """Deck lines of the logic between named nodes.
+
+    from_core maps each name of FROM_CORE to the node that the logic reads.
+    to_core maps each name of TO_CORE to the node that a kit buffer drives
+    from the logic's output; names left out are read only through
+    the bridge node logic_NAME.
+    """
+    missing = set(FROM_CORE) - set(from_core)
+    unknown = (set(from_core) - set(FROM_CORE)) | (set(to_core) - set(outputs))
+    if missing or unknown:
+        raise ValueError(f"cosim: missing {sorted(missing)}, unknown {sorted(unknown)}")
+    digital_in = [f"logic_in_{name}" for name in FROM_CORE]
+    digital_out = [f"logic_out_{name}" for name in outputs]
+    analog_out = [f"logic_{name}" for name in outputs]
+    lines = [
+        f"alogic_in [{' '.join(from_core[name] for name in FROM_CORE)}] [{' '.join(digital_in)}] logic_sample",
+        f".model logic_sample adc_bridge in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} "
+        f"rise_delay={SAMPLE_DELAY:.3g} fall_delay={SAMPLE_DELAY:.3g}",
+        f"alogic [{' '.join(digital_in)}] [{' '.join(digital_out)}] pll_control_logic",
+        f'.model pll_control_logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay={LOGIC_DELAY:.3g}',
+        f"alogic_out [{' '.join(digital_out)}] [{' '.join(analog_out)}] logic_drive",
+        f".model logic_drive dac_bridge out_low=0 out_high={vdd:.4f} out_undef={vdd / 2:.4f} "
+        f"t_rise={BRIDGE_EDGE:.3g} t_fall={BRIDGE_EDGE:.3g}",
+    ]
+
+    # Drive the core's pins through kit buffers, as the placed logic would
+    for name, node in to_core.items():
+        lines.append(f"xlogic_buf_{name} logic_{name} 0 0 {supply} {supply} {node} "
+                     "sky130_fd_sc_hd__buf_2")
+    return lines
+
+
+def core_deck(setup, title, vctrl, stop, ref, step, save=(), extra=(), vvp=None, control=()):
+    """The transistor core with its pins driven by the logic.
+
+    setup is a loop.Setup at the corner, ref an ngspice source specification
+    of the reference (a PWL that places every edge), vctrl the preset lock
+    voltage and step the largest time step. The logic must already be built
+    into setup.folder/logic.vvp, or into vvp. extra lines go in before the
+    control block, and control lines before the transient.
+
+    With ref None the logic must have been built with a reference, which
+    then drives the core through the same kit buffer, and the run ends early
+    once the logic raises finish (stop is then the longest run).
+    """
+    vdd = setup.vdd
+    vvp = Path(vvp) if vvp is not None else setup.folder / "logic.vvp"
+    if not vvp.is_file():
+        raise SystemExit(f"cosim: {vvp} not built")
+    # KLU, as in the loop bench, which it runs 1.4 to 1.6 times as fast as Sparse
+    lines = [f"* Co-simulated core, {title}",
+             f".include {setup.header}",
+             f".include {setup.netlist}",
+             f".include {setup.core}",
+             setup.kit,
+             ".options method=trap klu",
+             f"vip vdd 0 {vdd}",
+             f"vbench vbench 0 {vdd}"]
+    if ref is None:
+        lines.append("xbuf_ref logic_reference 0 0 vbench vbench ref sky130_fd_sc_hd__buf_2")
+    else:
+        lines += [f"vref_source ref_source 0 {ref}",
+                  "xbuf_ref ref_source 0 0 vbench vbench ref sky130_fd_sc_hd__buf_2"]
+
+    # The logic reads the reference and the core's buffered outputs
+    pins = {name: name for name in TO_CORE if name not in ("locked", "cal_fail")}
+    lines += instance(vvp, vdd, {"ref": "ref", "fb": "fb_o", "up": "up_o", "down": "down_o"}, pins,
+                      outputs=TO_CORE if ref is not None else WITH_REFERENCE)
+
+    # Core with its loads, and the logic's status pins loaded as well
+    lines += loop.core_with_loads()
+    lines += ["xload_locked logic_locked 0 0 vbench vbench locked_load sky130_fd_sc_hd__inv_1",
+              "xload_cal_fail logic_cal_fail 0 0 vbench vbench cal_fail_load sky130_fd_sc_hd__inv_1",
+              f".ic v(xcore.vctrl)={vctrl:.6f} v(xcore.xlf.nr)={vctrl:.6f} v(xcore.xvco.o1)=0"]
+    lines += list(extra)
+
+    data = setup.folder / f"{title}.dat"
+    lines += [".control",
+              "set num_threads=1",
+              "set wr_singlescale"]
+    lines += list(control)
+    if ref is None:
+        lines.append(f"stop when v(logic_finish) > {vdd / 2:.4f}")
+    lines += [f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+              f"wrdata {data} {' '.join(save)}",
+              ".endc",
+              ".end"]
+    path = setup.folder / f"{title}.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path, data

@@ -1,0 +1,212 @@
+"""Measurement code of the pump current bench."""
+
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+import cp
+
+ROOT = Path(__file__).resolve().parents[1]
+VDD = 1.8
+
+
+def echo_lines(currents, bias=20e-6):
+    """Deck output for {(level, direction): current into vctrl}, with ngspice chatter between."""
+    lines = ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"]
+    for (level, direction), current in currents.items():
+        lines += [f"pump {level} {direction} {current:.6E}", f"bias {level} {direction} {bias:.6E}",
+                  "No. of Data Rows : 1"]
+    return "\n".join(lines) + "\n"
+
+
+def pump_states(pairs):
+    """Currents into vctrl from {level: (up magnitude, down magnitude)}."""
+    found = {}
+    for level, (up, down) in pairs.items():
+        found[(level, "up")] = up
+        found[(level, "down")] = -down
+    return found
+
+
+BALANCED = {"low": (70e-6, 67e-6), "mid": (72e-6, 68e-6), "high": (69e-6, 70e-6)}
+
+
+# Mismatch of one pair
+
+def test_equal_currents_have_no_mismatch():
+    assert cp.mismatch_pct(70e-6, 70e-6) == 0.0
+
+
+def test_mismatch_is_the_difference_over_the_mean():
+    print("72 and 68 uA differ by 4 uA on a 70 uA mean")
+    assert cp.mismatch_pct(72e-6, 68e-6) == pytest.approx(100 * 4 / 70, rel=1e-9)
+
+
+def test_mismatch_is_the_same_in_both_orders():
+    assert cp.mismatch_pct(68e-6, 72e-6) == pytest.approx(cp.mismatch_pct(72e-6, 68e-6), rel=1e-12)
+
+
+def test_mismatch_of_a_factor_of_two():
+    assert cp.mismatch_pct(2e-6, 1e-6) == pytest.approx(100 / 1.5, rel=1e-9)
+
+
+@pytest.mark.parametrize("up, down", [(0.0, 70e-6), (70e-6, -70e-6), (float("nan"), 70e-6),
+                                      (70e-6, float("inf")), (None, 70e-6), ("70u", 70e-6),
+                                      (True, 70e-6)])
+def test_mismatch_rejects_a_bad_current(up, down):
+    with pytest.raises(ValueError):
+        cp.mismatch_pct(up, down)
+
+
+# Deck output
+
+def test_parse_reads_every_state():
+    found = cp.parse(echo_lines(pump_states(BALANCED)))
+    assert found[("mid", "up")] == pytest.approx(72e-6)
+    assert found[("mid", "down")] == pytest.approx(-68e-6)
+    assert len(found) == 6
+
+
+def test_parse_fails_on_a_missing_state():
+    states = pump_states(BALANCED)
+    del states[("high", "down")]
+    with pytest.raises(ValueError, match="missing"):
+        cp.parse(echo_lines(states))
+
+
+def test_parse_fails_on_no_output():
+    with pytest.raises(ValueError, match="missing"):
+        cp.parse("")
+
+
+@pytest.mark.parametrize("line", ["pump mid up current", "pump mid up", "pump mid up 7e-05 extra",
+                                  "pump middle up 7e-05", "pump mid sideways 7e-05", "pump mid up nan"])
+def test_parse_fails_on_a_garbled_line(line):
+    text = echo_lines(pump_states(BALANCED)).replace("pump mid up 7.200000E-05", line)
+    with pytest.raises(ValueError):
+        cp.parse(text)
+
+
+def test_parse_fails_on_a_repeated_state():
+    text = echo_lines(pump_states(BALANCED)) + "pump mid up 7.1E-05\n"
+    with pytest.raises(ValueError, match="twice"):
+        cp.parse(text)
+
+
+def test_bias_current_is_the_least_over_the_states():
+    text = echo_lines(pump_states(BALANCED)).replace("bias low up 2.000000E-05", "bias low up 1.9E-05")
+    assert cp.bias_current(text) == pytest.approx(19e-6)
+
+
+@pytest.mark.parametrize("change", [("bias low up 2.000000E-05", ""),
+                                    ("bias low up 2.000000E-05", "bias low up ibias")])
+def test_bias_current_fails_on_a_missing_or_garbled_line(change):
+    text = echo_lines(pump_states(BALANCED)).replace(*change)
+    with pytest.raises(ValueError):
+        cp.bias_current(text)
+
+
+# Figures
+
+def test_currents_take_magnitudes_from_the_signs():
+    pairs = cp.currents(pump_states(BALANCED))
+    assert pairs["mid"] == pytest.approx((72e-6, 68e-6))
+
+
+@pytest.mark.parametrize("swap", ["up", "down"])
+def test_currents_fail_on_a_swapped_direction(swap):
+    states = pump_states(BALANCED)
+    states[("low", swap)] = -states[("low", swap)]
+    with pytest.raises(ValueError, match="swapped"):
+        cp.currents(states)
+
+
+def test_figures_of_known_currents():
+    results, worst = cp.figures(pump_states(BALANCED))
+    print(f"worst at {worst}: {results['mismatch_window_pct']:.3f} %")
+    assert results["mismatch_pct"] == pytest.approx(100 * 4 / 70)
+    assert results["i_up_ua"] == pytest.approx(72.0)
+    assert results["i_down_ua"] == pytest.approx(68.0)
+    assert results["mismatch_low_pct"] == pytest.approx(100 * 3 / 68.5)
+    assert results["i_up_low_ua"] == pytest.approx(70.0)
+    assert results["i_down_low_ua"] == pytest.approx(67.0)
+    assert results["mismatch_high_pct"] == pytest.approx(100 * 1 / 69.5)
+    assert results["i_up_high_ua"] == pytest.approx(69.0)
+    assert results["i_down_high_ua"] == pytest.approx(70.0)
+    assert worst == "mid"
+    assert results["mismatch_window_pct"] == pytest.approx(results["mismatch_pct"])
+
+
+def test_worst_level_in_both_orders():
+    low_worst = {"low": (75e-6, 65e-6), "mid": (70e-6, 69e-6), "high": (69e-6, 71e-6)}
+    high_worst = {"low": (69e-6, 71e-6), "mid": (70e-6, 69e-6), "high": (65e-6, 75e-6)}
+    for pairs, expected in ((low_worst, "low"), (high_worst, "high")):
+        results, worst = cp.figures(pump_states(pairs))
+        assert worst == expected
+        assert results["mismatch_window_pct"] == pytest.approx(100 * 10 / 70)
+
+
+def test_worst_level_of_nothing_fails():
+    with pytest.raises(ValueError):
+        cp.worst_level({})
+
+
+# Deck
+
+def test_levels_span_the_tuning_window():
+    assert cp.levels(1.8) == pytest.approx({"low": 0.45, "mid": 0.9, "high": 1.35})
+    assert cp.levels(1.71)["high"] == pytest.approx(1.26)
+
+
+def test_deck_runs_six_points_at_the_three_levels():
+    text = cp.deck(Path("header.spice"), Path("cells.spice"), "", VDD)
+    assert text.startswith("* ")
+    assert "set num_threads=1" in text
+    assert re.findall(r"(?m)^alter vvctrl dc = (\S+)$", text) == ["0.45", "0.9", "1.35"]
+    assert len(re.findall(r"(?m)^op$", text)) == 6
+    assert len(re.findall(r"(?m)^destroy all$", text)) == 6
+    assert "trim0 trim1" in text and "Vtrim0_source trim0_source 0 0" in text
+
+
+def test_deck_instances_match_the_cell_ports():
+    text = cp.deck(Path("header.spice"), Path("cells.spice"), "", VDD)
+    for cell, instance in (("charge_pump", "Xcp"), ("bias", "Xbias")):
+        source = (ROOT / "circuits" / f"{cell}.spice").read_text()
+        ports = re.search(rf"(?m)^\.subckt\s+{cell}\s+(.*)$", source).group(1).split()
+        line = re.search(rf"(?m)^{instance}\s+(.*)$", text).group(1).split()
+        assert line[-1] == cell
+        assert len(line) - 1 == len(ports), f"{instance} has {len(line) - 1} nodes, {cell} {len(ports)} ports"
+
+
+# Simulator failures
+
+def fake_run(returncode, stdout):
+    def run(*arguments, **options):
+        return subprocess.CompletedProcess(arguments, returncode, stdout=stdout, stderr="")
+    return run
+
+
+@pytest.mark.parametrize("returncode, output", [
+    (1, echo_lines(pump_states(BALANCED))),
+    (0, "Error: no such vector i(vvctrl)\n" + echo_lines(pump_states(BALANCED))),
+    (0, "op simulation(s) aborted\n"),
+])
+def test_simulate_fails_on_a_failed_run(tmp_path, monkeypatch, returncode, output):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n.include sky130_fd_sc_hd.spice\n")
+    netlist.write_text("* cells\n")
+    monkeypatch.setattr(cp.subprocess, "run", fake_run(returncode, output))
+    with pytest.raises(RuntimeError):
+        cp.simulate(header, netlist, tmp_path, VDD)
+
+
+def test_simulate_returns_a_clean_output(tmp_path, monkeypatch):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n.include sky130_fd_sc_hd.spice\n")
+    netlist.write_text("* cells\n")
+    output = echo_lines(pump_states(BALANCED))
+    monkeypatch.setattr(cp.subprocess, "run", fake_run(0, output))
+    assert cp.simulate(header, netlist, tmp_path, VDD) == output
+    assert (tmp_path / "cp.spice").is_file()

@@ -1,0 +1,243 @@
+# Tests of the duty bench measurements
+
+import numpy as np
+import pytest
+
+import duty
+
+VDD = 1.8
+NS = 1e-9
+EDGE = 60e-12
+
+
+# Signal helpers
+
+def clock(frequency=1e9, duty_fraction=0.5, stop=30 * NS, delay=0.3 * NS, step=7e-12,
+          high_drift=0.0):
+    """Trapezoid clock on an uneven grid, rising at delay + k/frequency.
+
+    high_drift adds to the high time in proportion to elapsed time, in
+    seconds a second.
+    """
+    rng = np.random.default_rng(3)
+    t = np.cumsum(rng.uniform(0.5, 1.5, int(1.2 * stop / step)) * step)
+    t = np.concatenate([[0.0], t[t < stop]])
+    period = 1 / frequency
+    phase = (t - delay) % period
+    cycle_start = t - phase
+    high = duty_fraction * period + high_drift * cycle_start
+    rise = np.clip(phase / EDGE, 0, 1)
+    fall = np.clip((phase - high) / EDGE, 0, 1)
+    v = VDD * (rise - fall)
+    v[t < delay] = 0.0
+    return t, v
+
+
+# clock_figures
+
+@pytest.mark.parametrize("fraction", [0.45, 0.55])
+def test_duty_known_answer(fraction):
+    t, v = clock(duty_fraction=fraction)
+    value, frequency, cycles = duty.clock_figures(t, v, VDD, 2 * NS)
+    print(f"clock_figures: {fraction:.0%} clock reads {value:.3f} % at {frequency / 1e9:.4f} GHz")
+    assert value == pytest.approx(100 * fraction, abs=0.02)
+    assert frequency == pytest.approx(1e9, rel=1e-4)
+    assert cycles >= 27
+
+
+def test_inverted_clock_reads_the_complement():
+    t, v = clock(duty_fraction=0.3)
+    assert duty.clock_figures(t, VDD - v, VDD, 2 * NS)[0] == pytest.approx(70.0, abs=0.02)
+    assert duty.clock_figures(t, v, VDD, 2 * NS)[0] == pytest.approx(30.0, abs=0.02)
+
+
+def test_frequency_known_answer():
+    t, v = clock(frequency=1.25e9, duty_fraction=0.48)
+    value, frequency, _ = duty.clock_figures(t, v, VDD, 2 * NS)
+    assert frequency == pytest.approx(1.25e9, rel=1e-4)
+    assert value == pytest.approx(48.0, abs=0.02)
+
+
+def test_window_starts_at_the_first_rise_after_start():
+    t, v = clock(duty_fraction=0.4)
+    start = 5.5 * NS
+    rises, falls = duty.whole_cycles(t, v, VDD, start)
+    assert rises[0] == pytest.approx(6.3 * NS + EDGE / 2, abs=1e-12)
+    assert np.all(falls > rises[0])
+
+
+def test_duty_pct_of_known_edges():
+    rises = np.array([0.0, 1.0, 2.0, 3.0]) * NS
+    falls = np.array([0.4, 1.5, 2.6]) * NS
+    assert duty.duty_pct(rises, falls) == pytest.approx(50.0)
+
+
+def test_duty_pct_catches_swapped_edges():
+    rises = np.array([0.0, 1.0, 2.0]) * NS
+    with pytest.raises(ValueError, match="inside"):
+        duty.duty_pct(rises, np.array([1.4, 0.6]) * NS)
+
+
+# Missing or garbled waveforms
+
+def test_too_few_cycles_raise():
+    t, v = clock(stop=15 * NS)
+    with pytest.raises(ValueError, match="whole cycles"):
+        duty.clock_figures(t, v, VDD, 2 * NS)
+
+
+def test_half_swing_raises():
+    t, v = clock()
+    with pytest.raises(ValueError, match="full swing"):
+        duty.clock_figures(t, 0.45 + 0.5 * v, VDD, 2 * NS)
+
+
+def test_static_output_raises():
+    t, _ = clock()
+    with pytest.raises(ValueError, match="full swing"):
+        duty.clock_figures(t, np.zeros_like(t), VDD, 2 * NS)
+
+
+@pytest.mark.parametrize("level, start", [(VDD, 11.0), (0.0, 10.5)])
+def test_runt_pulse_raises(level, start):
+    t, v = clock()
+    glitch = (t > start * NS) & (t < (start + 0.1) * NS)
+    v = np.where(glitch, level, v)
+    with pytest.raises(ValueError, match="runt"):
+        duty.clock_figures(t, v, VDD, 2 * NS)
+
+
+def test_missing_pulse_raises():
+    t, v = clock()
+    v = np.where((t > 12 * NS) & (t < 13.2 * NS), 0.0, v)
+    with pytest.raises(ValueError, match="runt or a missing edge"):
+        duty.clock_figures(t, v, VDD, 2 * NS)
+
+
+def test_drifting_duty_raises():
+    t, v = clock(duty_fraction=0.45, high_drift=0.004)
+    with pytest.raises(ValueError, match="not settled"):
+        duty.clock_figures(t, v, VDD, 2 * NS)
+
+
+def test_drifting_period_raises():
+    t = np.linspace(0, 30 * NS, 20001)
+    phase = 1e9 * t + 0.05e16 * t ** 2
+    v = np.where(phase % 1.0 < 0.5, VDD, 0.0)
+    with pytest.raises(ValueError, match="not settled"):
+        duty.clock_figures(t, v, VDD, 2 * NS)
+
+
+@pytest.mark.parametrize("garble", ["nan", "short", "backwards", "text"])
+def test_garbled_waveform_raises(garble):
+    t, v = clock()
+    if garble == "nan":
+        v[500] = np.nan
+    elif garble == "short":
+        v = v[:-1]
+    elif garble == "backwards":
+        t = t[::-1]
+    else:
+        v = ["high"] * t.size
+    with pytest.raises(ValueError):
+        duty.clock_figures(t, v, VDD, 2 * NS)
+
+
+# Search records
+
+SEARCH = """\
+Circuit: * duty bench
+trial code 16 vctrl 0.9 freq 8.89799E+08
+trial code 8 vctrl 0.9 freq 1.14447E+09
+trial code 12 vctrl 0.9 freq 1.00843E+09
+trial code 14 vctrl 0.9 freq 9.56436E+08
+trial code 13 vctrl 0.9 freq 9.81238E+08
+trial code 12 vctrl 0.8 freq 9.83261E+08
+trial code 12 vctrl 0.866506 freq 1.00017E+09
+lock code 12 vctrl 0.866506 freq 1000170000
+"""
+
+
+def test_read_search_known_answer():
+    trials, lock = duty.read_search(SEARCH)
+    print(f"read_search: {len(trials)} trials, lock {lock}")
+    assert len(trials) == 7
+    assert trials[1] == (8, 0.9, pytest.approx(1.14447e9))
+    assert lock == (12, pytest.approx(0.866506), pytest.approx(1.00017e9))
+
+
+def test_read_search_takes_codes_in_exponent_form():
+    text = "trial code 1.200000e+01 vctrl 0.9 freq 1e9\nlock code 1.2e+01 vctrl 0.9 freq 1e9\n"
+    trials, lock = duty.read_search(text)
+    assert trials[0][0] == 12 and lock[0] == 12
+
+
+def test_band_from_trials_known_answer():
+    trials, _ = duty.read_search(SEARCH)
+    assert duty.band_from_trials(trials, 0.9) == 12
+
+
+@pytest.mark.parametrize("slower, expected", [(0.992e9, 13), (0.980e9, 12)])
+def test_band_from_trials_takes_the_nearer_neighbour(slower, expected):
+    # Code 12 runs 1.2 % fast, so its slower neighbour wins only when nearer
+    trials = [(16, 0.9, 0.89e9), (8, 0.9, 1.14e9), (12, 0.9, 1.012e9), (14, 0.9, 0.95e9),
+              (13, 0.9, slower)]
+    assert duty.band_from_trials(trials, 0.9) == expected
+
+
+def test_band_from_trials_keeps_code_on_a_tie():
+    trials = [(16, 0.9, 0.89e9), (8, 0.9, 1.14e9), (12, 0.9, 1.01e9), (14, 0.9, 0.95e9),
+              (13, 0.9, 0.99e9)]
+    assert duty.band_from_trials(trials, 0.9) == 12
+
+
+def test_band_from_trials_ignores_other_voltages():
+    trials = [(16, 0.9, 0.89e9), (8, 0.9, 1.14e9), (12, 0.9, 1.012e9), (14, 0.9, 0.95e9),
+              (13, 0.9, 0.98e9), (13, 1.1, 1.0e9)]
+    assert duty.band_from_trials(trials, 0.9) == 12
+
+
+def test_band_from_trials_with_a_missing_trial_raises():
+    trials = [(16, 0.9, 0.89e9), (8, 0.9, 1.14e9), (12, 0.9, 1.012e9), (14, 0.9, 0.95e9)]
+    with pytest.raises(ValueError, match="code 13"):
+        duty.band_from_trials(trials, 0.9)
+
+
+@pytest.mark.parametrize("text, match", [
+    (SEARCH.replace("lock code 12 vctrl 0.866506 freq 1000170000\n", ""), "lock records"),
+    (SEARCH + "lock code 12 vctrl 0.866506 freq 1000170000\n", "lock records"),
+    ("lock code 12 vctrl 0.866506 freq 1000170000\n", "no search trials"),
+    (SEARCH.replace("freq 1.14447E+09", "freq fast"), "not a number"),
+    (SEARCH.replace("freq 1.14447E+09", "freq -1.14447E+09"), "positive"),
+    (SEARCH.replace("code 8 vctrl", "code 8.5 vctrl"), "band code"),
+    (SEARCH.replace("code 8 vctrl", "code 32 vctrl"), "band code"),
+    (SEARCH.replace("code 8 vctrl", "code eight vctrl"), "band code"),
+    (SEARCH.replace("trial code 8 vctrl 0.9 ", "trial code 8 "), "not understood"),
+    (SEARCH + "trial failed at code 12 vctrl 0.9\n", "trial failed"),
+])
+def test_garbled_search_raises(text, match):
+    with pytest.raises(ValueError, match=match):
+        duty.read_search(text)
+
+
+# Netlist
+
+def netlist(tmp_path, cells):
+    path = tmp_path / "cells.spice"
+    path.write_text("".join(f".subckt {cell} a b vdd vss\n.ends\n" for cell in cells))
+    return path
+
+
+def test_splitter_comes_from_its_schematic_when_missing(tmp_path):
+    path = netlist(tmp_path, duty.CELLS)
+    assert [include.name for include in duty.load_includes(path)] == ["phase_splitter.spice"]
+
+
+def test_splitter_in_the_netlist_is_used(tmp_path):
+    assert duty.load_includes(netlist(tmp_path, duty.CELLS + ("phase_splitter",))) == []
+
+
+def test_netlist_without_a_cell_under_test_raises(tmp_path):
+    path = netlist(tmp_path, ["bias", "clock_mux", "output_driver", "phase_splitter", "vco_behav"])
+    with pytest.raises(ValueError, match="no vco"):
+        duty.load_includes(path)
