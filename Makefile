@@ -4,7 +4,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv loop loop8 vco vco-wires divider bias logic model compare trim-table tables plot-runs plots test check clean
+.PHONY: all venv loop loop8 vco vco-wires divider bias logic model compare crossings trim-table tables plot-runs plots test check clean
 
 all: check
 
@@ -48,6 +48,10 @@ model: venv
 # The model against the transistor loop on a phase step
 compare: venv
 	signoff sim signoff/pll.toml compare --corner tt
+
+# Block benches and the model at the crossings of the ranges, outside CI
+crossings: venv
+	$(PYTHON) benches/crossings.py
 
 # Pump trim table from model runs at the three corners
 TRIM_RUNS := build/trim

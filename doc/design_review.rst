@@ -27,8 +27,10 @@ First review
      - high
      - A 5-bit bank (top step 4.3 %, 4.8 % at ss), and each band tunes at least
        12 % across the slow window.
-     - The vco bench at tt, ss and ff (row ``band_overlap``). The crossing runs
-       are not run yet (pending ``crossings``).
+     - The vco bench at tt, ss and ff (row ``band_overlap``), and ``make
+       crossings`` at the four crossings (doc/crossings.md). At ss devices with
+       low R and C the carries first overlapped by 4.6 %; the bank was
+       rebalanced (doc/failures.md).
    * - DR-2
      - Keeping the slowest band that is still too fast can leave the lock point a
        step and a count below vmid, past the reach of the band. The loop then pins
@@ -64,8 +66,9 @@ First review
      - The model bench at every corner over every lockable band and both
        ratios, with each band's trimmed pump current (row ``phase_margin``),
        and the loop bench at every corner (rows ``lock_typical``,
-       ``lock_corners``). The crossing runs are not run yet (pending
-       ``crossings``).
+       ``lock_corners``). The model bench at the four crossings (``make
+       crossings``, doc/crossings.md), least margin 57.5 deg at ff devices,
+       125 C and 1.71 V.
    * - DR-5
      - A mux of kit flip-flops changes the ring-side enable 0.69 to 0.79 ns after
        the clock at ss, against a 0.45 ns low phase, so the first and last gated
@@ -73,22 +76,30 @@ First review
      - high
      - Each clock is gated by a latch that is transparent only while that clock is
        low, fed from a rising-edge synchroniser.
-     - The clock_mux circuit carries the latch gating. The bypass bench is not
-       built yet (pending ``bypass``).
+     - The bypass bench at tt, ss and ff (row ``bypass_pulse``, the clean-clone sign-off run of commit ce14525): four
+       or more ring phases each way, and one switch each way with the ring's
+       duty skewed to about 45 % and 55 %. At the slow crossing (ss, -40 C,
+       1.71 V; ``make crossings``, doc/crossings.md) the shortest pulse was
+       419.7 ps, with the slow corner's duty devices giving 52.7 % and 42.7 %.
    * - DR-6
      - Kit AND-OR and mux cells skew a 50 % clock to 62 to 73 %.
      - high
      - The clock path is two matched inverting stages of sized transistors. Kit
        cells serve only in the synchronisers.
-     - The duty and bypass benches, not built yet (pending ``duty``, ``bypass``).
+     - The duty bench, 20 mismatch samples at tt, ss and ff (row
+       ``duty_cycle``) and at ss, -40 C and 1.71 V (row ``duty_cycle_cold``),
+       and the bypass bench (row ``bypass_pulse``), in the clean-clone sign-off run of commit ce14525.
    * - DR-7
      - In bypass with the reference stopped, or with the ring disabled, the mux
        waits for an edge that never comes and the output stays static.
      - medium
      - ref_lost clears the reference side and enable low clears the ring side at
        once.
-     - The clock_mux circuit carries the clears. The bypass bench cases are not
-       built yet (pending ``bypass``).
+     - The bypass bench cases ``stopped_reference``, ``to_disabled_ring`` and
+       ``disabled_ring`` (row ``bypass_pulse``, the clean-clone sign-off run of commit ce14525). The stopped-reference
+       case first failed on the logic, whose bypass pin was launched from the
+       frozen reference domain. The pin now follows the CTRL register while
+       ref_lost is high (logic bench case ``bypass_reference_lost``).
    * - DR-8
      - The ref_lost flag reaches the outside through two pclk flops, up to 64 ns
        late at 50 MHz.
@@ -96,14 +107,18 @@ First review
      - ref_lost leaves the logic as a pin straight from its fb-domain flop.
      - The logic bench case ``reference_loss`` times hold and ref_lost at the
        pin around the behavioural loop (row ``logic_bench``). The refloss bench
-       on transistors is not built yet (pending ``refloss``).
+       times the logic's ref_lost pin on the transistor core with the logic
+       co-simulated, after a rising and after a falling last edge (row
+       ``reference_loss``, the clean-clone sign-off run of commit ce14525).
    * - DR-9
      - The monitor arms only after lock is declared, 40 to 75 minutes a corner on
        transistors.
      - medium
      - With the band override set the sequencer skips the wait and the search. The
        bench starts at its own lock voltage with a 16-cycle window.
-     - The refloss bench run time, not built yet (pending ``refloss``).
+     - The refloss bench, whose monitor arms 0.5 to 0.7 us into each run. In
+       the clean-clone sign-off run of commit ce14525 it took 14.5, 14.4 and
+       38.0 CPU minutes at tt, ss and ff, in two ngspice runs side by side.
    * - DR-10
      - The first bench budgets came to 364 CPU-minutes, and the compare bench alone
        needed 35 to 39 minutes.
@@ -111,7 +126,14 @@ First review
      - Loop benches start from the preset lock point with the phase error as their
        initial condition, and mismatch samples run as short decks.
      - The whole ``signoff run`` in CI, whose per-bench times are recorded in its
-       report.
+       report. Not met: ``.ci/run`` on a clean clone of commit ce14525 took 55.5
+       minutes and 385 CPU minutes on 8 cores, against the 30-minute aim; the spec
+       part alone took 50 minutes. A clean-clone run of commit febbfd4, whose
+       benches differed only in the duty bench's solver, took 45 minutes and 297
+       CPU minutes, so the host's speed moved the figure by a quarter. The longest runs are refloss at ff (38 CPU
+       minutes in two ngspice runs), bypass (14 to 21 CPU minutes of transient a
+       corner), the loop (16 to 19 minutes a corner), compare (17 to 21) and the
+       loop with N = 8 (13 to 14).
 
 Second review
 -------------
@@ -163,9 +185,9 @@ Second review
      - When bypass is selected, the logic keeps the core's enable high until the
        mux has closed the ring side.
      - The logic holds enable for four reference cycles after bypass rises
-       (logic bench case ``bypass_enable``). The bypass bench that writes both
-       at once on transistors is not built yet (pending
-       ``bypass_enable_order``).
+       (logic bench case ``bypass_enable``), and the bypass bench's case
+       ``bypass_enable_low`` writes both at once on transistors (row
+       ``bypass_pulse``, the clean-clone sign-off run of commit ce14525).
 
 Review of the first loop
 ------------------------

@@ -21,39 +21,53 @@ The logic in `rtl/` starts the loop, searches the band by counting divided clock
 
 ## Results
 
-Every figure here comes from one `signoff run signoff/pll.toml` on commit b673e90, run by `.ci/run` on a clean clone. The circuits are schematics with junction areas and estimated wire loads, and no layout is extracted yet. Rows marked model come from the phase-domain model, whose parameters the model bench measured on those schematics at the same corner. The corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C).
+Every figure here comes from one `signoff run signoff/pll.toml` on commit ce14525, run by `.ci/run` on a clean clone, which ended SIGNOFF OPEN with only the three rows of the logic's flow open. The circuits are schematics with junction areas and estimated wire loads, and no layout is extracted yet. Rows marked model come from the phase-domain model, whose parameters the model bench measured on those schematics at the same corner. In the refloss and bypass rows the logic of `rtl/` runs inside ngspice through d_cosim on Icarus, around the transistor core. The duty and cp rows are judged over 20 mismatch samples that the sign-off command seeds. The corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C).
 
 | figure | bench | source | limit | tt | ss | ff |
 |---|---|---|---|---|---|---|
-| loop locked from preset, 1.6 ns initial error | loop | schematic | 1 | 1 | 1 | 1 |
-| static phase error (ps) | loop | schematic | | -2.5 | 8.1 | 6.0 |
-| settling to ±50 ps (ns) | loop | schematic | | 405 | 455 | 365 |
-| reference spur at 100 MHz offset (dBc) | loop | schematic | -35 | -66.0 | -74.7 | -67.1 |
-| power of the whole core in lock (mW) | loop | schematic | 6 at tt | 3.51 | 3.21 | 3.97 |
-| band and lock voltage found open loop | loop | schematic | | 12, 0.864 V | 4, 0.945 V | 23, 0.969 V |
-| loop locked with N = 8 | loop8 | schematic | 1 | 1 | 1 | 1 |
-| static phase error with N = 8 (ps) | loop8 | schematic | | 0.7 | 14.5 | -23.4 |
-| lowest frequency of the bands (GHz) | vco | schematic | 0.75 | 0.565 | 0.420 | 0.711 |
-| highest frequency of the bands (GHz) | vco | schematic | 1.05 | 1.683 | 1.244 | 2.174 |
-| highest frequency, ring's wire estimates doubled (GHz) | vco_wires | schematic | 1.05 at ss | | 1.079 | |
-| smallest overlap of adjacent bands (%) | vco | schematic | 5 | 15.3 | 7.2 | 24.9 |
-| Kvco near 1 GHz (MHz/V) | vco | schematic | | 243 | 158 | 331 |
+| loop locked from preset, 1.5 ns initial error | loop | schematic | 1 | 1 | 1 | 1 |
+| static phase error (ps) | loop | schematic |  | 2.4 | 9.1 | -5.3 |
+| settling to ±50 ps (ns) | loop | schematic |  | 405 | 455 | 355 |
+| reference spur at 100 MHz offset (dBc) | loop | schematic | -35 | -77.6 | -75.5 | -60.7 |
+| power of the whole core in lock (mW) | loop | schematic | 6 at tt | 3.55 | 3.25 | 4.01 |
+| band and lock voltage found open loop | loop | schematic |  | 12, 0.865 V | 4, 0.947 V | 23, 0.963 V |
+| loop locked with N = 8, lock only | loop8 | schematic | 1 | 1 | 1 | 1 |
+| static phase error with N = 8 (ps) | loop8 | schematic |  | 9.8 | 3.9 | -24.8 |
+| lowest frequency of the bands (GHz) | vco | schematic | 0.75 | 0.566 | 0.421 | 0.713 |
+| highest frequency of the bands (GHz) | vco | schematic | 1.05 | 1.682 | 1.244 | 2.173 |
+| highest frequency, ring's wire estimates doubled (GHz) | vco_wires | schematic | 1.05 at ss |  | 1.078 |  |
+| smallest overlap of adjacent bands (%) | vco | schematic | 5 | 14.8 | 7.1 | 25.2 |
+| Kvco near 1 GHz (MHz/V) | vco | schematic |  | 243 | 158 | 332 |
 | divider cases that miscount, of 10 | divider | schematic | 0 | 0 | 0 | 0 |
-| ring's top frequency, a divider case (GHz) | divider | schematic | | 1.713 | 1.262 | 2.230 |
+| divider cases that miscount at -40 °C and 1.71 V, of 10 | divider | schematic | 0 at ss |  | 0 |  |
+| ring's top frequency, a divider case (GHz) | divider | schematic |  | 1.713 | 1.262 | 2.229 |
 | least bias current after start-up, over its working point's | bias | schematic | 0.95 | 0.99999 | 0.99996 | 0.99998 |
-| least phase margin, every lockable band and both ratios (deg) | model | model | 55 | 62.6 | 63.0 | 60.8 |
-| crossover at 1.0 GHz (MHz) | model | model | 4 to 6 at tt | 4.15 | 2.93 | 4.61 |
+| least phase margin, every lockable band and both ratios (deg) | model | model | 55 | 62.6 | 62.7 | 60.7 |
+| crossover at 1.0 GHz (MHz) | model | model | 4 to 6 at tt | 4.14 | 2.94 | 4.62 |
 | rms jitter, 10 kHz to 40 MHz at 1.0 GHz (ps) | model | model | 12 (stretch 9) | 2.29 | 2.47 | 2.12 |
-| lock time from reset, worse ratio (µs) | model | model | 10 | 6.98 | 6.34 | 6.17 |
-| model against transistors on a 1.2 ns phase step (%) | compare | model and schematic | 20 | 6.0 | 4.7 | 5.0 |
-| failed cases of the logic bench, of 257 | logic | model plant | 0 | 0 | | |
-| output bits unknown after reset | logic | Icarus | 0 | 0 | | |
+| lock time from reset, worse ratio (µs) | model | model | 10 | 5.58 | 6.97 | 6.17 |
+| model against transistors on a 1.2 ns phase step (%) | compare | model and schematic | 20 | 6.1 | 4.9 | 5.1 |
+| last reference edge to ref_lost, worse of a rising and a falling last edge (periods) | refloss | schematic, logic co-simulated | 4 | 2.53 | 2.54 | 2.56 |
+| output frequency change over a 50-period holdover (%) | refloss | schematic, logic co-simulated | 2 | 0.22 | 0.45 | 0.67 |
+| shortest output pulse when the mux switches (ps) | bypass | schematic, logic co-simulated | 400 | 430.0 | 426.9 | 427.7 |
+| output duty cycle, 20 mismatch samples (%) | duty | schematic | 45 to 55 | 49.4 to 52.3 | 49.7 to 53.4 | 49.9 to 52.4 |
+| output duty cycle at -40 °C and 1.71 V, 20 mismatch samples (%) | duty | schematic | 45 to 55 at ss |  | 45.0 to 49.2 |  |
+| pump up and down mismatch at mid-rail, 20 mismatch samples (%) | cp | schematic | 5 | 0.09 to 4.80 |  |  |
+| failed cases of the logic bench, of 258 | logic | model plant | 0 | 0 |  |  |
+| output bits unknown after reset | logic | Icarus | 0 | 0 |  |  |
 
-The bias row is the least over -40, 27 and 125 °C and 1.71 and 1.89 V at each corner. The jitter is an estimate from simulated sensitivities and device noise, with the reference taken as noiseless. At tt the pump and its amplifier give 1.81 ps of it, the ring's mirrors and V-to-I 0.93 ps, the ring's own devices 0.83 ps thermal and 0.34 ps flicker, the headers and footers 0.30 ps, the filter resistor 0.41 ps and the bias generator 0.09 ps. The model bench measured a pump of 69.6, 73.7 and 70.3 µA at trim code 0, R of 15.3, 18.2 and 12.9 kΩ, C1 of 16.0, 17.9 and 14.1 pF and C2 of 0.41, 0.45 and 0.38 pF at tt, ss and ff, with the pump and ring attached.
 
-The crossover at ss lies below the 4 MHz that the typical corner must meet, because the ring's Kvco is lower there. The margin and jitter rows bound it at ss. The ring's floor current carries about 80 % of its current at lock. It is filtered, so its share adds no noise, and a smaller floor would have raised Kvco. The ring draws 1.32 mW at tt in the vco bench, above the 1.2 mW budgeted for it, because of its sized wire loads and the current that the slow corner needs for speed.
+The bias row is the least over -40, 27 and 125 °C and 1.71 and 1.89 V at each corner. The jitter is an estimate from simulated sensitivities and device noise, with the reference taken as noiseless. At tt the pump and its amplifier give 1.81 ps of it, the ring's mirrors and V-to-I 0.94 ps, the ring's own devices 0.84 ps thermal and 0.35 ps flicker, the headers and footers 0.30 ps, the filter resistor 0.41 ps and the bias generator 0.09 ps. The model bench measured a pump of 69.6, 73.7 and 70.3 µA at trim code 0, R of 15.3, 18.2 and 12.9 kΩ, C1 of 16.0, 17.9 and 14.1 pF and C2 of 0.41, 0.45 and 0.38 pF at tt, ss and ff, with the pump and ring attached.
 
-The rows of reference loss, holdover, bypass pulse, duty cycle, pump mismatch and the logic's flow are not met yet, because their benches are not built. Each stands in `signoff/pending` with its reason, and `signoff run` still runs and prints them. The stretch row for jitter gates nothing.
+The crossover at ss lies below the 4 MHz that the typical corner must meet, because the ring's Kvco is lower there. The margin and jitter rows bound it at ss. The ring's floor current carries about 80 % of its current at lock. It is filtered, so its share adds no noise, and a smaller floor would have raised Kvco. The ring draws 1.32 mW at tt in the vco bench, above the 1.2 mW budgeted for it, because of its sized wire loads and the current that the slow corner needs for speed. The loop8 bench runs only until lock holds (20 reference cycles after a 0.7 µs allowance), so it prints no spur or power.
+
+In the refloss bench the logic declares lock 0.5 to 0.7 µs into each run. It holds the pump 0.96 to 0.98 periods after a falling last edge and 1.46 to 1.48 periods after a rising one, and raises ref_lost 2.03 to 2.06 and 2.53 to 2.56 periods after them; the row takes the worse case. Over the holdover window vctrl fell by 9.7, 36.1 and 21.1 mV at tt, ss and ff. The output's mean frequency over the ten periods before the stop was still 0.04 % low at tt and 0.10 % high at ss, as the loop was finishing its pull-in, and the holdover row includes that offset.
+
+In the bypass bench the shortest pulses come from the two switches made with the ring's duty moved to about 55 % and 45 % (55.3 % and 44.5 % at tt) by switched kit devices; at the ring's own duty the shortest pulse is 451.5 ps (ss), in the fifth switch to the reference, and the others are 473 ps or longer. The stopped reference, the write of bypass with enable low and the disabled ring each hand over within their windows, and a disabled ring leaves the reference's 5 ns half periods at the output.
+
+Over its 20 samples the pump's up and down currents at mid-rail lay between 65.8 and 73.6 µA and between 65.5 and 71.4 µA. At the ends of the tuning window, where the specification sets no row, the worst mismatch was 7.62 % at the low end (0.45 V) and 3.20 % at the high end (1.35 V), both in sample 14. The duty row at -40 °C and 1.71 V is met with little to spare: 45.04 % in sample 15.
+
+The runs at the crossings of the specification's ranges (slow and cold, fast and hot at the low supply, and the passives against the transistors) are in `doc/crossings.md`, from `make crossings`, outside CI. The rows of the logic's OpenROAD flow are not built yet. They stand in `signoff/pending` with their reason, and `signoff run` still runs and prints them. The stretch row for jitter gates nothing.
 
 ![Lock transient at tt](doc/lock_transient.png)
 
@@ -97,7 +111,7 @@ make logic    # the logic's self-checking bench and reset test
 make check    # the tests: pytest, then signoff run on each configuration in signoff/
 ```
 
-`make check` is the test command that CI runs. Its last line is the verdict of `signoff run`, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss is on the list of open items in `signoff/pending`, which CI prints. Other targets are `make vco`, `make vco-wires` (the ring at ss with its wire estimates doubled), `make divider`, `make bias`, `make loop8` (the loop with N = 8), `make compare`, `make trim-table` (the pump trim table from model runs at the three corners), `make tables`, `make plot-runs` and `make plots`.
+`make check` is the test command that CI runs. Its last line is the verdict of `signoff run`, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss is on the list of open items in `signoff/pending`, which CI prints. Other targets are `make vco`, `make vco-wires` (the ring at ss with its wire estimates doubled), `make divider`, `make bias`, `make loop8` (the loop with N = 8), `make compare`, `make crossings` (each block's shortest bench and the model at the crossings of the specification's ranges, outside CI, which writes `doc/crossings.md`), `make trim-table` (the pump trim table from model runs at the three corners), `make tables`, `make plot-runs` and `make plots`.
 
 ## Benches
 
@@ -110,6 +124,10 @@ make check    # the tests: pytest, then signoff run on each configuration in sig
 | model | every block measured at the corner (ring bands and Kvco, pump current at each trim code, R, C1 and C2 with the pump and ring attached, the PFD's reset pulse, the divider's delay, and the noise of each source), then the model's phase margin, bandwidth, jitter and lock time |
 | compare | the model bench's measurements, then the transistor loop from its own preset with reference phase steps of +1.2 and -1.2 ns 40 reference cycles apart, against the model's response |
 | logic | the cocotb bench around the behavioural loop and the reset test, in Icarus |
+| refloss | the transistor core with the logic co-simulated through d_cosim on Icarus, from its own preset lock point with the band override and a 16-cycle lock window; once the monitor is armed the reference stops, after a falling edge in one run and after a rising edge in another. It prints flag_periods (last reference edge to ref_lost, in reference periods) and drift_pct (the output's mean frequency over the 10 periods before the stop against the last 10 of a 50-period holdover window after the flag) |
+| bypass | the same co-simulated core, switched from ring to reference and back at several ring phases over a reference period, with the ring's duty moved to about 45 % and 55 % by switched kit devices, and then with the reference stopped, with one write of bypass with enable low, and with the ring disabled. It prints min_pulse_ps, the shortest pulse at the output's 50 % crossings from each write to 20 ns after it settles |
+| duty | vco, clock_mux and output_driver at the corner's lock band and voltage, untrimmed, with the driver at its 250 fF load, one mismatch sample a run. It prints duty_pct at the output over 20 ring cycles |
+| cp | bias and charge_pump with vctrl held at mid-rail and at both ends of the tuning window, up and down currents measured apart, one mismatch sample a run. It prints mismatch_pct at mid-rail and the currents |
 
 The loop is locked when, over the last 20 reference cycles, every reference-to-fb edge offset lies within ±50 ps and their spread is under 20 ps. The spur is taken from an FFT of the output over the last 30 reference cycles, and the power is the supply's average over the same cycles. `benches/behavioural.spice` holds bench-only behavioural models of every block, which `benches/loop.py --behavioural NAMES` swaps in. They were used to close the loop first.
 
@@ -124,4 +142,6 @@ Jitter is an estimate from simulated sensitivities and device noise, since ngspi
 - `rtl/README.md` is the logic's guide, with its registers, operation and bench cases.
 - `doc/design_review.rst` keeps the review of the plan and of the first loop, with the test or run that covers each fault.
 - `doc/failures.md` records each design failure with its cause and fix.
+- `doc/crossings.md` holds the table of the runs at the crossings of the ranges, which `make crossings` writes.
+- `crossings/crossings.toml` is the sign-off command's configuration of those crossings, and `benches/cosim/` holds the logic's wrapper for co-simulation in the refloss and bypass benches.
 - `doc/lock_transient.png`, `doc/tuning_curves.png` and `doc/phase_noise.png` are drawn by `make plots` from the runs that `make plot-runs` leaves.

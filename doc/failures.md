@@ -14,6 +14,12 @@ Each note gives what broke, its cause and the fix. The figures in these notes co
 
 **The loop gain came out 1.9 times the plan's.** The ring's measured Kvco near 1 GHz is 264 MHz/V at tt against the plan's 140, because it must still tune 12 % in the narrow slow-corner window. With the plan's 130 uA pump the crossover would sit near 8 MHz. Fix: the pump current follows the measured ring at 70 uA, which puts the product of Icp and Kvco within 2 % of the plan's and leaves R, C1 and C2 as they were.
 
+**The bypass bench did not run at the slow crossing.** Its switched duty devices had widths for tt, ss and ff by corner name, so at slow devices, -40 C and 1.71 V it stopped with "no duty device widths for corner slow_cold" (`make crossings` of commit e449a27). Fix: the widths are taken by the corner's process. In the rerun of `make crossings` (run `build/crossings/slow_cold-bypass`, schematic with the logic co-simulated) the ss widths moved the ring's duty to 52.7 % and 42.7 %, and the shortest pulse was 419.7 ps against the limit of 400.
+
+**A coarser step moved the loop's static error.** To shorten CI, the closed loop ran at 35 and 30 steps a ring cycle instead of 50 (hand runs of the loop bench at tt on commit a6a6711). The static phase error read 11.6 and 9.8 ps against 0.4 ps, and the spur -76.2 and -80.1 dBc against -67.3, so the step is numerics, not the circuit. The loop keeps 50 steps a cycle.
+
+**KLU broke one duty sample's operating point.** With the duty bench's deck moved to KLU (0.89 of the CPU time, and the same edges to 1e-9 of a percent in a tt sample), sample 16 at ss, -40 C and 1.71 V printed "Error: 6.38358e+245, 2 out of range for ^" in the body expression of a kit xhigh_po resistor of the bias at every operating point, and the bench stopped on the error (clean-clone sign-off run of commit febbfd4). The same sample ran clean with Sparse in the two runs before. Fix: the duty bench stays on Sparse.
+
 ## Phase-frequency detector
 
 **The reset delay was too long.** The first cut used L = 0.6 in the delay chain, which gave 812 ps of delay and a 1.05 ns minimum pulse at tt. Cause: a stage's delay grows roughly with the square of L, since drive and gate load both change. Fix: L = 0.25 in the first three stages, for 305 ps at tt, 395 ps at ss and 239 ps at ff.
@@ -38,6 +44,8 @@ Each note gives what broke, its cause and the fix. The figures in these notes co
 
 **The divider was sensitive to load on its load nodes.** With 2 fF extra it failed 2.0 GHz at ss, and with 6 fF extra it failed 1.6 GHz at ss. Cause: the evaluation was limited by the series pair and tail switch. Fix: 1.5 um pair and tail switch, 1.5 um set PMOS and 1.26 um reset NMOS. It now divides 2.4 GHz at ss nominally and 1.6 GHz at ss with 6 fF extra. Because about 80 % of the load capacitance is device and wire loading, the ratio will move once the block is drawn.
 
+**The divide-by-2 started late when slow and cold.** At ss devices, -40 C and 1.71 V (the crossing slow_cold, run `build/crossings/slow_cold-divider`), the divider bench counted 2 errors at 1.6 GHz, although the chain divided correctly once running. Cause: vdd is then about Vtn + |Vtp| of the hold latches' keepers, so a latch that starts balanced at 0.70 V has almost no gain, and that level is under the steering pair's 0.83 V threshold. Only the weak keepers pulled the state apart, and the first divided edge came about 8 ns after the clock. Fix: LVT keeper pull-ups (0.84/0.35 um), which lift the balanced level to 0.89 V and give the latch gain. The first divided edge now comes at 1.6 ns, the chain divides up to 2.1 GHz at slow_cold (it was 2.0 GHz once running), and every sign-off corner and crossing counts without error (runs `build/divfix/*-after`). Wider standard keepers (2x and 3x) and LVT keeper pull-downs started at 7.6, 6.9 and 5.7 ns, and LVT pull-ups at 0.42 um left only 17 mV over the pair's threshold. The case is kept as the row `divider_counts_cold`.
+
 ## Ring oscillator
 
 **The operating point failed and the initial condition was dropped.** Wire capacitors had been put on misnamed nodes, which left a node with only a capacitor on it, so the matrix was singular. Fix: the names were corrected, and each device net was checked to carry exactly one `cw*` capacitor.
@@ -61,6 +69,10 @@ Each note gives what broke, its cause and the fix. The figures in these notes co
 **The filter settled too slowly for the sequencer's wait.** A 4 pF filter capacitor took 410 ns to settle after enable at tt, because the diode current slews it from the disable clamp at vdd, and the sequencer waits 320 ns. Fix: 1.5 pF, the fast-settle transmission gate across the filter resistor while preset is high, and the floor diode fed from the unfiltered node. A 1 um gate gave 290 ns at ss, so it is 2 um, for 130, 215 and 145 ns at tt, ss and ff.
 
 **The top band missed at ss once the wire loads were sized from a floor plan.** With ring nodes at 5.5 fF instead of 2 fF, f_high at ss was 1.063 GHz. More floor current raised f_low at ff to 0.784 GHz, past 0.75 GHz, and a 20 % larger bank then gave 1.086 GHz at ss. Cause: the off-state junctions of the switches of bits 2 to 4 loaded the ring. Fix: those switches are half of binary width, for 1.244 GHz at ss, and 1.079 GHz at ss with every wire estimate of the ring doubled (0.99 and 1.05 GHz with the earlier cuts).
+
+**Adjacent bands overlapped by 4.6 % at ss devices with low R and C.** At the crossing ss_low_rc (125 C, 1.71 V, run `build/crossings/ss_low_rc-vco`) the overlap at code 15 was 4.58 %, and every carry (codes 3, 7, 11, 15, 19, 23) dipped. Cause: the kit's MIM model adds a fixed length to each drawn side (0.055 um at low C, 0.245 um at high C), and an off switch leaves its junction in series with the floating plate. Both take more of the small bits' weight, and more so as the MIM capacitance falls, so bits 2 to 4, drawn larger than binary to keep the codes monotonic at ss, added 24 to 36 % more than their binary weight at low C. Fix: bit 1 from 1 x 2.43 to 1 x 2.70 um and bit 4 from 4 x 5.4 to 4 x 5.3 um, which gave 5.95 % at ss_low_rc and 7.07 % at ss, with range_high_wires at 1.078 GHz (runs `build/vcofix`).
+
+**The model bench's ring runs failed at ff devices with high R and C.** At that crossing (-40 C, 1.89 V, run `build/crossings/ff_high_rc-model`) the ring characterisation stopped with 7 rising edges where 9 were needed. The ring runs size each transient from the period of the run before, and a probe run of twice the last period goes first wherever vctrl changes. The characterisation jumps from code 0 to code 31 at one voltage, which slowed the ring 3.1 times there (1.345 to 0.433 GHz), so the probe caught too few edges and the next run was too short. Fix: the probe runs four periods ahead. The vco bench at tt gives the same figures to 1e-4 (run `build/lead/vco-probe-tt`).
 
 ## Bias, charge pump and loop filter
 
@@ -97,5 +109,7 @@ Each note gives what broke, its cause and the fix. The figures in these notes co
 ## Model and noise estimate
 
 **A fixed 1 uA nudge moved the filtered bias nets by volts.** The ring's sensitivity to its bias nets is found by nudging each net, and the 10 Mohm filter made a fixed current far too large. Fix: each nudge is given in volts and converted through the net's DC resistance.
+
+**The model bench stopped at ff on a negative DC resistance.** The clean-clone sign-off run of commit e449a27 read the PMOS mirror net of the ring at ff as -711 ohm, and its noise step stopped, so phase margin, jitter and lock time had no ff figure. Cause: the deck kept each net's rest voltage in a shell variable, which holds six digits, about a microvolt, while the 1 nA probe moves a kilohm net by a few microvolts, so the rounding ruled the difference. The NMOS mirror net read 2269 ohm against 1946 ohm. Fix: the rest voltages stay vectors of the first operating point's plot, read at full precision; the same net now reads 3895 ohm, and the model bench at ff gives 60.7 deg, 2.12 ps and 6.17 us (model, from blocks simulated on the schematic, `signoff sim signoff/pll.toml model --corner ff`). The nudges' effect was always measured from the nets' own voltages in the transients, so only their sizes were off.
 
 **The ring's impulse sensitivity showed a false nonlinearity of 8 to 19 %.** The period drifts by about 30 fs a cycle for tens of cycles after the start, and a straight-line fit of the edges before and after a kick read that drift as a phase step. Fix: each phase step is fitted as the jump between two arcs of one parabola.
