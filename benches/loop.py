@@ -34,7 +34,7 @@ WINDOW_LOCK = 20
 WINDOW_SPUR = 30
 PHASE_ERROR = 1.5e-9
 # Time allowed to settle after hold is released; the loop settled in 405, 455
-# and 355 ns at tt, ss and ff in a sign-off run of commit a6a6711
+# and 355 ns at tt, ss and ff in the clean-clone sign-off run of commit f89eccf
 SETTLE_LIMIT = 0.65e-6
 OPEN_LOOP_STOP = 28e-9
 OPEN_LOOP_FROM = 12e-9

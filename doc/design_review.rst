@@ -76,7 +76,7 @@ First review
      - high
      - Each clock is gated by a latch that is transparent only while that clock is
        low, fed from a rising-edge synchroniser.
-     - The bypass bench at tt, ss and ff (row ``bypass_pulse``, the clean-clone sign-off run of commit ce14525): four
+     - The bypass bench at tt, ss and ff (row ``bypass_pulse``, the clean-clone sign-off run of commit f89eccf): four
        or more ring phases each way, and one switch each way with the ring's
        duty skewed to about 45 % and 55 %. At the slow crossing (ss, -40 C,
        1.71 V; ``make crossings``, doc/crossings.md) the shortest pulse was
@@ -88,7 +88,7 @@ First review
        cells serve only in the synchronisers.
      - The duty bench, 20 mismatch samples at tt, ss and ff (row
        ``duty_cycle``) and at ss, -40 C and 1.71 V (row ``duty_cycle_cold``),
-       and the bypass bench (row ``bypass_pulse``), in the clean-clone sign-off run of commit ce14525.
+       and the bypass bench (row ``bypass_pulse``), in the clean-clone sign-off run of commit f89eccf.
    * - DR-7
      - In bypass with the reference stopped, or with the ring disabled, the mux
        waits for an edge that never comes and the output stays static.
@@ -96,7 +96,7 @@ First review
      - ref_lost clears the reference side and enable low clears the ring side at
        once.
      - The bypass bench cases ``stopped_reference``, ``to_disabled_ring`` and
-       ``disabled_ring`` (row ``bypass_pulse``, the clean-clone sign-off run of commit ce14525). The stopped-reference
+       ``disabled_ring`` (row ``bypass_pulse``, the clean-clone sign-off run of commit f89eccf). The stopped-reference
        case first failed on the logic, whose bypass pin was launched from the
        frozen reference domain. The pin now follows the CTRL register while
        ref_lost is high (logic bench case ``bypass_reference_lost``).
@@ -109,7 +109,7 @@ First review
        pin around the behavioural loop (row ``logic_bench``). The refloss bench
        times the logic's ref_lost pin on the transistor core with the logic
        co-simulated, after a rising and after a falling last edge (row
-       ``reference_loss``, the clean-clone sign-off run of commit ce14525).
+       ``reference_loss``, the clean-clone sign-off run of commit f89eccf).
    * - DR-9
      - The monitor arms only after lock is declared, 40 to 75 minutes a corner on
        transistors.
@@ -117,23 +117,21 @@ First review
      - With the band override set the sequencer skips the wait and the search. The
        bench starts at its own lock voltage with a 16-cycle window.
      - The refloss bench, whose monitor arms 0.5 to 0.7 us into each run. In
-       the clean-clone sign-off run of commit ce14525 it took 14.5, 14.4 and
-       38.0 CPU minutes at tt, ss and ff, in two ngspice runs side by side.
+       the clean-clone sign-off run of commit f89eccf its run folders took 7.5,
+       7.3 and 16.2 minutes at tt, ss and ff, with two ngspice runs side by side.
    * - DR-10
      - The first bench budgets came to 364 CPU-minutes, and the compare bench alone
        needed 35 to 39 minutes.
      - medium
      - Loop benches start from the preset lock point with the phase error as their
        initial condition, and mismatch samples run as short decks.
-     - The whole ``signoff run`` in CI, whose per-bench times are recorded in its
-       report. Not met: ``.ci/run`` on a clean clone of commit ce14525 took 55.5
-       minutes and 385 CPU minutes on 8 cores, against the 30-minute aim; the spec
-       part alone took 50 minutes. A clean-clone run of commit febbfd4, whose
-       benches differed only in the duty bench's solver, took 45 minutes and 297
-       CPU minutes, so the host's speed moved the figure by a quarter. The longest runs are refloss at ff (38 CPU
-       minutes in two ngspice runs), bypass (14 to 21 CPU minutes of transient a
-       corner), the loop (16 to 19 minutes a corner), compare (17 to 21) and the
-       loop with N = 8 (13 to 14).
+     - The whole ``signoff run`` in CI. Not met: ``.ci/run`` on a clean clone of commit
+       f89eccf took 38.5 minutes on 8 cores, against the 30-minute aim; the spec part
+       alone took 34 minutes (2030 s). Its bench runs add up to 253 minutes, each
+       counted from the first to the last file of its run folder. The longest are
+       bypass and refloss at ff (16.2 minutes each, refloss with two ngspice runs side
+       by side), compare (10.7 to 14.2 minutes a corner), the loop (10.9 to 12.4),
+       bypass at tt and ss (11.9 and 10.8) and the loop with N = 8 (8.1 to 9.8).
 
 Second review
 -------------
@@ -187,7 +185,7 @@ Second review
      - The logic holds enable for four reference cycles after bypass rises
        (logic bench case ``bypass_enable``), and the bypass bench's case
        ``bypass_enable_low`` writes both at once on transistors (row
-       ``bypass_pulse``, the clean-clone sign-off run of commit ce14525).
+       ``bypass_pulse``, the clean-clone sign-off run of commit f89eccf).
 
 Review of the first loop
 ------------------------

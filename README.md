@@ -21,7 +21,7 @@ The logic in `rtl/` starts the loop, searches the band by counting divided clock
 
 ## Results
 
-Every figure here comes from one `signoff run signoff/pll.toml` on commit ce14525, run by `.ci/run` on a clean clone, which ended SIGNOFF OPEN with only the three rows of the logic's flow open. The circuits are schematics with junction areas and estimated wire loads, and no layout is extracted yet. Rows marked model come from the phase-domain model, whose parameters the model bench measured on those schematics at the same corner. In the refloss and bypass rows the logic of `rtl/` runs inside ngspice through d_cosim on Icarus, around the transistor core. The duty and cp rows are judged over 20 mismatch samples that the sign-off command seeds. The corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C).
+Every figure here comes from one `signoff run signoff/pll.toml` on commit f89eccf, run by `.ci/run` on a clean clone, which ended SIGNOFF OPEN with only the three rows of the logic's flow open. The circuits are schematics with junction areas and estimated wire loads, and no layout is extracted yet. Rows marked model come from the phase-domain model, whose parameters the model bench measured on those schematics at the same corner. In the refloss and bypass rows the logic of `rtl/` runs inside ngspice through d_cosim on Icarus, around the transistor core. The duty and cp rows are judged over 20 mismatch samples that the sign-off command seeds. The corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C).
 
 | figure | bench | source | limit | tt | ss | ff |
 |---|---|---|---|---|---|---|

@@ -14,11 +14,11 @@ Each note gives what broke, its cause and the fix. The figures in these notes co
 
 **The loop gain came out 1.9 times the plan's.** The ring's measured Kvco near 1 GHz is 264 MHz/V at tt against the plan's 140, because it must still tune 12 % in the narrow slow-corner window. With the plan's 130 uA pump the crossover would sit near 8 MHz. Fix: the pump current follows the measured ring at 70 uA, which puts the product of Icp and Kvco within 2 % of the plan's and leaves R, C1 and C2 as they were.
 
-**The bypass bench did not run at the slow crossing.** Its switched duty devices had widths for tt, ss and ff by corner name, so at slow devices, -40 C and 1.71 V it stopped with "no duty device widths for corner slow_cold" (`make crossings` of commit e449a27). Fix: the widths are taken by the corner's process. In the rerun of `make crossings` (run `build/crossings/slow_cold-bypass`, schematic with the logic co-simulated) the ss widths moved the ring's duty to 52.7 % and 42.7 %, and the shortest pulse was 419.7 ps against the limit of 400.
+**The bypass bench did not run at the slow crossing.** Its switched duty devices had widths for tt, ss and ff by corner name, so at slow devices, -40 C and 1.71 V it stopped with "no duty device widths for corner slow_cold" (the first run of `make crossings`, before this fix). Fix: the widths are taken by the corner's process. In the rerun of `make crossings` (run `build/crossings/slow_cold-bypass`, schematic with the logic co-simulated) the ss widths moved the ring's duty to 52.7 % and 42.7 %, and the shortest pulse was 419.7 ps against the limit of 400.
 
-**A coarser step moved the loop's static error.** To shorten CI, the closed loop ran at 35 and 30 steps a ring cycle instead of 50 (hand runs of the loop bench at tt on commit a6a6711). The static phase error read 11.6 and 9.8 ps against 0.4 ps, and the spur -76.2 and -80.1 dBc against -67.3, so the step is numerics, not the circuit. The loop keeps 50 steps a cycle.
+**A coarser step moved the loop's static error.** To shorten CI, the closed loop ran at 35 and 30 steps a ring cycle instead of 50 (hand runs of the loop bench at tt on the schematic, with the crossings' repairs in place). The static phase error read 11.6 and 9.8 ps against 0.4 ps, and the spur -76.2 and -80.1 dBc against -67.3, so the step is numerics, not the circuit. The loop keeps 50 steps a cycle.
 
-**KLU broke one duty sample's operating point.** With the duty bench's deck moved to KLU (0.89 of the CPU time, and the same edges to 1e-9 of a percent in a tt sample), sample 16 at ss, -40 C and 1.71 V printed "Error: 6.38358e+245, 2 out of range for ^" in the body expression of a kit xhigh_po resistor of the bias at every operating point, and the bench stopped on the error (clean-clone sign-off run of commit febbfd4). The same sample ran clean with Sparse in the two runs before. Fix: the duty bench stays on Sparse.
+**KLU broke one duty sample's operating point.** With the duty bench's deck moved to KLU (0.89 of the CPU time, and the same edges to 1e-9 of a percent in a tt sample), sample 16 at ss, -40 C and 1.71 V printed "Error: 6.38358e+245, 2 out of range for ^" in the body expression of a kit xhigh_po resistor of the bias at every operating point, and the bench stopped on the error (a clean-clone sign-off run with the duty deck on KLU, before this fix). The same sample ran clean with Sparse in the two runs before. Fix: the duty bench stays on Sparse.
 
 ## Phase-frequency detector
 
@@ -110,6 +110,6 @@ Each note gives what broke, its cause and the fix. The figures in these notes co
 
 **A fixed 1 uA nudge moved the filtered bias nets by volts.** The ring's sensitivity to its bias nets is found by nudging each net, and the 10 Mohm filter made a fixed current far too large. Fix: each nudge is given in volts and converted through the net's DC resistance.
 
-**The model bench stopped at ff on a negative DC resistance.** The clean-clone sign-off run of commit e449a27 read the PMOS mirror net of the ring at ff as -711 ohm, and its noise step stopped, so phase margin, jitter and lock time had no ff figure. Cause: the deck kept each net's rest voltage in a shell variable, which holds six digits, about a microvolt, while the 1 nA probe moves a kilohm net by a few microvolts, so the rounding ruled the difference. The NMOS mirror net read 2269 ohm against 1946 ohm. Fix: the rest voltages stay vectors of the first operating point's plot, read at full precision; the same net now reads 3895 ohm, and the model bench at ff gives 60.7 deg, 2.12 ps and 6.17 us (model, from blocks simulated on the schematic, `signoff sim signoff/pll.toml model --corner ff`). The nudges' effect was always measured from the nets' own voltages in the transients, so only their sizes were off.
+**The model bench stopped at ff on a negative DC resistance.** A clean-clone sign-off run before this fix read the PMOS mirror net of the ring at ff as -711 ohm, and its noise step stopped, so phase margin, jitter and lock time had no ff figure. Cause: the deck kept each net's rest voltage in a shell variable, which holds six digits, about a microvolt, while the 1 nA probe moves a kilohm net by a few microvolts, so the rounding ruled the difference. The NMOS mirror net read 2269 ohm against 1946 ohm. Fix: the rest voltages stay vectors of the first operating point's plot, read at full precision; the same net now reads 3895 ohm, and the model bench at ff gives 60.7 deg, 2.12 ps and 6.17 us (model, from blocks simulated on the schematic, `signoff sim signoff/pll.toml model --corner ff`). The nudges' effect was always measured from the nets' own voltages in the transients, so only their sizes were off.
 
 **The ring's impulse sensitivity showed a false nonlinearity of 8 to 19 %.** The period drifts by about 30 fs a cycle for tens of cycles after the start, and a straight-line fit of the edges before and after a kick read that drift as a phase step. Fix: each phase step is fitted as the jump between two arcs of one parabola.
