@@ -137,15 +137,7 @@ def core_deck(setup, title, vctrl, stop, ref, step, save=(), extra=(), vvp=None,
     vvp = Path(vvp) if vvp is not None else setup.folder / "logic.vvp"
     if not vvp.is_file():
         raise SystemExit(f"cosim: {vvp} not built")
-    # KLU, as in the loop bench, which it runs 1.4 to 1.6 times as fast as Sparse
-    lines = [f"* Co-simulated core, {title}",
-             f".include {setup.header}",
-             f".include {setup.netlist}",
-             f".include {setup.core}",
-             setup.kit,
-             ".options method=trap klu",
-             f"vip vdd 0 {vdd}",
-             f"vbench vbench 0 {vdd}"]
+    lines = loop.core_head(setup, f"Co-simulated core, {title}")
     if ref is None:
         lines.append("xbuf_ref logic_reference 0 0 vbench vbench ref sky130_fd_sc_hd__buf_2")
     else:

@@ -127,15 +127,7 @@ def core_lines(setup, title, code, ref=None, release=None):
     vdd = setup.vdd
     edge = 60e-12
 
-    # Solve with KLU, which runs the core 1.4 to 1.6 times as fast as Sparse, to the same waveforms
-    lines = [f"* Loop bench, {title}",
-             f".include {setup.header}",
-             f".include {setup.netlist}",
-             f".include {setup.core}",
-             setup.kit,
-             ".options method=trap klu",
-             f"vip vdd 0 {vdd}",
-             f"vbench vbench 0 {vdd}"]
+    lines = core_head(setup, f"Loop bench, {title}")
 
     # Drive the static pins
     static = {"reset_b": 1, "preset": 0, "bypass": 0, "ref_lost": 0, "trim0": 0, "trim1": 0,
@@ -160,6 +152,19 @@ def core_lines(setup, title, code, ref=None, release=None):
                                        f"{T_REF / 2 - edge} {T_REF})"))
 
     return lines + core_with_loads()
+
+
+def core_head(setup, title):
+    """Title, includes, solver and supplies of a deck around the core."""
+    # Solve with KLU, which runs the core 1.4 to 1.6 times as fast as Sparse, to the same waveforms
+    return [f"* {title}",
+            f".include {setup.header}",
+            f".include {setup.netlist}",
+            f".include {setup.core}",
+            setup.kit,
+            ".options method=trap klu",
+            f"vip vdd 0 {setup.vdd}",
+            f"vbench vbench 0 {setup.vdd}"]
 
 
 def core_with_loads():
