@@ -4,12 +4,12 @@
 import math
 import re
 import resource
-import subprocess
 import sys
 import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import characterise  # noqa: E402
 import environment  # noqa: E402
 
 KIT_CELLS = ("sky130_fd_sc_hd__buf_2",)
@@ -19,6 +19,7 @@ DIRECTIONS = ("up", "down")
 CONTROLS = ("up", "up_b", "down", "down_b", "hold", "preset", "trim0", "trim1")
 TIMEOUT_S = 300
 LINE = re.compile(r"^pump\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+FAILURE = re.compile(r"(?i:\s*error)|.*aborted|.*no such vector")
 
 
 # Measurement
@@ -175,25 +176,8 @@ def deck(header, netlist, kit, vdd):
 
 def simulate(header, netlist, run_dir, vdd):
     kit = environment.kit_cells(KIT_CELLS, header, netlist, run_dir)
-    deck_path = run_dir / "cp.spice"
-    deck_path.write_text(deck(header, netlist, kit, vdd))
-    log_path = run_dir / "cp.log"
-    try:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=run_dir, capture_output=True,
-                                text=True, timeout=TIMEOUT_S)
-    except FileNotFoundError:
-        raise RuntimeError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise RuntimeError(f"ngspice ran past {TIMEOUT_S} s on {deck_path}") from None
-    output = result.stdout + result.stderr
-    log_path.write_text(output)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice exited with {result.returncode}, see {log_path}")
-    failures = [line.strip() for line in output.splitlines()
-                if re.match(r"\s*error", line, re.I) or "aborted" in line or "no such vector" in line]
-    if failures:
-        raise RuntimeError(f"ngspice reported '{failures[0]}', see {log_path}")
-    return output
+    return characterise.simulate(run_dir, "cp", deck(header, netlist, kit, vdd).splitlines(),
+                                 timeout=TIMEOUT_S, failure=FAILURE)
 
 
 def bias_current(output):

@@ -197,7 +197,7 @@ def test_simulate_fails_on_a_failed_run(tmp_path, monkeypatch, returncode, outpu
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
     header.write_text("* header\n.include sky130_fd_sc_hd.spice\n")
     netlist.write_text("* cells\n")
-    monkeypatch.setattr(cp.subprocess, "run", fake_run(returncode, output))
+    monkeypatch.setattr(subprocess, "run", fake_run(returncode, output))
     with pytest.raises(RuntimeError):
         cp.simulate(header, netlist, tmp_path, VDD)
 
@@ -207,6 +207,6 @@ def test_simulate_returns_a_clean_output(tmp_path, monkeypatch):
     header.write_text("* header\n.include sky130_fd_sc_hd.spice\n")
     netlist.write_text("* cells\n")
     output = echo_lines(pump_states(BALANCED))
-    monkeypatch.setattr(cp.subprocess, "run", fake_run(0, output))
+    monkeypatch.setattr(subprocess, "run", fake_run(0, output))
     assert cp.simulate(header, netlist, tmp_path, VDD) == output
     assert (tmp_path / "cp.spice").is_file()

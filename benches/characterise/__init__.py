@@ -31,24 +31,30 @@ def heading(title, header, netlist, folder, kit_cells, vdd):
             f"vbench vbench 0 {vdd:g}"]
 
 
-def simulate(folder, name, lines):
-    """Run one deck in batch mode and return its output, raising on any failure."""
+ERROR = re.compile(r"\s*Error")
+
+
+def simulate(folder, name, lines, timeout=TIMEOUT_S, failure=ERROR):
+    """Run one deck in batch mode and return its output, raising on any failure.
+
+    A line of the output that failure matches from its start is a failure.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.spice"
     deck.write_text("\n".join(lines) + "\n")
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                                text=True, timeout=TIMEOUT_S)
+                                text=True, timeout=timeout)
     except FileNotFoundError:
         raise RuntimeError("ngspice is not on PATH") from None
     except subprocess.TimeoutExpired:
-        raise RuntimeError(f"{deck} ran past {TIMEOUT_S} s") from None
+        raise RuntimeError(f"{deck} ran past {timeout} s") from None
     output = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(output)
     if result.returncode != 0:
         raise RuntimeError(f"ngspice exited with {result.returncode} on {deck}, see {name}.log")
-    errors = [line.strip() for line in output.splitlines() if re.match(r"\s*Error", line)]
+    errors = [line.strip() for line in output.splitlines() if failure.match(line)]
     if errors:
         raise RuntimeError(f"ngspice reported '{errors[0]}' on {deck}")
     return output
