@@ -4,7 +4,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv loop loop8 vco vco-wires divider bias logic model compare crossings trim-table tables plot-runs plots test check clean
+.PHONY: all venv layout layout-plot divider-alone flow loop loop8 vco vco-wires divider bias logic model compare crossings trim-table tables plot-runs plots test check clean
 
 all: check
 
@@ -14,6 +14,22 @@ $(VENV)/installed: requirements.txt
 	$(PYTHON_BOOT) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
+
+# Drawn steering divider, from its script
+layout: venv
+	$(PYTHON) layout/steering_divider.py build/gds/steering_divider.gds
+
+# Picture of the drawn divider
+layout-plot: layout
+	klayout -zz -r layout/plot.py -rd gds=build/gds/steering_divider.gds -rd png=doc/steering_divider.png
+
+# The drawn divider alone, extracted
+divider-alone: layout
+	signoff sim signoff/steering_divider.toml divider_alone --corner tt
+
+# Stock OpenROAD flow of the logic on sky130hd
+flow: venv
+	signoff sim signoff/pll.toml flow --corner tt
 
 # Closed loop on transistors at the typical corner
 loop: venv
@@ -83,7 +99,7 @@ plots: venv
 test: venv
 	$(PYTHON) -m pytest -q
 
-check: test
+check: test layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Divider chain counts over the band-search frequencies and the ring's top frequency at one corner."""
 
-import os
+import argparse
 import re
 import subprocess
 import sys
@@ -27,6 +27,10 @@ KIT_CELLS = ("sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__buf_2", "sky130_fd_s
 RING_SETTLE = 10e-9
 RING_FLOOR_HZ = 0.9e9
 RING_CEILING_HZ = 2.5e9
+SWEEP_HZ = tuple(1e9 * value for value in (1.6, 1.8, 2.0, 2.2, 2.4, 2.6, 2.8, 3.0, 3.2))
+LOAD_NODES = ("ma", "mb", "sla", "slb")
+NEIGHBOURS = ("bias", "vco", "phase_splitter", "divider45", "clock_mux")
+CIRCUITS = Path(__file__).resolve().parents[1] / "circuits"
 
 
 # Cases
@@ -36,9 +40,9 @@ def case_name(frequency, label):
     return f"{frequency / 1e9:g}".replace(".", "p") + "ghz_" + label
 
 
-def cases():
+def cases(frequencies=FREQUENCIES_HZ, ratios=RATIOS):
     return [(case_name(frequency, label), frequency, five, divide)
-            for frequency in FREQUENCIES_HZ for label, five, divide in RATIOS]
+            for frequency in frequencies for label, five, divide in ratios]
 
 
 def top_cases():
@@ -135,9 +139,35 @@ def case_errors(t, v_in, v_half, v_out, vdd, frequency, divide, start, periods=C
     return half_error, out_error
 
 
+def low_level(t, loads, start, stop):
+    """Highest of the load nodes' lowest levels in [start, stop), one column a node."""
+    t = np.asarray(t, dtype=float)
+    inside = (t >= start) & (t < stop)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError(f"no samples between {start:g} and {stop:g} s")
+    return float(np.max(np.min(np.asarray(loads, dtype=float)[inside], axis=0)))
+
+
 # Deck
 
-def deck(header, netlist, extra, vdd):
+def neighbours(netlist):
+    """Include lines for the schematic blocks around a netlist that holds the divider alone."""
+    text = Path(netlist).read_text()
+    if not re.search(r"(?im)^\.subckt\s+steering_divider\s", text):
+        raise ValueError(f"{netlist} does not define steering_divider")
+    lines = []
+    for name in NEIGHBOURS:
+        if re.search(rf"(?im)^\.subckt\s+{name}\s", text):
+            raise ValueError(f"{netlist} already defines {name}")
+        lines.append(f".include {CIRCUITS / (name + '.spice')}")
+    return "\n".join(lines)
+
+
+def probes():
+    return " ".join(f"v(xsteer.{node})" for node in LOAD_NODES)
+
+
+def deck(header, netlist, extra, vdd, all_cases=None):
     """Deck that runs one transient per case and writes the input, the divide-by-2 and fb."""
     lines = [
         "* Divider chain bench",
@@ -169,7 +199,7 @@ def deck(header, netlist, extra, vdd):
         "set num_threads=1",
         "set wr_singlescale",
     ]
-    for index, (name, frequency, five, divide) in enumerate(cases()):
+    for index, (name, frequency, five, divide) in enumerate(all_cases or cases()):
         period = 1 / frequency
         step = period / STEPS_PER_CYCLE
         lines += [
@@ -177,7 +207,7 @@ def deck(header, netlist, extra, vdd):
             f"{period / 2 - EDGE:.6g} {period:.6g} ]",
             f"alter vfive dc = {vdd * five:g}",
             f"tran {step / 5:.4g} {t_stop(frequency, divide):.6g} 0 {step:.4g}",
-            f"wrdata case{index}.txt v(clk_in) v(half) v(fb)",
+            f"wrdata case{index}.txt v(clk_in) v(half) v(fb) {probes()}",
             f"echo case {index} done",
             "destroy all",
         ]
@@ -240,7 +270,7 @@ def ring_deck(header, netlist, extra, vdd):
         lines += [
             f"alter vfive dc = {vdd * five:g}",
             f"tran {step / 5:.4g} {ring_stop(divide):.6g} 0 {step:.4g}",
-            f"wrdata top{index}.txt v(clk) v(half) v(fb)",
+            f"wrdata top{index}.txt v(clk) v(half) v(fb) {probes()}",
             f"echo top {index} done",
             "destroy all",
         ]
@@ -249,7 +279,7 @@ def ring_deck(header, netlist, extra, vdd):
 
 
 def stream_cases(deck_text, run_dir, name, marker, count, on_case):
-    """Run one deck and hand each case's four data columns to on_case as ngspice finishes it.
+    """Run one deck and hand each case's data columns to on_case as ngspice finishes it.
 
     The deck writes MARKERn.txt and echoes "MARKER n done" for each case n.
     """
@@ -268,8 +298,9 @@ def stream_cases(deck_text, run_dir, name, marker, count, on_case):
             if len(words) == 3 and words[0] == marker and words[2] == "done":
                 index = int(words[1])
                 data = read_wrdata(run_dir / f"{marker}{index}.txt", single_scale=True)
-                if data.shape[1] != 4:
-                    raise ValueError(f"{marker}{index}.txt has {data.shape[1]} columns, expected 4")
+                if data.shape[1] != 4 + len(LOAD_NODES):
+                    raise ValueError(f"{marker}{index}.txt has {data.shape[1]} columns, "
+                                     f"expected {4 + len(LOAD_NODES)}")
                 on_case(index, data)
                 finished += 1
         status = process.wait()
@@ -279,9 +310,9 @@ def stream_cases(deck_text, run_dir, name, marker, count, on_case):
         raise RuntimeError(f"ngspice finished {finished} of {count} {marker} cases, see {log_path}")
 
 
-def run_ring(header, netlist, run_dir, corner, vdd):
+def run_ring(header, netlist, run_dir, corner, vdd, around=""):
     all_cases = top_cases()
-    results, frequencies = {}, []
+    results, frequencies, levels = {}, [], {}
 
     def on_case(index, data):
         name, five, divide = all_cases[index]
@@ -293,45 +324,82 @@ def run_ring(header, netlist, run_dir, corner, vdd):
             data[:, 0], data[:, 1], data[:, 2], data[:, 3], vdd, frequency, divide,
             start + output_period(frequency, divide))
         results[name] = (half_error, out_error)
+        levels[name] = low_level(data[:, 0], data[:, 4:], start, data[-1, 0])
         frequencies.append(frequency)
         print(f"divider {corner}: {name} at {frequency / 1e9:.4f} GHz  divide-by-2 error "
-              f"{half_error}, chain error {out_error}", file=sys.stderr, flush=True)
+              f"{half_error}, chain error {out_error}, low level {levels[name]:.3f} V",
+              file=sys.stderr, flush=True)
 
-    extra = environment.kit_cells(KIT_CELLS, header, netlist, run_dir)
+    extra = environment.kit_cells(KIT_CELLS, header, netlist, run_dir) + "\n" + around
     stream_cases(ring_deck(header, netlist, extra, vdd), run_dir, "divider_top", "top",
                  len(all_cases), on_case)
-    return results, min(frequencies)
+    return results, min(frequencies), levels
 
 
-def run(header, netlist, run_dir, corner, vdd):
-    all_cases = cases()
-    results = {}
+def run(header, netlist, run_dir, corner, vdd, around="", all_cases=None, name="divider"):
+    all_cases = all_cases or cases()
+    results, levels = {}, {}
 
     def on_case(index, data):
-        name, frequency, five, divide = all_cases[index]
+        case, frequency, five, divide = all_cases[index]
+        start = t_start(frequency, divide)
         half_error, out_error = case_errors(
-            data[:, 0], data[:, 1], data[:, 2], data[:, 3], vdd, frequency, divide,
-            t_start(frequency, divide))
-        results[name] = (half_error, out_error)
-        print(f"divider {corner}: {name}  divide-by-2 error {half_error}, "
-              f"chain error {out_error}", file=sys.stderr, flush=True)
+            data[:, 0], data[:, 1], data[:, 2], data[:, 3], vdd, frequency, divide, start)
+        results[case] = (half_error, out_error)
+        levels[case] = low_level(data[:, 0], data[:, 4:], start, data[-1, 0])
+        print(f"divider {corner}: {case}  divide-by-2 error {half_error}, "
+              f"chain error {out_error}, low level {levels[case]:.3f} V", file=sys.stderr, flush=True)
 
-    extra = environment.kit_cells(KIT_CELLS, header, netlist, run_dir)
-    stream_cases(deck(header, netlist, extra, vdd), run_dir, "divider", "case", len(all_cases), on_case)
-    return results
+    extra = environment.kit_cells(KIT_CELLS, header, netlist, run_dir) + "\n" + around
+    stream_cases(deck(header, netlist, extra, vdd, all_cases), run_dir, name, "case",
+                 len(all_cases), on_case)
+    return results, levels
 
 
-def main():
+def highest_working(results, all_cases):
+    """Highest frequency below the first one whose count is not exact, or 0 if the first fails."""
+    highest = 0.0
+    for case, frequency, five, divide in sorted(all_cases, key=lambda item: item[1]):
+        if sum(results[case]):
+            break
+        highest = frequency
+    return highest
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Divider chain bench")
+    parser.add_argument("--alone", action="store_true",
+                        help="the netlist holds the divide-by-2 alone; its neighbours come from circuits/")
+    parser.add_argument("--sweep", action="store_true",
+                        help="divide by 4 from 1.6 to 3.2 GHz and report the highest exact count")
+    options = parser.parse_args(argv)
+
     header, netlist, run_dir, corner, vdd = environment.signoff_environment("divider")
+    around = neighbours(netlist) if options.alone else ""
     started = time.time()
-    results = run(header, netlist, run_dir, corner, vdd)
-    top_results, f_top = run_ring(header, netlist, run_dir, corner, vdd)
+
+    # Sweep the input above the band search
+    if options.sweep:
+        sweep = cases(SWEEP_HZ, RATIOS[:1])
+        results, levels = run(header, netlist, run_dir, corner, vdd, around, sweep, "divider_sweep")
+        print(f"f_max_ghz = {highest_working(results, sweep) / 1e9:.6g}")
+        print(f"low_level_v = {levels[sweep[0][0]]:.6g}")
+        for case, *_ in sweep:
+            print(f"low_level_{case}_v = {levels[case]:.6g}")
+        print(f"run_time_s = {time.time() - started:.1f}")
+        return 0
+
+    results, levels = run(header, netlist, run_dir, corner, vdd, around)
+    top_results, f_top, top_levels = run_ring(header, netlist, run_dir, corner, vdd, around)
     results.update(top_results)
+    levels.update(top_levels)
 
     # Figures
     errors = {name: half + out for name, (half, out) in results.items()}
     print(f"count_errors = {sum(1 for value in errors.values() if value)}")
     print(f"f_top_ghz = {f_top / 1e9:.6g}")
+    print(f"low_level_v = {levels[cases()[0][0]]:.6g}")
+    print(f"low_level_top_v = {max(levels[name] for name, *_ in top_cases()):.6g}")
     for name, value in errors.items():
         print(f"count_{name} = {value}")
     print(f"run_time_s = {time.time() - started:.1f}")

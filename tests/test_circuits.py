@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 BLOCKS = ["bias", "pfd", "charge_pump", "loop_filter", "vco", "phase_splitter",
           "steering_divider", "divider45", "clock_mux", "output_driver"]
 TRANSISTOR = re.compile(r"sky130_fd_pr__[np]fet_01v8\w*")
+DRAWN = ("steering_divider",)
 KIT_PASSIVE = re.compile(r"sky130_fd_pr__(cap_mim_m3_[12]|res_\w+)")
 
 
@@ -43,8 +44,11 @@ def instance_nets(card):
     return positional[:-1]
 
 
-def check_block(name):
-    """Problems with one block, as text lines."""
+def check_block(name, drawn=False):
+    """Problems with one block, as text lines.
+
+    A drawn block gets its wiring from extraction, so it must carry no wire estimate.
+    """
     ports, body = subcircuit(name)
     problems = []
     nets, wire_caps = set(ports), {}
@@ -59,11 +63,15 @@ def check_block(name):
                 for key in ("ad", "as", "pd", "ps"):
                     if not re.search(rf"\b{key}\s*=", card):
                         problems.append(f"{words[0]}: no {key}")
+        elif element.startswith("cw") and drawn:
+            problems.append(f"{words[0]}: wire estimate in a drawn block")
         elif element.startswith("cw"):
             wire_caps[words[1]] = wire_caps.get(words[1], 0) + 1
         elif element[0] in "rclvieghfbsw":
             problems.append(f"{words[0]}: ideal element in a design file")
     nets -= {"vdd", "vss"}
+    if drawn:
+        return problems
     for net in sorted(nets - set(wire_caps)):
         problems.append(f"net {net}: no wire capacitor")
     return problems
@@ -72,7 +80,7 @@ def check_block(name):
 @pytest.mark.parametrize("name", BLOCKS)
 def test_block_follows_netlist_rules(name):
     print(f"checking {name}")
-    assert check_block(name) == []
+    assert check_block(name, drawn=name in DRAWN) == []
 
 
 def test_check_finds_each_slip(tmp_path, monkeypatch):
@@ -97,6 +105,21 @@ def test_check_finds_each_slip(tmp_path, monkeypatch):
     assert "r1: ideal element in a design file" in problems
     assert "net z: no wire capacitor" in problems
     assert not any(problem.startswith("xp") for problem in problems)
+
+
+def test_drawn_block_refuses_wire_estimates(tmp_path, monkeypatch):
+    # Refuse a wire estimate left in a drawn block, and ask for none
+    (tmp_path / "circuits").mkdir()
+    (tmp_path / "circuits" / "drawn.spice").write_text(
+        "* Drawn block\n"
+        ".subckt drawn a y vdd vss\n"
+        "xn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58\n"
+        "xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
+        "cwy y vss 1f\n"
+        ".ends drawn\n")
+    monkeypatch.setattr(__import__(__name__), "ROOT", tmp_path)
+    assert check_block("drawn", drawn=True) == ["cwy: wire estimate in a drawn block"]
+    assert check_block("drawn") == ["net a: no wire capacitor"]
 
 
 def test_missing_block_fails(tmp_path, monkeypatch):

@@ -163,3 +163,50 @@ def test_ring_that_skips_a_cycle_raises():
     v[(t > 30e-9) & (t < 31e-9)] = 0.0
     with pytest.raises(ValueError):
         divider.ring_frequency(t, v, VDD, 10e-9, 60e-9)
+
+
+# Load levels, sweep and the divider alone
+
+def test_low_level_takes_the_highest_node_minimum():
+    t = np.arange(0, 10e-9, STEP)
+    loads = np.column_stack([np.full_like(t, 1.8), np.full_like(t, 1.8)])
+    loads[(t > 3e-9) & (t < 4e-9), 0] = 0.30
+    loads[(t > 5e-9) & (t < 6e-9), 1] = 0.42
+    assert divider.low_level(t, loads, 2e-9, 8e-9) == pytest.approx(0.42)
+    assert divider.low_level(t, loads[:, ::-1], 2e-9, 8e-9) == pytest.approx(0.42)
+    assert divider.low_level(t, loads, 2e-9, 4.5e-9) == pytest.approx(1.8)
+
+
+def test_low_level_needs_samples():
+    t = np.arange(0, 1e-9, STEP)
+    with pytest.raises(ValueError):
+        divider.low_level(t, np.ones((t.size, 2)), 2e-9, 3e-9)
+
+
+def test_highest_working_stops_at_the_first_miss():
+    sweep = divider.cases(divider.SWEEP_HZ, divider.RATIOS[:1])
+    results = {case: (0, 0) for case, *_ in sweep}
+    results[sweep[3][0]] = (1, 0)
+    results[sweep[5][0]] = (0, 0)
+    assert divider.highest_working(results, sweep) == pytest.approx(divider.SWEEP_HZ[2])
+    assert divider.highest_working(results, list(reversed(sweep))) == pytest.approx(divider.SWEEP_HZ[2])
+    results[sweep[0][0]] = (0, 2)
+    assert divider.highest_working(results, sweep) == 0
+
+
+def test_neighbours_come_from_circuits(tmp_path):
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(".subckt steering_divider clk_p clk_n out vdd vss\n.ends\n")
+    lines = divider.neighbours(netlist).splitlines()
+    assert len(lines) == len(divider.NEIGHBOURS)
+    assert all(line.startswith(".include") and line.endswith(".spice") for line in lines)
+
+
+def test_neighbours_refuse_a_wrong_netlist(tmp_path):
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(".subckt divider45 clk five out vdd vss\n.ends\n")
+    with pytest.raises(ValueError):
+        divider.neighbours(netlist)
+    netlist.write_text(".subckt steering_divider a b c d e\n.ends\n.subckt vco a\n.ends\n")
+    with pytest.raises(ValueError):
+        divider.neighbours(netlist)
