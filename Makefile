@@ -99,10 +99,11 @@ plots: venv
 test: venv
 	$(PYTHON) -m pytest -q
 
+# Every configuration against the release bars, since nothing is open
 check: test layout
 	@for config in $(CONFIGS); do \
-		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
+		echo "signoff run --release $$config"; \
+		signoff run --release $$config || exit 1; \
 	done
 
 clean:
