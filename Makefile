@@ -4,7 +4,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv layout layout-plot divider-alone flow loop loop8 vco vco-wires divider bias logic model compare crossings trim-table tables plot-runs plots test check clean
+.PHONY: all venv layout layout-plot divider-alone divider-sweep flow loop loop8 vco vco-wires divider bias logic model compare crossings trim-table tables plot-runs plots test check clean
 
 all: check
 
@@ -26,6 +26,17 @@ layout-plot: layout
 # The drawn divider alone, extracted
 divider-alone: layout
 	signoff sim signoff/steering_divider.toml divider_alone --corner tt
+
+# Highest working frequency of the drawn divider and of its schematic at ss, outside CI
+SWEEP_RUNS := build/divider-sweep
+divider-sweep: layout
+	for view in extracted schematic; do \
+		option=$$( [ $$view = schematic ] && echo --schematic ); \
+		signoff sim signoff/steering_divider.toml divider_alone --corner ss $$option --out $(SWEEP_RUNS)/$$view || exit 1; \
+		run=$(SWEEP_RUNS)/$$view/spec/divider_alone/ss; \
+		SIGNOFF_HEADER=$$run/header.spice SIGNOFF_NETLIST=$$run/cells.spice SIGNOFF_DIR=$(SWEEP_RUNS)/$$view/sweep \
+		SIGNOFF_CORNER=ss SIGNOFF_VDD=1.71 $(PYTHON) benches/divider.py --alone --sweep || exit 1; \
+	done
 
 # Stock OpenROAD flow of the logic on sky130hd
 flow: venv
