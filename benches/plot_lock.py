@@ -34,7 +34,7 @@ def main():
     lower.set_xlabel("time (ns)")
     lower.grid(alpha=0.3)
     lower.legend(loc="lower right", fontsize=8)
-    upper.set_title(f"Loop run at {folder.name}, from the schematic", fontsize=9)
+    upper.set_title(f"Loop run at {folder.name}, schematic with the extracted divider", fontsize=9)
     figure.tight_layout()
     figure.savefig(output)
     print(f"plot_lock: wrote {output}")
