@@ -5,8 +5,7 @@ The plan was reviewed before any design work, and a second reading of the plan
 followed once the first loop was under way. Each fault below was checked against
 the plan and the PDK's data before it was accepted. The table gives the failing
 case, its severity, the fix that the design carries and the test or run that
-covers it. Where that test belongs to work that is not built yet, the row says
-so and the item stands in ``signoff/pending``.
+covers it.
 
 First review
 ------------
@@ -76,7 +75,7 @@ First review
      - high
      - Each clock is gated by a latch that is transparent only while that clock is
        low, fed from a rising-edge synchroniser.
-     - The bypass bench at tt, ss and ff (row ``bypass_pulse``, the clean-clone sign-off run of commit f89eccf): four
+     - The bypass bench at tt, ss and ff (row ``bypass_pulse``, the clean-clone sign-off run of commit f5bb166): four
        or more ring phases each way, and one switch each way with the ring's
        duty skewed to about 45 % and 55 %. At the slow crossing (ss, -40 C,
        1.71 V; ``make crossings``, doc/crossings.md) the shortest pulse was
@@ -88,7 +87,7 @@ First review
        cells serve only in the synchronisers.
      - The duty bench, 20 mismatch samples at tt, ss and ff (row
        ``duty_cycle``) and at ss, -40 C and 1.71 V (row ``duty_cycle_cold``),
-       and the bypass bench (row ``bypass_pulse``), in the clean-clone sign-off run of commit f89eccf.
+       and the bypass bench (row ``bypass_pulse``), in the clean-clone sign-off run of commit f5bb166.
    * - DR-7
      - In bypass with the reference stopped, or with the ring disabled, the mux
        waits for an edge that never comes and the output stays static.
@@ -96,7 +95,7 @@ First review
      - ref_lost clears the reference side and enable low clears the ring side at
        once.
      - The bypass bench cases ``stopped_reference``, ``to_disabled_ring`` and
-       ``disabled_ring`` (row ``bypass_pulse``, the clean-clone sign-off run of commit f89eccf). The stopped-reference
+       ``disabled_ring`` (row ``bypass_pulse``, the clean-clone sign-off run of commit f5bb166). The stopped-reference
        case first failed on the logic, whose bypass pin was launched from the
        frozen reference domain. The pin now follows the CTRL register while
        ref_lost is high (logic bench case ``bypass_reference_lost``).
@@ -109,7 +108,7 @@ First review
        pin around the behavioural loop (row ``logic_bench``). The refloss bench
        times the logic's ref_lost pin on the transistor core with the logic
        co-simulated, after a rising and after a falling last edge (row
-       ``reference_loss``, the clean-clone sign-off run of commit f89eccf).
+       ``reference_loss``, the clean-clone sign-off run of commit f5bb166).
    * - DR-9
      - The monitor arms only after lock is declared, 40 to 75 minutes a corner on
        transistors.
@@ -117,8 +116,8 @@ First review
      - With the band override set the sequencer skips the wait and the search. The
        bench starts at its own lock voltage with a 16-cycle window.
      - The refloss bench, whose monitor arms 0.5 to 0.7 us into each run. In
-       the clean-clone sign-off run of commit f89eccf its run folders took 7.5,
-       7.3 and 16.2 minutes at tt, ss and ff, with two ngspice runs side by side.
+       the clean-clone sign-off run of commit f5bb166 its run folders took 8.4,
+       8.4 and 16.6 minutes at tt, ss and ff, with two ngspice runs side by side.
    * - DR-10
      - The first bench budgets came to 364 CPU-minutes, and the compare bench alone
        needed 35 to 39 minutes.
@@ -126,12 +125,13 @@ First review
      - Loop benches start from the preset lock point with the phase error as their
        initial condition, and mismatch samples run as short decks.
      - The whole ``signoff run`` in CI. Not met: ``.ci/run`` on a clean clone of commit
-       f89eccf took 38.5 minutes on 8 cores, against the 30-minute aim; the spec part
-       alone took 34 minutes (2030 s). Its bench runs add up to 253 minutes, each
-       counted from the first to the last file of its run folder. The longest are
-       bypass and refloss at ff (16.2 minutes each, refloss with two ngspice runs side
-       by side), compare (10.7 to 14.2 minutes a corner), the loop (10.9 to 12.4),
-       bypass at tt and ss (11.9 and 10.8) and the loop with N = 8 (8.1 to 9.8).
+       f5bb166 took 45 minutes on 8 cores, against the 30-minute aim. The spec part of
+       ``signoff/pll.toml`` took 34 minutes (2026 s), its three planted faults 7 more
+       (435 s), and ``signoff/steering_divider.toml`` with the fourth about 2.5. The bench runs add up
+       to 257 minutes, each counted from the first to the last file of its run
+       folder. The longest are refloss at ff (16.6 minutes, with two ngspice runs side
+       by side), compare (10.5 to 15.5 minutes a corner), bypass (11.1 to 15.2), the
+       loop (11.8 to 12.9) and the model (8.0 to 9.8).
 
 Second review
 -------------
@@ -174,8 +174,11 @@ Second review
      - medium
      - Once drawn, pll_core must include the extracted divider in every
        transistor loop bench, and those figures are labelled extracted.
-     - Not built yet, because the divider is not drawn (pending
-       ``divider_extracted``).
+     - pll.toml names the drawn divider's layout, so every bench that holds it
+       (loop, loop8, compare, refloss, bypass, model and divider) simulates its
+       extraction, in the clean-clone sign-off run of commit f5bb166 (rows
+       ``lock_typical``, ``lock_corners``, ``lock_n8``, ``model_agreement``,
+       ``reference_loss``, ``bypass_pulse`` and ``divider_counts``).
    * - R2-4
      - One CTRL write of bypass = 1 and enable = 0 can clear the ring side of the
        mux at once, 100 ps after a rising edge, giving a 100 ps output pulse.
@@ -185,7 +188,7 @@ Second review
      - The logic holds enable for four reference cycles after bypass rises
        (logic bench case ``bypass_enable``), and the bypass bench's case
        ``bypass_enable_low`` writes both at once on transistors (row
-       ``bypass_pulse``, the clean-clone sign-off run of commit f89eccf).
+       ``bypass_pulse``, the clean-clone sign-off run of commit f5bb166).
 
 Review of the first loop
 ------------------------
@@ -229,8 +232,9 @@ at the corners and at crossings of the specification's ranges.
      - medium
      - The ring's own top frequency at the corner is a divider case.
      - The divider bench, cases ``top_div4`` and ``top_div5`` (row
-       ``divider_counts``). The drawn divider's row is not built yet (pending
-       ``steering_divider_layout``).
+       ``divider_counts``), on the extracted divider, and the drawn divider
+       alone with the same cases (row ``divider_alone`` in
+       ``signoff/steering_divider.toml``).
    * - RL-4
      - The 0.8 GHz mode locked on transistors at tt only.
      - medium

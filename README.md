@@ -1,6 +1,6 @@
 # gasket-clock
 
-gasket-clock is the transmit clock PLL for the SerDes lanes of a SKY130 chip. It multiplies a 100 MHz reference to 1.0 GHz (N = 10) or 0.8 GHz (N = 8) from 1.8 V ±5 % over -40 to 125 °C. It is designed at transistor level on the open sky130A PDK. The first divide-by-2 after the ring is a charge-steering latch pair, whose swing is set by a ratio of capacitors rather than by a static current.
+gasket-clock is the transmit clock PLL for the SerDes lanes of a SKY130 chip. It multiplies a 100 MHz reference to 1.0 GHz (N = 10) or 0.8 GHz (N = 8) from 1.8 V ±5 % over -40 to 125 °C. It is designed at transistor level on the open sky130A PDK. The first divide-by-2 after the ring is a charge-steering latch pair, whose swing is set by a ratio of capacitors rather than by a static current. That divider is drawn, checked and extracted, and every transistor bench runs with its extraction. `doc/datasheet.md` describes the IP as you receive it.
 
 ```
  ref ──┬──────────────────────────────────────────────┐
@@ -21,65 +21,73 @@ The logic in `rtl/` starts the loop, searches the band by counting divided clock
 
 ## Results
 
-Every figure here comes from one `signoff run signoff/pll.toml` on commit f89eccf, run by `.ci/run` on a clean clone, which ended SIGNOFF OPEN with only the three rows of the logic's flow open. The circuits are schematics with junction areas and estimated wire loads, and no layout is extracted yet. Rows marked model come from the phase-domain model, whose parameters the model bench measured on those schematics at the same corner. In the refloss and bypass rows the logic of `rtl/` runs inside ngspice through d_cosim on Icarus, around the transistor core. The duty and cp rows are judged over 20 mismatch samples that the sign-off command seeds. The corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C).
+Every figure here comes from `.ci/run` on a clean clone of commit f5bb166, whose `signoff run --release` ended SIGNOFF PASS for `signoff/pll.toml` and for `signoff/steering_divider.toml`. The charge-steering divide-by-2 is drawn and extracted for capacitance, and every bench that holds it simulates that extraction (source "extracted divider" below). The other blocks are schematics with junction areas and estimated wire loads. Rows marked model come from the phase-domain model, whose parameters the model bench measured on those netlists at the same corner. In the refloss and bypass rows the logic of `rtl/` runs inside ngspice through d_cosim on Icarus, around the transistor core. The duty and cp rows are judged over 20 mismatch samples that the sign-off command seeds. The corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C).
 
 | figure | bench | source | limit | tt | ss | ff |
 |---|---|---|---|---|---|---|
-| loop locked from preset, 1.5 ns initial error | loop | schematic | 1 | 1 | 1 | 1 |
-| static phase error (ps) | loop | schematic |  | 2.4 | 9.1 | -5.3 |
-| settling to ±50 ps (ns) | loop | schematic |  | 405 | 455 | 355 |
-| reference spur at 100 MHz offset (dBc) | loop | schematic | -35 | -77.6 | -75.5 | -60.7 |
-| power of the whole core in lock (mW) | loop | schematic | 6 at tt | 3.55 | 3.25 | 4.01 |
-| band and lock voltage found open loop | loop | schematic |  | 12, 0.865 V | 4, 0.947 V | 23, 0.963 V |
-| loop locked with N = 8, lock only | loop8 | schematic | 1 | 1 | 1 | 1 |
-| static phase error with N = 8 (ps) | loop8 | schematic |  | 9.8 | 3.9 | -24.8 |
+| loop locked from preset, reference 1.5 ns late | loop | schematic, extracted divider | 1 | 1 | 1 | 1 |
+| static phase error (ps) | loop | schematic, extracted divider |  | 9.7 | 10.2 | -3.6 |
+| settling to ±50 ps (ns) | loop | schematic, extracted divider |  | 435 | 455 | 355 |
+| reference spur at 100 MHz offset (dBc) | loop | schematic, extracted divider | -35 | -70.9 | -74.3 | -59.4 |
+| power of the whole core in lock (mW) | loop | schematic, extracted divider | 6 at tt | 3.62 | 3.32 | 4.10 |
+| band and lock voltage found open loop | loop | schematic, extracted divider |  | 12, 0.865 V | 4, 0.947 V | 23, 0.963 V |
+| loop locked with N = 8, lock only | loop8 | schematic, extracted divider | 1 | 1 | 1 | 1 |
+| static phase error with N = 8 (ps) | loop8 | schematic, extracted divider |  | 10.5 | 6.1 | -25.7 |
 | lowest frequency of the bands (GHz) | vco | schematic | 0.75 | 0.566 | 0.421 | 0.713 |
 | highest frequency of the bands (GHz) | vco | schematic | 1.05 | 1.682 | 1.244 | 2.173 |
 | highest frequency, ring's wire estimates doubled (GHz) | vco_wires | schematic | 1.05 at ss |  | 1.078 |  |
 | smallest overlap of adjacent bands (%) | vco | schematic | 5 | 14.8 | 7.1 | 25.2 |
 | Kvco near 1 GHz (MHz/V) | vco | schematic |  | 243 | 158 | 332 |
-| divider cases that miscount, of 10 | divider | schematic | 0 | 0 | 0 | 0 |
-| divider cases that miscount at -40 °C and 1.71 V, of 10 | divider | schematic | 0 at ss |  | 0 |  |
+| divider cases that miscount, of 10 | divider | schematic, extracted divider | 0 | 0 | 0 | 0 |
+| divider cases that miscount at -40 °C and 1.71 V, of 10 | divider | schematic, extracted divider | 0 at ss |  | 0 |  |
 | ring's top frequency, a divider case (GHz) | divider | schematic |  | 1.713 | 1.262 | 2.229 |
+| drawn divider alone: cases that miscount, of 10 | divider_alone | extracted divider | 0 | 0 | 0 | 0 |
+| drawn divider's load nodes, lowest level at 0.5 GHz (V) | divider_alone | extracted divider |  | 0.347 | 0.315 | 0.399 |
 | least bias current after start-up, over its working point's | bias | schematic | 0.95 | 0.99999 | 0.99996 | 0.99998 |
-| least phase margin, every lockable band and both ratios (deg) | model | model | 55 | 62.6 | 62.7 | 60.7 |
+| least phase margin, every lockable band and both ratios (deg) | model | model | 55 | 62.6 | 62.6 | 60.6 |
 | crossover at 1.0 GHz (MHz) | model | model | 4 to 6 at tt | 4.14 | 2.94 | 4.62 |
 | rms jitter, 10 kHz to 40 MHz at 1.0 GHz (ps) | model | model | 12 (stretch 9) | 2.29 | 2.47 | 2.12 |
-| lock time from reset, worse ratio (µs) | model | model | 10 | 5.58 | 6.97 | 6.17 |
-| model against transistors on a 1.2 ns phase step (%) | compare | model and schematic | 20 | 6.1 | 4.9 | 5.1 |
-| last reference edge to ref_lost, worse of a rising and a falling last edge (periods) | refloss | schematic, logic co-simulated | 4 | 2.53 | 2.54 | 2.56 |
-| output frequency change over a 50-period holdover (%) | refloss | schematic, logic co-simulated | 2 | 0.22 | 0.45 | 0.67 |
-| shortest output pulse when the mux switches (ps) | bypass | schematic, logic co-simulated | 400 | 430.0 | 426.9 | 427.7 |
+| lock time from reset, worse ratio (µs) | model | model | 10 | 5.59 | 6.98 | 6.17 |
+| model against transistors on a 1.2 ns phase step (%) | compare | model and schematic, extracted divider | 20 | 6.1 | 4.8 | 5.3 |
+| last reference edge to ref_lost, worse of a rising and a falling last edge (periods) | refloss | schematic, extracted divider, logic co-simulated | 4 | 2.53 | 2.54 | 2.57 |
+| output frequency change over a 50-period holdover (%) | refloss | schematic, extracted divider, logic co-simulated | 2 | 0.21 | 0.45 | 0.98 |
+| shortest output pulse when the mux switches (ps) | bypass | schematic, extracted divider, logic co-simulated | 400 | 431.4 | 427.3 | 427.4 |
 | output duty cycle, 20 mismatch samples (%) | duty | schematic | 45 to 55 | 49.4 to 52.3 | 49.7 to 53.4 | 49.9 to 52.4 |
 | output duty cycle at -40 °C and 1.71 V, 20 mismatch samples (%) | duty | schematic | 45 to 55 at ss |  | 45.0 to 49.2 |  |
 | pump up and down mismatch at mid-rail, 20 mismatch samples (%) | cp | schematic | 5 | 0.09 to 4.80 |  |  |
 | failed cases of the logic bench, of 258 | logic | model plant | 0 | 0 |  |  |
 | output bits unknown after reset | logic | Icarus | 0 | 0 |  |  |
-
+| worst setup slack, slow and fast corners, 5 % derate (ns) | flow | routed sky130hd netlist | 0 | 0.868 |  |  |
+| worst hold slack, slow and fast corners, 5 % derate (ns) | flow | routed sky130hd netlist | 0 | 0.104 |  |  |
+| routing, open-net and antenna violations | flow | routed sky130hd netlist | 0 | 0 |  |  |
 
 The bias row is the least over -40, 27 and 125 °C and 1.71 and 1.89 V at each corner. The jitter is an estimate from simulated sensitivities and device noise, with the reference taken as noiseless. At tt the pump and its amplifier give 1.81 ps of it, the ring's mirrors and V-to-I 0.94 ps, the ring's own devices 0.84 ps thermal and 0.35 ps flicker, the headers and footers 0.30 ps, the filter resistor 0.41 ps and the bias generator 0.09 ps. The model bench measured a pump of 69.6, 73.7 and 70.3 µA at trim code 0, R of 15.3, 18.2 and 12.9 kΩ, C1 of 16.0, 17.9 and 14.1 pF and C2 of 0.41, 0.45 and 0.38 pF at tt, ss and ff, with the pump and ring attached.
 
 The crossover at ss lies below the 4 MHz that the typical corner must meet, because the ring's Kvco is lower there. The margin and jitter rows bound it at ss. The ring's floor current carries about 80 % of its current at lock. It is filtered, so its share adds no noise, and a smaller floor would have raised Kvco. The ring draws 1.32 mW at tt in the vco bench, above the 1.2 mW budgeted for it, because of its sized wire loads and the current that the slow corner needs for speed. The loop8 bench runs only until lock holds (20 reference cycles after a 0.7 µs allowance), so it prints no spur or power.
 
-In the refloss bench the logic declares lock 0.5 to 0.7 µs into each run. It holds the pump 0.96 to 0.98 periods after a falling last edge and 1.46 to 1.48 periods after a rising one, and raises ref_lost 2.03 to 2.06 and 2.53 to 2.56 periods after them; the row takes the worse case. Over the holdover window vctrl fell by 9.7, 36.1 and 21.1 mV at tt, ss and ff. The output's mean frequency over the ten periods before the stop was still 0.04 % low at tt and 0.10 % high at ss, as the loop was finishing its pull-in, and the holdover row includes that offset.
+The drawn divide-by-2 is 22.15 by 14.53 µm (321.8 µm²), and its extraction adds 44.3 fF of wiring. It passes the kit's KLayout deck and Magic's full rules with no error, and LVS matches its 42 transistors and 6 MIM capacitors. Its row `divider_alone` drives it from the schematic phase splitter and loads it with the schematic divide-by-4/5, at the same frequencies as the divider bench and at the ring's own top frequency. Drawing it cost speed at ss (the highest working frequency fell from 2.4 to 1.8 GHz), and its first layout missed 1.6 GHz when slow and cold, so its set devices and sense inverters were widened; `doc/failures.md` gives both.
 
-In the bypass bench the shortest pulses come from the two switches made with the ring's duty moved to about 55 % and 45 % (55.3 % and 44.5 % at tt) by switched kit devices; at the ring's own duty the shortest pulse is 451.5 ps (ss), in the fifth switch to the reference, and the others are 473 ps or longer. The stopped reference, the write of bypass with enable low and the disabled ring each hand over within their windows, and a disabled ring leaves the reference's 5 ns half periods at the output.
+In the refloss bench the logic holds the pump 0.96 to 0.98 periods after a falling last edge and 1.46 to 1.48 periods after a rising one, and raises ref_lost 2.03 to 2.07 and 2.53 to 2.57 periods after them; the row takes the worse case. Over the holdover window vctrl fell by 9.5, 35.6 and 28.4 mV at tt, ss and ff. The output's mean frequency over the ten periods before the stop was still 0.03 % low at tt and 0.09 % and 0.10 % high at ss and ff, as the loop was finishing its pull-in, and the holdover row includes that offset.
 
-Over its 20 samples the pump's up and down currents at mid-rail lay between 65.8 and 73.6 µA and between 65.5 and 71.4 µA. At the ends of the tuning window, where the specification sets no row, the worst mismatch was 7.62 % at the low end (0.45 V) and 3.20 % at the high end (1.35 V), both in sample 14. The duty row at -40 °C and 1.71 V is met with little to spare: 45.04 % in sample 15.
+In the bypass bench the shortest pulses come from the two switches made with the ring's duty moved to about 55 % and 45 % (55.3 % and 44.5 % at tt) by switched kit devices; at the ring's own duty the shortest pulses come from the fifth switch to the reference (452.5, 451.0 and 457.7 ps at tt, ss and ff), and the others are 471 ps or longer. The stopped reference, the write of bypass with enable low and the disabled ring each hand over within their windows, and a disabled ring leaves the reference's 5 ns half periods at the output.
 
-The runs at the crossings of the specification's ranges (slow and cold, fast and hot at the low supply, and the passives against the transistors) are in `doc/crossings.md`, from `make crossings`, outside CI. The rows of the logic's OpenROAD flow are not built yet. They stand in `signoff/pending` with their reason, and `signoff run` still runs and prints them. The stretch row for jitter gates nothing.
+Over its 20 samples the pump's up and down currents at mid-rail lay between 65.8 and 73.6 µA and between 65.5 and 71.4 µA. At the ends of the tuning window, where the specification sets no row, the worst mismatch was 7.62 % at the low end (0.45 V) and 3.20 % at the high end (1.35 V). The duty row at -40 °C and 1.71 V is met with little to spare: 45.04 % in sample 15.
+
+The logic's flow placed and routed 1327 cells (14,882 µm² of cells) on sky130hd in 5.8 minutes. Its worst setup slack is at the slow corner and its worst hold slack at the fast one (0.868 and 0.104 ns); `flow/README.md` gives its constraints.
+
+The runs at the crossings of the specification's ranges (slow and cold, fast and hot at the low supply, and the passives against the transistors) are in `doc/crossings.md`, from `make crossings`, outside CI, on the schematic before the divider was drawn. The stretch row for jitter gates nothing, and nothing stands open in `signoff/pending`.
 
 ![Lock transient at tt](doc/lock_transient.png)
 
-The plot shows vctrl and the reference-to-fb offset in the tt loop run above.
+The plot shows vctrl and the reference-to-fb offset in the loop run at tt that `make plot-runs` made on the sources of commit f5bb166 (schematic, extracted divider).
 
 ![Tuning curves at tt, ss and ff](doc/tuning_curves.png)
 
-The tuning curves of every band are drawn from the vco bench's runs above, with the 0.75 and 1.05 GHz limits dashed.
+The tuning curves of every band are drawn from the vco bench's runs of `make plot-runs` on the same sources (schematic), with the 0.75 and 1.05 GHz limits dashed.
 
 ![Phase noise by source at 1.0 GHz, tt](doc/phase_noise.png)
 
-Phase noise by source at 1.0 GHz comes from the model at tt, with the parameters of the model bench's run above. The bias and mirror path into the ring's current is drawn apart from the ring's own devices.
+Phase noise by source at 1.0 GHz comes from the model at tt, with the parameters of the model bench's run of `make plot-runs` on the same sources. The bias and mirror path into the ring's current is drawn apart from the ring's own devices.
 
 ## Pins of the core
 
@@ -98,20 +106,21 @@ Phase noise by source at 1.0 GHz comes from the model at tt, with the parameters
 | fb_o, up_o, down_o | out | divided clock and pump requests, buffered for the logic |
 | out | out | the output clock |
 
-Every block is a hand-written SPICE subcircuit in `circuits/`, with the reason for each size beside the device, junction areas on every transistor and an estimated wire capacitor (`cw*`) on every net. The ring's wire estimates come from a floor-plan sketch of its bank, whose lengths stand in `circuits/vco.spice`. `circuits/pll_core.spice` joins the blocks. Sizes come from the gm/ID and delay tables in `benches/char/tables/`, which `make tables` writes.
+Every block is a hand-written SPICE subcircuit in `circuits/`, with the reason for each size beside the device, junction areas on every transistor and an estimated wire capacitor (`cw*`) on every net, except the drawn divide-by-2, whose wiring comes from its extraction. The ring's wire estimates come from a floor-plan sketch of its bank, whose lengths stand in `circuits/vco.spice`. `circuits/pll_core.spice` joins the blocks. Sizes come from the gm/ID and delay tables in `benches/char/tables/`, which `make tables` writes.
 
 ## Running it
 
-You need ngspice, Icarus Verilog, the sky130A PDK under `PDK_ROOT`, Python 3 with venv, and the sign-off command `signoff`, which is a tool that the project needs and does not contain. The Makefile makes its own virtual environment in `.venv` from `requirements.txt` (NumPy, SciPy, Matplotlib, pytest and cocotb).
+You need ngspice, Icarus Verilog, Magic, Netgen, KLayout, Yosys, OpenROAD with the OpenROAD flow scripts under `FLOW_HOME`, the sky130A PDK under `PDK_ROOT`, Python 3 with venv, and the sign-off command `signoff`, which is a tool that the project needs and does not contain. The Makefile makes its own virtual environment in `.venv` from `requirements.txt` (NumPy, SciPy, Matplotlib, pytest, cocotb and gdstk).
 
 ```
 make loop     # the transistor loop at the typical corner, printing its figures
 make model    # every block measured at the typical corner, then the model
 make logic    # the logic's self-checking bench and reset test
-make check    # the tests: pytest, then signoff run on each configuration in signoff/
+make layout   # the drawn divide-by-2's GDS, from layout/steering_divider.py
+make check    # the tests: pytest, the layout, then signoff run --release on each configuration in signoff/
 ```
 
-`make check` is the test command that CI runs. Its last line is the verdict of `signoff run`, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss is on the list of open items in `signoff/pending`, which CI prints. Other targets are `make vco`, `make vco-wires` (the ring at ss with its wire estimates doubled), `make divider`, `make bias`, `make loop8` (the loop with N = 8), `make compare`, `make crossings` (each block's shortest bench and the model at the crossings of the specification's ranges, outside CI, which writes `doc/crossings.md`), `make trim-table` (the pump trim table from model runs at the three corners), `make tables`, `make plot-runs` and `make plots`.
+`make check` is the test command that CI runs. It holds `signoff/pll.toml` and `signoff/steering_divider.toml` to the release bars, so nothing may stand open in `signoff/pending`, which CI prints. Its last line is the verdict of `signoff run`, and only SIGNOFF PASS is signed off. Other targets are `make layout-plot` (the picture of the drawn divider), `make divider-alone` (the drawn divider's own bench at tt), `make divider-sweep` (the drawn divider's and the schematic's highest working frequency at ss, outside CI), `make flow` (the logic's OpenROAD flow), `make vco`, `make vco-wires` (the ring at ss with its wire estimates doubled), `make divider`, `make bias`, `make loop8` (the loop with N = 8), `make compare`, `make crossings` (each block's shortest bench and the model at the crossings of the specification's ranges, outside CI, which writes `doc/crossings.md`), `make trim-table` (the pump trim table from model runs at the three corners), `make tables`, `make plot-runs` and `make plots`.
 
 ## Benches
 
@@ -120,6 +129,8 @@ make check    # the tests: pytest, then signoff run on each configuration in sig
 | loop, loop8 | The whole core on transistors with N = 10 or 8. It searches the band and the lock voltage open loop with the pump held, presets them, starts with the reference 1.5 ns late and runs until the error has settled and for 30 more reference cycles, at 50 steps a ring cycle with trap. It prints locked, phase_error_ps, settle_ns, spur_dbc and power_mw. |
 | vco, vco_wires | bias and vco with their real loads, every band at both ends of the pump's compliance window; vco_wires doubles every wire estimate of the ring |
 | divider | bias, vco, phase_splitter, steering_divider and divider45 at 0.5, 0.8, 1.05 and 1.6 GHz and at the ring's own top frequency (code 0, vctrl at vdd), with both values of five, requiring exact counts |
+| divider_alone | the same cases with the extracted steering_divider alone (`signoff/steering_divider.toml`), its neighbours taken as schematics from `circuits/`; it also prints the lowest level of the load nodes |
+| flow | the stock OpenROAD flow of `pll_control` on sky130hd (`flow/run.py`), printing the worst setup and hold slack over the slow and fast corners with a 5 % derate, and the routing, open-net and antenna violations |
 | bias | bias with the charge pump and ring as loads, after a 10 µs supply ramp and after enable, against its working point, at -40, 27 and 125 °C and 1.71 and 1.89 V at each corner |
 | model | every block measured at the corner (ring bands and Kvco, pump current at each trim code, R, C1 and C2 with the pump and ring attached, the PFD's reset pulse, the divider's delay, and the noise of each source), then the model's phase margin, bandwidth, jitter and lock time |
 | compare | the model bench's measurements, then the transistor loop from its own preset with reference phase steps of +1.2 and -1.2 ns 40 reference cycles apart, against the model's response |
@@ -131,6 +142,17 @@ make check    # the tests: pytest, then signoff run on each configuration in sig
 
 The loop is locked when, over the last 20 reference cycles, every reference-to-fb edge offset lies within ±50 ps and their spread is under 20 ps. The spur is taken from an FFT of the output over the last 30 reference cycles, and the power is the supply's average over the same cycles. `benches/behavioural.spice` holds bench-only behavioural models of every block, which `benches/loop.py --behavioural NAMES` swaps in. They were used to close the loop first.
 
+## Planted faults
+
+Each fault is a slip that a designer could make, kept as a patch in `tests/cases/` whose first lines say that it is a deliberate test bug. The sign-off command applies it to a copy of the project and requires that an item which passes without it fails with it.
+
+| fault | slip | caught by |
+|---|---|---|
+| `pump_input_diode_doubled` | the pump's input diode drawn at 40 um, the width of the reference beside it, so every mirror from ibias runs at half its ratio | row `loop_bandwidth` of the model |
+| `divider_inputs_swapped` | q2 and q3 exchanged at the divide-by-4/5's first gate, which then divides by 6 with five low | row `divider_counts` |
+| `search_keeps_slow_bit` | the band search keeps a bit while the ring is too slow | row `logic_bench` |
+| `load_capacitor_doubled` | the drawn divider's load capacitor on ma drawn at 1.41 x 1.41 um | LVS of `steering_divider` |
+
 ## The model
 
 The model takes every figure from the model bench's block simulations at the corner in hand. The open loop is the PFD and pump gain Icp/2π, the filter's impedance, the ring's 2πKvco/s at the band and lock voltage, 1/N, and the delay of half a reference period and the divider. The phase margin is the least over every band in which either mode can lock, each with the pump current at its trim code. The trim table in `rtl/pump_trim.svh` is written by `model/trim_table.py` from model runs at the three corners, and it trims the pump on the bands where the loop gain is highest. The step response is computed cycle by cycle, because the pump's charge lands once a reference period.
@@ -140,8 +162,11 @@ Jitter is an estimate from simulated sensitivities and device noise, since ngspi
 ## Documents
 
 - `rtl/README.md` is the logic's guide, with its registers, operation and bench cases.
+- `doc/datasheet.md` describes the IP as you receive it, with its pins, registers and figures.
+- `flow/README.md` gives the logic's flow, its clocks, exceptions and corners.
 - `doc/design_review.rst` keeps the review of the plan and of the first loop, with the test or run that covers each fault.
 - `doc/failures.md` records each design failure with its cause and fix.
 - `doc/crossings.md` holds the table of the runs at the crossings of the ranges, which `make crossings` writes.
 - `crossings/crossings.toml` is the sign-off command's configuration of those crossings, and `benches/cosim/` holds the logic's wrapper for co-simulation in the refloss and bypass benches.
 - `doc/lock_transient.png`, `doc/tuning_curves.png` and `doc/phase_noise.png` are drawn by `make plots` from the runs that `make plot-runs` leaves.
+- `doc/steering_divider.png` is drawn by `make layout-plot` (`layout/plot.py` in KLayout) from the GDS that `make layout` builds.

@@ -46,6 +46,10 @@ Each note gives what broke, its cause and the fix. The figures in these notes co
 
 **The divide-by-2 started late when slow and cold.** At ss devices, -40 C and 1.71 V (the crossing slow_cold, run `build/crossings/slow_cold-divider`), the divider bench counted 2 errors at 1.6 GHz, although the chain divided correctly once running. Cause: vdd is then about Vtn + |Vtp| of the hold latches' keepers, so a latch that starts balanced at 0.70 V has almost no gain, and that level is under the steering pair's 0.83 V threshold. Only the weak keepers pulled the state apart, and the first divided edge came about 8 ns after the clock. Fix: LVT keeper pull-ups (0.84/0.35 um), which lift the balanced level to 0.89 V and give the latch gain. The first divided edge now comes at 1.6 ns, the chain divides up to 2.1 GHz at slow_cold (it was 2.0 GHz once running), and every sign-off corner and crossing counts without error (runs `build/divfix/*-after`). Wider standard keepers (2x and 3x) and LVT keeper pull-downs started at 7.6, 6.9 and 5.7 ns, and LVT pull-ups at 0.42 um left only 17 mV over the pair's threshold. The case is kept as the row `divider_counts_cold`.
 
+**The drawn divide-by-2 missed 1.6 GHz when slow and cold.** With the first layout, extracted for capacitance only, the divider bench at ss devices, -40 C and 1.71 V miscounted both 1.6 GHz cases (row `divider_counts_cold`, `signoff sim signoff/pll.toml divider --corner ss --at temp=-40 --at vdd=1.71`, extracted divider). Extraction put about 2 fF on each load node against the 1 fF estimate, 3.9 to 4.7 fF on each output of the hold latches against 1 fF, and 4.4 fF on each clock against 2 fF. Taking any one of these groups out of the extracted netlist restored the count, so the loss is spread over the wiring and no single wire causes it. Wider reset devices, a wider pair and tail switch and weaker keepers did not restore it. Fix: set PMOS of 1.8 um (from 1.5 um) and sense inverters 1.5 times wider (0.63 and 1.26 um), which divided 1.7 GHz in the same case on the first extraction. The layout's PMOS row and supply rail were raised by 0.3 um to fit them. With the redrawn layout the same bench counts without error, and the ring tops out at 1.489 GHz there.
+
+**Drawing the divider moved its margins at ss.** At ss (1.71 V, 125 C) the divider, driven by the schematic phase splitter and loaded by the schematic divide-by-4/5, divided up to 2.4 GHz as the schematic before drawing (1.5 um set devices with wire estimates, the low level of its load nodes 0.265 V at 1.6 GHz) and divides up to 1.8 GHz drawn and extracted (2.0 GHz miscounts by one edge, low level 0.322 V at 1.6 GHz and 0.315 V at 0.5 GHz). The schematic with today's sizes and no wiring divides up to 2.8 GHz (low level 0.259 V). The margin over the 1.6 GHz that the band search needs fell from 50 % to 12 %, and over the ring's own top at ss (1.262 GHz) from 90 % to 43 %. The runs are `make divider-sweep`, which steps a divide-by-4 chain from 1.6 to 3.2 GHz in 0.2 GHz steps on the extracted divider and on today's schematic, and the same sweep on the schematic of commit 8c5b509, before drawing.
+
 ## Ring oscillator
 
 **The operating point failed and the initial condition was dropped.** Wire capacitors had been put on misnamed nodes, which left a node with only a capacitor on it, so the matrix was singular. Fix: the names were corrected, and each device net was checked to carry exactly one `cw*` capacitor.

@@ -74,7 +74,7 @@ The flow takes one thread under sign-off, because `nproc` follows the bench's sh
 
 ## Results
 
-The last `signoff sim` run of the flow bench (`--corner tt`) gave these figures.
+The flow bench gave these figures in the sign-off run that `.ci/run` made on a clean clone of commit f5bb166.
 
 | figure | value |
 |---|---|
@@ -87,6 +87,6 @@ The last `signoff sim` run of the flow bench (`--corner tt`) gave these figures.
 | `hold_slack_fast_ns` | 0.1043 |
 | `cells` | 1327 |
 | `cell_area_um2` | 14882 |
-| `flow_minutes` | 6.3 |
+| `flow_minutes` | 5.8 |
 
 The worst setup path runs from `up` to the pump sample flop on the falling edge of fb, and the worst hold path is a synchroniser's second flop at the fast corner.

@@ -99,7 +99,7 @@ The reset test (`benches/logic/reset_tb.sv`) holds reset, releases it off the cl
 
 The tests in `tests/test_logic_*.py` apply two deliberate bugs to a copy of `rtl/` (`tests/cases/logic_*.patch`): an undriven `cal_fail`, which the reset test must see, and a search that keeps a bit when the ring is too slow, which must fail a cold start. The sign-off plants the second one as a fault (`search_keeps_slow_bit`), and the logic bench must then fail.
 
-To synthesise the logic:
+The stock OpenROAD flow places and routes the logic on sky130hd (`make flow`, with `flow/README.md` for its constraints and corners). To synthesise it alone:
 
 ```
 yosys -p "read_slang -I rtl rtl/*.sv; synth -top pll_control; check -assert; stat"

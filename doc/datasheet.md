@@ -1,0 +1,146 @@
+# gasket-clock datasheet
+
+gasket-clock is a transmit clock PLL for the SerDes lanes of a SKY130 chip. It multiplies a 100 MHz reference by 10 to 1.0 GHz, or by 8 to 0.8 GHz, and drives a 250 fF lane clock spine. A glitch-free mux can put the reference itself on the output, and a monitor flags a lost reference within four reference periods while the ring keeps its frequency. The core is designed at transistor level on the sky130A PDK, and its control logic is synthesisable SystemVerilog.
+
+```
+ ref ──┬──────────────────────────────────────────────┐
+       │                                              │ bypass
+       ▼                                              ▼
+     [pfd] ─up/down─► [charge_pump] ─vctrl─► [vco] ─clk─► [clock_mux] ─► [output_driver] ─► out (250 fF)
+       ▲                  ▲  │ [loop_filter]            │
+       │ fb (100 MHz)     │ [bias] ─────────────────────┤
+       │                                                ▼
+  [divider45] ◄─ 500 MHz ─ [steering_divider] ◄─ p/n ─ [phase_splitter]
+
+ pll_control (SystemVerilog): sequencer, band search, lock detection, reference-loss monitor, registers
+```
+
+## Operating conditions
+
+| parameter | value |
+|---|---|
+| supply (vdd) | 1.71 to 1.89 V |
+| junction temperature | -40 to 125 °C |
+| reference (ref) | 100 MHz, full-swing CMOS |
+| register clock (pclk) | 50 MHz |
+| output load | 250 fF |
+| output frequency | 1.0 GHz (N = 10) or 0.8 GHz (N = 8) |
+
+## What you receive
+
+| part | form | state |
+|---|---|---|
+| analog core (`circuits/pll_core.spice` and one file a block) | hand-written SPICE on sky130A devices | schematic with junction areas and estimated wire loads, except the divide-by-2 |
+| charge-steering divide-by-2 | `layout/steering_divider.py`, a gdstk script that writes the GDS | drawn, DRC-clean in KLayout and Magic, LVS-matched, extracted for capacitance |
+| control logic (`rtl/`) | SystemVerilog | placed and routed on sky130hd by the stock OpenROAD flow (`flow/`) |
+| model (`model/`) | Python with NumPy and SciPy | takes its parameters from block simulations at each corner |
+
+The GDS of the divider is built from its script (`make layout`) and is never shipped as a file. The rest of the core is not drawn, so its figures below come from schematics with estimated wire loads.
+
+## Pins of the core
+
+| pin | direction | function |
+|---|---|---|
+| ref | in | 100 MHz reference |
+| enable | in | bias and ring on |
+| reset_b | in | clears the mux's synchronisers, active low |
+| preset | in | drives vctrl to vdd/2, and fast-settles the ring's floor filter |
+| hold | in | steers both pump currents to the dump node |
+| bypass | in | selects the reference at the output |
+| five | in | divide by 5 (N = 10) when high, by 4 (N = 8) when low |
+| band0 to band4 | in | oscillator band, band4 the most significant, a higher code runs slower |
+| trim0, trim1 | in | lowers the pump current by 12.5 % an LSB |
+| ref_lost | in | clears the reference side of the mux at once |
+| fb_o, up_o, down_o | out | divided clock and pump requests, buffered for the logic |
+| out | out | the output clock |
+| vdd, vss | supply | 1.8 V and ground |
+
+Every control input is a full-swing 1.8 V CMOS level. Connect `pll_control`'s outputs of the same names to the core, its `fb_clk`, `up` and `down` to `fb_o`, `up_o` and `down_o`, and its `rst_n` to the core's `reset_b`.
+
+## Pins of the logic
+
+| port | direction | function |
+|---|---|---|
+| `ref_clk` | in | 100 MHz reference |
+| `fb_clk` | in | divided clock (the core's `fb_o`) |
+| `up`, `down` | in | pump requests (the core's `up_o`, `down_o`) |
+| `pclk`, `psel`, `penable`, `pwrite`, `paddr[3:0]`, `pwdata[7:0]` | in | APB3 register port |
+| `rst_n` | in | asynchronous reset, active low |
+| `prdata[7:0]`, `pready` | out | APB3 read data, and ready (always high) |
+| `band[4:0]`, `five`, `hold`, `preset`, `bypass`, `enable`, `trim[1:0]` | out | controls of the core |
+| `ref_lost` | out | reference lost, straight from its fb-domain flop |
+| `locked`, `cal_fail` | out | lock declared, and calibration failed |
+
+## Registers
+
+| address | name | bits | reset |
+|---|---|---|---|
+| 0x0 | CTRL | 0 enable, 1 five, 2 bypass, 3 restart (write only, reads 0) | 0x03 |
+| 0x1 | BAND | 4:0 band value, 7 override enable | 0x00 |
+| 0x2 | LOCK | 1:0 lock window (0: 64, 1: 32, 2: 16 reference cycles, 3: 64), 2 trim override enable, 4:3 trim value | 0x00 |
+| 0x3 | STATUS | 0 locked, 1 ref_lost, 2 cal_fail, 3 searching (read only) | |
+| 0x4 | CODE | 4:0 band in use (read only) | 0x00 |
+
+The register block answers from the third `pclk` edge after reset is released. A write reaches the core's pins about four reference cycles after its access phase. `rtl/README.md` gives the logic's operation in full.
+
+## Operation
+
+After reset the logic enables the bias and ring, holds vctrl at vdd/2 and waits 32 reference cycles. It then searches the 32 bands by counting divided clocks against the reference, one bit at a time from the top, and compares the final code with its slower neighbour. It releases the pump and declares lock after two windows in a row whose count is right and in which no pump request was high at a falling edge of fb. The pump current follows the band through a trim table. A write of five (N = 8 or 10) or of restart starts a new search.
+
+Once locked, the reference-loss monitor counts divided clocks between reference edges. One unanswered divided edge holds the pump, and a second raises `ref_lost`. The ring then keeps its frequency while the reference is gone, and the loop searches again when it returns.
+
+Writing bypass moves the output to the reference on reference edges through the glitch-free mux, and writing it back moves the output to the ring. Either switch can be made while the side being left has stopped. With BAND's override bit set, the search is skipped and the loop locks on the written band.
+
+If the search ends at an end code and the loop cannot lock within four windows, `cal_fail` is set and the loop keeps trying.
+
+## Performance
+
+The figures below come from `.ci/run` on a clean clone of commit f5bb166, whose `signoff run --release` ended SIGNOFF PASS. They are the worst over the corners tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C) unless a corner is named. The source says whether a figure comes from the model, from schematics (with the drawn divide-by-2 extracted where the bench holds it) or from the routed logic. The README gives every corner's value.
+
+| parameter | limit | worst | corner | source |
+|---|---|---|---|---|
+| lowest band frequency | at most 0.75 GHz | 0.713 GHz | ff | schematic |
+| highest band frequency | at least 1.05 GHz | 1.244 GHz | ss | schematic |
+| overlap of adjacent bands | at least 5 % | 7.1 % | ss | schematic |
+| phase margin, every band and both ratios | at least 55° | 60.6° | ff | model |
+| loop bandwidth at 1.0 GHz | 4 to 6 MHz at tt | 4.14 MHz | tt | model |
+| rms jitter, 10 kHz to 40 MHz, at 1.0 GHz | at most 12 ps (9 ps stretch) | 2.47 ps | ss | model, from simulated device noise |
+| lock from reset, band search included | at most 10 µs | 6.98 µs | ss | model with the logic |
+| reference spur at 100 MHz offset | at most -35 dBc | -59.4 dBc | ff | schematic, extracted divider |
+| power of the core in lock at 1.0 GHz | at most 6 mW at tt | 3.62 mW | tt | schematic, extracted divider |
+| lock on transistors, N = 10 and N = 8 | locked | locked | every corner | schematic, extracted divider |
+| last reference edge to ref_lost | at most 4 periods | 2.57 periods | ff | schematic, extracted divider, logic co-simulated |
+| output frequency change over a 50-period holdover | at most 2 % | 0.98 % | ff | schematic, extracted divider, logic co-simulated |
+| shortest output pulse when the mux switches | at least 400 ps | 427.3 ps | ss | schematic, extracted divider, logic co-simulated |
+| output duty cycle, 20 mismatch samples, untrimmed | 45 to 55 % | 45.0 to 53.4 % | ss, and ss at -40 °C, 1.71 V | schematic |
+| pump up and down mismatch at mid-rail, 20 samples | at most 5 % | 4.80 % | tt | schematic |
+| model against transistors on a 1.2 ns phase step | at most 20 % | 6.1 % | tt | model and schematic |
+
+The jitter is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the model takes the ring's impulse sensitivity and the noise of every source from `.noise` at simulated operating points, with the reference taken as noiseless. At tt the pump and its amplifier give most of it (1.81 ps).
+
+## Physical
+
+The charge-steering divide-by-2 is the block whose swing is set by a ratio of capacitors, so it is drawn. Its cell is 22.15 by 14.53 µm (321.8 µm²), with the two latches drawn once and placed twice, mirror-symmetric left to right, and the two 5 x 5 µm tail capacitors below them. It has no error in the kit's KLayout deck or in Magic's full rules, and LVS matches its 42 transistors and 6 MIM capacitors. Extraction adds 44.3 fF of wiring, about 2 fF on each load node, and the lowest level of the load nodes is 0.35, 0.31 and 0.40 V at tt, ss and ff. The ports clk_p, clk_n, out, vdd and vss are labelled on metal in the top cell.
+
+![Layout of the charge-steering divide-by-2](steering_divider.png)
+
+The control logic is 1327 cells of sky130_fd_sc_hd (14,882 µm² of cells) after the stock OpenROAD flow. Its worst setup slack is 0.868 ns and its worst hold slack 0.104 ns over the ss 1.60 V 100 °C and ff 1.95 V -40 °C libraries with a 5 % derate, and it routes with no DRC, open-net or antenna violation.
+
+## Verification
+
+Two sign-off configurations hold the IP. `signoff/pll.toml` runs every bench at tt, ss and ff, with the divide-by-2 extracted from its layout, and holds each figure to the specification's limits. `signoff/steering_divider.toml` checks the drawn divider alone (DRC, LVS, extraction and its row `divider_alone`). Four planted faults, each a slip that a designer could make, must be caught:
+
+| fault | caught by |
+|---|---|
+| the pump's input diode drawn at twice its width | the model's loop bandwidth at tt |
+| q2 and q3 exchanged at the divide-by-4/5's first gate | the divider bench's counts |
+| the band search keeping a bit while the ring is too slow | the logic's self-checking bench |
+| a load capacitor of the drawn divider at twice its area | LVS |
+
+## Limitations
+
+- Only the divide-by-2 is drawn. The other blocks are schematics with junction areas and estimated wire loads, so their figures will move once they are drawn.
+- Drawing the divider lowered its highest working frequency at ss from 2.4 to 1.8 GHz, against the 1.6 GHz that the band search needs and the ring's own top of 1.26 GHz there.
+- The duty cycle at ss, -40 °C and 1.71 V is met with little to spare (45.04 % in the worst sample).
+- At the ends of the tuning window, where the specification sets no limit, the pump's mismatch reaches 7.6 %.
+- The sign-off run in CI takes about 45 minutes on 8 cores, over the 30 minutes aimed at.
