@@ -75,7 +75,7 @@ Over its 20 samples the pump's up and down currents at mid-rail lay between 65.8
 
 The logic's flow placed and routed 1327 cells (14,882 µm² of cells) on sky130hd in 5.8 minutes. Its worst setup slack is at the slow corner and its worst hold slack at the fast one (0.868 and 0.104 ns); `flow/README.md` gives its constraints.
 
-The runs at the crossings of the specification's ranges (slow and cold, fast and hot at the low supply, and the passives against the transistors) are in `doc/crossings.md`, from `make crossings`, outside CI, on the schematic before the divider was drawn. The stretch row for jitter gates nothing, and nothing stands open in `signoff/pending`.
+The runs at the crossings of the specification's ranges (slow and cold, fast and hot at the low supply, and the passives against the transistors) are in `doc/crossings.md`, from `make crossings`, outside CI, on the schematic before the divider was drawn. The stretch row for jitter gates nothing. No row of the specification stands open in `signoff/pending`, which lists one known gap of the vco bench.
 
 ![Lock transient at tt](doc/lock_transient.png)
 
@@ -120,7 +120,7 @@ make layout   # the drawn divide-by-2's GDS, from layout/steering_divider.py
 make check    # the tests: pytest, the layout, then signoff run --release on each configuration in signoff/
 ```
 
-`make check` is the test command that CI runs. It holds `signoff/pll.toml` and `signoff/steering_divider.toml` to the release bars, so nothing may stand open in `signoff/pending`, which CI prints. Its last line is the verdict of `signoff run`, and only SIGNOFF PASS is signed off. Other targets are `make layout-plot` (the picture of the drawn divider), `make divider-alone` (the drawn divider's own bench at tt), `make divider-sweep` (the drawn divider's and the schematic's highest working frequency at ss, outside CI), `make flow` (the logic's OpenROAD flow), `make vco`, `make vco-wires` (the ring at ss with its wire estimates doubled), `make divider`, `make bias`, `make loop8` (the loop with N = 8), `make compare`, `make crossings` (each block's shortest bench and the model at the crossings of the specification's ranges, outside CI, which writes `doc/crossings.md`), `make trim-table` (the pump trim table from model runs at the three corners), `make tables`, `make plot-runs` and `make plots`.
+`make check` is the test command that CI runs. It holds `signoff/pll.toml` and `signoff/steering_divider.toml` to the release bars, so no row of the specification may stand open in `signoff/pending`, which CI prints. Its last line is the verdict of `signoff run`, and only SIGNOFF PASS is signed off. Other targets are `make layout-plot` (the picture of the drawn divider), `make divider-alone` (the drawn divider's own bench at tt), `make divider-sweep` (the drawn divider's and the schematic's highest working frequency at ss, outside CI), `make flow` (the logic's OpenROAD flow), `make vco`, `make vco-wires` (the ring at ss with its wire estimates doubled), `make divider`, `make bias`, `make loop8` (the loop with N = 8), `make compare`, `make crossings` (each block's shortest bench and the model at the crossings of the specification's ranges, outside CI, which writes `doc/crossings.md`), `make trim-table` (the pump trim table from model runs at the three corners), `make tables`, `make plot-runs` and `make plots`.
 
 ## Benches
 

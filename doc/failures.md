@@ -78,6 +78,8 @@ Each note gives what broke, its cause and the fix. The figures in these notes co
 
 **The model bench's ring runs failed at ff devices with high R and C.** At that crossing (-40 C, 1.89 V, run `build/crossings/ff_high_rc-model`) the ring characterisation stopped with 7 rising edges where 9 were needed. The ring runs size each transient from the period of the run before, and a probe run of twice the last period goes first wherever vctrl changes. The characterisation jumps from code 0 to code 31 at one voltage, which slowed the ring 3.1 times there (1.345 to 0.433 GHz), so the probe caught too few edges and the next run was too short. Fix: the probe runs four periods ahead. The vco bench at tt gives the same figures to 1e-4 (run `build/lead/vco-probe-tt`).
 
+**Swapped band bits stopped the vco bench instead of failing it.** A planted fault that swapped the gates of band bits 3 and 4 on every stage made the vco bench stop at code 8 with "8 rising edges, need 2 to settle and 7 to measure" at tt, ss and ff, in copies of the project outside CI, so it printed no overlap to fail. Cause: each code's run length and time step follow the period of the code before, so a code more than about 30 % slower runs out of edges and one more than 10 % faster trips the step check. A stop is no catch, so the short-bench circuit fault is a divide-by-4/5 slip instead, and the gap stands in `signoff/pending` (`vco_bench_code_steps`).
+
 ## Bias, charge pump and loop filter
 
 **The bias core sat at the wrong operating point.** The first cut used 4/4 PMOS devices, but pfet_01v8 has a threshold near 1 V at long L, so the diode needed 1.64 V and pushed the other branch into triode. Fix: 16/2 PMOS devices with about 1.2 V of gate drive.
