@@ -4,7 +4,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv layout layout-plot divider-alone divider-sweep flow loop loop8 vco vco-wires divider bias logic model compare crossings trim-table tables plot-runs plots test check clean
+.PHONY: all venv layout layout-plot divider-alone divider-sweep flow loop loop8 vco vco-wires divider bias floor floor-process hold logic model compare crossings trim-table tables plot-runs plots test check clean
 
 all: check
 
@@ -64,6 +64,20 @@ divider: venv
 bias: venv
 	signoff sim signoff/pll.toml bias --corner tt
 
+# Ring frequency from the search's floor state to the settled floor, over temperature and supply
+floor: venv
+	signoff sim signoff/pll.toml floor --corner tt
+
+# The same at the skewed processes, outside CI
+floor-process: venv
+	for corner in sf fs; do \
+		signoff sim crossings/floor.toml floor --corner $$corner --out build/floor-$$corner || exit 1; \
+	done
+
+# The loop at ff, 125 C and 1.71 V from the search's floor state for three floor time constants, outside CI
+hold: layout
+	signoff sim crossings/floor.toml hold --corner ff_hot_low --out build/hold
+
 # Logic bench around the behavioural loop, and the reset test
 logic: venv
 	signoff sim signoff/pll.toml logic --corner tt
@@ -110,11 +124,12 @@ plots: venv
 test: venv
 	$(PYTHON) -m pytest -q
 
-# Every configuration against the release bars, since nothing is open
+# Every configuration, against the release bars once no sign-off item stands open
+RELEASE = $(if $(shell grep -E '^[^\#[:space:]]+:' signoff/pending),,--release)
 check: test layout
 	@for config in $(CONFIGS); do \
-		echo "signoff run --release $$config"; \
-		signoff run --release $$config || exit 1; \
+		echo "signoff run $(RELEASE) $$config"; \
+		signoff run $(RELEASE) $$config || exit 1; \
 	done
 
 clean:
