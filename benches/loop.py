@@ -40,6 +40,9 @@ OPEN_LOOP_STOP = 28e-9
 OPEN_LOOP_FROM = 12e-9
 PHASE_STOP = 45e-9
 PHASE_FROM = 5e-9
+WINDOW_MARGIN = 0.45
+# Preset falls this early in a run that starts the floor from the search's state
+PRESET_FALL = 2e-9
 
 
 def log(text):
@@ -55,6 +58,9 @@ def parse_arguments():
     parser.add_argument("--tag", default="", help="suffix of the run folder")
     parser.add_argument("--settle", type=float, default=SETTLE_LIMIT,
                         help="closed-loop time allowed after hold is released, in seconds")
+    parser.add_argument("--search-floor", action="store_true",
+                        help="start the closed loop with preset high, as the band search leaves "
+                             "the ring's floor, and release it at once")
     parser.add_argument("--lock-only", action="store_true",
                         help=f"end the run {WINDOW_LOCK} reference cycles after the settle time, "
                              "and leave out the spur and power")
@@ -122,7 +128,7 @@ def pin_driver(name, source):
             f"xbuf_{name} {name}_source 0 0 vbench vbench {name} sky130_fd_sc_hd__buf_2\n")
 
 
-def core_lines(setup, title, code, ref=None, release=None):
+def core_lines(setup, title, code, ref=None, release=None, preset_fall=None):
     """Title, includes, supplies, pins and the core with its loads, before any initial condition."""
     vdd = setup.vdd
     edge = 60e-12
@@ -135,7 +141,10 @@ def core_lines(setup, title, code, ref=None, release=None):
     for bit in range(5):
         static[f"band{bit}"] = (code >> bit) & 1
     for name, level in static.items():
-        lines.append(pin_driver(name, f"dc {level * vdd}"))
+        if name == "preset" and preset_fall is not None:
+            lines.append(pin_driver(name, f"pwl(0 {vdd} {preset_fall} {vdd} {preset_fall + edge} 0)"))
+        else:
+            lines.append(pin_driver(name, f"dc {level * vdd}"))
 
     # Start the ring from one stage held low, so that it leaves its balanced operating point
     lines.append(pin_driver("enable", f"dc {vdd}"))
@@ -181,13 +190,14 @@ def time_step(setup):
     return 1 / (setup.target * 1.3 * STEPS_PER_CYCLE)
 
 
-def deck(setup, title, code, vctrl, stop, ref=None, release=None, save=()):
+def deck(setup, title, code, vctrl, stop, ref=None, release=None, save=(), preset_fall=None):
     """The whole core with its pins driven through kit buffers.
 
     ref is the first reference edge of a steady pulse train, or a source
-    specification such as a PWL that places every edge.
+    specification such as a PWL that places every edge. With preset_fall,
+    preset is high at the operating point and falls then.
     """
-    lines = core_lines(setup, title, code, ref, release)
+    lines = core_lines(setup, title, code, ref, release, preset_fall)
     lines.append(f".ic v(xcore.vctrl)={vctrl:.6f} v(xcore.xlf.nr)={vctrl:.6f}"
                  + ("" if "vco" in setup.behavioural else " v(xcore.xvco.o1)=0"))
 
@@ -465,11 +475,16 @@ def main():
     release = fb_edges[2] - 3e-9
     tail = WINDOW_LOCK if arguments.lock_only else WINDOW_SPUR
     stop = closed_loop_stop(first_ref, release, arguments.settle, tail)
+    preset_fall = PRESET_FALL if arguments.search_floor else None
     path, data = deck(setup, "closed", code, vlock, stop, ref=first_ref, release=release,
-                      save=["v(ref)", "v(xcore.fb)", "v(out)", "i(vip)", "v(xcore.vctrl)"])
+                      save=["v(ref)", "v(xcore.fb)", "v(out)", "i(vip)", "v(xcore.vctrl)",
+                            "v(xcore.xvco.pff)", "v(xcore.xvco.nff)"],
+                      preset_fall=preset_fall)
     columns, seconds = simulate(setup, path, data)
     log(f"loop: closed-loop run of {stop * 1e9:.0f} ns took {seconds:.0f} s")
-    t, ref, fb, out, supply, vctrl = columns.T
+    if columns[-1, 0] < stop * (1 - 1e-6):
+        raise SystemExit(f"loop: the closed-loop data end at {columns[-1, 0]:g} s, before {stop:g} s")
+    t, ref, fb, out, supply, vctrl, pff, nff = columns.T
 
     # Edge offsets from the release on
     half = setup.vdd / 2
@@ -503,6 +518,13 @@ def main():
     np.savetxt(setup.folder / "phase_error.csv", np.column_stack([times, offsets]),
                delimiter=",", header="time_s,offset_s", comments="")
 
+    # Headroom of vctrl and the floor's drift from the release on
+    after = t >= release
+    low, high = WINDOW_MARGIN, setup.vdd - WINDOW_MARGIN
+    headroom = min(np.min(vctrl[after]) - low, high - np.max(vctrl[after]))
+    floor_drift = {name: trace[-1] - np.interp(release, t, trace)
+                   for name, trace in (("pff", pff), ("nff", nff))}
+
     print(f"band_code = {code}")
     print(f"vlock_v = {vlock:.4f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
@@ -514,6 +536,9 @@ def main():
     if not arguments.lock_only:
         print(f"spur_dbc = {spur:.1f}")
         print(f"power_mw = {power * 1e3:.3f}")
+    print(f"vctrl_headroom_mv = {headroom * 1e3:.1f}")
+    print(f"pff_drift_mv = {floor_drift['pff'] * 1e3:.2f}")
+    print(f"nff_drift_mv = {floor_drift['nff'] * 1e3:.2f}")
     print(f"run_minutes = {(time.time() - started) / 60:.1f}")
     if abs(initial) < 1e-9:
         raise SystemExit(f"loop: initial phase error {initial * 1e12:.0f} ps is under 1 ns")
