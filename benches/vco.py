@@ -217,6 +217,7 @@ def deck(header, netlist, vdd, points):
     for bit in range(5):
         lines.append(f"Vband{bit} band{bit}_in 0 0")
         lines.append(f"Xbufb{bit} band{bit}_in vss vss vddx vddx band{bit} sky130_fd_sc_hd__buf_2")
+    # Keep preset low, so the floor filter starts from its own operating point, where it runs in lock
     lines += [
         "Vpreset preset_in 0 0",
         "Xbufpreset preset_in vss vss vddx vddx preset sky130_fd_sc_hd__buf_2",

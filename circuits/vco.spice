@@ -16,19 +16,22 @@ Xnfl pf ibias fl vss sky130_fd_pr__nfet_01v8 w=11.6 l=2 ad=3.36 as=3.36 pd=23.8 
 Xnfle fl enable vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * floor diodes and their filters
-* Every device from the bias to these diodes is filtered, so only the headers' and
-* footers' own noise reaches the ring. Each filter is 10 Mohm and 1.5 pF (about 11 kHz),
-* sized so that the resistor's own noise, falling as 1/f above the pole, stays far
-* under the ring's at 1 MHz. The MIM pair is stacked (capm and cap2m on one footprint)
-* with the outer plates on the diode's source rail.
+* Every device from the bias to these diodes is filtered, so above the pole only the
+* headers' and footers' own noise reaches the ring. Each filter is 530 kohm and 1.5 pF
+* (about 200 kHz, 0.8 us), a twentieth of the loop's crossover, so the filtered node
+* relaxes within a few microseconds of preset's release. A 10 Mohm filter took 50 us,
+* and the leakage of an off clamp on it moved the node by up to 0.2 V when hot. The
+* filtered nodes carry only the resistor, the MIM pair, the header or footer gates and
+* the fast-settle gate. The MIM pair is stacked (capm and cap2m on one footprint) with
+* the outer plates on the diode's source rail.
 Xpfd pf pf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xrpf pf pff vss sky130_fd_pr__res_xhigh_po w=0.35 l=1700
+Xrpf pf pff vss sky130_fd_pr__res_xhigh_po w=0.35 l=93
 Xcpf1 pff vdd sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 Xcpf2 vdd pff sky130_fd_pr__cap_mim_m3_2 w=19.2 l=19.2
 * floor into the footer diode, 1:1, from the unfiltered side so that nf starts with pf
 Xpfn nf pf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xnfd nf nf vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xrnf nf nff vss sky130_fd_pr__res_xhigh_po w=0.35 l=1700
+Xrnf nf nff vss sky130_fd_pr__res_xhigh_po w=0.35 l=93
 Xcnf1 nff vss sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 Xcnf2 vss nff sky130_fd_pr__cap_mim_m3_2 w=19.2 l=19.2
 
@@ -57,10 +60,12 @@ Xpbn nb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.5 ad=1.31 as=1.31 pd=9.
 Xnbd nb nb vss vss sky130_fd_pr__nfet_01v8_lvt w=3.75 l=0.5 ad=1.09 as=1.09 pd=8.08 ps=8.08
 
 * disable clamps: headers and footers off
+* The floor's clamps sit on the diodes, whose low impedance swallows their leakage when
+* hot. The filtered nodes follow through the resistors within a few microseconds.
 Xpboff pb enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Xnboff nb en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xpfoff pff enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Xnfoff nff en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xpfoff pf enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xnfoff nf en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * stage 1
 * headers, split into a floor part (9x its diode, filtered) and a vctrl part (3x)
