@@ -4,7 +4,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv layout layout-plot divider-alone divider-sweep flow loop loop8 vco vco-wires divider bias floor floor-process hold logic model compare crossings trim-table tables plot-runs plots test check clean
+.PHONY: all venv layout layout-plot divider-alone divider-sweep flow loop loop8 vco vco-wires divider bias floor floor-process floor-long hold logic model compare crossings trim-table tables plot-runs plots test check clean
 
 all: check
 
@@ -73,6 +73,10 @@ floor-process: venv
 	for corner in sf fs; do \
 		signoff sim crossings/floor.toml floor --corner $$corner --out build/floor-$$corner || exit 1; \
 	done
+
+# The settled floor run for three time constants at ff, against the bench's short run, outside CI
+floor-long: venv
+	signoff sim crossings/floor.toml floor_long --corner ff --out build/floor-long
 
 # The loop at ff, 125 C and 1.71 V from the search's floor state for three floor time constants, outside CI
 hold: layout

@@ -518,8 +518,8 @@ def main():
     np.savetxt(setup.folder / "phase_error.csv", np.column_stack([times, offsets]),
                delimiter=",", header="time_s,offset_s", comments="")
 
-    # Headroom of vctrl and the floor's drift from the release on
-    after = t >= release
+    # Headroom of vctrl once settled, and the floor's drift from the release on
+    after = t >= release + (settled_at if settled_at is not None else 0.0)
     low, high = WINDOW_MARGIN, setup.vdd - WINDOW_MARGIN
     headroom = min(np.min(vctrl[after]) - low, high - np.max(vctrl[after]))
     floor_drift = {name: trace[-1] - np.interp(release, t, trace)

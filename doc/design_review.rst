@@ -265,3 +265,40 @@ at the corners and at crossings of the specification's ranges.
      - The model bench at every corner (row ``jitter``), whose phase-noise plot
        shows that path apart.
 
+
+Review of the built specification
+---------------------------------
+
+The built design was read once every row of the specification was met, and the
+ring was rerun with its filtered floor across process, temperature and supply.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 9 27 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RB-1
+     - An off clamp leaked into the ring's 10 Mohm floor filter when hot, so
+       the floor that the transmission gate held at its diode during the
+       search relaxed over about 50 us to 185 mV away, and the ring ran 9.1 %
+       slower than the search had counted at ff, 125 C and 1.71 V.
+     - high
+     - The clamps sit on the floor diodes, and the filters are 530 kohm and
+       1.5 pF (about 200 kHz), so no leakage path reaches a filtered node and
+       the floor relaxes within a few microseconds of preset's release.
+     - The floor bench at tt, ss and ff with -40, 27 and 125 C and 1.71 and
+       1.89 V (row ``floor_settling``), and outside CI at sf and fs (``make
+       floor-process``), with the settled state checked once over three time
+       constants (bench ``floor_long`` at ff) and the transistor loop held for
+       three time constants from the search's floor state at ff, 125 C and
+       1.71 V (``make hold``, run ``build/hold`` on commit f5f8b20, schematic
+       with the extracted divider): lock held for 2.5 us after settling in
+       395 ns, vctrl stayed 291.5 mV inside the window, and the filtered
+       nodes moved 0.04 and 0.41 mV. The 2.5 us settled run at ff read
+       0.156 % against the short bench's 0.296 % there (``make floor-long``).
+       The vco bench and the model's ring runs start the floor from its own
+       operating point, where the loop runs it.

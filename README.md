@@ -15,7 +15,7 @@ gasket-clock is the transmit clock PLL for the SerDes lanes of a SKY130 chip. It
  pll_control (SystemVerilog): sequencer, band search, lock detection, reference-loss monitor, registers
 ```
 
-The loop is an integer-N charge-pump PLL. A tri-state PFD drives a current-steering pump whose dump node a replica amplifier holds at vctrl. A second-order RC filter (15 kΩ, 16 pF, 0.36 pF) sets a crossover near 4.2 MHz at the typical corner. The oscillator is a three-stage current-starved ring of low-threshold devices with a 5-bit MIM bank on each stage. Its starving current has two parts: a floor, mirrored from the bias through an RC filter whose pole lies near 11 kHz, and a V-to-I part that follows vctrl. The filter keeps the noise of the bias and its mirrors out of the ring's frequency, and a gate across its resistor settles it quickly while preset is high. The feedback path is a phase splitter, the charge-steering divide-by-2 and a static divide-by-4/5. A glitch-free mux selects the reference as a bypass clock, and a tapered inverter chain drives the 250 fF lane clock spine. The constant-gm bias starts from a copy of its own core current, so it reaches its working point at every corner from a slow supply ramp or from enable.
+The loop is an integer-N charge-pump PLL. A tri-state PFD drives a current-steering pump whose dump node a replica amplifier holds at vctrl. A second-order RC filter (15 kΩ, 16 pF, 0.36 pF) sets a crossover near 4.2 MHz at the typical corner. The oscillator is a three-stage current-starved ring of low-threshold devices with a 5-bit MIM bank on each stage. Its starving current has two parts: a floor, mirrored from the bias through an RC filter whose pole lies near 200 kHz, and a V-to-I part that follows vctrl. The filter keeps the noise of the bias and its mirrors out of the ring's frequency above the pole, and a gate across its resistor settles it quickly while preset is high. The filtered nodes carry no clamp or other leakage path, so the floor that the band search counts is the floor on which the loop then runs, at every process, temperature and supply. The feedback path is a phase splitter, the charge-steering divide-by-2 and a static divide-by-4/5. A glitch-free mux selects the reference as a bypass clock, and a tapered inverter chain drives the 250 fF lane clock spine. The constant-gm bias starts from a copy of its own core current, so it reaches its working point at every corner from a slow supply ramp or from enable.
 
 The logic in `rtl/` starts the loop, searches the band by counting divided clocks against the reference, declares lock, trims the pump per band, flags a lost reference and holds the registers. Its guide is `rtl/README.md`. The model in `model/` predicts the loop's margin, bandwidth, jitter and lock time from block simulations at each corner.
 
@@ -120,7 +120,7 @@ make layout   # the drawn divide-by-2's GDS, from layout/steering_divider.py
 make check    # the tests: pytest, the layout, then signoff run --release on each configuration in signoff/
 ```
 
-`make check` is the test command that CI runs. It holds `signoff/pll.toml` and `signoff/steering_divider.toml` to the release bars, so no row of the specification may stand open in `signoff/pending`, which CI prints. Its last line is the verdict of `signoff run`, and only SIGNOFF PASS is signed off. Other targets are `make layout-plot` (the picture of the drawn divider), `make divider-alone` (the drawn divider's own bench at tt), `make divider-sweep` (the drawn divider's and the schematic's highest working frequency at ss, outside CI), `make flow` (the logic's OpenROAD flow), `make vco`, `make vco-wires` (the ring at ss with its wire estimates doubled), `make divider`, `make bias`, `make loop8` (the loop with N = 8), `make compare`, `make crossings` (each block's shortest bench and the model at the crossings of the specification's ranges, outside CI, which writes `doc/crossings.md`), `make trim-table` (the pump trim table from model runs at the three corners), `make tables`, `make plot-runs` and `make plots`.
+`make check` is the test command that CI runs. It runs `signoff run` on `signoff/pll.toml` and `signoff/steering_divider.toml`, and holds them to the release bars once no sign-off item stands open in `signoff/pending`, which CI prints. Its last line is the verdict of `signoff run`, and only SIGNOFF PASS is signed off. Other targets are `make layout-plot` (the picture of the drawn divider), `make divider-alone` (the drawn divider's own bench at tt), `make divider-sweep` (the drawn divider's and the schematic's highest working frequency at ss, outside CI), `make flow` (the logic's OpenROAD flow), `make vco`, `make vco-wires` (the ring at ss with its wire estimates doubled), `make divider`, `make bias`, `make floor` (the floor bench at tt), `make floor-process` (the floor bench at sf and fs, outside CI), `make floor-long` (the floor's settled state run for three filter time constants at ff, outside CI), `make hold` (the loop at ff, 125 °C and 1.71 V from the search's floor state for three filter time constants, outside CI), `make loop8` (the loop with N = 8), `make compare`, `make crossings` (each block's shortest bench and the model at the crossings of the specification's ranges, outside CI, which writes `doc/crossings.md`), `make trim-table` (the pump trim table from model runs at the three corners), `make tables`, `make plot-runs` and `make plots`.
 
 ## Benches
 
@@ -128,6 +128,7 @@ make check    # the tests: pytest, the layout, then signoff run --release on eac
 |---|---|
 | loop, loop8 | The whole core on transistors with N = 10 or 8. It searches the band and the lock voltage open loop with the pump held, presets them, starts with the reference 1.5 ns late and runs until the error has settled and for 30 more reference cycles, at 50 steps a ring cycle with trap. It prints locked, phase_error_ps, settle_ns, spur_dbc and power_mw. |
 | vco, vco_wires | bias and vco with their real loads, every band at both ends of the pump's compliance window; vco_wires doubles every wire estimate of the ring |
+| floor | bias and vco with their real loads at band 12 and vctrl at vdd/2, once with preset high, which holds the floor filters at their diodes as during the band search, and once from the floor's own operating point with preset low, each for 30 ring cycles after 5. It prints shift_pct, the change of the ring's frequency between the two, at -40, 27 and 125 °C and 1.71 and 1.89 V |
 | divider | bias, vco, phase_splitter, steering_divider and divider45 at 0.5, 0.8, 1.05 and 1.6 GHz and at the ring's own top frequency (code 0, vctrl at vdd), with both values of five, requiring exact counts |
 | divider_alone | the same cases with the extracted steering_divider alone (`signoff/steering_divider.toml`), its neighbours taken as schematics from `circuits/`; it also prints the lowest level of the load nodes |
 | flow | the stock OpenROAD flow of `pll_control` on sky130hd (`flow/run.py`), printing the worst setup and hold slack over the slow and fast corners with a 5 % derate, and the routing, open-net and antenna violations |

@@ -72,6 +72,8 @@ Each note gives what broke, its cause and the fix. The figures in these notes co
 
 **The filter settled too slowly for the sequencer's wait.** A 4 pF filter capacitor took 410 ns to settle after enable at tt, because the diode current slews it from the disable clamp at vdd, and the sequencer waits 320 ns. Fix: 1.5 pF, the fast-settle transmission gate across the filter resistor while preset is high, and the floor diode fed from the unfiltered node. A 1 um gate gave 290 ns at ss, so it is 2 um, for 130, 215 and 145 ns at tt, ss and ff.
 
+**The floor filter leaked when hot, and the search counted a ring that the loop then lost.** The disable clamps sat on the filtered floor nodes (pff and nff), so the off 0.84/0.15 um PMOS clamp leaked into the 10 Mohm filter when hot, and the transmission gate that holds pff at pf during the search hid that until preset fell. The floor bench (band 12, vctrl at vdd/2, the design before the repair, `signoff sim signoff/pll.toml floor --corner ff` in `build/floor-before2`) read pff 185.5 mV above pf at ff, 125 C and 1.71 V once the floor had settled, and the ring 9.13 % slower than in the search's state (10.02 % at 1.89 V). At -40 and 27 C the change was 0.02 to 0.29 %. The 16 us filter took about 50 us to get there, longer than any bench ran. Fix: the clamps moved to the floor diodes (pf and nf), whose low impedance swallows the leakage, and the filters became 530 kohm xhigh_po with the same 1.5 pF (a pole near 200 kHz, 0.8 us), so the filtered nodes carry no leakage path and relax within a few microseconds. The floor bench now reads 0.04 % at ff, 125 C and 1.71 V, and at most 0.30 % at tt, ss, ff, sf and fs over -40 to 125 C and 1.71 to 1.89 V (`build/floor-after`, `build/floor-tt`, `build/floor-ss`, `build/floor-sf`, `build/floor-fs`). With the floor at full current when hot, the ring's vctrl share is smaller at ss, so the least overlap there fell from 7.1 to 6.3 % and f_high rose from 1.244 to 1.254 GHz (vco bench at ss, `build/vco-ss`).
+
 **The top band missed at ss once the wire loads were sized from a floor plan.** With ring nodes at 5.5 fF instead of 2 fF, f_high at ss was 1.063 GHz. More floor current raised f_low at ff to 0.784 GHz, past 0.75 GHz, and a 20 % larger bank then gave 1.086 GHz at ss. Cause: the off-state junctions of the switches of bits 2 to 4 loaded the ring. Fix: those switches are half of binary width, for 1.244 GHz at ss, and 1.079 GHz at ss with every wire estimate of the ring doubled (0.99 and 1.05 GHz with the earlier cuts).
 
 **Adjacent bands overlapped by 4.6 % at ss devices with low R and C.** At the crossing ss_low_rc (125 C, 1.71 V, run `build/crossings/ss_low_rc-vco`) the overlap at code 15 was 4.58 %, and every carry (codes 3, 7, 11, 15, 19, 23) dipped. Cause: the kit's MIM model adds a fixed length to each drawn side (0.055 um at low C, 0.245 um at high C), and an off switch leaves its junction in series with the floating plate. Both take more of the small bits' weight, and more so as the MIM capacitance falls, so bits 2 to 4, drawn larger than binary to keep the codes monotonic at ss, added 24 to 36 % more than their binary weight at low C. Fix: bit 1 from 1 x 2.43 to 1 x 2.70 um and bit 4 from 4 x 5.4 to 4 x 5.3 um, which gave 5.95 % at ss_low_rc and 7.07 % at ss, with range_high_wires at 1.078 GHz (runs `build/vcofix`).
