@@ -77,10 +77,10 @@ SKEW_WIDTHS = {"tt": (1.1, 1.45), "ss": (0.7, 1.3), "ff": (1.35, 1.85)}
 SKEW_LEAD = 8e-9
 
 # Stopped reference, in reference periods
-# The flag rises 2.5 periods after the last edge. The stop lasts long enough for
+# The flag rises 3.5 periods after the last edge. The stop lasts long enough for
 # a write that reached the mux through the register clock alone.
 STOP_AFTER_SWITCH = 5
-FLAG_WAIT = 2.75 * T_REF
+FLAG_WAIT = 3.75 * T_REF
 STOPPED_PERIODS = 14
 
 # Gaps before the later writes

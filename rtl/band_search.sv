@@ -3,7 +3,9 @@
 
 // A higher code runs slower, so a trial bit is kept while the ring is still
 // too fast. The search then compares the final code with its slower
-// neighbour and keeps the one whose count is nearer the target.
+// neighbour and keeps the one whose count is nearer the target. It starts
+// when run rises and stops at once when run falls, so only the search that
+// the sequencer started can raise done.
 module band_search #(
   parameter int SETTLE_CYCLES = 8,
   parameter int COUNT_CYCLES  = 64,
@@ -11,7 +13,7 @@ module band_search #(
 ) (
   input  logic                   clk,
   input  logic                   rst_n,
-  input  logic                   start,
+  input  logic                   run,
   input  logic [COUNT_WIDTH-1:0] fb_total,
   output logic [4:0]             code,
   output logic                   done,
@@ -28,6 +30,7 @@ module band_search #(
   typedef enum logic [1:0] {IDLE, SETTLE, COUNT, DECIDE} state_t;
 
   state_t                 state;
+  logic                   run_last;
   logic [CYCLE_BITS-1:0]  cycles;
   logic [2:0]             bit_index;
   logic                   neighbour;
@@ -55,6 +58,7 @@ module band_search #(
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state        <= IDLE;
+      run_last     <= 1'b0;
       cycles       <= '0;
       bit_index    <= 3'd4;
       neighbour    <= 1'b0;
@@ -66,9 +70,14 @@ module band_search #(
       count_final  <= '0;
       count_slower <= '0;
     end else begin
-      done <= 1'b0;
+      done     <= 1'b0;
+      run_last <= run;
 
-      if (start) begin
+      if (!run) begin
+        // Abort, and offer the first trial code to the next search
+        state <= IDLE;
+        code  <= 5'b10000;
+      end else if (!run_last) begin
         // Start from the top bit
         state     <= SETTLE;
         cycles    <= '0;

@@ -17,7 +17,8 @@ module fb_counter #(
   logic [EDGE_WIDTH-1:0] edges_next;
   logic [PUMP_WIDTH-1:0] pumps;
   logic [PUMP_WIDTH-1:0] pumps_next;
-  logic                  pump_high;
+  logic                  up_high;
+  logic                  down_high;
 
   assign edges_next = edges + 1'b1;
   assign pumps_next = pumps + 1'b1;
@@ -34,16 +35,19 @@ module fb_counter #(
   end
 
   // Count pump requests seen at falling edges
-  // The sample flop resolves a request that moves at the falling edge before
-  // the count uses it, one divided period later.
+  // The sample flops resolve a request that moves at the falling edge before
+  // the count uses it, one divided period later. up and down have a flop
+  // each, so that no gate lies between the pins and the samples.
   always_ff @(negedge fb_clk or negedge rst_n) begin
     if (!rst_n) begin
-      pump_high  <= 1'b0;
+      up_high    <= 1'b0;
+      down_high  <= 1'b0;
       pumps      <= '0;
       pumps_gray <= '0;
     end else begin
-      pump_high <= up | down;
-      if (pump_high) begin
+      up_high   <= up;
+      down_high <= down;
+      if (up_high || down_high) begin
         pumps      <= pumps_next;
         pumps_gray <= pumps_next ^ (pumps_next >> 1);
       end

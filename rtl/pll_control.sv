@@ -40,9 +40,11 @@ module pll_control #(
   logic                   ref_rst_n;
   logic                   fb_rst_n;
   logic                   pclk_rst_n;
-  logic                   config_toggle;
   logic [14:0]            config_pclk;
+  logic [14:0]            config_sent;
+  logic                   config_busy;
   logic [14:0]            config_ref;
+  logic                   bypass_from_register;
   logic                   cfg_enable;
   logic                   cfg_five;
   logic                   cfg_bypass;
@@ -57,7 +59,7 @@ module pll_control #(
   logic [PUMP_WIDTH-1:0]  pumps_gray;
   logic [COUNT_WIDTH-1:0] fb_total;
   logic [PUMP_WIDTH-1:0]  pump_total;
-  logic                   search_start;
+  logic                   search_run;
   logic [4:0]             search_code;
   logic                   search_done;
   logic [4:0]             search_chosen;
@@ -69,7 +71,6 @@ module pll_control #(
   logic                   ref_lost_ref;
   logic                   searching;
   logic [4:0]             code;
-  logic                   code_toggle;
   logic [4:0]             code_pclk;
   logic                   locked_pclk;
   logic                   ref_lost_pclk;
@@ -92,8 +93,8 @@ module pll_control #(
     .pwdata       (pwdata),
     .prdata       (prdata),
     .pready       (pready),
-    .config_toggle(config_toggle),
     .config_bus   (config_pclk),
+    .restart_sent (config_sent[14]),
     .locked       (locked_pclk),
     .ref_lost     (ref_lost_pclk),
     .cal_fail     (cal_fail_pclk),
@@ -102,15 +103,18 @@ module pll_control #(
   );
 
   // Carry the controls into the reference domain
-  bus_capture #(
+  bus_handshake #(
     .WIDTH      (15),
     .RESET_VALUE(15'b000_0000_0000_0011)
-  ) config_capture (
-    .clk   (ref_clk),
-    .rst_n (ref_rst_n),
-    .toggle(config_toggle),
-    .data  (config_pclk),
-    .q     (config_ref)
+  ) config_transfer (
+    .source_clk       (pclk),
+    .source_rst_n     (pclk_rst_n),
+    .source_data      (config_pclk),
+    .sent             (config_sent),
+    .busy             (config_busy),
+    .destination_clk  (ref_clk),
+    .destination_rst_n(ref_rst_n),
+    .q                (config_ref)
   );
 
   assign {cfg_restart_toggle, cfg_trim_value, cfg_trim_override, cfg_window,
@@ -151,7 +155,7 @@ module pll_control #(
   ) search (
     .clk         (ref_clk),
     .rst_n       (ref_rst_n),
-    .start       (search_start),
+    .run         (search_run),
     .fb_total    (fb_total),
     .code        (search_code),
     .done        (search_done),
@@ -190,7 +194,7 @@ module pll_control #(
     .trim_override (cfg_trim_override),
     .trim_value    (cfg_trim_value),
     .ref_lost      (ref_lost_ref),
-    .search_start  (search_start),
+    .search_run    (search_run),
     .search_code   (search_code),
     .search_done   (search_done),
     .search_chosen (search_chosen),
@@ -206,8 +210,7 @@ module pll_control #(
     .trim          (trim),
     .cal_fail      (cal_fail),
     .searching     (searching),
-    .code          (code),
-    .code_toggle   (code_toggle)
+    .code          (code)
   );
 
   // Watch the reference once locked
@@ -225,8 +228,15 @@ module pll_control #(
 
   // Take bypass from the register while the reference is lost
   // The reference domain is frozen then, so a write of bypass could not
-  // reach the mux, which has already cleared its reference side.
-  assign bypass = ref_lost ? config_pclk[2] : bypass_ref;
+  // reach the mux, which has already cleared its reference side. The pin
+  // stays with the register until the reference domain has acknowledged the
+  // latest values, so the sequencer's copy agrees with it at the hand-back.
+  always_ff @(posedge pclk or negedge pclk_rst_n) begin
+    if (!pclk_rst_n) bypass_from_register <= 1'b0;
+    else bypass_from_register <= ref_lost_pclk || (bypass_from_register && config_busy);
+  end
+
+  assign bypass = ref_lost || bypass_from_register ? config_pclk[2] : bypass_ref;
 
   // Return the status to pclk
   sync_bit locked_sync (.clk(pclk), .rst_n(pclk_rst_n), .d(locked), .q(locked_pclk));
@@ -234,12 +244,15 @@ module pll_control #(
   sync_bit cal_fail_sync (.clk(pclk), .rst_n(pclk_rst_n), .d(cal_fail), .q(cal_fail_pclk));
   sync_bit searching_sync (.clk(pclk), .rst_n(pclk_rst_n), .d(searching), .q(searching_pclk));
 
-  bus_capture #(.WIDTH(5)) code_capture (
-    .clk   (pclk),
-    .rst_n (pclk_rst_n),
-    .toggle(code_toggle),
-    .data  (code),
-    .q     (code_pclk)
+  bus_handshake #(.WIDTH(5)) code_transfer (
+    .source_clk       (ref_clk),
+    .source_rst_n     (ref_rst_n),
+    .source_data      (code),
+    .sent             (),
+    .busy             (),
+    .destination_clk  (pclk),
+    .destination_rst_n(pclk_rst_n),
+    .q                (code_pclk)
   );
 
 endmodule

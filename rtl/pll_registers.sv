@@ -13,8 +13,8 @@ module pll_registers (
   output logic        pready,
 
   // Controls toward the reference domain
-  output logic        config_toggle,
   output logic [14:0] config_bus,
+  input  logic        restart_sent,
 
   // Status, already synchronised to pclk
   input  logic        locked,
@@ -49,8 +49,8 @@ module pll_registers (
                        band_override, band_value, bypass, five, enable};
 
   // Write the control registers
-  // Every write flips config_toggle, and the bus holds still until the next
-  // write, which APB places at least two pclk cycles later.
+  // A restart flips its bit against the copy last sent, so restarts written
+  // while a transfer is in flight merge into one rather than cancel.
   always_ff @(posedge pclk or negedge rst_n) begin
     if (!rst_n) begin
       enable         <= 1'b1;
@@ -62,26 +62,22 @@ module pll_registers (
       window         <= '0;
       trim_override  <= 1'b0;
       trim_value     <= '0;
-      config_toggle  <= 1'b0;
     end else if (write) begin
       case (paddr)
         CTRL: begin
           enable <= pwdata[0];
           five   <= pwdata[1];
           bypass <= pwdata[2];
-          if (pwdata[3]) restart_toggle <= ~restart_toggle;
-          config_toggle <= ~config_toggle;
+          if (pwdata[3]) restart_toggle <= ~restart_sent;
         end
         BAND: begin
           band_value    <= pwdata[4:0];
           band_override <= pwdata[7];
-          config_toggle <= ~config_toggle;
         end
         LOCK: begin
           window        <= pwdata[1:0];
           trim_override <= pwdata[2];
           trim_value    <= pwdata[4:3];
-          config_toggle <= ~config_toggle;
         end
         default: ;
       endcase

@@ -1,10 +1,16 @@
 // Reference-loss monitor
 `timescale 1ns/1ps
 
-// The reference is seen through a toggle that is sampled on the falling edge
-// of fb. In lock that edge falls half a period away from the toggle's
-// change, so the sample is taken directly and without a synchroniser, which
-// keeps the flag at 2.5 periods after the last reference edge.
+// The reference domain counts its edges in two Gray bits, and one flop on the
+// falling edge of fb samples them. Nothing else reads the reference's count,
+// so every decision comes from that sample and its copy one fb cycle older.
+// A Gray sample reads either the old or the new count, and two edges between
+// samples read as a change, so a reference that runs faster or slower than
+// fb is never taken for a lost one.
+//
+// The decisions take a whole fb cycle after the sample, because half a cycle
+// does not close at the search's fastest fb. The pump is then held 2.5
+// reference periods after the last reference edge and the flag rises at 3.5.
 module ref_monitor (
   input  logic ref_clk,
   input  logic ref_rst_n,
@@ -15,15 +21,40 @@ module ref_monitor (
   output logic ref_lost
 );
 
-  logic ref_toggle;
-  logic toggle_seen;
-  logic armed;
-  logic missed;
+  logic [1:0] ref_count;
+  logic [1:0] ref_count_next;
+  logic [1:0] ref_gray;
+  logic [1:0] sample;
+  logic [1:0] sample_last;
+  logic       armed;
+  logic       ref_seen;
+  logic       missed;
+
+  // Count reference edges
+  assign ref_count_next = ref_count + 1'b1;
 
   always_ff @(posedge ref_clk or negedge ref_rst_n) begin
-    if (!ref_rst_n) ref_toggle <= 1'b0;
-    else ref_toggle <= ~ref_toggle;
+    if (!ref_rst_n) begin
+      ref_count <= '0;
+      ref_gray  <= '0;
+    end else begin
+      ref_count <= ref_count_next;
+      ref_gray  <= ref_count_next ^ (ref_count_next >> 1);
+    end
   end
+
+  // Sample the count on the falling edge of fb
+  always_ff @(negedge fb_clk or negedge fb_rst_n) begin
+    if (!fb_rst_n) begin
+      sample      <= '0;
+      sample_last <= '0;
+    end else begin
+      sample      <= ref_gray;
+      sample_last <= sample;
+    end
+  end
+
+  assign ref_seen = sample != sample_last;
 
   sync_bit arm_sync (
     .clk  (fb_clk),
@@ -35,25 +66,21 @@ module ref_monitor (
   // Count unanswered divided edges
   always_ff @(negedge fb_clk or negedge fb_rst_n) begin
     if (!fb_rst_n) begin
-      toggle_seen <= 1'b0;
-      missed      <= 1'b0;
-      hold        <= 1'b0;
-      ref_lost    <= 1'b0;
+      missed   <= 1'b0;
+      hold     <= 1'b0;
+      ref_lost <= 1'b0;
+    end else if (!armed) begin
+      missed   <= 1'b0;
+      hold     <= 1'b0;
+      ref_lost <= 1'b0;
+    end else if (ref_seen) begin
+      // Keep the pump held once the flag is up, until the search restarts
+      missed <= 1'b0;
+      hold   <= ref_lost;
     end else begin
-      toggle_seen <= ref_toggle;
-      if (!armed) begin
-        missed   <= 1'b0;
-        hold     <= 1'b0;
-        ref_lost <= 1'b0;
-      end else if (ref_toggle != toggle_seen) begin
-        // Keep the pump held once the flag is up, until the search restarts
-        missed <= 1'b0;
-        hold   <= ref_lost;
-      end else begin
-        missed <= 1'b1;
-        hold   <= 1'b1;
-        if (missed) ref_lost <= 1'b1;
-      end
+      missed <= 1'b1;
+      hold   <= 1'b1;
+      if (missed) ref_lost <= 1'b1;
     end
   end
 

@@ -20,7 +20,7 @@ module sequencer #(
   input  logic       ref_lost,
 
   // Band search
-  output logic       search_start,
+  output logic       search_run,
   input  logic [4:0] search_code,
   input  logic       search_done,
   input  logic [4:0] search_chosen,
@@ -42,8 +42,7 @@ module sequencer #(
   // Status
   output logic       cal_fail,
   output logic       searching,
-  output logic [4:0] code,
-  output logic       code_toggle
+  output logic [4:0] code
 );
 
   `include "pump_trim.svh"
@@ -131,7 +130,7 @@ module sequencer #(
       band_last     <= '0;
       retried       <= 1'b0;
       end_code      <= 1'b0;
-      search_start  <= 1'b0;
+      search_run    <= 1'b0;
       track         <= 1'b0;
       enable_o      <= 1'b0;
       five_o        <= 1'b1;
@@ -143,7 +142,6 @@ module sequencer #(
       cal_fail      <= 1'b0;
       searching     <= 1'b0;
       code          <= '0;
-      code_toggle   <= 1'b0;
     end else begin
       five_last     <= five;
       bypass_last   <= bypass;
@@ -156,7 +154,9 @@ module sequencer #(
 
       state        <= state_next;
       cycles       <= state_next == WAIT && state == WAIT && !go_start ? cycles + 1'b1 : '0;
-      search_start <= state == WAIT && state_next == SEARCH;
+      // Run the search only in the search state, so that leaving it by a
+      // restart, a write or enable aborts the search
+      search_run   <= state_next == SEARCH;
       track        <= state_next == TRACK && !go_start;
       enable_o     <= enable_on;
       five_o       <= five;
@@ -175,9 +175,8 @@ module sequencer #(
 
       // Publish the code in use on entering tracking
       if (state_next == TRACK && (state != TRACK || go_start)) begin
-        code        <= band_next;
-        code_toggle <= ~code_toggle;
-        end_code    <= band_next == 5'd0 || band_next == 5'd31;
+        code     <= band_next;
+        end_code <= band_next == 5'd0 || band_next == 5'd31;
       end
     end
   end

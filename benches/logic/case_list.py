@@ -43,6 +43,11 @@ def table():
         ("band_override", "band_override", {}),
         ("bypass_enable", "bypass_enable", {}),
         ("bypass_reference_lost", "bypass_reference_lost", {}),
+        ("writes_before_reference", "writes_before_reference", {}),
+        ("writes_while_reference_lost", "writes_while_reference_lost", {}),
+        ("bypass_write_before_return", "bypass_write_before_return", {}),
+        ("reference_slowdown", "reference_slowdown", {}),
+        ("restart_sweep", "restart_sweep", {}),
     ]
     return cases
 

@@ -2,12 +2,13 @@
 from pathlib import Path
 
 import cocotb
-from cocotb.triggers import Timer
+from cocotb.triggers import RisingEdge, Timer
+from cocotb.utils import get_sim_time
 
 import case_list
 import inputs
 import judge
-from harness import BAND, CODE, CTRL, LOCK, STATUS, LoopHarness
+from harness import BAND, CODE, CTRL, LOCK, PCLK_PERIOD_NS, STATUS, LoopHarness
 from model.parameters import read_trim_table
 
 TRIM_TABLE = Path(__file__).resolve().parents[2] / "rtl" / "pump_trim.svh"
@@ -17,6 +18,7 @@ SETTLE_AFTER_LOCK_NS = 1000
 PHASE_LIMIT_S = 100e-12
 PHASE_CYCLES = 20
 REF_NS = 10
+PCLK_NS = PCLK_PERIOD_NS
 SYNC_CYCLES = 10
 FAIL_LIMIT_NS = 10000
 HANG_CHECK_NS = 3000
@@ -24,6 +26,32 @@ LOSS_NS = 300
 FLAG_LIMIT_PERIODS = 4
 BYPASS_ENABLE_HOLD = 4
 RING_STEP = 1.12
+WINDOW_16 = 0x02
+OVERRIDE = 0x80
+SHORT_WINDOWS = 4
+SHORT_WINDOW = 16
+OVERRIDE_LIMIT_NS = 1000
+
+# Writes of bypass = 0 before the reference returns, in ps
+RETURN_OFFSETS_PS = (2000, 4000, 6000, 8000, 10000)
+
+# Reference slowed by 15 % while armed, with the sampling flop's input 300 ps
+# ahead, from six starting phases spread over one cycle's slip
+SLOW_PERIOD_PS = 11500
+SAMPLE_LEAD_PS = 300
+SLOW_PHASES = 6
+SLOW_WATCH_NS = 2000
+
+# Restart written across the end of a search, in 10 ns steps at two pclk phases
+SWEEP_FIRST_NS = -450
+SWEEP_LAST_NS = 30
+SWEEP_STEP_NS = 10
+PCLK_DELAYS_NS = (0, 5)
+SEARCH, TRACK = 2, 3
+FULL_SEARCH_CYCLES = 5 * (8 + 3 + 64)
+
+# Cases that run longer than the default 60 us of simulated time
+TIMEOUTS_US = {"bypass_write_before_return": 200, "reference_slowdown": 200, "restart_sweep": 2500}
 
 CTRL_ENABLE, CTRL_FIVE, CTRL_BYPASS, CTRL_RESTART = 0x1, 0x2, 0x4, 0x8
 STATUS_LOCKED, STATUS_REF_LOST, STATUS_CAL_FAIL, STATUS_SEARCHING = 0x1, 0x2, 0x4, 0x8
@@ -48,10 +76,10 @@ def first_change(loop, name, level, after_ps):
     return None
 
 
-async def start(dut, ring="typical", ratio=10, ring_scale=1.0, supply=None):
+async def start(dut, ring="typical", ratio=10, ring_scale=1.0, supply=None, reference=True):
     params = parameters(ring, supply)
     loop = LoopHarness(dut, params, ratio=ratio, ring_scale=ring_scale)
-    await loop.start()
+    await loop.start(reference=reference)
     if ratio == 8:
         await loop.write(CTRL, CTRL_ENABLE)
     return loop, params
@@ -209,8 +237,8 @@ async def reference_loss(dut):
     flag_periods = (flag_ps - last_ps) / (REF_NS * 1000)
     dut._log.info(f"hold at {hold_periods:.2f} and ref_lost at {flag_periods:.2f} periods, "
                   f"vctrl moved {1e3 * (loop.plant.vctrl - vctrl):.1f} mV")
-    assert 1.0 < hold_periods < 2.0, f"hold at {hold_periods:.2f} periods, not at the first unanswered edge"
-    assert 2.0 < flag_periods < FLAG_LIMIT_PERIODS, f"ref_lost at {flag_periods:.2f} periods"
+    assert 2.0 < hold_periods < 3.0, f"hold at {hold_periods:.2f} periods, not a cycle after the first unanswered edge"
+    assert 3.0 < flag_periods < FLAG_LIMIT_PERIODS, f"ref_lost at {flag_periods:.2f} periods"
     assert len(loop.changes("ref_lost", last_ps)) == 1, "ref_lost did not stay up"
     assert len(loop.changes("hold", last_ps)) == 1, "hold did not stay up"
     assert abs(loop.plant.vctrl - vctrl) < 0.05, "vctrl drifted while held"
@@ -324,6 +352,7 @@ async def bypass_enable(dut):
     cycles = sum(1 for edge in loop.ref_edges_ps if bypass_ps < edge <= off_ps)
     dut._log.info(f"enable fell {cycles} reference cycles after bypass rose")
     assert cycles == BYPASS_ENABLE_HOLD, f"enable fell {cycles} cycles after bypass, not {BYPASS_ENABLE_HOLD}"
+    await Timer(SYNC_CYCLES * REF_NS, "ns")
     lost_ps = first_change(loop, "locked", 0, write_ps)
     assert lost_ps is not None and lost_ps >= off_ps, "locked fell before enable"
 
@@ -364,6 +393,236 @@ async def bypass_reference_lost(dut):
     assert await loop.wait_pin("ref_lost", 0, 2 * SYNC_CYCLES * REF_NS) is not None, "ref_lost stayed up"
     assert not loop.changes("bypass", return_ps), "bypass moved when the reference returned"
 
+async def writes_before_reference(dut):
+    """LOCK and BAND written before the reference starts both take effect."""
+    loop, _ = await start(dut, reference=False)
+    await loop.write(LOCK, WINDOW_16)
+    await loop.write(BAND, OVERRIDE | 5)
+    await Timer(200, "ns")
+    assert not loop.ref_edges_ps, "the reference ran before it was started"
+    start_ps = loop.now_ps()
+    loop.start_reference()
+
+    # The override skips the search, and the short window ends the first attempt early
+    released_ps = await loop.wait_pin("preset", 0, 2 * SYNC_CYCLES * REF_NS)
+    assert released_ps is not None, "preset still asserted, so the override was lost"
+    dut._log.info(f"preset fell {(released_ps - start_ps) * 1e-3:.0f} ns after the reference started")
+    bands = {value for _, value in loop.changes("band", start_ps)}
+    assert bands <= {5}, f"band took {sorted(bands)}, so a search ran"
+    assert loop.pins["band"] == 5, f"band {loop.pins['band']} under the override of 5"
+    limit_ns = (SHORT_WINDOWS * SHORT_WINDOW + SYNC_CYCLES) * REF_NS
+    locked_ps = await loop.wait_pin("locked", 1, limit_ns)
+    failed_ps = first_change(loop, "cal_fail", 1, released_ps)
+    ended = [time for time in (locked_ps, failed_ps) if time is not None]
+    assert ended, f"neither locked nor cal_fail within {limit_ns} ns, so the window is not 16 cycles"
+    dut._log.info(f"{'locked' if locked_ps else 'cal_fail'} {(min(ended) - released_ps) * 1e-3:.0f} ns "
+                  "after the release")
+    assert int(dut.detect.length.value) == SHORT_WINDOW, "the lock window is not 16 cycles"
+    assert await loop.read(CODE) == 5, "CODE does not read the override"
+
+
+async def writes_while_reference_lost(dut):
+    """Two writes while the reference is lost in bypass both take effect on its return."""
+    loop, params = await start(dut)
+    band = await check_lock(dut, loop, params, 10)
+    await loop.write(CTRL, CTRL_ENABLE | CTRL_FIVE | CTRL_BYPASS)
+    assert await loop.wait_pin("bypass", 1, 2 * SYNC_CYCLES * REF_NS) is not None, "bypass did not rise"
+    last_ps = loop.stop_reference()
+    await Timer(LOSS_NS, "ns")
+    assert first_change(loop, "ref_lost", 1, last_ps) is not None, "ref_lost never rose"
+
+    # Replace the window and the trim, then override the band
+    table = read_trim_table(TRIM_TABLE)
+    trim = (table[band] + 2) % 4
+    await loop.write(LOCK, WINDOW_16 | 0x04 | trim << 3)
+    await loop.write(BAND, OVERRIDE | band)
+    await Timer(100, "ns")
+    return_ps = loop.now_ps()
+    loop.start_reference()
+
+    # The first transfer carries the LOCK write alone, so the wait may start
+    # before the second one brings the override
+    deadline_ps = return_ps + OVERRIDE_LIMIT_NS * 1000
+    while loop.now_ps() < deadline_ps and first_change(loop, "preset", 0, return_ps) is None:
+        await Timer(REF_NS, "ns")
+    released_ps = first_change(loop, "preset", 0, return_ps)
+    assert released_ps is not None, "preset still asserted, so the override was lost and a search runs"
+    dut._log.info(f"preset fell {(released_ps - return_ps) * 1e-3:.0f} ns after the reference returned")
+    await Timer(SYNC_CYCLES * REF_NS, "ns")
+    bands = {value for _, value in loop.changes("band", return_ps)}
+    assert bands <= {16, band}, f"band took {sorted(bands)}, so a search ran"
+    assert loop.pins["band"] == band and loop.pins["preset"] == 0, "not tracking the override"
+    assert loop.pins["trim"] == trim, f"trim {loop.pins['trim']}, so the LOCK write was lost"
+    assert int(dut.detect.length.value) == SHORT_WINDOW, "the lock window is not 16 cycles"
+    assert await loop.read(CODE) == band, "CODE does not read the override"
+
+
+async def bypass_write_before_return(dut):
+    """A write of bypass = 0 just before the reference returns moves the pin once."""
+    loop, params = await start(dut)
+    code = best_code(counts_for(params, 10))
+    await loop.write(LOCK, WINDOW_16)
+    await loop.write(BAND, OVERRIDE | code)
+    misses = []
+    for offset_ps in RETURN_OFFSETS_PS:
+        assert await loop.wait_pin("locked", 1, LOCK_LIMIT_NS) is not None, "no lock under the override"
+        await loop.write(CTRL, CTRL_ENABLE | CTRL_FIVE | CTRL_BYPASS)
+        assert await loop.wait_pin("bypass", 1, 2 * SYNC_CYCLES * REF_NS) is not None, "bypass did not rise"
+        last_ps = loop.stop_reference()
+        await Timer(LOSS_NS, "ns")
+        assert first_change(loop, "ref_lost", 1, last_ps) is not None, "ref_lost never rose"
+
+        # Write, then let the reference return offset_ps after the access phase
+        write_ps = loop.now_ps() + 1
+        await loop.write(CTRL, CTRL_ENABLE | CTRL_FIVE)
+        access_ps = loop.now_ps()
+        loop.start_reference(access_ps + offset_ps)
+        assert await loop.wait_pin("ref_lost", 0, 3 * SYNC_CYCLES * REF_NS) is not None, "ref_lost stayed up"
+        await Timer(5 * SYNC_CYCLES * REF_NS, "ns")
+        moves = loop.changes("bypass", write_ps)
+        dut._log.info(f"write {offset_ps / 1000:.0f} ns before the return: bypass moves {moves}")
+        if [value for _, value in moves] != [0]:
+            misses.append(f"{offset_ps / 1000:.0f} ns: {[value for _, value in moves]}")
+    assert not misses, "bypass did not move exactly once to 0: " + "; ".join(misses)
+
+
+async def reference_slowdown(dut):
+    """A reference slowed by 15 % while armed never raises ref_lost."""
+    loop, params = await start(dut)
+    loop.sample_lead_ps = SAMPLE_LEAD_PS
+    raised = []
+    for phase in range(SLOW_PHASES):
+        loop.set_reference_period(REF_NS * 1000)
+        await check_lock(dut, loop, params, 10, since_ps=loop.now_ps())
+
+        # Step at the start of a lock window, so the monitor stays armed for it
+        while int(dut.detect.cycles.value) != 0:
+            await RisingEdge(dut.ref_clk)
+        await RisingEdge(dut.ref_clk)
+        delay_ps = phase * (SLOW_PERIOD_PS - REF_NS * 1000) // SLOW_PHASES
+        step_ps = loop.now_ps()
+        loop.step_reference(SLOW_PERIOD_PS, delay_ps)
+        lost_ps = await loop.wait_pin("locked", 0, SLOW_WATCH_NS)
+        assert lost_ps is not None, "locked stayed up after the reference slowed"
+        await Timer(SLOW_WATCH_NS, "ns")
+        armed = sum(1 for edge in loop.ref_edges_ps if step_ps < edge <= lost_ps)
+        flags = loop.changes("ref_lost", step_ps)
+        holds = sum(1 for _, value in loop.changes("hold", step_ps) if value == 1)
+        dut._log.info(f"phase {phase} ({delay_ps} ps): armed for {armed} reference edges, "
+                      f"{holds} hold pulses, ref_lost moves {flags}")
+        if flags:
+            raised.append(f"phase {phase} at {(flags[0][0] - step_ps) * 1e-3:.0f} ns")
+    assert not raised, "ref_lost rose with the reference running: " + "; ".join(raised)
+
+
+class StateLog:
+    """The sequencer's state at every reference edge, with its band pins."""
+
+    def __init__(self, dut):
+        self.dut = dut
+        self.entries = []
+        cocotb.start_soon(self._run())
+
+    async def _run(self):
+        last = None
+        while True:
+            await RisingEdge(self.dut.ref_clk)
+            await Timer(1, "ps")
+            state = int(self.dut.control.state.value)
+            if state != last:
+                self.entries.append((int(get_sim_time("ps")), state))
+                last = state
+
+    def searches(self, after_ps):
+        """(start, end, next state) of every search that starts after a time."""
+        found = []
+        for (start, state), (end, following) in zip(self.entries, self.entries[1:]):
+            if state == SEARCH and start > after_ps:
+                found.append((start, end, following))
+        return found
+
+
+async def reset_and_search(loop, pclk_grid_ps, search_ps, offset_ns):
+    """Reset and release on the reference grid; return the release and the restart's pclk edge.
+
+    The restart's edge is the first pclk edge at or after offset_ns from the
+    search's end, which the release moves by a reference period to bring
+    within 10 ns of it.
+    """
+    dut = loop.dut
+    dut.rst_n.value = 0
+    await Timer(40, "ns")
+    await RisingEdge(dut.ref_clk)
+    release_ps = loop.now_ps() + 2300
+    period_ps = PCLK_NS * 1000
+    target_ps = release_ps + search_ps + offset_ns * 1000
+    write_ps = pclk_grid_ps + -(-(target_ps - pclk_grid_ps) // period_ps) * period_ps
+    if write_ps - target_ps >= REF_NS * 1000:
+        release_ps += REF_NS * 1000
+        target_ps += REF_NS * 1000
+        write_ps = pclk_grid_ps + -(-(target_ps - pclk_grid_ps) // period_ps) * period_ps
+    await Timer(release_ps - loop.now_ps(), "ps")
+    dut.rst_n.value = 1
+    loop.reset_release_ps = release_ps
+    return release_ps, write_ps
+
+
+async def restart_sweep(dut):
+    """A restart across the end of a search: every point runs a full search and chooses the same code."""
+    # Scale the ring so that one band counts 64 and its neighbours lie
+    # several counts away, so that every full search must choose it
+    params = parameters("typical")
+    counts = counts_for(params, 10)
+    scale = judge.COUNT_CYCLES / counts[best_code(counts)]
+    loop, _ = await start(dut, ring_scale=scale)
+    states = StateLog(dut)
+    misses = []
+    points = 0
+    for delay_ns in PCLK_DELAYS_NS:
+        await loop.shift_pclk(delay_ns)
+        await RisingEdge(dut.pclk)
+        pclk_grid_ps = loop.now_ps()
+
+        # Time a search from reset without a restart
+        release_ps, _ = await reset_and_search(loop, pclk_grid_ps, 0, 0)
+        assert await loop.wait_pin("preset", 0, LOCK_LIMIT_NS) is not None, "the search did not end"
+        (start_ps, end_ps, _), = states.searches(release_ps)
+        code = loop.pins["band"]
+        search_ps = end_ps - release_ps
+        length_ps = end_ps - start_ps
+        dut._log.info(f"pclk delayed {delay_ns} ns: search of {length_ps // (REF_NS * 1000)} cycles "
+                      f"ends {search_ps * 1e-6:.3f} us after the release on band {code}")
+
+        for offset_ns in range(SWEEP_FIRST_NS, SWEEP_LAST_NS + 1, SWEEP_STEP_NS):
+            release_ps, write_ps = await reset_and_search(loop, pclk_grid_ps, search_ps, offset_ns)
+            await Timer(write_ps - loop.now_ps() - 2 * PCLK_NS * 1000 - 5000, "ps")
+            await loop.write(CTRL, CTRL_ENABLE | CTRL_FIVE | CTRL_RESTART)
+            assert loop.now_ps() == write_ps, f"restart landed at {loop.now_ps()} ps, not {write_ps} ps"
+            await Timer(search_ps + 1000 * 1000, "ps")
+            points += 1
+
+            # Judge every search since the release
+            offset = (write_ps - release_ps - search_ps) / 1000
+            tracked = [(start, end) for start, end, following in states.searches(release_ps)
+                       if following == TRACK]
+            problems = [f"a search of {(end - start) // (REF_NS * 1000)} cycles ended in tracking"
+                        for start, end in tracked
+                        if end - start < FULL_SEARCH_CYCLES * REF_NS * 1000]
+            if not any(start > write_ps for start, _ in tracked):
+                problems.append("no full search after the restart")
+            if states.entries[-1][1] != TRACK:
+                problems.append(f"state {states.entries[-1][1]} at the end")
+            if loop.pins["band"] != code:
+                problems.append(f"band {loop.pins['band']}, not {code}")
+            if loop.pins["cal_fail"]:
+                problems.append("cal_fail set")
+            if problems:
+                misses.append(f"pclk {delay_ns} ns, restart {offset:.0f} ns from the end: " + ", ".join(problems))
+                dut._log.info(misses[-1])
+    dut._log.info(f"{points} restarts, {len(misses)} went wrong")
+    assert not misses, f"{len(misses)} of {points} restarts went wrong: " + "; ".join(misses)
+
+
 # Register every case under its name
 CASES = {case: globals()[case] for case in {case for _, case, _ in case_list.table()}}
 
@@ -373,7 +632,7 @@ def _register(name, case, arguments):
         await case(dut, **arguments)
     run.__name__ = run.__qualname__ = name
     run.__doc__ = case.__doc__
-    return cocotb.test(timeout_time=60, timeout_unit="us")(run)
+    return cocotb.test(timeout_time=TIMEOUTS_US.get(name, 60), timeout_unit="us")(run)
 
 
 for _name, _case, _arguments in case_list.table():

@@ -2,7 +2,7 @@
 import heapq
 
 from cocotb.clock import Clock
-from cocotb.triggers import RisingEdge, Timer
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 import cocotb
@@ -15,6 +15,7 @@ PCLK_PERIOD_NS = 20
 REGISTER_WAKE_NS = 100
 
 CTRL, BAND, LOCK, STATUS, CODE = range(5)
+GRAY_NEXT = {0: 1, 1: 3, 3: 2, 2: 0}
 WATCHED = ("band", "five", "hold", "preset", "bypass", "enable", "trim",
            "ref_lost", "locked", "cal_fail")
 PLANT_INPUTS = ("band", "hold", "preset", "enable", "trim")
@@ -37,6 +38,9 @@ class LoopHarness:
         self.offsets = []
         self.vctrl = []
         self.reset_release_ps = None
+        self.sample_lead_ps = 0
+        self._lead_edge_ps = None
+        self._pclk = None
         self._drive = []
         self._order = 0
         self._applied = {}
@@ -54,14 +58,17 @@ class LoopHarness:
 
     # Start-up
 
-    async def start(self, reset_ns=40):
+    async def start(self, reset_ns=40, reference=True):
+        """Reset and start the clocks; with reference False the reference waits for start_reference."""
         dut = self.dut
         for name, value in (("rst_n", 0), ("ref_clk", 0), ("fb_clk", 0), ("up", 0), ("down", 0),
                             ("psel", 0), ("penable", 0), ("pwrite", 0), ("paddr", 0), ("pwdata", 0)):
             getattr(dut, name).value = value
-        Clock(dut.pclk, PCLK_PERIOD_NS, unit="ns").start()
+        self._pclk = Clock(dut.pclk, PCLK_PERIOD_NS, unit="ns")
+        self._pclk.start()
         await Timer(1, "ns")
         self.origin_ps = self.now_ps()
+        self.ref_running = reference
         self.next_ref_ps = self.origin_ps + self.ref_period_ps // 2
         for name in WATCHED:
             self.pins[name] = int(getattr(dut, name).value)
@@ -82,10 +89,29 @@ class LoopHarness:
         self.ref_running = False
         return self.ref_edges_ps[-1]
 
-    def start_reference(self):
-        """Resume one period after the plant's time, which runs up to a chunk ahead."""
+    def start_reference(self, at_ps=None):
+        """Resume at a time, or one period after the plant's time, which runs up to a chunk ahead."""
+        earliest = self.sim_ps(self.plant.time)
+        if at_ps is not None and at_ps <= earliest:
+            raise ValueError(f"the reference cannot resume at {at_ps} ps, the plant is at {earliest} ps")
         self.ref_running = True
-        self.next_ref_ps = self.sim_ps(self.plant.time) + self.ref_period_ps
+        self.next_ref_ps = earliest + self.ref_period_ps if at_ps is None else int(at_ps)
+
+    def step_reference(self, period_ps, delay_ps=0):
+        """Take a new period from the edge after the last one, delayed by delay_ps.
+
+        Call it just after a reference edge, before the next one is scheduled.
+        """
+        self.ref_period_ps = int(period_ps)
+        self.next_ref_ps = self.ref_edges_ps[-1] + self.ref_period_ps + int(delay_ps)
+
+    async def shift_pclk(self, delay_ns):
+        """Move the register clock's edges delay_ns later, stretching one low phase."""
+        await FallingEdge(self.dut.pclk)
+        self._pclk.stop()
+        await Timer(round(delay_ns * 1000) + PCLK_PERIOD_NS * 1000 // 2, "ps")
+        self._pclk = Clock(self.dut.pclk, PCLK_PERIOD_NS, unit="ns")
+        self._pclk.start()
 
     def set_reference_period(self, period_ps):
         self.ref_period_ps = int(period_ps)
@@ -128,6 +154,15 @@ class LoopHarness:
             end = now + CHUNK_PS
             self._push_controls()
 
+            # Show the monitor's sampling flop each new reference count early
+            # This stands for gate delay between the reference domain and the
+            # sampling flop, in the bench only.
+            upcoming = self.next_ref_ps
+            if (self.sample_lead_ps and self.ref_running and upcoming != self._lead_edge_ps
+                    and upcoming - self.sample_lead_ps <= end):
+                self._queue(max(upcoming - self.sample_lead_ps, now), "gray", None)
+                self._lead_edge_ps = upcoming
+
             # Schedule the reference edges of this chunk
             rises = []
             while self.ref_running and self.next_ref_ps <= end:
@@ -147,7 +182,11 @@ class LoopHarness:
                 if time_ps > now:
                     await Timer(time_ps - now, "ps")
                     now = time_ps
-                signals[name].value = level
+                if name == "gray":
+                    count = dut.monitor.ref_gray
+                    count.value = GRAY_NEXT[int(count.value)]
+                else:
+                    signals[name].value = level
             if end > now:
                 await Timer(end - now, "ps")
             now = end
