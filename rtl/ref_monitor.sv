@@ -56,7 +56,8 @@ module ref_monitor (
 
   assign ref_seen = sample != sample_last;
 
-  sync_bit arm_sync (
+  // Arm on the falling edge too, so that no path is half an fb cycle long
+  sync_bit_fall arm_sync (
     .clk  (fb_clk),
     .rst_n(fb_rst_n),
     .d    (arm),

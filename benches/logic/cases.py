@@ -2,7 +2,7 @@
 from pathlib import Path
 
 import cocotb
-from cocotb.triggers import RisingEdge, Timer
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 import case_list
@@ -32,8 +32,9 @@ SHORT_WINDOWS = 4
 SHORT_WINDOW = 16
 OVERRIDE_LIMIT_NS = 1000
 
-# Writes of bypass = 0 before the reference returns, in ps
-RETURN_OFFSETS_PS = (2000, 4000, 6000, 8000, 10000)
+# Writes of bypass = 0 before the reference returns, in ps, and after it
+# (negative), while ref_lost is still up
+RETURN_OFFSETS_PS = (10000, 8000, 6000, 4000, 2000, -20000, -40000)
 
 # Reference slowed by 15 % while armed, with the sampling flop's input 300 ps
 # ahead, from six starting phases spread over one cycle's slip
@@ -472,17 +473,20 @@ async def bypass_write_before_return(dut):
         await Timer(LOSS_NS, "ns")
         assert first_change(loop, "ref_lost", 1, last_ps) is not None, "ref_lost never rose"
 
-        # Write, then let the reference return offset_ps after the access phase
-        write_ps = loop.now_ps() + 1
-        await loop.write(CTRL, CTRL_ENABLE | CTRL_FIVE)
-        access_ps = loop.now_ps()
+        # Let the reference return offset_ps after the write's access phase
+        await FallingEdge(dut.pclk)
+        write_ps = loop.now_ps()
+        access_ps = write_ps + PCLK_NS * 1000 // 2 + 2 * PCLK_NS * 1000
         loop.start_reference(access_ps + offset_ps)
+        await loop.write(CTRL, CTRL_ENABLE | CTRL_FIVE)
+        assert loop.now_ps() == access_ps, f"the write landed at {loop.now_ps()} ps, not {access_ps} ps"
         assert await loop.wait_pin("ref_lost", 0, 3 * SYNC_CYCLES * REF_NS) is not None, "ref_lost stayed up"
         await Timer(5 * SYNC_CYCLES * REF_NS, "ns")
         moves = loop.changes("bypass", write_ps)
-        dut._log.info(f"write {offset_ps / 1000:.0f} ns before the return: bypass moves {moves}")
+        when = f"{abs(offset_ps) / 1000:.0f} ns {'before' if offset_ps > 0 else 'after'} the return"
+        dut._log.info(f"write {when}: bypass moves {moves}")
         if [value for _, value in moves] != [0]:
-            misses.append(f"{offset_ps / 1000:.0f} ns: {[value for _, value in moves]}")
+            misses.append(f"write {when}: {[value for _, value in moves]}")
     assert not misses, "bypass did not move exactly once to 0: " + "; ".join(misses)
 
 
