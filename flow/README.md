@@ -7,31 +7,42 @@ The control logic (`pll_control` in `rtl/`) is taken from RTL to a routed layout
 | clock | port | period | source |
 |---|---|---|---|
 | `ref_clk` | `ref_clk` | 10 ns | reference, 100 MHz |
-| `fb_clk` | `fb_clk` | 10 ns | divided ring clock |
+| `fb_clk` | `fb_clk` | 3.5 ns | divided ring clock, at the fastest rate of a band search |
 | `pclk` | `pclk` | 20 ns | register clock, 50 MHz |
 
-The three clocks are asynchronous to each other. Every crossing goes through the logic's own synchronisers, so no path between two clocks is timed. The uncertainty is 0.25 ns for setup and 0.10 ns for hold. Every input has a 0.2 ns transition and every output a 20 fF load.
+In lock fb runs at 100 MHz, but the band search visits every band. The ring's top frequency is 2.23 GHz at the fast corner (code 0 with vctrl at vdd, in the divider bench), and with N = 8 fb then reaches 279 MHz, or 3.59 ns. The period is rounded down to 3.5 ns.
 
-Each port is budgeted against the clock that launches or captures it, with 30 % of that clock's period outside the block (`-max`) and nothing as the least delay (`-min 0`).
+The three clocks are unrelated, and no clock group is declared, so every path between two of them is either timed or named in the exceptions below. The uncertainty is 0.25 ns for setup and 0.10 ns for hold. Every input has a 0.2 ns transition and every output a 20 fF load.
+
+Each clocked port is budgeted against the clock that launches or captures it, with 30 % of that clock's period outside the block (`-max`) and nothing as the least delay (`-min 0`).
 
 | ports | clock |
 |---|---|
 | `psel`, `penable`, `pwrite`, `paddr`, `pwdata`, `prdata`, `pready` | `pclk` |
-| `up`, `down` | `fb_clk`, rising edge (sampled on the falling edge) |
 | `band`, `five`, `preset`, `enable`, `trim`, `locked`, `cal_fail` | `ref_clk` |
 | `ref_lost` | `fb_clk`, falling edge |
-| `hold` | `ref_clk`, and `fb_clk` falling edge |
-| `bypass` | `ref_clk`, `fb_clk` falling edge, and `pclk` |
+
+`hold` and `bypass` are gated from flops of several domains, and the core takes them without a clock (the pump's steering switches and the mux's synchronisers). Every path to them is bounded at 2.45 ns, 70 % of fb's period. `up` and `down` come from the PFD with no clock of the logic, and are treated as synchroniser inputs (see below).
 
 The reset `rst_n` is asynchronous. It has no clock, its arrival at the three reset synchronisers is bounded to 10 ns, and it has no removal check.
 
 ## Exceptions
 
-| exception | reason |
-|---|---|
-| `set_clock_groups -asynchronous` on the three clocks | the clocks are unrelated and every crossing is synchronised |
-| `set_max_delay 10 -ignore_clock_latency -from rst_n` | reset has no clock, but its arrival is still bounded |
-| `set_false_path -hold -from rst_n` | a release close to an edge is resolved by the synchronisers' second flop |
+OpenSTA has no `-datapath_only` option, so each bound below is a `set_max_delay -ignore_clock_latency`, which leaves out the clock trees in the same way, with a `set_min_delay -ignore_clock_latency 0` beside it.
+
+| exception | paths | reason |
+|---|---|---|
+| `set_false_path -to` | the first flop (`meta`) of every bit synchroniser and reset synchroniser | the flop may go metastable and the second flop resolves it |
+| max delay 1.0 ns | `up`, `down` to their sample flops on the falling edge of fb (`counter.up_high`, `counter.down_high`) | the first flops of a synchroniser; the bound keeps the sample at the edge that the lock test means |
+| max delay 3.5 ns | the Gray counts of divided edges and pump requests into `edges_sync` and `pumps_sync` (fb to ref) | a Gray count changes one bit an edge, and the bound keeps the skew between its bits under one fb edge |
+| max delay 3.5 ns | the reference's Gray count into the monitor's sampling flop (ref to fb) | as above |
+| max delay 10 ns | the sent copy of CTRL, BAND and LOCK into `config_transfer.q` (pclk to ref) | the copy holds still from request to acknowledge, and the bound keeps the capture well inside that |
+| max delay 10 ns | CODE into `code_transfer.q` (ref to pclk) | as above |
+| max delay 2.45 ns | every path to `hold` and `bypass` | see Clocks |
+| `set_max_delay 10 -ignore_clock_latency -from rst_n` | reset to the reset synchronisers | reset has no clock, but its arrival is still bounded |
+| `set_false_path -hold -from rst_n` | reset | a release close to an edge is resolved by the synchronisers' second flop |
+
+Each bus is bounded by the shorter period of its two clocks. A path between two clocks that no exception names would be timed as a path of two related clocks, so it cannot be hidden.
 
 ## Corners
 
@@ -74,19 +85,19 @@ The flow takes one thread under sign-off, because `nproc` follows the bench's sh
 
 ## Results
 
-The flow bench gave these figures in the sign-off run that `.ci/run` made on a clean clone of commit f5bb166.
+The flow bench gave these figures in a run of `signoff sim signoff/pll.toml flow --corner tt` on the sources of commit d4c003c, from the routed sky130hd netlist with extracted parasitics.
 
 | figure | value |
 |---|---|
-| `setup_slack_ns` | 0.8683 |
-| `hold_slack_ns` | 0.1043 |
+| `setup_slack_ns` | 0.1776 |
+| `hold_slack_ns` | 0.0707 |
 | `violations` | 0 |
-| `setup_slack_slow_ns` | 0.8683 |
-| `setup_slack_fast_ns` | 1.5947 |
-| `hold_slack_slow_ns` | 0.3776 |
-| `hold_slack_fast_ns` | 0.1043 |
-| `cells` | 1327 |
-| `cell_area_um2` | 14882 |
-| `flow_minutes` | 5.8 |
+| `setup_slack_slow_ns` | 0.1776 |
+| `setup_slack_fast_ns` | 0.7492 |
+| `hold_slack_slow_ns` | 0.2079 |
+| `hold_slack_fast_ns` | 0.0707 |
+| `cells` | 1467 |
+| `cell_area_um2` | 16879 |
+| `flow_minutes` | 6.6 |
 
-The worst setup path runs from `up` to the pump sample flop on the falling edge of fb, and the worst hold path is a synchroniser's second flop at the fast corner.
+The worst setup path runs from the monitor's `ref_lost` flop to its output port, against 30 % of fb's 3.5 ns period, at the slow corner. The worst hold path runs from `up` to its sample flop at the fast corner, against the zero bound.

@@ -6,11 +6,12 @@
 |---|---|---|
 | `pll_control` | | top level and clock-domain crossings |
 | `sequencer` | ref | start-up wait, restarts, cal_fail, bypass and enable order, band and trim pins |
-| `band_search` | ref | binary search of the band with the final neighbour comparison |
+| `band_search` | ref | binary search of the band with the final neighbour comparison, run only while the sequencer is searching |
 | `lock_detect` | ref | lock windows, loss of lock and the four-window limit |
-| `ref_monitor` | fb | hold and `ref_lost` on a missing reference |
+| `ref_monitor` | ref, fb | Gray count of reference edges, and hold and `ref_lost` on a missing reference |
 | `fb_counter` | fb | Gray counts of divided edges and of pump requests |
-| `gray_sync`, `bus_capture`, `sync_bit`, `reset_sync` | any | synchronisers |
+| `bus_handshake` | any two | bus transfer by request and acknowledge |
+| `gray_sync`, `sync_bit`, `sync_bit_fall`, `reset_sync` | any | synchronisers (`sync_bit_fall` on the falling edge) |
 | `pll_registers` | pclk | APB3 registers |
 
 `pump_trim.svh` holds the pump trim of each band as one function with a line a band. The model reads the same file, so keep its form.
@@ -32,7 +33,7 @@
 | `ref_lost` | out | reference lost, straight from its fb-domain flop |
 | `locked`, `cal_fail` | out | lock declared, and calibration failed |
 
-Every output comes from a flop except `pready`, which is tied high, `hold`, which is the OR of the sequencer's flop and the monitor's flop, and `bypass`, which selects between the sequencer's flop and the CTRL register's flop (see below).
+Every output comes from a flop except `pready`, which is tied high, `hold`, which is the OR of the sequencer's flop and the monitor's flop, and `bypass`, which selects between the sequencer's flop and the CTRL register's flop (see "Band override, trim and bypass").
 
 ## Registers
 
@@ -44,7 +45,11 @@ Every output comes from a flop except `pready`, which is tied high, `hold`, whic
 | 0x3 | STATUS | 0 locked, 1 ref_lost, 2 cal_fail, 3 searching (read only) | |
 | 0x4 | CODE | 4:0 band in use, the search's choice or the override (read only) | 0x00 |
 
-The register block answers from the third `pclk` edge after reset is released. Read data is registered in the setup phase, so `prdata` is valid in the access phase. Every write to CTRL, BAND or LOCK flips a toggle, and the reference domain captures all three registers at once when it sees the toggle move, so a multi-bit value never crosses while it changes. Status bits return to `pclk` through two-flop synchronisers, and CODE is captured on a toggle in the same way. A write reaches the pins about four reference cycles after its access phase.
+The register block answers from the third `pclk` edge after reset is released. Read data is registered in the setup phase, so `prdata` is valid in the access phase.
+
+CTRL, BAND and LOCK reach the reference domain together through `bus_handshake`. When the last transfer has been acknowledged and the registers differ from the copy last sent, the `pclk` side takes a new copy and flips its request. The reference domain captures the copy two edges after the request moves, and flips its acknowledge one edge later, once the sequencer's flops hold the new values. The copy holds still from the request to the acknowledge, so a multi-bit value never crosses while it changes. Writes made while a transfer is in flight, or while the reference is stopped or has not yet started, are sent by the next transfer, so every write takes effect and the reference domain always ends on the latest values. Restarts written while a transfer is in flight merge into one restart. A write reaches the pins about 75 ns after its access phase when the reference runs.
+
+Status bits return to `pclk` through two-flop synchronisers, and CODE returns through a second `bus_handshake`.
 
 ## Operation
 
@@ -54,9 +59,13 @@ The sequencer then releases `preset` and `hold`. Lock is declared after two wind
 
 A new search, with the 32-cycle wait, also follows a change of `five`, a write of restart, a lost reference and the return of `enable`. A CTRL write that leaves `five` unchanged does not restart the loop.
 
+The band search runs only while the sequencer is in its search state. A restart, a write that starts over or moves to the override, and a low `enable` all leave that state, and the search stops at once, so a search can end tracking only when it was started by the current search state and has run every trial.
+
 ## Reference loss
 
-The monitor is armed while `locked` is high. It sees the reference through a toggle flop on `ref_clk` that it samples on every falling edge of fb. The first falling edge with no reference edge since the one before raises `hold` (1.5 reference periods after the last reference edge), and the second raises `ref_lost` (2.5 periods). Both stay up until the reference domain, clocked again by the returned reference, sees `ref_lost`, starts a new search and disarms the monitor. STATUS keeps a synchronised copy of `ref_lost`.
+The monitor is armed while `locked` is high. The reference domain counts its rising edges in two Gray bits, held in a flop, and one flop on the falling edge of fb samples them. Every decision is taken from that sample and its copy one fb cycle older, both registered, so no two flops ever read the reference's count at different instants. A Gray sample reads either the old or the new count, and two reference edges between samples read as a change, so a reference that runs faster or slower than fb is never mistaken for a lost one.
+
+A falling edge of fb whose sample shows no reference edge since the one before raises `hold`, and the next such edge raises `ref_lost`. The decision takes a whole fb cycle after its sample, because half a cycle does not close at the fastest fb of a search (see `flow/README.md`). In lock `hold` therefore rises about 2.5 reference periods after the last rising reference edge and `ref_lost` about 3.5 periods after it, within the four periods that the specification allows (2.59 and 3.69 periods around the behavioural loop in the `reference_loss` case). Both stay up until the reference domain, clocked again by the returned reference, sees `ref_lost`, starts a new search and disarms the monitor. STATUS keeps a synchronised copy of `ref_lost`.
 
 ## Calibration failure
 
@@ -64,17 +73,17 @@ When the search ends at an end code (0 or 31) the loop still tries, and `cal_fai
 
 ## Band override, trim and bypass
 
-With the override bit of BAND set, the sequencer skips the wait and the search and tracks at once with the override code, so `preset` and `hold` fall about four reference cycles after the write. From reset `preset` stays asserted until that write lands. A new override code, or a loss of lock under the override, restarts tracking without a search.
+With the override bit of BAND set, the sequencer skips the wait and the search and tracks at once with the override code, so `preset` and `hold` fall about 75 ns after the write. From reset `preset` stays asserted until that write lands. A new override code, or a loss of lock under the override, restarts tracking without a search.
 
 The pump trim follows the band in use through `pump_trim.svh`. LOCK's trim override replaces it.
 
 When bypass rises, `enable` is held high for 4 more reference cycles (parameter `BYPASS_ENABLE_HOLD`) even if the same write clears enable. The mux moves to the reference on reference edges through two flops and a latch, and it must close its ring side before the ring stops. `locked` falls when `enable` does.
 
-While `ref_lost` is high the reference domain is frozen, so `bypass` then follows the CTRL register's own flop in the pclk domain. A write of bypass = 0 after the reference has stopped therefore reaches the mux at once, and the mux, whose reference side `ref_lost` has already cleared, moves the output to the ring. Once the reference returns and `ref_lost` falls, `bypass` comes from the sequencer again, which has captured the same register value by then.
+While `ref_lost` is high the reference domain is frozen, so `bypass` then follows the CTRL register's own flop in the pclk domain. A write of bypass = 0 after the reference has stopped therefore reaches the mux at once, and the mux, whose reference side `ref_lost` has already cleared, moves the output to the ring. When the reference returns, `bypass` stays with the register until `ref_lost` has fallen and no transfer is in flight, and only then returns to the sequencer's flop, which by then holds the same value. The pin therefore moves once for a write of bypass, even one made just before the reference returns.
 
 ## Verification
 
-`benches/logic.py` runs the self-checking cocotb bench on Icarus, which closes the logic around the behavioural loop of the model (`model/plant.py`), and then the reset test. It prints `failures` (cases that failed, each named on stderr) and `unknown_outputs`. The bench holds 258 cases and takes about 2.5 minutes. The loop figures of the bench (pump 70 µA, R 15 kΩ, C1 16 pF, C2 0.36 pF, PFD reset 300 ps, divider delay 0.5 ns) are its own inputs, typed from the README, around the ring tables `tests/cases/ring_*.csv`.
+`benches/logic.py` runs the self-checking cocotb bench on Icarus, which closes the logic around the behavioural loop of the model (`model/plant.py`), and then the reset test. It prints `failures` (cases that failed, each named on stderr) and `unknown_outputs`. The bench holds 263 cases and takes about 4 minutes, a minute of it in `restart_sweep`. The loop figures of the bench (pump 70 µA, R 15 kΩ, C1 16 pF, C2 0.36 pF, PFD reset 300 ps, divider delay 0.5 ns) are its own inputs, typed from the README, around the ring tables `tests/cases/ring_*.csv`.
 
 | case | what must hold |
 |---|---|
@@ -85,13 +94,20 @@ While `ref_lost` is high the reference domain is frozen, so `bypass` then follow
 | `retry` | a band that stops reaching gets one new search, then `cal_fail` |
 | `offset_sweep_N_K` | the slow ring scaled across one band step in 8 points, locking as in a cold start |
 | `ring_sweep_N_SCALE` | the typical ring scaled from 0.75 to 1.30 times in 0.5 % steps, in the slow corner's window (0.45 to 1.26 V), locking as in a cold start |
-| `reference_loss` | `hold` between 1 and 2 periods and `ref_lost` between 2 and 4 periods after the last edge, vctrl within 50 mV, a new search and lock on return |
+| `reference_loss` | `hold` between 2 and 3 periods and `ref_lost` between 3 and 4 periods after the last edge, vctrl within 50 mV, a new search and lock on return |
 | `frequency_jump` | a 15 % reference jump clears `locked` and starts a search |
 | `write_five`, `write_restart` | `locked` clears within 10 cycles, and the loop locks again |
 | `reset_mid_search` | reset values during reset, and lock after it |
 | `band_override` | no search, lock within 2 µs, CODE reads the override, trim override and return |
 | `bypass_enable` | `enable` falls exactly 4 reference cycles after `bypass` rises |
 | `bypass_reference_lost` | with the reference stopped in bypass and `ref_lost` up, a write of bypass = 0 reaches the pin, and the pin holds still when the reference returns |
+| `writes_before_reference` | LOCK = 0x02 and BAND = 0x85 written before the reference starts: no search, band 5, CODE reads 5, a lock window of 16 cycles, and `locked` or `cal_fail` within four such windows |
+| `writes_while_reference_lost` | LOCK (window 16, trim override) and BAND (override of the locked band) written while the reference is lost in bypass: on its return no search runs, and the trim pins, the window and CODE follow both writes |
+| `bypass_write_before_return` | in bypass with the reference lost, a write of bypass = 0 whose access phase comes 2, 4, 6, 8 or 10 ns before the reference returns, or 20 or 40 ns after it while `ref_lost` is still up, moves the pin exactly once, to 0 |
+| `reference_slowdown` | locked, then the reference slowed by 15 % at the start of a lock window, from six starting phases 250 ps apart, with the monitor's sampling flop shown each new reference count 300 ps early: `ref_lost` never rises |
+| `restart_sweep` | a restart written from 450 ns before to 30 ns after the end of a search, in 10 ns steps, with `pclk` at two phases 5 ns apart (98 points, each from reset): every search that ends in tracking has run all five trials, a full search follows the restart, and it chooses the same band |
+
+In `reference_slowdown` the 300 ps lead stands for gate delay between the reference domain and the sampling flop. The bench makes it by depositing each new Gray value on the monitor's count 300 ps before the reference edge, which the RTL then writes again at the edge. It is a bench stimulus only, with no switch in the logic. In `restart_sweep` the ring is scaled so that its best band counts 64, which makes that band the only right choice of a full search.
 
 The reset test (`benches/logic/reset_tb.sv`) holds reset, releases it off the clock grid, runs a search, a lock, a lost reference and a second reset, and counts every output bit that is X or Z at any edge of the three clocks from the first reference edge on.
 
