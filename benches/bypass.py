@@ -49,12 +49,13 @@ BYPASS_RING_OFF = cosim.FIVE | cosim.BYPASS
 RING_OFF = cosim.FIVE
 
 # Switch series
-# A write reaches its pin about 85 ns after it is issued, and a switch settles
-# within 30 ns of its pin, so writes every 60 ns leave each switch 20 ns
-# to itself. The first pin comes about 370 ns after the band override lands,
-# once the loop has pulled in.
+# A write reaches its pin about 105 ns after it is issued, and a switch settles
+# within 30 ns of its pin. The register transfer takes four pclk cycles from
+# one request to the next, so writes come every 80 ns: closer writes would
+# queue behind the acknowledge and merge. The first pin comes about 390 ns
+# after the band override lands, once the loop has pulled in.
 FIRST_SWITCH_NS = 450.0
-SPACING_NS = 60.0
+SPACING_NS = 80.0
 AFTER_SETTLE = 20e-9
 
 # Edge moves in ring periods
