@@ -10,7 +10,8 @@ module fb_counter #(
   input  logic                  up,
   input  logic                  down,
   output logic [EDGE_WIDTH-1:0] edges_gray,
-  output logic [PUMP_WIDTH-1:0] pumps_gray
+  output logic [PUMP_WIDTH-1:0] pumps_gray,
+  output logic                  pump_high
 );
 
   logic [EDGE_WIDTH-1:0] edges;
@@ -22,6 +23,7 @@ module fb_counter #(
 
   assign edges_next = edges + 1'b1;
   assign pumps_next = pumps + 1'b1;
+  assign pump_high  = up_high || down_high;
 
   // Count rising edges
   always_ff @(posedge fb_clk or negedge rst_n) begin
@@ -47,7 +49,7 @@ module fb_counter #(
     end else begin
       up_high   <= up;
       down_high <= down;
-      if (up_high || down_high) begin
+      if (pump_high) begin
         pumps      <= pumps_next;
         pumps_gray <= pumps_next ^ (pumps_next >> 1);
       end

@@ -68,6 +68,7 @@ module pll_control #(
   logic                   timeout;
   logic                   sequencer_hold;
   logic                   monitor_hold;
+  logic                   pump_high;
   logic                   ref_lost_ref;
   logic                   searching;
   logic [4:0]             code;
@@ -130,7 +131,8 @@ module pll_control #(
     .up        (up),
     .down      (down),
     .edges_gray(edges_gray),
-    .pumps_gray(pumps_gray)
+    .pumps_gray(pumps_gray),
+    .pump_high (pump_high)
   );
 
   gray_sync #(.WIDTH(COUNT_WIDTH)) edges_sync (
@@ -220,6 +222,7 @@ module pll_control #(
     .fb_clk   (fb_clk),
     .fb_rst_n (fb_rst_n),
     .arm      (locked),
+    .pump_high(pump_high),
     .hold     (monitor_hold),
     .ref_lost (ref_lost)
   );

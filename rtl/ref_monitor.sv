@@ -9,14 +9,15 @@
 // fb is never taken for a lost one.
 //
 // The decisions take a whole fb cycle after the sample, because half a cycle
-// does not close at the search's fastest fb. The pump is then held 2.5
-// reference periods after the last reference edge and the flag rises at 3.5.
+// does not close at the search's fastest fb, so the flag rises 3.5 reference
+// periods after the last reference edge.
 module ref_monitor (
   input  logic ref_clk,
   input  logic ref_rst_n,
   input  logic fb_clk,
   input  logic fb_rst_n,
   input  logic arm,
+  input  logic pump_high,
   output logic hold,
   output logic ref_lost
 );
@@ -29,6 +30,7 @@ module ref_monitor (
   logic       armed;
   logic       ref_seen;
   logic       missed;
+  logic       held;
 
   // Count reference edges
   assign ref_count_next = ref_count + 1'b1;
@@ -68,21 +70,28 @@ module ref_monitor (
   always_ff @(negedge fb_clk or negedge fb_rst_n) begin
     if (!fb_rst_n) begin
       missed   <= 1'b0;
-      hold     <= 1'b0;
+      held     <= 1'b0;
       ref_lost <= 1'b0;
     end else if (!armed) begin
       missed   <= 1'b0;
-      hold     <= 1'b0;
+      held     <= 1'b0;
       ref_lost <= 1'b0;
     end else if (ref_seen) begin
       // Keep the pump held once the flag is up, until the search restarts
       missed <= 1'b0;
-      hold   <= ref_lost;
+      held   <= ref_lost;
     end else begin
       missed <= 1'b1;
-      hold   <= 1'b1;
+      held   <= 1'b1;
       if (missed) ref_lost <= 1'b1;
     end
   end
+
+  // Hold the pump at the first unanswered divided edge
+  // A pump request still high at a falling edge of fb, in lock, means that
+  // a divided edge has gone half a period without a reference edge. The
+  // registered samples of up and down show it a cycle before the count can,
+  // which halves the pump's run after the reference stops.
+  assign hold = held || (armed && pump_high);
 
 endmodule

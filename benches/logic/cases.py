@@ -238,7 +238,7 @@ async def reference_loss(dut):
     flag_periods = (flag_ps - last_ps) / (REF_NS * 1000)
     dut._log.info(f"hold at {hold_periods:.2f} and ref_lost at {flag_periods:.2f} periods, "
                   f"vctrl moved {1e3 * (loop.plant.vctrl - vctrl):.1f} mV")
-    assert 2.0 < hold_periods < 3.0, f"hold at {hold_periods:.2f} periods, not a cycle after the first unanswered edge"
+    assert 1.0 < hold_periods < 2.0, f"hold at {hold_periods:.2f} periods, not at the first unanswered edge"
     assert 3.0 < flag_periods < FLAG_LIMIT_PERIODS, f"ref_lost at {flag_periods:.2f} periods"
     assert len(loop.changes("ref_lost", last_ps)) == 1, "ref_lost did not stay up"
     assert len(loop.changes("hold", last_ps)) == 1, "hold did not stay up"

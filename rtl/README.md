@@ -33,7 +33,7 @@
 | `ref_lost` | out | reference lost, straight from its fb-domain flop |
 | `locked`, `cal_fail` | out | lock declared, and calibration failed |
 
-Every output comes from a flop except `pready`, which is tied high, `hold`, which is the OR of the sequencer's flop and the monitor's flop, and `bypass`, which selects between the sequencer's flop and the CTRL register's flop (see "Band override, trim and bypass").
+Every output comes from a flop except `pready`, which is tied high, `hold`, which is the OR of the sequencer's flop, the monitor's flop and the monitor's pump-request gate, and `bypass`, which selects between the sequencer's flop and the CTRL register's flop (see "Band override, trim and bypass").
 
 ## Registers
 
@@ -65,7 +65,7 @@ The band search runs only while the sequencer is in its search state. A restart,
 
 The monitor is armed while `locked` is high. The reference domain counts its rising edges in two Gray bits, held in a flop, and one flop on the falling edge of fb samples them. Every decision is taken from that sample and its copy one fb cycle older, both registered, so no two flops ever read the reference's count at different instants. A Gray sample reads either the old or the new count, and two reference edges between samples read as a change, so a reference that runs faster or slower than fb is never mistaken for a lost one.
 
-A falling edge of fb whose sample shows no reference edge since the one before raises `hold`, and the next such edge raises `ref_lost`. The decision takes a whole fb cycle after its sample, because half a cycle does not close at the fastest fb of a search (see `flow/README.md`). In lock `hold` therefore rises about 2.5 reference periods after the last rising reference edge and `ref_lost` about 3.5 periods after it, within the four periods that the specification allows (2.59 and 3.69 periods around the behavioural loop in the `reference_loss` case). Both stay up until the reference domain, clocked again by the returned reference, sees `ref_lost`, starts a new search and disarms the monitor. STATUS keeps a synchronised copy of `ref_lost`.
+Two falling edges of fb in a row whose samples show no reference edge since the one before raise `ref_lost`. Each decision takes a whole fb cycle after its sample, because half a cycle does not close at the fastest fb of a search (see `flow/README.md`), so in lock `ref_lost` rises about 3.5 reference periods after the last rising reference edge, within the four periods that the specification allows. The pump is held sooner, at the first unanswered divided edge: while the monitor is armed, a pump request that the logic's registered samples of `up` and `down` show high at a falling edge of fb raises `hold` at once, about 1.5 periods after the last reference edge. In lock no request lasts half a period, so only a missing reference edge, or a phase error that the lock detector also counts as a loss of lock, does that. The first falling edge whose sample shows no reference edge keeps `hold` up from then on. Both stay up until the reference domain, clocked again by the returned reference, sees `ref_lost`, starts a new search and disarms the monitor. STATUS keeps a synchronised copy of `ref_lost`.
 
 ## Calibration failure
 
@@ -94,7 +94,7 @@ While `ref_lost` is high the reference domain is frozen, so `bypass` then follow
 | `retry` | a band that stops reaching gets one new search, then `cal_fail` |
 | `offset_sweep_N_K` | the slow ring scaled across one band step in 8 points, locking as in a cold start |
 | `ring_sweep_N_SCALE` | the typical ring scaled from 0.75 to 1.30 times in 0.5 % steps, in the slow corner's window (0.45 to 1.26 V), locking as in a cold start |
-| `reference_loss` | `hold` between 2 and 3 periods and `ref_lost` between 3 and 4 periods after the last edge, vctrl within 50 mV, a new search and lock on return |
+| `reference_loss` | `hold` between 1 and 2 periods and `ref_lost` between 3 and 4 periods after the last edge, vctrl within 50 mV, a new search and lock on return |
 | `frequency_jump` | a 15 % reference jump clears `locked` and starts a search |
 | `write_five`, `write_restart` | `locked` clears within 10 cycles, and the loop locks again |
 | `reset_mid_search` | reset values during reset, and lock after it |
