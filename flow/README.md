@@ -44,6 +44,8 @@ OpenSTA has no `-datapath_only` option, so each bound below is a `set_max_delay 
 
 Each bus is bounded by the shorter period of its two clocks. A path between two clocks that no exception names would be timed as a path of two related clocks, so it cannot be hidden.
 
+OpenSTA's `check_setup` lists `hold` and `bypass` as outputs with no output delay and the sample flops of `up` and `down` as unconstrained endpoints, because their only bounds are the max delays above. Those bounds are timed, and the paths are reported in the flow's path-delay group.
+
 ## Corners
 
 The flow repairs and times two corners at once, each with a 5 % derate (early 0.95, late 1.05) on cells and nets, which `constraint.sdc` sets. The slacks are taken after detailed routing, from parasitics extracted by OpenRCX.
@@ -85,19 +87,19 @@ The flow takes one thread under sign-off, because `nproc` follows the bench's sh
 
 ## Results
 
-The flow bench gave these figures in a run of `signoff sim signoff/pll.toml flow --corner tt` on the sources of commit d4c003c, from the routed sky130hd netlist with extracted parasitics.
+The flow bench gave these figures in a run of `signoff sim signoff/pll.toml flow --corner tt` on the sources of commit 03cac26, from the routed sky130hd netlist with extracted parasitics.
 
 | figure | value |
 |---|---|
-| `setup_slack_ns` | 0.1776 |
-| `hold_slack_ns` | 0.0707 |
+| `setup_slack_ns` | 0.1601 |
+| `hold_slack_ns` | 0.0691 |
 | `violations` | 0 |
-| `setup_slack_slow_ns` | 0.1776 |
-| `setup_slack_fast_ns` | 0.7492 |
-| `hold_slack_slow_ns` | 0.2079 |
-| `hold_slack_fast_ns` | 0.0707 |
-| `cells` | 1467 |
-| `cell_area_um2` | 16879 |
-| `flow_minutes` | 6.6 |
+| `setup_slack_slow_ns` | 0.1601 |
+| `setup_slack_fast_ns` | 0.7530 |
+| `hold_slack_slow_ns` | 0.2028 |
+| `hold_slack_fast_ns` | 0.0691 |
+| `cells` | 1497 |
+| `cell_area_um2` | 17066 |
+| `flow_minutes` | 7.2 |
 
 The worst setup path runs from the monitor's `ref_lost` flop to its output port, against 30 % of fb's 3.5 ns period, at the slow corner. The worst hold path runs from `up` to its sample flop at the fast corner, against the zero bound.
