@@ -65,7 +65,7 @@ The band search runs only while the sequencer is in its search state. A restart,
 
 The monitor is armed while `locked` is high. The reference domain counts its rising edges in two Gray bits, held in a flop, and one flop on the falling edge of fb samples them. Every decision is taken from that sample and its copy one fb cycle older, both registered, so no two flops ever read the reference's count at different instants. A Gray sample reads either the old or the new count, and two reference edges between samples read as a change, so a reference that runs faster or slower than fb is never mistaken for a lost one.
 
-Two falling edges of fb in a row whose samples show no reference edge since the one before raise `ref_lost`. Each decision takes a whole fb cycle after its sample, because half a cycle does not close at the fastest fb of a search (see `flow/README.md`), so in lock `ref_lost` rises about 3.5 reference periods after the last rising reference edge, within the four periods that the specification allows. The pump is held sooner, at the first unanswered divided edge: while the monitor is armed, a pump request that the logic's registered samples of `up` and `down` show high at a falling edge of fb raises `hold` at once, about 1.5 periods after the last reference edge. In lock no request lasts half a period, so only a missing reference edge, or a phase error that the lock detector also counts as a loss of lock, does that. The first falling edge whose sample shows no reference edge keeps `hold` up from then on. Both stay up until the reference domain, clocked again by the returned reference, sees `ref_lost`, starts a new search and disarms the monitor. STATUS keeps a synchronised copy of `ref_lost`.
+Two falling edges of fb in a row whose samples show no reference edge since the one before raise `ref_lost`. Each decision takes a whole fb cycle after its sample, because half a cycle does not close at the fastest fb of a search (see `flow/README.md`), so in lock `ref_lost` rises about 3.5 reference periods after the last rising reference edge, within the four periods that the specification allows (3.60 around the behavioural loop in the `reference_loss` case). The pump is held sooner, at the first unanswered divided edge. While the monitor is armed, a pump request that the logic's registered samples of `up` and `down` show high at a falling edge of fb raises `hold` at once, about 1.5 periods after the last reference edge (1.50 in the same case). In lock no request lasts half a period, so only a missing reference edge, or a phase error that the lock detector also counts as a loss of lock, does that. The first falling edge whose sample shows no reference edge keeps `hold` up from then on. Both stay up until the reference domain, clocked again by the returned reference, sees `ref_lost`, starts a new search and disarms the monitor. STATUS keeps a synchronised copy of `ref_lost`.
 
 ## Calibration failure
 
