@@ -85,7 +85,11 @@ FLAG_WAIT = 3.75 * T_REF
 STOPPED_PERIODS = 14
 
 # Gaps before the later writes
-RETURN_WAIT_NS = 20.0
+# After the reference returns, bypass follows the register until ref_lost has
+# fallen and the write made during the stop is acknowledged, about 100 ns. The
+# probe has no fb, so it never raises ref_lost and times the later pins as if
+# they came through the sequencer, so the next write waits until then.
+RETURN_WAIT_NS = 140.0
 RING_OFF_WAIT_NS = 80.0
 DISABLED_WAIT_NS = 60.0
 
