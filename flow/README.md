@@ -33,7 +33,7 @@ OpenSTA has no `-datapath_only` option, so each bound below is a `set_max_delay 
 | exception | paths | reason |
 |---|---|---|
 | `set_false_path -to` | the first flop (`meta`) of every bit synchroniser and reset synchroniser | the flop may go metastable and the second flop resolves it |
-| max delay 1.0 ns | `up`, `down` to their sample flops on the falling edge of fb (`counter.up_high`, `counter.down_high`) | the first flops of a synchroniser; the bound keeps the sample at the edge that the lock test means |
+| max delay 1.0 ns | `up`, `down` to their sample flops on the falling edge of fb (`counter.up_high`, `counter.down_high`) | they are the first flops of a synchroniser, and the bound keeps the sample at the edge that the lock test means |
 | max delay 3.5 ns | the Gray counts of divided edges and pump requests into `edges_sync` and `pumps_sync` (fb to ref) | a Gray count changes one bit an edge, and the bound keeps the skew between its bits under one fb edge |
 | max delay 3.5 ns | the reference's Gray count into the monitor's sampling flop (ref to fb) | as above |
 | max delay 10 ns | the sent copy of CTRL, BAND and LOCK into `config_transfer.q` (pclk to ref) | the copy holds still from request to acknowledge, and the bound keeps the capture well inside that |
@@ -67,7 +67,7 @@ signoff sim signoff/pll.toml flow --corner tt --out build/flow-try
 
 `make flow` does the same. The bench puts every output of the flow under its own run folder (`SIGNOFF_DIR`). Run by hand (`.venv/bin/python flow/run.py`), the flow works in `build/flow`. Each run empties the flow's folders first. Progress is printed on stderr and the figures on stdout.
 
-The flow takes one thread under sign-off, because `nproc` follows the bench's share of cores, and about 6 minutes. By hand it takes a quarter of the cores.
+The flow takes one thread under sign-off, because `nproc` follows the bench's share of cores, and about 7 minutes. By hand it takes a quarter of the cores.
 
 ## Figures
 
