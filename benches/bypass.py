@@ -49,12 +49,13 @@ BYPASS_RING_OFF = cosim.FIVE | cosim.BYPASS
 RING_OFF = cosim.FIVE
 
 # Switch series
-# A write reaches its pin about 85 ns after it is issued, and a switch settles
-# within 30 ns of its pin, so writes every 60 ns leave each switch 20 ns
-# to itself. The first pin comes about 370 ns after the band override lands,
-# once the loop has pulled in.
+# A write reaches its pin about 105 ns after it is issued, and a switch settles
+# within 30 ns of its pin. The register transfer takes four pclk cycles from
+# one request to the next, so writes come every 80 ns: closer writes would
+# queue behind the acknowledge and merge. The first pin comes about 390 ns
+# after the band override lands, once the loop has pulled in.
 FIRST_SWITCH_NS = 450.0
-SPACING_NS = 60.0
+SPACING_NS = 80.0
 AFTER_SETTLE = 20e-9
 
 # Edge moves in ring periods
@@ -77,14 +78,18 @@ SKEW_WIDTHS = {"tt": (1.1, 1.45), "ss": (0.7, 1.3), "ff": (1.35, 1.85)}
 SKEW_LEAD = 8e-9
 
 # Stopped reference, in reference periods
-# The flag rises 2.5 periods after the last edge. The stop lasts long enough for
+# The flag rises 3.5 periods after the last edge. The stop lasts long enough for
 # a write that reached the mux through the register clock alone.
 STOP_AFTER_SWITCH = 5
-FLAG_WAIT = 2.75 * T_REF
+FLAG_WAIT = 3.75 * T_REF
 STOPPED_PERIODS = 14
 
 # Gaps before the later writes
-RETURN_WAIT_NS = 20.0
+# After the reference returns, bypass follows the register until ref_lost has
+# fallen and the write made during the stop is acknowledged, about 100 ns. The
+# probe has no fb, so it never raises ref_lost and times the later pins as if
+# they came through the sequencer, so the next write waits until then.
+RETURN_WAIT_NS = 140.0
 RING_OFF_WAIT_NS = 80.0
 DISABLED_WAIT_NS = 60.0
 
