@@ -302,3 +302,58 @@ ring was rerun with its filtered floor across process, temperature and supply.
        0.156 % against the short bench's 0.296 % there (``make floor-long``).
        The vco bench and the model's ring runs start the floor from its own
        operating point, where the loop runs it.
+   * - RB-5
+     - Each write flipped a toggle that the reference domain copied without
+       an acknowledge, so two writes before the reference ran or while it was
+       lost restored the toggle and both were lost, and the bypass pin moved
+       to the sequencer's copy about four reference cycles late.
+     - high
+     - CTRL, BAND and LOCK cross as one copy by request and acknowledge, and a
+       new copy carrying the latest values goes only once the last is
+       acknowledged. The bypass pin follows the register from ref_lost until
+       ref_lost has fallen and nothing is in flight. A write now reaches the
+       pins about 75 ns after its access phase.
+     - Logic bench cases ``writes_before_reference``,
+       ``writes_while_reference_lost`` and ``bypass_write_before_return``
+       (row ``logic_bench``). On the logic before the fix the first two
+       failed, and the third glitched at the writes 20 and 40 ns after the
+       reference's return; its five writes before the return did not glitch
+       in this bench. The bypass bench at every corner (row
+       ``bypass_pulse``).
+   * - RB-6
+     - The monitor sampled the reference toggle in four flops, so with the
+       compare path's input 300 ps behind the sampling flop's, a 15 %
+       reference slowdown while armed raised ref_lost with the reference
+       present.
+     - high
+     - The reference domain counts its edges in two Gray bits, one fb flop
+       samples them on the falling edge of fb, and every decision is taken
+       from that sample and its copy a cycle older. The pump is held at the
+       first falling edge of fb at which the registered pump samples show a
+       request, which keeps the hold at once. The flag now comes about one fb
+       cycle later than before.
+     - Logic bench case ``reference_slowdown`` at six starting phases with the
+       300 ps lead made by the bench (row ``logic_bench``), and the refloss
+       bench at every corner (rows ``reference_loss`` and ``holdover``).
+   * - RB-7
+     - A restart in the middle of a search left the old search counting, so a
+       restart written at 4450 or 4460 ns ended in tracking on the stale code.
+     - medium
+     - The band search runs only while the sequencer is in the search state
+       and aborts when it leaves it, and only the search that was started can
+       end it.
+     - Logic bench case ``restart_sweep``: 98 restarts from 450 ns before to
+       30 ns after the end of a search in 10 ns steps at two pclk phases (row
+       ``logic_bench``). On the logic before the fix 2 of the 98 ended on the
+       wrong band.
+   * - RB-8
+     - All three clocks were asynchronous groups and fb was timed at 10 ns,
+       while the search drives fb to about 280 MHz at N = 8.
+     - medium
+     - fb is timed at 3.5 ns (the ring's top of 2.23 GHz at ff over 8), up and
+       down have a 1 ns bound to their own sample flops, each bus crossing is
+       bounded by the shorter of its clock periods, and false paths go only
+       into synchronisers' first flops.
+     - The flow rows ``flow_setup``, ``flow_hold`` and ``flow_violations``.
+       The first attempts missed setup by 0.74 and 0.48 ns
+       (doc/failures.md).

@@ -114,6 +114,14 @@ Each note gives what broke, its cause and the fix. The figures in these notes co
 
 **Icarus rejected an enum in a conditional expression.** Fix: an if/else.
 
+**The monitor decided half a cycle after its sample.** With fb timed at 3.5 ns, the first flow run on the new monitor missed setup by 0.74 ns at the slow corner (`signoff sim signoff/pll.toml flow`, run `build/flow-try1`), because the flop's clock-to-output alone is 0.87 ns there. An OR of up and down in front of one sample flop also missed its 1 ns bound by 0.10 ns. Fix: the monitor decides on the falling edge of fb, a whole cycle after its sample, and up and down have a sample flop each, with the OR after them.
+
+**The arm synchroniser ran on the wrong edge.** It synchronised on the rising edge of fb and fed decisions taken on the falling edge, and the flow stopped at clock-tree synthesis with -0.48 ns (run `build/flow-try2`). Fix: a synchroniser on the falling edge of fb.
+
+**The hold came a cycle late once the decisions moved to a whole cycle.** The refloss bench at tt (schematic with the extracted divider, logic co-simulated) held the pump 2.56 periods after the last reference edge, vctrl moved by -38.5 mV and the holdover drift rose to 0.97 %. Fix: the pump is held at the first falling edge of fb at which the registered up and down samples show a request. The same bench then gave 0.012 % (run `build/refloss-final`).
+
+**Bypass writes queued behind the register transfer.** The bypass bench wrote every 60 ns, inside the transfer's 80 ns round trip, so each write landed 20 ns later than the one before and moved the reference edge that launched a switch. Fix: the bench writes every 80 ns, and after the stopped reference it waits until bypass has returned to the sequencer.
+
 ## Model and noise estimate
 
 **A fixed 1 uA nudge moved the filtered bias nets by volts.** The ring's sensitivity to its bias nets is found by nudging each net, and the 10 Mohm filter made a fixed current far too large. Fix: each nudge is given in volts and converted through the net's DC resistance.
