@@ -144,6 +144,34 @@ def test_white_noise_adds_over_nodes():
     assert three[0] == pytest.approx(3 * one[0])
 
 
+def test_folded_level_of_a_flat_spectrum_is_the_cycle_mean():
+    print("folded_level: flat PSD gives the cycle mean of ISF squared times the PSD")
+    x = 2 * math.pi * np.arange(30) / 30
+    isf = np.array([1e13 * np.cos(x), 1e13 * (0.3 + np.sin(2 * x))])
+    psd = np.full((2, 30), 1e-24)
+    level = noise.folded_level(isf, psd, np.full((15, 2, 30), 1e-24))
+    assert level == pytest.approx(float(np.sum(np.mean(isf ** 2 * psd, axis=1))), rel=1e-12)
+
+
+def test_folded_level_reads_each_harmonic_at_its_frequency():
+    # An ISF of cos x folds only the noise at f0, with half its square's peak
+    x = 2 * math.pi * np.arange(30) / 30
+    isf = 1e13 * np.cos(x)[None, :]
+    at_f0 = np.zeros((15, 1, 30))
+    at_f0[0] = 1e-24
+    assert noise.folded_level(isf, np.zeros((1, 30)), at_f0) == pytest.approx(0.5e26 * 1e-24)
+    at_2f0 = np.zeros((15, 1, 30))
+    at_2f0[1] = 1e-24
+    assert noise.folded_level(isf, np.full((1, 30), 1e-24), at_2f0) < 1e-12 * 0.5e26 * 1e-24
+
+
+def test_folded_level_garbled_fails():
+    with pytest.raises(ValueError, match="harmonics"):
+        noise.folded_level(np.ones((1, 30)), np.ones((1, 30)), np.ones((14, 1, 30)))
+    with pytest.raises(ValueError, match="harmonic PSD"):
+        noise.folded_level(np.ones((1, 30)), np.ones((1, 30)), np.full((15, 1, 30), -1.0))
+
+
 def test_flicker_of_opposite_devices_adds_in_power():
     print("flicker_phase_noise: pull-up and pull-down on an ISF of both signs")
     points = 40

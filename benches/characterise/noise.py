@@ -49,6 +49,7 @@ LINEARITY_LIMIT = 0.1
 FROZEN_POINTS = 30
 FLICKER_FIT = (1e3, 1e6)
 WHITE_AT = 1e7
+HARMONICS = FROZEN_POINTS // 2
 
 # pump
 PUMP_CYCLES = 5
@@ -361,6 +362,37 @@ def flicker_phase_noise(isf_values, flicker_psd, offsets):
     return np.sum(gain ** 2, axis=1) / (2 * math.pi * offsets) ** 2
 
 
+def folded_level(isf_values, white_low, white_harmonics):
+    """Diffusion level (rad^2/s, one-sided) of white noise folded from every harmonic.
+
+    isf_values holds one row a node and one column a point spread evenly over
+    the cycle (rad/C). white_low holds the PSD near the offsets (A^2/Hz), and
+    white_harmonics[n - 1] the PSD at n times the ring frequency, for n = 1 to
+    half the points. Each point's noise is read where it folds: harmonic n of
+    the effective ISF, ISF times the root of the PSD at n f0, carries that
+    PSD to the offsets. With a flat PSD the sum is the cycle mean of ISF
+    squared times the PSD.
+    """
+    isf_values, white_low = _node_table(isf_values, white_low)
+    white_harmonics = np.asarray(white_harmonics, dtype=float)
+    points = isf_values.shape[1]
+    if white_harmonics.shape != (points // 2,) + isf_values.shape:
+        raise ValueError(f"need the PSD at {points // 2} harmonics for each node and point, "
+                         f"got shape {white_harmonics.shape}")
+    if not np.all(np.isfinite(white_harmonics)) or np.any(white_harmonics < 0):
+        raise ValueError("harmonic PSD holds a missing or negative value")
+
+    # Take each harmonic's DFT bin, counting the conjugate bin above it as well
+    phases = np.exp(-2j * math.pi * np.arange(points) / points)
+    level = 0.0
+    for harmonic in range(points // 2 + 1):
+        psd = white_low if harmonic == 0 else white_harmonics[harmonic - 1]
+        coefficient = np.mean(isf_values * np.sqrt(psd) * phases ** harmonic, axis=1)
+        weight = 1 if harmonic in (0, points / 2) else 2
+        level += weight * float(np.sum(np.abs(coefficient) ** 2))
+    return level
+
+
 def _node_table(isf_values, psd):
     isf_values = np.atleast_2d(np.asarray(isf_values, dtype=float))
     psd = np.atleast_2d(np.asarray(psd, dtype=float))
@@ -659,13 +691,15 @@ def kick_deck(context, period, kick_times, charges):
     return "\n".join(lines)
 
 
-def frozen_deck(context, points, sensitivity):
+def frozen_deck(context, points, sensitivity, f0):
     """The ring held at points of its cycle, with .noise of the current into each ring node.
 
     Each ring node is held by a voltage fixture at its value at that point,
     which opens the ring. The fixture's current, read through a unit CCVS,
     is the Norton noise current that the node's devices deliver, the same
-    quantity that a charge kick measures the ISF against.
+    quantity that a charge kick measures the ISF against. A second sweep
+    reads it at every harmonic of the ring up to half the points, where
+    white noise folds to the offsets.
     """
     lines = _header("Noise bench, frozen cycle", *context.includes)
     lines += ring_circuit(context.code, context.vlock, context.cells)
@@ -688,6 +722,10 @@ def frozen_deck(context, points, sensitivity):
         for index in range(len(nodes)):
             lines += [f"noise v(sense{index}) vvctrl dec 1 {FLICKER_FIT[0]:g} {WHITE_AT:g} 1",
                       "setplot noise1", f"write frozen{point}_{index}.raw", "setplot const",
+                      "destroy all",
+                      f"noise v(sense{index}) vvctrl lin {HARMONICS} {f0:.6e} "
+                      f"{HARMONICS * f0:.6e} 1",
+                      "setplot noise1", f"write harmonics{point}_{index}.raw", "setplot const",
                       "destroy all"]
     lines += [f"alter vhold{index} dc = {points[0][index]:.6f}" for index in range(len(nodes))]
     lines += [f"noise v(frequency) vvctrl dec 10 {GRID[0]:g} {GRID[-1]:g} 1",
@@ -871,13 +909,22 @@ def measure_ring(context, simulator, log):
         lags.append(2 * math.pi * ((after - first) / period % 1.0))
     x = 2 * math.pi * np.arange(FROZEN_POINTS) / FROZEN_POINTS
     isf_values = np.array([isf(x - lag) for lag in lags])
-    return sensitivity, points, isf_values
+    return sensitivity, points, isf_values, 1 / period
 
 
-def frozen_noise(context, simulator, points, sensitivity, isf_values):
+def harmonic_reading(vectors, f0):
+    """Frequencies of a harmonic sweep, checked against n f0 for n = 1 to HARMONICS."""
+    frequencies = vectors["frequency"]
+    expected = f0 * np.arange(1, HARMONICS + 1)
+    if frequencies.shape != expected.shape or not np.allclose(frequencies, expected, rtol=1e-4):
+        raise RuntimeError(f"harmonic sweep is not at n f0 for n = 1 to {HARMONICS}")
+    return frequencies
+
+
+def frozen_noise(context, simulator, points, sensitivity, isf_values, f0, log=print):
     """Ring noise from the frozen cycle, and the bias path through the nets' df/dv."""
     paths, nodes = context.paths, context.paths.nodes
-    log_text = simulator.run("frozen", frozen_deck(context, points, sensitivity))
+    log_text = simulator.run("frozen", frozen_deck(context, points, sensitivity, f0))
 
     # Leave out the bench's own buffers and fixtures
     starving = {device.name for device, _ in paths.starving}
@@ -898,6 +945,7 @@ def frozen_noise(context, simulator, points, sensitivity, isf_values):
 
     # Collect flicker and white PSD of the ring's own devices at every point
     white = np.zeros((len(nodes), FROZEN_POINTS))
+    harmonics = np.zeros((HARMONICS, len(nodes), FROZEN_POINTS))
     flicker_tables = {}
     starving_psd = {device.name: [] for device, _ in paths.starving}
     frequencies = None
@@ -910,6 +958,11 @@ def frozen_noise(context, simulator, points, sensitivity, isf_values):
             for path, values in other.items():
                 if group(path) == "ring":
                     white[index, point] += values[at]
+            folded = read_raw(simulator.folder / f"harmonics{point}_{index}.raw")
+            harmonic_reading(folded, f0)
+            for path, values in device_noise(folded)[1].items():
+                if group(path) == "ring":
+                    harmonics[:, index, point] += values
             for path, values in flicker.items():
                 if group(path) == "ring":
                     table = flicker_tables.setdefault(
@@ -922,7 +975,12 @@ def frozen_noise(context, simulator, points, sensitivity, isf_values):
                     starving_psd[device.name].append(
                         (point, flicker.get(path, zero), other.get(path, zero)[at]))
 
-    thermal = thermal_phase_noise(isf_values, white, GRID)
+    # Fold the white noise from every harmonic instead of reading it near the offsets
+    level = folded_level(isf_values, white, harmonics)
+    flat = float(np.sum(np.mean(isf_values ** 2 * white, axis=1)))
+    log(f"noise: ring thermal folded from {HARMONICS} harmonics of {f0 / 1e9:.4f} GHz is "
+        f"{level / flat:.3f} times its level read at {WHITE_AT / 1e6:g} MHz")
+    thermal = level / (2 * math.pi * GRID) ** 2
 
     # Extend each device's flicker on the grid by its own power law
     stack = []
@@ -1090,8 +1148,8 @@ def measure(header, netlist, folder, corner, vdd, lock_band, vlock, log=None):
         f"{len(paths.current_path)} devices set its current")
     simulator = Simulator(folder, log)
 
-    sensitivity, points, isf_values = measure_ring(context, simulator, log)
-    psd = frozen_noise(context, simulator, points, sensitivity, isf_values)
+    sensitivity, points, isf_values, f0 = measure_ring(context, simulator, log)
+    psd = frozen_noise(context, simulator, points, sensitivity, isf_values, f0, log)
     pump, filter_psd = measure_pump(context, simulator, cells["charge_pump"], cells["pfd"],
                                     cells["loop_filter"], log)
     at = int(np.argmin(np.abs(GRID - 1e6)))
