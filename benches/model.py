@@ -17,7 +17,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model import loop  # noqa: E402
 from model.parameters import CornerParameters, F_REF, read_trim_table  # noqa: E402
 import environment  # noqa: E402
-from characterise import divider, filter as loop_filter, pfd, pump, ring  # noqa: E402
+from characterise import divider, filter as loop_filter, pfd, preset, pump, ring  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 TRIM_TABLE = ROOT / "rtl" / "pump_trim.svh"
@@ -104,19 +104,50 @@ def lock_time(params_path, ratio):
 
 def characterise(header, netlist, folder, corner, vdd, figures, ratios=RATIOS):
     blocks = {}
-    blocks["ring"] = figures.step("ring", lambda: ring.measure(
-        header, netlist, folder / "ring", corner, vdd, ratios, F_REF, log))
-    blocks["pump"] = figures.step("pump", lambda: pump.measure(
+    timed = {}
+
+    def step(name, action):
+        started = cpu_seconds()
+        result = figures.step(name, action)
+        timed[name] = cpu_seconds() - started
+        return result
+
+    # Take the window from the pump before the ring is measured inside it
+    blocks["pump"] = step("pump", lambda: pump.measure(
         header, netlist, folder / "pump", corner, vdd, log))
+    window = blocks["pump"]["window_v"] if blocks["pump"] else None
+    blocks["ring"] = step("ring", lambda: ring.measure(
+        header, netlist, folder / "ring", corner, vdd, ratios, F_REF, window, log))
     searched = blocks["ring"]["searched"][OUTPUT_RATIO] if blocks["ring"] else 0
-    blocks["filter"] = figures.step("filter", lambda: loop_filter.measure(
+    blocks["filter"] = step("filter", lambda: loop_filter.measure(
         header, netlist, folder / "filter", corner, vdd, searched, log))
-    blocks["pfd"] = figures.step("pfd", lambda: pfd.measure(
+    blocks["pfd"] = step("pfd", lambda: pfd.measure(
         header, netlist, folder / "pfd", corner, vdd, log))
-    blocks["divider"] = figures.step("divider", lambda: divider.measure(
+    blocks["divider"] = step("divider", lambda: divider.measure(
         header, netlist, folder / "divider", corner, vdd, log))
+    blocks["preset"] = step("preset", lambda: preset.measure(
+        header, netlist, folder / "preset", corner, vdd, window, log))
     blocks["trim_table"] = figures.step("trim table", lambda: read_trim_table(TRIM_TABLE))
+    blocks["timed"] = timed
     return blocks
+
+
+def lock_voltages(params, ratios):
+    return sorted({vlock for ratio in ratios for _, vlock in loop.lockable_bands(params, ratio)}
+                  | {params.vdd / 2})
+
+
+def pump_table(sweep, at_lock):
+    """The sweep's points with the lock voltages' own points put in their place."""
+    rows = {round(v, 6): (up, down) for v, up, down in
+            zip(sweep["sweep_v"], sweep["sweep_up_a"], sweep["sweep_down_a"])}
+    for v, up, down in zip(at_lock["vctrl_v"], at_lock["up_a"], at_lock["down_a"]):
+        for key in [key for key in rows if abs(key - v) < 1e-6]:
+            del rows[key]
+        rows[round(v, 6)] = (up, down)
+    voltages = sorted(rows)
+    return {"vctrl_v": voltages, "up_a": [rows[v][0] for v in voltages],
+            "down_a": [rows[v][1] for v in voltages]}
 
 
 def parameters(blocks, corner, vdd, temp):
@@ -130,17 +161,32 @@ def parameters(blocks, corner, vdd, temp):
         r_ohm=blocks["filter"]["r_ohm"], c1_f=blocks["filter"]["c1_f"],
         c2_f=blocks["filter"]["c2_f"], pfd_reset_s=blocks["pfd"]["pfd_reset_s"],
         divider_delay_s=blocks["divider"]["divider_delay_s"], trim_table=blocks["trim_table"],
-        f_ref=F_REF,
+        f_ref=F_REF, pump=pump_table(blocks["pump"], {"vctrl_v": [], "up_a": [], "down_a": []}),
+        preset_tau_s=blocks["preset"]["preset_tau_s"],
         sources={
             "ring": "ring/ring*.spice, transients of bias, vco, phase_splitter and clock_mux",
+            "window_v": "pump/pump.spice, every pump current within "
+                        f"{100 * pump.WINDOW_TOLERANCE:g} % of its mid-rail value",
             "icp_a": "pump/pump.spice, operating points of bias and charge_pump at vctrl = vdd/2",
+            "pump": "pump/pump.spice, DC sweep of vctrl, and pump/pump_lock.spice, operating "
+                    "points at every lockable band's lock voltage",
             "r_ohm": FILTER_RUN, "c1_f": FILTER_RUN, "c2_f": FILTER_RUN,
             "pfd_reset_s": "pfd/pfd.spice, transient of pfd into charge_pump",
             "divider_delay_s": "divider/divider.spice, transient of phase_splitter, "
                                "steering_divider and divider45 at 1 GHz",
+            "preset_tau_s": "preset/preset.spice, transient of bias, charge_pump, loop_filter "
+                            "and vco from each end of the window",
             "trim_table": "rtl/pump_trim.svh",
             "noise": "noise/, the noise characterisation at the band searched for 1.0 GHz",
         })
+
+
+def pump_at_lock(params, blocks, header, netlist, folder, corner, vdd, ratios):
+    """Pump currents at every lockable band's lock voltage, merged into the parameters."""
+    at_lock = pump.measure_at(header, netlist, folder / "pump", corner, vdd,
+                              lock_voltages(params, ratios), log)
+    params.pump = pump_table(blocks["pump"], at_lock)
+    return at_lock
 
 
 def print_blocks(blocks, params, figures, ratios=RATIOS):
@@ -162,13 +208,23 @@ def print_blocks(blocks, params, figures, ratios=RATIOS):
     if blocks["ring"]:
         figures.print("ring_points", blocks["ring"]["simulated_points"])
         figures.print("ring_fit_error_pct", 100 * blocks["ring"]["fit_error"])
+    if blocks["pump"]:
+        figures.print("window_low_v", blocks["pump"]["window_v"][0])
+        figures.print("window_high_v", blocks["pump"]["window_v"][1])
+    if blocks["preset"]:
+        figures.print("preset_tau_ns", blocks["preset"]["preset_tau_s"] * 1e9)
+    for name, seconds in blocks["timed"].items():
+        figures.print(f"cpu_{name}_s", seconds)
     if params is None:
         return
     for ratio in ratios:
         band, vlock = loop.searched_lock(params, ratio)
+        up, down = loop.pump_directions(params, band, vlock)
         figures.print(f"band_n{ratio}", band)
         figures.print(f"vlock_n{ratio}_v", vlock)
         figures.print(f"kvco_n{ratio}_mhz_per_v", loop.ring_gain(params, band, vlock) / 1e6)
+        figures.print(f"icp_up_n{ratio}_ua", up * 1e6)
+        figures.print(f"icp_down_n{ratio}_ua", down * 1e6)
         bands = loop.lockable_bands(params, ratio)
         figures.print(f"lockable_bands_n{ratio}", len(bands))
         log(f"model: N = {ratio} can lock in bands {[code for code, _ in bands]}")
@@ -182,6 +238,8 @@ def run_margin(params, figures):
         figures.print("phase_margin_deg", worst["phase_margin_deg"])
         figures.print("phase_margin_band", worst["band"])
         figures.print("phase_margin_ratio", worst["ratio"])
+        figures.print("phase_margin_vlock_v", worst["vlock_v"])
+        figures.print("phase_margin_down", int(worst["direction"] == "down"))
         figures.print("bandwidth_mhz", worst["bandwidth_mhz"])
 
 
@@ -193,7 +251,9 @@ def run_noise_and_lock(params, params_path, header, netlist, folder, corner, vdd
         band, vlock = loop.searched_lock(params, OUTPUT_RATIO)
         return noise_bench.measure(header, netlist, folder / "noise", corner, vdd, band, vlock, log)
 
+    started = cpu_seconds()
     noise = figures.step("noise", noise_step)
+    figures.print("cpu_noise_s", cpu_seconds() - started)
     if noise:
         params.noise = noise
         params.to_json(params_path)
@@ -240,6 +300,12 @@ def main():
     blocks = characterise(header, netlist, folder, corner, vdd, figures, ratios)
     params_path = folder / "params.json"
     params = figures.step("parameters", lambda: parameters(blocks, corner, vdd, temp))
+    if params:
+        started_lock = cpu_seconds()
+        if figures.step("pump at lock", lambda: pump_at_lock(
+                params, blocks, header, netlist, folder, corner, vdd, ratios)) is None:
+            params = None
+        blocks["timed"]["pump_at_lock"] = cpu_seconds() - started_lock
     if params:
         params.to_json(params_path)
     figures.step("block figures", lambda: print_blocks(blocks, params, figures, ratios))

@@ -15,6 +15,14 @@ from model.parameters import CornerParameters  # noqa: E402
 
 STYLES = {"vco": "-", "pump": "--", "vctrl_voltage": "-.", "filter_resistor": ":"}
 
+# The ring's own devices against the bias and mirrors that set its current
+PATHS = {
+    "ring_thermal": "ring", "ring_flicker": "ring", "ring_headers_footers": "ring",
+    "bias_generator": "bias", "ring_mirrors": "bias",
+}
+PATH_NAMES = {"ring": "ring's own devices", "bias": "bias and mirror path"}
+PATH_COLOURS = {"ring": "tab:blue", "bias": "tab:orange"}
+
 
 def params_path(run):
     """params.json in a run folder, or the file itself."""
@@ -46,12 +54,26 @@ def main(argv=None):
     jitter = noise.jitter(params, band, loop.OUTPUT_RATIO, vlock)
     print(f"plot_noise: band {band} at {vlock:.3f} V, {jitter['total_ps']:.2f} ps rms")
 
-    # Draw each source and the total
-    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    # Draw each source, coloured by the path it takes into the ring
+    figure, axes = plt.subplots(figsize=(6.5, 4.5), dpi=100)
+    shades = {"ring": iter(["#1f77b4", "#4a98c9", "#7fb5da"]),
+              "bias": iter(["#ff7f0e", "#ffa54f", "#ffc78f"])}
+    others = iter(["tab:green", "tab:red", "tab:purple", "tab:brown", "tab:pink", "tab:olive"])
     for name, level in levels.items():
         kind = sources[name][0]
-        axes.semilogx(grid, level, STYLES[kind], linewidth=1.0,
+        path = PATHS.get(name)
+        colour = next(shades[path], PATH_COLOURS[path]) if path else next(others, "tab:gray")
+        axes.semilogx(grid, level, STYLES[kind], color=colour, linewidth=1.0,
                       label=f"{name} ({jitter[name]:.2f} ps)")
+
+    # Draw the sum of each path
+    for path, title in PATH_NAMES.items():
+        members = [name for name in levels if PATHS.get(name) == path]
+        if members:
+            rss = float(np.sqrt(sum(jitter[name] ** 2 for name in members)))
+            axes.semilogx(grid, noise.total(levels[name] for name in members),
+                          color=PATH_COLOURS[path], linewidth=2.2, alpha=0.6,
+                          label=f"{title}, sum ({rss:.2f} ps)")
     axes.semilogx(grid, noise.total(levels.values()), color="black", linewidth=1.6,
                   label=f"total ({jitter['total_ps']:.2f} ps)")
     axes.axvspan(1e4, 4e7, color="tab:gray", alpha=0.08)
@@ -61,7 +83,7 @@ def main(argv=None):
     axes.set_xlabel("offset from 1.0 GHz (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.grid(alpha=0.3, which="both")
-    axes.legend(fontsize=7, loc="lower left", title="rms jitter, 10 kHz to 40 MHz",
+    axes.legend(fontsize=6.5, loc="lower left", title="rms jitter, 10 kHz to 40 MHz",
                 title_fontsize=7)
     axes.set_title(f"Model run {run}, corner {params.corner}, band {band} at {vlock:.3f} V\n"
                    "estimate from simulated sensitivities and device noise", fontsize=9)

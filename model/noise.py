@@ -64,13 +64,18 @@ def _resample(grid, psd, frequency, name):
 # Transfers to the output phase
 
 def transfers(params, band, ratio, vlock_v, frequency_hz):
-    """|H|^2 from each kind of source to the output phase, closed loop."""
+    """|H|^2 from each kind of source to the output phase, closed loop.
+
+    Each source reaches the ring's phase through its own continuous path,
+    and the loop takes it out through the rejection of the discrete loop
+    gain, the loop that the compare bench holds to the transistors.
+    """
     frequency = np.asarray(frequency_hz, dtype=float)
     s = 2j * np.pi * frequency
     kvco = loop.ring_gain(params, band, vlock_v)
     r, c1, c2 = params.r_ohm, params.c1_f, params.c2_f
 
-    rejection = 1 / (1 + loop.open_loop(params, band, ratio, vlock_v, frequency))
+    rejection = loop.rejection(params, band, ratio, vlock_v, frequency)
     ring = 2 * np.pi * kvco / s
     divider = c1 / (c1 + c2 + s * r * c1 * c2)
 

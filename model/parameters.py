@@ -88,6 +88,8 @@ class CornerParameters:
     f_ref: float = F_REF
     sources: dict = field(default_factory=dict)   # name of each run behind a figure
     noise: dict = field(default_factory=dict)     # noise sources, see model.noise
+    pump: dict = field(default_factory=dict)      # vctrl_v, and up_a and down_a at each trim code
+    preset_tau_s: float = None                    # vctrl's approach to vmid under preset
 
     def __post_init__(self):
         if isinstance(self.ring, (list, tuple)):
@@ -108,10 +110,44 @@ class CornerParameters:
             value = getattr(self, name)
             if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
                 raise ValueError(f"{name} must be a positive number, got {value!r}")
+        if self.preset_tau_s is not None and not (
+                isinstance(self.preset_tau_s, (int, float)) and math.isfinite(self.preset_tau_s)
+                and self.preset_tau_s > 0):
+            raise ValueError(f"preset_tau_s must be a positive number, got {self.preset_tau_s!r}")
+        if self.pump:
+            self._pump_table()
 
     def icp(self, band):
-        """Pump current at the trim code that the logic's table gives this band."""
+        """Pump current at mid-rail at the trim code that the logic's table gives this band."""
         return self.icp_a[self.trim_table[band]]
+
+    def _pump_table(self):
+        try:
+            voltages = np.asarray(self.pump["vctrl_v"], dtype=float)
+            up = np.asarray(self.pump["up_a"], dtype=float)
+            down = np.asarray(self.pump["down_a"], dtype=float)
+        except (KeyError, TypeError, ValueError):
+            raise ValueError("pump table needs vctrl_v, up_a and down_a as numbers") from None
+        if voltages.ndim != 1 or voltages.size < 2 or np.any(np.diff(voltages) <= 0):
+            raise ValueError("pump table voltages must rise, two or more of them")
+        for name, table in (("up_a", up), ("down_a", down)):
+            if table.shape != (voltages.size, len(self.icp_a)) or not np.all(np.isfinite(table)) \
+                    or np.any(table <= 0):
+                raise ValueError(f"pump {name} must hold a positive current for each voltage "
+                                 f"and trim code")
+        return voltages, up, down
+
+    def pump_currents(self, band, vctrl):
+        """Up and down pump currents of the band's trim code at vctrl, linear between points."""
+        if not self.pump:
+            raise ValueError(f"{self.corner}: no pump currents measured over vctrl")
+        voltages, up, down = self._pump_table()
+        if not voltages[0] - 1e-9 <= vctrl <= voltages[-1] + 1e-9:
+            raise ValueError(f"{self.corner}: pump measured from {voltages[0]:g} to "
+                             f"{voltages[-1]:g} V, not at {vctrl:g} V")
+        code = self.trim_table[band]
+        return (float(np.interp(vctrl, voltages, up[:, code])),
+                float(np.interp(vctrl, voltages, down[:, code])))
 
     def to_json(self, path):
         data = asdict(self)

@@ -11,7 +11,8 @@ TRIMS = 4
 MAX_STEP_S = 50e-12
 
 # Preset drives vctrl through the pump's follower, and the C1 node follows
-# through R, so a short preset leaves charge on the filter's zero.
+# through R, so a short preset leaves charge on the filter's zero. The model
+# bench measures the time constant; this one serves parameter sets without it.
 PRESET_TAU_S = 20e-9
 
 # Below this across R the filter counts as settled and is stepped in one piece
@@ -37,6 +38,7 @@ class LoopPlant:
         self.window = (low, high)
         self.vmid = 0.5 * params.vdd
         self.t_ref = 1.0 / params.f_ref
+        self.preset_tau = params.preset_tau_s if params.preset_tau_s is not None else PRESET_TAU_S
 
         # Copy every band's curve
         self._curves = {}
@@ -175,10 +177,10 @@ class LoopPlant:
             return self.vctrl, self.vc1, self.vctrl
         v0, vc1_0 = self.vctrl, self.vc1
         if self.preset:
-            decay = math.exp(-h / PRESET_TAU_S)
+            decay = math.exp(-h / self.preset_tau)
             vctrl = self.vmid + (v0 - self.vmid) * decay
             vc1 = self.vmid + (vc1_0 - self.vmid) * math.exp(-h / (self.R * self.C1))
-            v_mean = self.vmid + (v0 - self.vmid) * PRESET_TAU_S * (1 - decay) / h
+            v_mean = self.vmid + (v0 - self.vmid) * self.preset_tau * (1 - decay) / h
         elif self._pinned(Icp):
             # Hold vctrl at the window's edge while C1 charges to it through R
             edge = self.window[0] if Icp < 0 else self.window[1]

@@ -130,3 +130,44 @@ def test_solver_header_keeps_the_corner_and_selects_klu(tmp_path):
 def test_solver_header_needs_the_corner(tmp_path):
     with pytest.raises(FileNotFoundError):
         ring.solver_header(tmp_path / "missing.spice", tmp_path)
+
+
+# Points around every lock voltage
+
+def bent_ring(code, vctrl):
+    """Bank of the fit above whose frequency bends with vctrl, steepest near 0.9 V."""
+    return float(bank([code])[0]) * (1 + 0.25 * (vctrl - 0.9) - 0.2 * (vctrl - 0.9) ** 2)
+
+
+def fake_bench(monkeypatch, frequency=bent_ring):
+    """ring.measure on a ring given by frequency(code, vctrl), with no simulator."""
+    runs = []
+
+    def run_points(header, netlist, folder, vdd, points, name, on_point):
+        runs.append(list(points))
+        for index, (code, vctrl) in enumerate(points):
+            on_point(index, np.array([[0.0, frequency(code, round(vctrl, 4))]]))
+
+    monkeypatch.setattr(ring.vco, "run_points", run_points)
+    monkeypatch.setattr(ring.vco, "clock_frequency", lambda t, v, vdd: float(v[0]))
+    return runs
+
+
+def test_every_lockable_band_gets_points_either_side(monkeypatch, tmp_path):
+    print("ring.measure: points 50 mV either side of every lock voltage")
+    fake_bench(monkeypatch)
+    (tmp_path / "header.spice").write_text(".lib sky130.lib.spice tt\n")
+    window = (0.3, 1.5)
+    result = ring.measure(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, "tt",
+                          1.8, (10, 8), 100e6, window, log=lambda text: None)
+    assert result["window_v"] == window
+    found = {(int(code), v) for code, v, _ in result["points"]}
+    for ratio in (10, 8):
+        assert result["lockable"][ratio]
+        for code, vlock in result["lockable"][ratio]:
+            sides = [v for c, v in found if c == code and 0 < abs(v - vlock) <= 0.051]
+            assert any(v < vlock for v in sides) and any(v > vlock for v in sides), (code, vlock)
+            assert window[0] <= vlock <= window[1]
+            voltages = sorted(v for c, v in found if c == code)
+            frequencies = [bent_ring(code, round(v, 4)) for v in voltages]
+            assert np.interp(vlock, voltages, frequencies) == pytest.approx(ratio * 100e6, rel=1e-9)

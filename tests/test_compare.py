@@ -194,7 +194,9 @@ def test_a_loop_that_follows_the_model_agrees():
     params = CornerParameters(
         corner="tt", vdd=1.8, temp=27, window_v=(0.45, 1.35), ring=points,
         icp_a=[70e-6, 61e-6, 52e-6, 44e-6], r_ohm=15e3, c1_f=16e-12, c2_f=0.36e-12,
-        pfd_reset_s=0.2e-9, divider_delay_s=0.4e-9, trim_table=[0] * 32)
+        pfd_reset_s=0.2e-9, divider_delay_s=0.4e-9, trim_table=[0] * 32,
+        pump={"vctrl_v": [0.45, 1.35], "up_a": [[70e-6, 61e-6, 52e-6, 44e-6]] * 2,
+              "down_a": [[70e-6, 61e-6, 52e-6, 44e-6]] * 2})
 
     def response(step, after):
         return model_loop.step_response(params, 9, 10, 0.95, step, after)

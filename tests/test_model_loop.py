@@ -44,6 +44,13 @@ def ring_points(bands, fill=True):
     return rows
 
 
+def flat_pump(icp_a, up_scale=1.0, down_scale=1.0):
+    """Pump table with the same currents from 0 to 1.8 V."""
+    return {"vctrl_v": [0.0, 1.8],
+            "up_a": [[value * up_scale for value in icp_a]] * 2,
+            "down_a": [[value * down_scale for value in icp_a]] * 2}
+
+
 def corner(icp=100e-6, ring=None, fill=True, **changes):
     """Test corner with the hand-chosen loop and a ring of {band: (f at 0.4 V, f at 1.4 V)}."""
     values = dict(corner="test", vdd=1.8, temp=27.0, window_v=(0.45, 1.35),
@@ -52,6 +59,8 @@ def corner(icp=100e-6, ring=None, fill=True, **changes):
                   r_ohm=R, c1_f=C1, c2_f=C2, pfd_reset_s=300e-12,
                   divider_delay_s=DIVIDER_DELAY, trim_table=[0] * 32, f_ref=F_REF)
     values.update(changes)
+    if "pump" not in changes:
+        values["pump"] = flat_pump(values["icp_a"]) if len(values["icp_a"]) == 4 else {}
     return CornerParameters(**values)
 
 
@@ -59,25 +68,27 @@ def case(name):
     return CornerParameters.from_json(CASES / f"model_{name}.json")
 
 
-# Closed-form crossover and margin
+# Known answers
 #
-# G(s) = Icp Kvco (1 + s tz) / (N Ct s^2 (1 + s tp)) exp(-s D), with Ct = C1 + C2,
-# tz = R C1, tp = R C1 C2 / Ct = tz / b, b = 1 + C1/C2 and D = T_ref/2 + divider delay.
-# The rational part's phase, -180 + atan(w tz) - atan(w tp), peaks at
-# w0 = 1/sqrt(tz tp), where w0 tz = sqrt(b) and w0 tp = 1/sqrt(b), at
-# atan((b - 1) / (2 sqrt(b))). There |1 + j w0 tz| / |1 + j w0 tp| = sqrt(b), so the
-# pump current that puts the crossover at w0 is Icp = N Ct w0^2 / (Kvco sqrt(b)).
-# The delay leaves |G| alone and costs w0 D of phase.
+# The continuous loop is G(s) = Icp Kvco (1 + s tz) / (N Ct s^2 (1 + s tp)), with
+# Ct = C1 + C2, tz = R C1, tp = R C1 C2 / Ct = tz / b and b = 1 + C1/C2. Its phase,
+# -180 + atan(w tz) - atan(w tp), peaks at w0 = 1/sqrt(tz tp), where
+# |1 + j w0 tz| / |1 + j w0 tp| = sqrt(b), so Icp = N Ct w0^2 / (Kvco sqrt(b)) puts
+# the crossover there. Far below f_ref the discrete loop is that loop with the
+# divider's delay and no hold, because the pump's charge lands at the edge.
 
-def closed_form():
+def nominal_icp():
     ct = C1 + C2
     tz, tp = R * C1, R * C1 * C2 / ct
     b = 1 + C1 / C2
-    w0 = 1 / math.sqrt(tz * tp)
-    icp = N * ct * w0 ** 2 / (KVCO * math.sqrt(b))
-    margin = math.degrees(math.atan((b - 1) / (2 * math.sqrt(b)))
-                          - w0 * (0.5 / F_REF + DIVIDER_DELAY))
-    return icp, w0 / (2 * math.pi), margin
+    return N * ct / (tz * tp) / (KVCO * math.sqrt(b))
+
+
+def continuous(icp, frequency, delay=DIVIDER_DELAY):
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    ct = C1 + C2
+    tz, tp = R * C1, R * C1 * C2 / ct
+    return icp * KVCO * (1 + s * tz) / (N * ct * s ** 2 * (1 + s * tp)) * np.exp(-s * delay)
 
 
 def cubic_crossover(icp):
@@ -90,47 +101,97 @@ def cubic_crossover(icp):
     return math.sqrt(x) / (2 * math.pi)
 
 
-def test_margin_closed_form():
-    icp, crossover, margin = closed_form()
-    print(f"closed form: Icp {icp * 1e6:.1f} uA, {crossover / 1e6:.3f} MHz, {margin:.2f} deg")
+def test_discrete_gain_is_continuous_far_below_the_reference():
+    icp = nominal_icp()
     params = corner(icp)
-    found, phase_margin = loop.margin(params, 0, N, 0.9)
-    assert found == pytest.approx(crossover, rel=1e-6)
-    assert phase_margin == pytest.approx(margin, abs=1e-4)
+    frequency = np.array([1e3, 1e4, 3e4])
+    ratio = loop.open_loop(params, 0, N, 0.9, frequency) / continuous(icp, frequency)
+    print(f"discrete over continuous gain: {ratio}")
+    np.testing.assert_allclose(ratio, 1.0, atol=2e-5)
+
+
+def test_margin_at_low_crossover_is_the_continuous_one():
+    icp = 0.01 * nominal_icp()
+    crossover, phase_margin = loop.margin(corner(icp), 0, N, 0.9)
+    expected = cubic_crossover(icp)
+    phase = 180 + math.degrees(np.angle(continuous(icp, expected)))
+    print(f"crossover {crossover / 1e3:.2f} kHz against {expected / 1e3:.2f} kHz, "
+          f"margin {phase_margin:.2f} against {phase:.2f} deg")
+    assert crossover == pytest.approx(expected, rel=1e-3)
+    assert phase_margin == pytest.approx(phase, abs=0.1)
 
 
 def test_open_loop_phase_matches_margin():
-    icp, _, _ = closed_form()
-    params = corner(icp)
+    params = corner(nominal_icp())
     crossover, phase_margin = loop.margin(params, 0, N, 0.9)
     gain = loop.open_loop(params, 0, N, 0.9, crossover)
     assert abs(gain) == pytest.approx(1.0, rel=1e-9)
     assert np.degrees(np.angle(gain)) == pytest.approx(phase_margin - 180.0, abs=1e-6)
 
 
+def test_hold_free_sampling_leaves_more_margin_than_half_a_period():
+    # At a crossover of a twentieth of f_ref the continuous loop with half a period's
+    # delay loses several degrees that the charge at the edge does not
+    params = corner(nominal_icp())
+    crossover, phase_margin = loop.margin(params, 0, N, 0.9)
+    held = 180 + math.degrees(np.angle(continuous(nominal_icp(), crossover,
+                                                   0.5 / F_REF + DIVIDER_DELAY)))
+    print(f"discrete {phase_margin:.2f} deg, half-period hold {held:.2f} deg")
+    assert 4e6 < crossover < 6e6
+    assert phase_margin > held + 3
+
+
 def test_double_pump_current_moves_crossover():
-    icp, crossover, _ = closed_form()
+    icp = nominal_icp()
+    crossover, _ = loop.margin(corner(icp), 0, N, 0.9)
     doubled, _ = loop.margin(corner(2 * icp), 0, N, 0.9)
     print(f"crossover {crossover / 1e6:.3f} MHz, doubled pump {doubled / 1e6:.3f} MHz")
-    assert doubled == pytest.approx(cubic_crossover(2 * icp), rel=1e-6)
     assert abs(loop.open_loop(corner(icp), 0, N, 0.9, doubled)) == pytest.approx(0.5, rel=1e-9)
     assert 1.6 < doubled / crossover < 2.0
 
 
 def test_ratio_divides_gain():
-    icp, _, _ = closed_form()
-    params = corner(icp)
+    params = corner(nominal_icp())
     ten = loop.open_loop(params, 0, 10, 0.9, 1e6)
     eight = loop.open_loop(params, 0, 8, 0.9, 1e6)
     assert eight / ten == pytest.approx(10 / 8, rel=1e-12)
 
 
 def test_trim_code_sets_pump_current():
-    icp, _, _ = closed_form()
+    icp = nominal_icp()
     full = loop.margin(corner(icp), 0, N, 0.9)[0]
     trimmed = loop.margin(corner(icp, trim_table=[3] * 32), 0, N, 0.9)[0]
-    assert trimmed == pytest.approx(cubic_crossover(0.625 * icp), rel=1e-6)
+    assert trimmed == pytest.approx(loop.margin(corner(0.625 * icp), 0, N, 0.9)[0], rel=1e-9)
     assert trimmed < full
+
+
+def test_pump_current_read_at_the_lock_voltage():
+    # The up current falls by a fifth from 0.9 to 1.8 V and the down current is flat
+    icp = nominal_icp()
+    table = [icp, icp * 0.875, icp * 0.75, icp * 0.625]
+    pump = {"vctrl_v": [0.0, 0.9, 1.8], "up_a": [table, table, [0.8 * x for x in table]],
+            "down_a": [table] * 3}
+    params = corner(icp, pump=pump)
+    assert loop.pump_directions(params, 0, 1.35) == pytest.approx((0.9 * icp, icp), rel=1e-12)
+    assert loop.pump_current(params, 0, 1.35) == pytest.approx(0.95 * icp, rel=1e-12)
+    with pytest.raises(ValueError, match="not at 1.9"):
+        loop.pump_directions(params, 0, 1.9)
+    with pytest.raises(ValueError, match="no pump currents"):
+        loop.pump_current(corner(icp, pump={}), 0, 0.9)
+
+
+def test_worst_margin_takes_the_weaker_direction():
+    # With the crossover below the margin's peak, the weaker current has less margin
+    icp = 0.3 * nominal_icp()
+    table = [icp, icp * 0.875, icp * 0.75, icp * 0.625]
+    for up_scale, down_scale, direction in ((1.0, 0.8, "down"), (0.8, 1.0, "up")):
+        params = corner(icp, ring={0: (0.9e9, 1.1e9), 20: (0.7e9, 0.9e9)},
+                        pump=flat_pump(table, up_scale, down_scale))
+        worst = loop.worst_margin(params)
+        expected = min(loop.margin(params, band, ratio, vlock, 0.8 * icp)[1]
+                       for ratio in (10, 8) for band, vlock in loop.lockable_bands(params, ratio))
+        assert worst["direction"] == direction
+        assert worst["phase_margin_deg"] == pytest.approx(expected, abs=1e-9)
 
 
 # Bands
@@ -219,7 +280,7 @@ def margins_of(params):
 @pytest.mark.parametrize("steep, flat", [(2, 5), (5, 2)])
 def test_worst_margin_either_order(steep, flat):
     ring = {steep: span(1e9, True), flat: span(1e9, False), 20: span(0.8e9, False)}
-    params = corner(3 * closed_form()[0], ring=ring)
+    params = corner(3 * nominal_icp(), ring=ring)
     worst = loop.worst_margin(params)
     margins = margins_of(params)
     print(f"steep band {steep}: worst {worst}, margins {margins}")
@@ -233,7 +294,7 @@ def test_worst_margin_either_order(steep, flat):
 @pytest.mark.parametrize("steep_ratio", [10, 8])
 def test_worst_margin_either_ratio(steep_ratio):
     ring = {0: span(1e9, steep_ratio == 10), 20: span(0.8e9, steep_ratio == 8)}
-    params = corner(3 * closed_form()[0], ring=ring)
+    params = corner(3 * nominal_icp(), ring=ring)
     worst = loop.worst_margin(params)
     margins = margins_of(params)
     expected = (0, 10) if steep_ratio == 10 else (20, 8)
@@ -261,7 +322,7 @@ def test_step_response_first_two_edges():
     # Edge 0 sees fb early by the step and puts Q = -Icp step on C2. The vctrl deviation
     # is then Q/Ct + Q (1/C2 - 1/Ct) exp(-t/tp), and the fb edge shift read one divider
     # delay before edge 1 is -Kvco/(N f_ref) times its integral up to T - delay.
-    icp, _, _ = closed_form()
+    icp = nominal_icp()
     step = 100e-12
     params = corner(icp)
     errors = loop.step_response(params, 0, N, 0.9, step, [0, 10e-9, 20e-9])
@@ -275,7 +336,7 @@ def test_step_response_first_two_edges():
 
 
 def test_step_response_sign_scale_and_settling():
-    icp, _, _ = closed_form()
+    icp = nominal_icp()
     params = corner(icp)
     times = np.arange(0, 400) * 10e-9
     late = loop.step_response(params, 0, N, 0.9, 200e-12, times)
@@ -286,13 +347,39 @@ def test_step_response_sign_scale_and_settling():
     assert loop.step_response(params, 0, N, 0.9, 1e-12, [-20e-9])[0] == 0
 
 
+def response_from_gain(params, band, ratio, vlock, step, edges, radius=1.01):
+    """Error at each edge after a reference step, from G(z) alone.
+
+    E(z) = -step z / ((z - 1) (1 + G(z))), and e_k = radius^k times the inverse
+    DFT of E on the circle |z| = radius, whose aliases fall as radius^-points.
+    """
+    points = 8192
+    z = radius * np.exp(2j * np.pi * np.arange(points) / points)
+    error = -step * z / ((z - 1) * (1 + loop.gain_at(params, band, ratio, vlock, z)))
+    return (np.fft.ifft(error) * radius ** np.arange(points)).real[:edges]
+
+
+def test_step_response_is_the_loop_gain_of_the_margin():
+    # The compare bench holds step_response to the transistors, and margin, crossover
+    # and the noise transfers read the same G(z)
+    params = case("tt")
+    band, vlock = loop.searched_lock(params, 10)
+    edges = 60
+    step = 1.2e-9
+    stepped = loop.step_response(params, band, 10, vlock, step, np.arange(edges) / F_REF)
+    from_gain = response_from_gain(params, band, 10, vlock, step, edges)
+    difference = np.max(np.abs(stepped - from_gain)) / step
+    print(f"tt band {band}: step_response against G(z) differs by {difference:.2e} of the step")
+    assert from_gain[0] == pytest.approx(-step, rel=1e-9)
+    assert difference < 1e-9
+
+
 @pytest.mark.parametrize("scale, tolerance", [(0.01, 0.015), (0.1, 0.035)])
 def test_step_response_agrees_with_continuous_time(scale, tolerance):
     # The continuous loop with a first-order Pade delay, sampled at the edges, agrees
     # with the discrete one while the crossover is well below f_ref. At the full pump
     # current (5.1 MHz) the two part by over 20 % of the step in the first cycles.
-    icp, _, _ = closed_form()
-    icp *= scale
+    icp = nominal_icp() * scale
     params = corner(icp)
     ct, tz, tp = C1 + C2, R * C1, R * C1 * C2 / (C1 + C2)
     delay = 0.5 / F_REF + DIVIDER_DELAY
@@ -378,14 +465,14 @@ def test_trim_table_on_test_cases(tmp_path):
 
 
 def test_trim_table_keeps_lower_code_on_tie():
-    icp = closed_form()[0]
+    icp = nominal_icp()
     table, rows = trim_table.choose([corner(icp, corner="tt", icp_a=[icp] * 4)])
     assert table[0] == 0
     assert table[5] == 0 and rows[5]["margin"] is None
 
 
 def test_trim_table_holds_crossover_window():
-    params = corner(closed_form()[0], corner="tt")
+    params = corner(nominal_icp(), corner="tt")
     crossover = [loop.margin(trim_table.with_trim(params, 0, code), 0, 10, 0.9)[0]
                  for code in range(4)]
     allowed = [code for code in range(4) if crossover[code] <= 4.5e6]
@@ -397,7 +484,7 @@ def test_trim_table_holds_crossover_window():
 
 def test_trim_table_levels_the_gain():
     # A band whose crossover sits far above nominal is trimmed down, in either corner order
-    params = corner(closed_form()[0], corner="tt")
+    params = corner(nominal_icp(), corner="tt")
     crossover = [loop.margin(trim_table.with_trim(params, 0, code), 0, 10, 0.9)[0]
                  for code in range(4)]
     table, _ = trim_table.choose([params], bandwidth_hz=(0.0, 1e9), nominal_hz=crossover[3],
@@ -409,9 +496,9 @@ def test_trim_table_levels_the_gain():
 
 
 def test_trim_table_fails_without_typical_or_window():
-    params = corner(closed_form()[0], corner="tt")
+    params = corner(nominal_icp(), corner="tt")
     with pytest.raises(ValueError, match="tt"):
-        trim_table.choose([corner(closed_form()[0], corner="ss")])
+        trim_table.choose([corner(nominal_icp(), corner="ss")])
     with pytest.raises(ValueError, match="no trim code"):
         trim_table.choose([params], bandwidth_hz=(50e6, 60e6))
 

@@ -31,7 +31,8 @@ def corner(sources, icp=ICP, grid=GRID):
     return CornerParameters(
         corner="test", vdd=1.8, temp=27.0, window_v=(0.45, 1.35), ring=ring,
         icp_a=[icp] * 4, r_ohm=R, c1_f=C1, c2_f=C2, pfd_reset_s=300e-12,
-        divider_delay_s=0.5e-9, trim_table=[0] * 32, noise=noise_data)
+        divider_delay_s=0.5e-9, trim_table=[0] * 32, noise=noise_data,
+        pump={"vctrl_v": [0.0, 1.8], "up_a": [[icp] * 4] * 2, "down_a": [[icp] * 4] * 2})
 
 
 def case(name):
@@ -79,23 +80,46 @@ def test_level_is_half_the_phase_spectrum():
 
 
 def test_pump_noise_in_band():
-    # Far below the crossover the loop turns pump current into output phase by 2 pi N / Icp
+    # Far below the crossover the loop turns pump current into output phase by 2 pi N / Icp.
+    # The ripple between edges moves the mean phase from the sampled one by a share
+    # that grows with the loop's gain at f_ref, so the loop here is a tenth as fast.
     current = 1e-22
-    params = corner({"pump": ("pump", current)})
+    params = corner({"pump": ("pump", current)}, icp=ICP / 10)
     levels = noise.phase_noise(params, 0, N, 0.9, [1e3, 2e3])["pump"]
-    expected = 10 * math.log10(current * (2 * math.pi * N / ICP) ** 2 / 2)
+    expected = 10 * math.log10(current * (2 * math.pi * N / (ICP / 10)) ** 2 / 2)
     print(f"pump at 1 kHz: {levels[0]:.3f} dBc/Hz, expected {expected:.3f}")
-    np.testing.assert_allclose(levels, expected, atol=0.01)
+    np.testing.assert_allclose(levels, expected, atol=0.03)
 
 
 def test_ring_noise_suppressed_in_band_and_passed_above():
-    params = corner({"ring": ("vco", 1e-10)})
-    frequency = np.array([1e4, 1e9])
+    params = corner({"ring": ("vco", 1e-10)}, icp=ICP / 10)
+    frequency = np.array([1e4, 1e8, 1e9])
     levels = noise.phase_noise(params, 0, N, 0.9, frequency)["ring"]
     gain = np.abs(loop.open_loop(params, 0, N, 0.9, frequency[0]))
     free = 10 * math.log10(1e-10 / 2)
-    assert levels[0] == pytest.approx(free - 20 * math.log10(gain), abs=0.01)
+    assert levels[0] == pytest.approx(free - 20 * math.log10(gain), abs=0.02)
     assert levels[1] == pytest.approx(free, abs=0.01)
+    assert levels[2] == pytest.approx(free, abs=0.01)
+
+
+def test_discrete_gain_is_the_sum_of_shifted_continuous_ones():
+    params = corner({"ring": ("vco", 1e-10)})
+    frequency = np.array([1e5, 5e6, 3e7])
+    shifts = np.arange(-4000, 4001) * 100e6
+    for value in frequency:
+        summed = np.sum(loop.continuous_gain(params, 0, N, 0.9, value + shifts))
+        discrete = loop.open_loop(params, 0, N, 0.9, value)
+        print(f"{value / 1e6:g} MHz: G {discrete:.5f}, sum of shifted copies {summed:.5f}")
+        assert abs(summed - discrete) < 1e-4 * max(1.0, abs(discrete))
+
+
+def test_rejection_far_below_and_at_the_reference():
+    params = corner({"ring": ("vco", 1e-10)}, icp=ICP / 10)
+    low = loop.rejection(params, 0, N, 0.9, 1e3)
+    gain = loop.open_loop(params, 0, N, 0.9, 1e3)
+    assert abs(low * (1 + gain) - 1) < 0.005
+    np.testing.assert_allclose(np.abs(loop.rejection(params, 0, N, 0.9, [1e8, 2e8])), 1.0,
+                               atol=1e-6)
 
 
 def test_control_voltage_noise_open_loop():

@@ -1,5 +1,6 @@
 # Tests of the behavioural loop
 
+import dataclasses
 import math
 from pathlib import Path
 
@@ -202,6 +203,18 @@ def test_pump_clamps_to_window_and_preset_returns_to_mid_rail():
     # Let the C1 node follow through R
     run(plant, 3600 * NS)
     assert plant.vc1 == pytest.approx(0.9, abs=1e-3)
+
+
+@pytest.mark.parametrize("tau", [10e-9, 40e-9])
+def test_preset_follows_the_measured_time_constant(tau):
+    params = dataclasses.replace(parameters(), preset_tau_s=tau)
+    plant = LoopPlant(params)
+    plant.set_controls(preset=0, hold=0)
+    run(plant, 2000 * NS, [5 * NS])
+    start = plant.vctrl
+    plant.set_controls(preset=1)
+    run(plant, plant.time + tau)
+    assert plant.vctrl - 0.9 == pytest.approx((start - 0.9) / math.e, rel=1e-3)
 
 
 def test_hold_stops_the_pump():

@@ -1,17 +1,49 @@
 """Charge pump currents at each trim code."""
 import math
 import re
+import sys
+from pathlib import Path
+
+import numpy as np
 
 from characterise import BUFFER, driver, heading, simulate
+
+BENCHES = str(Path(__file__).resolve().parents[1])
+if BENCHES not in sys.path:
+    sys.path.append(BENCHES)
+from measure import read_wrdata  # noqa: E402
 
 TRIM_CODES = 4
 DIRECTIONS = ("up", "down")
 LINE = re.compile(r"^pump trim (\d) (up|down) (\S+)\s*$")
+POINT_LINE = re.compile(r"^pump at (\d+) trim (\d) (up|down) (\S+)\s*$")
+
+# The tuning window is where every trim code's up and down currents stay within this
+# share of their mid-rail values
+WINDOW_TOLERANCE = 0.05
+SWEEP_MARGIN_V = 0.15
+SWEEP_STEP_V = 0.005
+
+# The sweep is a slow transient ramp, because a DC sweep of this deck falls back on gmin
+# stepping at every point and costs ten times as much. At 0.15 V/us the node's
+# capacitance draws under 0.1 % of the pump current.
+RAMP_START_S = 1e-6
+RAMP_S = 10e-6
+RAMP_STEP_S = 20e-9
 
 
-def deck(header, netlist, folder, vdd):
-    """bias and charge_pump with vctrl held at mid-rail, one operating point a state."""
-    lines = heading("Pump currents", header, netlist, folder, (BUFFER,), vdd)
+def states():
+    """(code, direction, pin levels) of every trim code and direction."""
+    for code in range(TRIM_CODES):
+        for direction in DIRECTIONS:
+            up = direction == "up"
+            yield code, direction, {"up": up, "up_b": not up, "down": not up, "down_b": up,
+                                    "trim0": code & 1, "trim1": code >> 1}
+
+
+def circuit(header, netlist, folder, vdd, title):
+    """bias and charge_pump with vctrl held by a fixture."""
+    lines = heading(title, header, netlist, folder, (BUFFER,), vdd)
     for pin in ("up", "up_b", "down", "down_b", "hold", "preset", "trim0", "trim1"):
         lines += driver(pin, "dc 0")
     lines += [
@@ -21,19 +53,38 @@ def deck(header, netlist, folder, vdd):
         "* the ring's bias termination",
         "xvcoload ibias_vco ibias_vco 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 "
         "ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        f"vvctrl vctrl 0 {vdd / 2:g}",
+        f"vvctrl vctrl 0 dc {vdd / 2:g} pwl(0 {SWEEP_MARGIN_V:g} {RAMP_START_S:g} "
+        f"{SWEEP_MARGIN_V:g} {RAMP_START_S + RAMP_S:g} {vdd - SWEEP_MARGIN_V:g})",
         ".control",
         "set num_threads=1",
+        "set wr_singlescale",
     ]
-    for code in range(TRIM_CODES):
-        for direction in DIRECTIONS:
-            up = direction == "up"
-            levels = {"up": up, "up_b": not up, "down": not up, "down_b": up,
-                      "trim0": code & 1, "trim1": code >> 1}
-            for pin, high in levels.items():
-                lines.append(f"alter v{pin}_source dc = {vdd if high else 0:g}")
-            lines += ["op", "let current = i(vvctrl)",
-                      f"echo pump trim {code} {direction} $&current"]
+    return lines
+
+
+def deck(header, netlist, folder, vdd):
+    """Operating points at mid-rail, and a sweep of vctrl over the supply, for every state."""
+    lines = circuit(header, netlist, folder, vdd, "Pump currents")
+    for code, direction, levels in states():
+        for pin, high in levels.items():
+            lines.append(f"alter v{pin}_source dc = {vdd if high else 0:g}")
+        lines += ["alter vvctrl dc = {:g}".format(vdd / 2), "op", "let current = i(vvctrl)",
+                  f"echo pump trim {code} {direction} $&current", "destroy all",
+                  f"tran {RAMP_STEP_S / 10:g} {RAMP_START_S + RAMP_S:g} 0 {RAMP_STEP_S:g}",
+                  f"wrdata sweep_{code}_{direction}.txt v(vctrl) i(vvctrl)", "destroy all"]
+    lines += ["quit", ".endc", ".end"]
+    return lines
+
+
+def point_deck(header, netlist, folder, vdd, voltages):
+    """Operating points at each given vctrl for every state."""
+    lines = circuit(header, netlist, folder, vdd, "Pump currents at the lock voltages")
+    for code, direction, levels in states():
+        for pin, high in levels.items():
+            lines.append(f"alter v{pin}_source dc = {vdd if high else 0:g}")
+        for index, voltage in enumerate(voltages):
+            lines += [f"alter vvctrl dc = {voltage:.6f}", "op", "let current = i(vvctrl)",
+                      f"echo pump at {index} trim {code} {direction} $&current", "destroy all"]
     lines += ["quit", ".endc", ".end"]
     return lines
 
@@ -82,10 +133,101 @@ def currents(found):
     return {"up_a": up, "down_a": down, "icp_a": mean}
 
 
+def parse_points(output, count):
+    """Current into vctrl of each (voltage index, trim, direction) from the point deck."""
+    found = {}
+    for line in output.splitlines():
+        match = POINT_LINE.match(line.strip())
+        if not match:
+            if line.startswith("pump at"):
+                raise ValueError(f"cannot read pump line {line!r}")
+            continue
+        key = (int(match.group(1)), int(match.group(2)), match.group(3))
+        try:
+            value = float(match.group(4))
+        except ValueError:
+            raise ValueError(f"cannot read pump current in {line!r}") from None
+        if not math.isfinite(value) or key in found:
+            raise ValueError(f"pump line {line!r} is not finite or repeats a state")
+        found[key] = value
+    wanted = {(index, code, direction) for index in range(count)
+              for code in range(TRIM_CODES) for direction in DIRECTIONS}
+    if set(found) != wanted:
+        raise ValueError(f"pump states missing: {sorted(wanted - set(found))[:4]}")
+    return found
+
+
+def window(voltages, up, down, mid_up, mid_down, vmid, tolerance=WINDOW_TOLERANCE):
+    """Widest span of vctrl around vmid where every current stays within tolerance of mid-rail.
+
+    up and down hold one row a voltage and one column a trim code. Each edge
+    is interpolated where the largest departure crosses the tolerance, and an
+    edge that the sweep does not reach fails.
+    """
+    voltages = np.asarray(voltages, dtype=float)
+    departure = np.max(np.concatenate([np.abs(np.asarray(up) / np.asarray(mid_up) - 1),
+                                       np.abs(np.asarray(down) / np.asarray(mid_down) - 1)],
+                                      axis=1), axis=1)
+    centre = int(np.argmin(np.abs(voltages - vmid)))
+    if departure[centre] > tolerance:
+        raise ValueError(f"pump departs {100 * departure[centre]:.1f} % from its mid-rail "
+                         f"current at {voltages[centre]:g} V")
+    edges = []
+    for step in (-1, 1):
+        index = centre
+        while 0 <= index + step < voltages.size and departure[index + step] <= tolerance:
+            index += step
+        if not 0 <= index + step < voltages.size:
+            raise ValueError(f"pump stays within {100 * tolerance:g} % up to the sweep's end "
+                             f"at {voltages[index]:g} V, so the window's edge is not measured")
+        inside, outside = departure[index], departure[index + step]
+        share = (tolerance - inside) / (outside - inside)
+        edges.append(float(voltages[index] + share * (voltages[index + step] - voltages[index])))
+    return tuple(edges)
+
+
 def measure(header, netlist, folder, corner, vdd, log=print):
+    """Currents at mid-rail, their sweep over vctrl and the tuning window they give."""
     output = simulate(folder, "pump", deck(header, netlist, folder, vdd))
     result = currents(parse(output))
     for code in range(TRIM_CODES):
         log(f"pump {corner}: trim {code} up {result['up_a'][code] * 1e6:.2f} uA, "
             f"down {result['down_a'][code] * 1e6:.2f} uA")
+
+    # Read each state's sweep, up sourcing into vctrl and down sinking from it
+    voltages = np.arange(SWEEP_MARGIN_V, vdd - SWEEP_MARGIN_V + 1e-9, SWEEP_STEP_V)
+    sweeps = {}
+    for code, direction, _ in states():
+        data = read_wrdata(Path(folder) / f"sweep_{code}_{direction}.txt", single_scale=True)
+        if data[-1, 0] < (RAMP_START_S + RAMP_S) * (1 - 1e-6):
+            raise ValueError(f"pump sweep {code} {direction} stops at {data[-1, 0]:g} s")
+        ramp = data[data[:, 0] >= RAMP_START_S]
+        if np.any(np.diff(ramp[:, 1]) <= 0):
+            raise ValueError(f"vctrl does not rise through pump sweep {code} {direction}")
+        sign = 1 if direction == "up" else -1
+        sweeps[(code, direction)] = (voltages, sign * np.interp(voltages, ramp[:, 1], ramp[:, 2]))
+    up = np.column_stack([sweeps[(code, "up")][1] for code in range(TRIM_CODES)])
+    down = np.column_stack([sweeps[(code, "down")][1] for code in range(TRIM_CODES)])
+    low, high = window(voltages, up, down, result["up_a"], result["down_a"], vdd / 2)
+    log(f"pump {corner}: every current within {100 * WINDOW_TOLERANCE:g} % of mid-rail "
+        f"from {low:.3f} to {high:.3f} V")
+    result.update({"window_v": (low, high), "sweep_v": voltages.tolist(),
+                   "sweep_up_a": up.tolist(), "sweep_down_a": down.tolist()})
     return result
+
+
+def measure_at(header, netlist, folder, corner, vdd, voltages, log=print):
+    """Up and down currents of every trim code at each of the given voltages."""
+    voltages = sorted(set(round(float(v), 6) for v in voltages))
+    output = simulate(folder, "pump_lock", point_deck(header, netlist, folder, vdd, voltages))
+    found = parse_points(output, len(voltages))
+    up = [[found[(index, code, "up")] for code in range(TRIM_CODES)]
+          for index in range(len(voltages))]
+    down = [[-found[(index, code, "down")] for code in range(TRIM_CODES)]
+            for index in range(len(voltages))]
+    if np.any(np.array(up) <= 0) or np.any(np.array(down) <= 0):
+        raise ValueError("a pump direction gives no current at a lock voltage")
+    for voltage, row_up, row_down in zip(voltages, up, down):
+        log(f"pump {corner}: at {voltage:.3f} V trim 0 up {row_up[0] * 1e6:.2f} uA, "
+            f"down {row_down[0] * 1e6:.2f} uA")
+    return {"vctrl_v": voltages, "up_a": up, "down_a": down}

@@ -19,6 +19,7 @@ CLOSING_ROUNDS = 4
 CODE_GAP = 3
 NUDGE_V = 1e-6
 LOCK_SPAN = 0.05
+ROUNDING = 0.001
 
 
 class Unmeasured(Exception):
@@ -182,16 +183,27 @@ class RingBench:
         return sorted(set.intersection(*sets))
 
 
-def measure(header, netlist, folder, corner, vdd, ratios, f_ref, log=print):
+def lock_points(found, code, target, low, high):
+    """Lock voltage of a band inside the window from every point measured on it, or None."""
+    rows = sorted((v, f) for (c, v), f in found.items() if c == code)
+    voltages = np.array([v for v, _ in rows])
+    frequencies = np.array([f for _, f in rows])
+    vlock = lock_voltage(voltages, frequencies, target)
+    if vlock is None or not low <= vlock <= high:
+        return None
+    return vlock
+
+
+def measure(header, netlist, folder, corner, vdd, ratios, f_ref, window, log=print):
     """Measure the ring at the window's ends and middle for every band that can lock.
 
-    The searched bands get two more points, either side of their lock
-    voltage. Returns the points as [code, vctrl_v, frequency_hz] rows of the
-    codes measured at all three voltages, the window, the searched band and the
-    codes visited for each ratio, and the lockable bands with their lock
-    voltages.
+    Every lockable band gets two more points, LOCK_SPAN either side of its lock
+    voltage, so that its gain there is measured. Returns the points as
+    [code, vctrl_v, frequency_hz] rows of the codes measured at all three
+    voltages, the window, the searched band and the codes visited for each
+    ratio, and the lockable bands with their lock voltages.
     """
-    low, high = vco.window(corner, vdd)
+    low, high = (float(value) for value in window)
     mid = 0.5 * vdd
     if not low < mid < high:
         raise ValueError(f"vdd/2 = {mid:g} V lies outside the window {low:g} to {high:g} V")
@@ -267,13 +279,32 @@ def measure(header, netlist, folder, corner, vdd, ratios, f_ref, log=print):
         if searched[ratio] not in [code for code, _ in lockable[ratio]]:
             log(f"ring: N = {ratio} searched band {searched[ratio]} cannot reach the target")
 
-    # Measure either side of each searched band's lock point, because the curve bends
-    # and a secant across half the window understates the gain there
-    for ratio in ratios:
-        vlock = dict(lockable[ratio]).get(searched[ratio])
-        if vlock is not None:
-            sides = (round(vlock - LOCK_SPAN, 3), round(vlock + LOCK_SPAN, 3))
-            bench.measure([(searched[ratio], v) for v in sides if low < v < high])
+    # Measure either side of every lockable band's lock point, because the curve bends
+    # and a secant across half the window misses the gain there. A lock voltage that
+    # the new points move out of its pair gets a pair of its own.
+    for _ in range(CLOSING_ROUNDS):
+        sides = set()
+        for ratio, target in targets.items():
+            for code, _ in lockable[ratio]:
+                vlock = lock_points(bench.found, code, target, low, high)
+                if vlock is None:
+                    continue
+                measured = [v for (c, v) in bench.found if c == code]
+                below = [v for v in measured if vlock - LOCK_SPAN - ROUNDING <= v < vlock]
+                above = [v for v in measured if vlock < v <= vlock + LOCK_SPAN + ROUNDING]
+                if not below:
+                    sides.add((code, round(vlock - LOCK_SPAN, 3)))
+                if not above:
+                    sides.add((code, round(vlock + LOCK_SPAN, 3)))
+        if not sides:
+            break
+        bench.measure(sorted(sides))
+    else:
+        raise RuntimeError(f"lock points still moving after {CLOSING_ROUNDS} rounds")
+    for ratio, target in targets.items():
+        lockable[ratio] = [(code, lock_points(bench.found, code, target, low, high))
+                           for code, _ in lockable[ratio]]
+        lockable[ratio] = [(code, vlock) for code, vlock in lockable[ratio] if vlock is not None]
 
     complete = bench.complete(voltages)
     points = [[code, v, f] for (code, v), f in sorted(bench.found.items()) if code in complete]

@@ -61,10 +61,16 @@ for corner, (vdd, temp, window, band, vlock, kvco, f_top, icp, r, reset, delay) 
         "r_ohm": r, "c1_f": 16e-12, "c2_f": 0.36e-12,
         "pfd_reset_s": reset, "divider_delay_s": delay,
         "trim_table": [0] * 32, "f_ref": 100e6,
+        "pump": {"vctrl_v": [0.0, vdd],
+                 "up_a": [[round(icp * (1 - 0.125 * code), 10) for code in range(4)]] * 2,
+                 "down_a": [[round(icp * (1 - 0.125 * code), 10) for code in range(4)]] * 2},
+        "preset_tau_s": 20e-9,
         "sources": {
             "ring": f"{label}: f = {f0:.6g} Hz / (1 + {a:.6g} code) * (1 + {k:.6g} (v - {vlock}))"
                     f", rounded to 1 kHz, at both ends of the window",
             "icp_a": f"{label}: {icp * 1e6:.1f} uA less 12.5 % a trim step",
+            "pump": f"{label}: the mid-rail currents, up and down alike, over the supply",
+            "preset_tau_s": "hand-chosen test value, not measured",
             "r_ohm": label, "c1_f": label, "c2_f": label, "pfd_reset_s": label,
             "divider_delay_s": "hand-chosen test value, not measured",
             "noise": "hand-made test input, not a simulation",
