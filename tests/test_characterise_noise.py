@@ -383,3 +383,21 @@ def test_resistance_lines_resolve_a_kilohm_net(tmp_path):
     assert len(found) == 2, result.stdout + result.stderr
     for value, target in zip(found, expected):
         assert value == pytest.approx(target, rel=1e-3)
+
+
+def test_every_device_that_sets_the_ring_current_is_a_noise_source():
+    print("ring_paths: circuits/vco.spice")
+    cells = noise.read_cells((ROOT / "circuits" / "vco.spice").read_text())
+    paths = noise.ring_paths(cells["vco"])
+    assert len(paths.nodes) == 3
+    assert {"pb", "nb"} <= set(paths.gates)
+    bias_nets = {"ibias", "vctrl", "pb", "nb"} | set(paths.gates)
+    for net in ("pf", "nf"):
+        if any(net in device.nodes for device in cells["vco"].devices):
+            bias_nets.add(net)
+    left_out = [device.name for device in cells["vco"].devices
+                if device.kind in ("fet", "res") and device.name not in paths.current_path
+                and bias_nets & set(device.nodes[:3])]
+    assert left_out == []
+    for device, _ in paths.starving:
+        assert device.name in paths.current_path
