@@ -39,6 +39,8 @@ def main(argv=None):
         raise SystemExit(__doc__)
     path, output = params_path(argv[0]), Path(argv[1])
     run = path.parent.name if path.name == "params.json" else path.stem
+    if "spec" in path.parts[:-1]:
+        run = path.parts[path.parts.index("spec") - 1]
 
     # Read the run's parameters
     try:
@@ -55,7 +57,7 @@ def main(argv=None):
     print(f"plot_noise: band {band} at {vlock:.3f} V, {jitter['total_ps']:.2f} ps rms")
 
     # Draw each source, coloured by the path it takes into the ring
-    figure, axes = plt.subplots(figsize=(6.5, 4.5), dpi=100)
+    figure, axes = plt.subplots(figsize=(9, 4.5), dpi=100)
     shades = {"ring": iter(["#1f77b4", "#4a98c9", "#7fb5da"]),
               "bias": iter(["#ff7f0e", "#ffa54f", "#ffc78f"])}
     others = iter(["tab:green", "tab:red", "tab:purple", "tab:brown", "tab:pink", "tab:olive"])
@@ -83,8 +85,8 @@ def main(argv=None):
     axes.set_xlabel("offset from 1.0 GHz (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.grid(alpha=0.3, which="both")
-    axes.legend(fontsize=6.5, loc="lower left", title="rms jitter, 10 kHz to 40 MHz",
-                title_fontsize=7)
+    axes.legend(fontsize=7, loc="center left", bbox_to_anchor=(1.02, 0.5),
+                title="rms jitter, 10 kHz to 40 MHz", title_fontsize=7)
     axes.set_title(f"Model run {run}, corner {params.corner}, band {band} at {vlock:.3f} V\n"
                    "estimate from simulated sensitivities and device noise", fontsize=9)
     figure.tight_layout()
