@@ -148,7 +148,13 @@ def fake_bench(monkeypatch, frequency=bent_ring):
         for index, (code, vctrl) in enumerate(points):
             on_point(index, np.array([[0.0, frequency(code, round(vctrl, 4))]]))
 
+    def run_known(header, netlist, folder, vdd, points, periods, name, on_point):
+        for period, (code, vctrl) in zip(periods, points):
+            assert 0.9 < period * frequency(code, round(vctrl, 4)) < 1.0
+        run_points(header, netlist, folder, vdd, points, name, on_point)
+
     monkeypatch.setattr(ring.vco, "run_points", run_points)
+    monkeypatch.setattr(ring, "run_known", run_known)
     monkeypatch.setattr(ring.vco, "clock_frequency", lambda t, v, vdd: float(v[0]))
     return runs
 
@@ -171,3 +177,29 @@ def test_every_lockable_band_gets_points_either_side(monkeypatch, tmp_path):
             voltages = sorted(v for c, v in found if c == code)
             frequencies = [bent_ring(code, round(v, 4)) for v in voltages]
             assert np.interp(vlock, voltages, frequencies) == pytest.approx(ratio * 100e6, rel=1e-9)
+
+
+def test_known_period_deck_drops_every_probe(monkeypatch, tmp_path):
+    print("known_period_deck: no probe runs, each point from its given period")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    header, cells = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text(".lib sky130.lib.spice tt\n.include sky130_fd_sc_hd.spice\n")
+    cells.write_text("")
+    points = [(3, 0.5), (3, 0.6), (9, 0.7)]
+    probed = ring.vco.deck(header, cells, 1.8, points)
+    text = ring.known_period_deck(header, cells, 1.8, points, [1.1e-9, 1.0e-9, 1.2e-9])
+    assert probed.count("\ntran ") == 6
+    assert text.count("\ntran ") == 3
+    assert "period * 4" not in text
+    assert [line for line in text.splitlines() if line.startswith("let period = 1")] == [
+        "let period = 1.100000e-09", "let period = 1.000000e-09", "let period = 1.200000e-09"]
+    with pytest.raises(ValueError, match="points"):
+        ring.known_period_deck(header, cells, 1.8, points, [1e-9])
+
+
+def test_predicted_frequency_follows_the_nearest_segment():
+    found = {(4, 0.45): 0.9e9, (4, 0.9): 1.0e9, (4, 1.35): 1.05e9, (5, 0.9): 0.95e9}
+    assert ring.predicted_frequency(found, 4, 0.6) == pytest.approx(0.9e9 + 0.15 / 0.45 * 0.1e9)
+    assert ring.predicted_frequency(found, 4, 1.45) == pytest.approx(1.05e9 + 0.1 / 0.45 * 0.05e9)
+    with pytest.raises(ValueError, match="fewer"):
+        ring.predicted_frequency(found, 5, 0.9)

@@ -1,4 +1,5 @@
 """Ring frequency over the bands that the loop can use."""
+import subprocess
 import sys
 from pathlib import Path
 
@@ -8,6 +9,7 @@ BENCHES = str(Path(__file__).resolve().parents[1])
 if BENCHES not in sys.path:
     sys.path.append(BENCHES)
 import vco  # noqa: E402
+from measure import read_wrdata  # noqa: E402
 
 CODES = 32
 BITS = 5
@@ -20,6 +22,9 @@ CODE_GAP = 3
 NUDGE_V = 1e-6
 LOCK_SPAN = 0.05
 ROUNDING = 0.001
+# Each point near a lock voltage starts from a period a little under the one that its
+# band's measured curve predicts, so that its step stays under a fiftieth of a cycle
+PREDICTED_SHARE = 0.97
 
 
 class Unmeasured(Exception):
@@ -145,6 +150,72 @@ def solver_header(header, folder):
     return path
 
 
+def known_period_deck(header, netlist, vdd, points, periods):
+    """The vco bench's deck with each point started from a given period instead of a probe.
+
+    The vco bench probes the period wherever vctrl changes, which costs more
+    than the point itself when every point has a voltage of its own.
+    """
+    if len(periods) != len(points):
+        raise ValueError(f"{len(periods)} periods for {len(points)} points")
+    text = vco.deck(header, netlist, vdd, points)
+    lines, skipping, index = [], False, 0
+    for line in text.splitlines():
+        if line == "let period = period * 4":
+            skipping = True
+            continue
+        if skipping:
+            skipping = line != "let period = $period_kept"
+            continue
+        lines.append(line)
+        if line.startswith("alter vvctrl dc ="):
+            lines.append(f"let period = {periods[index]:.6e}")
+            index += 1
+    if index != len(points):
+        raise ValueError(f"deck holds {index} points, expected {len(points)}")
+    return "\n".join(lines) + "\n"
+
+
+def run_known(header, netlist, folder, vdd, points, periods, name, on_point):
+    """Run known_period_deck, handing each point to on_point as the vco bench does."""
+    folder = Path(folder)
+    for index in range(len(points)):
+        (folder / f"point{index}.txt").unlink(missing_ok=True)
+    deck_path = folder / f"{name}.spice"
+    deck_path.write_text(known_period_deck(header, netlist, vdd, points, periods))
+    result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True,
+                            text=True)
+    output = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(output)
+    done = []
+    for line in output.splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0] == "point" and words[2] == "done":
+            index = int(words[1])
+            frequency = on_point(index, read_wrdata(folder / f"point{index}.txt",
+                                                    single_scale=True))
+            if float(words[3]) > 1 / (vco.STEPS_PER_CYCLE * frequency):
+                raise RuntimeError(f"point {index}: max step {words[3]} s exceeds "
+                                   f"1/{vco.STEPS_PER_CYCLE} of the period at {frequency:g} Hz")
+            done.append(index)
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice exited with {result.returncode}, see {name}.log")
+    if sorted(done) != list(range(len(points))):
+        raise RuntimeError(f"ngspice finished {len(done)} of {len(points)} points, see {name}.log")
+
+
+def predicted_frequency(found, code, vctrl):
+    """Frequency of a band at vctrl, straight through its nearest measured points."""
+    rows = sorted((v, f) for (c, v), f in found.items() if c == code)
+    if len(rows) < 2:
+        raise ValueError(f"band {code} has fewer than two measured points")
+    voltages = np.array([v for v, _ in rows])
+    frequencies = np.array([f for _, f in rows])
+    index = int(np.clip(np.searchsorted(voltages, vctrl) - 1, 0, voltages.size - 2))
+    slope = (frequencies[index + 1] - frequencies[index]) / (voltages[index + 1] - voltages[index])
+    return float(frequencies[index] + slope * (vctrl - voltages[index]))
+
+
 class RingBench:
     """Measured points of the ring with its real loads, kept across runs."""
 
@@ -156,7 +227,8 @@ class RingBench:
         self.found = {}
         self.runs = 0
 
-    def measure(self, points):
+    def measure(self, points, predicted=False):
+        """Measure the points, each from its band's measured curve when predicted is set."""
         points = sorted({(int(c), float(v)) for c, v in points} - set(self.found),
                         key=lambda point: (point[1], point[0]))
         if not points:
@@ -173,6 +245,12 @@ class RingBench:
             self.log(f"ring: code {code:2d} at {vctrl:.3f} V runs at {frequency / 1e9:.4f} GHz")
             return frequency
 
+        if predicted:
+            periods = [PREDICTED_SHARE / predicted_frequency(self.found, code, vctrl)
+                       for code, vctrl in points]
+            run_known(self.header, self.netlist, self.folder, self.vdd, runs, periods, name,
+                      on_point)
+            return
         vco.run_points(self.header, self.netlist, self.folder, self.vdd, runs, name, on_point)
 
     def at(self, voltage):
@@ -298,7 +376,7 @@ def measure(header, netlist, folder, corner, vdd, ratios, f_ref, window, log=pri
                     sides.add((code, round(vlock + LOCK_SPAN, 3)))
         if not sides:
             break
-        bench.measure(sorted(sides))
+        bench.measure(sorted(sides), predicted=True)
     else:
         raise RuntimeError(f"lock points still moving after {CLOSING_ROUNDS} rounds")
     for ratio, target in targets.items():
