@@ -17,11 +17,11 @@ function automatic logic [1:0] pump_trim(input logic [4:0] band);
     5'd13: pump_trim = 2'd0;
     5'd14: pump_trim = 2'd0;
     5'd15: pump_trim = 2'd0;
-    5'd16: pump_trim = 2'd1;
+    5'd16: pump_trim = 2'd0;
     5'd17: pump_trim = 2'd1;
-    5'd18: pump_trim = 2'd0;
-    5'd19: pump_trim = 2'd0;
-    5'd20: pump_trim = 2'd0;
+    5'd18: pump_trim = 2'd1;
+    5'd19: pump_trim = 2'd1;
+    5'd20: pump_trim = 2'd1;
     5'd21: pump_trim = 2'd0;
     5'd22: pump_trim = 2'd0;
     5'd23: pump_trim = 2'd0;
@@ -31,8 +31,8 @@ function automatic logic [1:0] pump_trim(input logic [4:0] band);
     5'd27: pump_trim = 2'd0;
     5'd28: pump_trim = 2'd0;
     5'd29: pump_trim = 2'd0;
-    5'd30: pump_trim = 2'd1;
-    5'd31: pump_trim = 2'd1;
+    5'd30: pump_trim = 2'd0;
+    5'd31: pump_trim = 2'd0;
     default: pump_trim = 2'd0;
   endcase
 endfunction
