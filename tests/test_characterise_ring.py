@@ -130,3 +130,76 @@ def test_solver_header_keeps_the_corner_and_selects_klu(tmp_path):
 def test_solver_header_needs_the_corner(tmp_path):
     with pytest.raises(FileNotFoundError):
         ring.solver_header(tmp_path / "missing.spice", tmp_path)
+
+
+# Points around every lock voltage
+
+def bent_ring(code, vctrl):
+    """Bank of the fit above whose frequency bends with vctrl, steepest near 0.9 V."""
+    return float(bank([code])[0]) * (1 + 0.25 * (vctrl - 0.9) - 0.2 * (vctrl - 0.9) ** 2)
+
+
+def fake_bench(monkeypatch, frequency=bent_ring):
+    """ring.measure on a ring given by frequency(code, vctrl), with no simulator."""
+    runs = []
+
+    def run_points(header, netlist, folder, vdd, points, name, on_point):
+        runs.append(list(points))
+        for index, (code, vctrl) in enumerate(points):
+            on_point(index, np.array([[0.0, frequency(code, round(vctrl, 4))]]))
+
+    def run_known(header, netlist, folder, vdd, points, periods, name, on_point):
+        for period, (code, vctrl) in zip(periods, points):
+            assert 0.9 < period * frequency(code, round(vctrl, 4)) < 1.0
+        run_points(header, netlist, folder, vdd, points, name, on_point)
+
+    monkeypatch.setattr(ring.vco, "run_points", run_points)
+    monkeypatch.setattr(ring, "run_known", run_known)
+    monkeypatch.setattr(ring.vco, "clock_frequency", lambda t, v, vdd: float(v[0]))
+    return runs
+
+
+def test_every_lockable_band_gets_points_either_side(monkeypatch, tmp_path):
+    print("ring.measure: points 50 mV either side of every lock voltage")
+    fake_bench(monkeypatch)
+    (tmp_path / "header.spice").write_text(".lib sky130.lib.spice tt\n")
+    window = (0.3, 1.5)
+    result = ring.measure(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, "tt",
+                          1.8, (10, 8), 100e6, window, log=lambda text: None)
+    assert result["window_v"] == window
+    found = {(int(code), v) for code, v, _ in result["points"]}
+    for ratio in (10, 8):
+        assert result["lockable"][ratio]
+        for code, vlock in result["lockable"][ratio]:
+            sides = [v for c, v in found if c == code and 0 < abs(v - vlock) <= 0.051]
+            assert any(v < vlock for v in sides) and any(v > vlock for v in sides), (code, vlock)
+            assert window[0] <= vlock <= window[1]
+            voltages = sorted(v for c, v in found if c == code)
+            frequencies = [bent_ring(code, round(v, 4)) for v in voltages]
+            assert np.interp(vlock, voltages, frequencies) == pytest.approx(ratio * 100e6, rel=1e-9)
+
+
+def test_known_period_deck_drops_every_probe(monkeypatch, tmp_path):
+    print("known_period_deck: no probe runs, each point from its given period")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    header, cells = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text(".lib sky130.lib.spice tt\n.include sky130_fd_sc_hd.spice\n")
+    cells.write_text("")
+    points = [(3, 0.5), (3, 0.6), (9, 0.7)]
+    probed = ring.vco.deck(header, cells, 1.8, points)
+    text = ring.known_period_deck(header, cells, 1.8, points, [1.1e-9, 1.0e-9, 1.2e-9])
+    assert probed.count("\ntran ") == 6
+    assert text.count("\ntran ") == 3
+    assert "period * 4" not in text
+    assert [line for line in text.splitlines() if line.startswith("let period = 1")] == [
+        "let period = 1.100000e-09", "let period = 1.000000e-09", "let period = 1.200000e-09"]
+    with pytest.raises(ValueError, match="points"):
+        ring.known_period_deck(header, cells, 1.8, points, [1e-9])
+
+
+def test_predicted_frequency_follows_the_nearest_segment():
+    found = {(4, 0.45): 0.9e9, (4, 0.9): 1.0e9, (4, 1.35): 1.05e9, (5, 0.9): 0.95e9}
+    assert ring.predicted_frequency(found, 4, 0.6) == pytest.approx(0.9e9 + 0.15 / 0.45 * 0.1e9)
+    assert ring.predicted_frequency(found, 4, 1.45) == pytest.approx(1.05e9 + 0.1 / 0.45 * 0.05e9)
+    with pytest.raises(ValueError, match="fewer"):
+        ring.predicted_frequency(found, 5, 0.9)

@@ -1,4 +1,5 @@
 """Ring frequency over the bands that the loop can use."""
+import subprocess
 import sys
 from pathlib import Path
 
@@ -8,6 +9,7 @@ BENCHES = str(Path(__file__).resolve().parents[1])
 if BENCHES not in sys.path:
     sys.path.append(BENCHES)
 import vco  # noqa: E402
+from measure import read_wrdata  # noqa: E402
 
 CODES = 32
 BITS = 5
@@ -19,6 +21,10 @@ CLOSING_ROUNDS = 4
 CODE_GAP = 3
 NUDGE_V = 1e-6
 LOCK_SPAN = 0.05
+ROUNDING = 0.001
+# Each point near a lock voltage starts from a period a little under the one that its
+# band's measured curve predicts, so that its step stays under a fiftieth of a cycle
+PREDICTED_SHARE = 0.97
 
 
 class Unmeasured(Exception):
@@ -144,6 +150,72 @@ def solver_header(header, folder):
     return path
 
 
+def known_period_deck(header, netlist, vdd, points, periods):
+    """The vco bench's deck with each point started from a given period instead of a probe.
+
+    The vco bench probes the period wherever vctrl changes, which costs more
+    than the point itself when every point has a voltage of its own.
+    """
+    if len(periods) != len(points):
+        raise ValueError(f"{len(periods)} periods for {len(points)} points")
+    text = vco.deck(header, netlist, vdd, points)
+    lines, skipping, index = [], False, 0
+    for line in text.splitlines():
+        if line == "let period = period * 4":
+            skipping = True
+            continue
+        if skipping:
+            skipping = line != "let period = $period_kept"
+            continue
+        lines.append(line)
+        if line.startswith("alter vvctrl dc ="):
+            lines.append(f"let period = {periods[index]:.6e}")
+            index += 1
+    if index != len(points):
+        raise ValueError(f"deck holds {index} points, expected {len(points)}")
+    return "\n".join(lines) + "\n"
+
+
+def run_known(header, netlist, folder, vdd, points, periods, name, on_point):
+    """Run known_period_deck, handing each point to on_point as the vco bench does."""
+    folder = Path(folder)
+    for index in range(len(points)):
+        (folder / f"point{index}.txt").unlink(missing_ok=True)
+    deck_path = folder / f"{name}.spice"
+    deck_path.write_text(known_period_deck(header, netlist, vdd, points, periods))
+    result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True,
+                            text=True)
+    output = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(output)
+    done = []
+    for line in output.splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0] == "point" and words[2] == "done":
+            index = int(words[1])
+            frequency = on_point(index, read_wrdata(folder / f"point{index}.txt",
+                                                    single_scale=True))
+            if float(words[3]) > 1 / (vco.STEPS_PER_CYCLE * frequency):
+                raise RuntimeError(f"point {index}: max step {words[3]} s exceeds "
+                                   f"1/{vco.STEPS_PER_CYCLE} of the period at {frequency:g} Hz")
+            done.append(index)
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice exited with {result.returncode}, see {name}.log")
+    if sorted(done) != list(range(len(points))):
+        raise RuntimeError(f"ngspice finished {len(done)} of {len(points)} points, see {name}.log")
+
+
+def predicted_frequency(found, code, vctrl):
+    """Frequency of a band at vctrl, straight through its nearest measured points."""
+    rows = sorted((v, f) for (c, v), f in found.items() if c == code)
+    if len(rows) < 2:
+        raise ValueError(f"band {code} has fewer than two measured points")
+    voltages = np.array([v for v, _ in rows])
+    frequencies = np.array([f for _, f in rows])
+    index = int(np.clip(np.searchsorted(voltages, vctrl) - 1, 0, voltages.size - 2))
+    slope = (frequencies[index + 1] - frequencies[index]) / (voltages[index + 1] - voltages[index])
+    return float(frequencies[index] + slope * (vctrl - voltages[index]))
+
+
 class RingBench:
     """Measured points of the ring with its real loads, kept across runs."""
 
@@ -155,7 +227,8 @@ class RingBench:
         self.found = {}
         self.runs = 0
 
-    def measure(self, points):
+    def measure(self, points, predicted=False):
+        """Measure the points, each from its band's measured curve when predicted is set."""
         points = sorted({(int(c), float(v)) for c, v in points} - set(self.found),
                         key=lambda point: (point[1], point[0]))
         if not points:
@@ -172,6 +245,12 @@ class RingBench:
             self.log(f"ring: code {code:2d} at {vctrl:.3f} V runs at {frequency / 1e9:.4f} GHz")
             return frequency
 
+        if predicted:
+            periods = [PREDICTED_SHARE / predicted_frequency(self.found, code, vctrl)
+                       for code, vctrl in points]
+            run_known(self.header, self.netlist, self.folder, self.vdd, runs, periods, name,
+                      on_point)
+            return
         vco.run_points(self.header, self.netlist, self.folder, self.vdd, runs, name, on_point)
 
     def at(self, voltage):
@@ -182,16 +261,27 @@ class RingBench:
         return sorted(set.intersection(*sets))
 
 
-def measure(header, netlist, folder, corner, vdd, ratios, f_ref, log=print):
+def lock_points(found, code, target, low, high):
+    """Lock voltage of a band inside the window from every point measured on it, or None."""
+    rows = sorted((v, f) for (c, v), f in found.items() if c == code)
+    voltages = np.array([v for v, _ in rows])
+    frequencies = np.array([f for _, f in rows])
+    vlock = lock_voltage(voltages, frequencies, target)
+    if vlock is None or not low <= vlock <= high:
+        return None
+    return vlock
+
+
+def measure(header, netlist, folder, corner, vdd, ratios, f_ref, window, log=print):
     """Measure the ring at the window's ends and middle for every band that can lock.
 
-    The searched bands get two more points, either side of their lock
-    voltage. Returns the points as [code, vctrl_v, frequency_hz] rows of the
-    codes measured at all three voltages, the window, the searched band and the
-    codes visited for each ratio, and the lockable bands with their lock
-    voltages.
+    Every lockable band gets two more points, LOCK_SPAN either side of its lock
+    voltage, so that its gain there is measured. Returns the points as
+    [code, vctrl_v, frequency_hz] rows of the codes measured at all three
+    voltages, the window, the searched band and the codes visited for each
+    ratio, and the lockable bands with their lock voltages.
     """
-    low, high = vco.window(corner, vdd)
+    low, high = (float(value) for value in window)
     mid = 0.5 * vdd
     if not low < mid < high:
         raise ValueError(f"vdd/2 = {mid:g} V lies outside the window {low:g} to {high:g} V")
@@ -267,13 +357,32 @@ def measure(header, netlist, folder, corner, vdd, ratios, f_ref, log=print):
         if searched[ratio] not in [code for code, _ in lockable[ratio]]:
             log(f"ring: N = {ratio} searched band {searched[ratio]} cannot reach the target")
 
-    # Measure either side of each searched band's lock point, because the curve bends
-    # and a secant across half the window understates the gain there
-    for ratio in ratios:
-        vlock = dict(lockable[ratio]).get(searched[ratio])
-        if vlock is not None:
-            sides = (round(vlock - LOCK_SPAN, 3), round(vlock + LOCK_SPAN, 3))
-            bench.measure([(searched[ratio], v) for v in sides if low < v < high])
+    # Measure either side of every lockable band's lock point, because the curve bends
+    # and a secant across half the window misses the gain there. A lock voltage that
+    # the new points move out of its pair gets a pair of its own.
+    for _ in range(CLOSING_ROUNDS):
+        sides = set()
+        for ratio, target in targets.items():
+            for code, _ in lockable[ratio]:
+                vlock = lock_points(bench.found, code, target, low, high)
+                if vlock is None:
+                    continue
+                measured = [v for (c, v) in bench.found if c == code]
+                below = [v for v in measured if vlock - LOCK_SPAN - ROUNDING <= v < vlock]
+                above = [v for v in measured if vlock < v <= vlock + LOCK_SPAN + ROUNDING]
+                if not below:
+                    sides.add((code, round(vlock - LOCK_SPAN, 3)))
+                if not above:
+                    sides.add((code, round(vlock + LOCK_SPAN, 3)))
+        if not sides:
+            break
+        bench.measure(sorted(sides), predicted=True)
+    else:
+        raise RuntimeError(f"lock points still moving after {CLOSING_ROUNDS} rounds")
+    for ratio, target in targets.items():
+        lockable[ratio] = [(code, lock_points(bench.found, code, target, low, high))
+                           for code, _ in lockable[ratio]]
+        lockable[ratio] = [(code, vlock) for code, vlock in lockable[ratio] if vlock is not None]
 
     complete = bench.complete(voltages)
     points = [[code, v, f] for (code, v), f in sorted(bench.found.items()) if code in complete]
