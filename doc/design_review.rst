@@ -302,6 +302,45 @@ ring was rerun with its filtered floor across process, temperature and supply.
        0.156 % against the short bench's 0.296 % there (``make floor-long``).
        The vco bench and the model's ring runs start the floor from its own
        operating point, where the loop runs it.
+   * - RB-2
+     - Margin, crossover and the noise transfers came from a continuous loop
+       with a half-period delay, while the compare bench held only the
+       discrete step response to the transistors. On the tt parameters the
+       two gave 68.7 and 61.1 deg of least margin.
+     - medium
+     - One discrete loop, the charge landing on C2 at each reference edge and
+       the filter and ring running freely between edges, gives the gain
+       G(e^jwT), the margin and crossover over every lockable band, both
+       ratios and both pump directions, the noise rejection and the step
+       response.
+     - The compare bench at every corner (row ``model_agreement``), and a test
+       that the step response computed from G(z) alone equals
+       ``step_response`` on a recorded tt corner to under 1e-9 of the step.
+   * - RB-3
+     - The ring's white device noise was read at 10 MHz, far below f0 and its
+       harmonics, where it folds.
+     - low
+     - A second frozen-point ``.noise`` sweep reads n f0 for n = 1 to 15, and
+       each harmonic is weighted by the ISF's Fourier coefficients. At tt the
+       folded level is 1.028 times the old reading.
+     - The model bench's jitter breakdown at every corner (row ``jitter``),
+       and tests that a flat spectrum gives the old cycle mean and a cosine
+       ISF folds only the noise at f0.
+   * - RB-4
+     - The band that set the least margin locked within 50 mV of a typed
+       window edge, where neither the pump current nor the ring's gain was
+       measured.
+     - medium
+     - The pump's up and down currents are measured at every trim code over
+       vctrl and at every lockable band's lock voltage, the ring at 50 mV
+       either side of every lock voltage, the window as the widest span around
+       vdd/2 where every code's up and down currents stay within 5 % of their
+       mid-rail values, and the preset time constant from both window ends.
+       On these inputs band 31 at ff locked at 1.60 V, 15 mV inside the
+       measured window, where the ring's gain falls to 79 MHz/V, and kept
+       53.1 deg. C1 rose from 16 to 20 pF, which moves the filter's zero
+       from about 660 to 530 kHz.
+     - The model bench at every corner (row ``phase_margin``).
    * - RB-5
      - Each write flipped a toggle that the reference domain copied without
        an acknowledge, so two writes before the reference ran or while it was

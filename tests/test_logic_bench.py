@@ -97,8 +97,11 @@ def test_lock_time_of_a_ring_that_locks(tmp_path):
 
 
 def test_lock_time_of_a_ring_that_cannot_lock(tmp_path):
-    print("timing lock from reset on the typical ring at 0.6 times its frequency")
-    assert lock_time_of(tmp_path, 0.6) == "lock_declared = 0"
+    fastest = max(frequency for _, _, frequency in inputs.bench_parameters("typical").ring.points)
+    scale = 0.95e9 / fastest
+    print(f"timing lock from reset on the typical ring at {scale:.3f} times its frequency, "
+          "whose fastest band tops out at 0.95 GHz")
+    assert lock_time_of(tmp_path, scale) == "lock_declared = 0"
 
 
 def test_lock_time_without_parameters(tmp_path):

@@ -15,7 +15,7 @@ gasket-clock is the transmit clock PLL for the SerDes lanes of a SKY130 chip. It
  pll_control (SystemVerilog): sequencer, band search, lock detection, reference-loss monitor, registers
 ```
 
-The loop is an integer-N charge-pump PLL. A tri-state PFD drives a current-steering pump whose dump node a replica amplifier holds at vctrl. A second-order RC filter (15 kΩ, 16 pF, 0.36 pF) sets a crossover near 4.2 MHz at the typical corner. The oscillator is a three-stage current-starved ring of low-threshold devices with a 5-bit MIM bank on each stage. Its starving current has two parts: a floor, mirrored from the bias through an RC filter whose pole lies near 200 kHz, and a V-to-I part that follows vctrl. The filter keeps the noise of the bias and its mirrors out of the ring's frequency above the pole, and a gate across its resistor settles it quickly while preset is high. The filtered nodes carry no clamp or other leakage path, so the floor that the band search counts is the floor on which the loop then runs, at every process, temperature and supply. The feedback path is a phase splitter, the charge-steering divide-by-2 and a static divide-by-4/5. A glitch-free mux selects the reference as a bypass clock, and a tapered inverter chain drives the 250 fF lane clock spine. The constant-gm bias starts from a copy of its own core current, so it reaches its working point at every corner from a slow supply ramp or from enable.
+The loop is an integer-N charge-pump PLL. A tri-state PFD drives a current-steering pump whose dump node a replica amplifier holds at vctrl. A second-order RC filter (15 kΩ, 20 pF, 0.36 pF) sets a crossover near 4.2 MHz at the typical corner. The oscillator is a three-stage current-starved ring of low-threshold devices with a 5-bit MIM bank on each stage. Its starving current has two parts: a floor, mirrored from the bias through an RC filter whose pole lies near 200 kHz, and a V-to-I part that follows vctrl. The filter keeps the noise of the bias and its mirrors out of the ring's frequency above the pole, and a gate across its resistor settles it quickly while preset is high. The filtered nodes carry no clamp or other leakage path, so the floor that the band search counts is the floor on which the loop then runs, at every process, temperature and supply. The feedback path is a phase splitter, the charge-steering divide-by-2 and a static divide-by-4/5. A glitch-free mux selects the reference as a bypass clock, and a tapered inverter chain drives the 250 fF lane clock spine. The constant-gm bias starts from a copy of its own core current, so it reaches its working point at every corner from a slow supply ramp or from enable.
 
 The logic in `rtl/` starts the loop, searches the band by counting divided clocks against the reference, declares lock, trims the pump per band, flags a lost reference and holds the registers. Its guide is `rtl/README.md`. The model in `model/` predicts the loop's margin, bandwidth, jitter and lock time from block simulations at each corner.
 
@@ -133,7 +133,7 @@ make check    # the tests: pytest, the layout, then signoff run --release on eac
 | divider_alone | the same cases with the extracted steering_divider alone (`signoff/steering_divider.toml`), its neighbours taken as schematics from `circuits/`; it also prints the lowest level of the load nodes |
 | flow | the stock OpenROAD flow of `pll_control` on sky130hd (`flow/run.py`), printing the worst setup and hold slack over the slow and fast corners with a 5 % derate, and the routing, open-net and antenna violations |
 | bias | bias with the charge pump and ring as loads, after a 10 µs supply ramp and after enable, against its working point, at -40, 27 and 125 °C and 1.71 and 1.89 V at each corner |
-| model | every block measured at the corner (ring bands and Kvco, pump current at each trim code, R, C1 and C2 with the pump and ring attached, the PFD's reset pulse, the divider's delay, and the noise of each source), then the model's phase margin, bandwidth, jitter and lock time |
+| model | every block measured at the corner (ring bands and the ring 50 mV either side of every lock voltage, the pump's up and down currents at each trim code over vctrl and at every lock voltage, the window they set, the preset time constant, R, C1 and C2 with the pump and ring attached, the PFD's reset pulse, the divider's delay, and the noise of each source), then the model's phase margin, bandwidth, jitter and lock time |
 | compare | the model bench's measurements, then the transistor loop from its own preset with reference phase steps of +1.2 and -1.2 ns 40 reference cycles apart, against the model's response |
 | logic | the cocotb bench around the behavioural loop and the reset test, in Icarus |
 | refloss | the transistor core with the logic co-simulated through d_cosim on Icarus, from its own preset lock point with the band override and a 16-cycle lock window; once the monitor is armed the reference stops, after a falling edge in one run and after a rising edge in another. It prints flag_periods (last reference edge to ref_lost, in reference periods) and drift_pct (the output's mean frequency over the 10 periods before the stop against the last 10 of a 50-period holdover window after the flag) |
@@ -156,9 +156,9 @@ Each fault is a slip that a designer could make, kept as a patch in `tests/cases
 
 ## The model
 
-The model takes every figure from the model bench's block simulations at the corner in hand. The open loop is the PFD and pump gain Icp/2π, the filter's impedance, the ring's 2πKvco/s at the band and lock voltage, 1/N, and the delay of half a reference period and the divider. The phase margin is the least over every band in which either mode can lock, each with the pump current at its trim code. The trim table in `rtl/pump_trim.svh` is written by `model/trim_table.py` from model runs at the three corners, and it trims the pump on the bands where the loop gain is highest. The step response is computed cycle by cycle, because the pump's charge lands once a reference period.
+The model takes every figure from the model bench's block simulations at the corner in hand. Its loop is discrete. At each reference edge the pump's charge lands on the filter as an impulse, and between edges the filter and the ring run freely, with the ring's phase read one divider delay before the next edge. The loop gain G(e^jωT) of that one model gives the margin and crossover, the noise rejection of every source and the step response that the compare bench holds to the transistors. The phase margin is the least over every band in which either mode can lock within the pump's measured window, over both pump directions, each with the current measured at that band's lock voltage and trim code and the ring's gain measured 50 mV either side of it. The window is the widest span around vdd/2 in which every trim code's up and down currents stay within 5 % of their mid-rail values. The trim table in `rtl/pump_trim.svh` is written by `model/trim_table.py` from model runs at the three corners, and it trims the pump on the bands where the loop gain is highest.
 
-Jitter is an estimate from simulated sensitivities and device noise, since ngspice has no periodic noise analysis and its devices are silent in transient. The ring's own noise comes from its impulse sensitivity (30 charge kicks in one transient at 200 steps a cycle) and from `.noise` at 30 frozen points of its cycle, thermal and flicker apart. Every device that sets the ring's current, from the bias to the headers, enters through the ring's measured sensitivity to its bias nets. The pump's noise comes from `.noise` at the lock voltage, weighted by the share of the cycle in which it reaches vctrl, and the filter resistor's from `.noise` of the filter. The reference is taken as noiseless. Lock time runs the SystemVerilog logic from reset around a behavioural loop (`model/plant.py`) built from the same figures, through cocotb on Icarus, and takes the worse of the two ratios.
+Jitter is an estimate from simulated sensitivities and device noise, since ngspice has no periodic noise analysis and its devices are silent in transient. The ring's own noise comes from its impulse sensitivity (30 charge kicks in one transient at 200 steps a cycle) and from `.noise` at 30 frozen points of its cycle, thermal and flicker apart. The white noise is read at the ring's frequency and its harmonics up to 15 f0, each weighted by the impulse sensitivity's Fourier coefficient, because that is where it folds into phase noise. Every device that sets the ring's current, from the bias to the headers, enters through the ring's measured sensitivity to its bias nets. The pump's noise comes from `.noise` at the lock voltage, weighted by the share of the cycle in which it reaches vctrl, and the filter resistor's from `.noise` of the filter. The reference is taken as noiseless. Lock time runs the SystemVerilog logic from reset around a behavioural loop (`model/plant.py`) built from the same figures, with the preset time constant that the model bench measured, through cocotb on Icarus, and takes the worse of the two ratios.
 
 ## Documents
 

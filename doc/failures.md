@@ -104,7 +104,7 @@ Each note gives what broke, its cause and the fix. The figures in these notes co
 
 **Longer core devices missed the settling budget.** With the NMOS core at l = 3 um the bias settled in 208 ns at the slow corners, and 152 ns at l = 2.6 um. The NMOS core is l = 2 um (w = 10 um), which lowers the output current's flicker by 5 dB at 10 kHz at tt.
 
-**The 0.8 GHz loop missed lock at ff with a static offset of -52 ps.** The lock point there is 0.777 V, on the slowest band (loop8 bench at ff, schematic). Cause: the pump's switch drivers broke each switch pair with 0.42 um devices, so the breaking gate edges took 300 to 400 ps. The up switch is a PMOS that turns off only once its gate passes about 0.5 V, so it conducted about 40 ps longer than the down switch and added 2 fC of up charge a cycle at ff. Gate edges coupling into the sink's large drain added a term that grows as vctrl falls. The pump and PFD alone, with the filter's capacitor held at 0.777 V, balanced their charge at -29 ps. First attempt: break pull-ups of 1.68 um, pull-downs of 0.84 um and steering switches halved to 2 and 1 um, for -38.7 ps in the loop at ff. Fix: the same with 2.52 um break pull-ups on the up switch, so that it stops with the down switch. The pump alone now balances at -9 ps at ff, +4.5 ps at tt and +7.8 ps at ss, the loop with N = 8 locks at ff with -23 ps, and the loop with N = 10 at tt gives -2.5 ps. Most of the remaining offset at ff is the charge that the loop needs to follow a slow fall (3 mV/us) of the ring's floor-filter node during the run, whose cause is not yet found.
+**The 0.8 GHz loop missed lock at ff with a static offset of -52 ps.** The lock point there is 0.777 V, on the slowest band (loop8 bench at ff, schematic). Cause: the pump's switch drivers broke each switch pair with 0.42 um devices, so the breaking gate edges took 300 to 400 ps. The up switch is a PMOS that turns off only once its gate passes about 0.5 V, so it conducted about 40 ps longer than the down switch and added 2 fC of up charge a cycle at ff. Gate edges coupling into the sink's large drain added a term that grows as vctrl falls. The pump and PFD alone, with the filter's capacitor held at 0.777 V, balanced their charge at -29 ps. First attempt: break pull-ups of 1.68 um, pull-downs of 0.84 um and steering switches halved to 2 and 1 um, for -38.7 ps in the loop at ff. Fix: the same with 2.52 um break pull-ups on the up switch, so that it stops with the down switch. The pump alone now balances at -9 ps at ff, +4.5 ps at tt and +7.8 ps at ss, the loop with N = 8 locks at ff with -23 ps, and the loop with N = 10 at tt gives -2.5 ps. Most of the remaining offset at ff was the charge that the loop needed to follow a slow fall (3 mV/us) of the ring's floor-filter node during the run. That fall was the 16 us floor filter relaxing after preset (see the ring's notes), and with the 0.8 us filter the loop with N = 8 at ff locks with +5.3 ps (loop8 bench at ff, run `build/c1-loop8-ff`, schematic with the extracted divider).
 
 ## Logic
 
@@ -129,3 +129,14 @@ Each note gives what broke, its cause and the fix. The figures in these notes co
 **The model bench stopped at ff on a negative DC resistance.** A clean-clone sign-off run before this fix read the PMOS mirror net of the ring at ff as -711 ohm, and its noise step stopped, so phase margin, jitter and lock time had no ff figure. Cause: the deck kept each net's rest voltage in a shell variable, which holds six digits, about a microvolt, while the 1 nA probe moves a kilohm net by a few microvolts, so the rounding ruled the difference. The NMOS mirror net read 2269 ohm against 1946 ohm. Fix: the rest voltages stay vectors of the first operating point's plot, read at full precision; the same net now reads 3895 ohm, and the model bench at ff gives 60.7 deg, 2.12 ps and 6.17 us (model, from blocks simulated on the schematic, `signoff sim signoff/pll.toml model --corner ff`). The nudges' effect was always measured from the nets' own voltages in the transients, so only their sizes were off.
 
 **The ring's impulse sensitivity showed a false nonlinearity of 8 to 19 %.** The period drifts by about 30 fs a cycle for tens of cycles after the start, and a straight-line fit of the edges before and after a kick read that drift as a phase step. Fix: each phase step is fitted as the jump between two arcs of one parabola.
+
+**The noise rejection had poles.** The discrete loop gain is periodic in the reference frequency, so a rejection of 1/(1+G) put a false -540 dBc/Hz at 100 MHz in a test. Fix: the rejection is 1 - Gc/(1+G), with Gc the unsampled forward path, which equals 1/(1+G) far below the reference and returns to 1 at it. Noise folded in from the reference's multiples is left out.
+
+**The pairs of ring points never closed on the lock voltage.** Rounding a side point to 1 mV put it 50.4 mV from the lock voltage, outside the 50 mV span, so the first tt run of the new ring characterisation asked for it again until it was stopped. Fix: 1 mV of slack on the span.
+
+**The pump's DC sweep ran ten times as long under the sign-off.** It fell back on gmin stepping at every point in the sign-off's ngspice setting (51 s against 4 s). Fix: a slow transient ramp of vctrl.
+
+**A probe run before every ring point near a lock voltage tripled the ring's cost.** The ring characterisation at ff took 996 s of CPU and came within a minute of the model bench's time-out. Fix: each point starts from the period that its band's measured curve predicts.
+
+**The least margin fell under 55 deg at ff on the measured window.** With the window from the pump measurement (0.336 to 1.615 V at ff, against the typed 0.45 to 1.44 V) band 31 at N = 10 locked at 1.60 V, where the ring's gain is 79 MHz/V, and the model gave 53.1 deg (model bench at ff on the repaired ring, schematic, run `build/model-ff-final` of the model's branch). Trimming cannot help, because the trim only lowers the pump current. On the same parameters C1 at 1.25 times gave 57.8 deg at ff and 68.9 and 70.9 deg at tt and ss with the same crossover, the same trim table, and a model settling time 30 to 50 ns longer. Fix: C1 rose from 16 to 20 pF. The model bench at ff then gave 57.7 deg (`signoff sim signoff/pll.toml model --corner ff`, run `build/c1-model-ff`, schematic), the compare bench at tt 6.2 % (`build/c1-compare-tt`), and the loop at ss locked and settled in 385 ns (`build/c1-loop-ss`).
+

@@ -83,7 +83,7 @@ While `ref_lost` is high the reference domain is frozen, so `bypass` then follow
 
 ## Verification
 
-`benches/logic.py` runs the self-checking cocotb bench on Icarus, which closes the logic around the behavioural loop of the model (`model/plant.py`), and then the reset test. It prints `failures` (cases that failed, each named on stderr) and `unknown_outputs`. The bench holds 263 cases and takes about 4 minutes, a minute of it in `restart_sweep`. The loop figures of the bench (pump 70 µA, R 15 kΩ, C1 16 pF, C2 0.36 pF, PFD reset 300 ps, divider delay 0.5 ns) are its own inputs, typed from the README, around the ring tables `tests/cases/ring_*.csv`.
+`benches/logic.py` runs the self-checking cocotb bench on Icarus, which closes the logic around the behavioural loop of the model (`model/plant.py`), and then the reset test. It prints `failures` (cases that failed, each named on stderr) and `unknown_outputs`. The bench holds 263 cases and takes about 4 minutes, a minute of it in `restart_sweep`. The loop figures of the bench (pump 70 µA, R 15 kΩ, C1 20 pF, C2 0.36 pF, PFD reset 300 ps, divider delay 0.5 ns) are its own inputs, typed from the README, around the ring tables `tests/cases/ring_*.csv`.
 
 | case | what must hold |
 |---|---|
