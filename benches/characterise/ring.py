@@ -17,7 +17,9 @@ MID_CODES = (0, 1, 2, 4, 8, 16, 31)
 END_CODES = (0, 31)
 CANDIDATE_MARGIN = 0.01
 SEARCH_ROUNDS = 6
-CLOSING_ROUNDS = 4
+# A band whose gain flattens near the window top moves its lock voltage by tens of mV
+# with each new pair, so its pairs need more rounds to close
+CLOSING_ROUNDS = 8
 CODE_GAP = 3
 NUDGE_V = 1e-6
 LOCK_SPAN = 0.05

@@ -81,13 +81,13 @@ Every control input is a full-swing 1.8 V CMOS level. Connect `pll_control`'s ou
 | 0x3 | STATUS | 0 locked, 1 ref_lost, 2 cal_fail, 3 searching (read only) | |
 | 0x4 | CODE | 4:0 band in use (read only) | 0x00 |
 
-The register block answers from the third `pclk` edge after reset is released. A write reaches the core's pins about four reference cycles after its access phase. `rtl/README.md` gives the logic's operation in full.
+The register block answers from the third `pclk` edge after reset is released. The registers reach the reference domain by request and acknowledge, so every write takes effect, even one made while the reference is stopped, and a write reaches the core's pins about 75 ns after its access phase. `rtl/README.md` gives the logic's operation in full.
 
 ## Operation
 
-After reset the logic enables the bias and ring, holds vctrl at vdd/2 and waits 32 reference cycles. It then searches the 32 bands by counting divided clocks against the reference, one bit at a time from the top, and compares the final code with its slower neighbour. It releases the pump and declares lock after two windows in a row whose count is right and in which no pump request was high at a falling edge of fb. The pump current follows the band through a trim table. A write of five (N = 8 or 10) or of restart starts a new search.
+After reset the logic enables the bias and ring, holds vctrl at vdd/2 and waits 32 reference cycles. It then searches the 32 bands by counting divided clocks against the reference, one bit at a time from the top, and compares the final code with its slower neighbour. It releases the pump and declares lock after two windows in a row whose count is right and in which no pump request was high at a falling edge of fb. The pump current follows the band through a trim table. A write of five (N = 8 or 10) or of restart starts a new search, and aborts one that is running.
 
-Once locked, the reference-loss monitor counts divided clocks between reference edges. One unanswered divided edge holds the pump, and a second raises `ref_lost`. The ring then keeps its frequency while the reference is gone, and the loop searches again when it returns.
+Once locked, the reference-loss monitor counts divided clocks between reference edges. One unanswered divided edge holds the pump, about 1.5 reference periods after the last reference edge, and a second raises `ref_lost`, about 3.5 periods after it. The ring then keeps its frequency while the reference is gone, and the loop searches again when it returns.
 
 Writing bypass moves the output to the reference on reference edges through the glitch-free mux, and writing it back moves the output to the ring. Either switch can be made while the side being left has stopped. With BAND's override bit set, the search is skipped and the loop locks on the written band.
 
