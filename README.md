@@ -21,73 +21,93 @@ The logic in `rtl/` starts the loop, searches the band by counting divided clock
 
 ## Results
 
-Every figure here comes from `.ci/run` on a clean clone of commit f5bb166, whose `signoff run --release` ended SIGNOFF PASS for `signoff/pll.toml` and for `signoff/steering_divider.toml`. The charge-steering divide-by-2 is drawn and extracted for capacitance, and every bench that holds it simulates that extraction (source "extracted divider" below). The other blocks are schematics with junction areas and estimated wire loads. Rows marked model come from the phase-domain model, whose parameters the model bench measured on those netlists at the same corner. In the refloss and bypass rows the logic of `rtl/` runs inside ngspice through d_cosim on Icarus, around the transistor core. The duty and cp rows are judged over 20 mismatch samples that the sign-off command seeds. The corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C).
+Every figure here comes from `.ci/run` on a clean clone of commit 26b3e8d. Its `signoff run` ended SIGNOFF OPEN for `signoff/pll.toml`, because the two rows of the 0.8 GHz mode whose benches are not built yet (`reference_spur_n8` and `duty_cycle_n8`) stand in `signoff/pending`, and SIGNOFF PASS for `signoff/steering_divider.toml`. Every other row of both configurations was met, and the three planted faults of `signoff/pll.toml` were caught. The charge-steering divide-by-2 is drawn and extracted for capacitance, and every bench that holds it simulates that extraction (source "extracted divider" below). The other blocks are schematics with junction areas and estimated wire loads. Rows marked model come from the phase-domain model, whose parameters the model bench measured on those netlists at the same corner. In the refloss and bypass rows the logic of `rtl/` runs inside ngspice through d_cosim on Icarus, around the transistor core. The duty and cp rows are judged over 20 mismatch samples that the sign-off command seeds. The corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C).
 
 | figure | bench | source | limit | tt | ss | ff |
 |---|---|---|---|---|---|---|
 | loop locked from preset, reference 1.5 ns late | loop | schematic, extracted divider | 1 | 1 | 1 | 1 |
-| static phase error (ps) | loop | schematic, extracted divider |  | 9.7 | 10.2 | -3.6 |
-| settling to ±50 ps (ns) | loop | schematic, extracted divider |  | 435 | 455 | 355 |
-| reference spur at 100 MHz offset (dBc) | loop | schematic, extracted divider | -35 | -70.9 | -74.3 | -59.4 |
-| power of the whole core in lock (mW) | loop | schematic, extracted divider | 6 at tt | 3.62 | 3.32 | 4.10 |
-| band and lock voltage found open loop | loop | schematic, extracted divider |  | 12, 0.865 V | 4, 0.947 V | 23, 0.963 V |
+| mean phase error over the last 20 reference cycles (ps) | loop | schematic, extracted divider |  | 25.0 | 7.2 | 21.8 |
+| settling to ±50 ps (ns) | loop | schematic, extracted divider |  | 525 | 385 | 485 |
+| reference spur at 100 MHz offset (dBc) | loop | schematic, extracted divider | -35 | -57.8 | -73.2 | -58.1 |
+| power of the whole core in lock (mW) | loop | schematic, extracted divider | 6 at tt | 3.62 | 3.30 | 4.10 |
+| band and lock voltage found open loop | loop | schematic, extracted divider |  | 12, 0.864 V | 4, 0.865 V | 23, 0.963 V |
 | loop locked with N = 8, lock only | loop8 | schematic, extracted divider | 1 | 1 | 1 | 1 |
-| static phase error with N = 8 (ps) | loop8 | schematic, extracted divider |  | 10.5 | 6.1 | -25.7 |
-| lowest frequency of the bands (GHz) | vco | schematic | 0.75 | 0.566 | 0.421 | 0.713 |
-| highest frequency of the bands (GHz) | vco | schematic | 1.05 | 1.682 | 1.244 | 2.173 |
-| highest frequency, ring's wire estimates doubled (GHz) | vco_wires | schematic | 1.05 at ss |  | 1.078 |  |
-| smallest overlap of adjacent bands (%) | vco | schematic | 5 | 14.8 | 7.1 | 25.2 |
-| Kvco near 1 GHz (MHz/V) | vco | schematic |  | 243 | 158 | 332 |
+| mean phase error with N = 8 (ps) | loop8 | schematic, extracted divider |  | 29.4 | 28.1 | 5.3 |
+| reference spur with N = 8 (dBc) | loop8 | schematic, extracted divider | -35 | not built | not built | not built |
+| lowest frequency of the bands (GHz) | vco | schematic | 0.75 | 0.566 | 0.429 | 0.713 |
+| highest frequency of the bands (GHz) | vco | schematic | 1.05 | 1.682 | 1.254 | 2.173 |
+| highest frequency, ring's wire estimates doubled (GHz) | vco_wires | schematic | 1.05 at ss |  | 1.088 |  |
+| smallest overlap of adjacent bands (%) | vco | schematic | 5 | 14.7 | 6.3 | 25.2 |
+| Kvco near 1 GHz (MHz/V) | vco | schematic |  | 243 | 149 | 332 |
+| ring's frequency change from the search's floor to the settled floor, worst over -40 to 125 °C and 1.71 to 1.89 V (%) | floor | schematic | 1 | 0.263 | 0.221 | 0.296 |
 | divider cases that miscount, of 10 | divider | schematic, extracted divider | 0 | 0 | 0 | 0 |
 | divider cases that miscount at -40 °C and 1.71 V, of 10 | divider | schematic, extracted divider | 0 at ss |  | 0 |  |
-| ring's top frequency, a divider case (GHz) | divider | schematic |  | 1.713 | 1.262 | 2.229 |
+| ring's top frequency, a divider case (GHz) | divider | schematic |  | 1.713 | 1.271 | 2.229 |
 | drawn divider alone: cases that miscount, of 10 | divider_alone | extracted divider | 0 | 0 | 0 | 0 |
 | drawn divider's load nodes, lowest level at 0.5 GHz (V) | divider_alone | extracted divider |  | 0.347 | 0.315 | 0.399 |
 | least bias current after start-up, over its working point's | bias | schematic | 0.95 | 0.99999 | 0.99996 | 0.99998 |
-| least phase margin, every lockable band and both ratios (deg) | model | model | 55 | 62.6 | 62.6 | 60.6 |
-| crossover at 1.0 GHz (MHz) | model | model | 4 to 6 at tt | 4.14 | 2.94 | 4.62 |
-| rms jitter, 10 kHz to 40 MHz at 1.0 GHz (ps) | model | model | 12 (stretch 9) | 2.29 | 2.47 | 2.12 |
-| lock time from reset, worse ratio (µs) | model | model | 10 | 5.59 | 6.98 | 6.17 |
-| model against transistors on a 1.2 ns phase step (%) | compare | model and schematic, extracted divider | 20 | 6.1 | 4.8 | 5.3 |
-| last reference edge to ref_lost, worse of a rising and a falling last edge (periods) | refloss | schematic, extracted divider, logic co-simulated | 4 | 2.53 | 2.54 | 2.57 |
-| output frequency change over a 50-period holdover (%) | refloss | schematic, extracted divider, logic co-simulated | 2 | 0.21 | 0.45 | 0.98 |
-| shortest output pulse when the mux switches (ps) | bypass | schematic, extracted divider, logic co-simulated | 400 | 431.4 | 427.3 | 427.4 |
-| output duty cycle, 20 mismatch samples (%) | duty | schematic | 45 to 55 | 49.4 to 52.3 | 49.7 to 53.4 | 49.9 to 52.4 |
+| least phase margin, every lockable band, both ratios and both pump directions (deg) | model | model | 55 | 68.8 | 71.0 | 57.7 |
+| crossover at 1.0 GHz (MHz) | model | model | 4 to 6 at tt | 4.15 | 2.98 | 4.68 |
+| rms jitter, 10 kHz to 40 MHz at 1.0 GHz (ps) | model | model | 12 (stretch 9) | 2.65 | 2.62 | 2.78 |
+| lock time from reset, worse ratio (µs) | model | model | 10 | 6.06 | 6.36 | 6.81 |
+| model against transistors on a 1.2 ns phase step (%) | compare | model and schematic, extracted divider | 20 | 6.2 | 3.9 | 5.4 |
+| last reference edge to ref_lost, worse of a rising and a falling last edge (periods) | refloss | schematic, extracted divider, logic co-simulated | 4 | 3.55 | 3.52 | 3.60 |
+| output frequency change over a 50-period holdover (%) | refloss | schematic, extracted divider, logic co-simulated | 2 | 0.17 | 0.14 | 1.00 |
+| shortest output pulse when the mux switches (ps) | bypass | schematic, extracted divider, logic co-simulated | 400 | 430.7 | 428.2 | 428.3 |
+| output duty cycle, 20 mismatch samples (%) | duty | schematic | 45 to 55 | 49.4 to 52.3 | 49.9 to 53.6 | 49.9 to 52.4 |
 | output duty cycle at -40 °C and 1.71 V, 20 mismatch samples (%) | duty | schematic | 45 to 55 at ss |  | 45.0 to 49.2 |  |
+| output duty cycle with the ring at 0.8 GHz, 20 mismatch samples (%) | duty8 | schematic | 45 to 55 | not built | not built | not built |
 | pump up and down mismatch at mid-rail, 20 mismatch samples (%) | cp | schematic | 5 | 0.09 to 4.80 |  |  |
-| failed cases of the logic bench, of 258 | logic | model plant | 0 | 0 |  |  |
+| failed cases of the logic bench, of 263 | logic | model plant | 0 | 0 |  |  |
 | output bits unknown after reset | logic | Icarus | 0 | 0 |  |  |
-| worst setup slack, slow and fast corners, 5 % derate (ns) | flow | routed sky130hd netlist | 0 | 0.868 |  |  |
-| worst hold slack, slow and fast corners, 5 % derate (ns) | flow | routed sky130hd netlist | 0 | 0.104 |  |  |
+| worst setup slack, slow and fast corners, 5 % derate (ns) | flow | routed sky130hd netlist | 0 | 0.175 |  |  |
+| worst hold slack, slow and fast corners, 5 % derate (ns) | flow | routed sky130hd netlist | 0 | 0.070 |  |  |
 | routing, open-net and antenna violations | flow | routed sky130hd netlist | 0 | 0 |  |  |
 
-The bias row is the least over -40, 27 and 125 °C and 1.71 and 1.89 V at each corner. The jitter is an estimate from simulated sensitivities and device noise, with the reference taken as noiseless. At tt the pump and its amplifier give 1.81 ps of it, the ring's mirrors and V-to-I 0.94 ps, the ring's own devices 0.84 ps thermal and 0.35 ps flicker, the headers and footers 0.30 ps, the filter resistor 0.41 ps and the bias generator 0.09 ps. The model bench measured a pump of 69.6, 73.7 and 70.3 µA at trim code 0, R of 15.3, 18.2 and 12.9 kΩ, C1 of 16.0, 17.9 and 14.1 pF and C2 of 0.41, 0.45 and 0.38 pF at tt, ss and ff, with the pump and ring attached.
+The bias and floor rows are the worst over -40, 27 and 125 °C and 1.71 and 1.89 V at each corner. The floor bench holds the ring at band 12 with vctrl at vdd/2, and its worst case at every corner is -40 °C and 1.89 V, where the settled state reads faster. The same bench at sf and fs gave at most 0.29 and 0.22 % (`make floor-process`), and on the ring before its repair it gave 9.1 % at ff, 125 °C and 1.71 V (`doc/failures.md`). The floor's settled state starts from its own operating point, so the bench's short run also carries the step that the running ring couples onto the filtered nodes. Run for 2.5 µs, three time constants of the filter, the same state at ff read 0.156 % against the short run's 0.296 % (`make floor-long`, schematic). `make hold` ran the loop at ff, 125 °C and 1.71 V from the search's floor state for 2.9 µs (schematic, extracted divider, commit f5f8b20 with C1 at 16 pF): lock held for 2.5 µs after it settled in 395 ns, vctrl stayed at least 291.5 mV inside the window, and the filtered nodes moved by 0.04 and 0.41 mV.
 
-The crossover at ss lies below the 4 MHz that the typical corner must meet, because the ring's Kvco is lower there. The margin and jitter rows bound it at ss. The ring's floor current carries about 80 % of its current at lock. It is filtered, so its share adds no noise, and a smaller floor would have raised Kvco. The ring draws 1.32 mW at tt in the vco bench, above the 1.2 mW budgeted for it, because of its sized wire loads and the current that the slow corner needs for speed. The loop8 bench runs only until lock holds (20 reference cycles after a 0.7 µs allowance), so it prints no spur or power.
+The jitter is an estimate from simulated sensitivities and device noise, with the reference taken as noiseless. The table gives it by source at tt, in ps, from the model bench at tt (`signoff sim signoff/pll.toml model --corner tt`, model from blocks simulated on the schematic) at each step of this work. Reading the ring's white noise at its harmonics changed nothing of note. The discrete loop and the measured inputs took 0.19 ps off, and the floor filter's pole at 200 kHz instead of 11 kHz added 0.46 ps, nearly all of it from the bias generator and the ring's mirrors.
+
+| source | commit f5bb166, CI | white noise at the harmonics, commit 803df09 | one discrete loop and measured inputs, commit e536213 | repaired floor, commit f23200a | this run, C1 at 20 pF |
+|---|---|---|---|---|---|
+| total | 2.29 | 2.30 | 2.11 | 2.56 | 2.65 |
+| pump and amplifier | 1.81 | 1.81 | 1.67 | 1.66 | 1.64 |
+| bias generator | 0.09 | 0.09 | 0.08 | 1.31 | 1.46 |
+| ring's mirrors and V-to-I | 0.94 | 0.94 | 0.86 | 1.07 | 1.13 |
+| ring's devices, thermal | 0.84 | 0.85 | 0.77 | 0.77 | 0.77 |
+| ring's devices, flicker | 0.35 | 0.35 | 0.32 | 0.33 | 0.34 |
+| filter resistor | 0.41 | 0.41 | 0.37 | 0.37 | 0.37 |
+| headers and footers | 0.30 | 0.30 | 0.28 | 0.28 | 0.28 |
+
+The model bench measured a pump of 69.6, 73.7 and 70.3 µA at trim code 0, R of 15.3, 18.2 and 12.9 kΩ, C1 of 20.0, 22.4 and 17.7 pF and C2 of 0.41, 0.45 and 0.38 pF at tt, ss and ff, with the pump and ring attached. The pump's window, in which every trim code's up and down currents stay within 5 % of their mid-rail values, is 0.28 to 1.48 V, 0.33 to 1.31 V and 0.34 to 1.62 V, and preset settles vctrl with a time constant of 25.3, 24.9 and 23.1 ns. The least margin is set by band 25 at N = 8 locking at 1.40 V at tt, band 9 at N = 8 at 0.67 V at ss, and band 31 at N = 10 at 1.60 V at ff, where the ring's gain falls to about a quarter of its gain at vdd/2. With C1 at 16 pF that band kept 53.1 deg, so C1 is now 20 pF.
+
+The crossover at ss lies below the 4 MHz that the typical corner must meet, because the ring's Kvco is lower there. The margin and jitter rows bound it at ss. The ring's floor current carries about 80 % of its current at lock. The ring draws 1.33 mW at tt in the vco bench, above the 1.2 mW budgeted for it, because of its sized wire loads and the current that the slow corner needs for speed. The loop8 bench runs only until lock holds (20 reference cycles after a 0.7 µs allowance), so it prints no spur or power yet.
+
+The loop settles more slowly at tt and ff than in the clean-clone run of commit f5bb166 (435 and 355 ns), with C1 and the floor filter both changed since, and at tt and ff its run ends in the tail of that settling. The model puts 30 to 50 ns of it on the larger C1, and the cause of the rest was not isolated. The phase error at tt still falls from 30 to 22 ps over the last 20 reference cycles, so the mean phase error there is a residue of the step and not a static error, and the spur, taken over the last 30 cycles, reads -57.8 dBc against -70.9 dBc before. With N = 8 the ff loop now settles to 5.3 ps, against -25.7 ps in the run of commit f5bb166, most of which was the loop following the old floor filter's slow relaxation.
 
 The drawn divide-by-2 is 22.15 by 14.53 µm (321.8 µm²), and its extraction adds 44.3 fF of wiring. It passes the kit's KLayout deck and Magic's full rules with no error, and LVS matches its 42 transistors and 6 MIM capacitors. Its row `divider_alone` drives it from the schematic phase splitter and loads it with the schematic divide-by-4/5, at the same frequencies as the divider bench and at the ring's own top frequency. Drawing it cost speed at ss (the highest working frequency fell from 2.4 to 1.8 GHz), and its first layout missed 1.6 GHz when slow and cold, so its set devices and sense inverters were widened; `doc/failures.md` gives both.
 
-In the refloss bench the logic holds the pump 0.96 to 0.98 periods after a falling last edge and 1.46 to 1.48 periods after a rising one, and raises ref_lost 2.03 to 2.07 and 2.53 to 2.57 periods after them; the row takes the worse case. Over the holdover window vctrl fell by 9.5, 35.6 and 28.4 mV at tt, ss and ff. The output's mean frequency over the ten periods before the stop was still 0.03 % low at tt and 0.09 % and 0.10 % high at ss and ff, as the loop was finishing its pull-in, and the holdover row includes that offset.
+In the refloss bench the logic holds the pump 0.96 to 0.98 periods after a falling last edge and 1.46 to 1.48 periods after a rising one, and raises ref_lost 3.02 to 3.10 and 3.52 to 3.60 periods after them; the row takes the worse case. The flag comes about one period later than before, because the monitor now decides a whole fb cycle after it samples the reference's Gray count. Over the holdover window vctrl moved by -7.6, +2.9 and -29.2 mV at tt, ss and ff. The output's mean frequency over the ten periods before the stop was 0.024 % and 0.015 % low at tt and ss and 0.106 % high at ff, and the holdover row includes that offset.
 
-In the bypass bench the shortest pulses come from the two switches made with the ring's duty moved to about 55 % and 45 % (55.3 % and 44.5 % at tt) by switched kit devices; at the ring's own duty the shortest pulses come from the fifth switch to the reference (452.5, 451.0 and 457.7 ps at tt, ss and ff), and the others are 471 ps or longer. The stopped reference, the write of bypass with enable low and the disabled ring each hand over within their windows, and a disabled ring leaves the reference's 5 ns half periods at the output.
+In the bypass bench the shortest pulses come from the switches made with the ring's duty moved to about 55 % and 45 % (55.3 % and 44.5 % at tt) by switched kit devices. At the ring's own duty the shortest pulses come from the fifth switch to the reference (453.0, 450.1 and 457.4 ps at tt, ss and ff), and the others are 471.9 ps or longer. The stopped reference, the write of bypass with enable low and the disabled ring each hand over within their windows, and a disabled ring leaves the reference's 5 ns half periods at the output. Writes are 80 ns apart, the register transfer's round trip.
 
 Over its 20 samples the pump's up and down currents at mid-rail lay between 65.8 and 73.6 µA and between 65.5 and 71.4 µA. At the ends of the tuning window, where the specification sets no row, the worst mismatch was 7.62 % at the low end (0.45 V) and 3.20 % at the high end (1.35 V). The duty row at -40 °C and 1.71 V is met with little to spare: 45.04 % in sample 15.
 
-The logic's flow placed and routed 1327 cells (14,882 µm² of cells) on sky130hd in 5.8 minutes. Its worst setup slack is at the slow corner and its worst hold slack at the fast one (0.868 and 0.104 ns); `flow/README.md` gives its constraints.
+The logic's flow placed and routed 1437 cells (16,518 µm² of cells) on sky130hd in 5.6 minutes. Its worst setup slack is at the slow corner and its worst hold slack at the fast one (0.175 and 0.070 ns), with fb timed at 3.5 ns, the fastest that the search can produce; `flow/README.md` gives its constraints.
 
-The runs at the crossings of the specification's ranges (slow and cold, fast and hot at the low supply, and the passives against the transistors) are in `doc/crossings.md`, from `make crossings`, outside CI, on the schematic before the divider was drawn. The stretch row for jitter gates nothing. No row of the specification stands open in `signoff/pending`, which lists one known gap of the vco bench.
+The runs at the crossings of the specification's ranges (slow and cold, fast and hot at the low supply, and the passives against the transistors) are in `doc/crossings.md`, from `make crossings`, outside CI, on the schematic before the divider was drawn. They were not rerun on the repaired floor or on the 20 pF C1. The stretch row for jitter gates nothing. `signoff/pending` lists the two rows of the 0.8 GHz mode whose benches are not built yet, the frequency-locked fallback, and one known gap of the vco bench.
 
 ![Lock transient at tt](doc/lock_transient.png)
 
-The plot shows vctrl and the reference-to-fb offset in the loop run at tt that `make plot-runs` made on the sources of commit f5bb166 (schematic, extracted divider).
+The plot shows vctrl and the reference-to-fb offset in the loop run at tt of the clean-clone sign-off run of commit 26b3e8d (schematic, extracted divider).
 
 ![Tuning curves at tt, ss and ff](doc/tuning_curves.png)
 
-The tuning curves of every band are drawn from the vco bench's runs of `make plot-runs` on the same sources (schematic), with the 0.75 and 1.05 GHz limits dashed.
+The tuning curves of every band are drawn from the vco bench at tt, ss and ff (`signoff sim signoff/pll.toml vco`, runs `build/vco-tt`, `build/vco-ss` and `build/vco-ff` on commit f5f8b20, schematic), with the 0.75 and 1.05 GHz limits dashed. The ring has not changed since, and the sign-off run of commit 26b3e8d gave the same band figures.
 
 ![Phase noise by source at 1.0 GHz, tt](doc/phase_noise.png)
 
-Phase noise by source at 1.0 GHz comes from the model at tt, with the parameters of the model bench's run of `make plot-runs` on the same sources. The bias and mirror path into the ring's current is drawn apart from the ring's own devices.
+Phase noise by source at 1.0 GHz comes from the model at tt, with the parameters of the model bench's run at tt in the clean-clone sign-off run of commit 26b3e8d. The bias and mirror path into the ring's current is drawn apart from the ring's own devices.
 
 ## Pins of the core
 
@@ -126,7 +146,7 @@ make check    # the tests: pytest, the layout, then signoff run --release on eac
 
 | bench | what it runs |
 |---|---|
-| loop, loop8 | The whole core on transistors with N = 10 or 8. It searches the band and the lock voltage open loop with the pump held, presets them, starts with the reference 1.5 ns late and runs until the error has settled and for 30 more reference cycles, at 50 steps a ring cycle with trap. It prints locked, phase_error_ps, settle_ns, spur_dbc and power_mw. |
+| loop, loop8 | The whole core on transistors with N = 10 or 8. It searches the band and the lock voltage open loop with the pump held, presets them, starts with the reference 1.5 ns late and runs until the error has settled and for 30 more reference cycles, at 50 steps a ring cycle with trap. It prints locked, phase_error_ps, settle_ns, spur_dbc and power_mw, with vctrl_headroom_mv (the least distance of vctrl from the window's edges once settled) and the drift of the floor's filtered nodes. `make hold` starts it with preset high, as the band search leaves the floor. |
 | vco, vco_wires | bias and vco with their real loads, every band at both ends of the pump's compliance window; vco_wires doubles every wire estimate of the ring |
 | floor | bias and vco with their real loads at band 12 and vctrl at vdd/2, once with preset high, which holds the floor filters at their diodes as during the band search, and once from the floor's own operating point with preset low, each for 30 ring cycles after 5. It prints shift_pct, the change of the ring's frequency between the two, at -40, 27 and 125 °C and 1.71 and 1.89 V |
 | divider | bias, vco, phase_splitter, steering_divider and divider45 at 0.5, 0.8, 1.05 and 1.6 GHz and at the ring's own top frequency (code 0, vctrl at vdd), with both values of five, requiring exact counts |

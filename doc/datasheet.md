@@ -95,28 +95,29 @@ If the search ends at an end code and the loop cannot lock within four windows, 
 
 ## Performance
 
-The figures below come from `.ci/run` on a clean clone of commit f5bb166, whose `signoff run --release` ended SIGNOFF PASS. They are the worst over the corners tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C) unless a corner is named. The source says whether a figure comes from the model, from schematics (with the drawn divide-by-2 extracted where the bench holds it) or from the routed logic. The README gives every corner's value.
+The figures below come from `.ci/run` on a clean clone of commit 26b3e8d, whose `signoff run` met every row of the specification that has a bench, with the two rows of the 0.8 GHz mode whose benches are not built yet open. They are the worst over the corners tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C) unless a corner is named. The source says whether a figure comes from the model, from schematics (with the drawn divide-by-2 extracted where the bench holds it) or from the routed logic. The README gives every corner's value.
 
 | parameter | limit | worst | corner | source |
 |---|---|---|---|---|
 | lowest band frequency | at most 0.75 GHz | 0.713 GHz | ff | schematic |
-| highest band frequency | at least 1.05 GHz | 1.244 GHz | ss | schematic |
-| overlap of adjacent bands | at least 5 % | 7.1 % | ss | schematic |
-| phase margin, every band and both ratios | at least 55° | 60.6° | ff | model |
-| loop bandwidth at 1.0 GHz | 4 to 6 MHz at tt | 4.14 MHz | tt | model |
-| rms jitter, 10 kHz to 40 MHz, at 1.0 GHz | at most 12 ps (9 ps stretch) | 2.47 ps | ss | model, from simulated device noise |
-| lock from reset, band search included | at most 10 µs | 6.98 µs | ss | model with the logic |
-| reference spur at 100 MHz offset | at most -35 dBc | -59.4 dBc | ff | schematic, extracted divider |
+| highest band frequency | at least 1.05 GHz | 1.254 GHz | ss | schematic |
+| overlap of adjacent bands | at least 5 % | 6.3 % | ss | schematic |
+| ring's frequency from the band search's floor to the settled floor, -40 to 125 °C, 1.71 to 1.89 V | at most 1 % | 0.30 % | ff, -40 °C, 1.89 V | schematic |
+| phase margin, every band, both ratios and both pump directions | at least 55° | 57.7° | ff | model |
+| loop bandwidth at 1.0 GHz | 4 to 6 MHz at tt | 4.15 MHz | tt | model |
+| rms jitter, 10 kHz to 40 MHz, at 1.0 GHz | at most 12 ps (9 ps stretch) | 2.78 ps | ff | model, from simulated device noise |
+| lock from reset, band search included | at most 10 µs | 6.81 µs | ff | model with the logic |
+| reference spur at 100 MHz offset | at most -35 dBc | -57.8 dBc | tt | schematic, extracted divider |
 | power of the core in lock at 1.0 GHz | at most 6 mW at tt | 3.62 mW | tt | schematic, extracted divider |
 | lock on transistors, N = 10 and N = 8 | locked | locked | every corner | schematic, extracted divider |
-| last reference edge to ref_lost | at most 4 periods | 2.57 periods | ff | schematic, extracted divider, logic co-simulated |
-| output frequency change over a 50-period holdover | at most 2 % | 0.98 % | ff | schematic, extracted divider, logic co-simulated |
-| shortest output pulse when the mux switches | at least 400 ps | 427.3 ps | ss | schematic, extracted divider, logic co-simulated |
-| output duty cycle, 20 mismatch samples, untrimmed | 45 to 55 % | 45.0 to 53.4 % | ss, and ss at -40 °C, 1.71 V | schematic |
+| last reference edge to ref_lost | at most 4 periods | 3.60 periods | ff | schematic, extracted divider, logic co-simulated |
+| output frequency change over a 50-period holdover | at most 2 % | 1.00 % | ff | schematic, extracted divider, logic co-simulated |
+| shortest output pulse when the mux switches | at least 400 ps | 428.2 ps | ss | schematic, extracted divider, logic co-simulated |
+| output duty cycle, 20 mismatch samples, untrimmed | 45 to 55 % | 45.0 to 53.6 % | ss, and ss at -40 °C, 1.71 V | schematic |
 | pump up and down mismatch at mid-rail, 20 samples | at most 5 % | 4.80 % | tt | schematic |
-| model against transistors on a 1.2 ns phase step | at most 20 % | 6.1 % | tt | model and schematic |
+| model against transistors on a 1.2 ns phase step | at most 20 % | 6.2 % | tt | model and schematic |
 
-The jitter is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the model takes the ring's impulse sensitivity and the noise of every source from `.noise` at simulated operating points, with the reference taken as noiseless. At tt the pump and its amplifier give most of it (1.81 ps).
+The spur and duty cycle of the 0.8 GHz mode are not measured yet. The jitter is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the model takes the ring's impulse sensitivity and the noise of every source from `.noise` at simulated operating points, with the reference taken as noiseless. At tt the pump and its amplifier give the largest part (1.64 ps), then the bias generator through the ring's floor filter (1.46 ps).
 
 ## Physical
 
@@ -124,7 +125,7 @@ The charge-steering divide-by-2 is the block whose swing is set by a ratio of ca
 
 ![Layout of the charge-steering divide-by-2](steering_divider.png)
 
-The control logic is 1327 cells of sky130_fd_sc_hd (14,882 µm² of cells) after the stock OpenROAD flow. Its worst setup slack is 0.868 ns and its worst hold slack 0.104 ns over the ss 1.60 V 100 °C and ff 1.95 V -40 °C libraries with a 5 % derate, and it routes with no DRC, open-net or antenna violation.
+The control logic is 1437 cells of sky130_fd_sc_hd (16,518 µm² of cells) after the stock OpenROAD flow. Its worst setup slack is 0.175 ns and its worst hold slack 0.070 ns, with the divided clock timed at the 3.5 ns that the band search can reach, over the ss 1.60 V 100 °C and ff 1.95 V -40 °C libraries with a 5 % derate, and it routes with no DRC, open-net or antenna violation.
 
 ## Verification
 
@@ -143,4 +144,5 @@ Two sign-off configurations hold the IP. `signoff/pll.toml` runs every bench at 
 - Drawing the divider lowered its highest working frequency at ss from 2.4 to 1.8 GHz, against the 1.6 GHz that the band search needs and the ring's own top of 1.26 GHz there.
 - The duty cycle at ss, -40 °C and 1.71 V is met with little to spare (45.04 % in the worst sample).
 - At the ends of the tuning window, where the specification sets no limit, the pump's mismatch reaches 7.6 %.
-- The sign-off run in CI takes about 45 minutes on 8 cores, over the 30 minutes aimed at.
+- The sign-off run in CI takes about 50 minutes on 8 cores, over the 30 minutes aimed at.
+- The spur and duty cycle of the 0.8 GHz mode are not measured yet.

@@ -140,3 +140,4 @@ Each note gives what broke, its cause and the fix. The figures in these notes co
 
 **The least margin fell under 55 deg at ff on the measured window.** With the window from the pump measurement (0.336 to 1.615 V at ff, against the typed 0.45 to 1.44 V) band 31 at N = 10 locked at 1.60 V, where the ring's gain is 79 MHz/V, and the model gave 53.1 deg (model bench at ff on the repaired ring, schematic, run `build/model-ff-final` of the model's branch). Trimming cannot help, because the trim only lowers the pump current. On the same parameters C1 at 1.25 times gave 57.8 deg at ff and 68.9 and 70.9 deg at tt and ss with the same crossover, the same trim table, and a model settling time 30 to 50 ns longer. Fix: C1 rose from 16 to 20 pF. The model bench at ff then gave 57.7 deg (`signoff sim signoff/pll.toml model --corner ff`, run `build/c1-model-ff`, schematic), the compare bench at tt 6.2 % (`build/c1-compare-tt`), and the loop at ss locked and settled in 385 ns (`build/c1-loop-ss`).
 
+**The planted pump fault stopped the model bench instead of failing it.** In the clean-clone sign-off run of commit 1a8e10a the copy with the pump's input diode doubled stopped in the ring characterisation with "lock points still moving after 4 rounds", so the fault counted as not caught. At half the pump current the window reaches 1.59 V, and band 25's gain is nearly flat near its top, so each new pair of points moved its lock voltage by tens of millivolts (1.377, 1.450 and 1.449 V were asked for in turn). Fix: the characterisation gives its pairs eight rounds to close.
