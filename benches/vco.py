@@ -281,11 +281,13 @@ def deck(header, netlist, vdd, points):
     return "\n".join(lines)
 
 
-def run_points(header, netlist, run_dir, vdd, points, name, on_point):
+def run_points(header, netlist, run_dir, vdd, points, name, on_point, text=None):
+    """Run the points' deck, or the given deck text, handing each point to on_point."""
+    run_dir = Path(run_dir)
     for index in range(len(points)):
         (run_dir / f"point{index}.txt").unlink(missing_ok=True)
     deck_path = run_dir / f"{name}.spice"
-    deck_path.write_text(deck(header, netlist, vdd, points))
+    deck_path.write_text(deck(header, netlist, vdd, points) if text is None else text)
     log_path = run_dir / f"{name}.log"
     results = []
     with log_path.open("w") as log:

@@ -1,5 +1,4 @@
 """Ring frequency over the bands that the loop can use."""
-import subprocess
 import sys
 from pathlib import Path
 
@@ -9,7 +8,6 @@ BENCHES = str(Path(__file__).resolve().parents[1])
 if BENCHES not in sys.path:
     sys.path.append(BENCHES)
 import vco  # noqa: E402
-from measure import read_wrdata  # noqa: E402
 
 CODES = 32
 BITS = 5
@@ -179,31 +177,9 @@ def known_period_deck(header, netlist, vdd, points, periods):
 
 
 def run_known(header, netlist, folder, vdd, points, periods, name, on_point):
-    """Run known_period_deck, handing each point to on_point as the vco bench does."""
-    folder = Path(folder)
-    for index in range(len(points)):
-        (folder / f"point{index}.txt").unlink(missing_ok=True)
-    deck_path = folder / f"{name}.spice"
-    deck_path.write_text(known_period_deck(header, netlist, vdd, points, periods))
-    result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True,
-                            text=True)
-    output = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(output)
-    done = []
-    for line in output.splitlines():
-        words = line.split()
-        if len(words) == 4 and words[0] == "point" and words[2] == "done":
-            index = int(words[1])
-            frequency = on_point(index, read_wrdata(folder / f"point{index}.txt",
-                                                    single_scale=True))
-            if float(words[3]) > 1 / (vco.STEPS_PER_CYCLE * frequency):
-                raise RuntimeError(f"point {index}: max step {words[3]} s exceeds "
-                                   f"1/{vco.STEPS_PER_CYCLE} of the period at {frequency:g} Hz")
-            done.append(index)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice exited with {result.returncode}, see {name}.log")
-    if sorted(done) != list(range(len(points))):
-        raise RuntimeError(f"ngspice finished {len(done)} of {len(points)} points, see {name}.log")
+    """Run known_period_deck through the vco bench's runner."""
+    vco.run_points(header, netlist, folder, vdd, points, name, on_point,
+                   text=known_period_deck(header, netlist, vdd, points, periods))
 
 
 def predicted_frequency(found, code, vctrl):
