@@ -273,6 +273,7 @@ def figures(working, traces, vdd):
 
 
 def main():
+    environment.report_cpu_time()
     header, netlist, run_dir, corner, vdd = environment.signoff_environment("bias")
     started = time.time()
     working, traces = run(header, netlist, run_dir, vdd)

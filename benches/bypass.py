@@ -587,6 +587,7 @@ def child_cpu():
 
 
 def main():
+    environment.report_cpu_time()
     arguments = parse_arguments()
     setup = make_setup(arguments)
     vdd = setup.vdd

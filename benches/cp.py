@@ -198,6 +198,7 @@ def bias_current(output):
 
 
 def main():
+    environment.report_cpu_time()
     header, netlist, run_dir, corner, vdd = environment.signoff_environment("cp")
     started = time.time()
     print(f"cp {corner}: six operating points at vdd = {vdd:g} V", file=sys.stderr, flush=True)

@@ -367,6 +367,7 @@ def highest_working(results, all_cases):
 
 
 def main(argv=None):
+    environment.report_cpu_time()
     parser = argparse.ArgumentParser(description="Divider chain bench")
     parser.add_argument("--alone", action="store_true",
                         help="the netlist holds the divide-by-2 alone; its neighbours come from circuits/")

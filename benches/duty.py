@@ -471,6 +471,7 @@ def load_includes(netlist):
 
 
 def main():
+    environment.report_cpu_time()
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     arguments = parser.parse_args()

@@ -1,5 +1,8 @@
-"""What a command bench gets from the sign-off command, and the kit cells around its cells."""
+"""What a command bench gets from the sign-off command, the kit cells around its cells, and its CPU time."""
+import atexit
 import os
+import resource
+import sys
 import re
 from pathlib import Path
 
@@ -49,3 +52,32 @@ def signoff_environment(bench):
     folder.mkdir(parents=True, exist_ok=True)
     return (Path(os.environ["SIGNOFF_HEADER"]).resolve(), Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
             folder, os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]))
+
+
+CPU_FIGURE = "cpu_minutes"
+_cpu_reported = []
+
+
+def cpu_minutes():
+    """CPU time of this process and of every child it has waited for (ngspice, vvp, the flow's tools)."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total / 60
+
+
+def _print_cpu_minutes():
+    sys.stderr.flush()
+    print(f"{CPU_FIGURE} = {cpu_minutes():.3f}", flush=True)
+
+
+def report_cpu_time():
+    """Print the run's CPU time as its last line when the bench ends, whether it passes or fails.
+
+    CI reads it from each run folder's command log for its CPU table; a child
+    still running at exit (a failed run's ngspice) is not counted.
+    """
+    if not _cpu_reported:
+        _cpu_reported.append(True)
+        atexit.register(_print_cpu_minutes)

@@ -159,6 +159,7 @@ def probe(output):
 
 
 def main():
+    environment.report_cpu_time()
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--settled-run", type=float, default=0.0,
                         help="run the settled state this long, in seconds, and measure its end")

@@ -154,6 +154,8 @@ def lock_time(folder, params, ratio, rtl=RTL):
 
 
 def main():
+    import environment
+    environment.report_cpu_time()
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--lock-time", metavar="PARAMS.json", help="time lock from reset around these figures")
     parser.add_argument("--ratio", type=int, choices=(8, 10), default=10)

@@ -457,6 +457,7 @@ def closed_loop_stop(first_ref, release, settle, tail):
 
 
 def main():
+    environment.report_cpu_time()
     arguments = parse_arguments()
     setup = setup_from_arguments(arguments)
     started = time.time()

@@ -1,6 +1,7 @@
 """Waveform measurements for the PLL benches."""
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -49,6 +50,40 @@ def _sorted_edges(name, edges, minimum=1):
     if np.any(np.diff(edges) <= 0):
         raise ValueError(f"{name} are not strictly increasing")
     return edges
+
+
+# Runs that stopped short
+
+# ngspice's words for a run that ended before its stop time or failed. An
+# interrupt is also what a "stop when" ends a run with, so a bench whose run
+# ends early on purpose allows it and checks its own end condition instead.
+_ABORT = re.compile(r"timestep too small|simulation\(s\) aborted|cannot recover|"
+                    r"trouble with node|^\s*error\b|^\s*fatal", re.IGNORECASE)
+_INTERRUPT = re.compile(r"simulation interrupted|interrupted", re.IGNORECASE)
+
+
+def run_failures(log_text, interrupt_allowed=False):
+    """Lines of an ngspice log that say that the run was aborted, interrupted or failed."""
+    found = []
+    for line in str(log_text).splitlines():
+        if _ABORT.search(line) or (not interrupt_allowed and _INTERRUPT.search(line)):
+            found.append(line.strip())
+    return found
+
+
+def check_run_log(log_text, what, interrupt_allowed=False):
+    """Raise ValueError when an ngspice log holds an abort, an interrupt or an error line."""
+    found = run_failures(log_text, interrupt_allowed)
+    if found:
+        raise ValueError(f"{what}: ngspice stopped short: '{found[0]}'")
+
+
+def check_run_end(t, stop, what, tolerance=1e-12):
+    """Raise ValueError when a run's data end before its stop time."""
+    t = _series(f"{what} time", t, minimum=1)
+    stop = _number("stop time", stop)
+    if t[-1] < stop - abs(tolerance):
+        raise ValueError(f"{what}: the data end at {t[-1]:.6g} s, before the run's stop at {stop:.6g} s")
 
 
 # Files

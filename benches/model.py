@@ -281,6 +281,7 @@ def run_noise_and_lock(params, params_path, header, netlist, folder, corner, vdd
 
 
 def main():
+    environment.report_cpu_time()
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--compare", action="store_true",
                         help="go on to the phase step on the transistor loop")

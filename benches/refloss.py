@@ -216,6 +216,7 @@ def measure_case(name, columns, vdd):
 
 
 def main():
+    environment.report_cpu_time()
     arguments = parse_arguments()
     setup = make_setup(arguments)
     vdd = setup.vdd

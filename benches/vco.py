@@ -324,6 +324,7 @@ def report(figures):
 
 
 def main():
+    environment.report_cpu_time()
     parser = argparse.ArgumentParser(description="VCO band coverage, overlap and gain at one corner")
     parser.add_argument("--wire-scale", type=float, default=1.0,
                         help="factor on every wire capacitor of the vco subcircuit")

@@ -15,6 +15,9 @@ DESIGN = "pll_control"
 CORNERS = ("slow", "fast")
 CHECKS = ("setup", "hold")
 STEP = re.compile(r"^Running \S+, stage (\w+)|/synth\.sh \S+ \S*/(\w+)\.log$")
+sys.path.insert(0, str(ROOT / "benches"))
+import environment  # noqa: E402
+
 NUMBER = r"(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"
 
 
@@ -135,6 +138,7 @@ def figures(reports):
 
 
 def main():
+    environment.report_cpu_time()
     work = run_folder()
     start = time.monotonic()
     run_flow(work)
