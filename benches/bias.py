@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import read_wrdata, rising_edges  # noqa: E402
+from measure import check_run_end, check_run_log, read_wrdata, rising_edges  # noqa: E402
 import environment  # noqa: E402
 
 KIT_CELLS = ("sky130_fd_sc_hd__buf_2",)
@@ -137,8 +137,8 @@ def deck(header, netlist, kit, vdd):
     seconds rather than hours. Its ibias termination and floor mirror gates
     load bias exactly as in the core, since neither depends on enable.
     """
-    enable_stop = T_ENABLE + ENABLE_RUN
-    ramp_stop = RAMP + RAMP_HOLD
+    enable_stop = stops()["enable"]
+    ramp_stop = stops()["ramp"]
     ramp = [(0, 0), (RAMP, vdd), (RAMP + RAMP_HOLD / 2, vdd), (ramp_stop, vdd)]
     enable = [(0, 0), (T_ENABLE, 0), (T_ENABLE + EDGE, vdd), (enable_stop, vdd)]
     supplies = ("vvdd", "vbench")
@@ -205,6 +205,38 @@ def deck(header, netlist, kit, vdd):
     return "\n".join(lines)
 
 
+def stops():
+    """Stop time of each case's run."""
+    return {"enable": T_ENABLE + ENABLE_RUN, "ramp": RAMP + RAMP_HOLD}
+
+
+def read_run(log_text, run_dir):
+    """Working point and each case's columns from the deck's log and data files."""
+    check_run_log(log_text, "bias deck")
+    working, done = None, []
+    for line in log_text.splitlines():
+        words = line.split()
+        if words[:1] == ["working"]:
+            if len(words) != 5:
+                raise ValueError(f"cannot read the working point line {line.strip()!r}")
+            try:
+                working = [float(word) for word in words[1:]]
+            except ValueError:
+                raise ValueError(f"cannot read the working point line {line.strip()!r}") from None
+        if words[:1] == ["case"] and words[2:] == ["done"]:
+            done.append(words[1])
+    if working is None or sorted(done) != sorted(CASES):
+        raise RuntimeError(f"ngspice finished {done} and {'a' if working else 'no'} working point")
+    traces = {}
+    for case in CASES:
+        data = read_wrdata(Path(run_dir) / f"{case}.txt", single_scale=True)
+        if data.shape[1] != len(COLUMNS) + 1:
+            raise ValueError(f"{case}.txt has {data.shape[1]} columns, expected {len(COLUMNS) + 1}")
+        check_run_end(data[:, 0], stops()[case], f"{case} case", tolerance=1e-6 * stops()[case])
+        traces[case] = data
+    return working, traces
+
+
 def run(header, netlist, run_dir, vdd):
     for name in ("enable.txt", "ramp.txt"):
         (run_dir / name).unlink(missing_ok=True)
@@ -212,7 +244,6 @@ def run(header, netlist, run_dir, vdd):
     kit = environment.kit_cells(KIT_CELLS, header, netlist, run_dir)
     deck_path.write_text(deck(header, netlist, kit, vdd))
     log_path = run_dir / "bias.log"
-    working, done = None, []
     with log_path.open("w") as log:
         process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=run_dir, text=True,
                                    stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
@@ -220,24 +251,17 @@ def run(header, netlist, run_dir, vdd):
             log.write(line)
             words = line.split()
             if words[:1] == ["working"] and len(words) == 5:
-                working = [float(word) for word in words[1:]]
-                print(f"bias: working point {working[0] * 1e6:.2f} uA to the ring, "
-                      f"{working[1] * 1e6:.2f} uA to the pump", file=sys.stderr, flush=True)
+                print(f"bias: working point {float(words[1]) * 1e6:.2f} uA to the ring, "
+                      f"{float(words[2]) * 1e6:.2f} uA to the pump", file=sys.stderr, flush=True)
             if words[:1] == ["case"] and words[2:] == ["done"]:
-                done.append(words[1])
                 print(f"bias: {words[1]} case done", file=sys.stderr, flush=True)
         status = process.wait()
     if status != 0:
         raise RuntimeError(f"ngspice exited with {status}, see {log_path}")
-    if working is None or sorted(done) != sorted(CASES):
-        raise RuntimeError(f"ngspice finished {done} and no working point, see {log_path}")
-    traces = {}
-    for case in CASES:
-        data = read_wrdata(run_dir / f"{case}.txt", single_scale=True)
-        if data.shape[1] != len(COLUMNS) + 1:
-            raise ValueError(f"{case}.txt has {data.shape[1]} columns, expected {len(COLUMNS) + 1}")
-        traces[case] = data
-    return working, traces
+    try:
+        return read_run(log_path.read_text(), run_dir)
+    except (RuntimeError, ValueError) as error:
+        raise RuntimeError(f"{error}, see {log_path}") from None
 
 
 def figures(working, traces, vdd):

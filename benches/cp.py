@@ -11,6 +11,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import characterise  # noqa: E402
 import environment  # noqa: E402
+from measure import check_run_log  # noqa: E402
 
 KIT_CELLS = ("sky130_fd_sc_hd__buf_2",)
 WINDOW_MARGIN = 0.45
@@ -197,14 +198,20 @@ def bias_current(output):
     return min(values)
 
 
+def read_output(output):
+    """Currents into vctrl and the least pump bias current, once the log shows no abort."""
+    check_run_log(output, "cp deck")
+    return parse(output), bias_current(output)
+
+
 def main():
     environment.report_cpu_time()
     header, netlist, run_dir, corner, vdd = environment.signoff_environment("cp")
     started = time.time()
     print(f"cp {corner}: six operating points at vdd = {vdd:g} V", file=sys.stderr, flush=True)
-    output = simulate(header, netlist, run_dir, vdd)
-    results, worst = figures(parse(output))
-    results["ibias_pump_ua"] = bias_current(output) * 1e6
+    found, ibias = read_output(simulate(header, netlist, run_dir, vdd))
+    results, worst = figures(found)
+    results["ibias_pump_ua"] = ibias * 1e6
     for level, vctrl in levels(vdd).items():
         suffix = "" if level == "mid" else f"_{level}"
         up, down = results[f"i_up{suffix}_ua"], results[f"i_down{suffix}_ua"]

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import read_wrdata, rising_edges  # noqa: E402
+from measure import check_run_end, check_run_log, read_wrdata, rising_edges  # noqa: E402
 import environment  # noqa: E402
 
 FREQUENCIES_HZ = (0.5e9, 0.8e9, 1.05e9, 1.6e9)
@@ -278,36 +278,63 @@ def ring_deck(header, netlist, extra, vdd):
     return "\n".join(lines)
 
 
-def stream_cases(deck_text, run_dir, name, marker, count, on_case):
+def read_case(path, stop):
+    """One case's data columns, which must reach the case's stop time."""
+    data = read_wrdata(path, single_scale=True)
+    if data.shape[1] != 4 + len(LOAD_NODES):
+        raise ValueError(f"{Path(path).name} has {data.shape[1]} columns, expected {4 + len(LOAD_NODES)}")
+    check_run_end(data[:, 0], stop, Path(path).stem, tolerance=1e-6 * stop)
+    return data
+
+
+def follow_cases(lines, run_dir, marker, stops, on_case, log=None):
+    """Hand each finished case of a deck's output lines to on_case and return how many finished.
+
+    Every line is checked for ngspice's abort messages as it comes, so an
+    aborted case fails before its partial data are read.
+    """
+    finished = 0
+    for line in lines:
+        if log is not None:
+            log.write(line)
+        check_run_log(line, f"{marker} {finished}")
+        words = line.split()
+        if len(words) == 3 and words[0] == marker and words[2] == "done":
+            index = int(words[1])
+            if index != finished:
+                raise ValueError(f"{marker} {index} finished after {finished} cases")
+            on_case(index, read_case(Path(run_dir) / f"{marker}{index}.txt", stops[index]))
+            finished += 1
+    return finished
+
+
+def stream_cases(deck_text, run_dir, name, marker, stops, on_case):
     """Run one deck and hand each case's data columns to on_case as ngspice finishes it.
 
-    The deck writes MARKERn.txt and echoes "MARKER n done" for each case n.
+    The deck writes MARKERn.txt and echoes "MARKER n done" for each case n,
+    whose run stops at stops[n].
     """
-    for index in range(count):
+    for index in range(len(stops)):
         (run_dir / f"{marker}{index}.txt").unlink(missing_ok=True)
     deck_path = run_dir / f"{name}.spice"
     deck_path.write_text(deck_text)
     log_path = run_dir / f"{name}.log"
-    finished = 0
     with log_path.open("w") as log:
         process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=run_dir, text=True,
                                    stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-        for line in process.stdout:
-            log.write(line)
-            words = line.split()
-            if len(words) == 3 and words[0] == marker and words[2] == "done":
-                index = int(words[1])
-                data = read_wrdata(run_dir / f"{marker}{index}.txt", single_scale=True)
-                if data.shape[1] != 4 + len(LOAD_NODES):
-                    raise ValueError(f"{marker}{index}.txt has {data.shape[1]} columns, "
-                                     f"expected {4 + len(LOAD_NODES)}")
-                on_case(index, data)
-                finished += 1
-        status = process.wait()
+        try:
+            finished = follow_cases(process.stdout, run_dir, marker, stops, on_case, log)
+            status = process.wait()
+        except ValueError as error:
+            raise ValueError(f"{error}, see {log_path}") from None
+        finally:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
     if status != 0:
         raise RuntimeError(f"ngspice exited with {status}, see {log_path}")
-    if finished != count:
-        raise RuntimeError(f"ngspice finished {finished} of {count} {marker} cases, see {log_path}")
+    if finished != len(stops):
+        raise RuntimeError(f"ngspice finished {finished} of {len(stops)} {marker} cases, see {log_path}")
 
 
 def run_ring(header, netlist, run_dir, corner, vdd, around=""):
@@ -331,8 +358,8 @@ def run_ring(header, netlist, run_dir, corner, vdd, around=""):
               file=sys.stderr, flush=True)
 
     extra = environment.kit_cells(KIT_CELLS, header, netlist, run_dir) + "\n" + around
-    stream_cases(ring_deck(header, netlist, extra, vdd), run_dir, "divider_top", "top",
-                 len(all_cases), on_case)
+    stops = [float(f"{ring_stop(divide):.6g}") for _, _, divide in all_cases]
+    stream_cases(ring_deck(header, netlist, extra, vdd), run_dir, "divider_top", "top", stops, on_case)
     return results, min(frequencies), levels
 
 
@@ -351,8 +378,8 @@ def run(header, netlist, run_dir, corner, vdd, around="", all_cases=None, name="
               f"chain error {out_error}, low level {levels[case]:.3f} V", file=sys.stderr, flush=True)
 
     extra = environment.kit_cells(KIT_CELLS, header, netlist, run_dir) + "\n" + around
-    stream_cases(deck(header, netlist, extra, vdd, all_cases), run_dir, name, "case",
-                 len(all_cases), on_case)
+    stops = [float(f"{t_stop(frequency, divide):.6g}") for _, frequency, _, divide in all_cases]
+    stream_cases(deck(header, netlist, extra, vdd, all_cases), run_dir, name, "case", stops, on_case)
     return results, levels
 
 

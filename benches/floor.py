@@ -13,7 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import characterise  # noqa: E402
 import environment  # noqa: E402
-from measure import read_wrdata  # noqa: E402
+from measure import check_run_end, check_run_log, read_wrdata  # noqa: E402
 from vco import clock_frequency  # noqa: E402
 
 KIT_CELLS = ("sky130_fd_sc_hd__buf_2",)
@@ -56,8 +56,7 @@ def floor_state(data, vdd, t_stop):
     if data.ndim != 2 or data.shape[1] != 1 + len(COLUMNS) or data.shape[0] < 10:
         raise ValueError(f"run data has shape {data.shape}, expected time and {len(COLUMNS)} columns")
     t = data[:, 0]
-    if t[-1] < t_stop * (1 - 1e-6):
-        raise ValueError(f"run data end at {t[-1]:g} s, before the stop time {t_stop:g} s")
+    check_run_end(t, t_stop, "floor run", tolerance=1e-6 * t_stop)
     frequency = clock_frequency(t, data[:, 1], vdd, skip_edges=SKIP_EDGES,
                                 min_cycles=MEASURED_CYCLES)
     start = t_stop - MEASURED_CYCLES / frequency
@@ -158,6 +157,29 @@ def probe(output):
     raise RuntimeError("the probe of the ring's period did not finish, see floor.log")
 
 
+def read_states(output, folder, vdd, settled_run=0.0):
+    """Frequency and floor offsets of each state from the deck's output and data files."""
+    check_run_log(output, "floor deck")
+    tmax, t_stop = probe(output)
+    for state in STATES:
+        if f"state {state} done" not in output:
+            raise RuntimeError(f"the {state} run did not finish, see floor.log")
+    results = {}
+    for state in STATES:
+        data = read_wrdata(Path(folder) / f"{state}.txt", single_scale=True)
+        stop = t_stop
+        if state == "settled" and settled_run > t_stop:
+            stop = settled_run
+            check_run_end(data[:, 0], stop, f"{state} run", tolerance=1e-6 * stop)
+            data = data[data[:, 0] >= stop - t_stop]
+        frequency, offsets = floor_state(data, vdd, stop)
+        if tmax * frequency * STEPS_PER_CYCLE > 1:
+            raise RuntimeError(f"{state}: ring at {frequency / 1e9:.4f} GHz, with a step of "
+                               f"{tmax:g} s, under {STEPS_PER_CYCLE} steps a cycle")
+        results[state] = (frequency, offsets)
+    return results
+
+
 def main():
     environment.report_cpu_time()
     parser = argparse.ArgumentParser(description=__doc__)
@@ -173,24 +195,10 @@ def main():
     timeout = TIMEOUT_S + arguments.settled_run * LONG_RUN_S_PER_S
     output = characterise.simulate(folder, "floor", deck(header, netlist, folder, vdd, arguments.settled_run),
                                    timeout=timeout, failure=FAILURE)
-    tmax, t_stop = probe(output)
-    for state in STATES:
-        if f"state {state} done" not in output:
-            raise RuntimeError(f"the {state} run did not finish, see floor.log")
 
     # Compare the two states
-    results = {}
-    for state in STATES:
-        data = read_wrdata(folder / f"{state}.txt", single_scale=True)
-        stop = t_stop
-        if state == "settled" and arguments.settled_run > t_stop:
-            stop = arguments.settled_run
-            data = data[data[:, 0] >= stop - t_stop]
-        frequency, offsets = floor_state(data, vdd, stop)
-        if tmax * frequency * STEPS_PER_CYCLE > 1:
-            raise RuntimeError(f"{state}: ring at {frequency / 1e9:.4f} GHz, with a step of "
-                               f"{tmax:g} s, under {STEPS_PER_CYCLE} steps a cycle")
-        results[state] = (frequency, offsets)
+    results = read_states(output, folder, vdd, arguments.settled_run)
+    for state, (frequency, offsets) in results.items():
         print(f"floor {corner}: {state} {frequency / 1e9:.4f} GHz, pff - pf "
               f"{offsets['p'][1] * 1e3:.2f} mV, nff - nf {offsets['n'][1] * 1e3:.2f} mV",
               file=sys.stderr, flush=True)

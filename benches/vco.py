@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import average_power, read_wrdata, rising_edges  # noqa: E402
+from measure import average_power, check_run_end, check_run_log, read_wrdata, rising_edges  # noqa: E402
 import environment  # noqa: E402
 
 KIT_CELLS = ("sky130_fd_sc_hd__buf_2",)
@@ -28,8 +28,12 @@ MIN_CYCLES = 6
 STEPS_PER_CYCLE = 50
 SETTLE_TOLERANCE = 0.01
 FIRST_PERIOD = 0.5e-9
-PROBE_CYCLES = 3
-STEP_MARGIN = 1.1
+PROBE_STEPS = 50
+PROBE_LEAST_STEPS = 8
+PROBE_TRIES = 4
+STEP_MARGIN = 1.05
+# The first edge comes within a period of the start, so this leaves one spare
+RUN_PERIODS = SKIP_EDGES + MIN_CYCLES + 1.5
 WIRE_CAP = re.compile(r"^(cw\S*\s+\S+\s+\S+\s+)(\d+(?:\.\d*)?(?:e[-+]?\d+)?)(f|p)?\s*$", re.I)
 
 
@@ -183,12 +187,63 @@ def window(corner, vdd):
     return WINDOW_LOW, high
 
 
+def probe(index, vdd):
+    """Control lines that find the period of point index from short runs of its own.
+
+    The first try runs for four periods of the point before, which shows two
+    rising edges of a ring up to about twice as slow. A try with fewer edges
+    runs again four times as long, and one whose ring runs far faster than
+    its step was sized for runs again from the period it found, so any code
+    is found whatever the code before it.
+    """
+    level = f"{vdd / 2:g}"
+    edge = f"v(clk) val={level}"
+    # characterise/ring.py drops each probe by its first and last lines, so keep them
+    return [
+        "let period = period * 4",
+        "let probe_tries = 0",
+        "let probed = 0",
+        f"dowhile probed = 0 and probe_tries < {PROBE_TRIES}",
+        f"let tmax = period / {PROBE_STEPS}",
+        "let tstep = tmax / 5",
+        "tran $&tstep $&period 0 $&tmax",
+        f"let above = v(clk) gt {level}",
+        "let samples = length(above)",
+        "let rises = mean((above[1,samples-1] - above[0,samples-2]) gt 0) * (samples - 1)",
+        "if rises > 2",
+        f"meas tran cycles trig {edge} rise=1 targ {edge} rise=3",
+        "let probed = cycles / 2",
+        "end",
+        "if rises = 2",
+        f"meas tran cycles trig {edge} rise=1 targ {edge} rise=2",
+        "let probed = cycles",
+        "end",
+        "if rises < 2",
+        "let period = period * 4",
+        "end",
+        f"if probed > 0 and probed < period / {PROBE_LEAST_STEPS}",
+        "let period = probed * 4",
+        "let probed = 0",
+        "end",
+        "destroy all",
+        "let probe_tries = probe_tries + 1",
+        "end",
+        "if probed = 0",
+        f"echo point {index} probe found no period",
+        "quit",
+        "end",
+        "let period = probed",
+        "set period_kept = \"$&period\"",
+        "destroy all",
+        "let period = $period_kept",
+    ]
+
+
 def deck(header, netlist, vdd, points):
     """Deck that runs one transient per (code, vctrl) point and writes clk and the supply current.
 
-    Each run takes its time step and length from the period of the run
-    before. A probe run without output goes first and wherever vctrl
-    changes, because the frequency jumps there by the tuning range.
+    Each point runs a short probe of its own period first, and its measured
+    run takes its step and length from that period.
     """
     lines = [
         "* VCO bench",
@@ -235,50 +290,73 @@ def deck(header, netlist, vdd, points):
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
+        "save v(clk) i(vvdd)",
         f"let period = {FIRST_PERIOD:g}",
     ]
-    measure = [
-        "let measured = 0",
-        f"meas tran measured trig v(clk) val={vdd / 2:g} rise={SKIP_EDGES} "
-        f"targ v(clk) val={vdd / 2:g} rise={SKIP_EDGES + PROBE_CYCLES}",
-        "if measured > 0",
-        f"let period = measured / {PROBE_CYCLES}",
-        "end",
-        "set period_kept = \"$&period\"",
-    ]
-    previous = None
     for index, (code, vctrl) in enumerate(points):
         lines.append("")
         for bit in range(5):
             lines.append(f"alter vband{bit} dc = {vdd if (code >> bit) & 1 else 0:g}")
         lines.append(f"alter vvctrl dc = {vctrl:.6g}")
-        # Probe four periods ahead, because a jump across the bank can slow the ring threefold
-        if vctrl != previous:
-            lines += [
-                "let period = period * 4",
-                f"let tmax = period / {STEPS_PER_CYCLE * 2.5:g}",
-                f"let tstop = {SKIP_EDGES + PROBE_CYCLES + 2} * period",
-                "let tstep = tmax / 5",
-                "tran $&tstep $&tstop 0 $&tmax",
-                *measure,
-                "destroy all",
-                "let period = $period_kept",
-            ]
-        previous = vctrl
+        lines += probe(index, vdd)
         lines += [
             f"let tmax = period / {STEP_MARGIN * STEPS_PER_CYCLE:g}",
-            f"let tstop = {STEP_MARGIN * (SKIP_EDGES + MIN_CYCLES + 2):g} * period",
+            f"let tstop = {STEP_MARGIN * RUN_PERIODS:g} * period",
             "let tstep = tmax / 5",
             "tran $&tstep $&tstop 0 $&tmax",
-            *measure,
             "set tmax_kept = \"$&tmax\"",
+            "set tstop_kept = \"$&tstop\"",
             f"wrdata point{index}.txt v(clk) i(vvdd)",
-            f"echo point {index} done $tmax_kept",
+            f"echo point {index} done $tmax_kept $tstop_kept",
             "destroy all",
-            "let period = $period_kept",
         ]
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def finished_point(line):
+    """Index, maximum step and stop time from a point's done line, or None for any other line."""
+    words = line.split()
+    if len(words) != 5 or words[0] != "point" or words[2] != "done":
+        return None
+    try:
+        return int(words[1]), float(words[3]), float(words[4])
+    except ValueError:
+        raise ValueError(f"cannot read the line {line.strip()!r}") from None
+
+
+def point_frequency(index, data, tmax, tstop, on_point):
+    """Frequency that on_point finds in one point's data, once the data reach the stop time."""
+    check_run_end(data[:, 0], tstop, f"point {index}", tolerance=1e-3 * tmax)
+    frequency = on_point(index, data)
+    if tmax > 1 / (STEPS_PER_CYCLE * frequency):
+        raise ValueError(f"point {index}: max step {tmax:g} s exceeds 1/{STEPS_PER_CYCLE} "
+                         f"of the period at {frequency:g} Hz")
+    return frequency
+
+
+def follow_points(lines, run_dir, on_point, log=None):
+    """Frequencies that on_point finds in each finished point of a deck's output lines.
+
+    Every line is checked for ngspice's abort messages as it comes, so an
+    aborted point fails before its partial data are read.
+    """
+    results = []
+    for line in lines:
+        if log is not None:
+            log.write(line)
+        check_run_log(line, f"point {len(results)}")
+        if "probe found no period" in line:
+            raise ValueError(line.strip())
+        finished = finished_point(line)
+        if finished is None:
+            continue
+        index, tmax, tstop = finished
+        if index != len(results):
+            raise ValueError(f"point {index} finished after {len(results)} points")
+        data = read_wrdata(Path(run_dir) / f"point{index}.txt", single_scale=True)
+        results.append(point_frequency(index, data, tmax, tstop, on_point))
+    return results
 
 
 def run_points(header, netlist, run_dir, vdd, points, name, on_point, text=None):
@@ -289,24 +367,14 @@ def run_points(header, netlist, run_dir, vdd, points, name, on_point, text=None)
     deck_path = run_dir / f"{name}.spice"
     deck_path.write_text(deck(header, netlist, vdd, points) if text is None else text)
     log_path = run_dir / f"{name}.log"
-    results = []
     with log_path.open("w") as log:
         process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=run_dir, text=True,
                                    stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
         try:
-            for line in process.stdout:
-                log.write(line)
-                words = line.split()
-                if len(words) == 4 and words[0] == "point" and words[2] == "done":
-                    index = int(words[1])
-                    data = read_wrdata(run_dir / f"point{index}.txt", single_scale=True)
-                    frequency = on_point(index, data)
-                    if float(words[3]) > 1 / (STEPS_PER_CYCLE * frequency):
-                        raise RuntimeError(
-                            f"point {index}: max step {words[3]} s exceeds 1/{STEPS_PER_CYCLE} "
-                            f"of the period at {frequency:g} Hz")
-                    results.append(frequency)
+            results = follow_points(process.stdout, run_dir, on_point, log)
             status = process.wait()
+        except ValueError as error:
+            raise ValueError(f"{error}, see {log_path}") from None
         finally:
             if process.poll() is None:
                 process.kill()
@@ -375,39 +443,44 @@ def main():
         "wire_scale": arguments.wire_scale,
     })
 
-    # Measure the gain at vdd/2 on the code nearest 1 GHz and its neighbours
+    # Measure the estimate's code and its neighbours at vdd/2, and the estimate's code on either side
     center = 0.5 * vdd
     estimate = f_ends[:, 0] + (f_ends[:, 1] - f_ends[:, 0]) * (center - low) / (high - low)
     guess = nearest_code(np.arange(CODES), estimate)
     candidates = [code for code in (guess - 1, guess, guess + 1) if 0 <= code < CODES]
-    offsets = (-KVCO_STEP, 0.0, KVCO_STEP)
-    points = [(code, center + offset) for offset in offsets for code in candidates]
-    f_mid = np.zeros((len(candidates), len(offsets)))
-    p_mid = np.zeros((len(candidates), len(offsets)))
+    sides = (center - KVCO_STEP, center + KVCO_STEP)
+    found = {}
 
-    def on_mid(index, data):
-        frequency = clock_frequency(data[:, 0], data[:, 1], vdd)
-        column, row = divmod(index, len(candidates))
-        f_mid[row, column] = frequency
-        p_mid[row, column] = average_power(data[:, 0], data[:, 2], vdd, data[-1, 0] / 3, data[-1, 0])
-        print(f"vco {corner}: code {candidates[row]:2d}  {frequency / 1e9:.4f} GHz at "
-              f"{points[index][1]:.2f} V", file=sys.stderr, flush=True)
-        return frequency
+    def measure_points(points, name):
+        def on_gain(index, data):
+            code, vctrl = points[index]
+            frequency = clock_frequency(data[:, 0], data[:, 1], vdd)
+            power = average_power(data[:, 0], data[:, 2], vdd, data[-1, 0] / 3, data[-1, 0])
+            found[(code, vctrl)] = frequency, power
+            print(f"vco {corner}: code {code:2d}  {frequency / 1e9:.4f} GHz at {vctrl:.2f} V",
+                  file=sys.stderr, flush=True)
+            return frequency
 
-    run_points(header, netlist, run_dir, vdd, points, "gain", on_mid)
-    code_1ghz = nearest_code(candidates, f_mid[:, 1])
-    row = candidates.index(code_1ghz)
-    vctrl = np.array([low, center - KVCO_STEP, center, center + KVCO_STEP, high])
-    frequencies = np.array([f_ends[code_1ghz, 0], *f_mid[row], f_ends[code_1ghz, 1]])
+        run_points(header, netlist, run_dir, vdd, points, name, on_gain)
+
+    measure_points([(code, center) for code in candidates] + [(guess, vctrl) for vctrl in sides], "gain")
+    code_1ghz = nearest_code(candidates, [found[(code, center)][0] for code in candidates])
+
+    # Measure the gain on either side of the code nearest 1 GHz, where it is not the estimate's
+    if code_1ghz != guess:
+        measure_points([(code_1ghz, vctrl) for vctrl in sides], "gain_nearest")
+    vctrl = np.array([low, sides[0], center, sides[1], high])
+    frequencies = np.array([f_ends[code_1ghz, 0], *(found[(code_1ghz, v)][0] for v in vctrl[1:4]),
+                            f_ends[code_1ghz, 1]])
     kvco, vctrl_1ghz = gain_and_crossing(vctrl, frequencies, center)
 
     # Figures of the gain
     report({
         "code_1ghz": code_1ghz,
-        "f_code_1ghz_ghz": f_mid[row, 1] / 1e9,
+        "f_code_1ghz_ghz": found[(code_1ghz, center)][0] / 1e9,
         "kvco_mhz_per_v": kvco / 1e6,
         "vctrl_1ghz_v": vctrl_1ghz,
-        "power_mw": p_mid[row, 1] * 1e3,
+        "power_mw": found[(code_1ghz, center)][1] * 1e3,
         "run_time_s": time.time() - started,
         "cpu_time_s": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime,
     })

@@ -136,3 +136,53 @@ def test_operating_point_off_the_working_point_raises():
     data = np.column_stack([t, np.where(t > T_ON, 1.8, 0), i, i])
     with pytest.raises(ValueError):
         bias.figures((20e-6, 20e-6, 1.79, 0.0), {"enable": data, "ramp": data}, 1.8)
+
+
+# read_run
+
+WORKING = "working -2.1e-05 -1.05e-05 0.65 0.0012"
+
+
+def write_case(folder, case, stop):
+    t = np.linspace(0, stop, 2001)
+    current = np.full(t.size, I_WORK)
+    np.savetxt(folder / f"{case}.txt", np.column_stack([t, np.full(t.size, 1.8), current, current / 2]))
+
+
+def bias_log(*extra):
+    return "\n".join([WORKING, "case enable done", *extra, "case ramp done", ""])
+
+
+def test_read_run_passes_whole_cases(tmp_path):
+    print("read_run: both cases reach their stop times")
+    for case, stop in bias.stops().items():
+        write_case(tmp_path, case, stop)
+    working, traces = bias.read_run(bias_log(), tmp_path)
+    assert working[0] == pytest.approx(-2.1e-05)
+    assert sorted(traces) == sorted(bias.CASES)
+
+
+def test_read_run_fails_an_aborted_log(tmp_path):
+    print("read_run: the ramp's transient aborted")
+    for case, stop in bias.stops().items():
+        write_case(tmp_path, case, stop)
+    for line in ("doAnalyses: TRAN:  Timestep too small; time = 3.2e-06, timestep = 1.25e-22",
+                 "tran simulation(s) aborted"):
+        with pytest.raises(ValueError, match="stopped short"):
+            bias.read_run(bias_log(line), tmp_path)
+
+
+def test_read_run_fails_a_short_data_file(tmp_path):
+    print("read_run: the ramp's data end at 6 of 11 us")
+    stops = bias.stops()
+    write_case(tmp_path, "enable", stops["enable"])
+    write_case(tmp_path, "ramp", 6e-6)
+    with pytest.raises(ValueError, match="before the run's stop"):
+        bias.read_run(bias_log(), tmp_path)
+
+
+def test_read_run_fails_without_a_working_point(tmp_path):
+    for case, stop in bias.stops().items():
+        write_case(tmp_path, case, stop)
+    with pytest.raises(RuntimeError, match="no working point"):
+        bias.read_run("case enable done\ncase ramp done\n", tmp_path)

@@ -210,3 +210,32 @@ def test_simulate_returns_a_clean_output(tmp_path, monkeypatch):
     monkeypatch.setattr(subprocess, "run", fake_run(0, output))
     assert cp.simulate(header, netlist, tmp_path, VDD) == output
     assert (tmp_path / "cp.spice").is_file()
+
+
+# read_output
+
+def test_read_output_passes_a_whole_log():
+    print("read_output: six states, each with its pump and bias line")
+    found, ibias = cp.read_output(echo_lines(pump_states(BALANCED), bias=21e-6))
+    assert found[("mid", "up")] == pytest.approx(72e-6)
+    assert ibias == pytest.approx(21e-6)
+
+
+def test_read_output_fails_an_aborted_log():
+    print("read_output: one operating point aborted, its old value still echoed")
+    whole = echo_lines(pump_states(BALANCED))
+    for line in ("op simulation(s) aborted", "Error: no such vector i(vvctrl)"):
+        with pytest.raises(ValueError, match="stopped short"):
+            cp.read_output(whole.replace("No. of Data Rows : 1", line, 1))
+
+
+def test_read_output_fails_a_missing_value():
+    print("read_output: the log ends before the high level's down state")
+    states = pump_states(BALANCED)
+    del states[("high", "down")]
+    with pytest.raises(ValueError, match="missing"):
+        cp.read_output(echo_lines(states))
+    without_bias = [line for line in echo_lines(pump_states(BALANCED)).splitlines()
+                    if not line.startswith("bias high down")]
+    with pytest.raises(ValueError, match="bias currents"):
+        cp.read_output("\n".join(without_bias) + "\n")

@@ -210,3 +210,51 @@ def test_neighbours_refuse_a_wrong_netlist(tmp_path):
     netlist.write_text(".subckt steering_divider a b c d e\n.ends\n.subckt vco a\n.ends\n")
     with pytest.raises(ValueError):
         divider.neighbours(netlist)
+
+
+# follow_cases
+
+def write_case(folder, index, stop, frequency=1e9, divide=4):
+    t = np.arange(0, stop, STEP)
+    t = np.append(t[t < stop], stop)
+    _, v_in, v_half, v_out = chain(frequency, divide)
+    waveform = [np.interp(t, np.arange(v_in.size) * STEP, v) for v in (v_in, v_half, v_out)]
+    loads = np.zeros((t.size, len(divider.LOAD_NODES)))
+    np.savetxt(folder / f"case{index}.txt", np.column_stack([t, *waveform, loads]))
+
+
+def follow(folder, lines, stops):
+    seen = []
+    finished = divider.follow_cases([line + "\n" for line in lines], folder, "case", stops,
+                                    lambda index, data: seen.append((index, data[-1, 0])))
+    return finished, seen
+
+
+def test_follow_cases_passes_whole_cases(tmp_path):
+    print("follow_cases: two cases reach their stop times")
+    stops = [divider.t_stop(1e9, 4)] * 2
+    for index in range(2):
+        write_case(tmp_path, index, stops[index])
+    finished, seen = follow(tmp_path, ["Circuit: * Divider chain bench", "case 0 done", "case 1 done"], stops)
+    assert finished == 2
+    assert [index for index, _ in seen] == [0, 1]
+
+
+def test_follow_cases_fails_an_aborted_log(tmp_path):
+    print("follow_cases: ngspice aborted the second case")
+    stops = [divider.t_stop(1e9, 4)] * 2
+    for index in range(2):
+        write_case(tmp_path, index, stops[index])
+    for line in ("doAnalyses: TRAN:  Timestep too small; time = 8.1e-09, timestep = 1.25e-22",
+                 "tran simulation(s) aborted"):
+        with pytest.raises(ValueError, match="stopped short"):
+            follow(tmp_path, ["case 0 done", line, "case 1 done"], stops)
+
+
+def test_follow_cases_fails_a_short_data_file(tmp_path):
+    print("follow_cases: the second case's data end half way")
+    stops = [divider.t_stop(1e9, 4)] * 2
+    write_case(tmp_path, 0, stops[0])
+    write_case(tmp_path, 1, stops[1] / 2)
+    with pytest.raises(ValueError, match="before the run's stop"):
+        follow(tmp_path, ["case 0 done", "case 1 done"], stops)

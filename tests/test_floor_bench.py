@@ -55,7 +55,7 @@ def test_state_sees_a_moving_floor():
 def test_state_rejects_a_short_run():
     t_stop = 40 * NS
     data = run_data(1.0e9, t_stop)
-    with pytest.raises(ValueError, match="before the stop time"):
+    with pytest.raises(ValueError, match="before the run.s stop"):
         floor.floor_state(data[: data.shape[0] // 2], VDD, t_stop)
 
 
@@ -90,3 +90,41 @@ def test_abort_messages_fail():
                  "ngspice interrupted"):
         assert floor.FAILURE.match(line), line
     assert not floor.FAILURE.match("Note: Starting dynamic gmin stepping")
+
+
+# read_states
+
+PROBE_LINE = "probe 1.8e-11 4.0e-08"
+
+
+def write_states(folder, t_stop, search_stop=None):
+    np.savetxt(folder / "search.txt", run_data(1.0e9, search_stop or t_stop))
+    np.savetxt(folder / "settled.txt", run_data(0.99e9, t_stop))
+
+
+def finished_output(*extra):
+    return "\n".join([PROBE_LINE, *extra, "state search done", "state settled done", ""])
+
+
+def test_read_states_passes_a_whole_run(tmp_path):
+    print("read_states: both states reach 40 ns")
+    write_states(tmp_path, 40 * NS)
+    results = floor.read_states(finished_output(), tmp_path, VDD)
+    assert results["search"][0] == pytest.approx(1.0e9, rel=1e-3)
+    assert results["settled"][0] == pytest.approx(0.99e9, rel=1e-3)
+
+
+def test_read_states_fails_an_aborted_log(tmp_path):
+    print("read_states: ngspice aborted the settled run")
+    write_states(tmp_path, 40 * NS)
+    for line in ("doAnalyses: TRAN:  Timestep too small; time = 2.1e-08, timestep = 1.25e-22",
+                 "tran simulation(s) aborted"):
+        with pytest.raises(ValueError, match="stopped short"):
+            floor.read_states(finished_output(line), tmp_path, VDD)
+
+
+def test_read_states_fails_a_short_data_file(tmp_path):
+    print("read_states: the search run's data end at 30 of 40 ns")
+    write_states(tmp_path, 40 * NS, search_stop=30 * NS)
+    with pytest.raises(ValueError, match="before the run's stop"):
+        floor.read_states(finished_output(), tmp_path, VDD)

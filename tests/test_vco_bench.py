@@ -227,3 +227,89 @@ def test_scale_wires_raises_on_garbled_value():
         vco.scale_wires(NETLIST.replace("5.5f", "{cwire}"), "vco", 2.0)
     with pytest.raises(ValueError, match="not positive"):
         vco.scale_wires(NETLIST, "vco", 0.0)
+
+
+# deck
+
+def test_every_point_probes_its_own_period(monkeypatch, tmp_path):
+    print("deck: a probe before every point, however the codes jump")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    header, cells = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text(".include sky130_fd_sc_hd.spice\n")
+    cells.write_text("")
+    points = [(0, 0.45), (31, 0.45), (7, 0.45), (8, 0.45), (8, 1.35)]
+    lines = vco.deck(header, cells, VDD, points).splitlines()
+    runs = [index for index, line in enumerate(lines) if line.startswith("tran ")]
+    probes = [index + 1 for index, line in enumerate(lines) if line.startswith("alter vvctrl")]
+    assert len(runs) == 2 * len(points) and len(probes) == len(points)
+    for point, start in enumerate(probes):
+        assert lines[start - 1] == f"alter vvctrl dc = {points[point][1]:g}"
+        assert lines[start] == "let period = period * 4"
+        assert lines[start + 1:].index("let period = $period_kept") < lines[start + 1:].index(
+            f"wrdata point{point}.txt v(clk) i(vvdd)")
+    assert sum(line == "quit" for line in lines) == len(points) + 1
+
+
+# follow_points
+
+def write_point(folder, index, frequency, stop, step=5e-12):
+    t, v = clock(frequency, stop, step=step)
+    t = np.append(t, stop)
+    v = np.append(v, v[-1])
+    np.savetxt(folder / f"point{index}.txt", np.column_stack([t, v, np.full(t.size, -5e-4)]))
+
+
+def follow(folder, lines):
+    seen = []
+
+    def on_point(index, data):
+        seen.append(index)
+        return vco.clock_frequency(data[:, 0], data[:, 1], VDD)
+
+    return vco.follow_points([line + "\n" for line in lines], folder, on_point), seen
+
+
+def test_follow_points_passes_whole_points(tmp_path):
+    print("follow_points: two points reach their stop times")
+    write_point(tmp_path, 0, 1.0e9, 10.5 * NS)
+    write_point(tmp_path, 1, 0.8e9, 13.1 * NS)
+    frequencies, seen = follow(tmp_path, ["Circuit: * VCO bench",
+                                          "point 0 done 1.9e-11 1.05e-08",
+                                          "probed = 1.22e-09", "point 1 done 2.3e-11 1.31e-08"])
+    assert frequencies == pytest.approx([1.0e9, 0.8e9], rel=1e-3)
+    assert seen == [0, 1]
+
+
+def test_follow_points_fails_an_aborted_log(tmp_path):
+    print("follow_points: ngspice aborted the second point's run")
+    write_point(tmp_path, 0, 1.0e9, 10.5 * NS)
+    write_point(tmp_path, 1, 0.8e9, 13.1 * NS)
+    for line in ("doAnalyses: TRAN:  Timestep too small; time = 6.2e-09, timestep = 1.25e-22",
+                 "tran simulation(s) aborted", "Error: measure  probed  trig(TARG) : out of interval"):
+        with pytest.raises(ValueError, match="stopped short"):
+            follow(tmp_path, ["point 0 done 1.9e-11 1.05e-08", line, "point 1 done 2.3e-11 1.31e-08"])
+
+
+def test_follow_points_fails_a_short_data_file(tmp_path):
+    print("follow_points: the second point's data end at 9 of 13.1 ns")
+    write_point(tmp_path, 0, 1.0e9, 10.5 * NS)
+    write_point(tmp_path, 1, 0.8e9, 9.0 * NS)
+    with pytest.raises(ValueError, match="before the run's stop"):
+        follow(tmp_path, ["point 0 done 1.9e-11 1.05e-08", "point 1 done 2.3e-11 1.31e-08"])
+
+
+def test_follow_points_fails_a_lost_probe_or_a_coarse_step(tmp_path):
+    write_point(tmp_path, 0, 1.0e9, 10.5 * NS)
+    with pytest.raises(ValueError, match="probe found no period"):
+        follow(tmp_path, ["point 0 probe found no period"])
+    with pytest.raises(ValueError, match="exceeds 1/50"):
+        follow(tmp_path, ["point 0 done 2.1e-11 1.05e-08"])
+    with pytest.raises(ValueError, match="after 0 points"):
+        follow(tmp_path, ["point 1 done 1.9e-11 1.05e-08"])
+
+
+def test_finished_point_reads_only_done_lines():
+    assert vco.finished_point("point 3 done 1.2E-11 7.5E-09") == (3, 1.2e-11, 7.5e-09)
+    assert vco.finished_point("point 3 probe found no period") is None
+    with pytest.raises(ValueError, match="cannot read"):
+        vco.finished_point("point 3 done 1.2E-11 abc")
