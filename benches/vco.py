@@ -195,6 +195,9 @@ def probe(index, vdd):
     runs again four times as long, and one whose ring runs far faster than
     its step was sized for runs again from the period it found, so any code
     is found whatever the code before it.
+
+    A probe takes about 12 steps a cycle. Its period only sizes the measured
+    run, whose step is checked against the frequency that run measures.
     """
     level = f"{vdd / 2:g}"
     edge = f"v(clk) val={level}"
