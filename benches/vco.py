@@ -28,7 +28,7 @@ MIN_CYCLES = 6
 STEPS_PER_CYCLE = 50
 SETTLE_TOLERANCE = 0.01
 FIRST_PERIOD = 0.5e-9
-PROBE_STEPS = 50
+PROBE_STEPS = 200
 PROBE_LEAST_STEPS = 8
 PROBE_TRIES = 4
 STEP_MARGIN = 1.05
@@ -196,8 +196,9 @@ def probe(index, vdd):
     its step was sized for runs again from the period it found, so any code
     is found whatever the code before it.
 
-    A probe takes about 12 steps a cycle. Its period only sizes the measured
-    run, whose step is checked against the frequency that run measures.
+    A probe takes 50 steps a cycle of the ring it was sized for, as every run
+    of the bench does. Its period only sizes the measured run, whose step is
+    checked against the frequency that run measures.
     """
     level = f"{vdd / 2:g}"
     edge = f"v(clk) val={level}"
