@@ -43,12 +43,12 @@ flow: venv
 	signoff sim signoff/pll.toml flow --corner tt
 
 # Closed loop on transistors at the typical corner
-loop: venv
+loop: venv layout
 	signoff sim signoff/pll.toml loop --corner tt
 
 # The same loop in the 0.8 GHz mode
-loop8: venv
-	$(PYTHON) benches/loop.py --corner tt --ratio 8
+loop8: venv layout
+	signoff sim signoff/pll.toml loop8 --corner tt
 
 vco: venv
 	signoff sim signoff/pll.toml vco --corner tt

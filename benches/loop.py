@@ -30,15 +30,23 @@ T_REF = 1 / F_REF
 # At tt, 35 and 30 steps a cycle read the static error as 11.6 and 9.8 ps against
 # 0.4 ps at 50, and the spur as -76 and -80 dBc against -67, so 50 stays.
 STEPS_PER_CYCLE = 50
+# Fastest ring frequency that the step must resolve, as a multiple of the target.
+# With 1.05 in the phase and closed-loop runs, the loop at tt settled in 575 ns instead
+# of 525 and its error read 5 ps higher at 780 ns, so every run keeps 1.3.
+RING_MARGIN = 1.3
 WINDOW_LOCK = 20
 WINDOW_SPUR = 30
 PHASE_ERROR = 1.5e-9
-# Time allowed to settle after hold is released; the loop settled in 405, 455
-# and 355 ns at tt, ss and ff in the clean-clone sign-off run of commit f89eccf
+LOCK_LIMIT = 50e-12
+# A settled error shrinks by about 1 ps a cycle, and reads within 0.5 ps of
+# that from cycle to cycle
+DRIFT_ALLOWANCE = 2e-12
+# Longest time allowed to settle after hold is released; the loop settled in
+# 525, 385 and 485 ns at tt, ss and ff in the clean-clone sign-off run of commit 26b3e8d
 SETTLE_LIMIT = 0.65e-6
 OPEN_LOOP_STOP = 28e-9
 OPEN_LOOP_FROM = 12e-9
-PHASE_STOP = 45e-9
+PHASE_STOP = 37e-9
 PHASE_FROM = 5e-9
 WINDOW_MARGIN = 0.45
 # Preset falls this early in a run that starts the floor from the search's state
@@ -57,7 +65,7 @@ def parse_arguments():
                         help="comma-separated cells to replace by their behavioural models")
     parser.add_argument("--tag", default="", help="suffix of the run folder")
     parser.add_argument("--settle", type=float, default=SETTLE_LIMIT,
-                        help="closed-loop time allowed after hold is released, in seconds")
+                        help="longest closed-loop time allowed to settle after hold is released, in seconds")
     parser.add_argument("--search-floor", action="store_true",
                         help="start the closed loop with preset high, as the band search leaves "
                              "the ring's floor, and release it at once")
@@ -187,7 +195,12 @@ def core_with_loads():
 
 
 def time_step(setup):
-    return 1 / (setup.target * 1.3 * STEPS_PER_CYCLE)
+    return 1 / (setup.target * RING_MARGIN * STEPS_PER_CYCLE)
+
+
+def control_lines(step, stop, data, save):
+    return [f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+            f"wrdata {data} {' '.join(save)}"]
 
 
 def deck(setup, title, code, vctrl, stop, ref=None, release=None, save=(), preset_fall=None):
@@ -197,37 +210,176 @@ def deck(setup, title, code, vctrl, stop, ref=None, release=None, save=(), prese
     specification such as a PWL that places every edge. With preset_fall,
     preset is high at the operating point and falls then.
     """
-    lines = core_lines(setup, title, code, ref, release, preset_fall)
-    lines.append(f".ic v(xcore.vctrl)={vctrl:.6f} v(xcore.xlf.nr)={vctrl:.6f}"
-                 + ("" if "vco" in setup.behavioural else " v(xcore.xvco.o1)=0"))
-
+    lines = circuit_lines(setup, title, code, vctrl, ref, release, preset_fall)
     step = time_step(setup)
     data = setup.folder / f"{title}.dat"
-    vectors = " ".join(save)
     lines += [".control",
               "set num_threads=1",
-              "set wr_singlescale",
-              f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
-              f"wrdata {data} {vectors}",
-              ".endc",
+              "set wr_singlescale"]
+    lines += control_lines(step, stop, data, save)
+    lines += [".endc",
               ".end"]
     path = setup.folder / f"{title}.sp"
     path.write_text("\n".join(lines) + "\n")
     return path, data
 
 
+def circuit_lines(setup, title, code, vctrl, ref, release, preset_fall):
+    """The core's deck up to its control block, started at vctrl."""
+    lines = core_lines(setup, title, code, ref, release, preset_fall)
+    lines.append(f".ic v(xcore.vctrl)={vctrl:.6f} v(xcore.xlf.nr)={vctrl:.6f}"
+                 + ("" if "vco" in setup.behavioural else " v(xcore.xvco.o1)=0"))
+    return lines
+
+
+def deck_stop(text):
+    """Stop time of a deck's transient, and whether a breakpoint may end it earlier."""
+    found = re.search(r"^\s*tran\s+\S+\s+(\S+)", text, flags=re.M | re.I)
+    if found is None:
+        raise SystemExit("loop: the deck runs no transient")
+    early = re.search(r"^\s*stop\s+when\b", text, flags=re.M | re.I) is not None
+    return spice_number(found.group(1)), early
+
+
+def spice_number(text):
+    """A number with an optional SPICE scale suffix (2u, 45n, 1.5meg)."""
+    found = re.fullmatch(r"([-+0-9.e]+?)(meg|[tgkmunpf])?[a-z]*", text.lower())
+    if found is None:
+        raise SystemExit(f"loop: '{text}' is not a number")
+    scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+             "p": 1e-12, "f": 1e-15, None: 1.0}[found.group(2)]
+    try:
+        return float(found.group(1)) * scale
+    except ValueError:
+        raise SystemExit(f"loop: '{text}' is not a number") from None
+
+
 def simulate(setup, path, data):
+    """Run a batch deck, and fail on an abort in its log or data that end before its stop time.
+
+    A deck with a "stop when" may end early on purpose, so its interrupt is
+    allowed and its caller checks where it ended.
+    """
     end_trials(setup)
+    stop, early = deck_stop(Path(path).read_text())
+    data = Path(data)
+    data.unlink(missing_ok=True)
     started = time.time()
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=setup.folder,
                             capture_output=True, text=True)
-    (setup.folder / (path.stem + ".log")).write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or not data.is_file():
-        raise SystemExit(f"loop: ngspice failed on {path.name}, see {path.stem}.log")
-    errors = [line for line in result.stdout.splitlines() if re.match(r"\s*Error", line)]
-    if errors:
-        raise SystemExit(f"loop: ngspice reported {errors[0].strip()} on {path.name}")
-    return measure.read_wrdata(data, single_scale=True), time.time() - started
+    text = result.stdout + result.stderr
+    (setup.folder / (path.stem + ".log")).write_text(text)
+    try:
+        measure.check_run_log(text, path.name, interrupt_allowed=early)
+        if result.returncode != 0 or not data.is_file():
+            raise ValueError(f"ngspice failed on {path.name}")
+        columns = measure.read_wrdata(data, single_scale=True)
+        if not early:
+            measure.check_run_end(columns[:, 0], stop, path.name, tolerance=stop * 1e-6)
+    except ValueError as error:
+        raise SystemExit(f"loop: {error}, see {path.stem}.log") from None
+    return columns, time.time() - started
+
+
+class Session:
+    """One ngspice process in pipe mode, fed commands and read up to a marker.
+
+    The deck's control block must end with an echo of the marker "ready".
+    """
+
+    def __init__(self, setup, name, deck_text, interrupt_allowed=False):
+        self.setup = setup
+        self.name = name
+        self.interrupt_allowed = interrupt_allowed
+        self.count = 0
+        path = setup.folder / f"{name}.sp"
+        path.write_text(deck_text)
+        self.log = (setup.folder / f"{name}.log").open("w")
+        self.process = subprocess.Popen(["ngspice", "-p", path.name], cwd=setup.folder,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True, bufsize=1)
+        _sessions.add(self)
+        self._read_until("ready")
+
+    def _read_until(self, marker):
+        lines = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == marker:
+                self.log.flush()
+                return lines
+
+            # Stop at a failed deck, since ngspice then waits for input and never echoes
+            if "interrupted due to error" in line.lower():
+                errors = [text.strip() for text in lines if re.match(r"\s*Error", text)]
+                self.fail(f"ngspice interrupted before '{marker}': "
+                          f"{errors[-1] if errors else line.strip()}, see {self.name}.log")
+            lines.append(line)
+        self.fail(f"ngspice stopped before '{marker}', see {self.name}.log")
+
+    def send(self, commands, what):
+        """Output of a list of commands, failing on any abort or error in it."""
+        self.count += 1
+        marker = f"{self.name} step {self.count} done"
+        self.log.write(f"* {what}\n")
+        self.process.stdin.write("\n".join(list(commands) + [f"echo {marker}"]) + "\n")
+        self.process.stdin.flush()
+        output = self._read_until(marker)
+        try:
+            measure.check_run_log("".join(output), what, self.interrupt_allowed)
+        except ValueError as error:
+            self.fail(str(error))
+        return output
+
+    def read(self, data, stop, what, vectors):
+        """Columns of a wrdata file that must hold the vectors and reach stop."""
+        if not data.is_file():
+            self.fail(f"{what} wrote no data, see {self.name}.log")
+        try:
+            columns = measure.read_wrdata(data, single_scale=True)
+            if columns.shape[1] != vectors + 1:
+                raise ValueError(f"{what}: {columns.shape[1] - 1} vectors, expected {vectors}")
+            measure.check_run_end(columns[:, 0], stop, what, tolerance=stop * 1e-6)
+        except ValueError as error:
+            self.fail(str(error))
+        return columns
+
+    def fail(self, message):
+        self.close()
+        raise SystemExit(f"loop: {message}")
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except (BrokenPipeError, OSError):
+                pass
+            for line in self.process.stdout:
+                self.log.write(line)
+            self.process.wait()
+        if not self.log.closed:
+            self.log.close()
+        _sessions.discard(self)
+
+
+_sessions = weakref.WeakSet()
+
+
+@atexit.register
+def _close_sessions():
+    for session in list(_sessions):
+        session.close()
+
+
+def session_deck(lines):
+    return "\n".join(lines + [".control",
+                              "set num_threads=1",
+                              "set wr_singlescale",
+                              "set noaskquit",
+                              "echo ready",
+                              ".endc",
+                              ".end"]) + "\n"
 
 
 # Open loop
@@ -247,17 +399,10 @@ def open_loop_deck(setup):
               ".model start_switch sw vt=0.5 vh=0 ron=1 roff=1e12"]
     if "vco" not in setup.behavioural:
         lines.append(".ic v(xcore.xvco.o1)=0")
-    lines += [".control",
-              "set num_threads=1",
-              "set wr_singlescale",
-              "set noaskquit",
-              "echo open loop ready",
-              ".endc",
-              ".end"]
-    return "\n".join(lines) + "\n"
+    return session_deck(lines)
 
 
-class OpenLoop:
+class OpenLoop(Session):
     """Open-loop trials of the core in one ngspice process, one transient each.
 
     A trial's operating point starts from the previous trial's solution, which
@@ -266,90 +411,20 @@ class OpenLoop:
     """
 
     def __init__(self, setup):
-        self.setup = setup
-        self.trials = 0
-        path = setup.folder / "open_loop.sp"
-        path.write_text(open_loop_deck(setup))
-        self.log = (setup.folder / "open_loop.log").open("w")
-        self.process = subprocess.Popen(["ngspice", "-p", path.name], cwd=setup.folder,
-                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                                        stderr=subprocess.STDOUT, text=True, bufsize=1)
-        _sessions.add(self)
-        self._read_until("open loop ready")
-
-    def _read_until(self, marker):
-        lines = []
-        for line in self.process.stdout:
-            self.log.write(line)
-            if line.strip() == marker:
-                self.log.flush()
-                return lines
-
-            # Stop at an interrupted run, since ngspice then waits for input and never echoes
-            if "Simulation interrupted" in line:
-                errors = [text.strip() for text in lines if re.match(r"\s*Error", text)]
-                self._fail(f"ngspice interrupted before '{marker}': "
-                           f"{errors[-1] if errors else line.strip()}, see open_loop.log")
-            lines.append(line)
-        self._fail(f"ngspice stopped before '{marker}', see open_loop.log")
-
-    def _fail(self, message):
-        self.close()
-        raise SystemExit(f"loop: {message}")
+        super().__init__(setup, "open_loop", open_loop_deck(setup))
 
     def run(self, title, code, vctrl, stop, save):
         """Columns of time and the saved vectors of one transient from vctrl at a band code."""
         setup = self.setup
         data = setup.folder / f"{title}.dat"
         data.unlink(missing_ok=True)
-        step = time_step(setup)
         commands = [f"alter vband{bit}_source dc = {((code >> bit) & 1) * setup.vdd}"
                     for bit in range(5)]
-        self.trials += 1
-        commands += [f"alter vstart_level dc = {vctrl:.6f}",
-                     f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
-                     f"wrdata {data} {' '.join(save)}",
-                     "destroy all",
-                     f"echo trial {self.trials} done"]
-        self.log.write(f"* trial {self.trials}: {title}\n")
-        self.process.stdin.write("\n".join(commands) + "\n")
-        self.process.stdin.flush()
-        output = self._read_until(f"trial {self.trials} done")
-
-        # Fail on any complaint, since a failed run leaves no vector or an old one
-        problems = [line.strip() for line in output if re.match(r"\s*Error", line)
-                    or "Timestep too small" in line or "aborted" in line]
-        if problems:
-            self._fail(f"ngspice reported '{problems[0]}' on trial {title}")
-        if not data.is_file():
-            self._fail(f"trial {title} wrote no data, see open_loop.log")
-        columns = measure.read_wrdata(data, single_scale=True)
-        if columns.shape[1] != len(save) + 1 or columns[-1, 0] < stop * (1 - 1e-6):
-            self._fail(f"trial {title} stopped at {columns[-1, 0]:g} s "
-                       f"with {columns.shape[1] - 1} vectors")
-        return columns
-
-    def close(self):
-        if self.process.poll() is None:
-            try:
-                self.process.stdin.write("quit\n")
-                self.process.stdin.close()
-            except (BrokenPipeError, OSError):
-                pass
-            for line in self.process.stdout:
-                self.log.write(line)
-            self.process.wait()
-        self.log.close()
-        _sessions.discard(self)
-
-
-_sessions = weakref.WeakSet()
-
-
-@atexit.register
-def _close_sessions():
-    for session in list(_sessions):
-        session.close()
+        commands += [f"alter vstart_level dc = {vctrl:.6f}"]
+        commands += control_lines(time_step(setup), stop, data, save)
+        commands += ["destroy all"]
+        self.send(commands, f"trial {title}")
+        return self.read(data, stop, f"trial {title}", len(save))
 
 
 def end_trials(setup):
@@ -456,6 +531,74 @@ def closed_loop_stop(first_ref, release, settle, tail):
     return first_ref + (int(np.ceil((release - first_ref) / T_REF)) + cycles) * T_REF + 1e-9
 
 
+def lock_offsets(t, ref, fb, vdd, release):
+    """Reference edges after the release, and the divided clock's offset from each."""
+    half = vdd / 2
+    ref_edges = measure.rising_edges(t, ref, half)
+    fb_edges = measure.rising_edges(t, fb, half)
+    return measure.edge_offsets(ref_edges[ref_edges > release], fb_edges)
+
+
+def cycles_to_windows(offsets, tail):
+    """Reference cycles still to run before the windows at the end are complete, 0 when they are.
+
+    They are complete when the last tail + 1 offsets lie inside the lock
+    limit, the last WINDOW_LOCK hold lock, and the last ten are on average
+    no larger than the ten before, so the error is not growing again.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    outside = np.nonzero(np.abs(offsets) > LOCK_LIMIT)[0]
+    settled = len(offsets) - (outside[-1] + 1 if outside.size else 0)
+    if settled <= tail:
+        return tail + 1 - settled
+    recent = np.mean(np.abs(offsets[-10:]))
+    earlier = np.mean(np.abs(offsets[-20:-10]))
+    if measure.lock_decision(offsets, window=WINDOW_LOCK) and recent <= earlier + DRIFT_ALLOWANCE:
+        return 0
+    return 2
+
+
+def closed_loop_run(setup, lines, first_ref, release, ceiling, tail, save, step):
+    """A closed-loop transient that pauses on reference cycles and ends once its windows are complete.
+
+    It pauses 1 ns after a reference edge, where the divided clock's edge of
+    a settled cycle has come, and runs on by as many cycles as the windows
+    still need, or to the ceiling. Returns the columns of save and the end.
+    """
+    session = Session(setup, "closed", session_deck(lines), interrupt_allowed=True)
+    check = setup.folder / "closed_check.dat"
+    data = setup.folder / "closed.dat"
+    for path in (check, data):
+        path.unlink(missing_ok=True)
+    cycle = int(np.ceil((release - first_ref) / T_REF)) + tail + 1
+    pause = first_ref + cycle * T_REF + 1e-9
+    commands = [f"stop when time > {pause:.6g}", f"tran {step:.4g} {ceiling:.6g} 0 {step:.4g}"]
+    while True:
+        end = min(pause, ceiling)
+        session.send(commands + [f"wrdata {check} v(ref) v(xcore.fb)"],
+                     f"closed loop to {end * 1e9:.0f} ns")
+        columns = session.read(check, end, f"closed loop to {end * 1e9:.0f} ns", 2)
+        if pause >= ceiling:
+            break
+        try:
+            _, offsets = lock_offsets(*columns.T, setup.vdd, release)
+            needed = cycles_to_windows(offsets, tail)
+        except ValueError:
+            needed = tail + 1
+        if needed == 0:
+            break
+        log(f"loop: {end * 1e9:.0f} ns, {needed} more reference cycles")
+        pause += needed * T_REF
+        commands = ["delete all"]
+        if pause < ceiling:
+            commands.append(f"stop when time > {pause:.6g}")
+        commands.append("resume")
+    session.send([f"wrdata {data} {' '.join(save)}"], "closed loop data")
+    columns = session.read(data, end, "closed loop", len(save))
+    session.close()
+    return columns, end
+
+
 def main():
     environment.report_cpu_time()
     arguments = parse_arguments()
@@ -475,24 +618,26 @@ def main():
     first_ref = fb_edges[0] + PHASE_ERROR
     release = fb_edges[2] - 3e-9
     tail = WINDOW_LOCK if arguments.lock_only else WINDOW_SPUR
-    stop = closed_loop_stop(first_ref, release, arguments.settle, tail)
+    ceiling = closed_loop_stop(first_ref, release, arguments.settle, tail)
     preset_fall = PRESET_FALL if arguments.search_floor else None
-    path, data = deck(setup, "closed", code, vlock, stop, ref=first_ref, release=release,
-                      save=["v(ref)", "v(xcore.fb)", "v(out)", "i(vip)", "v(xcore.vctrl)",
-                            "v(xcore.xvco.pff)", "v(xcore.xvco.nff)"],
-                      preset_fall=preset_fall)
-    columns, seconds = simulate(setup, path, data)
-    log(f"loop: closed-loop run of {stop * 1e9:.0f} ns took {seconds:.0f} s")
-    if columns[-1, 0] < stop * (1 - 1e-6):
-        raise SystemExit(f"loop: the closed-loop data end at {columns[-1, 0]:g} s, before {stop:g} s")
+    save = ["v(ref)", "v(xcore.fb)", "v(out)", "i(vip)", "v(xcore.vctrl)",
+            "v(xcore.xvco.pff)", "v(xcore.xvco.nff)"]
+    step = time_step(setup)
+    begun = time.time()
+    if arguments.lock_only:
+        path, data = deck(setup, "closed", code, vlock, ceiling, ref=first_ref, release=release,
+                          save=save, preset_fall=preset_fall)
+        columns, _ = simulate(setup, path, data)
+        stop = ceiling
+    else:
+        lines = circuit_lines(setup, "closed", code, vlock, first_ref, release, preset_fall)
+        columns, stop = closed_loop_run(setup, lines, first_ref, release, ceiling, tail, save, step)
+    log(f"loop: closed-loop run of {stop * 1e9:.0f} ns (at most {ceiling * 1e9:.0f} ns) "
+        f"took {time.time() - begun:.0f} s")
     t, ref, fb, out, supply, vctrl, pff, nff = columns.T
 
     # Edge offsets from the release on
-    half = setup.vdd / 2
-    ref_edges = measure.rising_edges(t, ref, half)
-    fb_edges = measure.rising_edges(t, fb, half)
-    ref_edges = ref_edges[ref_edges > release]
-    times, offsets = measure.edge_offsets(ref_edges, fb_edges)
+    times, offsets = lock_offsets(t, ref, fb, setup.vdd, release)
     initial = offsets[0]
     locked = measure.lock_decision(offsets, window=WINDOW_LOCK)
     try:
@@ -501,8 +646,8 @@ def main():
         settled_at = None
         locked = 0
 
-    # Insist on the whole tail after settling
-    if settled_at is not None and release + settled_at + tail * T_REF > times[-1]:
+    # Insist on the whole tail after settling, to within edge-timing rounding
+    if settled_at is not None and release + settled_at + tail * T_REF > times[-1] + T_REF / 4:
         log(f"loop: fewer than {tail} reference cycles after settling, lock not held long enough")
         locked = 0
 
