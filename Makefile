@@ -4,7 +4,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv layout layout-plot divider-alone divider-sweep flow loop loop8 vco vco-wires divider bias floor floor-process floor-long hold logic model compare crossings trim-table tables plot-runs plots test check clean
+.PHONY: all venv layout layout-plot divider-alone divider-sweep flow loop loop8 duty8 vco vco-wires divider bias floor floor-process floor-long hold logic model compare crossings trim-table tables plot-runs plots test check clean
 
 all: check
 
@@ -49,6 +49,10 @@ loop: venv
 # The same loop in the 0.8 GHz mode
 loop8: venv
 	$(PYTHON) benches/loop.py --corner tt --ratio 8
+
+# Output duty cycle with the ring at 0.8 GHz, one sample at the typical corner
+duty8: venv
+	signoff sim signoff/pll.toml duty8 --corner tt --samples 0
 
 vco: venv
 	signoff sim signoff/pll.toml vco --corner tt

@@ -4,7 +4,6 @@
 import argparse
 import os
 import re
-import resource
 import subprocess
 import sys
 import time
@@ -14,6 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import environment  # noqa: E402
+import measure  # noqa: E402
 from measure import falling_edges, read_wrdata, rising_edges  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -28,30 +28,31 @@ WINDOW_LOW = 0.45
 WINDOW_MARGIN = 0.45
 RESET_RELEASE = 1e-9
 
+# Every run takes 50 steps a cycle of the fastest ring that a trial can meet (code 0
+# at vmid). Runs are paused at their events, so their stop time is only a bound.
+FASTEST_HZ = 1.3e9
+STEP = 1 / (FASTEST_HZ * 50)
+RUN_LIMIT = 200e-9
+
 # Search trials
-TRIAL_FROM = 1e-9
-TRIAL_CYCLES = 3
-SLOWEST_BAND_HZ = 0.55e9
-SLOWEST_LOCK_HZ = 0.75e9
-TRIAL_STEP = 1 / (1.3e9 * 50)
+SKIP_CYCLES = 3
+TRIAL_CYCLES = 1
+SLOWEST_HZ = 0.3e9
 FIRST_STEP_V = 0.1
 SECANT_STEPS = 3
 SECANT_TOLERANCE = 5e-4
 LOCK_TOLERANCE = 0.02
 
 # Duty run
-RUN_FROM = 5e-9
-RUN_CYCLES = 22
-RUN_STEP = 10e-12
-MIN_CYCLES = 20
+RUN_CYCLES = 11.5
+MIN_CYCLES = 10
 SWING = 0.1
 DUTY_DRIFT = 0.2
 PERIOD_DRIFT = 0.005
 PERIOD_SPREAD = 0.05
 
 NODES = {"ring": "clk", "mux": "clk_sel", "out": "out"}
-FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|"
-                     r"Timestep too small|no such command|Unable to open")
+SCRIPT_ERROR = re.compile(r"error:|no such command|no such function|Unable to open", re.IGNORECASE)
 
 
 def log(text):
@@ -248,31 +249,56 @@ def point_block(code, vctrl, vdd):
                     "set vctrl_s = \"$&vctrl_now\""]
 
 
-def trial_block(code, vctrl, vdd, slowest):
-    """Control lines that run the ring at code and vctrl and set $freq.
+def advance(stop):
+    """Control lines that run the paused transient on to the time stop."""
+    return ["delete all",
+            f"stop when time > {stop}",
+            "resume"]
 
-    The run is long enough for a ring at the slowest frequency. Vectors live
-    in the plot of the run that made them, so results are carried in shell
-    variables and every plot is destroyed at the end.
+
+def trial_block(code, vctrl, vdd, target):
+    """Control lines of one trial: a run from the operating point at code and vctrl that sets $freq.
+
+    The first SKIP_CYCLES cycles are the ring's start-up, and the trial reads
+    the next TRIAL_CYCLES. The run is paused and resumed in short steps until
+    those edges are there, so the meas below always finds them. Results are
+    carried in shell variables, since a vector lives in the plot of its run.
     """
     half = vdd / 2
-    stop = TRIAL_FROM + (TRIAL_CYCLES + 1) / slowest
-    return point_block(code, vctrl, vdd) + [
-        f"tran {TRIAL_STEP:.4g} {stop:.4g} 0 {TRIAL_STEP:.4g}",
-        "let span = 0",
-        f"meas tran span trig v(clk) val={half:g} td={TRIAL_FROM:g} rise=1 "
-        f"targ v(clk) val={half:g} td={TRIAL_FROM:g} rise={TRIAL_CYCLES + 1}",
-        "if span <= 0",
-        "echo trial failed at code $code_s vctrl $vctrl_s",
+    need = SKIP_CYCLES + TRIAL_CYCLES + 1
+    first = (need - 1) / (1.25 * target)
+    return ["destroy all"] + point_block(code, vctrl, vdd) + [
+        f"set stop_at = {first:.6g}",
+        "set seen = 0",
+        "delete all",
+        "stop when time > $stop_at",
+        f"tran {STEP:.4g} {RUN_LIMIT:g} 0 {STEP:.4g}",
+        f"while $seen < {need - 0.5}",
+        f"let above = v(clk) gt {half:g}",
+        "let last = length(time) - 1",
+        "let early = last - 1",
+        "let rising = above[1,$&last] gt above[0,$&early]",
+        "let seen = mean(rising) * length(rising)",
+        "set seen = \"$&seen\"",
+        f"if $seen < {need - 0.5}",
+        f"if $stop_at > {need / SLOWEST_HZ:.6g}",
+        f"echo trial failed at code $code_s vctrl $vctrl_s, fewer than {need} rises",
         "quit",
         "end",
+        f"let stop_at = $stop_at + {0.1 / target:.6g}",
+        "set stop_at = \"$&stop_at\"",
+        *advance("$stop_at"),
+        "end",
+        "end",
+        "set now = $stop_at",
+        f"meas tran span trig v(clk) val={half:g} rise={SKIP_CYCLES + 1} "
+        f"targ v(clk) val={half:g} rise={need}",
         f"let freq_now = {TRIAL_CYCLES} / span",
         "set freq = \"$&freq_now\"",
-        "echo trial code $code_s vctrl $vctrl_s freq $freq",
-        "destroy all"]
+        "echo trial code $code_s vctrl $vctrl_s freq $freq"]
 
 
-def search_block(vdd):
+def search_block(vdd, target):
     """Control lines of the band search at vmid and the voltage search in that band."""
     low, high = WINDOW_LOW, vdd - WINDOW_MARGIN
     lines = [f"set vmid = {vdd / 2:g}",
@@ -282,51 +308,48 @@ def search_block(vdd):
              "",
              "* keep a bit while the ring is still too fast"]
     lines += ["foreach bit 16 8 4 2 1"]
-    lines += trial_block("$code + $bit", "$vmid", vdd, SLOWEST_BAND_HZ)
-    lines += [f"if $freq > {TARGET_HZ:g}",
+    lines += trial_block("$code + $bit", "$vmid", vdd, target)
+    lines += [f"if $freq > {target:g}",
               "let kept = $code + $bit",
               "set code = \"$&kept\"",
               "set f_final = $freq",
               "else",
               "set f_slower = $freq",
               "end",
-              "destroy all",
               "end",
               "",
               "* compare with the slower neighbour",
               "* The last trial dropped was the code one slower than the result, so only",
               "* code 0 needs a run of its own."]
     lines += ["if $code = 0"]
-    lines += trial_block("0", "$vmid", vdd, SLOWEST_BAND_HZ)
+    lines += trial_block("0", "$vmid", vdd, target)
     lines += ["set f_final = $freq",
               "end",
               f"if $code < {CODES - 1}",
-              f"if abs($f_slower - {TARGET_HZ:g}) < abs($f_final - {TARGET_HZ:g})",
+              f"if abs($f_slower - {target:g}) < abs($f_final - {target:g})",
               "let slower = $code + 1",
               "set code = \"$&slower\"",
               "set f_final = $f_slower",
               "end",
               "end",
-              "destroy all",
               "",
               "* secant steps to the lock voltage in that band",
               "set v0 = $vmid",
               "set f0 = $f_final",
-              f"if $f0 < {TARGET_HZ:g}",
+              f"if $f0 < {target:g}",
               f"let v1 = $vmid + {FIRST_STEP_V:g}",
               "else",
               f"let v1 = $vmid - {FIRST_STEP_V:g}",
               "end",
-              "set v1 = \"$&v1\"",
-              "destroy all"]
-    lines += trial_block("$code", "$v1", vdd, SLOWEST_LOCK_HZ)
+              "set v1 = \"$&v1\""]
+    lines += trial_block("$code", "$v1", vdd, target)
     lines += ["set f1 = $freq",
               "set steps = 0",
               f"while $steps < {SECANT_STEPS}",
               "if $f1 = $f0",
               "break",
               "end",
-              f"let v2 = $v1 + ({TARGET_HZ:g} - $f1) * ($v1 - $v0) / ($f1 - $f0)",
+              f"let v2 = $v1 + ({target:g} - $f1) * ($v1 - $v0) / ($f1 - $f0)",
               f"if v2 < {low:g}",
               f"let v2 = {low:g}",
               "end",
@@ -334,28 +357,24 @@ def search_block(vdd):
               f"let v2 = {high:g}",
               "end",
               "set v2 = \"$&v2\"",
-              "destroy all",
               "set v0 = $v1",
               "set f0 = $f1"]
-    lines += trial_block("$code", "$v2", vdd, SLOWEST_LOCK_HZ)
+    lines += trial_block("$code", "$v2", vdd, target)
     lines += ["set v1 = $v2",
               "set f1 = $freq",
               "let steps = $steps + 1",
               "set steps = \"$&steps\"",
-              f"let error = abs($f1 / {TARGET_HZ:g} - 1)",
+              f"let error = abs($f1 / {target:g} - 1)",
               f"if error < {SECANT_TOLERANCE:g}",
-              "destroy all",
               "break",
               "end",
-              "destroy all",
               "end",
               "echo lock code $code vctrl $v1 freq $f1"]
     return lines
 
 
-def deck(header, netlist, extra, kit, vdd, data):
+def deck(header, netlist, extra, kit, vdd, target, data):
     half_period = 0.5 / F_REF - EDGE
-    stop = RUN_FROM + (RUN_CYCLES + 1.5) / TARGET_HZ
     lines = ["* Duty bench",
              f".include {header}",
              f".include {netlist}",
@@ -403,11 +422,16 @@ def deck(header, netlist, extra, kit, vdd, data):
              ".control",
              "set num_threads=1",
              "set wr_singlescale",
-             *search_block(vdd),
              "",
-             "* run at the lock point and write the clocks",
-             *point_block("$code", "$v1", vdd),
-             f"tran {RUN_STEP:g} {stop:g} 0 {RUN_STEP:g}",
+             *search_block(vdd, target),
+             "",
+             "* go on with the last trial, which ran at the lock point, and write the clocks",
+             "let run_from = $now",
+             f"let run_to = run_from + {RUN_CYCLES / target:.6g}",
+             "set run_from = \"$&run_from\"",
+             "set run_to = \"$&run_to\"",
+             *advance("$run_to"),
+             "echo duty run from $run_from to $run_to",
              f"wrdata {data} {' '.join(f'v({node})' for node in NODES.values())}",
              "echo run done",
              "quit",
@@ -416,10 +440,9 @@ def deck(header, netlist, extra, kit, vdd, data):
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, text, data):
+def simulate(folder, text):
     path = folder / "duty.spice"
     path.write_text(text)
-    data.unlink(missing_ok=True)
     output = []
     with (folder / "duty.log").open("w") as record:
         process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, text=True,
@@ -427,19 +450,46 @@ def simulate(folder, text, data):
         for line in process.stdout:
             record.write(line)
             output.append(line)
-            if line.startswith(("trial", "lock")):
+            if line.startswith(("trial", "lock", "duty run")):
                 log(line.strip())
         status = process.wait()
-    text = "".join(output)
-    errors = [line for line in output if FAILURE.search(line)]
-    if status != 0 or errors:
-        raise RuntimeError(f"ngspice failed ({errors[0].strip() if errors else f'exit {status}'}), "
-                           f"see {folder / 'duty.log'}")
-    if "run done" not in text or not data.is_file():
-        trials = [line.strip() for line in output if "failed" in line]
-        raise RuntimeError(f"ngspice stopped before the duty run{': ' + trials[0] if trials else ''}, "
-                           f"see {folder / 'duty.log'}")
-    return text
+    if status != 0:
+        raise RuntimeError(f"ngspice exited with {status}, see {folder / 'duty.log'}")
+    return "".join(output)
+
+
+RUN_WINDOW = re.compile(r"^duty run from (\S+) to (\S+)$", re.MULTILINE)
+
+
+def read_run(text, data):
+    """Search records, duty window and clock columns of a run, from its ngspice output and wrdata file.
+
+    The run is paused at every trial, so ngspice's interrupt notices are
+    expected. Its end is checked instead, by the window's own stop time.
+    """
+    measure.check_run_log(text, "duty run", interrupt_allowed=True)
+    errors = [line.strip() for line in text.splitlines() if SCRIPT_ERROR.search(line)]
+    if errors:
+        raise ValueError(f"duty run: ngspice script error: '{errors[0]}'")
+    trials, lock = read_search(text)
+    window = RUN_WINDOW.findall(text)
+    if len(window) != 1 or "run done" not in text:
+        raise ValueError("duty run: ngspice stopped before the end of the duty run")
+    start, stop = (_positive("duty run time", value) for value in window[0])
+    if stop <= start:
+        raise ValueError(f"duty run: window from {start:g} to {stop:g} s is empty")
+    columns = read_wrdata(data, single_scale=True)
+    if columns.shape[1] != 1 + len(NODES):
+        raise ValueError(f"{Path(data).name} has {columns.shape[1]} columns, expected {1 + len(NODES)}")
+    measure.check_run_end(columns[:, 0], stop, "duty run")
+    return trials, lock, start, columns
+
+
+def check_frequency(frequency, target):
+    """The duty run's own ring frequency must lie within LOCK_TOLERANCE of the target."""
+    if not abs(frequency / target - 1) <= LOCK_TOLERANCE:
+        raise ValueError(f"the duty run's ring runs at {frequency / 1e9:.4f} GHz, more than "
+                         f"{100 * LOCK_TOLERANCE:g} % from its {target / 1e9:g} GHz target")
 
 
 # Run
@@ -474,10 +524,15 @@ def main():
     environment.report_cpu_time()
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--target-ghz", type=float, default=TARGET_HZ / 1e9,
+                        help="ring frequency to lock to (1.0 for N = 10, 0.8 for N = 8)")
     arguments = parser.parse_args()
+    target = arguments.target_ghz * 1e9
+    if not 0.5e9 <= target <= 1.2e9:
+        raise ValueError(f"target {arguments.target_ghz:g} GHz lies outside the ring's range")
     header, netlist, folder, corner, vdd = setup(arguments.corner)
     started = time.time()
-    log(f"corner {corner}, vdd {vdd:g} V, folder {folder}")
+    log(f"corner {corner}, vdd {vdd:g} V, target {target / 1e9:g} GHz, folder {folder}")
 
     # Search, then run at the lock point
     extra = load_includes(netlist)
@@ -485,28 +540,26 @@ def main():
         log(f"{path.stem} taken from {path.relative_to(ROOT)}, the netlist has none")
     kit = environment.kit_cells(KIT_CELLS, header, netlist, folder)
     data = folder / "duty.txt"
-    output = simulate(folder, deck(header, netlist, extra, kit, vdd, data), data)
+    data.unlink(missing_ok=True)
+    output = simulate(folder, deck(header, netlist, extra, kit, vdd, target, data))
+    trials, (code, vlock, f_lock), start, columns = read_run(output, data)
 
     # Check the search against the logic's rule
-    trials, (code, vlock, f_lock) = read_search(output)
-    expected = band_from_trials(trials, vdd / 2)
+    expected = band_from_trials(trials, vdd / 2, target)
     if code != expected:
         raise ValueError(f"search chose band {code}, the trials give {expected}")
-    if abs(f_lock / TARGET_HZ - 1) > LOCK_TOLERANCE:
+    if abs(f_lock / target - 1) > LOCK_TOLERANCE:
         raise ValueError(f"band {code} reaches only {f_lock / 1e9:.4f} GHz at {vlock:.4f} V")
 
     # Measure the duty at the ring, the mux and the driver
-    columns = read_wrdata(data, single_scale=True)
-    if columns.shape[1] != 1 + len(NODES):
-        raise ValueError(f"{data.name} has {columns.shape[1]} columns, expected {1 + len(NODES)}")
     t = columns[:, 0]
     figures = {}
     for index, name in enumerate(NODES, start=1):
-        duty, frequency, cycles = clock_figures(t, columns[:, index], vdd, RUN_FROM)
+        duty, frequency, cycles = clock_figures(t, columns[:, index], vdd, start)
         figures[name] = (duty, frequency)
         log(f"{name:4s} {duty:6.2f} % at {frequency / 1e9:.4f} GHz over {cycles} cycles")
+    check_frequency(figures["ring"][1], target)
 
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"duty_pct = {figures['out'][0]:.3f}")
     print(f"ring_duty_pct = {figures['ring'][0]:.3f}")
     print(f"mux_duty_pct = {figures['mux'][0]:.3f}")
@@ -514,7 +567,6 @@ def main():
     print(f"vlock_v = {vlock:.4f}")
     print(f"freq_ghz = {figures['ring'][1] / 1e9:.4f}")
     print(f"trials = {len(trials)}")
-    print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
     log(f"done in {time.time() - started:.0f} s")
 
 

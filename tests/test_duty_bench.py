@@ -81,7 +81,7 @@ def test_duty_pct_catches_swapped_edges():
 # Missing or garbled waveforms
 
 def test_too_few_cycles_raise():
-    t, v = clock(stop=15 * NS)
+    t, v = clock(stop=(duty.MIN_CYCLES + 2) * NS)
     with pytest.raises(ValueError, match="whole cycles"):
         duty.clock_figures(t, v, VDD, 2 * NS)
 
@@ -241,3 +241,107 @@ def test_netlist_without_a_cell_under_test_raises(tmp_path):
     path = netlist(tmp_path, ["bias", "clock_mux", "output_driver", "phase_splitter", "vco_behav"])
     with pytest.raises(ValueError, match="no vco"):
         duty.load_includes(path)
+
+
+# Run output
+
+RUN_LOG = SEARCH + """\
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+1 : condition met: stop  when time > 2.7e-08
+doAnalyses: pause requested
+simulation interrupted
+duty run from 4.8E-09 to 2.83E-08
+run done
+"""
+
+
+def write_run(tmp_path, stop=30 * NS):
+    t, v = clock(stop=stop)
+    path = tmp_path / "duty.txt"
+    np.savetxt(path, np.column_stack([t, v, v, v]))
+    return path
+
+
+def test_read_run_known_answer(tmp_path):
+    trials, lock, start, columns = duty.read_run(RUN_LOG, write_run(tmp_path))
+    print(f"read_run: {len(trials)} trials, duty run from {start:g} s, {columns.shape[0]} rows")
+    assert len(trials) == 7 and lock[0] == 12
+    assert start == pytest.approx(4.8 * NS)
+    assert columns.shape[1] == 4
+
+
+@pytest.mark.parametrize("abort", [
+    "doAnalyses: TRAN:  Timestep too small; time = 1.2e-08, timestep = 1.25e-22: trouble with node xvco.o3",
+    "tran simulation(s) aborted",
+    "Error: measure  span  trig(TARG) : out of interval",
+])
+def test_read_run_fails_on_an_aborted_log(tmp_path, abort):
+    text = RUN_LOG.replace("duty run from", abort + "\nduty run from")
+    with pytest.raises(ValueError, match="ngspice stopped short"):
+        duty.read_run(text, write_run(tmp_path))
+
+
+def test_read_run_fails_on_a_script_error(tmp_path):
+    text = RUN_LOG + "let: no such function as sum\n"
+    with pytest.raises(ValueError, match="script error"):
+        duty.read_run(text, write_run(tmp_path))
+
+
+def test_read_run_fails_on_short_data(tmp_path):
+    with pytest.raises(ValueError, match="before the run's stop"):
+        duty.read_run(RUN_LOG, write_run(tmp_path, stop=20 * NS))
+
+
+@pytest.mark.parametrize("text", [
+    RUN_LOG.replace("run done\n", ""),
+    RUN_LOG.replace("duty run from 4.8E-09 to 2.83E-08\n", ""),
+    RUN_LOG.replace("to 2.83E-08", "to 3E-09"),
+])
+def test_read_run_fails_on_a_run_that_did_not_end(tmp_path, text):
+    with pytest.raises(ValueError, match="duty run"):
+        duty.read_run(text, write_run(tmp_path))
+
+
+def test_read_run_fails_on_missing_data(tmp_path):
+    with pytest.raises(ValueError, match="not found"):
+        duty.read_run(RUN_LOG, tmp_path / "duty.txt")
+
+
+# Frequency of the duty run
+
+@pytest.mark.parametrize("target, frequency", [(1e9, 1.0196e9), (1e9, 0.9805e9), (0.8e9, 0.8e9),
+                                               (0.8e9, 0.8150e9)])
+def test_run_frequency_within_two_percent_passes(target, frequency):
+    duty.check_frequency(frequency, target)
+
+
+@pytest.mark.parametrize("target, frequency", [(1e9, 1.0205e9), (1e9, 0.975e9), (0.8e9, 1.0e9),
+                                               (0.8e9, float("nan"))])
+def test_run_frequency_off_target_raises(target, frequency):
+    with pytest.raises(ValueError, match="from its"):
+        duty.check_frequency(frequency, target)
+
+
+def test_run_frequency_is_read_from_the_duty_run(tmp_path):
+    # The search locked, but the clock written by the run is 3 % fast
+    t, v = clock(frequency=1.03e9)
+    _, frequency, _ = duty.clock_figures(t, v, VDD, 2 * NS)
+    with pytest.raises(ValueError, match="1.0300 GHz"):
+        duty.check_frequency(frequency, 1e9)
+
+
+# Deck
+
+def test_trials_read_the_ring_after_its_start_up():
+    lines = duty.trial_block("12", "0.9", VDD, 1e9)
+    meas = [line for line in lines if line.startswith("meas tran span")]
+    assert len(meas) == 1
+    assert f"rise={duty.SKIP_CYCLES + 1} " in meas[0]
+    assert meas[0].endswith(f"rise={duty.SKIP_CYCLES + duty.TRIAL_CYCLES + 1}")
+
+
+@pytest.mark.parametrize("target", [1e9, 0.8e9])
+def test_search_compares_with_the_target(target):
+    text = "\n".join(duty.search_block(VDD, target))
+    assert f"if $freq > {target:g}" in text
+    assert f"abs($f_slower - {target:g})" in text
