@@ -28,10 +28,14 @@ WINDOW_LOW = 0.45
 WINDOW_MARGIN = 0.45
 RESET_RELEASE = 1e-9
 
-# Every run takes 50 steps a cycle of the fastest ring that a trial can meet (code 0
-# at vmid). Runs are paused at their events, so their stop time is only a bound.
+# Each run's step gives 50 points a cycle to the fastest ring it can meet: 1.3 GHz
+# until a band trial has been kept, then 5 % over the kept code's frequency, since a
+# code that adds a bit is slower, and 10 % over the target in the voltage search.
+# Runs are paused at their events, so their stop time is only a bound.
+STEPS_A_CYCLE = 50
 FASTEST_HZ = 1.3e9
-STEP = 1 / (FASTEST_HZ * 50)
+KEPT_MARGIN = 1.05
+LOCK_MARGIN = 1.1
 RUN_LIMIT = 200e-9
 
 # Search trials
@@ -44,7 +48,7 @@ SECANT_TOLERANCE = 5e-4
 LOCK_TOLERANCE = 0.02
 
 # Duty run
-RUN_CYCLES = 11.5
+RUN_CYCLES = 11.2
 MIN_CYCLES = 10
 SWING = 0.1
 DUTY_DRIFT = 0.2
@@ -148,7 +152,7 @@ def clock_figures(t, v, vdd, start, min_cycles=MIN_CYCLES):
 
 # Search records
 
-RECORDS = {"trial": re.compile(r"^trial code (\S+) vctrl (\S+) freq (\S+)$"),
+RECORDS = {"trial": re.compile(r"^trial code (\S+) vctrl (\S+) freq (\S+) step (\S+)$"),
            "lock": re.compile(r"^lock code (\S+) vctrl (\S+) freq (\S+)$")}
 
 
@@ -173,7 +177,7 @@ def _positive(name, text):
 
 
 def read_search(text):
-    """Trials (code, vctrl, frequency) and the lock point from the ngspice output."""
+    """Trials (code, vctrl, frequency, step) and the lock point (code, vctrl, frequency) from the ngspice output."""
     found = {kind: [] for kind in RECORDS}
     for line in text.splitlines():
         line = line.strip()
@@ -185,8 +189,11 @@ def read_search(text):
         match = RECORDS[kind].match(line)
         if not match:
             raise ValueError(f"search record not understood: {line!r}")
-        found[kind].append((_code(match.group(1)), _positive("vctrl", match.group(2)),
-                            _positive("frequency", match.group(3))))
+        record = (_code(match.group(1)), _positive("vctrl", match.group(2)),
+                  _positive("frequency", match.group(3)))
+        if kind == "trial":
+            record += (_positive("step", match.group(4)),)
+        found[kind].append(record)
     trials, locks = found["trial"], found["lock"]
     if not trials:
         raise ValueError("no search trials in the ngspice output")
@@ -203,7 +210,7 @@ def band_from_trials(trials, vmid, target=TARGET_HZ):
     when strictly nearer the target.
     """
     seen = {}
-    for code, vctrl, frequency in trials:
+    for code, vctrl, frequency, *_ in trials:
         if abs(vctrl - vmid) < 1e-4:
             seen[code] = frequency
 
@@ -256,23 +263,27 @@ def advance(stop):
             "resume"]
 
 
-def trial_block(code, vctrl, vdd, target):
+def trial_block(code, vctrl, vdd, target, bound):
     """Control lines of one trial: a run from the operating point at code and vctrl that sets $freq.
 
-    The first SKIP_CYCLES cycles are the ring's start-up, and the trial reads
-    the next TRIAL_CYCLES. The run is paused and resumed in short steps until
+    bound is the fastest ring the trial can meet, which sets its step. The
+    first SKIP_CYCLES cycles are the ring's start-up, and the trial reads the
+    next TRIAL_CYCLES. The run is paused and resumed in short steps until
     those edges are there, so the meas below always finds them. Results are
     carried in shell variables, since a vector lives in the plot of its run.
     """
     half = vdd / 2
     need = SKIP_CYCLES + TRIAL_CYCLES + 1
-    first = (need - 1) / (1.25 * target)
     return ["destroy all"] + point_block(code, vctrl, vdd) + [
-        f"set stop_at = {first:.6g}",
+        f"let step_now = 1 / ({STEPS_A_CYCLE} * {bound})",
+        "set step = \"$&step_now\"",
+        f"let stop_at = {need - 1} / ({bound})",
+        "set stop_at = \"$&stop_at\"",
         "set seen = 0",
         "delete all",
         "stop when time > $stop_at",
-        f"tran {STEP:.4g} {RUN_LIMIT:g} 0 {STEP:.4g}",
+        f"tran $step {RUN_LIMIT:g} 0 $step",
+        "* run on until the trial's rises are there",
         f"while $seen < {need - 0.5}",
         f"let above = v(clk) gt {half:g}",
         "let last = length(time) - 1",
@@ -285,17 +296,18 @@ def trial_block(code, vctrl, vdd, target):
         f"echo trial failed at code $code_s vctrl $vctrl_s, fewer than {need} rises",
         "quit",
         "end",
-        f"let stop_at = $stop_at + {0.1 / target:.6g}",
+        f"let stop_at = $stop_at + {0.2 / target:.6g}",
         "set stop_at = \"$&stop_at\"",
         *advance("$stop_at"),
         "end",
         "end",
-        "set now = $stop_at",
+        f"meas tran settled when v(clk)={half:g} rise={SKIP_CYCLES + 1}",
         f"meas tran span trig v(clk) val={half:g} rise={SKIP_CYCLES + 1} "
         f"targ v(clk) val={half:g} rise={need}",
+        "set settled = \"$&settled\"",
         f"let freq_now = {TRIAL_CYCLES} / span",
         "set freq = \"$&freq_now\"",
-        "echo trial code $code_s vctrl $vctrl_s freq $freq"]
+        "echo trial code $code_s vctrl $vctrl_s freq $freq step $step"]
 
 
 def search_block(vdd, target):
@@ -305,14 +317,17 @@ def search_block(vdd, target):
              "set code = 0",
              "set f_final = 0",
              "set f_slower = 0",
+             f"set f_bound = {FASTEST_HZ:g}",
              "",
              "* keep a bit while the ring is still too fast"]
     lines += ["foreach bit 16 8 4 2 1"]
-    lines += trial_block("$code + $bit", "$vmid", vdd, target)
+    lines += trial_block("$code + $bit", "$vmid", vdd, target, "$f_bound")
     lines += [f"if $freq > {target:g}",
               "let kept = $code + $bit",
               "set code = \"$&kept\"",
               "set f_final = $freq",
+              f"let f_bound = {KEPT_MARGIN:g} * $freq",
+              "set f_bound = \"$&f_bound\"",
               "else",
               "set f_slower = $freq",
               "end",
@@ -322,7 +337,7 @@ def search_block(vdd, target):
               "* The last trial dropped was the code one slower than the result, so only",
               "* code 0 needs a run of its own."]
     lines += ["if $code = 0"]
-    lines += trial_block("0", "$vmid", vdd, target)
+    lines += trial_block("0", "$vmid", vdd, target, f"{FASTEST_HZ:g}")
     lines += ["set f_final = $freq",
               "end",
               f"if $code < {CODES - 1}",
@@ -342,7 +357,7 @@ def search_block(vdd, target):
               f"let v1 = $vmid - {FIRST_STEP_V:g}",
               "end",
               "set v1 = \"$&v1\""]
-    lines += trial_block("$code", "$v1", vdd, target)
+    lines += trial_block("$code", "$v1", vdd, target, f"{LOCK_MARGIN * target:g}")
     lines += ["set f1 = $freq",
               "set steps = 0",
               f"while $steps < {SECANT_STEPS}",
@@ -359,7 +374,7 @@ def search_block(vdd, target):
               "set v2 = \"$&v2\"",
               "set v0 = $v1",
               "set f0 = $f1"]
-    lines += trial_block("$code", "$v2", vdd, target)
+    lines += trial_block("$code", "$v2", vdd, target, f"{LOCK_MARGIN * target:g}")
     lines += ["set v1 = $v2",
               "set f1 = $freq",
               "let steps = $steps + 1",
@@ -426,7 +441,7 @@ def deck(header, netlist, extra, kit, vdd, target, data):
              *search_block(vdd, target),
              "",
              "* go on with the last trial, which ran at the lock point, and write the clocks",
-             "let run_from = $now",
+             "let run_from = $settled - 1p",
              f"let run_to = run_from + {RUN_CYCLES / target:.6g}",
              "set run_from = \"$&run_from\"",
              "set run_to = \"$&run_to\"",
@@ -483,6 +498,18 @@ def read_run(text, data):
         raise ValueError(f"{Path(data).name} has {columns.shape[1]} columns, expected {1 + len(NODES)}")
     measure.check_run_end(columns[:, 0], stop, "duty run")
     return trials, lock, start, columns
+
+
+def check_steps(trials, run_frequency):
+    """Every trial, and the duty run that goes on from the last one, must take STEPS_A_CYCLE steps a cycle."""
+    runs = [(code, vctrl, frequency, step) for code, vctrl, frequency, step in trials]
+    code, vctrl, _, step = trials[-1]
+    runs.append((code, vctrl, run_frequency, step))
+    for code, vctrl, frequency, step in runs:
+        steps = 1 / (frequency * step)
+        if steps < STEPS_A_CYCLE * (1 - 1e-4):
+            raise ValueError(f"the run at code {code} and {vctrl:.4f} V took {steps:.1f} steps a "
+                             f"{frequency / 1e9:.4f} GHz cycle, fewer than {STEPS_A_CYCLE}")
 
 
 def check_frequency(frequency, target):
@@ -559,6 +586,7 @@ def main():
         figures[name] = (duty, frequency)
         log(f"{name:4s} {duty:6.2f} % at {frequency / 1e9:.4f} GHz over {cycles} cycles")
     check_frequency(figures["ring"][1], target)
+    check_steps(trials, figures["ring"][1])
 
     print(f"duty_pct = {figures['out'][0]:.3f}")
     print(f"ring_duty_pct = {figures['ring'][0]:.3f}")

@@ -147,13 +147,13 @@ def test_garbled_waveform_raises(garble):
 
 SEARCH = """\
 Circuit: * duty bench
-trial code 16 vctrl 0.9 freq 8.89799E+08
-trial code 8 vctrl 0.9 freq 1.14447E+09
-trial code 12 vctrl 0.9 freq 1.00843E+09
-trial code 14 vctrl 0.9 freq 9.56436E+08
-trial code 13 vctrl 0.9 freq 9.81238E+08
-trial code 12 vctrl 0.8 freq 9.83261E+08
-trial code 12 vctrl 0.866506 freq 1.00017E+09
+trial code 16 vctrl 0.9 freq 8.89799E+08 step 1.53846E-11
+trial code 8 vctrl 0.9 freq 1.14447E+09 step 1.53846E-11
+trial code 12 vctrl 0.9 freq 1.00843E+09 step 1.74683E-11
+trial code 14 vctrl 0.9 freq 9.56436E+08 step 1.98223E-11
+trial code 13 vctrl 0.9 freq 9.81238E+08 step 1.98223E-11
+trial code 12 vctrl 0.8 freq 9.83261E+08 step 1.81818E-11
+trial code 12 vctrl 0.866506 freq 1.00017E+09 step 1.81818E-11
 lock code 12 vctrl 0.866506 freq 1000170000
 """
 
@@ -162,12 +162,12 @@ def test_read_search_known_answer():
     trials, lock = duty.read_search(SEARCH)
     print(f"read_search: {len(trials)} trials, lock {lock}")
     assert len(trials) == 7
-    assert trials[1] == (8, 0.9, pytest.approx(1.14447e9))
+    assert trials[1] == (8, 0.9, pytest.approx(1.14447e9), pytest.approx(1.53846e-11))
     assert lock == (12, pytest.approx(0.866506), pytest.approx(1.00017e9))
 
 
 def test_read_search_takes_codes_in_exponent_form():
-    text = "trial code 1.200000e+01 vctrl 0.9 freq 1e9\nlock code 1.2e+01 vctrl 0.9 freq 1e9\n"
+    text = "trial code 1.200000e+01 vctrl 0.9 freq 1e9 step 2e-11\nlock code 1.2e+01 vctrl 0.9 freq 1e9\n"
     trials, lock = duty.read_search(text)
     assert trials[0][0] == 12 and lock[0] == 12
 
@@ -333,7 +333,7 @@ def test_run_frequency_is_read_from_the_duty_run(tmp_path):
 # Deck
 
 def test_trials_read_the_ring_after_its_start_up():
-    lines = duty.trial_block("12", "0.9", VDD, 1e9)
+    lines = duty.trial_block("12", "0.9", VDD, 1e9, "1.1e9")
     meas = [line for line in lines if line.startswith("meas tran span")]
     assert len(meas) == 1
     assert f"rise={duty.SKIP_CYCLES + 1} " in meas[0]
@@ -345,3 +345,22 @@ def test_search_compares_with_the_target(target):
     text = "\n".join(duty.search_block(VDD, target))
     assert f"if $freq > {target:g}" in text
     assert f"abs($f_slower - {target:g})" in text
+
+
+# Steps a cycle
+
+def test_steps_known_answer():
+    trials, _ = duty.read_search(SEARCH)
+    duty.check_steps(trials, 1.0001e9)
+
+
+def test_fast_trial_on_a_coarse_step_raises():
+    trials, _ = duty.read_search(SEARCH.replace("freq 9.56436E+08 step", "freq 1.1E+09 step"))
+    with pytest.raises(ValueError, match="fewer than 50"):
+        duty.check_steps(trials, 1.0001e9)
+
+
+def test_fast_duty_run_on_the_lock_step_raises():
+    trials, _ = duty.read_search(SEARCH)
+    with pytest.raises(ValueError, match="fewer than 50"):
+        duty.check_steps(trials, 1.12e9)
