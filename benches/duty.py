@@ -28,23 +28,29 @@ WINDOW_LOW = 0.45
 WINDOW_MARGIN = 0.45
 RESET_RELEASE = 1e-9
 
-# Each run's step gives 50 points a cycle to the fastest ring it can meet: 1.3 GHz
-# until a band trial has been kept, then 5 % over the kept code's frequency, since a
-# code that adds a bit is slower, and 10 % over the target in the voltage search.
-# Runs are paused at their events, so their stop time is only a bound.
+# A band trial's step gives 50 points a cycle to the fastest ring it can meet: 1.3 GHz
+# until a trial has been kept, then 5 % over the kept code's frequency, since a code
+# that adds a bit is slower. Runs are paused at their events, so their stop time is
+# only a bound.
 STEPS_A_CYCLE = 50
 FASTEST_HZ = 1.3e9
 KEPT_MARGIN = 1.05
-LOCK_MARGIN = 1.1
 RUN_LIMIT = 200e-9
+
+# The voltage trials, whose last one goes on as the duty run, take 100 steps a cycle
+# of the target (10 ps at 1 GHz). At 18 ps the output's duty moved by up to 0.03
+# points from the same sample at 10 ps, as much as the cold row's margin.
+RUN_STEPS_A_CYCLE = 100
+LOCK_MARGIN = 1.1
 
 # Search trials
 SKIP_CYCLES = 3
 TRIAL_CYCLES = 1
 SLOWEST_HZ = 0.3e9
 FIRST_STEP_V = 0.1
+TYPICAL_GAIN = 0.25
 SECANT_STEPS = 3
-SECANT_TOLERANCE = 5e-4
+SECANT_TOLERANCE = 1e-3
 LOCK_TOLERANCE = 0.02
 
 # Duty run
@@ -263,10 +269,10 @@ def advance(stop):
             "resume"]
 
 
-def trial_block(code, vctrl, vdd, target, bound):
+def trial_block(code, vctrl, vdd, target, bound, step):
     """Control lines of one trial: a run from the operating point at code and vctrl that sets $freq.
 
-    bound is the fastest ring the trial can meet, which sets its step. The
+    bound is the fastest ring the trial can meet, and step its time step. The
     first SKIP_CYCLES cycles are the ring's start-up, and the trial reads the
     next TRIAL_CYCLES. The run is paused and resumed in short steps until
     those edges are there, so the meas below always finds them. Results are
@@ -275,7 +281,7 @@ def trial_block(code, vctrl, vdd, target, bound):
     half = vdd / 2
     need = SKIP_CYCLES + TRIAL_CYCLES + 1
     return ["destroy all"] + point_block(code, vctrl, vdd) + [
-        f"let step_now = 1 / ({STEPS_A_CYCLE} * {bound})",
+        f"let step_now = {step}",
         "set step = \"$&step_now\"",
         f"let stop_at = {need - 1} / ({bound})",
         "set stop_at = \"$&stop_at\"",
@@ -313,6 +319,7 @@ def trial_block(code, vctrl, vdd, target, bound):
 def search_block(vdd, target):
     """Control lines of the band search at vmid and the voltage search in that band."""
     low, high = WINDOW_LOW, vdd - WINDOW_MARGIN
+    run_step = f"{1 / (RUN_STEPS_A_CYCLE * target):.6g}"
     lines = [f"set vmid = {vdd / 2:g}",
              "set code = 0",
              "set f_final = 0",
@@ -321,7 +328,8 @@ def search_block(vdd, target):
              "",
              "* keep a bit while the ring is still too fast"]
     lines += ["foreach bit 16 8 4 2 1"]
-    lines += trial_block("$code + $bit", "$vmid", vdd, target, "$f_bound")
+    lines += trial_block("$code + $bit", "$vmid", vdd, target, "$f_bound",
+                         f"1 / ({STEPS_A_CYCLE} * $f_bound)")
     lines += [f"if $freq > {target:g}",
               "let kept = $code + $bit",
               "set code = \"$&kept\"",
@@ -337,7 +345,8 @@ def search_block(vdd, target):
               "* The last trial dropped was the code one slower than the result, so only",
               "* code 0 needs a run of its own."]
     lines += ["if $code = 0"]
-    lines += trial_block("0", "$vmid", vdd, target, f"{FASTEST_HZ:g}")
+    lines += trial_block("0", "$vmid", vdd, target, f"{FASTEST_HZ:g}",
+                         f"{1 / (STEPS_A_CYCLE * FASTEST_HZ):.6g}")
     lines += ["set f_final = $freq",
               "end",
               f"if $code < {CODES - 1}",
@@ -348,18 +357,26 @@ def search_block(vdd, target):
               "end",
               "end",
               "",
-              "* secant steps to the lock voltage in that band",
+              f"* first step by the ring's typical gain, at most {FIRST_STEP_V:g} V",
               "set v0 = $vmid",
               "set f0 = $f_final",
-              f"if $f0 < {target:g}",
+              f"let v1 = $vmid + ({target:g} - $f0) / ({TYPICAL_GAIN:g} * $f0)",
+              f"if v1 > $vmid + {FIRST_STEP_V:g}",
               f"let v1 = $vmid + {FIRST_STEP_V:g}",
-              "else",
+              "end",
+              f"if v1 < $vmid - {FIRST_STEP_V:g}",
               f"let v1 = $vmid - {FIRST_STEP_V:g}",
               "end",
               "set v1 = \"$&v1\""]
-    lines += trial_block("$code", "$v1", vdd, target, f"{LOCK_MARGIN * target:g}")
+    lines += trial_block("$code", "$v1", vdd, target, f"{LOCK_MARGIN * target:g}", run_step)
     lines += ["set f1 = $freq",
               "set steps = 0",
+              f"let error = abs($f1 / {target:g} - 1)",
+              f"if error < {SECANT_TOLERANCE:g}",
+              f"set steps = {SECANT_STEPS}",
+              "end",
+              "",
+              "* secant steps to the lock voltage in that band",
               f"while $steps < {SECANT_STEPS}",
               "if $f1 = $f0",
               "break",
@@ -374,7 +391,7 @@ def search_block(vdd, target):
               "set v2 = \"$&v2\"",
               "set v0 = $v1",
               "set f0 = $f1"]
-    lines += trial_block("$code", "$v2", vdd, target, f"{LOCK_MARGIN * target:g}")
+    lines += trial_block("$code", "$v2", vdd, target, f"{LOCK_MARGIN * target:g}", run_step)
     lines += ["set v1 = $v2",
               "set f1 = $freq",
               "let steps = $steps + 1",

@@ -333,7 +333,7 @@ def test_run_frequency_is_read_from_the_duty_run(tmp_path):
 # Deck
 
 def test_trials_read_the_ring_after_its_start_up():
-    lines = duty.trial_block("12", "0.9", VDD, 1e9, "1.1e9")
+    lines = duty.trial_block("12", "0.9", VDD, 1e9, "1.1e9", "1e-11")
     meas = [line for line in lines if line.startswith("meas tran span")]
     assert len(meas) == 1
     assert f"rise={duty.SKIP_CYCLES + 1} " in meas[0]
