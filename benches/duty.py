@@ -54,8 +54,8 @@ SECANT_TOLERANCE = 1e-3
 LOCK_TOLERANCE = 0.02
 
 # Duty run
-RUN_CYCLES = 11.2
-MIN_CYCLES = 10
+MIN_CYCLES = 8
+RUN_MARGIN = 1.2
 SWING = 0.1
 DUTY_DRIFT = 0.2
 PERIOD_DRIFT = 0.005
@@ -131,6 +131,11 @@ def duty_pct(rises, falls):
     if np.any(high <= 0) or np.any(rises[1:] - falls <= 0):
         raise ValueError("falling edges do not lie inside their cycles")
     return float(100 * np.sum(high) / span)
+
+
+def run_cycles(target):
+    """Cycles of the duty window: one reference period, over which the reference's coupling repeats."""
+    return max(MIN_CYCLES, round(target / F_REF))
 
 
 def clock_figures(t, v, vdd, start, min_cycles=MIN_CYCLES):
@@ -459,7 +464,7 @@ def deck(header, netlist, extra, kit, vdd, target, data):
              "",
              "* go on with the last trial, which ran at the lock point, and write the clocks",
              "let run_from = $settled - 1p",
-             f"let run_to = run_from + {RUN_CYCLES / target:.6g}",
+             f"let run_to = run_from + {(run_cycles(target) + RUN_MARGIN) / target:.6g}",
              "set run_from = \"$&run_from\"",
              "set run_to = \"$&run_to\"",
              *advance("$run_to"),
@@ -599,7 +604,7 @@ def main():
     t = columns[:, 0]
     figures = {}
     for index, name in enumerate(NODES, start=1):
-        duty, frequency, cycles = clock_figures(t, columns[:, index], vdd, start)
+        duty, frequency, cycles = clock_figures(t, columns[:, index], vdd, start, run_cycles(target))
         figures[name] = (duty, frequency)
         log(f"{name:4s} {duty:6.2f} % at {frequency / 1e9:.4f} GHz over {cycles} cycles")
     check_frequency(figures["ring"][1], target)

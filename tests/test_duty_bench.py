@@ -114,6 +114,11 @@ def test_missing_pulse_raises():
         duty.clock_figures(t, v, VDD, 2 * NS)
 
 
+@pytest.mark.parametrize("target, cycles", [(1e9, 10), (0.8e9, 8)])
+def test_duty_window_is_one_reference_period(target, cycles):
+    assert duty.run_cycles(target) == cycles
+
+
 def test_drifting_duty_raises():
     t, v = clock(duty_fraction=0.45, high_drift=0.004)
     with pytest.raises(ValueError, match="not settled"):
