@@ -50,7 +50,7 @@ loop: venv
 loop8: venv
 	$(PYTHON) benches/loop.py --corner tt --ratio 8
 
-# Output duty cycle with the ring at 0.8 GHz, one sample at the typical corner
+# Output duty cycle with the ring at 0.8 GHz, nominal devices at the typical corner
 duty8: venv
 	signoff sim signoff/pll.toml duty8 --corner tt --samples 0
 
