@@ -220,10 +220,12 @@ def band_from_trials(trials, vmid, target=TARGET_HZ):
     the result is then compared with its slower neighbour, which wins only
     when strictly nearer the target.
     """
+    # Take each code's first trial at vmid. A voltage trial in the chosen band
+    # can land within 0.1 mV of vmid, and it ran at another step.
     seen = {}
     for code, vctrl, frequency, *_ in trials:
         if abs(vctrl - vmid) < 1e-4:
-            seen[code] = frequency
+            seen.setdefault(code, frequency)
 
     def frequency(code):
         if code not in seen:

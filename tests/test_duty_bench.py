@@ -202,6 +202,21 @@ def test_band_from_trials_ignores_other_voltages():
     assert duty.band_from_trials(trials, 0.9) == 12
 
 
+def test_band_from_trials_skips_a_voltage_trial_near_vmid():
+    # ss sample 11: the voltage trial of band 4 landed 56 uV above vmid and ran fast
+    text = """\
+trial code 16 vctrl 0.855 freq 6.70124E+08 step 1.53846E-11
+trial code 8 vctrl 0.855 freq 8.58917E+08 step 1.53846E-11
+trial code 4 vctrl 0.855 freq 9.99986E+08 step 1.53846E-11
+trial code 2 vctrl 0.855 freq 1.08222E+09 step 1.53846E-11
+trial code 3 vctrl 0.855 freq 1.0334E+09 step 1.76005E-11
+trial code 4 vctrl 0.855056 freq 1.0003E+09 step 1E-11
+lock code 4 vctrl 0.855056 freq 1000300000
+"""
+    trials, _ = duty.read_search(text)
+    assert duty.band_from_trials(trials, 0.855) == 4
+
+
 def test_band_from_trials_with_a_missing_trial_raises():
     trials = [(16, 0.9, 0.89e9), (8, 0.9, 1.14e9), (12, 0.9, 1.012e9), (14, 0.9, 0.95e9)]
     with pytest.raises(ValueError, match="code 13"):
