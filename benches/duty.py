@@ -4,7 +4,6 @@
 import argparse
 import os
 import re
-import resource
 import subprocess
 import sys
 import time
@@ -14,6 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import environment  # noqa: E402
+import measure  # noqa: E402
 from measure import falling_edges, read_wrdata, rising_edges  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -28,30 +28,41 @@ WINDOW_LOW = 0.45
 WINDOW_MARGIN = 0.45
 RESET_RELEASE = 1e-9
 
+# A band trial's step gives 50 points a cycle to the fastest ring it can meet: 1.3 GHz
+# until a trial has been kept, then 5 % over the kept code's frequency, since a code
+# that adds a bit is slower. Runs are paused at their events, so their stop time is
+# only a bound.
+STEPS_A_CYCLE = 50
+FASTEST_HZ = 1.3e9
+KEPT_MARGIN = 1.05
+RUN_LIMIT = 200e-9
+
+# The voltage trials, whose last one goes on as the duty run, take 100 steps a cycle
+# of the target (10 ps at 1 GHz). At 18 ps the output's duty moved by up to 0.03
+# points from the same sample at 10 ps, as much as the cold row's margin.
+RUN_STEPS_A_CYCLE = 100
+LOCK_MARGIN = 1.1
+
 # Search trials
-TRIAL_FROM = 1e-9
-TRIAL_CYCLES = 3
-SLOWEST_BAND_HZ = 0.55e9
-SLOWEST_LOCK_HZ = 0.75e9
-TRIAL_STEP = 1 / (1.3e9 * 50)
+SKIP_CYCLES = 3
+TRIAL_CYCLES = 1
+SLOWEST_HZ = 0.3e9
 FIRST_STEP_V = 0.1
+TYPICAL_GAIN = 0.25
 SECANT_STEPS = 3
-SECANT_TOLERANCE = 5e-4
+SECANT_TOLERANCE = 1e-3
 LOCK_TOLERANCE = 0.02
 
 # Duty run
-RUN_FROM = 5e-9
-RUN_CYCLES = 22
-RUN_STEP = 10e-12
-MIN_CYCLES = 20
+MIN_CYCLES = 8
+RUN_MARGIN = 1.2
 SWING = 0.1
 DUTY_DRIFT = 0.2
 PERIOD_DRIFT = 0.005
 PERIOD_SPREAD = 0.05
 
 NODES = {"ring": "clk", "mux": "clk_sel", "out": "out"}
-FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|"
-                     r"Timestep too small|no such command|Unable to open")
+SCRIPT_ERROR = re.compile(r"error:|no such command|no such function|Unable to open", re.IGNORECASE)
 
 
 def log(text):
@@ -122,6 +133,11 @@ def duty_pct(rises, falls):
     return float(100 * np.sum(high) / span)
 
 
+def run_cycles(target):
+    """Cycles of the duty window: one reference period, over which the reference's coupling repeats."""
+    return max(MIN_CYCLES, round(target / F_REF))
+
+
 def clock_figures(t, v, vdd, start, min_cycles=MIN_CYCLES):
     """Duty in percent and frequency over every whole cycle after start.
 
@@ -147,7 +163,7 @@ def clock_figures(t, v, vdd, start, min_cycles=MIN_CYCLES):
 
 # Search records
 
-RECORDS = {"trial": re.compile(r"^trial code (\S+) vctrl (\S+) freq (\S+)$"),
+RECORDS = {"trial": re.compile(r"^trial code (\S+) vctrl (\S+) freq (\S+) step (\S+)$"),
            "lock": re.compile(r"^lock code (\S+) vctrl (\S+) freq (\S+)$")}
 
 
@@ -172,7 +188,7 @@ def _positive(name, text):
 
 
 def read_search(text):
-    """Trials (code, vctrl, frequency) and the lock point from the ngspice output."""
+    """Trials (code, vctrl, frequency, step) and the lock point (code, vctrl, frequency) from the ngspice output."""
     found = {kind: [] for kind in RECORDS}
     for line in text.splitlines():
         line = line.strip()
@@ -184,8 +200,11 @@ def read_search(text):
         match = RECORDS[kind].match(line)
         if not match:
             raise ValueError(f"search record not understood: {line!r}")
-        found[kind].append((_code(match.group(1)), _positive("vctrl", match.group(2)),
-                            _positive("frequency", match.group(3))))
+        record = (_code(match.group(1)), _positive("vctrl", match.group(2)),
+                  _positive("frequency", match.group(3)))
+        if kind == "trial":
+            record += (_positive("step", match.group(4)),)
+        found[kind].append(record)
     trials, locks = found["trial"], found["lock"]
     if not trials:
         raise ValueError("no search trials in the ngspice output")
@@ -201,10 +220,12 @@ def band_from_trials(trials, vmid, target=TARGET_HZ):
     the result is then compared with its slower neighbour, which wins only
     when strictly nearer the target.
     """
+    # Take each code's first trial at vmid. A voltage trial in the chosen band
+    # can land within 0.1 mV of vmid, and it ran at another step.
     seen = {}
-    for code, vctrl, frequency in trials:
+    for code, vctrl, frequency, *_ in trials:
         if abs(vctrl - vmid) < 1e-4:
-            seen[code] = frequency
+            seen.setdefault(code, frequency)
 
     def frequency(code):
         if code not in seen:
@@ -248,85 +269,126 @@ def point_block(code, vctrl, vdd):
                     "set vctrl_s = \"$&vctrl_now\""]
 
 
-def trial_block(code, vctrl, vdd, slowest):
-    """Control lines that run the ring at code and vctrl and set $freq.
+def advance(stop):
+    """Control lines that run the paused transient on to the time stop."""
+    return ["delete all",
+            f"stop when time > {stop}",
+            "resume"]
 
-    The run is long enough for a ring at the slowest frequency. Vectors live
-    in the plot of the run that made them, so results are carried in shell
-    variables and every plot is destroyed at the end.
+
+def trial_block(code, vctrl, vdd, target, bound, step):
+    """Control lines of one trial: a run from the operating point at code and vctrl that sets $freq.
+
+    bound is the fastest ring the trial can meet, and step its time step. The
+    first SKIP_CYCLES cycles are the ring's start-up, and the trial reads the
+    next TRIAL_CYCLES. The run is paused and resumed in short steps until
+    those edges are there, so the meas below always finds them. Results are
+    carried in shell variables, since a vector lives in the plot of its run.
     """
     half = vdd / 2
-    stop = TRIAL_FROM + (TRIAL_CYCLES + 1) / slowest
-    return point_block(code, vctrl, vdd) + [
-        f"tran {TRIAL_STEP:.4g} {stop:.4g} 0 {TRIAL_STEP:.4g}",
-        "let span = 0",
-        f"meas tran span trig v(clk) val={half:g} td={TRIAL_FROM:g} rise=1 "
-        f"targ v(clk) val={half:g} td={TRIAL_FROM:g} rise={TRIAL_CYCLES + 1}",
-        "if span <= 0",
-        "echo trial failed at code $code_s vctrl $vctrl_s",
+    need = SKIP_CYCLES + TRIAL_CYCLES + 1
+    return ["destroy all"] + point_block(code, vctrl, vdd) + [
+        f"let step_now = {step}",
+        "set step = \"$&step_now\"",
+        f"let stop_at = {need - 1} / ({bound})",
+        "set stop_at = \"$&stop_at\"",
+        "set seen = 0",
+        "delete all",
+        "stop when time > $stop_at",
+        f"tran $step {RUN_LIMIT:g} 0 $step",
+        "* run on until the trial's rises are there",
+        f"while $seen < {need - 0.5}",
+        f"let above = v(clk) gt {half:g}",
+        "let last = length(time) - 1",
+        "let early = last - 1",
+        "let rising = above[1,$&last] gt above[0,$&early]",
+        "let seen = mean(rising) * length(rising)",
+        "set seen = \"$&seen\"",
+        f"if $seen < {need - 0.5}",
+        f"if $stop_at > {need / SLOWEST_HZ:.6g}",
+        f"echo trial failed at code $code_s vctrl $vctrl_s, fewer than {need} rises",
         "quit",
         "end",
+        f"let stop_at = $stop_at + {0.2 / target:.6g}",
+        "set stop_at = \"$&stop_at\"",
+        *advance("$stop_at"),
+        "end",
+        "end",
+        f"meas tran settled when v(clk)={half:g} rise={SKIP_CYCLES + 1}",
+        f"meas tran span trig v(clk) val={half:g} rise={SKIP_CYCLES + 1} "
+        f"targ v(clk) val={half:g} rise={need}",
+        "set settled = \"$&settled\"",
         f"let freq_now = {TRIAL_CYCLES} / span",
         "set freq = \"$&freq_now\"",
-        "echo trial code $code_s vctrl $vctrl_s freq $freq",
-        "destroy all"]
+        "echo trial code $code_s vctrl $vctrl_s freq $freq step $step"]
 
 
-def search_block(vdd):
+def search_block(vdd, target):
     """Control lines of the band search at vmid and the voltage search in that band."""
     low, high = WINDOW_LOW, vdd - WINDOW_MARGIN
+    run_step = f"{1 / (RUN_STEPS_A_CYCLE * target):.6g}"
     lines = [f"set vmid = {vdd / 2:g}",
              "set code = 0",
              "set f_final = 0",
              "set f_slower = 0",
+             f"set f_bound = {FASTEST_HZ:g}",
              "",
              "* keep a bit while the ring is still too fast"]
     lines += ["foreach bit 16 8 4 2 1"]
-    lines += trial_block("$code + $bit", "$vmid", vdd, SLOWEST_BAND_HZ)
-    lines += [f"if $freq > {TARGET_HZ:g}",
+    lines += trial_block("$code + $bit", "$vmid", vdd, target, "$f_bound",
+                         f"1 / ({STEPS_A_CYCLE} * $f_bound)")
+    lines += [f"if $freq > {target:g}",
               "let kept = $code + $bit",
               "set code = \"$&kept\"",
               "set f_final = $freq",
+              f"let f_bound = {KEPT_MARGIN:g} * $freq",
+              "set f_bound = \"$&f_bound\"",
               "else",
               "set f_slower = $freq",
               "end",
-              "destroy all",
               "end",
               "",
               "* compare with the slower neighbour",
               "* The last trial dropped was the code one slower than the result, so only",
               "* code 0 needs a run of its own."]
     lines += ["if $code = 0"]
-    lines += trial_block("0", "$vmid", vdd, SLOWEST_BAND_HZ)
+    lines += trial_block("0", "$vmid", vdd, target, f"{FASTEST_HZ:g}",
+                         f"{1 / (STEPS_A_CYCLE * FASTEST_HZ):.6g}")
     lines += ["set f_final = $freq",
               "end",
               f"if $code < {CODES - 1}",
-              f"if abs($f_slower - {TARGET_HZ:g}) < abs($f_final - {TARGET_HZ:g})",
+              f"if abs($f_slower - {target:g}) < abs($f_final - {target:g})",
               "let slower = $code + 1",
               "set code = \"$&slower\"",
               "set f_final = $f_slower",
               "end",
               "end",
-              "destroy all",
               "",
-              "* secant steps to the lock voltage in that band",
+              f"* first step by the ring's typical gain, at most {FIRST_STEP_V:g} V",
               "set v0 = $vmid",
               "set f0 = $f_final",
-              f"if $f0 < {TARGET_HZ:g}",
+              f"let v1 = $vmid + ({target:g} - $f0) / ({TYPICAL_GAIN:g} * $f0)",
+              f"if v1 > $vmid + {FIRST_STEP_V:g}",
               f"let v1 = $vmid + {FIRST_STEP_V:g}",
-              "else",
+              "end",
+              f"if v1 < $vmid - {FIRST_STEP_V:g}",
               f"let v1 = $vmid - {FIRST_STEP_V:g}",
               "end",
-              "set v1 = \"$&v1\"",
-              "destroy all"]
-    lines += trial_block("$code", "$v1", vdd, SLOWEST_LOCK_HZ)
+              "set v1 = \"$&v1\""]
+    lines += trial_block("$code", "$v1", vdd, target, f"{LOCK_MARGIN * target:g}", run_step)
     lines += ["set f1 = $freq",
               "set steps = 0",
+              f"let error = abs($f1 / {target:g} - 1)",
+              f"if error < {SECANT_TOLERANCE:g}",
+              f"set steps = {SECANT_STEPS}",
+              "end",
+              "",
+              "* secant steps to the lock voltage in that band",
               f"while $steps < {SECANT_STEPS}",
               "if $f1 = $f0",
               "break",
               "end",
-              f"let v2 = $v1 + ({TARGET_HZ:g} - $f1) * ($v1 - $v0) / ($f1 - $f0)",
+              f"let v2 = $v1 + ({target:g} - $f1) * ($v1 - $v0) / ($f1 - $f0)",
               f"if v2 < {low:g}",
               f"let v2 = {low:g}",
               "end",
@@ -334,28 +396,24 @@ def search_block(vdd):
               f"let v2 = {high:g}",
               "end",
               "set v2 = \"$&v2\"",
-              "destroy all",
               "set v0 = $v1",
               "set f0 = $f1"]
-    lines += trial_block("$code", "$v2", vdd, SLOWEST_LOCK_HZ)
+    lines += trial_block("$code", "$v2", vdd, target, f"{LOCK_MARGIN * target:g}", run_step)
     lines += ["set v1 = $v2",
               "set f1 = $freq",
               "let steps = $steps + 1",
               "set steps = \"$&steps\"",
-              f"let error = abs($f1 / {TARGET_HZ:g} - 1)",
+              f"let error = abs($f1 / {target:g} - 1)",
               f"if error < {SECANT_TOLERANCE:g}",
-              "destroy all",
               "break",
               "end",
-              "destroy all",
               "end",
               "echo lock code $code vctrl $v1 freq $f1"]
     return lines
 
 
-def deck(header, netlist, extra, kit, vdd, data):
+def deck(header, netlist, extra, kit, vdd, target, data):
     half_period = 0.5 / F_REF - EDGE
-    stop = RUN_FROM + (RUN_CYCLES + 1.5) / TARGET_HZ
     lines = ["* Duty bench",
              f".include {header}",
              f".include {netlist}",
@@ -403,11 +461,16 @@ def deck(header, netlist, extra, kit, vdd, data):
              ".control",
              "set num_threads=1",
              "set wr_singlescale",
-             *search_block(vdd),
              "",
-             "* run at the lock point and write the clocks",
-             *point_block("$code", "$v1", vdd),
-             f"tran {RUN_STEP:g} {stop:g} 0 {RUN_STEP:g}",
+             *search_block(vdd, target),
+             "",
+             "* go on with the last trial, which ran at the lock point, and write the clocks",
+             "let run_from = $settled - 1p",
+             f"let run_to = run_from + {(run_cycles(target) + RUN_MARGIN) / target:.6g}",
+             "set run_from = \"$&run_from\"",
+             "set run_to = \"$&run_to\"",
+             *advance("$run_to"),
+             "echo duty run from $run_from to $run_to",
              f"wrdata {data} {' '.join(f'v({node})' for node in NODES.values())}",
              "echo run done",
              "quit",
@@ -416,10 +479,9 @@ def deck(header, netlist, extra, kit, vdd, data):
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, text, data):
+def simulate(folder, text):
     path = folder / "duty.spice"
     path.write_text(text)
-    data.unlink(missing_ok=True)
     output = []
     with (folder / "duty.log").open("w") as record:
         process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, text=True,
@@ -427,19 +489,58 @@ def simulate(folder, text, data):
         for line in process.stdout:
             record.write(line)
             output.append(line)
-            if line.startswith(("trial", "lock")):
+            if line.startswith(("trial", "lock", "duty run")):
                 log(line.strip())
         status = process.wait()
-    text = "".join(output)
-    errors = [line for line in output if FAILURE.search(line)]
-    if status != 0 or errors:
-        raise RuntimeError(f"ngspice failed ({errors[0].strip() if errors else f'exit {status}'}), "
-                           f"see {folder / 'duty.log'}")
-    if "run done" not in text or not data.is_file():
-        trials = [line.strip() for line in output if "failed" in line]
-        raise RuntimeError(f"ngspice stopped before the duty run{': ' + trials[0] if trials else ''}, "
-                           f"see {folder / 'duty.log'}")
-    return text
+    if status != 0:
+        raise RuntimeError(f"ngspice exited with {status}, see {folder / 'duty.log'}")
+    return "".join(output)
+
+
+RUN_WINDOW = re.compile(r"^duty run from (\S+) to (\S+)$", re.MULTILINE)
+
+
+def read_run(text, data):
+    """Search records, duty window and clock columns of a run, from its ngspice output and wrdata file.
+
+    The run is paused at every trial, so ngspice's interrupt notices are
+    expected. Its end is checked instead, by the window's own stop time.
+    """
+    measure.check_run_log(text, "duty run", interrupt_allowed=True)
+    errors = [line.strip() for line in text.splitlines() if SCRIPT_ERROR.search(line)]
+    if errors:
+        raise ValueError(f"duty run: ngspice script error: '{errors[0]}'")
+    trials, lock = read_search(text)
+    window = RUN_WINDOW.findall(text)
+    if len(window) != 1 or "run done" not in text:
+        raise ValueError("duty run: ngspice stopped before the end of the duty run")
+    start, stop = (_positive("duty run time", value) for value in window[0])
+    if stop <= start:
+        raise ValueError(f"duty run: window from {start:g} to {stop:g} s is empty")
+    columns = read_wrdata(data, single_scale=True)
+    if columns.shape[1] != 1 + len(NODES):
+        raise ValueError(f"{Path(data).name} has {columns.shape[1]} columns, expected {1 + len(NODES)}")
+    measure.check_run_end(columns[:, 0], stop, "duty run")
+    return trials, lock, start, columns
+
+
+def check_steps(trials, run_frequency):
+    """Every trial, and the duty run that goes on from the last one, must take STEPS_A_CYCLE steps a cycle."""
+    runs = [(code, vctrl, frequency, step) for code, vctrl, frequency, step in trials]
+    code, vctrl, _, step = trials[-1]
+    runs.append((code, vctrl, run_frequency, step))
+    for code, vctrl, frequency, step in runs:
+        steps = 1 / (frequency * step)
+        if steps < STEPS_A_CYCLE * (1 - 1e-4):
+            raise ValueError(f"the run at code {code} and {vctrl:.4f} V took {steps:.1f} steps a "
+                             f"{frequency / 1e9:.4f} GHz cycle, fewer than {STEPS_A_CYCLE}")
+
+
+def check_frequency(frequency, target):
+    """The duty run's own ring frequency must lie within LOCK_TOLERANCE of the target."""
+    if not abs(frequency / target - 1) <= LOCK_TOLERANCE:
+        raise ValueError(f"the duty run's ring runs at {frequency / 1e9:.4f} GHz, more than "
+                         f"{100 * LOCK_TOLERANCE:g} % from its {target / 1e9:g} GHz target")
 
 
 # Run
@@ -474,10 +575,15 @@ def main():
     environment.report_cpu_time()
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--target-ghz", type=float, default=TARGET_HZ / 1e9,
+                        help="ring frequency to lock to (1.0 for N = 10, 0.8 for N = 8)")
     arguments = parser.parse_args()
+    target = arguments.target_ghz * 1e9
+    if not 0.5e9 <= target <= 1.2e9:
+        raise ValueError(f"target {arguments.target_ghz:g} GHz lies outside the ring's range")
     header, netlist, folder, corner, vdd = setup(arguments.corner)
     started = time.time()
-    log(f"corner {corner}, vdd {vdd:g} V, folder {folder}")
+    log(f"corner {corner}, vdd {vdd:g} V, target {target / 1e9:g} GHz, folder {folder}")
 
     # Search, then run at the lock point
     extra = load_includes(netlist)
@@ -485,28 +591,27 @@ def main():
         log(f"{path.stem} taken from {path.relative_to(ROOT)}, the netlist has none")
     kit = environment.kit_cells(KIT_CELLS, header, netlist, folder)
     data = folder / "duty.txt"
-    output = simulate(folder, deck(header, netlist, extra, kit, vdd, data), data)
+    data.unlink(missing_ok=True)
+    output = simulate(folder, deck(header, netlist, extra, kit, vdd, target, data))
+    trials, (code, vlock, f_lock), start, columns = read_run(output, data)
 
     # Check the search against the logic's rule
-    trials, (code, vlock, f_lock) = read_search(output)
-    expected = band_from_trials(trials, vdd / 2)
+    expected = band_from_trials(trials, vdd / 2, target)
     if code != expected:
         raise ValueError(f"search chose band {code}, the trials give {expected}")
-    if abs(f_lock / TARGET_HZ - 1) > LOCK_TOLERANCE:
+    if abs(f_lock / target - 1) > LOCK_TOLERANCE:
         raise ValueError(f"band {code} reaches only {f_lock / 1e9:.4f} GHz at {vlock:.4f} V")
 
     # Measure the duty at the ring, the mux and the driver
-    columns = read_wrdata(data, single_scale=True)
-    if columns.shape[1] != 1 + len(NODES):
-        raise ValueError(f"{data.name} has {columns.shape[1]} columns, expected {1 + len(NODES)}")
     t = columns[:, 0]
     figures = {}
     for index, name in enumerate(NODES, start=1):
-        duty, frequency, cycles = clock_figures(t, columns[:, index], vdd, RUN_FROM)
+        duty, frequency, cycles = clock_figures(t, columns[:, index], vdd, start, run_cycles(target))
         figures[name] = (duty, frequency)
         log(f"{name:4s} {duty:6.2f} % at {frequency / 1e9:.4f} GHz over {cycles} cycles")
+    check_frequency(figures["ring"][1], target)
+    check_steps(trials, figures["ring"][1])
 
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"duty_pct = {figures['out'][0]:.3f}")
     print(f"ring_duty_pct = {figures['ring'][0]:.3f}")
     print(f"mux_duty_pct = {figures['mux'][0]:.3f}")
@@ -514,7 +619,6 @@ def main():
     print(f"vlock_v = {vlock:.4f}")
     print(f"freq_ghz = {figures['ring'][1] / 1e9:.4f}")
     print(f"trials = {len(trials)}")
-    print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
     log(f"done in {time.time() - started:.0f} s")
 
 

@@ -81,7 +81,7 @@ def test_duty_pct_catches_swapped_edges():
 # Missing or garbled waveforms
 
 def test_too_few_cycles_raise():
-    t, v = clock(stop=15 * NS)
+    t, v = clock(stop=(duty.MIN_CYCLES + 2) * NS)
     with pytest.raises(ValueError, match="whole cycles"):
         duty.clock_figures(t, v, VDD, 2 * NS)
 
@@ -112,6 +112,11 @@ def test_missing_pulse_raises():
     v = np.where((t > 12 * NS) & (t < 13.2 * NS), 0.0, v)
     with pytest.raises(ValueError, match="runt or a missing edge"):
         duty.clock_figures(t, v, VDD, 2 * NS)
+
+
+@pytest.mark.parametrize("target, cycles", [(1e9, 10), (0.8e9, 8)])
+def test_duty_window_is_one_reference_period(target, cycles):
+    assert duty.run_cycles(target) == cycles
 
 
 def test_drifting_duty_raises():
@@ -147,13 +152,13 @@ def test_garbled_waveform_raises(garble):
 
 SEARCH = """\
 Circuit: * duty bench
-trial code 16 vctrl 0.9 freq 8.89799E+08
-trial code 8 vctrl 0.9 freq 1.14447E+09
-trial code 12 vctrl 0.9 freq 1.00843E+09
-trial code 14 vctrl 0.9 freq 9.56436E+08
-trial code 13 vctrl 0.9 freq 9.81238E+08
-trial code 12 vctrl 0.8 freq 9.83261E+08
-trial code 12 vctrl 0.866506 freq 1.00017E+09
+trial code 16 vctrl 0.9 freq 8.89799E+08 step 1.53846E-11
+trial code 8 vctrl 0.9 freq 1.14447E+09 step 1.53846E-11
+trial code 12 vctrl 0.9 freq 1.00843E+09 step 1.74683E-11
+trial code 14 vctrl 0.9 freq 9.56436E+08 step 1.98223E-11
+trial code 13 vctrl 0.9 freq 9.81238E+08 step 1.98223E-11
+trial code 12 vctrl 0.8 freq 9.83261E+08 step 1.81818E-11
+trial code 12 vctrl 0.866506 freq 1.00017E+09 step 1.81818E-11
 lock code 12 vctrl 0.866506 freq 1000170000
 """
 
@@ -162,12 +167,12 @@ def test_read_search_known_answer():
     trials, lock = duty.read_search(SEARCH)
     print(f"read_search: {len(trials)} trials, lock {lock}")
     assert len(trials) == 7
-    assert trials[1] == (8, 0.9, pytest.approx(1.14447e9))
+    assert trials[1] == (8, 0.9, pytest.approx(1.14447e9), pytest.approx(1.53846e-11))
     assert lock == (12, pytest.approx(0.866506), pytest.approx(1.00017e9))
 
 
 def test_read_search_takes_codes_in_exponent_form():
-    text = "trial code 1.200000e+01 vctrl 0.9 freq 1e9\nlock code 1.2e+01 vctrl 0.9 freq 1e9\n"
+    text = "trial code 1.200000e+01 vctrl 0.9 freq 1e9 step 2e-11\nlock code 1.2e+01 vctrl 0.9 freq 1e9\n"
     trials, lock = duty.read_search(text)
     assert trials[0][0] == 12 and lock[0] == 12
 
@@ -195,6 +200,21 @@ def test_band_from_trials_ignores_other_voltages():
     trials = [(16, 0.9, 0.89e9), (8, 0.9, 1.14e9), (12, 0.9, 1.012e9), (14, 0.9, 0.95e9),
               (13, 0.9, 0.98e9), (13, 1.1, 1.0e9)]
     assert duty.band_from_trials(trials, 0.9) == 12
+
+
+def test_band_from_trials_skips_a_voltage_trial_near_vmid():
+    # ss sample 11: the voltage trial of band 4 landed 56 uV above vmid and ran fast
+    text = """\
+trial code 16 vctrl 0.855 freq 6.70124E+08 step 1.53846E-11
+trial code 8 vctrl 0.855 freq 8.58917E+08 step 1.53846E-11
+trial code 4 vctrl 0.855 freq 9.99986E+08 step 1.53846E-11
+trial code 2 vctrl 0.855 freq 1.08222E+09 step 1.53846E-11
+trial code 3 vctrl 0.855 freq 1.0334E+09 step 1.76005E-11
+trial code 4 vctrl 0.855056 freq 1.0003E+09 step 1E-11
+lock code 4 vctrl 0.855056 freq 1000300000
+"""
+    trials, _ = duty.read_search(text)
+    assert duty.band_from_trials(trials, 0.855) == 4
 
 
 def test_band_from_trials_with_a_missing_trial_raises():
@@ -241,3 +261,126 @@ def test_netlist_without_a_cell_under_test_raises(tmp_path):
     path = netlist(tmp_path, ["bias", "clock_mux", "output_driver", "phase_splitter", "vco_behav"])
     with pytest.raises(ValueError, match="no vco"):
         duty.load_includes(path)
+
+
+# Run output
+
+RUN_LOG = SEARCH + """\
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+1 : condition met: stop  when time > 2.7e-08
+doAnalyses: pause requested
+simulation interrupted
+duty run from 4.8E-09 to 2.83E-08
+run done
+"""
+
+
+def write_run(tmp_path, stop=30 * NS):
+    t, v = clock(stop=stop)
+    path = tmp_path / "duty.txt"
+    np.savetxt(path, np.column_stack([t, v, v, v]))
+    return path
+
+
+def test_read_run_known_answer(tmp_path):
+    trials, lock, start, columns = duty.read_run(RUN_LOG, write_run(tmp_path))
+    print(f"read_run: {len(trials)} trials, duty run from {start:g} s, {columns.shape[0]} rows")
+    assert len(trials) == 7 and lock[0] == 12
+    assert start == pytest.approx(4.8 * NS)
+    assert columns.shape[1] == 4
+
+
+@pytest.mark.parametrize("abort", [
+    "doAnalyses: TRAN:  Timestep too small; time = 1.2e-08, timestep = 1.25e-22: trouble with node xvco.o3",
+    "tran simulation(s) aborted",
+    "Error: measure  span  trig(TARG) : out of interval",
+])
+def test_read_run_fails_on_an_aborted_log(tmp_path, abort):
+    text = RUN_LOG.replace("duty run from", abort + "\nduty run from")
+    with pytest.raises(ValueError, match="ngspice stopped short"):
+        duty.read_run(text, write_run(tmp_path))
+
+
+def test_read_run_fails_on_a_script_error(tmp_path):
+    text = RUN_LOG + "let: no such function as sum\n"
+    with pytest.raises(ValueError, match="script error"):
+        duty.read_run(text, write_run(tmp_path))
+
+
+def test_read_run_fails_on_short_data(tmp_path):
+    with pytest.raises(ValueError, match="before the run's stop"):
+        duty.read_run(RUN_LOG, write_run(tmp_path, stop=20 * NS))
+
+
+@pytest.mark.parametrize("text", [
+    RUN_LOG.replace("run done\n", ""),
+    RUN_LOG.replace("duty run from 4.8E-09 to 2.83E-08\n", ""),
+    RUN_LOG.replace("to 2.83E-08", "to 3E-09"),
+])
+def test_read_run_fails_on_a_run_that_did_not_end(tmp_path, text):
+    with pytest.raises(ValueError, match="duty run"):
+        duty.read_run(text, write_run(tmp_path))
+
+
+def test_read_run_fails_on_missing_data(tmp_path):
+    with pytest.raises(ValueError, match="not found"):
+        duty.read_run(RUN_LOG, tmp_path / "duty.txt")
+
+
+# Frequency of the duty run
+
+@pytest.mark.parametrize("target, frequency", [(1e9, 1.0196e9), (1e9, 0.9805e9), (0.8e9, 0.8e9),
+                                               (0.8e9, 0.8150e9)])
+def test_run_frequency_within_two_percent_passes(target, frequency):
+    duty.check_frequency(frequency, target)
+
+
+@pytest.mark.parametrize("target, frequency", [(1e9, 1.0205e9), (1e9, 0.975e9), (0.8e9, 1.0e9),
+                                               (0.8e9, float("nan"))])
+def test_run_frequency_off_target_raises(target, frequency):
+    with pytest.raises(ValueError, match="from its"):
+        duty.check_frequency(frequency, target)
+
+
+def test_run_frequency_is_read_from_the_duty_run(tmp_path):
+    # The search locked, but the clock written by the run is 3 % fast
+    t, v = clock(frequency=1.03e9)
+    _, frequency, _ = duty.clock_figures(t, v, VDD, 2 * NS)
+    with pytest.raises(ValueError, match="1.0300 GHz"):
+        duty.check_frequency(frequency, 1e9)
+
+
+# Deck
+
+def test_trials_read_the_ring_after_its_start_up():
+    lines = duty.trial_block("12", "0.9", VDD, 1e9, "1.1e9", "1e-11")
+    meas = [line for line in lines if line.startswith("meas tran span")]
+    assert len(meas) == 1
+    assert f"rise={duty.SKIP_CYCLES + 1} " in meas[0]
+    assert meas[0].endswith(f"rise={duty.SKIP_CYCLES + duty.TRIAL_CYCLES + 1}")
+
+
+@pytest.mark.parametrize("target", [1e9, 0.8e9])
+def test_search_compares_with_the_target(target):
+    text = "\n".join(duty.search_block(VDD, target))
+    assert f"if $freq > {target:g}" in text
+    assert f"abs($f_slower - {target:g})" in text
+
+
+# Steps a cycle
+
+def test_steps_known_answer():
+    trials, _ = duty.read_search(SEARCH)
+    duty.check_steps(trials, 1.0001e9)
+
+
+def test_fast_trial_on_a_coarse_step_raises():
+    trials, _ = duty.read_search(SEARCH.replace("freq 9.56436E+08 step", "freq 1.1E+09 step"))
+    with pytest.raises(ValueError, match="fewer than 50"):
+        duty.check_steps(trials, 1.0001e9)
+
+
+def test_fast_duty_run_on_the_lock_step_raises():
+    trials, _ = duty.read_search(SEARCH)
+    with pytest.raises(ValueError, match="fewer than 50"):
+        duty.check_steps(trials, 1.12e9)
