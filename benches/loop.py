@@ -38,10 +38,7 @@ WINDOW_LOCK = 20
 WINDOW_SPUR = 30
 PHASE_ERROR = 1.5e-9
 LOCK_LIMIT = 50e-12
-# A settled error shrinks by about 1 ps a cycle, and reads within 0.5 ps of
-# that from cycle to cycle
-DRIFT_ALLOWANCE = 2e-12
-# Longest time allowed to settle after hold is released; the loop settled in
+# Time allowed to settle after hold is released; the loop settled in
 # 525, 385 and 485 ns at tt, ss and ff in the clean-clone sign-off run of commit 26b3e8d
 SETTLE_LIMIT = 0.65e-6
 OPEN_LOOP_STOP = 28e-9
@@ -65,7 +62,7 @@ def parse_arguments():
                         help="comma-separated cells to replace by their behavioural models")
     parser.add_argument("--tag", default="", help="suffix of the run folder")
     parser.add_argument("--settle", type=float, default=SETTLE_LIMIT,
-                        help="longest closed-loop time allowed to settle after hold is released, in seconds")
+                        help="closed-loop time allowed to settle after hold is released, in seconds")
     parser.add_argument("--search-floor", action="store_true",
                         help="start the closed loop with preset high, as the band search leaves "
                              "the ring's floor, and release it at once")
@@ -539,66 +536,6 @@ def lock_offsets(t, ref, fb, vdd, release):
     return measure.edge_offsets(ref_edges[ref_edges > release], fb_edges)
 
 
-def cycles_to_windows(offsets, tail):
-    """Reference cycles still to run before the windows at the end are complete, 0 when they are.
-
-    They are complete when the last tail + 1 offsets lie inside the lock
-    limit, the last WINDOW_LOCK hold lock, and the last ten are on average
-    no larger than the ten before, so the error is not growing again.
-    """
-    offsets = np.asarray(offsets, dtype=float)
-    outside = np.nonzero(np.abs(offsets) > LOCK_LIMIT)[0]
-    settled = len(offsets) - (outside[-1] + 1 if outside.size else 0)
-    if settled <= tail:
-        return tail + 1 - settled
-    recent = np.mean(np.abs(offsets[-10:]))
-    earlier = np.mean(np.abs(offsets[-20:-10]))
-    if measure.lock_decision(offsets, window=WINDOW_LOCK) and recent <= earlier + DRIFT_ALLOWANCE:
-        return 0
-    return 2
-
-
-def closed_loop_run(setup, lines, first_ref, release, ceiling, tail, save, step):
-    """A closed-loop transient that pauses on reference cycles and ends once its windows are complete.
-
-    It pauses 1 ns after a reference edge, where the divided clock's edge of
-    a settled cycle has come, and runs on by as many cycles as the windows
-    still need, or to the ceiling. Returns the columns of save and the end.
-    """
-    session = Session(setup, "closed", session_deck(lines), interrupt_allowed=True)
-    check = setup.folder / "closed_check.dat"
-    data = setup.folder / "closed.dat"
-    for path in (check, data):
-        path.unlink(missing_ok=True)
-    cycle = int(np.ceil((release - first_ref) / T_REF)) + tail + 1
-    pause = first_ref + cycle * T_REF + 1e-9
-    commands = [f"stop when time > {pause:.6g}", f"tran {step:.4g} {ceiling:.6g} 0 {step:.4g}"]
-    while True:
-        end = min(pause, ceiling)
-        session.send(commands + [f"wrdata {check} v(ref) v(xcore.fb)"],
-                     f"closed loop to {end * 1e9:.0f} ns")
-        columns = session.read(check, end, f"closed loop to {end * 1e9:.0f} ns", 2)
-        if pause >= ceiling:
-            break
-        try:
-            _, offsets = lock_offsets(*columns.T, setup.vdd, release)
-            needed = cycles_to_windows(offsets, tail)
-        except ValueError:
-            needed = tail + 1
-        if needed == 0:
-            break
-        log(f"loop: {end * 1e9:.0f} ns, {needed} more reference cycles")
-        pause += needed * T_REF
-        commands = ["delete all"]
-        if pause < ceiling:
-            commands.append(f"stop when time > {pause:.6g}")
-        commands.append("resume")
-    session.send([f"wrdata {data} {' '.join(save)}"], "closed loop data")
-    columns = session.read(data, end, "closed loop", len(save))
-    session.close()
-    return columns, end
-
-
 def main():
     environment.report_cpu_time()
     arguments = parse_arguments()
@@ -622,18 +559,11 @@ def main():
     preset_fall = PRESET_FALL if arguments.search_floor else None
     save = ["v(ref)", "v(xcore.fb)", "v(out)", "i(vip)", "v(xcore.vctrl)",
             "v(xcore.xvco.pff)", "v(xcore.xvco.nff)"]
-    step = time_step(setup)
     begun = time.time()
-    if arguments.lock_only:
-        path, data = deck(setup, "closed", code, vlock, ceiling, ref=first_ref, release=release,
-                          save=save, preset_fall=preset_fall)
-        columns, _ = simulate(setup, path, data)
-        stop = ceiling
-    else:
-        lines = circuit_lines(setup, "closed", code, vlock, first_ref, release, preset_fall)
-        columns, stop = closed_loop_run(setup, lines, first_ref, release, ceiling, tail, save, step)
-    log(f"loop: closed-loop run of {stop * 1e9:.0f} ns (at most {ceiling * 1e9:.0f} ns) "
-        f"took {time.time() - begun:.0f} s")
+    path, data = deck(setup, "closed", code, vlock, ceiling, ref=first_ref, release=release,
+                      save=save, preset_fall=preset_fall)
+    columns, _ = simulate(setup, path, data)
+    log(f"loop: closed-loop run of {ceiling * 1e9:.0f} ns took {time.time() - begun:.0f} s")
     t, ref, fb, out, supply, vctrl, pff, nff = columns.T
 
     # Edge offsets from the release on

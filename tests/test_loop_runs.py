@@ -4,7 +4,6 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 import loop
@@ -41,11 +40,10 @@ def setup(tmp_path, monkeypatch):
 
 def closed_run(setup, settle=0.65e-6):
     ceiling = loop.closed_loop_stop(FIRST_REF, RELEASE, settle, loop.WINDOW_SPUR)
-    lines = loop.circuit_lines(setup, "closed", 12, 0.86, FIRST_REF, RELEASE, None)
-    step = loop.time_step(setup)
-    columns, end = loop.closed_loop_run(setup, lines, FIRST_REF, RELEASE, ceiling,
-                                        loop.WINDOW_SPUR, SAVE, step)
-    return columns, end, ceiling
+    path, data = loop.deck(setup, "closed", 12, 0.86, ceiling, ref=FIRST_REF, release=RELEASE,
+                           save=SAVE)
+    columns, _ = loop.simulate(setup, path, data)
+    return columns, ceiling
 
 
 def offsets_of(columns):
@@ -117,57 +115,18 @@ def test_an_aborted_or_short_trial_fails(setup, monkeypatch, fault):
 
 # Closed-loop run
 
-def test_the_closed_loop_ends_once_its_windows_are_complete(setup):
-    print("closed_loop_run: the run ends when the lock and spur windows are complete")
-    columns, end, ceiling = closed_run(setup)
-    assert end < ceiling - 20 * loop.T_REF
-    assert columns[-1, 0] == pytest.approx(end)
-    assert [line for line in columns.T[1:]] and columns.shape[1] == len(SAVE) + 1
-    times, offsets = offsets_of(columns)
-    assert loop.cycles_to_windows(offsets, loop.WINDOW_SPUR) == 0
-    assert measure_lock(offsets) == 1
-    settled = loop.measure.settle_time(times, offsets, t_start=RELEASE)
-    assert RELEASE + settled + loop.WINDOW_SPUR * loop.T_REF <= times[-1]
-
-    # End within two cycles of the first complete window
-    earlier = times < times[-1] - 2.5 * loop.T_REF
-    assert loop.cycles_to_windows(offsets[earlier], loop.WINDOW_SPUR) > 0
-
-
-def measure_lock(offsets):
-    return loop.measure.lock_decision(offsets, window=loop.WINDOW_LOCK)
-
-
-def test_a_closed_loop_that_never_locks_runs_to_the_ceiling(setup, monkeypatch):
-    print("closed_loop_run: a loop that never settles runs the whole allowance")
-    monkeypatch.setenv("FAKE_NGSPICE_LOCK", "never")
-    columns, end, ceiling = closed_run(setup, settle=0.2e-6)
-    assert end == ceiling
+def test_the_closed_loop_runs_to_its_stop_time(setup):
+    print("closed loop: the run reaches the settle time and the spur window")
+    columns, ceiling = closed_run(setup)
     assert columns[-1, 0] == pytest.approx(ceiling)
-    _, offsets = offsets_of(columns)
-    assert measure_lock(offsets) == 0
+    assert columns.shape[1] == len(SAVE) + 1
+    times, offsets = offsets_of(columns)
+    assert loop.measure.lock_decision(offsets, window=loop.WINDOW_LOCK) == 1
 
 
 @pytest.mark.parametrize("fault", ["abort", "short", "error"])
 def test_a_closed_loop_that_stopped_short_fails(setup, monkeypatch, fault):
-    print(f"closed_loop_run: a run whose ngspice gives {fault} fails")
+    print(f"closed loop: a run whose ngspice gives {fault} fails")
     monkeypatch.setenv("FAKE_NGSPICE_FAULT", fault)
     with pytest.raises(SystemExit):
         closed_run(setup)
-
-
-# Windows
-
-def test_windows_need_the_tail_and_one_cycle_settled():
-    offsets = np.concatenate([np.full(10, 400e-12), np.full(loop.WINDOW_SPUR, 30e-12)])
-    assert loop.cycles_to_windows(offsets, loop.WINDOW_SPUR) == 1
-    assert loop.cycles_to_windows(np.append(offsets, 30e-12), loop.WINDOW_SPUR) == 0
-    assert loop.cycles_to_windows(np.full(5, 1e-9), loop.WINDOW_SPUR) == loop.WINDOW_SPUR + 1
-
-
-def test_windows_wait_while_the_error_grows_or_spreads():
-    growing = np.linspace(5e-12, 45e-12, 40)
-    assert loop.cycles_to_windows(growing, loop.WINDOW_SPUR) > 0
-    spread = np.linspace(45e-12, -45e-12, 40)
-    assert loop.cycles_to_windows(spread, loop.WINDOW_SPUR) > 0
-    assert loop.cycles_to_windows(np.linspace(45e-12, 30e-12, 40), loop.WINDOW_SPUR) == 0
