@@ -33,16 +33,16 @@ TRTOL = 7
 # with locked already set, so neither the preset loop nor the lock windows
 # are simulated. Until the reference domain leaves reset the sequencer's pins
 # are forced to those of tracking with the pump held, and the pump is
-# released at the third reference edge. The first reference edge is placed
-# on a divided edge of a held run of the same deck, so the loop starts with
-# no phase error.
+# released at the third reference edge. That edge is placed on a divided edge
+# of a held run of the same deck, so the loop starts with no phase error.
 SEQUENCER = "logic_under_test.control"
 DETECTOR = "logic_under_test.detect"
 FORCED = (("enable_o", "1'b1"), ("preset", "1'b0"), ("hold", "1'b1"))
 HELD_FIRST_EDGE = 3e-9
-HELD_STOP = 30e-9
+HELD_STOP = 40e-9
 PINS_SETTLED = 1e-9
 EARLIEST_REFERENCE = 5e-9
+RELEASE_EDGE = 2
 HELD_SAVE = ("v(ref)", "v(xcore.fb)", "v(logic_hold)", "v(logic_enable)", "v(logic_five)",
              "v(logic_preset)", "v(logic_band0)", "v(logic_band1)", "v(logic_band2)",
              "v(logic_band3)", "v(logic_band4)")
@@ -135,7 +135,7 @@ def locked_schedule(code, first_edge, reset_release_ns=RESET_RELEASE_NS, held=Fa
     lines += [f"wait_until({reset_release_ns:.3f});", "rst_n = 1'b1;"]
     if held:
         return lines
-    start_ns = (first_edge + 1.5 * T_REF) * 1e9
+    start_ns = (first_edge + (RELEASE_EDGE - 0.5) * T_REF) * 1e9
     lines += [f"wait_until({start_ns:.3f});",
               f"{SEQUENCER}.state = {SEQUENCER}.TRACK;",
               f"{SEQUENCER}.track = 1'b1;",
@@ -178,10 +178,13 @@ def tie_static_pins(deck, code, vdd):
 
 
 def first_reference(t, ref, fb, vdd, first_edge=HELD_FIRST_EDGE, earliest=EARLIEST_REFERENCE):
-    """Wrapper time of the first reference edge that meets a divided edge at the PFD.
+    """Wrapper time of the first reference edge, so that the pump's release meets a divided edge.
 
     The held run's reference starts at first_edge, which gives the delay from
-    the wrapper to the core's ref pin. Returns that time and the delay.
+    the wrapper to the core's ref pin. The divided edge is taken where the
+    pump is released rather than at the first edge, because the ring is still
+    settling from its start then (0.5 % slow in its first period at ff).
+    Returns that time and the delay.
     """
     ref_edges = measure.rising_edges(t, ref, vdd / 2)
     ref_edges = ref_edges[ref_edges > first_edge]
@@ -190,12 +193,13 @@ def first_reference(t, ref, fb, vdd, first_edge=HELD_FIRST_EDGE, earliest=EARLIE
     delay = float(ref_edges[0] - first_edge)
     if not 0 < delay < T_REF / 4:
         raise ValueError(f"the reference took {delay * 1e9:.3f} ns to reach the core")
+    lead = RELEASE_EDGE * T_REF + delay
     fb_edges = measure.rising_edges(t, fb, vdd / 2)
-    fb_edges = fb_edges[fb_edges - delay >= earliest]
-    if fb_edges.size < 2:
-        raise ValueError(f"{fb_edges.size} divided edges after {earliest * 1e9:.0f} ns in "
-                         "the held run, need 2")
-    return float(fb_edges[0] - delay), delay
+    fb_edges = fb_edges[fb_edges - lead >= earliest]
+    if fb_edges.size == 0:
+        raise ValueError(f"no divided edge {lead * 1e9:.1f} ns after {earliest * 1e9:.0f} ns "
+                         "in the held run")
+    return float(fb_edges[0] - lead), delay
 
 
 def build_logic(folder, name, schedule, reference):
@@ -438,7 +442,7 @@ def main():
         first_edge, delay = first_reference(held_run["t"], held_run["ref"], held_run["fb"], vdd)
     except ValueError as error:
         raise SystemExit(f"refloss: {error}, see held.log") from None
-    log(f"refloss: held run took {held_cpu:.0f} s, first reference edge at "
+    log(f"refloss: held run took {held_cpu:.0f} CPU seconds, first reference edge at "
         f"{first_edge * 1e9:.3f} ns, {delay * 1e12:.0f} ps before the core's ref pin")
 
     # Stop after a falling edge, and after a rising edge with the holdover window

@@ -438,7 +438,7 @@ def test_static_pins_missing_from_the_deck_fail(tmp_path):
         refloss.tie_static_pins((deck, tmp_path / "case.dat"), CODE, VDD)
 
 
-def test_first_reference_lands_on_a_divided_edge():
+def test_first_reference_puts_the_release_on_a_divided_edge():
     # Reference pin 0.45 ns after the wrapper's 3 ns edge, divided edges at 7.5 ns + k T
     t = np.arange(0, 45e-9, 5e-12)
     ref = np.where(((t - 3.45e-9) % T < T / 2) & (t >= 3.45e-9), VDD, 0.0)
@@ -451,13 +451,25 @@ def test_first_reference_lands_on_a_divided_edge():
     assert first == pytest.approx(17.05e-9, abs=10e-12)
 
 
-def test_first_reference_needs_the_reference_and_two_divided_edges():
+def test_first_reference_follows_a_ring_that_is_still_settling():
+    # Divided edges 10.05 ns apart, then 10.00: the release edge lands on the third
+    t = np.arange(0, 45e-9, 5e-12)
+    ref = np.where(((t - 3.45e-9) % T < T / 2) & (t >= 3.45e-9), VDD, 0.0)
+    edges = np.array([7.5e-9, 17.55e-9, 27.55e-9, 37.55e-9])
+    fb = np.zeros_like(t)
+    for edge in edges:
+        fb[(t >= edge) & (t < edge + T / 2)] = VDD
+    first, delay = refloss.first_reference(t, ref, fb, VDD, first_edge=3e-9, earliest=5e-9)
+    assert first + delay + refloss.RELEASE_EDGE * T == pytest.approx(edges[2], abs=10e-12)
+
+
+def test_first_reference_needs_the_reference_and_a_divided_edge():
     t = np.arange(0, 45e-9, 5e-12)
     fb = np.where((t - 7.5e-9) % T < T / 2, VDD, 0.0)
     with pytest.raises(ValueError, match="never reached"):
         refloss.first_reference(t, np.zeros_like(t), fb, VDD, first_edge=3e-9)
     ref = np.where(t >= 3.45e-9, VDD, 0.0)
-    with pytest.raises(ValueError, match="divided edges"):
+    with pytest.raises(ValueError, match="no divided edge"):
         refloss.first_reference(t, ref, np.zeros_like(t), VDD, first_edge=3e-9)
 
 
