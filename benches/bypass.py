@@ -392,33 +392,55 @@ def schedule(folder, code):
 
 # Measurement
 
-def crossings(t, v, level):
-    """Times of every crossing of level in order, with True for a rising one."""
-    rises = measure.rising_edges(t, v, level)
-    falls = measure.falling_edges(t, v, level)
-    times = np.concatenate([rises, falls])
-    rising = np.concatenate([np.ones(rises.size, bool), np.zeros(falls.size, bool)])
-    order = np.argsort(times, kind="stable")
-    return times[order], rising[order]
+def transitions(t, v, vdd, start, stop):
+    """Full swings of the output inside [start, stop], as (time, rising).
 
-
-def pulses(t, v, level, start, stop):
-    """Pulses between consecutive crossings inside [start, stop], as (begin, width, high)."""
+    The output is low at or below 20 % of the supply and high at or above
+    80 %. A swing is timed where it last crosses half the supply before it
+    reaches the other level. Raises on a runt, an excursion out of one level
+    that returns to it without reaching the other.
+    """
     t, v = measure._waveform(t, v)
     if not t[0] <= start < stop <= t[-1]:
         raise ValueError(f"window {start:.4g} to {stop:.4g} s lies outside the trace")
-    times, rising = crossings(t, v, level)
-    inside = (times >= start) & (times <= stop)
-    times, rising = times[inside], rising[inside]
-    if np.any(rising[1:] == rising[:-1]):
-        raise ValueError("crossings do not alternate")
-    return [(float(times[i]), float(times[i + 1] - times[i]), bool(rising[i]))
-            for i in range(times.size - 1)]
+    inside = np.nonzero((t >= start) & (t <= stop))[0]
+    t, v = t[inside[0]:inside[-1] + 1], v[inside[0]:inside[-1] + 1]
+    level = np.where(v >= 0.8 * vdd, 1, np.where(v <= 0.2 * vdd, -1, 0))
+    settled = np.nonzero(level)[0]
+    found = []
+    for before, after in zip(settled, settled[1:]):
+        if level[before] == level[after]:
+            if after > before + 1:
+                side = "high" if level[before] > 0 else "low"
+                raise ValueError(f"runt at {t[before] * 1e9:.3f} ns: the output left the {side} "
+                                 f"level and returned within {(t[after] - t[before]) * 1e12:.0f} ps")
+            continue
+
+        # Time the swing at its last crossing of half the supply
+        span = slice(before, after + 1)
+        rising = bool(level[after] > 0)
+        found.append((last_crossing(t[span], v[span], vdd / 2, rising), rising))
+    return found
 
 
-def shortest_pulse(t, v, level, start, stop):
+def last_crossing(t, v, half, rising):
+    """Last crossing of half in one direction, interpolated, inside a swing."""
+    above = v >= half
+    index = np.nonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0][-1]
+    fraction = (half - v[index]) / (v[index + 1] - v[index])
+    return float(t[index] + fraction * (t[index + 1] - t[index]))
+
+
+def pulses(t, v, vdd, start, stop):
+    """Pulses between consecutive full swings inside [start, stop], as (begin, width, high)."""
+    found = transitions(t, v, vdd, start, stop)
+    return [(begin, later - begin, rising)
+            for (begin, rising), (later, _) in zip(found, found[1:])]
+
+
+def shortest_pulse(t, v, vdd, start, stop):
     """Width of the shortest high or low pulse inside [start, stop]."""
-    found = pulses(t, v, level, start, stop)
+    found = pulses(t, v, vdd, start, stop)
     if not found:
         raise ValueError(f"no whole pulse from {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
     return min(width for _, width, _ in found)
@@ -511,7 +533,7 @@ def measure_case(case, wave, half, limit):
     source = {"ref": wave["ref_rises"], "ring": wave["clk_rises"], None: None}[case.target]
     if not follows(wave["out_rises"], source, settled + 2e-9, stop):
         raise ValueError("the output does not follow the selected clock after the switch")
-    return settled, stop, shortest_pulse(t, wave["out"], half, case.start, stop)
+    return settled, stop, shortest_pulse(t, wave["out"], 2 * half, case.start, stop)
 
 
 def ring_request(case, wave, reference, half):
@@ -532,6 +554,12 @@ def ring_request(case, wave, reference, half):
     if request is None or not any(0 < launched - edge < 2e-9 for edge in moved):
         raise ValueError("the switch did not follow its moved reference edge")
     return request
+
+
+def check_transient(log_text, t, stop):
+    """Raise when the run's log holds an abort or its data end before the stop time."""
+    measure.check_run_log(log_text, "bypass transient")
+    measure.check_run_end(t, stop, "bypass transient")
 
 
 def suffix(case):
@@ -620,6 +648,10 @@ def main():
     log(f"bypass: transient of {end * 1e9:.0f} ns at steps of {arguments.step * 1e12:.0f} ps "
         f"with trtol {arguments.trtol:g}")
     columns, seconds = loop.simulate(setup, path, data)
+    try:
+        check_transient((setup.folder / f"{path.stem}.log").read_text(), columns[:, 0], end)
+    except ValueError as error:
+        raise SystemExit(f"bypass: {error}, see {path.stem}.log")
     transient_cpu = child_cpu() - search_cpu
     log(f"bypass: transient took {seconds / 60:.1f} min")
     wave = {"t": columns[:, 0]}

@@ -1,5 +1,7 @@
 """Measurement and schedule code of the bypass bench."""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -8,6 +10,7 @@ import cosim
 
 VDD = 1.8
 HALF = VDD / 2
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def square(high, low, cycles=6, start=1e-9, step=1e-12, edge=20e-12):
@@ -81,15 +84,15 @@ def test_pin_changes_refuse_unknown_or_missing_values():
 
 def test_shortest_pulse_finds_the_low_pulse():
     t, v = square(high=550e-12, low=450e-12)
-    assert bypass.shortest_pulse(t, v, HALF, 0.5e-9, t[-1]) == pytest.approx(450e-12, abs=2e-12)
-    found = bypass.pulses(t, v, HALF, 0.5e-9, t[-1])
+    assert bypass.shortest_pulse(t, v, VDD, 0.5e-9, t[-1]) == pytest.approx(450e-12, abs=2e-12)
+    found = bypass.pulses(t, v, VDD, 0.5e-9, t[-1])
     assert min(found, key=lambda pulse: pulse[1])[2] is False
 
 
 def test_shortest_pulse_finds_the_high_pulse():
     t, v = square(high=450e-12, low=550e-12)
-    assert bypass.shortest_pulse(t, v, HALF, 0.5e-9, t[-1]) == pytest.approx(450e-12, abs=2e-12)
-    found = bypass.pulses(t, v, HALF, 0.5e-9, t[-1])
+    assert bypass.shortest_pulse(t, v, VDD, 0.5e-9, t[-1]) == pytest.approx(450e-12, abs=2e-12)
+    found = bypass.pulses(t, v, VDD, 0.5e-9, t[-1])
     assert min(found, key=lambda pulse: pulse[1])[2] is True
 
 
@@ -97,17 +100,82 @@ def test_shortest_pulse_sees_a_runt():
     t, v = square(high=500e-12, low=500e-12)
     runt = (t > 3.7e-9) & (t < 3.8e-9)
     v[runt] = VDD
-    assert bypass.shortest_pulse(t, v, HALF, 0.5e-9, t[-1]) == pytest.approx(100e-12, abs=25e-12)
+    assert bypass.shortest_pulse(t, v, VDD, 0.5e-9, t[-1]) == pytest.approx(100e-12, abs=25e-12)
+
+
+def recorded_runt():
+    table = np.loadtxt(CASES / "bypass_runt.csv", delimiter=",", skiprows=2)
+    return table[:, 0], table[:, 1], table[:, 2]
+
+
+def test_recorded_output_without_its_dip_passes():
+    t, clean, _ = recorded_runt()
+    assert bypass.shortest_pulse(t, clean, VDD, 0.5e-9, 7.5e-9) == pytest.approx(500e-12, abs=1e-12)
+
+
+def test_recorded_dip_to_1_volt_fails_the_pulse_check():
+    t, _, dipped = recorded_runt()
+    assert np.min(dipped) == pytest.approx(0.0) and np.min(dipped[t > 3.2e-9][:40]) == pytest.approx(1.0)
+    with pytest.raises(ValueError, match="runt at 3.3"):
+        bypass.shortest_pulse(t, dipped, VDD, 0.5e-9, 7.5e-9)
+
+    # Outside the window the dip is not judged
+    assert bypass.shortest_pulse(t, dipped, VDD, 3.6e-9, 7.5e-9) == pytest.approx(500e-12, abs=1e-12)
+
+
+def test_pulse_ends_only_at_the_other_level():
+    t, v = square(high=500e-12, low=500e-12)
+    stall = (t > 2.5e-9) & (t < 2.6e-9)
+    v[stall] = np.where(t[stall] < 2.55e-9, 0.45, 0.55) * VDD
+    found = bypass.transitions(t, v, VDD, 0.5e-9, t[-1])
+    assert [rising for _, rising in found] == [True, False] * (len(found) // 2)
+    high = [width for begin, width, rising in bypass.pulses(t, v, VDD, 0.5e-9, t[-1])
+            if rising and 1.9e-9 < begin < 2.1e-9]
+    assert high == [pytest.approx(590e-12, abs=3e-12)]
+    low = (t > 1.6e-9) & (t < 1.9e-9)
+    v[low] = 0.5 * VDD
+    with pytest.raises(ValueError, match="low level"):
+        bypass.transitions(t, v, VDD, 0.5e-9, t[-1])
 
 
 def test_shortest_pulse_fails_without_a_pulse_or_outside_the_trace():
     t, v = square(high=500e-12, low=500e-12)
     with pytest.raises(ValueError):
-        bypass.shortest_pulse(t, np.zeros_like(t), HALF, 0.5e-9, t[-1])
+        bypass.shortest_pulse(t, np.zeros_like(t), VDD, 0.5e-9, t[-1])
     with pytest.raises(ValueError):
-        bypass.shortest_pulse(t, v, HALF, 0.5e-9, t[-1] + 1e-9)
+        bypass.shortest_pulse(t, v, VDD, 0.5e-9, t[-1] + 1e-9)
     with pytest.raises(ValueError):
-        bypass.shortest_pulse(t, v[:-1], HALF, 0.5e-9, 2e-9)
+        bypass.shortest_pulse(t, v[:-1], VDD, 0.5e-9, 2e-9)
+
+
+# Runs that stopped short
+
+def write_run(folder, stop_written):
+    """A wrdata file of two vectors up to a time, at 25 ps steps."""
+    t = np.arange(0.0, stop_written + 1e-15, 25e-12)
+    path = folder / "bypass.dat"
+    np.savetxt(path, np.column_stack([t, np.sin(t * 1e9), np.cos(t * 1e9)]), fmt="%.10e")
+    return bypass.measure.read_wrdata(path, single_scale=True)
+
+
+def test_transient_that_reaches_its_stop_passes(tmp_path):
+    columns = write_run(tmp_path, 40e-9)
+    bypass.check_transient("Note: Simulation executed from .control section\n", columns[:, 0], 40e-9)
+
+
+def test_aborted_transient_fails(tmp_path):
+    columns = write_run(tmp_path, 40e-9)
+    log = ("doAnalyses: TRAN:  Timestep too small; time = 1.23e-07, timestep = 1.25e-22\n"
+           "tran simulation(s) aborted\n")
+    with pytest.raises(ValueError, match="Timestep too small"):
+        bypass.check_transient(log, columns[:, 0], 40e-9)
+
+
+def test_short_data_fail(tmp_path):
+    columns = write_run(tmp_path, 31e-9)
+    with pytest.raises(ValueError, match="before the run's stop"):
+        bypass.check_transient("Note: Simulation executed from .control section\n",
+                               columns[:, 0], 40e-9)
 
 
 def test_phase_is_measured_from_the_rise_before():
