@@ -25,14 +25,14 @@ EDGE = 60e-12
 KIT_CELLS = ("sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__nand2_1")
 
 # Simulator settings
-# The step leaves four points on the output's 100 ps edges where the error
-# control would allow fewer. reltol 5e-3 costs 0.64 of the run at 1e-3, and at
+# The step gives 50 points to a ring cycle at the 1.0 GHz lock point and five
+# on the output's 100 ps edges. reltol 5e-3 costs 0.64 of the run at 1e-3, and at
 # tt every pulse and margin agreed with 1e-3 within 2 ps. The XSPICE bridges
 # make ngspice lower trtol to 1 for the whole circuit, so it is set back to the
 # analog default of 7. In two hand runs side by side at tt, both with KLU, the
 # transient took 8.4 CPU minutes at trtol 7 against 9.8 at trtol 1, and every
 # pulse agreed within 2 ps with the other run and with a sign-off run on Sparse.
-STEP = 25e-12
+STEP = 20e-12
 RELTOL = 5e-3
 TRTOL = 7
 
@@ -41,20 +41,32 @@ TRTOL = 7
 FIRST_EDGE = 5e-9
 
 # Register writes
+# The band override goes first, so that the logic drives the locked pins from
+# about 105 ns, ahead of the handover. The lock detector's first window keeps
+# the reset length of 64 cycles, and lock is declared about 900 ns into the
+# run at tt, well before the reference is stopped.
 RESET_RELEASE_NS = 5.0
-SETUP_WRITES = ((10.0, cosim.LOCK, cosim.WINDOW_16), (30.0, cosim.BAND, cosim.OVERRIDE))
+SETUP_WRITES = ((5.0, cosim.BAND, cosim.OVERRIDE), (10.0, cosim.LOCK, cosim.WINDOW_16))
 RING = cosim.ENABLE | cosim.FIVE
 BYPASS = cosim.ENABLE | cosim.FIVE | cosim.BYPASS
 BYPASS_RING_OFF = cosim.FIVE | cosim.BYPASS
 RING_OFF = cosim.FIVE
 
+# Locked start
+# The logic's reset state holds the pump, presets vctrl and keeps the ring off
+# until the band override lands at about 105 ns, which would leave the loop to
+# pull in and the floor filters to relax over microseconds. The bench holds
+# those pins at their locked levels from the operating point on, and the
+# logic takes them over once it drives the same levels.
+HANDOVER = 150e-9
+
 # Switch series
-# A write reaches its pin about 105 ns after it is issued, and a switch settles
+# A write reaches its pin about 95 ns after it is issued, and a switch settles
 # within 30 ns of its pin. The register transfer takes four pclk cycles from
 # one request to the next, so writes come every 80 ns: closer writes would
-# queue behind the acknowledge and merge. The first pin comes about 390 ns
-# after the band override lands, once the loop has pulled in.
-FIRST_SWITCH_NS = 450.0
+# queue behind the acknowledge and merge. The run starts locked, so the first
+# switch is written as soon as the setup writes have drained.
+FIRST_SWITCH_NS = 170.0
 SPACING_NS = 80.0
 AFTER_SETTLE = 20e-9
 
@@ -70,7 +82,10 @@ TO_RING_SHIFTS = (0.0, 0.3, 0.6, 0.9)
 # in from the bench, moves the duty of the ring's clock to about 55 % or 45 %,
 # the ends of the range that the specification allows at the output. Both stay in the
 # netlist throughout, so the ring's load does not change when they switch.
-SKEWED = (("high", 0.15, 0.15), ("low", 0.75, 0.75))
+# The low case moves its edges by 0.7 of a ring period. At 0.75 the moved edge
+# met the output's falling edge of the locked loop, and ngspice stopped there
+# at tt with Timestep too small, once on a moved rise and once on a moved fall.
+SKEWED = (("high", 0.15, 0.15), ("low", 0.7, 0.7))
 # Widths of the n and p devices in um, from open-loop runs of the ring at the
 # sign-off corner of each process. A run at a crossing of the ranges takes its
 # process's widths, and the duty they give there is printed, not assumed.
@@ -95,9 +110,9 @@ DISABLED_WAIT_NS = 60.0
 
 SAVE = ("v(out)", "v(xcore.clk)", "v(ref)", "v(bypass)", "v(enable)", "v(ref_lost)",
         "v(logic_locked)", "v(xcore.fb)", "v(xcore.xmux.request_pll)",
-        "v(xcore.xmux.en_pll)", "v(xcore.xmux.en_ref)")
+        "v(xcore.xmux.en_pll)", "v(xcore.xmux.en_ref)", "v(xcore.vctrl)")
 NAMES = ("out", "clk", "ref", "bypass", "enable", "ref_lost", "locked", "fb",
-         "request_pll", "en_pll", "en_ref")
+         "request_pll", "en_pll", "en_ref", "vctrl")
 
 
 def log(text):
@@ -164,10 +179,10 @@ module bypass_probe;
     `include "probe_reference.svh"
     #50 $finish;
   end
-  always @(to_core[{bypass}]) $display("bypass %0.4f %b", $realtime, to_core[{bypass}]);
-  always @(to_core[{enable}]) $display("enable %0.4f %b", $realtime, to_core[{enable}]);
+{watches}
 endmodule
 """
+WATCHED = ("bypass", "enable", "hold", "preset", "band0", "band1", "band2", "band3", "band4")
 
 
 def pin_changes(folder, writes, reference, delay=EDGE / 2 + 100e-12):
@@ -188,8 +203,9 @@ def pin_changes(folder, writes, reference, delay=EDGE / 2 + 100e-12):
         now = at
     (folder / "probe_reference.svh").write_text("\n".join(lines) + "\n")
     bit = {name: len(cosim.TO_CORE) - 1 - index for index, name in enumerate(cosim.TO_CORE)}
-    (folder / "bypass_probe.sv").write_text(PROBE.format(bypass=bit["bypass"],
-                                                          enable=bit["enable"]))
+    watches = [f'  always @(to_core[{bit[name]}]) $display("{name} %0.4f %b", $realtime, '
+               f'to_core[{bit[name]}]);' for name in WATCHED]
+    (folder / "bypass_probe.sv").write_text(PROBE.format(watches="\n".join(watches)))
     rtl = cosim.ROOT / "rtl"
     sources = sorted(str(path) for path in rtl.glob("*.sv"))
     sources += [str(cosim.WRAPPER), str(folder / "bypass_probe.sv")]
@@ -207,9 +223,9 @@ def pin_changes(folder, writes, reference, delay=EDGE / 2 + 100e-12):
 
 def parse_pin_changes(text):
     """Pin changes from the probe's output, as {pin: [(seconds, level), ...]}."""
-    changes = {"bypass": [], "enable": []}
+    changes = {name: [] for name in WATCHED}
     for line in text.splitlines():
-        match = re.fullmatch(r"(bypass|enable) (\d+(?:\.\d*)?) ([01xz])", line.strip())
+        match = re.fullmatch(rf"({'|'.join(WATCHED)}) (\d+(?:\.\d*)?) ([01xz])", line.strip())
         if match is None:
             continue
         name, at, level = match.groups()
@@ -230,6 +246,13 @@ def change_after(changes, pin, after, level):
 
 
 # Schedule
+
+def start_pins(code):
+    """Pins held at the locked loop's levels until the logic drives them."""
+    levels = {"enable": 1, "hold": 0, "preset": 0}
+    levels.update({f"band{bit}": (code >> bit) & 1 for bit in range(5)})
+    return cosim.StartPins(levels, HANDOVER)
+
 
 class Case:
     """One switch, from its write (or the stop of the reference) to 20 ns after it settles.
@@ -386,6 +409,12 @@ def schedule(folder, code):
         if case.direction and reference.cycle_at(case.pin) != case.launch:
             raise SystemExit("bypass: moving the edges changed the cycle that launches "
                              f"{case.name}")
+    if cases[0].pin < HANDOVER:
+        raise SystemExit("bypass: the first switch comes before the logic takes over the pins")
+    try:
+        start_pins(code).check(changes)
+    except ValueError as error:
+        raise SystemExit(f"bypass: {error}")
     end = change_after(changes, "enable", disabled.start, 0) + AFTER_SETTLE + 5e-9
     return writes, reference, cases, end
 
@@ -577,6 +606,7 @@ def parse_arguments():
     parser.add_argument("--trtol", type=float, default=TRTOL,
                         help="truncation error tolerance, 1 being what XSPICE sets by itself")
     parser.add_argument("--band", type=int, help="skip the search with this band (hand runs)")
+    parser.add_argument("--vlock", type=float, help="lock voltage with --band, vdd/2 without it")
     parser.add_argument("--tag", default="", help="suffix of the hand run's folder")
     arguments = parser.parse_args()
     if arguments.band is not None and "SIGNOFF_DIR" in os.environ:
@@ -622,15 +652,16 @@ def main():
     started = time.time()
     log(f"bypass: corner {setup.corner}, folder {setup.folder}")
 
-    # Find the band open loop
-    # Preset holds vctrl at vdd/2 until the band override lands, so the run starts there.
+    # Find the band and its lock voltage open loop
     if arguments.band is None:
-        code, _ = loop.search_band(setup)
-        loop.end_trials(setup)
+        code, seen = loop.search_band(setup)
+        vlock, flock, _ = loop.search_voltage(setup, code, seen[code])
+        log(f"bypass: band {code} runs at {flock / 1e9:.4f} GHz at {vlock:.4f} V")
     else:
         code = arguments.band
+        vlock = arguments.vlock if arguments.vlock is not None else vdd / 2
     search_cpu = child_cpu()
-    log(f"bypass: band {code} ({(time.time() - started) / 60:.1f} min)")
+    log(f"bypass: band {code}, lock voltage {vlock:.4f} V ({(time.time() - started) / 60:.1f} min)")
 
     # Build the logic and the reference
     writes, reference, cases, end = schedule(setup.folder, code)
@@ -642,9 +673,11 @@ def main():
     # Run the core with the logic
     process = os.environ.get("SIGNOFF_PROCESS", setup.corner)
     extra = [f".options reltol={arguments.reltol:g}"] + skew_lines(cases, vdd, process)
-    path, data = cosim.core_deck(setup, "bypass", vdd / 2, end, reference.pwl(vdd),
+    # Start at the lock voltage with the pins at their locked levels
+    path, data = cosim.core_deck(setup, "bypass", vlock, end, reference.pwl(vdd),
                                  arguments.step, SAVE, extra,
-                                 control=[f"set xtrtol={arguments.trtol:g}"])
+                                 control=[f"set xtrtol={arguments.trtol:g}"],
+                                 start=start_pins(code))
     log(f"bypass: transient of {end * 1e9:.0f} ns at steps of {arguments.step * 1e12:.0f} ps "
         f"with trtol {arguments.trtol:g}")
     columns, seconds = loop.simulate(setup, path, data)
@@ -694,6 +727,7 @@ def main():
 
     # Figures
     print(f"band_code = {code}")
+    print(f"vlock_v = {vlock:.4f}")
     if locked_at is not None:
         print(f"lock_declared_ns = {locked_at * 1e9:.0f}")
     for name, value in figures.items():

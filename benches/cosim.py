@@ -87,13 +87,14 @@ def build(folder, writes, reset_release_ns=5.0, reference=None, name="logic"):
     return target
 
 
-def instance(vvp, vdd, from_core, to_core, supply="vbench", outputs=TO_CORE):
+def instance(vvp, vdd, from_core, to_core, supply="vbench", outputs=TO_CORE, start=None):
     """Deck lines of the logic between named nodes.
 
     from_core maps each name of FROM_CORE to the node that the logic reads.
     to_core maps each name of TO_CORE to the node that a kit buffer drives
     from the logic's output; names left out are read only through
-    the bridge node logic_NAME.
+    the bridge node logic_NAME. start, a StartPins, holds some buffers'
+    inputs at fixed levels until its handover time.
     """
     missing = set(FROM_CORE) - set(from_core)
     unknown = (set(from_core) - set(FROM_CORE)) | (set(to_core) - set(outputs))
@@ -114,20 +115,62 @@ def instance(vvp, vdd, from_core, to_core, supply="vbench", outputs=TO_CORE):
     ]
 
     # Drive the core's pins through kit buffers, as the placed logic would
+    levels = {} if start is None else start.levels
+    unknown = set(levels) - set(to_core)
+    if unknown:
+        raise ValueError(f"cosim: start levels for pins not driven: {sorted(unknown)}")
     for name, node in to_core.items():
-        lines.append(f"xlogic_buf_{name} logic_{name} 0 0 {supply} {supply} {node} "
+        source = f"logic_{name}"
+        if name in levels:
+            source = f"start_{name}"
+            lines.append(f"bstart_{name} {source} 0 v = time < {start.handover:.6g} ? "
+                         f"{levels[name] * vdd:.4f} : v(logic_{name})")
+        lines.append(f"xlogic_buf_{name} {source} 0 0 {supply} {supply} {node} "
                      "sky130_fd_sc_hd__buf_2")
     return lines
 
 
-def core_deck(setup, title, vctrl, stop, ref, step, save=(), extra=(), vvp=None, control=()):
+class StartPins:
+    """Pin levels that the bench holds from time zero until the logic drives the same ones.
+
+    levels maps names of TO_CORE to 0 or 1. The operating point then sees
+    these levels instead of the logic's reset state, and the logic takes the
+    pins over at handover (seconds), by which time it must drive the same
+    levels (see check).
+    """
+
+    def __init__(self, levels, handover):
+        bad = {name: level for name, level in levels.items()
+               if name not in TO_CORE or level not in (0, 1)}
+        if bad:
+            raise ValueError(f"cosim: bad start levels {bad}")
+        self.levels = dict(levels)
+        self.handover = handover
+
+    def check(self, changes):
+        """Raise unless the logic's pins, as {pin: [(seconds, level), ...]}, meet the levels.
+
+        Each held pin must reach its level before the handover and keep it
+        until then.
+        """
+        for name, level in self.levels.items():
+            moves = [(at, value) for at, value in changes.get(name, []) if at <= self.handover]
+            if not moves or moves[-1][1] != level:
+                raise ValueError(f"the logic does not drive {name} to {level} "
+                                 f"before {self.handover * 1e9:.1f} ns")
+
+
+def core_deck(setup, title, vctrl, stop, ref, step, save=(), extra=(), vvp=None, control=(),
+              start=None):
     """The transistor core with its pins driven by the logic.
 
     setup is a loop.Setup at the corner, ref an ngspice source specification
     of the reference (a PWL that places every edge), vctrl the preset lock
     voltage and step the largest time step. The logic must already be built
     into setup.folder/logic.vvp, or into vvp. extra lines go in before the
-    control block, and control lines before the transient.
+    control block, and control lines before the transient. start, a
+    StartPins, holds some pins at the locked loop's levels until the logic
+    drives them itself.
 
     With ref None the logic must have been built with a reference, which
     then drives the core through the same kit buffer, and the run ends early
@@ -147,7 +190,7 @@ def core_deck(setup, title, vctrl, stop, ref, step, save=(), extra=(), vvp=None,
     # The logic reads the reference and the core's buffered outputs
     pins = {name: name for name in TO_CORE if name not in ("locked", "cal_fail")}
     lines += instance(vvp, vdd, {"ref": "ref", "fb": "fb_o", "up": "up_o", "down": "down_o"}, pins,
-                      outputs=TO_CORE if ref is not None else WITH_REFERENCE)
+                      outputs=TO_CORE if ref is not None else WITH_REFERENCE, start=start)
 
     # Core with its loads, and the logic's status pins loaded as well
     lines += loop.core_with_loads()

@@ -80,6 +80,40 @@ def test_pin_changes_refuse_unknown_or_missing_values():
         bypass.parse_pin_changes("nothing here\n")
 
 
+# Locked start
+
+def test_start_pins_need_the_logic_at_the_same_levels_by_the_handover():
+    start = bypass.start_pins(12)
+    assert start.levels["band2"] == 1 and start.levels["band3"] == 1 and start.levels["band4"] == 0
+    text = "\n".join(["enable 25.1300 1", "hold 0.0000 1", "preset 0.0000 1", "hold 105.1300 0",
+                      "preset 105.1300 0", "band4 0.0000 1", "band4 105.1300 0",
+                      "band3 105.1300 1", "band2 105.1300 1", "band1 0.0000 0",
+                      "band0 0.0000 0"]) + "\n"
+    start.check(bypass.parse_pin_changes(text))
+
+    # A logic that releases preset after the handover is refused
+    late = text.replace("preset 105.1300 0", f"preset {bypass.HANDOVER * 1e9 + 10:.4f} 0")
+    with pytest.raises(ValueError, match="preset"):
+        start.check(bypass.parse_pin_changes(late))
+    with pytest.raises(ValueError, match="band0"):
+        start.check(bypass.parse_pin_changes(text.replace("band0 0.0000 0\n", "")))
+
+
+def test_start_pins_hold_the_buffer_inputs_until_the_handover():
+    start = bypass.start_pins(12)
+    lines = cosim.instance("logic.vvp", VDD, {"ref": "ref", "fb": "fb", "up": "up", "down": "down"},
+                           {name: name for name in cosim.TO_CORE}, start=start)
+    held = [line for line in lines if line.startswith("bstart_preset ")]
+    assert held == ["bstart_preset start_preset 0 v = time < 1.5e-07 ? 0.0000 : v(logic_preset)"]
+    assert "xlogic_buf_preset start_preset 0 0 vbench vbench preset sky130_fd_sc_hd__buf_2" in lines
+    assert "xlogic_buf_bypass logic_bypass 0 0 vbench vbench bypass sky130_fd_sc_hd__buf_2" in lines
+    with pytest.raises(ValueError):
+        cosim.StartPins({"preset": 2}, 1e-7)
+    with pytest.raises(ValueError):
+        cosim.instance("logic.vvp", VDD, {"ref": "ref", "fb": "fb", "up": "up", "down": "down"},
+                       {"bypass": "bypass"}, start=start)
+
+
 # Pulses and phases
 
 def test_shortest_pulse_finds_the_low_pulse():
@@ -320,6 +354,7 @@ def test_schedule_moves_the_edges_that_launch_each_switch(tmp_path):
     assert (cosim.CTRL, bypass.RING) in [(address, data) for at, address, data in writes
                                          if at * 1e-9 > stopped.start]
     assert end > cases[-1].pin
+    assert cases[0].pin > bypass.HANDOVER
 
 
 def test_unchecked_settings_are_refused():
