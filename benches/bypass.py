@@ -82,9 +82,10 @@ TO_RING_SHIFTS = (0.0, 0.3, 0.6, 0.9)
 # in from the bench, moves the duty of the ring's clock to about 55 % or 45 %,
 # the ends of the range that the specification allows at the output. Both stay in the
 # netlist throughout, so the ring's load does not change when they switch.
-# The low case moves its edges by 0.7 of a ring period. At 0.75 the moved edge
-# met the output's falling edge of the locked loop, and ngspice stopped there
-# at tt with Timestep too small, once on a moved rise and once on a moved fall.
+# The low case moves its edges by 0.7 of a ring period. At 0.75 ngspice stopped
+# at tt with Timestep too small exactly on a moved edge, once on a rise and once
+# on a fall, both with the ring's clock at the bottom of its low phase. The
+# cause was not found, and no other shift has stopped a run.
 SKEWED = (("high", 0.15, 0.15), ("low", 0.7, 0.7))
 # Widths of the n and p devices in um, from open-loop runs of the ring at the
 # sign-off corner of each process. A run at a crossing of the ranges takes its
