@@ -25,14 +25,17 @@ EDGE = 60e-12
 KIT_CELLS = ("sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__nand2_1")
 
 # Simulator settings
-# The step gives 50 points to a ring cycle at the 1.0 GHz lock point and five
-# on the output's 100 ps edges. reltol 5e-3 costs 0.64 of the run at 1e-3, and at
-# tt every pulse and margin agreed with 1e-3 within 2 ps. The XSPICE bridges
+# The step gives at least 50 points to a ring cycle at the 1.0 GHz lock point
+# and five on the output's 100 ps edges. reltol 5e-3 costs 0.64 of the run at
+# 1e-3, and at tt every pulse and margin agreed with 1e-3 within 2 ps. The XSPICE bridges
 # make ngspice lower trtol to 1 for the whole circuit, so it is set back to the
 # analog default of 7. In two hand runs side by side at tt, both with KLU, the
 # transient took 8.4 CPU minutes at trtol 7 against 9.8 at trtol 1, and every
 # pulse agreed within 2 ps with the other run and with a sign-off run on Sparse.
-STEP = 20e-12
+# The step is kept off the 10 ps grid on which the bench places its edges. At
+# exactly 20 ps, four runs at tt stopped with Timestep too small (a step of
+# 2.5e-23 s) exactly on a moved reference edge, at three different edges.
+STEP = 19.9e-12
 RELTOL = 5e-3
 TRTOL = 7
 
@@ -82,11 +85,7 @@ TO_RING_SHIFTS = (0.0, 0.3, 0.6, 0.9)
 # in from the bench, moves the duty of the ring's clock to about 55 % or 45 %,
 # the ends of the range that the specification allows at the output. Both stay in the
 # netlist throughout, so the ring's load does not change when they switch.
-# The low case moves its edges by 0.7 of a ring period. At 0.75 ngspice stopped
-# at tt with Timestep too small exactly on a moved edge, once on a rise and once
-# on a fall, both with the ring's clock at the bottom of its low phase. The
-# cause was not found, and no other shift has stopped a run.
-SKEWED = (("high", 0.15, 0.15), ("low", 0.7, 0.7))
+SKEWED = (("high", 0.15, 0.15), ("low", 0.75, 0.75))
 # Widths of the n and p devices in um, from open-loop runs of the ring at the
 # sign-off corner of each process. A run at a crossing of the ranges takes its
 # process's widths, and the duty they give there is printed, not assumed.
