@@ -27,11 +27,12 @@ KIT_CELLS = ("sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__nand2_1")
 # Simulator settings
 # The step gives at least 50 points to a ring cycle at the 1.0 GHz lock point
 # and five on the output's 100 ps edges. reltol 5e-3 costs 0.64 of the run at
-# 1e-3, and at tt every pulse and margin agreed with 1e-3 within 2 ps. The XSPICE bridges
-# make ngspice lower trtol to 1 for the whole circuit, so it is set back to the
-# analog default of 7. In two hand runs side by side at tt, both with KLU, the
-# transient took 8.4 CPU minutes at trtol 7 against 9.8 at trtol 1, and every
-# pulse agreed within 2 ps with the other run and with a sign-off run on Sparse.
+# 1e-3, and at tt every pulse and margin agreed with 1e-3 within 2 ps. The
+# XSPICE bridges make ngspice lower trtol to 1 for the whole circuit, so it is
+# set back to the analog default of 7. In two hand runs side by side at tt, both
+# with KLU, the transient took 8.4 CPU minutes at trtol 7 against 9.8 at trtol
+# 1, and every pulse agreed within 2 ps with the other run and with a sign-off
+# run on Sparse.
 # The step is kept off the 10 ps grid on which the bench places its edges. At
 # exactly 20 ps, four runs at tt stopped with Timestep too small (a step of
 # 2.5e-23 s) exactly on a moved reference edge, at three different edges.
@@ -678,7 +679,7 @@ def main():
                                  arguments.step, SAVE, extra,
                                  control=[f"set xtrtol={arguments.trtol:g}"],
                                  start=start_pins(code))
-    log(f"bypass: transient of {end * 1e9:.0f} ns at steps of {arguments.step * 1e12:.0f} ps "
+    log(f"bypass: transient of {end * 1e9:.0f} ns at steps of {arguments.step * 1e12:.1f} ps "
         f"with trtol {arguments.trtol:g}")
     columns, seconds = loop.simulate(setup, path, data)
     try:
