@@ -25,14 +25,18 @@ EDGE = 60e-12
 KIT_CELLS = ("sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__nand2_1")
 
 # Simulator settings
-# The step leaves four points on the output's 100 ps edges where the error
-# control would allow fewer. reltol 5e-3 costs 0.64 of the run at 1e-3, and at
-# tt every pulse and margin agreed with 1e-3 within 2 ps. The XSPICE bridges
-# make ngspice lower trtol to 1 for the whole circuit, so it is set back to the
-# analog default of 7. In two hand runs side by side at tt, both with KLU, the
-# transient took 8.4 CPU minutes at trtol 7 against 9.8 at trtol 1, and every
-# pulse agreed within 2 ps with the other run and with a sign-off run on Sparse.
-STEP = 25e-12
+# The step gives at least 50 points to a ring cycle at the 1.0 GHz lock point
+# and five on the output's 100 ps edges. reltol 5e-3 costs 0.64 of the run at
+# 1e-3, and at tt every pulse and margin agreed with 1e-3 within 2 ps. The
+# XSPICE bridges make ngspice lower trtol to 1 for the whole circuit, so it is
+# set back to the analog default of 7. In two hand runs side by side at tt, both
+# with KLU, the transient took 8.4 CPU minutes at trtol 7 against 9.8 at trtol
+# 1, and every pulse agreed within 2 ps with the other run and with a sign-off
+# run on Sparse.
+# The step is kept off the 10 ps grid on which the bench places its edges. At
+# exactly 20 ps, four runs at tt stopped with Timestep too small (a step of
+# 2.5e-23 s) exactly on a moved reference edge, at three different edges.
+STEP = 19.9e-12
 RELTOL = 5e-3
 TRTOL = 7
 
@@ -41,20 +45,32 @@ TRTOL = 7
 FIRST_EDGE = 5e-9
 
 # Register writes
+# The band override goes first, so that the logic drives the locked pins from
+# about 105 ns, ahead of the handover. The lock detector's first window keeps
+# the reset length of 64 cycles, and lock is declared about 900 ns into the
+# run at tt, well before the reference is stopped.
 RESET_RELEASE_NS = 5.0
-SETUP_WRITES = ((10.0, cosim.LOCK, cosim.WINDOW_16), (30.0, cosim.BAND, cosim.OVERRIDE))
+SETUP_WRITES = ((5.0, cosim.BAND, cosim.OVERRIDE), (10.0, cosim.LOCK, cosim.WINDOW_16))
 RING = cosim.ENABLE | cosim.FIVE
 BYPASS = cosim.ENABLE | cosim.FIVE | cosim.BYPASS
 BYPASS_RING_OFF = cosim.FIVE | cosim.BYPASS
 RING_OFF = cosim.FIVE
 
+# Locked start
+# The logic's reset state holds the pump, presets vctrl and keeps the ring off
+# until the band override lands at about 105 ns, which would leave the loop to
+# pull in and the floor filters to relax over microseconds. The bench holds
+# those pins at their locked levels from the operating point on, and the
+# logic takes them over once it drives the same levels.
+HANDOVER = 150e-9
+
 # Switch series
-# A write reaches its pin about 105 ns after it is issued, and a switch settles
+# A write reaches its pin about 95 ns after it is issued, and a switch settles
 # within 30 ns of its pin. The register transfer takes four pclk cycles from
 # one request to the next, so writes come every 80 ns: closer writes would
-# queue behind the acknowledge and merge. The first pin comes about 390 ns
-# after the band override lands, once the loop has pulled in.
-FIRST_SWITCH_NS = 450.0
+# queue behind the acknowledge and merge. The run starts locked, so the first
+# switch is written as soon as the setup writes have drained.
+FIRST_SWITCH_NS = 170.0
 SPACING_NS = 80.0
 AFTER_SETTLE = 20e-9
 
@@ -95,9 +111,9 @@ DISABLED_WAIT_NS = 60.0
 
 SAVE = ("v(out)", "v(xcore.clk)", "v(ref)", "v(bypass)", "v(enable)", "v(ref_lost)",
         "v(logic_locked)", "v(xcore.fb)", "v(xcore.xmux.request_pll)",
-        "v(xcore.xmux.en_pll)", "v(xcore.xmux.en_ref)")
+        "v(xcore.xmux.en_pll)", "v(xcore.xmux.en_ref)", "v(xcore.vctrl)")
 NAMES = ("out", "clk", "ref", "bypass", "enable", "ref_lost", "locked", "fb",
-         "request_pll", "en_pll", "en_ref")
+         "request_pll", "en_pll", "en_ref", "vctrl")
 
 
 def log(text):
@@ -164,10 +180,10 @@ module bypass_probe;
     `include "probe_reference.svh"
     #50 $finish;
   end
-  always @(to_core[{bypass}]) $display("bypass %0.4f %b", $realtime, to_core[{bypass}]);
-  always @(to_core[{enable}]) $display("enable %0.4f %b", $realtime, to_core[{enable}]);
+{watches}
 endmodule
 """
+WATCHED = ("bypass", "enable", "hold", "preset", "band0", "band1", "band2", "band3", "band4")
 
 
 def pin_changes(folder, writes, reference, delay=EDGE / 2 + 100e-12):
@@ -188,8 +204,9 @@ def pin_changes(folder, writes, reference, delay=EDGE / 2 + 100e-12):
         now = at
     (folder / "probe_reference.svh").write_text("\n".join(lines) + "\n")
     bit = {name: len(cosim.TO_CORE) - 1 - index for index, name in enumerate(cosim.TO_CORE)}
-    (folder / "bypass_probe.sv").write_text(PROBE.format(bypass=bit["bypass"],
-                                                          enable=bit["enable"]))
+    watches = [f'  always @(to_core[{bit[name]}]) $display("{name} %0.4f %b", $realtime, '
+               f'to_core[{bit[name]}]);' for name in WATCHED]
+    (folder / "bypass_probe.sv").write_text(PROBE.format(watches="\n".join(watches)))
     rtl = cosim.ROOT / "rtl"
     sources = sorted(str(path) for path in rtl.glob("*.sv"))
     sources += [str(cosim.WRAPPER), str(folder / "bypass_probe.sv")]
@@ -207,9 +224,9 @@ def pin_changes(folder, writes, reference, delay=EDGE / 2 + 100e-12):
 
 def parse_pin_changes(text):
     """Pin changes from the probe's output, as {pin: [(seconds, level), ...]}."""
-    changes = {"bypass": [], "enable": []}
+    changes = {name: [] for name in WATCHED}
     for line in text.splitlines():
-        match = re.fullmatch(r"(bypass|enable) (\d+(?:\.\d*)?) ([01xz])", line.strip())
+        match = re.fullmatch(rf"({'|'.join(WATCHED)}) (\d+(?:\.\d*)?) ([01xz])", line.strip())
         if match is None:
             continue
         name, at, level = match.groups()
@@ -230,6 +247,13 @@ def change_after(changes, pin, after, level):
 
 
 # Schedule
+
+def start_pins(code):
+    """Pins held at the locked loop's levels until the logic drives them."""
+    levels = {"enable": 1, "hold": 0, "preset": 0}
+    levels.update({f"band{bit}": (code >> bit) & 1 for bit in range(5)})
+    return cosim.StartPins(levels, HANDOVER)
+
 
 class Case:
     """One switch, from its write (or the stop of the reference) to 20 ns after it settles.
@@ -386,39 +410,67 @@ def schedule(folder, code):
         if case.direction and reference.cycle_at(case.pin) != case.launch:
             raise SystemExit("bypass: moving the edges changed the cycle that launches "
                              f"{case.name}")
+    if cases[0].pin < HANDOVER:
+        raise SystemExit("bypass: the first switch comes before the logic takes over the pins")
+    try:
+        start_pins(code).check(changes)
+    except ValueError as error:
+        raise SystemExit(f"bypass: {error}")
     end = change_after(changes, "enable", disabled.start, 0) + AFTER_SETTLE + 5e-9
     return writes, reference, cases, end
 
 
 # Measurement
 
-def crossings(t, v, level):
-    """Times of every crossing of level in order, with True for a rising one."""
-    rises = measure.rising_edges(t, v, level)
-    falls = measure.falling_edges(t, v, level)
-    times = np.concatenate([rises, falls])
-    rising = np.concatenate([np.ones(rises.size, bool), np.zeros(falls.size, bool)])
-    order = np.argsort(times, kind="stable")
-    return times[order], rising[order]
+def transitions(t, v, vdd, start, stop):
+    """Full swings of the output inside [start, stop], as (time, rising).
 
-
-def pulses(t, v, level, start, stop):
-    """Pulses between consecutive crossings inside [start, stop], as (begin, width, high)."""
+    The output is low at or below 20 % of the supply and high at or above
+    80 %. A swing is timed where it last crosses half the supply before it
+    reaches the other level. Raises on a runt, an excursion out of one level
+    that returns to it without reaching the other.
+    """
     t, v = measure._waveform(t, v)
     if not t[0] <= start < stop <= t[-1]:
         raise ValueError(f"window {start:.4g} to {stop:.4g} s lies outside the trace")
-    times, rising = crossings(t, v, level)
-    inside = (times >= start) & (times <= stop)
-    times, rising = times[inside], rising[inside]
-    if np.any(rising[1:] == rising[:-1]):
-        raise ValueError("crossings do not alternate")
-    return [(float(times[i]), float(times[i + 1] - times[i]), bool(rising[i]))
-            for i in range(times.size - 1)]
+    inside = np.nonzero((t >= start) & (t <= stop))[0]
+    t, v = t[inside[0]:inside[-1] + 1], v[inside[0]:inside[-1] + 1]
+    level = np.where(v >= 0.8 * vdd, 1, np.where(v <= 0.2 * vdd, -1, 0))
+    settled = np.nonzero(level)[0]
+    found = []
+    for before, after in zip(settled, settled[1:]):
+        if level[before] == level[after]:
+            if after > before + 1:
+                side = "high" if level[before] > 0 else "low"
+                raise ValueError(f"runt at {t[before] * 1e9:.3f} ns: the output left the {side} "
+                                 f"level and returned within {(t[after] - t[before]) * 1e12:.0f} ps")
+            continue
+
+        # Time the swing at its last crossing of half the supply
+        span = slice(before, after + 1)
+        rising = bool(level[after] > 0)
+        found.append((last_crossing(t[span], v[span], vdd / 2, rising), rising))
+    return found
 
 
-def shortest_pulse(t, v, level, start, stop):
+def last_crossing(t, v, half, rising):
+    """Last crossing of half in one direction, interpolated, inside a swing."""
+    above = v >= half
+    index = np.nonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0][-1]
+    fraction = (half - v[index]) / (v[index + 1] - v[index])
+    return float(t[index] + fraction * (t[index + 1] - t[index]))
+
+
+def pulses(t, v, vdd, start, stop):
+    """Pulses between consecutive full swings inside [start, stop], as (begin, width, high)."""
+    found = transitions(t, v, vdd, start, stop)
+    return [(begin, later - begin, rising)
+            for (begin, rising), (later, _) in zip(found, found[1:])]
+
+
+def shortest_pulse(t, v, vdd, start, stop):
     """Width of the shortest high or low pulse inside [start, stop]."""
-    found = pulses(t, v, level, start, stop)
+    found = pulses(t, v, vdd, start, stop)
     if not found:
         raise ValueError(f"no whole pulse from {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
     return min(width for _, width, _ in found)
@@ -511,7 +563,7 @@ def measure_case(case, wave, half, limit):
     source = {"ref": wave["ref_rises"], "ring": wave["clk_rises"], None: None}[case.target]
     if not follows(wave["out_rises"], source, settled + 2e-9, stop):
         raise ValueError("the output does not follow the selected clock after the switch")
-    return settled, stop, shortest_pulse(t, wave["out"], half, case.start, stop)
+    return settled, stop, shortest_pulse(t, wave["out"], 2 * half, case.start, stop)
 
 
 def ring_request(case, wave, reference, half):
@@ -534,6 +586,12 @@ def ring_request(case, wave, reference, half):
     return request
 
 
+def check_transient(log_text, t, stop):
+    """Raise when the run's log holds an abort or its data end before the stop time."""
+    measure.check_run_log(log_text, "bypass transient")
+    measure.check_run_end(t, stop, "bypass transient")
+
+
 def suffix(case):
     """Name of a switch within its direction."""
     return case.name[len(case.direction) + 1:]
@@ -549,6 +607,7 @@ def parse_arguments():
     parser.add_argument("--trtol", type=float, default=TRTOL,
                         help="truncation error tolerance, 1 being what XSPICE sets by itself")
     parser.add_argument("--band", type=int, help="skip the search with this band (hand runs)")
+    parser.add_argument("--vlock", type=float, help="lock voltage with --band, vdd/2 without it")
     parser.add_argument("--tag", default="", help="suffix of the hand run's folder")
     arguments = parser.parse_args()
     if arguments.band is not None and "SIGNOFF_DIR" in os.environ:
@@ -594,15 +653,16 @@ def main():
     started = time.time()
     log(f"bypass: corner {setup.corner}, folder {setup.folder}")
 
-    # Find the band open loop
-    # Preset holds vctrl at vdd/2 until the band override lands, so the run starts there.
+    # Find the band and its lock voltage open loop
     if arguments.band is None:
-        code, _ = loop.search_band(setup)
-        loop.end_trials(setup)
+        code, seen = loop.search_band(setup)
+        vlock, flock, _ = loop.search_voltage(setup, code, seen[code])
+        log(f"bypass: band {code} runs at {flock / 1e9:.4f} GHz at {vlock:.4f} V")
     else:
         code = arguments.band
+        vlock = arguments.vlock if arguments.vlock is not None else vdd / 2
     search_cpu = child_cpu()
-    log(f"bypass: band {code} ({(time.time() - started) / 60:.1f} min)")
+    log(f"bypass: band {code}, lock voltage {vlock:.4f} V ({(time.time() - started) / 60:.1f} min)")
 
     # Build the logic and the reference
     writes, reference, cases, end = schedule(setup.folder, code)
@@ -614,12 +674,18 @@ def main():
     # Run the core with the logic
     process = os.environ.get("SIGNOFF_PROCESS", setup.corner)
     extra = [f".options reltol={arguments.reltol:g}"] + skew_lines(cases, vdd, process)
-    path, data = cosim.core_deck(setup, "bypass", vdd / 2, end, reference.pwl(vdd),
+    # Start at the lock voltage with the pins at their locked levels
+    path, data = cosim.core_deck(setup, "bypass", vlock, end, reference.pwl(vdd),
                                  arguments.step, SAVE, extra,
-                                 control=[f"set xtrtol={arguments.trtol:g}"])
-    log(f"bypass: transient of {end * 1e9:.0f} ns at steps of {arguments.step * 1e12:.0f} ps "
+                                 control=[f"set xtrtol={arguments.trtol:g}"],
+                                 start=start_pins(code))
+    log(f"bypass: transient of {end * 1e9:.0f} ns at steps of {arguments.step * 1e12:.1f} ps "
         f"with trtol {arguments.trtol:g}")
     columns, seconds = loop.simulate(setup, path, data)
+    try:
+        check_transient((setup.folder / f"{path.stem}.log").read_text(), columns[:, 0], end)
+    except ValueError as error:
+        raise SystemExit(f"bypass: {error}, see {path.stem}.log")
     transient_cpu = child_cpu() - search_cpu
     log(f"bypass: transient took {seconds / 60:.1f} min")
     wave = {"t": columns[:, 0]}
@@ -662,6 +728,7 @@ def main():
 
     # Figures
     print(f"band_code = {code}")
+    print(f"vlock_v = {vlock:.4f}")
     if locked_at is not None:
         print(f"lock_declared_ns = {locked_at * 1e9:.0f}")
     for name, value in figures.items():
