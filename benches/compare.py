@@ -92,6 +92,14 @@ def superposed(response, steps, times):
 
 # Transistor run
 
+def read_step_data(setup, path, data, stop, what):
+    """Columns of a run of the core, failing on an abort in its log or data that end early."""
+    columns, seconds = loop.simulate(setup, path, data)
+    measure.check_run_log((setup.folder / f"{path.stem}.log").read_text(), what)
+    measure.check_run_end(columns[:, 0], float(f"{stop:.6g}"), what, tolerance=1e-6 * stop)
+    return columns, seconds
+
+
 def reference_source(edges, vdd, period):
     """PWL source with a rising edge at each given time and a half-period high phase."""
     points = [(0.0, 0.0)]
@@ -118,7 +126,7 @@ def step_run(setup, band, vlock, step=STEP, cycles=WINDOW_CYCLES):
 
     # Find the divided clock's phase with the pump held
     path, data = loop.deck(setup, "phase", band, vlock, 45e-9, save=["v(xcore.fb)"])
-    columns, _ = loop.simulate(setup, path, data)
+    columns, _ = read_step_data(setup, path, data, 45e-9, "compare phase run")
     held = measure.rising_edges(columns[:, 0], columns[:, 1], setup.vdd / 2)
     held = held[held > 5e-9]
     if len(held) < 3:
@@ -133,7 +141,7 @@ def step_run(setup, band, vlock, step=STEP, cycles=WINDOW_CYCLES):
     stop = edges[-1] + period / 2
     path, data = loop.deck(setup, "step", band, vlock, stop, ref=source, release=release,
                            save=["v(ref)", "v(xcore.fb)", "v(xcore.vctrl)"])
-    columns, seconds = loop.simulate(setup, path, data)
+    columns, seconds = read_step_data(setup, path, data, stop, "compare step run")
     log(f"compare: step run of {stop * 1e9:.0f} ns took {seconds:.0f} s")
     t, ref, fb, vctrl = columns.T
 

@@ -3,6 +3,8 @@
 import importlib.util
 import subprocess
 import math
+import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -401,3 +403,43 @@ def test_every_device_that_sets_the_ring_current_is_a_noise_source():
     assert left_out == []
     for device, _ in paths.starving:
         assert device.name in paths.current_path
+
+
+# Runs that stop short
+
+def fake_ngspice(tmp_path, monkeypatch, log):
+    fake = CASES / "model_fake_ngspice.py"
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    wrapper = bin_folder / "ngspice"
+    wrapper.write_text(f"#!/bin/sh\nexec {sys.executable} {fake} \"$@\"\n")
+    wrapper.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_folder}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.delenv("MODEL_FAKE_DATA", raising=False)
+    (tmp_path / "fake.log").write_text(log)
+    monkeypatch.setenv("MODEL_FAKE_LOG", str(tmp_path / "fake.log"))
+
+
+def test_simulator_passes_a_clean_log(tmp_path, monkeypatch):
+    print("Simulator.run: a clean log is returned")
+    fake_ngspice(tmp_path, monkeypatch, "Circuit: * noise\n")
+    assert "Circuit" in noise.Simulator(tmp_path / "run", lambda text: None).run("deck", "* deck\n")
+
+
+@pytest.mark.parametrize("line", ["doAnalyses: TRAN:  Timestep too small", "tran simulation(s) aborted",
+                                  "Error: singular matrix", "simulation interrupted"])
+def test_simulator_fails_on_an_abort(tmp_path, monkeypatch, line):
+    print(f"Simulator.run: fails on {line!r}")
+    fake_ngspice(tmp_path, monkeypatch, f"Circuit: * noise\n{line}\n")
+    with pytest.raises(RuntimeError, match="ngspice failed"):
+        noise.Simulator(tmp_path / "run", lambda text: None).run("deck", "* deck\n")
+
+
+def test_read_run_needs_the_stop_time(tmp_path):
+    print("read_run: nudge and kick data must reach the run's stop")
+    t = np.linspace(0, 28.8e-9, 500)
+    np.savetxt(tmp_path / "full.txt", np.column_stack([t, np.sin(t * 1e9)]))
+    assert noise.read_run(tmp_path / "full.txt", 28.8e-9, "nudge run 0").shape == (500, 2)
+    np.savetxt(tmp_path / "short.txt", np.column_stack([t[:300], np.sin(t[:300] * 1e9)]))
+    with pytest.raises(ValueError, match="nudge run 0.*before the run's stop"):
+        noise.read_run(tmp_path / "short.txt", 28.8e-9, "nudge run 0")

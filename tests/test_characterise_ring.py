@@ -1,5 +1,7 @@
 # Tests of the ring characterisation
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -143,18 +145,14 @@ def fake_bench(monkeypatch, frequency=bent_ring):
     """ring.measure on a ring given by frequency(code, vctrl), with no simulator."""
     runs = []
 
-    def run_points(header, netlist, folder, vdd, points, name, on_point):
+    def run_deck(header, netlist, folder, vdd, points, name, on_point, periods=None):
+        for period, (code, vctrl) in zip(periods or [], points):
+            assert 0.9 < period * frequency(code, round(vctrl, 4)) < 1.0
         runs.append(list(points))
         for index, (code, vctrl) in enumerate(points):
             on_point(index, np.array([[0.0, frequency(code, round(vctrl, 4))]]))
 
-    def run_known(header, netlist, folder, vdd, points, periods, name, on_point):
-        for period, (code, vctrl) in zip(periods, points):
-            assert 0.9 < period * frequency(code, round(vctrl, 4)) < 1.0
-        run_points(header, netlist, folder, vdd, points, name, on_point)
-
-    monkeypatch.setattr(ring.vco, "run_points", run_points)
-    monkeypatch.setattr(ring, "run_known", run_known)
+    monkeypatch.setattr(ring, "run_deck", run_deck)
     monkeypatch.setattr(ring.vco, "clock_frequency", lambda t, v, vdd: float(v[0]))
     return runs
 
@@ -203,3 +201,57 @@ def test_predicted_frequency_follows_the_nearest_segment():
     assert ring.predicted_frequency(found, 4, 1.45) == pytest.approx(1.05e9 + 0.1 / 0.45 * 0.05e9)
     with pytest.raises(ValueError, match="fewer"):
         ring.predicted_frequency(found, 5, 0.9)
+
+
+# Runs that stop short
+
+def fake_points(monkeypatch, log_tail="", short=False):
+    """vco.run_points writing a log with each point's stop, and data that may end early."""
+
+    def run_points(header, netlist, folder, vdd, points, name, on_point, text=None):
+        assert text.count("echo stop ") == len(points)
+        lines = ["Circuit: * vco bench"]
+        for index, (code, vctrl) in enumerate(points):
+            stop = 11e-9
+            end = 0.7 * stop if short and index == len(points) - 1 else stop
+            t = np.linspace(0, end, 100)
+            on_point(index, np.column_stack([t, np.sin(2e9 * np.pi * t)]))
+            lines += [f"point {index} done 2e-11", f"stop {index} {stop:g}"]
+        (Path(folder) / f"{name}.log").write_text("\n".join(lines) + "\n" + log_tail)
+
+    monkeypatch.setattr(ring.vco, "run_points", run_points)
+    monkeypatch.setattr(ring.vco, "deck", lambda header, netlist, vdd, points: "\n".join(
+        f"wrdata point{index}.txt v(clk) i(vvdd)" for index in range(len(points))))
+
+
+def run_two_points(tmp_path):
+    found = []
+    ring.run_deck(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.8,
+                  [(3, 0.5), (4, 0.5)], "ring0", lambda index, data: found.append(index) or 1e9)
+    return found
+
+
+def test_run_deck_passes_whole_points(monkeypatch, tmp_path):
+    print("run_deck: a clean log and points that reach their stop times pass")
+    fake_points(monkeypatch)
+    assert run_two_points(tmp_path) == [0, 1]
+
+
+def test_run_deck_fails_on_an_aborted_log(monkeypatch, tmp_path):
+    print("run_deck: an abort in the log fails")
+    fake_points(monkeypatch, log_tail="doAnalyses: TRAN:  Timestep too small\n")
+    with pytest.raises(ValueError, match="Timestep too small"):
+        run_two_points(tmp_path)
+
+
+def test_run_deck_fails_on_a_short_point(monkeypatch, tmp_path):
+    print("run_deck: a point whose data end before its stop fails")
+    fake_points(monkeypatch, short=True)
+    with pytest.raises(ValueError, match="point 1.*before the run's stop"):
+        run_two_points(tmp_path)
+
+
+def test_with_stops_echoes_every_point():
+    text = ring.with_stops("tran 1p 10n\nwrdata point0.txt v(clk)\ntran 1p 10n\nwrdata point1.txt v(clk)")
+    assert text.splitlines()[2] == "echo stop 0 $&tstop"
+    assert text.splitlines()[-1] == "echo stop 1 $&tstop"

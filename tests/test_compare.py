@@ -205,3 +205,44 @@ def test_a_loop_that_follows_the_model_agrees():
     offsets, held_fb = loop_offsets(times, static=5 * PS, response=response)
     figures, _ = compare.compare_responses(response, times, offsets, held_fb, STEP, CYCLES)
     assert figures["step_error_pct"] == pytest.approx(0, abs=1e-4)
+
+
+# Reading the transistor runs
+
+class StepSetup:
+    def __init__(self, folder):
+        self.folder = folder
+
+
+def fake_simulate(monkeypatch, log, end):
+    def simulate(setup, path, data):
+        (setup.folder / f"{path.stem}.log").write_text(log)
+        t = np.linspace(0, end, 400)
+        return np.column_stack([t, np.sin(t / T_REF)]), 1.0
+
+    monkeypatch.setattr(compare.loop, "simulate", simulate)
+
+
+def test_step_data_that_reach_the_stop_pass(monkeypatch, tmp_path):
+    print("read_step_data: a clean log and data up to the stop pass")
+    fake_simulate(monkeypatch, "Circuit: * Loop bench, step\n", 833 * NS)
+    columns, _ = compare.read_step_data(StepSetup(tmp_path), tmp_path / "step.sp",
+                                        tmp_path / "step.dat", 833 * NS, "compare step run")
+    assert columns[-1, 0] == pytest.approx(833 * NS)
+
+
+def test_step_data_from_an_aborted_run_fail(monkeypatch, tmp_path):
+    print("read_step_data: an abort in the log fails, although the data reach the stop")
+    fake_simulate(monkeypatch, "doAnalyses: TRAN:  Timestep too small\ntran simulation(s) aborted\n",
+                  833 * NS)
+    with pytest.raises(ValueError, match="stopped short"):
+        compare.read_step_data(StepSetup(tmp_path), tmp_path / "step.sp", tmp_path / "step.dat",
+                               833 * NS, "compare step run")
+
+
+def test_step_data_that_end_early_fail(monkeypatch, tmp_path):
+    print("read_step_data: data that end 200 ns before the stop fail")
+    fake_simulate(monkeypatch, "Circuit: * Loop bench, step\n", 633 * NS)
+    with pytest.raises(ValueError, match="before the run's stop"):
+        compare.read_step_data(StepSetup(tmp_path), tmp_path / "step.sp", tmp_path / "step.dat",
+                               833 * NS, "compare step run")

@@ -8,6 +8,7 @@ BENCHES = str(Path(__file__).resolve().parents[1])
 if BENCHES not in sys.path:
     sys.path.append(BENCHES)
 import environment  # noqa: E402
+import measure  # noqa: E402
 
 BUFFER = "sky130_fd_sc_hd__buf_2"
 TIMEOUT_S = 900
@@ -37,7 +38,8 @@ ERROR = re.compile(r"\s*Error")
 def simulate(folder, name, lines, timeout=TIMEOUT_S, failure=ERROR):
     """Run one deck in batch mode and return its output, raising on any failure.
 
-    A line of the output that failure matches from its start is a failure.
+    A line of the output that failure matches from its start is a failure, and
+    so is every abort message that the shared run check knows.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -55,6 +57,14 @@ def simulate(folder, name, lines, timeout=TIMEOUT_S, failure=ERROR):
     if result.returncode != 0:
         raise RuntimeError(f"ngspice exited with {result.returncode} on {deck}, see {name}.log")
     errors = [line.strip() for line in output.splitlines() if failure.match(line)]
+    errors += measure.run_failures(output)
     if errors:
-        raise RuntimeError(f"ngspice reported '{errors[0]}' on {deck}")
+        raise RuntimeError(f"ngspice reported '{errors[0]}' on {deck}, see {name}.log")
     return output
+
+
+def read_run(path, stop, what):
+    """Columns of a transient's wrdata file, which must reach the run's stop time."""
+    data = measure.read_wrdata(path, single_scale=True)
+    measure.check_run_end(data[:, 0], stop, what, tolerance=1e-6 * stop)
+    return data

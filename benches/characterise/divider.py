@@ -4,12 +4,12 @@ from pathlib import Path
 
 import numpy as np
 
-from characterise import BUFFER, driver, heading, simulate
+from characterise import BUFFER, driver, heading, read_run, simulate
 
 BENCHES = str(Path(__file__).resolve().parents[1])
 if BENCHES not in sys.path:
     sys.path.append(BENCHES)
-from measure import falling_edges, read_wrdata, rising_edges  # noqa: E402
+from measure import falling_edges, rising_edges  # noqa: E402
 
 CASES = ((10, 1.0e9), (8, 0.8e9))
 F_REF = 100e6
@@ -106,7 +106,8 @@ def measure(header, netlist, folder, corner, vdd, log=print):
     simulate(folder, "divider", deck(header, netlist, folder, vdd))
     delays, front = {}, {}
     for index, (ratio, frequency) in enumerate(CASES):
-        data = read_wrdata(Path(folder) / f"divider{index}.txt", single_scale=True)
+        data = read_run(Path(folder) / f"divider{index}.txt", SETTLE + CYCLES / F_REF,
+                        f"divider run at N = {ratio}")
         if data.shape[1] != 6:
             raise ValueError(f"divider{index}.txt has {data.shape[1]} columns, expected 6")
         delay, stages = chain_delay(*data.T, vdd, SETTLE)

@@ -10,7 +10,7 @@ from characterise import BUFFER, driver, heading, simulate
 BENCHES = str(Path(__file__).resolve().parents[1])
 if BENCHES not in sys.path:
     sys.path.append(BENCHES)
-from measure import read_wrdata  # noqa: E402
+from measure import check_run_end, read_wrdata  # noqa: E402
 
 F_START = 1e4
 F_STOP = 2e8
@@ -108,6 +108,7 @@ def measure(header, netlist, folder, corner, vdd, band=0, log=print):
     data = read_wrdata(Path(folder) / "filter.txt", single_scale=True)
     if data.shape[1] != 3:
         raise ValueError(f"filter.txt has {data.shape[1]} columns, expected frequency and two parts")
+    check_run_end(data[:, 0], F_STOP, "filter sweep", tolerance=1e-6 * F_STOP)
     result = fit_filter(data[:, 0], data[:, 1] + 1j * data[:, 2])
     if result["fit_error"] > MAX_FIT_ERROR:
         raise ValueError(f"filter fit misses the sweep by {100 * result['fit_error']:.1f} %")

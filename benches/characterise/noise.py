@@ -489,13 +489,20 @@ class Simulator:
         self.log(f"noise: {path.name} took {seconds:.0f} s of CPU")
         log = result.stdout + result.stderr
         (self.folder / f"{name}.log").write_text(log)
-        problems = [line for line in log.splitlines()
-                    if re.match(r"\s*(Error|error:|.*aborted)", line)
-                    or "doAnalyses" in line or "Timestep too small" in line]
+        problems = waveforms.run_failures(log) + [
+            line for line in log.splitlines()
+            if re.match(r"\s*(error:|.*aborted)", line) or "doAnalyses" in line]
         if result.returncode != 0 or problems:
             detail = problems[0].strip() if problems else f"exit {result.returncode}"
             raise RuntimeError(f"ngspice failed on {path.name}: {detail}, see {name}.log")
         return log
+
+
+def read_run(path, stop, what):
+    """Columns of a transient's wrdata file, which must reach the run's stop time."""
+    data = waveforms.read_wrdata(path, single_scale=True)
+    waveforms.check_run_end(data[:, 0], stop, what, tolerance=1e-6 * stop)
+    return data
 
 
 def read_raw(path):
@@ -839,7 +846,8 @@ def measure_ring(context, simulator, log):
     settle = SETTLE_CYCLES / (SETTLE_CYCLES + MEASURE_CYCLES)
     results = []
     for run in range(len(runs)):
-        data = waveforms.read_wrdata(simulator.folder / f"nudge{run}.txt", single_scale=True)
+        data = read_run(simulator.folder / f"nudge{run}.txt",
+                        (SETTLE_CYCLES + MEASURE_CYCLES) * PERIOD_GUESS, f"nudge run {run}")
         t = data[:, 0]
         period = _clock_period(t, data[:, 1], vdd, settle)
         results.append((1 / period, data[t > t[-1] * settle, 2:].mean(axis=0)))
@@ -875,7 +883,8 @@ def measure_ring(context, simulator, log):
     kick_times = [start + (index + 1) * KICK_CYCLES * period + offset * period
                   for index, offset in enumerate(offsets)]
     simulator.run("kicks", kick_deck(context, period, kick_times, charges))
-    data = waveforms.read_wrdata(simulator.folder / "kicks.txt", single_scale=True)
+    stop = float(f"{kick_times[-1] + (KICK_CYCLES + 1) * period:.4g}")
+    data = read_run(simulator.folder / "kicks.txt", stop, "kick run")
     t, waves = data[:, 0], data[:, 1:]
     edges = waveforms.rising_edges(t, waves[:, 0], vdd / 2)
     clean = edges[(edges > SETTLE_CYCLES * period) & (edges < kick_times[0])]
@@ -1051,7 +1060,7 @@ def measure_pump(context, simulator, pump, pfd, filter_cell, log):
     log_text = simulator.run("pump", pump_deck(context, pump, pfd, end_net))
 
     # Time both pump requests over the last reference cycles
-    data = waveforms.read_wrdata(simulator.folder / "pfd.txt", single_scale=True)
+    data = read_run(simulator.folder / "pfd.txt", PUMP_CYCLES / F_REF, "pump noise's pfd run")
     t = data[:, 0]
     period = 1 / F_REF
     widths = []

@@ -4,12 +4,12 @@ from pathlib import Path
 
 import numpy as np
 
-from characterise import BUFFER, driver, heading, simulate
+from characterise import BUFFER, driver, heading, read_run, simulate
 
 BENCHES = str(Path(__file__).resolve().parents[1])
 if BENCHES not in sys.path:
     sys.path.append(BENCHES)
-from measure import falling_edges, read_wrdata, rising_edges  # noqa: E402
+from measure import falling_edges, rising_edges  # noqa: E402
 
 F_REF = 100e6
 CYCLES = 4
@@ -92,7 +92,7 @@ def deck(header, netlist, folder, vdd):
 
 def measure(header, netlist, folder, corner, vdd, log=print):
     simulate(folder, "pfd", deck(header, netlist, folder, vdd))
-    data = read_wrdata(Path(folder) / "pfd.txt", single_scale=True)
+    data = read_run(Path(folder) / "pfd.txt", (CYCLES + 0.5) / F_REF, "pfd run")
     if data.shape[1] != 3:
         raise ValueError(f"pfd.txt has {data.shape[1]} columns, expected time, up and down")
     t_from = SKIP_CYCLES / F_REF

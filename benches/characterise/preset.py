@@ -1,16 +1,10 @@
 """Preset time constant of vctrl."""
 import math
-import sys
 from pathlib import Path
 
 import numpy as np
 
-from characterise import BUFFER, driver, heading, simulate
-
-BENCHES = str(Path(__file__).resolve().parents[1])
-if BENCHES not in sys.path:
-    sys.path.append(BENCHES)
-from measure import read_wrdata  # noqa: E402
+from characterise import BUFFER, driver, heading, read_run, simulate
 
 PRESET_AT = 5e-9
 STOP = 400e-9
@@ -96,11 +90,9 @@ def measure(header, netlist, folder, corner, vdd, window, log=print):
     """Slower of the time constants from the two ends of the window."""
     starts = tuple(float(value) for value in window)
     simulate(folder, "preset", deck(header, netlist, folder, vdd, starts))
-    data = read_wrdata(Path(folder) / "preset.txt", single_scale=True)
+    data = read_run(Path(folder) / "preset.txt", STOP, "preset run")
     if data.shape[1] != 2 + len(starts):
         raise ValueError(f"preset.txt has {data.shape[1]} columns, expected {2 + len(starts)}")
-    if data[-1, 0] < STOP * (1 - 1e-6):
-        raise ValueError(f"preset run stops at {data[-1, 0]:g} s, not {STOP:g} s")
     taus = [time_constant(data[:, 0], data[:, 2 + index], data[:, 1])
             for index in range(len(starts))]
     for start, tau in zip(starts, taus):

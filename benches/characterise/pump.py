@@ -1,17 +1,11 @@
 """Charge pump currents at each trim code."""
 import math
 import re
-import sys
 from pathlib import Path
 
 import numpy as np
 
-from characterise import BUFFER, driver, heading, simulate
-
-BENCHES = str(Path(__file__).resolve().parents[1])
-if BENCHES not in sys.path:
-    sys.path.append(BENCHES)
-from measure import read_wrdata  # noqa: E402
+from characterise import BUFFER, driver, heading, read_run, simulate
 
 TRIM_CODES = 4
 DIRECTIONS = ("up", "down")
@@ -198,9 +192,8 @@ def measure(header, netlist, folder, corner, vdd, log=print):
     voltages = np.arange(SWEEP_MARGIN_V, vdd - SWEEP_MARGIN_V + 1e-9, SWEEP_STEP_V)
     sweeps = {}
     for code, direction, _ in states():
-        data = read_wrdata(Path(folder) / f"sweep_{code}_{direction}.txt", single_scale=True)
-        if data[-1, 0] < (RAMP_START_S + RAMP_S) * (1 - 1e-6):
-            raise ValueError(f"pump sweep {code} {direction} stops at {data[-1, 0]:g} s")
+        data = read_run(Path(folder) / f"sweep_{code}_{direction}.txt", RAMP_START_S + RAMP_S,
+                        f"pump sweep {code} {direction}")
         ramp = data[data[:, 0] >= RAMP_START_S]
         if np.any(np.diff(ramp[:, 1]) <= 0):
             raise ValueError(f"vctrl does not rise through pump sweep {code} {direction}")

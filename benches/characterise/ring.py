@@ -8,6 +8,7 @@ BENCHES = str(Path(__file__).resolve().parents[1])
 if BENCHES not in sys.path:
     sys.path.append(BENCHES)
 import vco  # noqa: E402
+from measure import check_run_end, check_run_log  # noqa: E402
 
 CODES = 32
 BITS = 5
@@ -176,10 +177,48 @@ def known_period_deck(header, netlist, vdd, points, periods):
     return "\n".join(lines) + "\n"
 
 
-def run_known(header, netlist, folder, vdd, points, periods, name, on_point):
-    """Run known_period_deck through the vco bench's runner."""
-    vco.run_points(header, netlist, folder, vdd, points, name, on_point,
-                   text=known_period_deck(header, netlist, vdd, points, periods))
+def with_stops(text):
+    """The deck with each point's stop time echoed after its data are written."""
+    lines = []
+    for line in text.splitlines():
+        lines.append(line)
+        if line.startswith("wrdata point"):
+            index = line.split()[1][len("point"):-len(".txt")]
+            lines.append(f"echo stop {index} $&tstop")
+    return "\n".join(lines) + "\n"
+
+
+def check_points(log_text, ends, what):
+    """Fail on an abort in the log, or on a point whose data end before its stop time."""
+    check_run_log(log_text, what)
+    stops = {}
+    for line in log_text.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == "stop":
+            stops[int(words[1])] = float(words[2])
+    for index, end in ends.items():
+        if index not in stops:
+            raise ValueError(f"{what}: the log gives no stop time for point {index}")
+        check_run_end([end], stops[index], f"{what}, point {index}", tolerance=1e-5 * stops[index])
+
+
+def run_deck(header, netlist, folder, vdd, points, name, on_point, periods=None):
+    """Run the points through the vco bench's runner, then check its log and every data end.
+
+    With periods, each point starts from its given period instead of a probe.
+    """
+    if periods is None:
+        text = vco.deck(header, netlist, vdd, points)
+    else:
+        text = known_period_deck(header, netlist, vdd, points, periods)
+    ends = {}
+
+    def kept(index, data):
+        ends[index] = float(data[-1, 0])
+        return on_point(index, data)
+
+    vco.run_points(header, netlist, folder, vdd, points, name, kept, text=with_stops(text))
+    check_points((Path(folder) / f"{name}.log").read_text(), ends, f"ring run {name}")
 
 
 def predicted_frequency(found, code, vctrl):
@@ -223,13 +262,11 @@ class RingBench:
             self.log(f"ring: code {code:2d} at {vctrl:.3f} V runs at {frequency / 1e9:.4f} GHz")
             return frequency
 
+        periods = None
         if predicted:
             periods = [PREDICTED_SHARE / predicted_frequency(self.found, code, vctrl)
                        for code, vctrl in points]
-            run_known(self.header, self.netlist, self.folder, self.vdd, runs, periods, name,
-                      on_point)
-            return
-        vco.run_points(self.header, self.netlist, self.folder, self.vdd, runs, name, on_point)
+        run_deck(self.header, self.netlist, self.folder, self.vdd, runs, name, on_point, periods)
 
     def at(self, voltage):
         return {code: f for (code, v), f in self.found.items() if v == voltage}
