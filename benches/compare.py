@@ -22,6 +22,7 @@ WINDOW_CYCLES = 40
 TAIL_CYCLES = 10
 EDGE = 60e-12
 LOCK_TOLERANCE = 2e-3
+DIVISION_TOLERANCE = 0.01
 
 
 def log(text):
@@ -114,6 +115,7 @@ def lock_voltage(setup, band):
     """Open-loop lock voltage of a band, by the loop bench's secant search."""
     at_vmid = loop.ring_frequency(setup, band, setup.vdd / 2)
     vlock, frequency, kvco = loop.search_voltage(setup, band, at_vmid)
+    measure.check_run_log((setup.folder / "open_loop.log").read_text(), "compare open-loop trials")
     if abs(frequency / setup.target - 1) > LOCK_TOLERANCE:
         raise SystemExit(f"compare: band {band} reaches {frequency / 1e9:.4f} GHz at "
                          f"{vlock:.3f} V, not {setup.target / 1e9:.3f} GHz")
@@ -131,6 +133,12 @@ def step_run(setup, band, vlock, step=STEP, cycles=WINDOW_CYCLES):
     held = held[held > 5e-9]
     if len(held) < 3:
         raise SystemExit("compare: the divider gave fewer than 3 edges in the phase run")
+
+    # Check the division, since the divider's starting state follows the operating point's guess
+    spacing = np.diff(held)
+    if np.any(np.abs(spacing / period - 1) > DIVISION_TOLERANCE):
+        raise SystemExit(f"compare: the held divider's edges come {spacing.min() * 1e9:.2f} to "
+                         f"{spacing.max() * 1e9:.2f} ns apart, not one reference period")
 
     # Place the reference late by the step, then earlier by it after a window
     release = held[2] - 3e-9

@@ -102,7 +102,7 @@ def lock_time(params_path, ratio):
 
 # Characterisation
 
-def characterise(header, netlist, folder, corner, vdd, figures, ratios=RATIOS):
+def characterise(header, netlist, folder, corner, vdd, figures, ratios=RATIOS, with_preset=True):
     blocks = {}
     timed = {}
 
@@ -125,8 +125,9 @@ def characterise(header, netlist, folder, corner, vdd, figures, ratios=RATIOS):
         header, netlist, folder / "pfd", corner, vdd, log))
     blocks["divider"] = step("divider", lambda: divider.measure(
         header, netlist, folder / "divider", corner, vdd, log))
-    blocks["preset"] = step("preset", lambda: preset.measure(
-        header, netlist, folder / "preset", corner, vdd, window, log))
+    if with_preset:
+        blocks["preset"] = step("preset", lambda: preset.measure(
+            header, netlist, folder / "preset", corner, vdd, window, log))
     blocks["trim_table"] = figures.step("trim table", lambda: read_trim_table(TRIM_TABLE))
     blocks["timed"] = timed
     return blocks
@@ -154,6 +155,25 @@ def parameters(blocks, corner, vdd, temp):
     missing = [name for name, value in blocks.items() if value is None]
     if missing:
         raise RuntimeError(f"no parameters without {', '.join(missing)}")
+    sources = {
+        "ring": "ring/ring*.spice, transients of bias, vco, phase_splitter and clock_mux",
+        "window_v": "pump/pump.spice, every pump current within "
+                    f"{100 * pump.WINDOW_TOLERANCE:g} % of its mid-rail value",
+        "icp_a": "pump/pump.spice, operating points of bias and charge_pump at vctrl = vdd/2",
+        "pump": "pump/pump.spice, DC sweep of vctrl, and pump/pump_lock.spice, operating "
+                "points at every lockable band's lock voltage",
+        "r_ohm": FILTER_RUN, "c1_f": FILTER_RUN, "c2_f": FILTER_RUN,
+        "pfd_reset_s": "pfd/pfd.spice, transient of pfd into charge_pump",
+        "divider_delay_s": "divider/divider.spice, transient of phase_splitter, "
+                           "steering_divider and divider45 at 1 GHz",
+        "trim_table": "rtl/pump_trim.svh",
+        "noise": "noise/, the noise characterisation at the band searched for 1.0 GHz",
+    }
+    preset_tau = None
+    if "preset" in blocks:
+        preset_tau = blocks["preset"]["preset_tau_s"]
+        sources["preset_tau_s"] = ("preset/preset.spice, transient of bias, charge_pump, "
+                                   "loop_filter and vco from each end of the window")
     measured = blocks["ring"]
     return CornerParameters(
         corner=corner, vdd=vdd, temp=temp, window_v=measured["window_v"],
@@ -162,23 +182,7 @@ def parameters(blocks, corner, vdd, temp):
         c2_f=blocks["filter"]["c2_f"], pfd_reset_s=blocks["pfd"]["pfd_reset_s"],
         divider_delay_s=blocks["divider"]["divider_delay_s"], trim_table=blocks["trim_table"],
         f_ref=F_REF, pump=pump_table(blocks["pump"], {"vctrl_v": [], "up_a": [], "down_a": []}),
-        preset_tau_s=blocks["preset"]["preset_tau_s"],
-        sources={
-            "ring": "ring/ring*.spice, transients of bias, vco, phase_splitter and clock_mux",
-            "window_v": "pump/pump.spice, every pump current within "
-                        f"{100 * pump.WINDOW_TOLERANCE:g} % of its mid-rail value",
-            "icp_a": "pump/pump.spice, operating points of bias and charge_pump at vctrl = vdd/2",
-            "pump": "pump/pump.spice, DC sweep of vctrl, and pump/pump_lock.spice, operating "
-                    "points at every lockable band's lock voltage",
-            "r_ohm": FILTER_RUN, "c1_f": FILTER_RUN, "c2_f": FILTER_RUN,
-            "pfd_reset_s": "pfd/pfd.spice, transient of pfd into charge_pump",
-            "divider_delay_s": "divider/divider.spice, transient of phase_splitter, "
-                               "steering_divider and divider45 at 1 GHz",
-            "preset_tau_s": "preset/preset.spice, transient of bias, charge_pump, loop_filter "
-                            "and vco from each end of the window",
-            "trim_table": "rtl/pump_trim.svh",
-            "noise": "noise/, the noise characterisation at the band searched for 1.0 GHz",
-        })
+        preset_tau_s=preset_tau, sources=sources)
 
 
 def pump_at_lock(params, blocks, header, netlist, folder, corner, vdd, ratios):
@@ -211,7 +215,7 @@ def print_blocks(blocks, params, figures, ratios=RATIOS):
     if blocks["pump"]:
         figures.print("window_low_v", blocks["pump"]["window_v"][0])
         figures.print("window_high_v", blocks["pump"]["window_v"][1])
-    if blocks["preset"]:
+    if blocks.get("preset"):
         figures.print("preset_tau_ns", blocks["preset"]["preset_tau_s"] * 1e9)
     for name, seconds in blocks["timed"].items():
         figures.print(f"cpu_{name}_s", seconds)
@@ -296,9 +300,11 @@ def main():
     log(f"model: corner {corner}, vdd {vdd:g} V, folder {folder}")
 
     # Measure every block, then build the corner's parameters
-    # The step runs at N = 10 alone, so the compare bench measures the ring for that ratio
+    # The step runs at N = 10 alone and never presets, so the compare bench measures the
+    # ring for that ratio and leaves out the preset run
     ratios = (OUTPUT_RATIO,) if arguments.compare else RATIOS
-    blocks = characterise(header, netlist, folder, corner, vdd, figures, ratios)
+    blocks = characterise(header, netlist, folder, corner, vdd, figures, ratios,
+                          with_preset=not arguments.compare)
     params_path = folder / "params.json"
     params = figures.step("parameters", lambda: parameters(blocks, corner, vdd, temp))
     if params:
@@ -327,7 +333,6 @@ def main():
 
             figures.step("compare", compare_step)
 
-    figures.print("cpu_minutes", (cpu_seconds() - cpu_started) / 60)
     figures.print("run_minutes", (time.time() - started) / 60)
     if figures.failures:
         log(f"model: failed steps: {', '.join(figures.failures)}")

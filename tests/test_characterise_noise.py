@@ -426,6 +426,15 @@ def test_simulator_passes_a_clean_log(tmp_path, monkeypatch):
     assert "Circuit" in noise.Simulator(tmp_path / "run", lambda text: None).run("deck", "* deck\n")
 
 
+def test_simulator_passes_source_stepping_that_gmin_stepping_rescues(tmp_path, monkeypatch):
+    print("Simulator.run: a failed source stepping followed by a solved gmin stepping passes")
+    fake_ngspice(tmp_path, monkeypatch, "Circuit: * noise\n"
+                 "Warning: source stepping failed\n"
+                 "Note: Starting true gmin stepping\n"
+                 "Note: True gmin stepping completed\n")
+    assert "gmin" in noise.Simulator(tmp_path / "run", lambda text: None).run("deck", "* deck\n")
+
+
 @pytest.mark.parametrize("line", ["doAnalyses: TRAN:  Timestep too small", "tran simulation(s) aborted",
                                   "Error: singular matrix", "simulation interrupted"])
 def test_simulator_fails_on_an_abort(tmp_path, monkeypatch, line):

@@ -46,4 +46,4 @@ def test_deck_holds_each_start(tmp_path):
     text = "\n".join(lines)
     assert "v(vctrl0)=0.3000" in text and "v(xlf1.nr)=1.5000" in text
     assert "set num_threads=1" in text
-    assert math.isclose(preset.STOP / preset.STEP, 8000)
+    assert math.isclose(preset.STOP / preset.STEP, 3200)

@@ -246,3 +246,57 @@ def test_step_data_that_end_early_fail(monkeypatch, tmp_path):
     with pytest.raises(ValueError, match="before the run's stop"):
         compare.read_step_data(StepSetup(tmp_path), tmp_path / "step.sp", tmp_path / "step.dat",
                                833 * NS, "compare step run")
+
+
+# The open-loop trials
+
+class TrialSetup:
+    def __init__(self, folder):
+        self.folder = folder
+        self.target = 1.0e9
+        self.vdd = 1.8
+
+
+def fake_trials(monkeypatch, folder, log_text):
+    def search_voltage(setup, band, at_vmid):
+        (folder / "open_loop.log").write_text(log_text)
+        return 0.8638, 1.0002e9, 254e6
+
+    monkeypatch.setattr(compare.loop, "ring_frequency", lambda setup, band, vctrl: 1.009e9)
+    monkeypatch.setattr(compare.loop, "search_voltage", search_voltage)
+
+
+def test_clean_open_loop_trials_give_the_lock_voltage(monkeypatch, tmp_path):
+    print("lock_voltage: a clean open-loop log passes")
+    fake_trials(monkeypatch, tmp_path, "open loop ready\n* trial 1: open_code12\ntrial 1 done\n")
+    assert compare.lock_voltage(TrialSetup(tmp_path), 12) == (0.8638, 254e6)
+
+
+def test_an_aborted_open_loop_trial_fails(monkeypatch, tmp_path):
+    print("lock_voltage: an abort in the open-loop log fails")
+    fake_trials(monkeypatch, tmp_path, "open loop ready\n* trial 1: open_code12\n"
+                "doAnalyses: TRAN:  Timestep too small\ntrial 1 done\n")
+    with pytest.raises(ValueError, match="open-loop trials: ngspice stopped short"):
+        compare.lock_voltage(TrialSetup(tmp_path), 12)
+
+
+# The held divider
+
+def fake_phase_run(monkeypatch, fb_period):
+    def simulate(setup, path, data):
+        (setup.folder / f"{path.stem}.log").write_text("Circuit: * Loop bench, phase\n")
+        t = np.linspace(0, 45 * NS, 9001)
+        fb = np.where((t % fb_period) < fb_period / 2, 1.8, 0.0)
+        return np.column_stack([t, fb]), 1.0
+
+    monkeypatch.setattr(compare.loop, "deck", lambda setup, title, *args, **kwargs: (
+        setup.folder / f"{title}.sp", setup.folder / f"{title}.dat"))
+    monkeypatch.setattr(compare.loop, "simulate", simulate)
+
+
+def test_a_divider_that_counts_short_fails(monkeypatch, tmp_path):
+    print("step_run: held divider edges 7.66 ns apart fail before the step run")
+    fake_phase_run(monkeypatch, 7.66 * NS)
+    setup = TrialSetup(tmp_path)
+    with pytest.raises(SystemExit, match="not one reference period"):
+        compare.step_run(setup, 12, 0.8638)

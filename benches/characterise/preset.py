@@ -7,7 +7,7 @@ import numpy as np
 from characterise import BUFFER, driver, heading, read_run, simulate
 
 PRESET_AT = 5e-9
-STOP = 400e-9
+STOP = 160e-9
 STEP = 50e-12
 
 
