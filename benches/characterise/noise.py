@@ -648,7 +648,7 @@ def nudge_deck(context, period, runs):
     point with a small probe current, because the filtered nets sit behind
     megohms and the plain mirror nets behind kilohms.
     """
-    # Solve the transients with KLU, which runs the ring about 1.4 times as fast as Sparse
+    # Solve the transients with KLU, which .noise cannot use
     lines = _header("Noise bench, frequency nudges", *context.includes, solver="klu")
     lines += ring_circuit(context.code, context.vlock, context.cells)
 
