@@ -22,6 +22,7 @@ WINDOW_CYCLES = 40
 TAIL_CYCLES = 10
 EDGE = 60e-12
 LOCK_TOLERANCE = 2e-3
+DIVISION_TOLERANCE = 0.01
 
 
 def log(text):
@@ -92,6 +93,14 @@ def superposed(response, steps, times):
 
 # Transistor run
 
+def read_step_data(setup, path, data, stop, what):
+    """Columns of a run of the core, failing on an abort in its log or data that end early."""
+    columns, seconds = loop.simulate(setup, path, data)
+    measure.check_run_log((setup.folder / f"{path.stem}.log").read_text(), what)
+    measure.check_run_end(columns[:, 0], float(f"{stop:.6g}"), what, tolerance=1e-6 * stop)
+    return columns, seconds
+
+
 def reference_source(edges, vdd, period):
     """PWL source with a rising edge at each given time and a half-period high phase."""
     points = [(0.0, 0.0)]
@@ -106,6 +115,7 @@ def lock_voltage(setup, band):
     """Open-loop lock voltage of a band, by the loop bench's secant search."""
     at_vmid = loop.ring_frequency(setup, band, setup.vdd / 2)
     vlock, frequency, kvco = loop.search_voltage(setup, band, at_vmid)
+    measure.check_run_log((setup.folder / "open_loop.log").read_text(), "compare open-loop trials")
     if abs(frequency / setup.target - 1) > LOCK_TOLERANCE:
         raise SystemExit(f"compare: band {band} reaches {frequency / 1e9:.4f} GHz at "
                          f"{vlock:.3f} V, not {setup.target / 1e9:.3f} GHz")
@@ -118,11 +128,17 @@ def step_run(setup, band, vlock, step=STEP, cycles=WINDOW_CYCLES):
 
     # Find the divided clock's phase with the pump held
     path, data = loop.deck(setup, "phase", band, vlock, 45e-9, save=["v(xcore.fb)"])
-    columns, _ = loop.simulate(setup, path, data)
+    columns, _ = read_step_data(setup, path, data, 45e-9, "compare phase run")
     held = measure.rising_edges(columns[:, 0], columns[:, 1], setup.vdd / 2)
     held = held[held > 5e-9]
     if len(held) < 3:
         raise SystemExit("compare: the divider gave fewer than 3 edges in the phase run")
+
+    # Check the division, since the divider's starting state follows the operating point's guess
+    spacing = np.diff(held)
+    if np.any(np.abs(spacing / period - 1) > DIVISION_TOLERANCE):
+        raise SystemExit(f"compare: the held divider's edges come {spacing.min() * 1e9:.2f} to "
+                         f"{spacing.max() * 1e9:.2f} ns apart, not one reference period")
 
     # Place the reference late by the step, then earlier by it after a window
     release = held[2] - 3e-9
@@ -133,7 +149,7 @@ def step_run(setup, band, vlock, step=STEP, cycles=WINDOW_CYCLES):
     stop = edges[-1] + period / 2
     path, data = loop.deck(setup, "step", band, vlock, stop, ref=source, release=release,
                            save=["v(ref)", "v(xcore.fb)", "v(xcore.vctrl)"])
-    columns, seconds = loop.simulate(setup, path, data)
+    columns, seconds = read_step_data(setup, path, data, stop, "compare step run")
     log(f"compare: step run of {stop * 1e9:.0f} ns took {seconds:.0f} s")
     t, ref, fb, vctrl = columns.T
 
