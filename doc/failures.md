@@ -122,6 +122,36 @@ Each note gives what broke, its cause and the fix. The figures in these notes co
 
 **Bypass writes queued behind the register transfer.** The bypass bench wrote every 60 ns, inside the transfer's 80 ns round trip, so each write landed 20 ns later than the one before and moved the reference edge that launched a switch. Fix: the bench writes every 80 ns, and after the stopped reference it waits until bypass has returned to the sequencer.
 
+## Benches and sign-off time
+
+**Ending the closed loop early read the spur worse.** To save CPU time the loop bench paused every few reference cycles and ended once the last 31 offsets lay within 50 ps, the last 20 held lock and the error no longer grew. At tt the run then ended near 850 ns instead of 980 ns, and since the error still shrinks slowly at that point, the phase error read 31.7 ps against 25.0 and the spur -54.0 dBc against -57.8 (and -52.0 against -58.1 at ff), with lock and power unchanged (loop bench on the schematic with the extracted divider, development runs of the loop's branch). Fix: the closed loop runs to its full stop again, and the same bench at tt then gave 24.98 ps and -57.8 dBc in 10.0 CPU-minutes (`signoff sim signoff/pll.toml loop --corner tt`, run `loop_tt` of this work).
+
+**The bypass bench stopped on "Timestep too small" at 20 ps.** With the step raised from 25 ps (40 a ring cycle) to 20 ps, four runs at tt stopped with a step of about 2.5e-23 s, each exactly on a reference edge that a case had moved, in the first two runs at the same edge (bypass bench at tt, schematic with the extracted divider and the logic co-simulated). The cause was not isolated. A rounding of the step against the moved edges' breakpoints is suspected. Fix: a 19.9 ps step, with every case's edge shift as before. The bench now fails on such an abort instead of reading the partial data.
+
+**The logic's reset wiped out the bypass bench's locked start.** Started with vctrl and the filter at the lock point, the loop at tt was not locked by 1065 ns, with vctrl between 1.1 and 1.35 V, because the logic holds enable low for 25 ns and preset, hold and band at their reset levels from 16 to 105 ns, which drove the core away from its initial conditions. Fix: the bench holds enable, hold, preset and band at their locked levels until 150 ns, and the run fails unless the logic drives the same levels itself by the handover.
+
+**The refloss holdover figure was taken from a loop still pulling in.** The bench took its baseline as the mean frequency over the ten periods before the reference stopped, 0.03 to 0.10 % off the target because the loop was still pulling in, and it ran at 40 ps steps, 25 a ring cycle. Fix: 20 ps steps, the loop started at its lock point with the logic already tracking, and the holdover measured against N times the reference frequency. The figures before and after (refloss bench, schematic with the extracted divider and the logic co-simulated; before from the clean-clone sign-off run of commit 26b3e8d, after from development runs of the refloss branch at each corner):
+
+| corner | flag before (periods) | flag after | holdover before | holdover after | vctrl change after the loss, before and after (mV) |
+|---|---|---|---|---|---|
+| tt | 3.55 | 3.56 | 0.17 % | 0.34 % | -7.6, -12.5 |
+| ss | 3.52 | 3.53 | 0.14 % | 0.03 % | +2.9, -9.5 |
+| ff | 3.60 | 3.58 | 1.00 % | 0.73 % | -29.2, -16.4 |
+
+The holdover at tt now comes mostly from the pump running down between the unanswered divided edge and the hold, -12.5 mV of vctrl, which at about 250 MHz/V is -0.31 %. With the new start, 40 ps steps gave 0.55 % at tt, and a start with every logic pin low left the ring 0.5 % slow and gave 0.78 %. The old bench's run folders were not kept, so its figures could not be broken down further.
+
+**The refloss loop was released while the ring still settled.** Releasing the pump at the first reference edge left 61 ps of phase error at the stop at ff. Fix: a short held run places the releasing reference edge on a divided edge, and the pump is released at the third reference edge. The bench prints the phase error at the stop (10, 20 and 39 ps at tt, ss and ff in the development runs).
+
+**One duty sample failed the bench's replay of its band search.** At ss, sample 11 stopped with "no trial of code 6 at vmid", because one of its voltage trials landed 56 uV from vmid and the replay took it for a band trial. Fix: the replay takes each code's first trial at vmid. A test holds that sample's log.
+
+**Changing a bench's kit devices redraws every mismatch sample.** The kit draws mismatch device by device in netlist order, so driving the duty bench's static pins from ideal sources instead of kit buffers moved the tt range to 47.96 to 52.65 % (against 49.42 to 52.35 %). The change was dropped. Any bench that adds or removes kit devices draws new samples.
+
+**Cutting the ring points moved the model's lock time.** Lock pairs placed from the bank fit, about 69 ring points at tt instead of 112, saved about 100 s of CPU time, but at ff the lock time moved from 6.81 to 6.17 us. The logic locked on band 21, which then had only a pair of points, and the model's ring table holds a band's frequency flat outside its measured points. The scheme was dropped, so every band on which the logic can land keeps points across the whole window.
+
+**The compare bench's divider came up counting by 8.** In one development run the compare bench started its transistor loop at 0.86308 V instead of 0.8638 V, and the divider came up with its divided edges 7.66 to 7.95 ns apart with five high, so the step error read 712.6 %. The lock voltage is found by the secant search again, the bench fails when the held divider's edges are not 10 ns apart, and the same bench read 6.45 % (compare bench at tt, schematic with the extracted divider). The cause in the divider chain's start state was not found, and it stays in the open items.
+
+**The vco bench ended on a jump between codes.** Each point's run length and step followed the period of the point before, so a code more than about 30 % slower or 10 % faster than the one before ended the bench with an error rather than a failing overlap. Fix: each point first runs a short probe of its own period at 50 steps a cycle of the ring it was sized for. On a copy with band bits 3 and 4 swapped on every stage, the ring fell from 1.054 GHz at code 7 to 0.794 GHz at code 8 and rose from 0.668 GHz at code 15 to 1.018 GHz at code 16, and the bench printed an overlap of -7.0 % (vco bench at tt, schematic).
+
 ## Model and noise estimate
 
 **A fixed 1 uA nudge moved the filtered bias nets by volts.** The ring's sensitivity to its bias nets is found by nudging each net, and the 10 Mohm filter made a fixed current far too large. Fix: each nudge is given in volts and converted through the net's DC resistance.
