@@ -396,3 +396,49 @@ ring was rerun with its filtered floor across process, temperature and supply.
      - The flow rows ``flow_setup``, ``flow_hold`` and ``flow_violations``.
        The first attempts missed setup by 0.74 and 0.48 ns
        (doc/failures.md).
+   * - RB-9
+     - The loop bench failed only on lines that start with "Error", so after
+       "Timestep too small" and "simulation(s) aborted" wrdata wrote the
+       partial data, and an abort in the last 20 to 30 reference cycles
+       still printed locked, a spur and a power figure.
+     - high
+     - Every bench fails on ngspice's abort messages and when its data end
+       before the run's stop time. Refloss, whose runs end on purpose when
+       the logic's finish signal rises, accepts that interrupt only with the
+       finish signal high in the last sample.
+     - A pytest case for each bench's reader (loop, vco, floor, bias, cp,
+       divider, duty, refloss, bypass, the model's characterisation and the
+       compare bench) with an aborted log and a short data file.
+   * - RB-10
+     - The bypass bench found pulses at vdd/2 crossings only, so a dip from
+       1.8 to 1.0 V for 150 ps left no crossing and read as one long pulse.
+     - medium
+     - Edges with hysteresis at 20 and 80 % of the supply, and a pulse ends
+       only once the output reaches the other level.
+     - A pytest case on a generated output waveform with that runt
+       (``tests/cases/bypass_runt.csv`` and its generator), which fails the
+       pulse check.
+   * - RB-11
+     - The 0.8 GHz loop ran until lock only, so its spur was never computed,
+       and the duty cycle was measured at 1.0 GHz only.
+     - medium
+     - loop8 runs the settle time and 30 locked reference cycles and prints
+       its spur and power, and the duty8 bench runs the duty bench with its
+       target at 0.8 GHz.
+     - Rows ``reference_spur_n8`` and ``duty_cycle_n8`` at tt, ss and ff.
+   * - RB-12
+     - The refloss runs took 40 ps steps, 25 a ring cycle, and the holdover's
+       baseline was the mean over ten periods of a loop still pulling in.
+     - medium
+     - 20 ps steps, the loop started at its lock point with the logic
+       tracking, and the holdover measured against N times the reference.
+       ``doc/failures.md`` gives the figures before and after.
+     - Rows ``reference_loss`` and ``holdover``.
+   * - RB-13
+     - The duty bench's search trials read three cycles of the ring's
+       start-up, and its 2 % lock check tested that trial, not the duty run.
+     - medium
+     - Trials are read once the ring has settled, the last trial goes on as
+       the duty run, and the duty run's own frequency must lie within 2 % of
+       its target.
+     - Rows ``duty_cycle``, ``duty_cycle_cold`` and ``duty_cycle_n8``.
