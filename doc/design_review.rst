@@ -124,7 +124,10 @@ First review
      - medium
      - Loop benches start from the preset lock point with the phase error as their
        initial condition, and mismatch samples run as short decks.
-     - The whole ``signoff run`` in CI. Not met: ``.ci/run`` on a clean clone of commit
+     - The whole ``signoff run`` in CI, whose CPU time by bench CI now prints
+       (RB-14 gives the latest table). Not met: ``.ci/run`` on a clean clone of
+       commit b3cfa3c took 302 CPU-minutes and 48 minutes on 8 cores. Before
+       it, ``.ci/run`` on a clean clone of commit
        f5bb166 took 45 minutes on 8 cores, against the 30-minute aim. The spec part of
        ``signoff/pll.toml`` took 34 minutes (2026 s), its three planted faults 7 more
        (435 s), and ``signoff/steering_divider.toml`` with the fourth about 2.5. The bench runs add up
@@ -442,3 +445,28 @@ ring was rerun with its filtered floor across process, temperature and supply.
        the duty run, and the duty run's own frequency must lie within 2 % of
        its target.
      - Rows ``duty_cycle``, ``duty_cycle_cold`` and ``duty_cycle_n8``.
+   * - RB-14
+     - A clean-clone ``.ci/run`` took about 400 CPU-minutes of benches and 11
+       minutes of faults, 70 minutes on 8 cores, past what a 2-core machine
+       can run in CI's 120 minutes.
+     - medium
+     - Each bench prints its own CPU time, and CI prints the sign-off's CPU
+       time by bench and fails if a run's time cannot be read. Refloss and
+       bypass start at their lock point instead of acquiring lock, the duty
+       runs stop once the ring has settled and go on from their last trial,
+       the vco points probe their own periods and run the gain points in one
+       deck, and the model's noise transients run with KLU. Three cuts were
+       dropped because they moved figures: ending the closed loop once its
+       windows were full (spur 4 to 6 dB worse), a step margin of 1.05 in
+       the loop (settling 50 ns later), and fewer ring points in the model
+       (lock time at ff moved). At the same time refloss and bypass went from
+       25 and 40 to 50 steps a ring cycle.
+     - ``.ci/run`` on a clean clone. Not met: the run of commit b3cfa3c took
+       302 CPU-minutes (299 in the sign-off's runs) and 48 minutes on 8
+       cores, against 240 and 40, and its longest run was a bypass corner with
+       15.5 CPU-minutes. Its CPU table, in minutes: bypass 43.3, compare
+       36.5, loop 31.7, loop8 27.9 (now with its spur), model 26.9, refloss
+       25.8, duty 20.5, duty8 14.9 (new), vco 9.0, divider 7.6, floor 6.1,
+       divider_alone 6.1, flow 5.3, logic 3.5, vco_wires 2.6, bias 1.5, cp
+       0.3, and the faults 29.3 (pump 9.3, band bits 9.0, divider 6.4, logic
+       4.6). The open item stands in ``signoff/pending``.

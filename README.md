@@ -21,7 +21,7 @@ The logic in `rtl/` starts the loop, searches the band by counting divided clock
 
 ## Results
 
-Every figure here comes from `.ci/run` on a clean clone of commit 26b3e8d. Its `signoff run` ended SIGNOFF OPEN for `signoff/pll.toml`, because the two rows of the 0.8 GHz mode whose benches are not built yet (`reference_spur_n8` and `duty_cycle_n8`) stand in `signoff/pending`, and SIGNOFF PASS for `signoff/steering_divider.toml`. Every other row of both configurations was met, and the three planted faults of `signoff/pll.toml` were caught. The charge-steering divide-by-2 is drawn and extracted for capacitance, and every bench that holds it simulates that extraction (source "extracted divider" below). The other blocks are schematics with junction areas and estimated wire loads. Rows marked model come from the phase-domain model, whose parameters the model bench measured on those netlists at the same corner. In the refloss and bypass rows the logic of `rtl/` runs inside ngspice through d_cosim on Icarus, around the transistor core. The duty and cp rows are judged over 20 mismatch samples that the sign-off command seeds. The corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C).
+Every figure here comes from `.ci/run` on a clean clone of commit 04a091d. Its `signoff run --release` ended SIGNOFF PASS for `signoff/pll.toml` and for `signoff/steering_divider.toml`: every row of both configurations was met, and the four planted faults of `signoff/pll.toml` were caught. The model's lock time moved from 6.06 and 6.81 µs at tt and ff in the run of commit 26b3e8d to 5.61 and 6.17 µs here, after the vco bench's own period probes moved the model's ring points by about 0.02 %, and the refloss holdover is now taken against N times the reference (`doc/failures.md`). The charge-steering divide-by-2 is drawn and extracted for capacitance, and every bench that holds it simulates that extraction (source "extracted divider" below). The other blocks are schematics with junction areas and estimated wire loads. Rows marked model come from the phase-domain model, whose parameters the model bench measured on those netlists at the same corner. In the refloss and bypass rows the logic of `rtl/` runs inside ngspice through d_cosim on Icarus, around the transistor core. The duty and cp rows are judged over 20 mismatch samples that the sign-off command seeds. The corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C).
 
 | figure | bench | source | limit | tt | ss | ff |
 |---|---|---|---|---|---|---|
@@ -31,9 +31,10 @@ Every figure here comes from `.ci/run` on a clean clone of commit 26b3e8d. Its `
 | reference spur at 100 MHz offset (dBc) | loop | schematic, extracted divider | -35 | -57.8 | -73.2 | -58.1 |
 | power of the whole core in lock (mW) | loop | schematic, extracted divider | 6 at tt | 3.62 | 3.30 | 4.10 |
 | band and lock voltage found open loop | loop | schematic, extracted divider |  | 12, 0.864 V | 4, 0.865 V | 23, 0.963 V |
-| loop locked with N = 8, lock only | loop8 | schematic, extracted divider | 1 | 1 | 1 | 1 |
-| mean phase error with N = 8 (ps) | loop8 | schematic, extracted divider |  | 29.4 | 28.1 | 5.3 |
-| reference spur with N = 8 (dBc) | loop8 | schematic, extracted divider | -35 | not built | not built | not built |
+| loop locked with N = 8 | loop8 | schematic, extracted divider | 1 | 1 | 1 | 1 |
+| mean phase error with N = 8 (ps) | loop8 | schematic, extracted divider |  | 25.7 | 23.7 | 4.8 |
+| reference spur with N = 8 (dBc) | loop8 | schematic, extracted divider | -35 | -62.9 | -64.4 | -68.2 |
+| power of the whole core in lock with N = 8 (mW) | loop8 | schematic, extracted divider |  | 3.26 | 2.94 | 3.54 |
 | lowest frequency of the bands (GHz) | vco | schematic | 0.75 | 0.566 | 0.429 | 0.713 |
 | highest frequency of the bands (GHz) | vco | schematic | 1.05 | 1.682 | 1.254 | 2.173 |
 | highest frequency, ring's wire estimates doubled (GHz) | vco_wires | schematic | 1.05 at ss |  | 1.088 |  |
@@ -46,17 +47,17 @@ Every figure here comes from `.ci/run` on a clean clone of commit 26b3e8d. Its `
 | drawn divider alone: cases that miscount, of 10 | divider_alone | extracted divider | 0 | 0 | 0 | 0 |
 | drawn divider's load nodes, lowest level at 0.5 GHz (V) | divider_alone | extracted divider |  | 0.347 | 0.315 | 0.399 |
 | least bias current after start-up, over its working point's | bias | schematic | 0.95 | 0.99999 | 0.99996 | 0.99998 |
-| least phase margin, every lockable band, both ratios and both pump directions (deg) | model | model | 55 | 68.8 | 71.0 | 57.7 |
-| crossover at 1.0 GHz (MHz) | model | model | 4 to 6 at tt | 4.15 | 2.98 | 4.68 |
-| rms jitter, 10 kHz to 40 MHz at 1.0 GHz (ps) | model | model | 12 (stretch 9) | 2.65 | 2.62 | 2.78 |
-| lock time from reset, worse ratio (µs) | model | model | 10 | 6.06 | 6.36 | 6.81 |
-| model against transistors on a 1.2 ns phase step (%) | compare | model and schematic, extracted divider | 20 | 6.2 | 3.9 | 5.4 |
-| last reference edge to ref_lost, worse of a rising and a falling last edge (periods) | refloss | schematic, extracted divider, logic co-simulated | 4 | 3.55 | 3.52 | 3.60 |
-| output frequency change over a 50-period holdover (%) | refloss | schematic, extracted divider, logic co-simulated | 2 | 0.17 | 0.14 | 1.00 |
-| shortest output pulse when the mux switches (ps) | bypass | schematic, extracted divider, logic co-simulated | 400 | 430.7 | 428.2 | 428.3 |
+| least phase margin, every lockable band, both ratios and both pump directions (deg) | model | model | 55 | 68.5 | 71.0 | 57.6 |
+| crossover at 1.0 GHz (MHz) | model | model | 4 to 6 at tt | 4.16 | 3.04 | 4.69 |
+| rms jitter, 10 kHz to 40 MHz at 1.0 GHz (ps) | model | model | 12 (stretch 9) | 2.64 | 2.61 | 2.77 |
+| lock time from reset, worse ratio (µs) | model | model | 10 | 5.61 | 6.36 | 6.17 |
+| model against transistors on a 1.2 ns phase step (%) | compare | model and schematic, extracted divider | 20 | 6.3 | 4.4 | 5.5 |
+| last reference edge to ref_lost, worse of a rising and a falling last edge (periods) | refloss | schematic, extracted divider, logic co-simulated | 4 | 3.56 | 3.53 | 3.58 |
+| output frequency change over a 50-period holdover (%) | refloss | schematic, extracted divider, logic co-simulated | 2 | 0.34 | 0.03 | 0.73 |
+| shortest output pulse when the mux switches (ps) | bypass | schematic, extracted divider, logic co-simulated | 400 | 431.8 | 427.7 | 430.6 |
 | output duty cycle, 20 mismatch samples (%) | duty | schematic | 45 to 55 | 49.4 to 52.3 | 49.9 to 53.6 | 49.9 to 52.4 |
 | output duty cycle at -40 °C and 1.71 V, 20 mismatch samples (%) | duty | schematic | 45 to 55 at ss |  | 45.0 to 49.2 |  |
-| output duty cycle with the ring at 0.8 GHz, 20 mismatch samples (%) | duty8 | schematic | 45 to 55 | not built | not built | not built |
+| output duty cycle with the ring at 0.8 GHz, 20 mismatch samples (%) | duty8 | schematic | 45 to 55 | 49.4 to 52.1 | 49.9 to 53.1 | 49.9 to 52.3 |
 | pump up and down mismatch at mid-rail, 20 mismatch samples (%) | cp | schematic | 5 | 0.09 to 4.80 |  |  |
 | failed cases of the logic bench, of 263 | logic | model plant | 0 | 0 |  |  |
 | output bits unknown after reset | logic | Icarus | 0 | 0 |  |  |
@@ -81,13 +82,13 @@ The jitter is an estimate from simulated sensitivities and device noise, with th
 
 The model bench measured a pump of 69.6, 73.7 and 70.3 µA at trim code 0, R of 15.3, 18.2 and 12.9 kΩ, C1 of 20.0, 22.4 and 17.7 pF and C2 of 0.41, 0.45 and 0.38 pF at tt, ss and ff, with the pump and ring attached. The pump's window, in which every trim code's up and down currents stay within 5 % of their mid-rail values, is 0.28 to 1.48 V, 0.33 to 1.31 V and 0.34 to 1.62 V, and preset settles vctrl with a time constant of 25.3, 24.9 and 23.1 ns. The least margin is set by band 25 at N = 8 locking at 1.40 V at tt, band 9 at N = 8 at 0.67 V at ss, and band 31 at N = 10 at 1.60 V at ff, where the ring's gain falls to about a quarter of its gain at vdd/2. With C1 at 16 pF that band kept 53.1 deg, so C1 is now 20 pF.
 
-The crossover at ss lies below the 4 MHz that the typical corner must meet, because the ring's Kvco is lower there. The margin and jitter rows bound it at ss. The ring's floor current carries about 80 % of its current at lock. The ring draws 1.33 mW at tt in the vco bench, above the 1.2 mW budgeted for it, because of its sized wire loads and the current that the slow corner needs for speed. The loop8 bench runs only until lock holds (20 reference cycles after a 0.7 µs allowance), so it prints no spur or power yet.
+The crossover at ss lies below the 4 MHz that the typical corner must meet, because the ring's Kvco is lower there. The margin and jitter rows bound it at ss. The ring's floor current carries about 80 % of its current at lock. The ring draws 1.33 mW at tt in the vco bench, above the 1.2 mW budgeted for it, because of its sized wire loads and the current that the slow corner needs for speed. The loop8 bench runs the same closed loop with N = 8, a 0.7 µs allowance to settle and 30 reference cycles after it.
 
 The loop settles more slowly at tt and ff than in the clean-clone run of commit f5bb166 (435 and 355 ns), with C1 and the floor filter both changed since, and at tt and ff its run ends in the tail of that settling. The model puts 30 to 50 ns of it on the larger C1, and the cause of the rest was not isolated. The phase error at tt still falls from 30 to 22 ps over the last 20 reference cycles, so the mean phase error there is a residue of the step and not a static error, and the spur, taken over the last 30 cycles, reads -57.8 dBc against -70.9 dBc before. With N = 8 the ff loop now settles to 5.3 ps, against -25.7 ps in the run of commit f5bb166, most of which was the loop following the old floor filter's slow relaxation.
 
 The drawn divide-by-2 is 22.15 by 14.53 µm (321.8 µm²), and its extraction adds 44.3 fF of wiring. It passes the kit's KLayout deck and Magic's full rules with no error, and LVS matches its 42 transistors and 6 MIM capacitors. Its row `divider_alone` drives it from the schematic phase splitter and loads it with the schematic divide-by-4/5, at the same frequencies as the divider bench and at the ring's own top frequency. Drawing it cost speed at ss (the highest working frequency fell from 2.4 to 1.8 GHz), and its first layout missed 1.6 GHz when slow and cold, so its set devices and sense inverters were widened; `doc/failures.md` gives both.
 
-In the refloss bench the logic holds the pump 0.96 to 0.98 periods after a falling last edge and 1.46 to 1.48 periods after a rising one, and raises ref_lost 3.02 to 3.10 and 3.52 to 3.60 periods after them; the row takes the worse case. The flag comes about one period later than before, because the monitor now decides a whole fb cycle after it samples the reference's Gray count. Over the holdover window vctrl moved by -7.6, +2.9 and -29.2 mV at tt, ss and ff. The output's mean frequency over the ten periods before the stop was 0.024 % and 0.015 % low at tt and ss and 0.106 % high at ff, and the holdover row includes that offset.
+In the refloss bench the loop starts at its lock point with the logic already tracking, and the reference stops seven periods after the pump's release, after a falling last edge in one run and after a rising one in another; the row takes the worse case. The holdover is taken against N times the reference. At tt most of it comes from the pump running down between the unanswered divided edge and the hold, which moves vctrl by about -12.5 mV (development run of the refloss bench, `doc/failures.md`).
 
 In the bypass bench the shortest pulses come from the switches made with the ring's duty moved to about 55 % and 45 % (55.3 % and 44.5 % at tt) by switched kit devices. At the ring's own duty the shortest pulses come from the fifth switch to the reference (453.0, 450.1 and 457.4 ps at tt, ss and ff), and the others are 471.9 ps or longer. The stopped reference, the write of bypass with enable low and the disabled ring each hand over within their windows, and a disabled ring leaves the reference's 5 ns half periods at the output. Writes are 80 ns apart, the register transfer's round trip.
 
@@ -95,7 +96,7 @@ Over its 20 samples the pump's up and down currents at mid-rail lay between 65.8
 
 The logic's flow placed and routed 1437 cells (16,518 µm² of cells) on sky130hd in 5.6 minutes. Its worst setup slack is at the slow corner and its worst hold slack at the fast one (0.175 and 0.070 ns), with fb timed at 3.5 ns, the fastest that the search can produce; `flow/README.md` gives its constraints.
 
-The runs at the crossings of the specification's ranges (slow and cold, fast and hot at the low supply, and the passives against the transistors) are in `doc/crossings.md`, from `make crossings`, outside CI, on the schematic before the divider was drawn. They were not rerun on the repaired floor or on the 20 pF C1. The stretch row for jitter gates nothing. `signoff/pending` lists the two rows of the 0.8 GHz mode whose benches are not built yet, the frequency-locked fallback, and one known gap of the vco bench.
+The runs at the crossings of the specification's ranges (slow and cold, fast and hot at the low supply, and the passives against the transistors) are in `doc/crossings.md`, from `make crossings`, outside CI, on the schematic before the divider was drawn. They were not rerun on the repaired floor or on the 20 pF C1. The stretch row for jitter gates nothing. `signoff/pending` lists the frequency-locked fallback, which is not built yet, the divider start state that one development run of the compare bench met, and the CI run's CPU time, which is still over its budget.
 
 ![Lock transient at tt](doc/lock_transient.png)
 
@@ -142,12 +143,40 @@ make check    # the tests: pytest, the layout, then signoff run --release on eac
 
 `make check` is the test command that CI runs. It runs `signoff run` on `signoff/pll.toml` and `signoff/steering_divider.toml`, and holds them to the release bars once no sign-off item stands open in `signoff/pending`, which CI prints. Its last line is the verdict of `signoff run`, and only SIGNOFF PASS is signed off. Other targets are `make layout-plot` (the picture of the drawn divider), `make divider-alone` (the drawn divider's own bench at tt), `make divider-sweep` (the drawn divider's and the schematic's highest working frequency at ss, outside CI), `make flow` (the logic's OpenROAD flow), `make vco`, `make vco-wires` (the ring at ss with its wire estimates doubled), `make divider`, `make bias`, `make floor` (the floor bench at tt), `make floor-process` (the floor bench at sf and fs, outside CI), `make floor-long` (the floor's settled state run for three filter time constants at ff, outside CI), `make hold` (the loop at ff, 125 °C and 1.71 V from the search's floor state for three filter time constants, outside CI), `make loop8` (the loop with N = 8), `make compare`, `make crossings` (each block's shortest bench and the model at the crossings of the specification's ranges, outside CI, which writes `doc/crossings.md`), `make trim-table` (the pump trim table from model runs at the three corners), `make tables`, `make plot-runs` and `make plots`.
 
+## CI time
+
+Every bench prints its CPU time as its last line (`cpu_minutes`), and `.ci/run` ends with a table of the sign-off's CPU time by bench, read from the run folders by `benches/cpu_table.py`, which fails if a run's time cannot be read. In the clean-clone `.ci/run` of commit b3cfa3c the whole run took 302 CPU-minutes and 48 minutes on 8 cores. That is over the 240 CPU-minutes and 40 minutes that a 2-core CI machine would need, and it stands in `signoff/pending`.
+
+| bench | runs | CPU minutes | longest run |
+|---|---|---|---|
+| bypass | 3 | 43.3 | 15.5 |
+| compare | 3 | 36.5 | 14.1 |
+| loop | 3 | 31.7 | 11.0 |
+| loop8 | 3 | 27.9 | 10.4 |
+| model | 3 | 26.9 | 10.7 |
+| refloss | 3 | 25.8 | 9.8 |
+| duty | 80 | 20.5 | 0.3 |
+| duty8 | 60 | 14.9 | 0.3 |
+| vco | 3 | 9.0 | 3.4 |
+| divider | 4 | 7.6 | 2.0 |
+| floor | 18 | 6.1 | 0.4 |
+| divider_alone | 3 | 6.1 | 2.2 |
+| flow | 1 | 5.3 | 5.3 |
+| logic | 1 | 3.5 | 3.5 |
+| vco_wires | 1 | 2.6 | 2.6 |
+| bias | 18 | 1.5 | 0.1 |
+| cp | 20 | 0.3 | 0.0 |
+| faults: pump, band bits, divider, logic | 8 | 29.3 | 9.3 |
+| total | 235 | 298.8 | 15.5 |
+
+The long transistor runs set the total. The loop benches run about 1 µs of the whole core at 65 steps a target cycle, the bypass bench 1.9 µs at 50 steps a ring cycle, each at about 8 ms of CPU time a step, and the compare bench's phase-step run takes about 80 % of that bench's time. Cuts that moved a figure were dropped (`doc/failures.md`).
+
 ## Benches
 
 | bench | what it runs |
 |---|---|
-| loop, loop8 | The whole core on transistors with N = 10 or 8. It searches the band and the lock voltage open loop with the pump held, presets them, starts with the reference 1.5 ns late and runs until the error has settled and for 30 more reference cycles, at 50 steps a ring cycle with trap. It prints locked, phase_error_ps, settle_ns, spur_dbc and power_mw, with vctrl_headroom_mv (the least distance of vctrl from the window's edges once settled) and the drift of the floor's filtered nodes. `make hold` starts it with preset high, as the band search leaves the floor. |
-| vco, vco_wires | bias and vco with their real loads, every band at both ends of the pump's compliance window; vco_wires doubles every wire estimate of the ring |
+| loop, loop8 | The whole core on transistors with N = 10 or 8. It searches the band and the lock voltage open loop with the pump held, presets them, starts with the reference 1.5 ns late and runs until the error has settled and for 30 more reference cycles, at 65 steps a cycle of the target frequency with trap. Every run fails on ngspice's abort messages and on data that end before its stop time. It prints locked, phase_error_ps, settle_ns, spur_dbc and power_mw, with vctrl_headroom_mv (the least distance of vctrl from the window's edges once settled) and the drift of the floor's filtered nodes. `make hold` starts it with preset high, as the band search leaves the floor. |
+| vco, vco_wires | bias and vco with their real loads, every band at both ends of the pump's compliance window; each point first probes its own period, so a bank out of order prints its overlap; vco_wires doubles every wire estimate of the ring |
 | floor | bias and vco with their real loads at band 12 and vctrl at vdd/2, once with preset high, which holds the floor filters at their diodes as during the band search, and once from the floor's own operating point with preset low, each for 30 ring cycles after 5. It prints shift_pct, the change of the ring's frequency between the two, at -40, 27 and 125 °C and 1.71 and 1.89 V |
 | divider | bias, vco, phase_splitter, steering_divider and divider45 at 0.5, 0.8, 1.05 and 1.6 GHz and at the ring's own top frequency (code 0, vctrl at vdd), with both values of five, requiring exact counts |
 | divider_alone | the same cases with the extracted steering_divider alone (`signoff/steering_divider.toml`), its neighbours taken as schematics from `circuits/`; it also prints the lowest level of the load nodes |
@@ -156,9 +185,9 @@ make check    # the tests: pytest, the layout, then signoff run --release on eac
 | model | every block measured at the corner (ring bands and the ring 50 mV either side of every lock voltage, the pump's up and down currents at each trim code over vctrl and at every lock voltage, the window they set, the preset time constant, R, C1 and C2 with the pump and ring attached, the PFD's reset pulse, the divider's delay, and the noise of each source), then the model's phase margin, bandwidth, jitter and lock time |
 | compare | the model bench's measurements, then the transistor loop from its own preset with reference phase steps of +1.2 and -1.2 ns 40 reference cycles apart, against the model's response |
 | logic | the cocotb bench around the behavioural loop and the reset test, in Icarus |
-| refloss | the transistor core with the logic co-simulated through d_cosim on Icarus, from its own preset lock point with the band override and a 16-cycle lock window; once the monitor is armed the reference stops, after a falling edge in one run and after a rising edge in another. It prints flag_periods (last reference edge to ref_lost, in reference periods) and drift_pct (the output's mean frequency over the 10 periods before the stop against the last 10 of a 50-period holdover window after the flag) |
-| bypass | the same co-simulated core, switched from ring to reference and back at several ring phases over a reference period, with the ring's duty moved to about 45 % and 55 % by switched kit devices, and then with the reference stopped, with one write of bypass with enable low, and with the ring disabled. It prints min_pulse_ps, the shortest pulse at the output's 50 % crossings from each write to 20 ns after it settles |
-| duty | vco, clock_mux and output_driver at the corner's lock band and voltage, untrimmed, with the driver at its 250 fF load, one mismatch sample a run. It prints duty_pct at the output over 20 ring cycles |
+| refloss | the transistor core with the logic co-simulated through d_cosim on Icarus, found open loop at its band and lock voltage, then started at that lock point with the logic already tracking, the pump released on a divided edge; seven reference periods later the reference stops, after a falling edge in one run and after a rising edge in another, at 20 ps steps. Each run must end with the logic's finish signal high. It prints flag_periods (last reference edge to ref_lost, in reference periods) and drift_pct (the output's mean frequency over the last 10 periods of a 50-period holdover window after the flag, against N times the reference) |
+| bypass | the same co-simulated core, started at its lock point with enable, hold, preset and band held by the bench until the logic drives the same levels, switched from ring to reference and back at several ring phases over a reference period, with the ring's duty moved to about 45 % and 55 % by switched kit devices, and then with the reference stopped, with one write of bypass with enable low, and with the ring disabled, at 19.9 ps steps. It prints min_pulse_ps, the shortest pulse at the output from each write to 20 ns after it settles, with edges at 20 and 80 % of the supply, so a pulse ends only when the output reaches the other level |
+| duty, duty8 | vco, clock_mux and output_driver at the sample's own lock band and voltage, untrimmed, with the driver at its 250 fF load, one mismatch sample a run. Its search trials are read once the ring has settled, the last trial goes on as the duty run, and that run's own frequency must lie within 2 % of the target (1.0 GHz, or 0.8 GHz for duty8, `--target-ghz 0.8`). It prints duty_pct at the output over one reference period of ring cycles |
 | cp | bias and charge_pump with vctrl held at mid-rail and at both ends of the tuning window, up and down currents measured apart, one mismatch sample a run. It prints mismatch_pct at mid-rail and the currents |
 
 The loop is locked when, over the last 20 reference cycles, every reference-to-fb edge offset lies within ±50 ps and their spread is under 20 ps. The spur is taken from an FFT of the output over the last 30 reference cycles, and the power is the supply's average over the same cycles. `benches/behavioural.spice` holds bench-only behavioural models of every block, which `benches/loop.py --behavioural NAMES` swaps in. They were used to close the loop first.
@@ -172,6 +201,7 @@ Each fault is a slip that a designer could make, kept as a patch in `tests/cases
 | `pump_input_diode_doubled` | the pump's input diode drawn at 40 um, the width of the reference beside it, so every mirror from ibias runs at half its ratio | row `loop_bandwidth` of the model |
 | `divider_inputs_swapped` | q2 and q3 exchanged at the divide-by-4/5's first gate, which then divides by 6 with five low | row `divider_counts` |
 | `search_keeps_slow_bit` | the band search keeps a bit while the ring is too slow | row `logic_bench` |
+| `band_bits_swapped` | band bits 3 and 4 exchanged at the bank switches of every ring stage | row `band_overlap` |
 | `load_capacitor_doubled` | the drawn divider's load capacitor on ma drawn at 1.41 x 1.41 um | LVS of `steering_divider` |
 
 ## The model

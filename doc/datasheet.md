@@ -95,7 +95,7 @@ If the search ends at an end code and the loop cannot lock within four windows, 
 
 ## Performance
 
-The figures below come from `.ci/run` on a clean clone of commit 26b3e8d, whose `signoff run` met every row of the specification that has a bench, with the two rows of the 0.8 GHz mode whose benches are not built yet open. They are the worst over the corners tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C) unless a corner is named. The source says whether a figure comes from the model, from schematics (with the drawn divide-by-2 extracted where the bench holds it) or from the routed logic. The README gives every corner's value.
+The figures below come from `.ci/run` on a clean clone of commit 04a091d, whose `signoff run --release` met every row of the specification. They are the worst over the corners tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C) unless a corner is named. The source says whether a figure comes from the model, from schematics (with the drawn divide-by-2 extracted where the bench holds it) or from the routed logic. The README gives every corner's value.
 
 | parameter | limit | worst | corner | source |
 |---|---|---|---|---|
@@ -103,21 +103,21 @@ The figures below come from `.ci/run` on a clean clone of commit 26b3e8d, whose 
 | highest band frequency | at least 1.05 GHz | 1.254 GHz | ss | schematic |
 | overlap of adjacent bands | at least 5 % | 6.3 % | ss | schematic |
 | ring's frequency from the band search's floor to the settled floor, -40 to 125 °C, 1.71 to 1.89 V | at most 1 % | 0.30 % | ff, -40 °C, 1.89 V | schematic |
-| phase margin, every band, both ratios and both pump directions | at least 55° | 57.7° | ff | model |
-| loop bandwidth at 1.0 GHz | 4 to 6 MHz at tt | 4.15 MHz | tt | model |
-| rms jitter, 10 kHz to 40 MHz, at 1.0 GHz | at most 12 ps (9 ps stretch) | 2.78 ps | ff | model, from simulated device noise |
-| lock from reset, band search included | at most 10 µs | 6.81 µs | ff | model with the logic |
+| phase margin, every band, both ratios and both pump directions | at least 55° | 57.6° | ff | model |
+| loop bandwidth at 1.0 GHz | 4 to 6 MHz at tt | 4.16 MHz | tt | model |
+| rms jitter, 10 kHz to 40 MHz, at 1.0 GHz | at most 12 ps (9 ps stretch) | 2.77 ps | ff | model, from simulated device noise |
+| lock from reset, band search included | at most 10 µs | 6.36 µs | ss | model with the logic |
 | reference spur at 100 MHz offset | at most -35 dBc | -57.8 dBc | tt | schematic, extracted divider |
 | power of the core in lock at 1.0 GHz | at most 6 mW at tt | 3.62 mW | tt | schematic, extracted divider |
 | lock on transistors, N = 10 and N = 8 | locked | locked | every corner | schematic, extracted divider |
-| last reference edge to ref_lost | at most 4 periods | 3.60 periods | ff | schematic, extracted divider, logic co-simulated |
-| output frequency change over a 50-period holdover | at most 2 % | 1.00 % | ff | schematic, extracted divider, logic co-simulated |
-| shortest output pulse when the mux switches | at least 400 ps | 428.2 ps | ss | schematic, extracted divider, logic co-simulated |
+| last reference edge to ref_lost | at most 4 periods | 3.58 periods | ff | schematic, extracted divider, logic co-simulated |
+| output frequency change over a 50-period holdover | at most 2 % | 0.73 % | ff | schematic, extracted divider, logic co-simulated |
+| shortest output pulse when the mux switches | at least 400 ps | 427.7 ps | ss | schematic, extracted divider, logic co-simulated |
 | output duty cycle, 20 mismatch samples, untrimmed | 45 to 55 % | 45.0 to 53.6 % | ss, and ss at -40 °C, 1.71 V | schematic |
 | pump up and down mismatch at mid-rail, 20 samples | at most 5 % | 4.80 % | tt | schematic |
-| model against transistors on a 1.2 ns phase step | at most 20 % | 6.2 % | tt | model and schematic |
+| model against transistors on a 1.2 ns phase step | at most 20 % | 6.3 % | tt | model and schematic |
 
-The spur and duty cycle of the 0.8 GHz mode are not measured yet. The jitter is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the model takes the ring's impulse sensitivity and the noise of every source from `.noise` at simulated operating points, with the reference taken as noiseless. At tt the pump and its amplifier give the largest part (1.64 ps), then the bias generator through the ring's floor filter (1.46 ps).
+With N = 8 the spur is at most -62.9 dBc and the duty cycle lies between 49.4 and 53.1 %. The jitter is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the model takes the ring's impulse sensitivity and the noise of every source from `.noise` at simulated operating points, with the reference taken as noiseless. At tt the pump and its amplifier give the largest part (1.64 ps), then the bias generator through the ring's floor filter (1.46 ps).
 
 ## Physical
 
@@ -129,7 +129,7 @@ The control logic is 1437 cells of sky130_fd_sc_hd (16,518 µm² of cells) after
 
 ## Verification
 
-Two sign-off configurations hold the IP. `signoff/pll.toml` runs every bench at tt, ss and ff, with the divide-by-2 extracted from its layout, and holds each figure to the specification's limits. `signoff/steering_divider.toml` checks the drawn divider alone (DRC, LVS, extraction and its row `divider_alone`). Four planted faults, each a slip that a designer could make, must be caught:
+Two sign-off configurations hold the IP. `signoff/pll.toml` runs every bench at tt, ss and ff, with the divide-by-2 extracted from its layout, and holds each figure to the specification's limits. `signoff/steering_divider.toml` checks the drawn divider alone (DRC, LVS, extraction and its row `divider_alone`). Five planted faults, each a slip that a designer could make, must be caught:
 
 | fault | caught by |
 |---|---|
@@ -137,6 +137,7 @@ Two sign-off configurations hold the IP. `signoff/pll.toml` runs every bench at 
 | q2 and q3 exchanged at the divide-by-4/5's first gate | the divider bench's counts |
 | the band search keeping a bit while the ring is too slow | the logic's self-checking bench |
 | a load capacitor of the drawn divider at twice its area | LVS |
+| band bits 3 and 4 exchanged on every ring stage | the vco bench's band overlap |
 
 ## Limitations
 
@@ -144,5 +145,4 @@ Two sign-off configurations hold the IP. `signoff/pll.toml` runs every bench at 
 - Drawing the divider lowered its highest working frequency at ss from 2.4 to 1.8 GHz, against the 1.6 GHz that the band search needs and the ring's own top of 1.26 GHz there.
 - The duty cycle at ss, -40 °C and 1.71 V is met with little to spare (45.04 % in the worst sample).
 - At the ends of the tuning window, where the specification sets no limit, the pump's mismatch reaches 7.6 %.
-- The sign-off run in CI takes about 50 minutes on 8 cores, over the 30 minutes aimed at.
-- The spur and duty cycle of the 0.8 GHz mode are not measured yet.
+- The CI run takes about 300 CPU-minutes and 48 minutes on 8 cores, over the 240 CPU-minutes and 40 minutes aimed at.
