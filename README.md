@@ -145,7 +145,7 @@ make check    # the tests: pytest, the layout, then signoff run --release on eac
 
 ## CI time
 
-Every bench prints its CPU time as its last line (`cpu_minutes`), and `.ci/run` ends with a table of the sign-off's CPU time by bench, read from the run folders by `benches/cpu_table.py`, which fails if a run's time cannot be read. In the clean-clone `.ci/run` of commit b3cfa3c the whole run took 302 CPU-minutes and 48 minutes on 8 cores. That is over the 240 CPU-minutes and 40 minutes that a 2-core CI machine would need, and it stands in `signoff/pending`.
+Every bench prints its CPU time as its last line (`cpu_minutes`), and `.ci/run` ends with a table of the sign-off's CPU time by bench, read from the run folders by `benches/cpu_table.py`, which fails if a run's time cannot be read. In the clean-clone `.ci/run` of commit b3cfa3c the whole run took 302 CPU-minutes and 48 minutes on 8 cores, and the table below is from that run. The same code at commit 04a091d took 370 CPU-minutes, with a longest run of 21.4 CPU-minutes, on a machine also running other work. That is over the 240 CPU-minutes and 40 minutes that a 2-core CI machine would need, and it stands in `signoff/pending`.
 
 | bench | runs | CPU minutes | longest run |
 |---|---|---|---|
