@@ -46,6 +46,16 @@ OPEN_LOOP_FROM = 12e-9
 PHASE_STOP = 37e-9
 PHASE_FROM = 5e-9
 WINDOW_MARGIN = 0.45
+
+# Band search
+# The first count is the logic's own, the middle code. Each band adds about 3 %
+# to the ring's period (0.873 ns at code 8 and 1.114 ns at code 16 at tt, vdd/2),
+# which places the second count until two codes have been measured.
+CODES = 32
+FIRST_CODE = 16
+BAND_STEP = 0.03
+GUESSES = 4
+
 # Preset falls this early in a run that starts the floor from the search's state
 PRESET_FALL = 2e-9
 
@@ -467,23 +477,70 @@ def ring_frequency(setup, code, vctrl):
 
 
 def search_band(setup):
-    """The logic's search at vmid: keep a bit while the ring is still too fast."""
+    """The band that the logic's search keeps at vmid, found by bracketing the target.
+
+    The logic keeps the largest code whose ring is still too fast, then the
+    next slower code when it lies nearer the target. On a bank whose
+    frequency falls with the code that needs only those two codes, so the
+    search closes in on them from a straight line of period against code
+    instead of counting one bit at a time.
+    """
     vmid = setup.vdd / 2
     seen = {}
+    low, high = -1, CODES
+    code = FIRST_CODE
+    while True:
+        seen[code] = ring_frequency(setup, code, vmid)
+        check_band_order(setup, seen)
+        if seen[code] > setup.target:
+            low = code
+        else:
+            high = code
+        if high == low + 1:
+            break
 
-    def frequency(code):
-        if code not in seen:
-            seen[code] = ring_frequency(setup, code, vmid)
-        return seen[code]
+        # Halve the span after a few guesses, since bit weights that differ from their
+        # nominal ratios can leave the line creeping one code at a time
+        if len(seen) < GUESSES:
+            code = next_code(seen, setup.target, low, high)
+        else:
+            code = (low + high) // 2
 
-    code = 0
-    for bit in (16, 8, 4, 2, 1):
-        if frequency(code | bit) > setup.target:
-            code |= bit
+    # Compare with the slower neighbour, as the logic does
+    if low < 0:
+        return 0, seen
+    if high < CODES and abs(seen[high] - setup.target) < abs(seen[low] - setup.target):
+        return high, seen
+    return low, seen
 
-    # Compare with the neighbour, as the logic does
-    neighbours = [c for c in (code, code + 1) if 0 <= c <= 31]
-    return min(neighbours, key=lambda c: abs(frequency(c) - setup.target)), seen
+
+def check_band_order(setup, seen):
+    """Fail unless every measured code runs slower than the codes below it."""
+    codes = sorted(seen)
+    for lower, higher in zip(codes, codes[1:]):
+        if seen[higher] >= seen[lower]:
+            end_trials(setup)
+            raise SystemExit(f"loop: code {higher} runs at {seen[higher] / 1e9:.4f} GHz, no slower "
+                             f"than code {lower} at {seen[lower] / 1e9:.4f} GHz, so bracketing "
+                             "cannot stand in for the logic's search")
+
+
+def next_code(seen, target, low, high):
+    """Code to count next, strictly between low and high.
+
+    It lies where the straight line of period against code, through the two
+    measured codes whose periods lie nearest the target's, reaches the
+    target period. With one code measured, each code adds BAND_STEP to it.
+    """
+    nearest = sorted(seen, key=lambda code: abs(1 / seen[code] - 1 / target))[:2]
+    base = nearest[0]
+    if len(nearest) == 2:
+        other = nearest[1]
+        slope = (1 / seen[other] - 1 / seen[base]) / (other - base)
+    else:
+        slope = BAND_STEP / seen[base]
+    guess = base + (1 / target - 1 / seen[base]) / slope
+    return int(min(max(round(guess), low + 1), high - 1))
 
 
 def search_voltage(setup, code, at_vmid):

@@ -103,7 +103,7 @@ def test_trials_share_one_process(setup, tmp_path):
 def test_search_finds_band_and_voltage_in_one_process(setup, tmp_path):
     print("search_band and search_voltage: band 2 and its lock voltage, then the process ends")
     code, seen = loop.search_band(setup)
-    assert code == 2 and set(seen) == {16, 8, 4, 2, 3}
+    assert code == 2 and {2, 3} <= set(seen) and len(seen) < 5
     vlock, frequency, kvco = loop.search_voltage(setup, code, seen[code])
     assert frequency == pytest.approx(setup.target, rel=5e-4)
     assert vlock == pytest.approx(0.9 - (0.008 / 1.008) / 0.3, abs=1e-3)
@@ -118,6 +118,53 @@ def test_search_keeps_bits_while_too_fast_and_takes_the_nearer_neighbour(setup, 
     code, seen = loop.search_band(setup)
     assert code == band
     assert seen[7] > target > seen[8]
+
+
+def bit_by_bit(frequency, target):
+    """The logic's own search: keep each bit from band4 down while too fast, then the nearer neighbour."""
+    code = 0
+    for bit in (16, 8, 4, 2, 1):
+        if frequency(code | bit) > target:
+            code |= bit
+    return min([c for c in (code, code + 1) if c < loop.CODES],
+               key=lambda c: abs(frequency(c) - target))
+
+
+def bank(f_zero, step, weights):
+    """A ring whose period grows by its own weight for each band bit."""
+    def frequency(code):
+        return f_zero / (1 + step * sum(w for bit, w in enumerate(weights) if code >> bit & 1))
+    return frequency
+
+
+BANKS = [(1.2e9, 0.043, (1, 2.22, 4.31, 8.59, 17.38)), (1.05e9, 0.02, (1, 2, 4, 8, 16)),
+         (1.6e9, 0.05, (1.1, 2.0, 3.8, 8.3, 16.0)), (0.95e9, 0.015, (0.9, 2.1, 4.2, 7.9, 16.5))]
+
+
+@pytest.mark.parametrize("f_zero, step, weights", BANKS)
+def test_search_keeps_the_band_of_the_bit_by_bit_search(monkeypatch, f_zero, step, weights):
+    print(f"search_band: a bank from {f_zero / 1e9:g} GHz, every target, against the logic's search")
+    frequency = bank(f_zero, step, weights)
+    monkeypatch.setattr(loop, "ring_frequency", lambda setup, code, vctrl: frequency(code))
+    setup = type("Setup", (), {"vdd": VDD, "open_loop": None})()
+    counts = []
+    for target in np.linspace(frequency(31) * 0.97, frequency(0) * 1.03, 101):
+        setup.target = target
+        code, seen = loop.search_band(setup)
+        assert code == bit_by_bit(frequency, target)
+        assert seen[code] == frequency(code)
+        counts.append(len(seen))
+    assert np.mean(counts) < 4.5
+
+
+def test_search_fails_on_codes_out_of_order(monkeypatch):
+    print("search_band: every code under 16 runs slower than code 16, which must fail")
+    frequency = bank(1.2e9, 0.043, (1, 2, 4, 8, 16))
+    monkeypatch.setattr(loop, "ring_frequency",
+                        lambda setup, code, vctrl: frequency(code) if code >= 16 else 0.7e9)
+    setup = type("Setup", (), {"vdd": VDD, "open_loop": None, "target": 0.8e9})()
+    with pytest.raises(SystemExit, match="cannot stand in"):
+        loop.search_band(setup)
 
 
 def test_phase_run_is_a_deck_of_its_own(setup, tmp_path):
