@@ -134,11 +134,26 @@ test: venv
 
 # Every configuration, against the release bars once no sign-off item stands open
 RELEASE = $(if $(shell grep -E '^[^\#[:space:]]+:' signoff/pending),,--release)
+# The configurations run side by side, so the smaller one fills the cores that the
+# larger one's last runs leave idle; each log is printed once both have ended, a failed one last.
 check: test layout
+	@mkdir -p build/check && rm -f build/check/*.status
 	@for config in $(CONFIGS); do \
-		echo "signoff run $(RELEASE) $$config"; \
-		signoff run $(RELEASE) $$config || exit 1; \
-	done
+		name=$$(basename $$config .toml); \
+		( signoff run $(RELEASE) $$config > build/check/$$name.log 2>&1; \
+		  echo $$? > build/check/$$name.status ) & \
+	done; wait
+	@status=0; for failed in no yes; do \
+		for config in $(CONFIGS); do \
+			name=$$(basename $$config .toml); \
+			code=$$(cat build/check/$$name.status 2>/dev/null || echo missing); \
+			[ "$$code" = 0 ] && this=no || this=yes; \
+			[ $$this = $$failed ] || continue; \
+			[ $$this = no ] || status=1; \
+			echo "signoff run $(RELEASE) $$config"; \
+			cat build/check/$$name.log; \
+		done; \
+	done; exit $$status
 
 clean:
 	rm -rf build
