@@ -2,6 +2,7 @@
 """Output duty cycle of ring, mux and driver at the lock point."""
 
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -29,13 +30,21 @@ WINDOW_MARGIN = 0.45
 RESET_RELEASE = 1e-9
 
 # A band trial's step gives 50 points a cycle to the fastest ring it can meet: 1.3 GHz
-# until a trial has been kept, then 5 % over the kept code's frequency, since a code
-# that adds a bit is slower. Runs are paused at their events, so their stop time is
-# only a bound.
+# until a code faster than the target is known, then 5 % over the highest such code,
+# since every code left to try lies above it and is slower. Runs are paused at their
+# events, so their stop time is only a bound.
 STEPS_A_CYCLE = 50
 FASTEST_HZ = 1.3e9
 KEPT_MARGIN = 1.05
 RUN_LIMIT = 200e-9
+
+# Band search
+# The first step from code 16 takes 3 % of its period a code, the typical step at tt
+# (0.873 ns at code 8, 1.114 ns at code 16). A slot not yet filled holds 1 Hz, so
+# any trial is nearer the target.
+FIRST_CODE = 16
+PERIOD_STEP = 0.03
+EMPTY_HZ = 1.0
 
 # The voltage trials, whose last one goes on as the duty run, take 100 steps a cycle
 # of the target (10 ps at 1 GHz). At 18 ps the output's duty moved by up to 0.03
@@ -192,7 +201,7 @@ def read_search(text):
     found = {kind: [] for kind in RECORDS}
     for line in text.splitlines():
         line = line.strip()
-        if line.startswith("trial failed"):
+        if line.startswith(("trial failed", "search failed")):
             raise ValueError(f"ngspice: {line}")
         kind = line.split(" ", 1)[0]
         if kind not in RECORDS:
@@ -213,12 +222,68 @@ def read_search(text):
     return trials, locks[0]
 
 
-def band_from_trials(trials, vmid, target=TARGET_HZ):
-    """The logic's band choice, replayed from the trials at vmid.
+def band_search(frequency, target=TARGET_HZ):
+    """Band and codes tried by the deck's search, given frequency(code) at vmid.
 
-    A trial bit is kept while the ring is still too fast, from bit 4 down, and
-    the result is then compared with its slower neighbour, which wins only
-    when strictly nearer the target.
+    Line for line this follows search_block, which cannot run here.
+    """
+    goal = 1 / target
+    low, f_low = -1, 0.0
+    high, f_high = CODES, 0.0
+    near, f_near = -1, EMPTY_HZ
+    second, f_second = -1, EMPTY_HZ
+    code = FIRST_CODE
+    tried = []
+    while high > low + 1:
+        freq = frequency(code)
+        tried.append(code)
+
+        # Move the bound on the trial's side
+        if freq > target:
+            if low >= 0 and freq >= f_low:
+                raise ValueError(out_of_order(code, freq, low, f_low))
+            low, f_low = code, freq
+        else:
+            if high < CODES and freq <= f_high:
+                raise ValueError(out_of_order(high, f_high, code, freq))
+            high, f_high = code, freq
+
+        # Keep the two codes nearest the target in period
+        gap = abs(1 / freq - goal)
+        if gap < abs(1 / f_near - goal):
+            second, f_second = near, f_near
+            near, f_near = code, freq
+        elif gap < abs(1 / f_second - goal):
+            second, f_second = code, freq
+
+        # Estimate the next code from the period's line
+        if second < 0:
+            estimate = near + (goal * f_near - 1) / PERIOD_STEP
+        else:
+            estimate = near + (goal - 1 / f_near) * (second - near) / (1 / f_second - 1 / f_near)
+        code = min(max(math.floor(estimate + 0.5), low + 1), high - 1)
+
+    # Keep the faster code unless the slower one is strictly nearer
+    if low < 0:
+        return high, tried
+    if high < CODES and abs(f_high - target) < abs(f_low - target):
+        return high, tried
+    return low, tried
+
+
+def out_of_order(code, freq, faster_code, faster_freq):
+    return (f"code {code} runs at {freq / 1e9:.4f} GHz, not slower than code {faster_code} at "
+            f"{faster_freq / 1e9:.4f} GHz, and the band search needs a bank that slows as the code rises")
+
+
+def band_from_trials(trials, vmid, target=TARGET_HZ):
+    """The logic's band, from each code's first trial at vmid.
+
+    The logic keeps the largest code c whose ring is faster than the target
+    (0 when none is), then c + 1 when that one is strictly nearer. On a bank
+    that slows as the code rises, trials of c and c + 1 with
+    f(c) > target >= f(c + 1) settle that choice, so both must be there and
+    every pair of codes tried must be in order.
     """
     # Take each code's first trial at vmid. A voltage trial in the chosen band
     # can land within 0.1 mV of vmid, and it ran at another step.
@@ -227,15 +292,22 @@ def band_from_trials(trials, vmid, target=TARGET_HZ):
         if abs(vctrl - vmid) < 1e-4:
             seen.setdefault(code, frequency)
 
+    codes = sorted(seen)
+    for faster, slower in zip(codes, codes[1:]):
+        if seen[slower] >= seen[faster]:
+            raise ValueError(out_of_order(slower, seen[slower], faster, seen[faster]))
+
     def frequency(code):
         if code not in seen:
             raise ValueError(f"no trial of code {code} at vmid")
         return seen[code]
 
-    code = 0
-    for bit in (16, 8, 4, 2, 1):
-        if frequency(code | bit) > target:
-            code |= bit
+    fast = [code for code in codes if seen[code] > target]
+    if not fast:
+        if 0 not in seen:
+            raise ValueError("no trial of code 0 at vmid")
+        return 0
+    code = max(fast)
     if code == CODES - 1:
         return code
     if abs(frequency(code + 1) - target) < abs(frequency(code) - target):
@@ -325,42 +397,91 @@ def trial_block(code, vctrl, vdd, target, bound, step):
 
 def search_block(vdd, target):
     """Control lines of the band search at vmid and the voltage search in that band."""
-    low, high = WINDOW_LOW, vdd - WINDOW_MARGIN
+    lowest, highest = WINDOW_LOW, vdd - WINDOW_MARGIN
     run_step = f"{1 / (RUN_STEPS_A_CYCLE * target):.6g}"
+    goal = f"(1 / {target:g})"
     lines = [f"set vmid = {vdd / 2:g}",
-             "set code = 0",
-             "set f_final = 0",
-             "set f_slower = 0",
+             "set low = -1",
+             "set f_low = 0",
+             f"set high = {CODES}",
+             "set f_high = 0",
+             "set near = -1",
+             f"set f_near = {EMPTY_HZ:g}",
+             "set second = -1",
+             f"set f_second = {EMPTY_HZ:g}",
+             f"set code = {FIRST_CODE}",
              f"set f_bound = {FASTEST_HZ:g}",
              "",
-             "* keep a bit while the ring is still too fast"]
-    lines += ["foreach bit 16 8 4 2 1"]
-    lines += trial_block("$code + $bit", "$vmid", vdd, target, "$f_bound",
+             "* close in on the band from both sides, as band_search does",
+             "while $high > $low + 1"]
+    lines += trial_block("$code", "$vmid", vdd, target, "$f_bound",
                          f"1 / ({STEPS_A_CYCLE} * $f_bound)")
-    lines += [f"if $freq > {target:g}",
-              "let kept = $code + $bit",
-              "set code = \"$&kept\"",
-              "set f_final = $freq",
+    lines += ["* move the bound on the trial's side",
+              f"if $freq > {target:g}",
+              "if $low >= 0",
+              "if $freq >= $f_low",
+              "echo search failed: code $code at $freq Hz is not slower than code $low at $f_low Hz",
+              "quit",
+              "end",
+              "end",
+              "set low = $code",
+              "set f_low = $freq",
               f"let f_bound = {KEPT_MARGIN:g} * $freq",
               "set f_bound = \"$&f_bound\"",
               "else",
-              "set f_slower = $freq",
+              f"if $high < {CODES}",
+              "if $freq <= $f_high",
+              "echo search failed: code $high at $f_high Hz is not slower than code $code at $freq Hz",
+              "quit",
+              "end",
+              "end",
+              "set high = $code",
+              "set f_high = $freq",
+              "end",
+              "",
+              "* keep the two codes nearest the target in period",
+              f"let gap = abs(1 / $freq - {goal})",
+              f"if gap < abs(1 / $f_near - {goal})",
+              "set second = $near",
+              "set f_second = $f_near",
+              "set near = $code",
+              "set f_near = $freq",
+              "else",
+              f"if gap < abs(1 / $f_second - {goal})",
+              "set second = $code",
+              "set f_second = $freq",
               "end",
               "end",
               "",
-              "* compare with the slower neighbour",
-              "* The last trial dropped was the code one slower than the result, so only",
-              "* code 0 needs a run of its own."]
-    lines += ["if $code = 0"]
-    lines += trial_block("0", "$vmid", vdd, target, f"{FASTEST_HZ:g}",
-                         f"{1 / (STEPS_A_CYCLE * FASTEST_HZ):.6g}")
-    lines += ["set f_final = $freq",
+              "* estimate the next code from the period's line",
+              "if $second < 0",
+              f"let estimate = $near + ({goal} * $f_near - 1) / {PERIOD_STEP:g}",
+              "else",
+              f"let estimate = $near + ({goal} - 1 / $f_near) * ($second - $near) "
+              "/ (1 / $f_second - 1 / $f_near)",
               "end",
-              f"if $code < {CODES - 1}",
-              f"if abs($f_slower - {target:g}) < abs($f_final - {target:g})",
-              "let slower = $code + 1",
-              "set code = \"$&slower\"",
-              "set f_final = $f_slower",
+              "let next = floor(estimate + 0.5)",
+              "if next < $low + 1",
+              "let next = $low + 1",
+              "end",
+              "if next > $high - 1",
+              "let next = $high - 1",
+              "end",
+              "set code = \"$&next\"",
+              "end",
+              "",
+              "* keep the faster code unless the slower one is strictly nearer",
+              "if $low < 0",
+              "set code = $high",
+              "set f_final = $f_high",
+              "else",
+              "set code = $low",
+              "set f_final = $f_low",
+              f"if $high < {CODES}",
+              f"if abs($f_high - {target:g}) < abs($f_low - {target:g})",
+              "set code = $high",
+              "set f_final = $f_high",
+              "end",
               "end",
               "end",
               "",
@@ -389,11 +510,11 @@ def search_block(vdd, target):
               "break",
               "end",
               f"let v2 = $v1 + ({target:g} - $f1) * ($v1 - $v0) / ($f1 - $f0)",
-              f"if v2 < {low:g}",
-              f"let v2 = {low:g}",
+              f"if v2 < {lowest:g}",
+              f"let v2 = {lowest:g}",
               "end",
-              f"if v2 > {high:g}",
-              f"let v2 = {high:g}",
+              f"if v2 > {highest:g}",
+              f"let v2 = {highest:g}",
               "end",
               "set v2 = \"$&v2\"",
               "set v0 = $v1",
@@ -489,7 +610,7 @@ def simulate(folder, text):
         for line in process.stdout:
             record.write(line)
             output.append(line)
-            if line.startswith(("trial", "lock", "duty run")):
+            if line.startswith(("trial", "search", "lock", "duty run")):
                 log(line.strip())
         status = process.wait()
     if status != 0:

@@ -177,28 +177,45 @@ def test_read_search_takes_codes_in_exponent_form():
     assert trials[0][0] == 12 and lock[0] == 12
 
 
-def test_band_from_trials_known_answer():
-    trials, _ = duty.read_search(SEARCH)
+# Bracketing search of the nominal tt run, schematic
+BRACKETED = """\
+trial code 16 vctrl 0.9 freq 8.9798E+08 step 1.53846E-11
+trial code 13 vctrl 0.9 freq 9.81897E+08 step 1.53846E-11
+trial code 12 vctrl 0.9 freq 1.0089E+09 step 1.53846E-11
+trial code 12 vctrl 0.864714 freq 1.00073E+09 step 1E-11
+lock code 12 vctrl 0.864714 freq 1.00073E+09
+"""
+
+
+@pytest.mark.parametrize("text", [SEARCH, BRACKETED])
+def test_band_from_trials_known_answer(text):
+    trials, _ = duty.read_search(text)
     assert duty.band_from_trials(trials, 0.9) == 12
+
+
+def test_recorded_search_follows_band_search():
+    trials, _ = duty.read_search(BRACKETED)
+    at_vmid = {code: frequency for code, vctrl, frequency, _ in trials if vctrl == 0.9}
+    band, tried = duty.band_search(at_vmid.__getitem__)
+    print(f"band_search: tried {tried}, band {band}")
+    assert tried == [code for code, vctrl, *_ in trials if vctrl == 0.9]
+    assert band == 12
 
 
 @pytest.mark.parametrize("slower, expected", [(0.992e9, 13), (0.980e9, 12)])
 def test_band_from_trials_takes_the_nearer_neighbour(slower, expected):
     # Code 12 runs 1.2 % fast, so its slower neighbour wins only when nearer
-    trials = [(16, 0.9, 0.89e9), (8, 0.9, 1.14e9), (12, 0.9, 1.012e9), (14, 0.9, 0.95e9),
-              (13, 0.9, slower)]
+    trials = [(16, 0.9, 0.89e9), (13, 0.9, slower), (12, 0.9, 1.012e9)]
     assert duty.band_from_trials(trials, 0.9) == expected
 
 
 def test_band_from_trials_keeps_code_on_a_tie():
-    trials = [(16, 0.9, 0.89e9), (8, 0.9, 1.14e9), (12, 0.9, 1.01e9), (14, 0.9, 0.95e9),
-              (13, 0.9, 0.99e9)]
+    trials = [(16, 0.9, 0.89e9), (13, 0.9, 0.99e9), (12, 0.9, 1.01e9)]
     assert duty.band_from_trials(trials, 0.9) == 12
 
 
 def test_band_from_trials_ignores_other_voltages():
-    trials = [(16, 0.9, 0.89e9), (8, 0.9, 1.14e9), (12, 0.9, 1.012e9), (14, 0.9, 0.95e9),
-              (13, 0.9, 0.98e9), (13, 1.1, 1.0e9)]
+    trials = [(16, 0.9, 0.89e9), (13, 0.9, 0.98e9), (12, 0.9, 1.012e9), (13, 1.1, 1.0e9)]
     assert duty.band_from_trials(trials, 0.9) == 12
 
 
@@ -217,10 +234,103 @@ lock code 4 vctrl 0.855056 freq 1000300000
     assert duty.band_from_trials(trials, 0.855) == 4
 
 
-def test_band_from_trials_with_a_missing_trial_raises():
-    trials = [(16, 0.9, 0.89e9), (8, 0.9, 1.14e9), (12, 0.9, 1.012e9), (14, 0.9, 0.95e9)]
-    with pytest.raises(ValueError, match="code 13"):
+@pytest.mark.parametrize("trials, missing", [
+    ([(16, 0.9, 0.89e9), (8, 0.9, 1.14e9), (12, 0.9, 1.012e9), (14, 0.9, 0.95e9)], 13),
+    ([(16, 0.9, 0.89e9), (12, 0.9, 1.012e9)], 13),
+    ([(16, 0.9, 0.89e9), (4, 0.9, 0.95e9), (1, 0.9, 0.97e9)], 0),
+])
+def test_band_from_trials_with_a_missing_neighbour_raises(trials, missing):
+    with pytest.raises(ValueError, match=f"no trial of code {missing} "):
         duty.band_from_trials(trials, 0.9)
+
+
+def test_band_from_trials_at_the_ends():
+    assert duty.band_from_trials([(16, 0.9, 0.8e9), (0, 0.9, 0.95e9)], 0.9) == 0
+    assert duty.band_from_trials([(16, 0.9, 1.1e9), (31, 0.9, 1.02e9)], 0.9) == 31
+
+
+@pytest.mark.parametrize("trials", [
+    [(16, 0.9, 0.89e9), (13, 0.9, 0.99e9), (12, 0.9, 0.985e9)],
+    [(16, 0.9, 0.89e9), (13, 0.9, 1.01e9), (12, 0.9, 1.01e9)],
+    [(16, 0.9, 0.89e9), (13, 0.9, 0.98e9), (12, 0.9, 1.01e9), (20, 0.9, 0.95e9)],
+])
+def test_band_from_trials_out_of_order_raises(trials):
+    with pytest.raises(ValueError, match="not slower than code"):
+        duty.band_from_trials(trials, 0.9)
+
+
+# Band search
+
+def logic_band(frequency, target):
+    """The logic's search: keep a bit while the ring is too fast, then try the slower neighbour."""
+    code = 0
+    for bit in (16, 8, 4, 2, 1):
+        if frequency(code | bit) > target:
+            code |= bit
+    if code == duty.CODES - 1:
+        return code
+    if abs(frequency(code + 1) - target) < abs(frequency(code) - target):
+        return code + 1
+    return code
+
+
+def period_bank(periods):
+    frequencies = 1 / np.asarray(periods, dtype=float)
+    assert np.all(np.diff(frequencies) < 0)
+    return lambda code: float(frequencies[code])
+
+
+def banks():
+    codes = np.arange(duty.CODES)
+    yield "tt line", period_bank(0.873e-9 + (codes - 8) * (1.114e-9 - 0.873e-9) / 8)
+    yield "geometric", period_bank(0.75e-9 * 1.03 ** codes)
+    yield "steep", period_bank(0.6e-9 * 1.06 ** codes)
+    yield "bowed", period_bank(0.78e-9 + 0.02e-9 * codes + 0.0006e-9 * codes ** 2)
+    rng = np.random.default_rng(11)
+    for index in range(6):
+        steps = rng.uniform(0.2, 1.8, duty.CODES - 1) * rng.uniform(0.01, 0.05) * 1e-9
+        start = rng.uniform(0.6e-9, 0.95e-9)
+        yield f"uneven {index}", period_bank(np.concatenate([[start], start + np.cumsum(steps)]))
+
+
+def targets(frequency):
+    levels = [frequency(code) for code in range(duty.CODES)]
+    yield 1.0e9
+    yield 0.8e9
+    yield levels[0] * 1.05
+    yield levels[-1] * 0.95
+    for code in range(duty.CODES):
+        yield levels[code]
+        if code + 1 < duty.CODES:
+            yield (levels[code] + levels[code + 1]) / 2
+            yield 0.3 * levels[code] + 0.7 * levels[code + 1]
+            yield 0.7 * levels[code] + 0.3 * levels[code + 1]
+
+
+def test_band_search_finds_the_logic_band():
+    cases = tried_total = 0
+    for name, frequency in banks():
+        for target in targets(frequency):
+            band, tried = duty.band_search(frequency, target)
+            assert band == logic_band(frequency, target), f"{name} at {target:g} Hz, tried {tried}"
+            assert len(set(tried)) == len(tried)
+            trials = [(code, 0.9, frequency(code)) for code in tried]
+            assert duty.band_from_trials(trials, 0.9, target) == band
+            cases += 1
+            tried_total += len(tried)
+    print(f"band_search: {cases} banks and targets, {tried_total / cases:.2f} trials on average")
+
+
+@pytest.mark.parametrize("target, expected", [(1.0e9, [16, 13, 12]), (0.8e9, [16, 20, 21])])
+def test_band_search_on_the_tt_bank(target, expected):
+    _, frequency = next(banks())
+    assert duty.band_search(frequency, target)[1] == expected
+
+
+def test_band_search_out_of_order_raises():
+    levels = {16: 0.898e9, 13: 0.98e9, 12: 0.975e9}
+    with pytest.raises(ValueError, match="code 13 runs at 0.9800 GHz, not slower than code 12"):
+        duty.band_search(levels.__getitem__, 1e9)
 
 
 @pytest.mark.parametrize("text, match", [
@@ -234,6 +344,8 @@ def test_band_from_trials_with_a_missing_trial_raises():
     (SEARCH.replace("code 8 vctrl", "code eight vctrl"), "band code"),
     (SEARCH.replace("trial code 8 vctrl 0.9 ", "trial code 8 "), "not understood"),
     (SEARCH + "trial failed at code 12 vctrl 0.9\n", "trial failed"),
+    (SEARCH + "search failed: code 13 at 9.9E+08 Hz is not slower than code 12 at 9.8E+08 Hz\n",
+     "search failed"),
 ])
 def test_garbled_search_raises(text, match):
     with pytest.raises(ValueError, match=match):
@@ -364,7 +476,7 @@ def test_trials_read_the_ring_after_its_start_up():
 def test_search_compares_with_the_target(target):
     text = "\n".join(duty.search_block(VDD, target))
     assert f"if $freq > {target:g}" in text
-    assert f"abs($f_slower - {target:g})" in text
+    assert f"abs($f_high - {target:g}) < abs($f_low - {target:g})" in text
 
 
 # Steps a cycle
