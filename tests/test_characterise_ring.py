@@ -177,6 +177,87 @@ def test_every_lockable_band_gets_points_either_side(monkeypatch, tmp_path):
             assert np.interp(vlock, voltages, frequencies) == pytest.approx(ratio * 100e6, rel=1e-9)
 
 
+def measure_fake(tmp_path, ratios, searched_only=False):
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    (tmp_path / "header.spice").write_text(".lib sky130.lib.spice tt\n")
+    return ring.measure(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, "tt",
+                        1.8, ratios, 100e6, (0.3, 1.5), log=lambda text: None,
+                        searched_only=searched_only)
+
+
+def paired_codes(runs):
+    """Codes run away from the window's ends and middle, which only a lock pair adds.
+
+    A run nudges vctrl by 1 uV where the code jumps, so the voltages are rounded.
+    """
+    return {code for points in runs for code, vctrl in points
+            if round(vctrl, 4) not in (0.3, 0.9, 1.5)}
+
+
+def test_searched_only_pairs_the_searched_band_alone(monkeypatch, tmp_path):
+    print("ring.measure searched_only: the searched band's pair and no other band's")
+    runs = fake_bench(monkeypatch)
+    result = measure_fake(tmp_path, (10,), searched_only=True)
+    band, vlock = result["searched_lock"][10]
+    assert band == result["searched"][10]
+    assert "lockable" not in result
+    assert paired_codes(runs) == {band}
+
+    # Check that only the visited codes and the bank's ends hold all three voltages
+    complete = {int(code) for code, _, _ in result["points"]}
+    assert complete == set(result["visited"][10]) | set(ring.END_CODES)
+    assert result["simulated_points"] == sum(len(points) for points in runs)
+
+    # Check that the pair brackets the lock voltage on the band's own curve
+    rows = sorted((v, f) for code, v, f in result["points"] if code == band)
+    voltages = [v for v, _ in rows]
+    assert any(vlock - 0.051 <= v < vlock for v in voltages)
+    assert any(vlock < v <= vlock + 0.051 for v in voltages)
+    assert np.interp(vlock, voltages, [f for _, f in rows]) == pytest.approx(1e9, rel=1e-9)
+
+
+def test_searched_only_keeps_the_searched_band_points(monkeypatch, tmp_path):
+    print("ring.measure searched_only: the searched band's points match the full run's")
+    fake_bench(monkeypatch)
+    full = measure_fake(tmp_path / "full", (10,))
+    fake_bench(monkeypatch)
+    searched = measure_fake(tmp_path / "searched", (10,), searched_only=True)
+    band = full["searched"][10]
+    assert searched["searched"] == full["searched"]
+    assert searched["visited"] == full["visited"]
+    assert [row for row in searched["points"] if row[0] == band] == [
+        row for row in full["points"] if row[0] == band]
+    assert searched["searched_lock"][10][1] == pytest.approx(dict(full["lockable"][10])[band],
+                                                             abs=1e-12)
+    assert searched["simulated_points"] < full["simulated_points"]
+
+
+def test_full_measurement_pairs_every_lockable_band(monkeypatch, tmp_path):
+    print("ring.measure: every lockable band gets a pair, not only the searched one")
+    runs = fake_bench(monkeypatch)
+    result = measure_fake(tmp_path, (10,))
+    lockable = [code for code, _ in result["lockable"][10]]
+    assert len(lockable) > 1
+    assert paired_codes(runs) == set(lockable)
+    assert "searched_lock" not in result
+
+
+def test_searched_only_fails_when_the_searched_band_misses(monkeypatch, tmp_path):
+    print("ring.measure searched_only: a searched band that cannot reach the target fails")
+
+    def flat_ring(code, vctrl):
+        # Every band but 12 and 13 has a curve too flat to reach the target
+        slope = 0.25 if code in (12, 13) else 0.001
+        return float(bank([code])[0]) * (1 + slope * (vctrl - 0.9))
+
+    fake_bench(monkeypatch, flat_ring)
+    full = measure_fake(tmp_path / "full", (10,))
+    assert full["searched"][10] not in [code for code, _ in full["lockable"][10]]
+    fake_bench(monkeypatch, flat_ring)
+    with pytest.raises(RuntimeError, match="searched band"):
+        measure_fake(tmp_path / "searched", (10,), searched_only=True)
+
+
 def test_known_period_deck_drops_every_probe(monkeypatch, tmp_path):
     print("known_period_deck: no probe runs, each point from its given period")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))

@@ -287,7 +287,8 @@ def lock_points(found, code, target, low, high):
     return vlock
 
 
-def measure(header, netlist, folder, corner, vdd, ratios, f_ref, window, log=print):
+def measure(header, netlist, folder, corner, vdd, ratios, f_ref, window, log=print,
+            searched_only=False):
     """Measure the ring at the window's ends and middle for every band that can lock.
 
     Every lockable band gets two more points, LOCK_SPAN either side of its lock
@@ -295,6 +296,11 @@ def measure(header, netlist, folder, corner, vdd, ratios, f_ref, window, log=pri
     [code, vctrl_v, frequency_hz] rows of the codes measured at all three
     voltages, the window, the searched band and the codes visited for each
     ratio, and the lockable bands with their lock voltages.
+
+    With searched_only, only the codes that the search visits are measured at
+    the three voltages, and only the searched band gets its pair. The lockable
+    bands are then unknown, so the result gives the searched band's lock
+    voltage for each ratio under searched_lock instead.
     """
     low, high = (float(value) for value in window)
     mid = 0.5 * vdd
@@ -341,32 +347,42 @@ def measure(header, netlist, folder, corner, vdd, ratios, f_ref, window, log=pri
                    <= predicted[high][code] * (1 + margin) for target in targets.values())
 
     wanted = set(END_CODES) | {code for path in visited.values() for code in path}
-    wanted |= {code for code in range(CODES) if reaches(code)}
+    if not searched_only:
+        wanted |= {code for code in range(CODES) if reaches(code)}
     bench.measure([(code, v) for code in wanted for v in voltages])
     miss = max(abs(predicted[v][code] / f - 1) for (code, v), f in bench.found.items())
     log(f"ring: bank fit within {100 * miss:.2f} % of every measured point")
 
-    # Close the lockable set on neighbours that the fit cannot rule out
-    lockable = {}
-    for _ in range(CLOSING_ROUNDS):
-        complete = bench.complete(voltages)
-        lockable = {}
-        for ratio, target in targets.items():
-            lockable[ratio] = []
-            for code in complete:
-                curve = [bench.found[(code, v)] for v in voltages]
-                vlock = lock_voltage(voltages, curve, target)
-                if vlock is not None:
-                    lockable[ratio].append((code, vlock))
-        edges = {code + step for bands in lockable.values() for code, _ in bands for step in (-1, 1)}
-        missing = [code for code in edges if 0 <= code < CODES and code not in complete
-                   and (reaches(code) or miss > margin / 2)]
-        if not missing:
-            break
-        bench.measure([(code, v) for code in missing for v in voltages])
+    def reaching(codes, target):
+        bands = []
+        for code in codes:
+            curve = [bench.found[(code, v)] for v in voltages]
+            vlock = lock_voltage(voltages, curve, target)
+            if vlock is not None:
+                bands.append((code, vlock))
+        return bands
+
+    # Take the searched band alone, or close the lockable set on neighbours that the fit
+    # cannot rule out
+    if searched_only:
+        lockable = {ratio: reaching([searched[ratio]], target) for ratio, target in targets.items()}
     else:
-        raise RuntimeError(f"lockable bands still growing after {CLOSING_ROUNDS} rounds")
+        for _ in range(CLOSING_ROUNDS):
+            complete = bench.complete(voltages)
+            lockable = {ratio: reaching(complete, target) for ratio, target in targets.items()}
+            edges = {code + step for bands in lockable.values() for code, _ in bands
+                     for step in (-1, 1)}
+            missing = [code for code in edges if 0 <= code < CODES and code not in complete
+                       and (reaches(code) or miss > margin / 2)]
+            if not missing:
+                break
+            bench.measure([(code, v) for code in missing for v in voltages])
+        else:
+            raise RuntimeError(f"lockable bands still growing after {CLOSING_ROUNDS} rounds")
     for ratio in ratios:
+        if searched_only and not lockable[ratio]:
+            raise RuntimeError(f"N = {ratio} searched band {searched[ratio]} cannot reach "
+                               f"{targets[ratio] / 1e9:g} GHz inside the window")
         if not lockable[ratio]:
             raise RuntimeError(f"no band reaches {targets[ratio] / 1e9:g} GHz inside the window")
         if searched[ratio] not in [code for code, _ in lockable[ratio]]:
@@ -401,12 +417,20 @@ def measure(header, netlist, folder, corner, vdd, ratios, f_ref, window, log=pri
 
     complete = bench.complete(voltages)
     points = [[code, v, f] for (code, v), f in sorted(bench.found.items()) if code in complete]
-    return {
+    result = {
         "points": points,
         "window_v": (low, high),
         "searched": searched,
         "visited": visited,
-        "lockable": lockable,
         "fit_error": fit_error,
         "simulated_points": len(bench.found),
     }
+    if searched_only:
+        lost = [ratio for ratio in ratios if not lockable[ratio]]
+        if lost:
+            raise RuntimeError(f"the searched band for N = {lost[0]} has no lock voltage "
+                               f"inside the window once its pair is measured")
+        result["searched_lock"] = {ratio: lockable[ratio][0] for ratio in ratios}
+    else:
+        result["lockable"] = lockable
+    return result
