@@ -102,7 +102,8 @@ def lock_time(params_path, ratio):
 
 # Characterisation
 
-def characterise(header, netlist, folder, corner, vdd, figures, ratios=RATIOS, with_preset=True):
+def characterise(header, netlist, folder, corner, vdd, figures, ratios=RATIOS, with_preset=True,
+                 searched_only=False):
     blocks = {}
     timed = {}
 
@@ -117,7 +118,7 @@ def characterise(header, netlist, folder, corner, vdd, figures, ratios=RATIOS, w
         header, netlist, folder / "pump", corner, vdd, log))
     window = blocks["pump"]["window_v"] if blocks["pump"] else None
     blocks["ring"] = step("ring", lambda: ring.measure(
-        header, netlist, folder / "ring", corner, vdd, ratios, F_REF, window, log))
+        header, netlist, folder / "ring", corner, vdd, ratios, F_REF, window, log, searched_only))
     searched = blocks["ring"]["searched"][OUTPUT_RATIO] if blocks["ring"] else 0
     blocks["filter"] = step("filter", lambda: loop_filter.measure(
         header, netlist, folder / "filter", corner, vdd, searched, log))
@@ -133,7 +134,9 @@ def characterise(header, netlist, folder, corner, vdd, figures, ratios=RATIOS, w
     return blocks
 
 
-def lock_voltages(params, ratios):
+def lock_voltages(params, ratios, searched_only=False):
+    if searched_only:
+        return sorted({loop.searched_lock(params, ratio)[1] for ratio in ratios} | {params.vdd / 2})
     return sorted({vlock for ratio in ratios for _, vlock in loop.lockable_bands(params, ratio)}
                   | {params.vdd / 2})
 
@@ -151,17 +154,18 @@ def pump_table(sweep, at_lock):
             "down_a": [rows[v][1] for v in voltages]}
 
 
-def parameters(blocks, corner, vdd, temp):
+def parameters(blocks, corner, vdd, temp, searched_only=False):
     missing = [name for name, value in blocks.items() if value is None]
     if missing:
         raise RuntimeError(f"no parameters without {', '.join(missing)}")
+    locks = "the searched band's" if searched_only else "every lockable band's"
     sources = {
         "ring": "ring/ring*.spice, transients of bias, vco, phase_splitter and clock_mux",
         "window_v": "pump/pump.spice, every pump current within "
                     f"{100 * pump.WINDOW_TOLERANCE:g} % of its mid-rail value",
         "icp_a": "pump/pump.spice, operating points of bias and charge_pump at vctrl = vdd/2",
-        "pump": "pump/pump.spice, DC sweep of vctrl, and pump/pump_lock.spice, operating "
-                "points at every lockable band's lock voltage",
+        "pump": f"pump/pump.spice, DC sweep of vctrl, and pump/pump_lock.spice, operating "
+                f"points at {locks} lock voltage",
         "r_ohm": FILTER_RUN, "c1_f": FILTER_RUN, "c2_f": FILTER_RUN,
         "pfd_reset_s": "pfd/pfd.spice, transient of pfd into charge_pump",
         "divider_delay_s": "divider/divider.spice, transient of phase_splitter, "
@@ -185,15 +189,16 @@ def parameters(blocks, corner, vdd, temp):
         preset_tau_s=preset_tau, sources=sources)
 
 
-def pump_at_lock(params, blocks, header, netlist, folder, corner, vdd, ratios):
-    """Pump currents at every lockable band's lock voltage, merged into the parameters."""
+def pump_at_lock(params, blocks, header, netlist, folder, corner, vdd, ratios,
+                 searched_only=False):
+    """Pump currents at the lock voltages, merged into the parameters."""
     at_lock = pump.measure_at(header, netlist, folder / "pump", corner, vdd,
-                              lock_voltages(params, ratios), log)
+                              lock_voltages(params, ratios, searched_only), log)
     params.pump = pump_table(blocks["pump"], at_lock)
     return at_lock
 
 
-def print_blocks(blocks, params, figures, ratios=RATIOS):
+def print_blocks(blocks, params, figures, ratios=RATIOS, searched_only=False):
     if blocks["pump"]:
         for code in range(len(blocks["pump"]["icp_a"])):
             figures.print(f"icp_trim{code}_ua", blocks["pump"]["icp_a"][code] * 1e6)
@@ -229,6 +234,10 @@ def print_blocks(blocks, params, figures, ratios=RATIOS):
         figures.print(f"kvco_n{ratio}_mhz_per_v", loop.ring_gain(params, band, vlock) / 1e6)
         figures.print(f"icp_up_n{ratio}_ua", up * 1e6)
         figures.print(f"icp_down_n{ratio}_ua", down * 1e6)
+
+        # Give no count when only the searched band was closed, since the set is unknown
+        if searched_only:
+            continue
         bands = loop.lockable_bands(params, ratio)
         figures.print(f"lockable_bands_n{ratio}", len(bands))
         log(f"model: N = {ratio} can lock in bands {[code for code, _ in bands]}")
@@ -300,22 +309,26 @@ def main():
     log(f"model: corner {corner}, vdd {vdd:g} V, folder {folder}")
 
     # Measure every block, then build the corner's parameters
-    # The step runs at N = 10 alone and never presets, so the compare bench measures the
-    # ring for that ratio and leaves out the preset run
-    ratios = (OUTPUT_RATIO,) if arguments.compare else RATIOS
+    # The step runs at N = 10 alone on the searched band and never presets, so the compare
+    # bench closes the ring and the pump on that band alone and leaves out the preset run
+    searched_only = arguments.compare
+    ratios = (OUTPUT_RATIO,) if searched_only else RATIOS
     blocks = characterise(header, netlist, folder, corner, vdd, figures, ratios,
-                          with_preset=not arguments.compare)
+                          with_preset=not searched_only, searched_only=searched_only)
     params_path = folder / "params.json"
-    params = figures.step("parameters", lambda: parameters(blocks, corner, vdd, temp))
+    params = figures.step("parameters", lambda: parameters(
+        blocks, corner, vdd, temp, searched_only))
     if params:
         started_lock = cpu_seconds()
         if figures.step("pump at lock", lambda: pump_at_lock(
-                params, blocks, header, netlist, folder, corner, vdd, ratios)) is None:
+                params, blocks, header, netlist, folder, corner, vdd, ratios,
+                searched_only)) is None:
             params = None
         blocks["timed"]["pump_at_lock"] = cpu_seconds() - started_lock
     if params:
         params.to_json(params_path)
-    figures.step("block figures", lambda: print_blocks(blocks, params, figures, ratios))
+    figures.step("block figures", lambda: print_blocks(
+        blocks, params, figures, ratios, searched_only))
     log(f"model: characterisation took {(cpu_seconds() - cpu_started) / 60:.1f} CPU minutes")
 
     if params:

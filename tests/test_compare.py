@@ -300,3 +300,61 @@ def test_a_divider_that_counts_short_fails(monkeypatch, tmp_path):
     setup = TrialSetup(tmp_path)
     with pytest.raises(SystemExit, match="not one reference period"):
         compare.step_run(setup, 12, 0.8638)
+
+
+# What the compare bench measures at lock
+
+def load_model_bench():
+    import importlib.util
+    from pathlib import Path
+
+    # Load the bench by path, because its name is also that of the model package
+    spec = importlib.util.spec_from_file_location(
+        "model_bench", Path(__file__).resolve().parents[1] / "benches" / "model.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
+def sloped_parameters():
+    """Every band measured at three voltages, with bands 9 to 12 reaching 1 GHz."""
+    from model.parameters import CornerParameters
+
+    points = [[code, v, 2.06e9 / (1 + 0.1 * code) * (1 + 0.25 * (v - 0.9))]
+              for code in range(32) for v in (0.45, 0.9, 1.35)]
+    currents = [70e-6, 61e-6, 52e-6, 44e-6]
+    return CornerParameters(
+        corner="tt", vdd=1.8, temp=27, window_v=(0.45, 1.35), ring=points, icp_a=currents,
+        r_ohm=15e3, c1_f=20e-12, c2_f=0.36e-12, pfd_reset_s=0.2e-9, divider_delay_s=0.4e-9,
+        trim_table=[0] * 32, pump={"vctrl_v": [0.45, 1.35], "up_a": [currents] * 2,
+                                   "down_a": [currents] * 2})
+
+
+def test_searched_only_pump_points_are_the_searched_lock_and_mid_rail():
+    print("lock_voltages: every lockable band for the model bench, the searched one for compare")
+    from model import loop as model_loop
+
+    bench = load_model_bench()
+    params = sloped_parameters()
+    lockable = model_loop.lockable_bands(params, 10)
+    assert [code for code, _ in lockable] == [9, 10, 11, 12]
+    band, vlock = model_loop.searched_lock(params, 10)
+    assert band == 11
+    assert bench.lock_voltages(params, (10,)) == sorted([v for _, v in lockable] + [0.9])
+    assert bench.lock_voltages(params, (10,), searched_only=True) == sorted([vlock, 0.9])
+
+
+def test_searched_only_prints_no_lockable_count(capsys):
+    print("print_blocks: no lockable_bands figure when only the searched band was closed")
+    bench = load_model_bench()
+    blocks = {"pump": None, "filter": None, "pfd": None, "divider": None, "ring": None,
+              "timed": {}}
+    names = {}
+    for searched_only in (False, True):
+        bench.print_blocks(blocks, sloped_parameters(), bench.Figures(), (10,), searched_only)
+        printed = capsys.readouterr().out
+        names[searched_only] = [line.split(" = ")[0] for line in printed.splitlines()
+                                if " = " in line]
+    assert "lockable_bands_n10" in names[False]
+    assert "lockable_bands_n10" not in names[True]
+    assert names[True] == [name for name in names[False] if name != "lockable_bands_n10"]
