@@ -3,7 +3,6 @@
 
 import argparse
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -318,21 +317,8 @@ def stream_cases(deck_text, run_dir, name, marker, stops, on_case):
         (run_dir / f"{marker}{index}.txt").unlink(missing_ok=True)
     deck_path = run_dir / f"{name}.spice"
     deck_path.write_text(deck_text)
-    log_path = run_dir / f"{name}.log"
-    with log_path.open("w") as log:
-        process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=run_dir, text=True,
-                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-        try:
-            finished = follow_cases(process.stdout, run_dir, marker, stops, on_case, log)
-            status = process.wait()
-        except ValueError as error:
-            raise ValueError(f"{error}, see {log_path}") from None
-        finally:
-            if process.poll() is None:
-                process.kill()
-                process.wait()
-    if status != 0:
-        raise RuntimeError(f"ngspice exited with {status}, see {log_path}")
+    finished, log_path = environment.run_ngspice(
+        deck_path, run_dir, lambda lines, log: follow_cases(lines, run_dir, marker, stops, on_case, log))
     if finished != len(stops):
         raise RuntimeError(f"ngspice finished {finished} of {len(stops)} {marker} cases, see {log_path}")
 

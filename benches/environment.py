@@ -2,6 +2,7 @@
 import atexit
 import os
 import resource
+import subprocess
 import sys
 import re
 from pathlib import Path
@@ -52,6 +53,31 @@ def signoff_environment(bench):
     folder.mkdir(parents=True, exist_ok=True)
     return (Path(os.environ["SIGNOFF_HEADER"]).resolve(), Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
             folder, os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]))
+
+
+def run_ngspice(deck_path, run_dir, follow):
+    """Run a batch deck in run_dir, handing ngspice's output lines and the log file to follow.
+
+    follow(lines, log) reads the run as it goes and returns what it found; a
+    ValueError from it names the log, and ngspice is stopped. A non-zero exit
+    fails the run.
+    """
+    log_path = Path(run_dir) / f"{Path(deck_path).stem}.log"
+    with log_path.open("w") as log:
+        process = subprocess.Popen(["ngspice", "-b", Path(deck_path).name], cwd=run_dir, text=True,
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        try:
+            found = follow(process.stdout, log)
+            status = process.wait()
+        except ValueError as error:
+            raise ValueError(f"{error}, see {log_path}") from None
+        finally:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+    if status != 0:
+        raise RuntimeError(f"ngspice exited with {status}, see {log_path}")
+    return found, log_path
 
 
 CPU_FIGURE = "cpu_minutes"

@@ -5,7 +5,6 @@ import argparse
 import os
 import re
 import resource
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -370,21 +369,8 @@ def run_points(header, netlist, run_dir, vdd, points, name, on_point, text=None)
         (run_dir / f"point{index}.txt").unlink(missing_ok=True)
     deck_path = run_dir / f"{name}.spice"
     deck_path.write_text(deck(header, netlist, vdd, points) if text is None else text)
-    log_path = run_dir / f"{name}.log"
-    with log_path.open("w") as log:
-        process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=run_dir, text=True,
-                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-        try:
-            results = follow_points(process.stdout, run_dir, on_point, log)
-            status = process.wait()
-        except ValueError as error:
-            raise ValueError(f"{error}, see {log_path}") from None
-        finally:
-            if process.poll() is None:
-                process.kill()
-                process.wait()
-    if status != 0:
-        raise RuntimeError(f"ngspice exited with {status}, see {log_path}")
+    results, log_path = environment.run_ngspice(
+        deck_path, run_dir, lambda lines, log: follow_points(lines, run_dir, on_point, log))
     if len(results) != len(points):
         raise RuntimeError(f"ngspice finished {len(results)} of {len(points)} points, see {log_path}")
     return results

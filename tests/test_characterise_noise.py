@@ -3,12 +3,11 @@
 import importlib.util
 import subprocess
 import math
-import os
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+from conftest import ngspice_on_path  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -409,12 +408,7 @@ def test_every_device_that_sets_the_ring_current_is_a_noise_source():
 
 def fake_ngspice(tmp_path, monkeypatch, log):
     fake = CASES / "model_fake_ngspice.py"
-    bin_folder = tmp_path / "bin"
-    bin_folder.mkdir()
-    wrapper = bin_folder / "ngspice"
-    wrapper.write_text(f"#!/bin/sh\nexec {sys.executable} {fake} \"$@\"\n")
-    wrapper.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{bin_folder}{os.pathsep}{os.environ['PATH']}")
+    ngspice_on_path(tmp_path, monkeypatch, fake)
     monkeypatch.delenv("MODEL_FAKE_DATA", raising=False)
     (tmp_path / "fake.log").write_text(log)
     monkeypatch.setenv("MODEL_FAKE_LOG", str(tmp_path / "fake.log"))

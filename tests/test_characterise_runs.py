@@ -1,7 +1,5 @@
 # Tests of the characterisation runs that stop short
 
-import os
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -9,6 +7,7 @@ import pytest
 
 import characterise
 from characterise import divider, filter as loop_filter, pfd, preset, pump
+from conftest import ngspice_on_path  # noqa: E402
 
 FAKE = Path(__file__).resolve().parent / "cases" / "model_fake_ngspice.py"
 ABORTED = "doAnalyses: TRAN:  Timestep too small; time = 2.1e-08, timestep = 1.25e-20: cause unrecorded.\n" \
@@ -18,12 +17,7 @@ ABORTED = "doAnalyses: TRAN:  Timestep too small; time = 2.1e-08, timestep = 1.2
 @pytest.fixture
 def fake_ngspice(tmp_path, monkeypatch):
     """A stand-in ngspice on PATH, and the files of a corner with the kit's cells in its header."""
-    bin_folder = tmp_path / "bin"
-    bin_folder.mkdir()
-    wrapper = bin_folder / "ngspice"
-    wrapper.write_text(f"#!/bin/sh\nexec {sys.executable} {FAKE} \"$@\"\n")
-    wrapper.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{bin_folder}{os.pathsep}{os.environ['PATH']}")
+    ngspice_on_path(tmp_path, monkeypatch, FAKE)
     data = tmp_path / "data"
     data.mkdir()
     monkeypatch.setenv("MODEL_FAKE_DATA", str(data))

@@ -1,7 +1,5 @@
 # Loop bench runs and their failures
 
-import os
-import sys
 from pathlib import Path
 
 import pytest
@@ -10,8 +8,7 @@ import loop
 
 CASES = Path(__file__).resolve().parent / "cases"
 FAKE = CASES / "fake_ngspice.py"
-sys.path.insert(0, str(CASES))
-import fake_ngspice  # noqa: E402
+from conftest import ngspice_on_path
 
 VDD = 1.8
 NS = 1e-9
@@ -23,12 +20,7 @@ SAVE = ["v(ref)", "v(xcore.fb)", "v(out)"]
 @pytest.fixture
 def setup(tmp_path, monkeypatch):
     """A setup whose ngspice is the stand-in."""
-    bin_folder = tmp_path / "bin"
-    bin_folder.mkdir()
-    shim = bin_folder / "ngspice"
-    shim.write_text(f"#!/bin/sh\nexec {sys.executable} {FAKE} \"$@\"\n")
-    shim.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{bin_folder}{os.pathsep}{os.environ['PATH']}")
+    ngspice_on_path(tmp_path, monkeypatch, FAKE)
     header = tmp_path / "header.spice"
     header.write_text("* corner\n")
     netlist = tmp_path / "cells.spice"

@@ -1,6 +1,5 @@
 # Tests of the loop bench's open-loop trials and run length
 
-import os
 import sys
 from pathlib import Path
 
@@ -13,6 +12,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 FAKE = CASES / "fake_ngspice.py"
 sys.path.insert(0, str(CASES))
 import fake_ngspice  # noqa: E402
+from conftest import ngspice_on_path  # noqa: E402
 
 VDD = 1.8
 NS = 1e-9
@@ -28,12 +28,7 @@ def sine(frequency, stop=loop.OPEN_LOOP_STOP, step=15e-12, start=0.0):
 @pytest.fixture
 def setup(tmp_path, monkeypatch):
     """A setup whose ngspice is the stand-in, with its starts counted."""
-    bin_folder = tmp_path / "bin"
-    bin_folder.mkdir()
-    shim = bin_folder / "ngspice"
-    shim.write_text(f"#!/bin/sh\nexec {sys.executable} {FAKE} \"$@\"\n")
-    shim.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{bin_folder}{os.pathsep}{os.environ['PATH']}")
+    ngspice_on_path(tmp_path, monkeypatch, FAKE)
     monkeypatch.setenv("FAKE_NGSPICE_STARTS", str(tmp_path / "starts.txt"))
     header = tmp_path / "header.spice"
     header.write_text("* corner\n")

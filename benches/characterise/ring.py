@@ -122,9 +122,10 @@ def lock_voltage(voltages, frequencies, target):
 def run_order(points):
     """The points as the deck runs them, with vctrl nudged by 1 uV where the code jumps.
 
-    The deck probes the period only where vctrl changes and sizes each run
-    from the one before, so a jump of several codes at one voltage needs a
-    change of vctrl to start a probe.
+    The nudge dates from a vco deck that probed the period only where vctrl
+    changed. That deck now probes every point's own period, so the nudge no
+    longer starts a probe; it is kept because dropping it would move those
+    points, and the model's figures measured on them, by 1 uV of vctrl.
     """
     runs, previous = [], None
     for code, vctrl in points:
@@ -154,8 +155,9 @@ def solver_header(header, folder):
 def known_period_deck(header, netlist, vdd, points, periods):
     """The vco bench's deck with each point started from a given period instead of a probe.
 
-    The vco bench probes the period wherever vctrl changes, which costs more
-    than the point itself when every point has a voltage of its own.
+    The vco bench probes every point's period, which costs more than the
+    point itself near a lock voltage, where the band's measured curve
+    already predicts it.
     """
     if len(periods) != len(points):
         raise ValueError(f"{len(periods)} periods for {len(points)} points")

@@ -113,11 +113,8 @@ def main():
             vctrl = float(words[-1])
         elif words[0] == "stop" and words[1:3] == ["when", "time"]:
             pause = float(words[-1].replace("n", "e-9"))
-        elif words[0] == "delete":
-            pause = None
-        elif words[0] in ("tran", "resume"):
-            if words[0] == "tran":
-                step, stop = float(words[1]), float(words[2])
+        elif words[0] == "tran":
+            step, stop = float(words[1]), float(words[2])
             if fault == "exit":
                 return 1
             now = stop if pause is None else min(pause, stop)
