@@ -126,7 +126,8 @@ First review
        initial condition, and mismatch samples run as short decks.
      - The whole ``signoff run`` in CI, whose CPU time by bench CI now prints
        (RB-14 gives the latest table). Not met: ``.ci/run`` on a clean clone of
-       commit b3cfa3c took 302 CPU-minutes and 48 minutes on 8 cores. Before
+       commit 30caf4e took 414 CPU-minutes and 67 minutes on 8 cores, and that
+       of commit b3cfa3c 302 CPU-minutes and 48 minutes on another machine. Before
        it, ``.ci/run`` on a clean clone of commit
        f5bb166 took 45 minutes on 8 cores, against the 30-minute aim. The spec part of
        ``signoff/pll.toml`` took 34 minutes (2026 s), its three planted faults 7 more
@@ -461,12 +462,20 @@ ring was rerun with its filtered floor across process, temperature and supply.
        the loop (settling 50 ns later), and fewer ring points in the model
        (lock time at ff moved). At the same time refloss and bypass went from
        25 and 40 to 50 steps a ring cycle.
-     - ``.ci/run`` on a clean clone. Not met: the run of commit b3cfa3c took
-       302 CPU-minutes (299 in the sign-off's runs) and 48 minutes on 8
-       cores, against 240 and 40, and its longest run was a bypass corner with
-       15.5 CPU-minutes. Its CPU table, in minutes: bypass 43.3, compare
-       36.5, loop 31.7, loop8 27.9 (now with its spur), model 26.9, refloss
-       25.8, duty 20.5, duty8 14.9 (new), vco 9.0, divider 7.6, floor 6.1,
-       divider_alone 6.1, flow 5.3, logic 3.5, vco_wires 2.6, bias 1.5, cp
-       0.3, and the faults 29.3 (pump 9.3, band bits 9.0, divider 6.4, logic
-       4.6). The open item stands in ``signoff/pending``.
+     - ``.ci/run`` on a clean clone. Not met: the run of commit 30caf4e took
+       414 CPU-minutes (409 in the sign-off's runs) and 67 minutes on 8 cores,
+       against 240 and 40, and its longest run was a bypass corner with 21.1
+       CPU-minutes. Its CPU table, in minutes: compare 58.1, bypass 57.1, loop
+       54.4, model 45.2, loop8 41.1, refloss 35.4, duty 19.4, vco 16.1, duty8
+       13.2, divider_alone 12.8, divider 10.0, floor 7.8, flow 6.3, logic 4.4,
+       vco_wires 3.2, bias 1.6, cp 0.3, and the faults 22.5 (pump 10.4, logic
+       5.7, band bits 3.4, divider 3.0). On that machine a bench took 1.4 to
+       1.8 times as much CPU time with every core busy as alone (loop at tt
+       17.9 against 8.8 CPU-minutes), so the run of commit b3cfa3c on another
+       machine, 302 CPU-minutes, is not comparable with it. Since that run the
+       loop benches find their band by bracketing the target (14 % less CPU
+       time alone at tt), the duty runs do the same (27 % less a run), the
+       compare bench measures only the searched band (6 % less), and two
+       faults rerun one corner instead of three. Every row's figure stayed the
+       same to the digits that the README gives. The open item stands in
+       ``signoff/pending``.

@@ -21,7 +21,7 @@ The logic in `rtl/` starts the loop, searches the band by counting divided clock
 
 ## Results
 
-Every figure here comes from `.ci/run` on a clean clone of commit 04a091d. Its `signoff run --release` ended SIGNOFF PASS for `signoff/pll.toml` and for `signoff/steering_divider.toml`: every row of both configurations was met, and the four planted faults of `signoff/pll.toml` were caught. The model's lock time moved from 6.06 and 6.81 µs at tt and ff in the run of commit 26b3e8d to 5.61 and 6.17 µs here, after the vco bench's own period probes moved the model's ring points by about 0.02 %, and the refloss holdover is now taken against N times the reference (`doc/failures.md`). The charge-steering divide-by-2 is drawn and extracted for capacitance, and every bench that holds it simulates that extraction (source "extracted divider" below). The other blocks are schematics with junction areas and estimated wire loads. Rows marked model come from the phase-domain model, whose parameters the model bench measured on those netlists at the same corner. In the refloss and bypass rows the logic of `rtl/` runs inside ngspice through d_cosim on Icarus, around the transistor core. The duty and cp rows are judged over 20 mismatch samples that the sign-off command seeds. The corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C).
+Every figure here comes from `.ci/run` on a clean clone of commit 30caf4e. Its `signoff run --release` ended SIGNOFF PASS for `signoff/pll.toml` and for `signoff/steering_divider.toml`: every row of both configurations was met, and the four planted faults of `signoff/pll.toml` were caught. Every figure in the table is the same, to the digits shown, as in the run of commit 04a091d, before the band search, duty search and compare bench were cut for CPU time (`doc/failures.md`). The charge-steering divide-by-2 is drawn and extracted for capacitance, and every bench that holds it simulates that extraction (source "extracted divider" below). The other blocks are schematics with junction areas and estimated wire loads. Rows marked model come from the phase-domain model, whose parameters the model bench measured on those netlists at the same corner. In the refloss and bypass rows the logic of `rtl/` runs inside ngspice through d_cosim on Icarus, around the transistor core. The duty and cp rows are judged over 20 mismatch samples that the sign-off command seeds. The corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C).
 
 | figure | bench | source | limit | tt | ss | ff |
 |---|---|---|---|---|---|---|
@@ -145,31 +145,33 @@ make check    # the tests: pytest, the layout, then signoff run --release on eac
 
 ## CI time
 
-Every bench prints its CPU time as its last line (`cpu_minutes`), and `.ci/run` ends with a table of the sign-off's CPU time by bench, read from the run folders by `benches/cpu_table.py`, which fails if a run's time cannot be read. In the clean-clone `.ci/run` of commit b3cfa3c the whole run took 302 CPU-minutes and 48 minutes on 8 cores, and the table below is from that run. The same code at commit 04a091d took 370 CPU-minutes, with a longest run of 21.4 CPU-minutes, on a machine also running other work. That is over the 240 CPU-minutes and 40 minutes that a 2-core CI machine would need, and it stands in `signoff/pending`.
+Every bench prints its CPU time as its last line (`cpu_minutes`), and `.ci/run` ends with a table of the sign-off's CPU time by bench, read from the run folders by `benches/cpu_table.py`, which fails if a run's time cannot be read. The clean-clone `.ci/run` of commit 30caf4e took 414 CPU-minutes (409 in the sign-off's runs) and 67 minutes on 8 cores, and the table below is from that run. That is over the 240 CPU-minutes and 40 minutes that a 2-core CI machine would need, and it stands in `signoff/pending`.
 
 | bench | runs | CPU minutes | longest run |
 |---|---|---|---|
-| bypass | 3 | 43.3 | 15.5 |
-| compare | 3 | 36.5 | 14.1 |
-| loop | 3 | 31.7 | 11.0 |
-| loop8 | 3 | 27.9 | 10.4 |
-| model | 3 | 26.9 | 10.7 |
-| refloss | 3 | 25.8 | 9.8 |
-| duty | 80 | 20.5 | 0.3 |
-| duty8 | 60 | 14.9 | 0.3 |
-| vco | 3 | 9.0 | 3.4 |
-| divider | 4 | 7.6 | 2.0 |
-| floor | 18 | 6.1 | 0.4 |
-| divider_alone | 3 | 6.1 | 2.2 |
-| flow | 1 | 5.3 | 5.3 |
-| logic | 1 | 3.5 | 3.5 |
-| vco_wires | 1 | 2.6 | 2.6 |
-| bias | 18 | 1.5 | 0.1 |
+| compare | 3 | 58.1 | 20.2 |
+| bypass | 3 | 57.1 | 21.1 |
+| loop | 3 | 54.4 | 18.4 |
+| model | 3 | 45.2 | 18.3 |
+| loop8 | 3 | 41.1 | 14.5 |
+| refloss | 3 | 35.4 | 12.6 |
+| duty | 80 | 19.4 | 0.4 |
+| vco | 3 | 16.1 | 6.0 |
+| duty8 | 60 | 13.2 | 0.3 |
+| divider_alone | 3 | 12.8 | 4.6 |
+| divider | 4 | 10.0 | 2.7 |
+| floor | 18 | 7.8 | 0.5 |
+| flow | 1 | 6.3 | 6.3 |
+| logic | 1 | 4.4 | 4.4 |
+| vco_wires | 1 | 3.2 | 3.2 |
+| bias | 18 | 1.6 | 0.1 |
 | cp | 20 | 0.3 | 0.0 |
-| faults: pump, band bits, divider, logic | 8 | 29.3 | 9.3 |
-| total | 235 | 298.8 | 15.5 |
+| faults: pump, logic, band bits, divider | 4 | 22.5 | 10.4 |
+| total | 231 | 408.9 | 21.1 |
 
-The long transistor runs set the total. The loop benches run about 1 µs of the whole core at 65 steps a target cycle, the bypass bench 1.9 µs at 50 steps a ring cycle, each at about 8 ms of CPU time a step, and the compare bench's phase-step run takes about 80 % of that bench's time. Cuts that moved a figure were dropped (`doc/failures.md`).
+A run's CPU time depends on how loaded the machine is. On the machine of this run the same bench took about 1.4 to 1.8 times as much CPU time with all 8 cores busy as alone: the vco bench at tt took 3.7 CPU-minutes alone and 5.0 in CI, the loop bench at tt 8.8 and 17.9, and the compare bench at tt 9.6 and 19.4. The run of commit b3cfa3c, on another machine with the same 8 cores busy, took 302 CPU-minutes and 48 minutes, with the loop bench at 10.6 CPU-minutes a corner before its band search was cut. Measured alone, the cuts since then saved 14 % of the loop bench (10.2 to 8.8 CPU-minutes at tt), 6 % of the compare bench, 27 % of each duty run, and two of the four faults now rerun their bench at one corner instead of three.
+
+The long transistor runs set the total. The loop benches run about 1 µs of the whole core at 65 steps a target cycle, the bypass bench 1.9 µs at 50 steps a ring cycle, each at about 8 ms of CPU time a step when run alone, and the compare bench's phase-step run takes about 80 % of that bench's time. Cuts that moved a figure were dropped (`doc/failures.md`).
 
 ## Benches
 

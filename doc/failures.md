@@ -152,6 +152,8 @@ The holdover at tt now comes mostly from the pump running down between the unans
 
 **The vco bench ended on a jump between codes.** Each point's run length and step followed the period of the point before, so a code more than about 30 % slower or 10 % faster than the one before ended the bench with an error rather than a failing overlap. Fix: each point first runs a short probe of its own period at 50 steps a cycle of the ring it was sized for. On a copy with band bits 3 and 4 swapped on every stage, the ring fell from 1.054 GHz at code 7 to 0.794 GHz at code 8 and rose from 0.668 GHz at code 15 to 1.018 GHz at code 16, and the bench printed an overlap of -7.0 % (vco bench at tt, schematic).
 
+**CI stayed over its CPU budget after three rounds of cuts.** The first round started refloss and bypass at their lock point, let the duty runs go on from their last search trial, gave every vco point its own probe, and ran the model's noise transients with KLU (302 CPU-minutes at commit b3cfa3c, from about 450). The second tried three cuts that moved a figure and were dropped: ending the closed loop once its windows were full (spur 4 to 6 dB worse), a step margin of 1.05 in the loop (settling 50 ns later), and fewer ring points in the model (lock time at ff moved). The first and the last are noted above. The third found the band of the loop, refloss, bypass and duty benches by bracketing the target from the two codes either side of it instead of bit by bit (loop at tt 7 search trials to 5, 10.2 to 8.8 CPU-minutes alone, duty runs 27 % less), measured only the searched band in the compare bench (ring points 56 to 26 at tt, the bench 6 % less), and aimed the divider and band-bit faults at rows of one corner. Every row's figure stayed the same to the digits that the README gives. The clean-clone run of commit 30caf4e still took 414 CPU-minutes and 67 minutes on 8 cores, on a machine where a bench took 1.4 to 1.8 times its CPU time alone once every core was busy. The transistor transients of the loop, loop8, compare, refloss, bypass and model benches take 71 % of it, at the step and length that set their rows, so the budget stays open in `signoff/pending`.
+
 ## Model and noise estimate
 
 **A fixed 1 uA nudge moved the filtered bias nets by volts.** The ring's sensitivity to its bias nets is found by nudging each net, and the 10 Mohm filter made a fixed current far too large. Fix: each nudge is given in volts and converted through the net's DC resistance.
