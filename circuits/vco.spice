@@ -1,225 +1,8 @@
-* Current-starved ring oscillator
+* Current-starved ring oscillator: the level above its two leaf cells
+* ring_bias sets the stages' current from vctrl and the floor; ring holds the stages, bank
+* and tap. Only the two leaf cells are listed in the sign-off's library, so that a drawn
+* ring's extraction takes the place of its schematic; the benches include this level.
 .subckt vco vctrl band0 band1 band2 band3 band4 ibias enable preset clk vdd vss
-
-* enable and preset inverters
-Xpen en_b enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Xnen en_b enable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xpps preset_b preset vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Xnps preset_b preset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* floor current, 2.9x ibias, so the ring runs at any vctrl
-* It carries about 80 % of the ring's current at lock, which its filters allow.
-* L=2 in both so that the ratio holds over the corners
-Xnib ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xnfl pf ibias fl vss sky130_fd_pr__nfet_01v8 w=11.6 l=2 ad=3.36 as=3.36 pd=23.8 ps=23.8
-* wide, so that it adds no degeneration
-Xnfle fl enable vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* floor diodes and their filters
-* Every device from the bias to these diodes is filtered, so above the pole only the
-* headers' and footers' own noise reaches the ring. Each filter is 530 kohm and 1.5 pF
-* (about 200 kHz, 0.8 us), a twentieth of the loop's crossover, so the filtered node
-* relaxes within a few microseconds of preset's release. A 10 Mohm filter took 50 us,
-* and the leakage of an off clamp on it moved the node by up to 0.2 V when hot. The
-* filtered nodes carry only the resistor, the MIM pair, the header or footer gates and
-* the fast-settle gate. The MIM pair is stacked (capm and cap2m on one footprint) with
-* the outer plates on the diode's source rail.
-Xpfd pf pf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xrpf pf pff vss sky130_fd_pr__res_xhigh_po w=0.35 l=93
-Xcpf1 pff vdd sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-Xcpf2 vdd pff sky130_fd_pr__cap_mim_m3_2 w=19.2 l=19.2
-* floor into the footer diode, 1:1, from the unfiltered side so that nf starts with pf
-Xpfn nf pf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xnfd nf nf vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xrnf nf nff vss sky130_fd_pr__res_xhigh_po w=0.35 l=93
-Xcnf1 nff vss sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-Xcnf2 vss nff sky130_fd_pr__cap_mim_m3_2 w=19.2 l=19.2
-
-* fast settle while preset is high, a transmission gate across each filter resistor
-* Complementary halves cancel most of the charge that the release leaves on the 1.5 pF.
-Xnpf pf preset pff vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xppf pf preset_b pff vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xnnf nf preset nff vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xpnf nf preset_b nff vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* V-to-I, about 3 to 75 uA over the window at tt, sized for 12 % of tuning at ss
-* It runs at 3x the current that the headers need, through 1:3 mirrors, because its
-* noise and that of the mirrors falls with the current and these are not filtered.
-* The LVT device is wide so that it conducts from vctrl = 0.45 V at the cold corner.
-* The resistor is high_po because the voltage coefficient of xhigh_po gives a false
-* operating point at kilovolts after an alter of vctrl.
-* The enable switch is wide so that xnvi keeps its drain headroom at the top of the
-* slow window.
-Xnve pb enable vd vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
-Xnvi vd vctrl vs vss sky130_fd_pr__nfet_01v8_lvt w=35 l=1 ad=10.2 as=10.2 pd=70.6 ps=70.6
-Xrvi vs vss vss sky130_fd_pr__res_high_po w=1.23 l=32
-
-* vctrl mirrors, 1:3 into the headers and the footers
-Xpbd pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.5 ad=1.31 as=1.31 pd=9.58 ps=9.58
-Xpbn nb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.5 ad=1.31 as=1.31 pd=9.58 ps=9.58
-Xnbd nb nb vss vss sky130_fd_pr__nfet_01v8_lvt w=3.75 l=0.5 ad=1.09 as=1.09 pd=8.08 ps=8.08
-
-* disable clamps: headers and footers off
-* The floor's clamps sit on the diodes, whose low impedance swallows their leakage when
-* hot. The filtered nodes follow through the resistors within a few microseconds.
-Xpboff pb enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Xnboff nb en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xpfoff pf enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Xnfoff nf en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* stage 1
-* headers, split into a floor part (9x its diode, filtered) and a vctrl part (3x)
-Xphf1 sp1 pff vdd vdd sky130_fd_pr__pfet_01v8_lvt w=27 l=0.5 ad=7.83 as=7.83 pd=54.6 ps=54.6
-Xphv1 sp1 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13.5 l=0.5 ad=3.92 as=3.92 pd=27.6 ps=27.6
-* inverter, LVT pfet at its minimum L for speed, 2x the nfet
-Xpi1 o1 o3 sp1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
-* inverter, LVT nfet at 2x minimum L
-Xni1 o1 o3 sn1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* footers, 2x minimum L, split like the headers
-Xnff1 sn1 nff vss vss sky130_fd_pr__nfet_01v8_lvt w=13.5 l=0.3 ad=3.92 as=3.92 pd=27.6 ps=27.6
-Xnfv1 sn1 nb vss vss sky130_fd_pr__nfet_01v8_lvt w=11.25 l=0.5 ad=3.26 as=3.26 pd=23.1 ps=23.1
-* disable pull-down, on every stage so the loads match
-Xnz1 o1 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* band bank, unit MIM 1 x 1.23 um (3.2 fF), which holds the slowest code at the fast
-* corner under 0.75 GHz at the low end of the window
-* Bits 1 to 4 are drawn 4 to 10 % larger than binary. The kit's MIM model adds a fixed
-* length to each drawn side (0.06 um at low C, 0.25 um at high C), and an off switch
-* leaves its junction in series with the floating plate, so a small bit loses more of its
-* weight than a large one as the MIM capacitance falls. The upper bits then add about 5 %
-* less than their weight at ss and up to a third more at ss devices with low R and C.
-* Bits 1 and 4 are sized to hold the carries' overlap at both. Smaller upper bits let
-* code 16 run faster than code 15 at ss, and larger ones shrink the overlap at code 15
-* with low C.
-* Switch width scales with the bit up to bit 1. Bits 2 to 4 get half of that, because
-* an off switch's junction loads the ring at the fastest code, and their on-resistance
-* still gives a time constant under 20 ps.
-Xc1b0 o1 cb10 sky130_fd_pr__cap_mim_m3_1 w=1 l=1.23
-Xns1b0 cb10 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Xc1b1 o1 cb11 sky130_fd_pr__cap_mim_m3_1 w=1 l=2.7
-Xns1b1 cb11 band1 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-Xc1b2 o1 cb12 sky130_fd_pr__cap_mim_m3_1 w=2 l=2.55
-Xns1b2 cb12 band2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-Xc1b3 o1 cb13 sky130_fd_pr__cap_mim_m3_1 w=2 l=5.13
-Xns1b3 cb13 band3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
-Xc1b4 o1 cb14 sky130_fd_pr__cap_mim_m3_1 w=4 l=5.3
-Xns1b4 cb14 band4 vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14 ps=14
-
-* stage 2
-Xphf2 sp2 pff vdd vdd sky130_fd_pr__pfet_01v8_lvt w=27 l=0.5 ad=7.83 as=7.83 pd=54.6 ps=54.6
-Xphv2 sp2 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13.5 l=0.5 ad=3.92 as=3.92 pd=27.6 ps=27.6
-Xpi2 o2 o1 sp2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
-Xni2 o2 o1 sn2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xnff2 sn2 nff vss vss sky130_fd_pr__nfet_01v8_lvt w=13.5 l=0.3 ad=3.92 as=3.92 pd=27.6 ps=27.6
-Xnfv2 sn2 nb vss vss sky130_fd_pr__nfet_01v8_lvt w=11.25 l=0.5 ad=3.26 as=3.26 pd=23.1 ps=23.1
-Xnz2 o2 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xc2b0 o2 cb20 sky130_fd_pr__cap_mim_m3_1 w=1 l=1.23
-Xns2b0 cb20 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Xc2b1 o2 cb21 sky130_fd_pr__cap_mim_m3_1 w=1 l=2.7
-Xns2b1 cb21 band1 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-Xc2b2 o2 cb22 sky130_fd_pr__cap_mim_m3_1 w=2 l=2.55
-Xns2b2 cb22 band2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-Xc2b3 o2 cb23 sky130_fd_pr__cap_mim_m3_1 w=2 l=5.13
-Xns2b3 cb23 band3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
-Xc2b4 o2 cb24 sky130_fd_pr__cap_mim_m3_1 w=4 l=5.3
-Xns2b4 cb24 band4 vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14 ps=14
-
-* stage 3
-Xphf3 sp3 pff vdd vdd sky130_fd_pr__pfet_01v8_lvt w=27 l=0.5 ad=7.83 as=7.83 pd=54.6 ps=54.6
-Xphv3 sp3 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13.5 l=0.5 ad=3.92 as=3.92 pd=27.6 ps=27.6
-Xpi3 o3 o2 sp3 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
-Xni3 o3 o2 sn3 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xnff3 sn3 nff vss vss sky130_fd_pr__nfet_01v8_lvt w=13.5 l=0.3 ad=3.92 as=3.92 pd=27.6 ps=27.6
-Xnfv3 sn3 nb vss vss sky130_fd_pr__nfet_01v8_lvt w=11.25 l=0.5 ad=3.26 as=3.26 pd=23.1 ps=23.1
-Xnz3 o3 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xc3b0 o3 cb30 sky130_fd_pr__cap_mim_m3_1 w=1 l=1.23
-Xns3b0 cb30 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Xc3b1 o3 cb31 sky130_fd_pr__cap_mim_m3_1 w=1 l=2.7
-Xns3b1 cb31 band1 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-Xc3b2 o3 cb32 sky130_fd_pr__cap_mim_m3_1 w=2 l=2.55
-Xns3b2 cb32 band2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-Xc3b3 o3 cb33 sky130_fd_pr__cap_mim_m3_1 w=2 l=5.13
-Xns3b3 cb33 band3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
-Xc3b4 o3 cb34 sky130_fd_pr__cap_mim_m3_1 w=4 l=5.3
-Xns3b4 cb34 band4 vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14 ps=14
-
-* tap buffer on o3, clk low while disabled
-* The first nfet is 0.6 um wide to centre the clk duty cycle on 50 %.
-Xpb1t ta o3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Xnb1t ta o3 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-* 2x the first stage, drives the phase splitter and the clock mux
-Xpb2t clk ta vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xnb2t clk ta vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* dummy buffers, the same load on o1 and o2
-Xpb1d1 d1a o1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Xnb1d1 d1a o1 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-Xpb2d1 d1b d1a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xnb2d1 d1b d1a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xpb1d2 d2a o2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Xnb1d2 d2a o2 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-Xpb2d2 d2b d2a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xnb2d2 d2b d2a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* wire loads
-* From a floor plan of three stage columns in a row at a 25 um pitch, placed in the
-* order 1, 3, 2 so that every ring node spans about 1.5 pitches to its next gates.
-* Each stage column holds its headers, inverter and footers, with its bank (about
-* 5 x 20 um of MIM) beside it and the bank switches under it. Metal is taken at
-* 0.08 fF/um, the area and fringe capacitance to substrate of met1 to met4 at
-* minimum width in the kit's extraction table.
-* o1 to o3: 6 um met1 drain strap, 37 um met2 to the next stage, 20 um met4 over
-* the bank's top plates and 5 um met1 to the buffer and pull-down gates, 68 um.
-* cb nodes: the bank's met3 bottom plate (area and fringe) and a 2 um via stack.
-* pb, pff, nb, nff and band0 to band4: 75 um of met2 along the three stages.
-* sp and sn: 10 um met1 straps across the split headers and footers.
-cwenable enable vss 3f
-cwpreset preset vss 2f
-cwpresetb preset_b vss 2f
-cwenb en_b vss 6f
-cwibias ibias vss 2f
-cwfl fl vss 0.5f
-cwpf pf vss 1f
-cwpff pff vss 6f
-cwnf nf vss 1f
-cwnff nff vss 6f
-cwvctrl vctrl vss 2f
-cwvd vd vss 0.5f
-cwvs vs vss 1f
-cwpb pb vss 6f
-cwnb nb vss 6f
-cwsp1 sp1 vss 1.3f
-cwsn1 sn1 vss 1.3f
-cwsp2 sp2 vss 1.3f
-cwsn2 sn2 vss 1.3f
-cwsp3 sp3 vss 1.3f
-cwsn3 sn3 vss 1.3f
-cwo1 o1 vss 5.5f
-cwcb10 cb10 vss 0.6f
-cwcb11 cb11 vss 0.7f
-cwcb12 cb12 vss 0.8f
-cwcb13 cb13 vss 1.1f
-cwcb14 cb14 vss 1.5f
-cwo2 o2 vss 5.5f
-cwcb20 cb20 vss 0.6f
-cwcb21 cb21 vss 0.7f
-cwcb22 cb22 vss 0.8f
-cwcb23 cb23 vss 1.1f
-cwcb24 cb24 vss 1.5f
-cwo3 o3 vss 5.5f
-cwcb30 cb30 vss 0.6f
-cwcb31 cb31 vss 0.7f
-cwcb32 cb32 vss 0.8f
-cwcb33 cb33 vss 1.1f
-cwcb34 cb34 vss 1.5f
-cwband0 band0 vss 6f
-cwband1 band1 vss 6f
-cwband2 band2 vss 6f
-cwband3 band3 vss 6f
-cwband4 band4 vss 6f
-cwta ta vss 0.5f
-cwd1a d1a vss 0.5f
-cwd2a d2a vss 0.5f
-cwd1b d1b vss 0.5f
-cwd2b d2b vss 0.5f
-cwclk clk vss 3f
+xring_bias vctrl ibias enable preset pff nff pb nb en_b vdd vss ring_bias
+xring pff nff pb nb en_b band0 band1 band2 band3 band4 clk vdd vss ring
 .ends vco
