@@ -331,7 +331,7 @@ def skew_lines(cases, vdd, process):
             points += [(at, points[-1][1]), (at + EDGE, on != active_low)]
         sources[skew] = "pwl(" + " ".join(f"{at:.7g} {vdd if level else 0:.4g}"
                                           for at, level in points) + ")"
-    ta, o3 = "xcore.xvco.ta", "xcore.xvco.o3"
+    ta, o3 = "xcore.xvco.xring.ta", "xcore.xvco.xring.o3"
     return [f"vskew_high_source skew_high_source 0 {sources['high']}",
             "xskew_high_buffer skew_high_source 0 0 vbench vbench skew_high sky130_fd_sc_hd__buf_2",
             f"vskew_low_source skew_low_b_source 0 {sources['low']}",
@@ -620,8 +620,7 @@ def hand_netlist(folder, header):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "cells.spice"
-    path.write_text("\n".join((ROOT / "circuits" / f"{name}.spice").read_text()
-                              for name in loop.CELLS))
+    path.write_text("\n".join(schematic.read_text() for schematic in environment.schematics(loop.CELLS)))
     include = environment.kit_cells(KIT_CELLS, header, path, folder)
     if include:
         path.write_text(path.read_text() + "\n" + Path(include.split()[1]).read_text())

@@ -196,7 +196,7 @@ def core_deck(setup, title, vctrl, stop, ref, step, save=(), extra=(), vvp=None,
     lines += loop.core_with_loads()
     lines += ["xload_locked logic_locked 0 0 vbench vbench locked_load sky130_fd_sc_hd__inv_1",
               "xload_cal_fail logic_cal_fail 0 0 vbench vbench cal_fail_load sky130_fd_sc_hd__inv_1",
-              f".ic v(xcore.vctrl)={vctrl:.6f} v(xcore.xlf.nr)={vctrl:.6f} v(xcore.xvco.o1)=0"]
+              f".ic v(xcore.vctrl)={vctrl:.6f} v(xcore.xlf.nr)={vctrl:.6f} v(xcore.xvco.xring.o1)=0"]
     lines += list(extra)
 
     data = setup.folder / f"{title}.dat"

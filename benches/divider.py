@@ -2,7 +2,6 @@
 """Divider chain counts over the band-search frequencies and the ring's top frequency at one corner."""
 
 import argparse
-import re
 import sys
 import time
 from pathlib import Path
@@ -29,7 +28,6 @@ RING_CEILING_HZ = 2.5e9
 SWEEP_HZ = tuple(1e9 * value for value in (1.6, 1.8, 2.0, 2.2, 2.4, 2.6, 2.8, 3.0, 3.2))
 LOAD_NODES = ("ma", "mb", "sla", "slb")
 NEIGHBOURS = ("bias", "vco", "phase_splitter", "divider45", "clock_mux")
-CIRCUITS = Path(__file__).resolve().parents[1] / "circuits"
 
 
 # Cases
@@ -151,14 +149,14 @@ def low_level(t, loads, start, stop):
 
 def neighbours(netlist):
     """Include lines for the schematic blocks around a netlist that holds the divider alone."""
-    text = Path(netlist).read_text()
-    if not re.search(r"(?im)^\.subckt\s+steering_divider\s", text):
+    text = environment.netlist_text(netlist)
+    if not environment.defines(text, "steering_divider"):
         raise ValueError(f"{netlist} does not define steering_divider")
     lines = []
-    for name in NEIGHBOURS:
-        if re.search(rf"(?im)^\.subckt\s+{name}\s", text):
-            raise ValueError(f"{netlist} already defines {name}")
-        lines.append(f".include {CIRCUITS / (name + '.spice')}")
+    for path in environment.schematics(NEIGHBOURS):
+        if environment.defines(text, path.stem):
+            raise ValueError(f"{netlist} already defines {path.stem}")
+        lines.append(f".include {path}")
     return "\n".join(lines)
 
 
@@ -259,7 +257,7 @@ def ring_deck(header, netlist, extra, vdd):
         "Xfbbuf fb vss vss vddx vddx fb_buf sky130_fd_sc_hd__buf_2",
         "",
         "* kick the ring off its balanced operating point",
-        ".ic v(xvco.o1)=0",
+        ".ic v(xvco.xring.o1)=0",
         "",
         ".control",
         "set num_threads=1",

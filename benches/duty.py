@@ -577,7 +577,7 @@ def deck(header, netlist, extra, kit, vdd, target, data):
              "cwout out 0 5f",
              "",
              "* start the ring from one stage held low",
-             ".ic v(xvco.o1)=0",
+             ".ic v(xvco.xring.o1)=0",
              "",
              ".control",
              "set num_threads=1",
@@ -672,24 +672,20 @@ def setup(corner):
         header, netlist, folder, corner, vdd = environment.signoff_environment("duty")
     else:
         header = ROOT / "build" / "headers" / f"{corner}.spice"
-        netlist = ROOT / "build" / "headers" / "cells.spice"
         folder = ROOT / "build" / "duty" / f"hand-{corner}"
         folder.mkdir(parents=True, exist_ok=True)
+        netlist = environment.with_levels(ROOT / "build" / "headers" / "cells.spice", folder)
         vdd = {"tt": 1.8, "ss": 1.71, "ff": 1.89}[corner]
     return header, netlist, folder, corner, vdd
 
 
 def load_includes(netlist):
     """Schematics of the loads that the netlist lacks. Every cell under test must be in it."""
-    text = Path(netlist).read_text()
-
-    def defined(cell):
-        return re.search(rf"(?im)^\.subckt\s+{cell}\s", text) is not None
-
-    missing = [cell for cell in CELLS if not defined(cell)]
+    text = environment.netlist_text(netlist)
+    missing = [cell for cell in CELLS if not environment.defines(text, cell)]
     if missing:
         raise ValueError(f"the netlist defines no {', '.join(missing)}")
-    return [ROOT / "circuits" / f"{cell}.spice" for cell in LOADS if not defined(cell)]
+    return environment.schematics([cell for cell in LOADS if not environment.defines(text, cell)])
 
 
 def main():

@@ -8,6 +8,62 @@ import re
 from pathlib import Path
 
 LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+CIRCUITS = Path(__file__).resolve().parents[1] / "circuits"
+# Levels above leaf cells. The sign-off lists only the leaves, so that a drawn leaf's
+# extraction takes the place of its schematic, and the benches add the level.
+LEVELS = {"vco": ("ring", "ring_bias")}
+INCLUDE = re.compile(r"""^\.inc(?:lude)?\s+["']?([^"'\s]+)["']?\s*$""", re.I | re.M)
+
+
+def defines(text, cell):
+    """Whether a netlist text holds the subcircuit cell."""
+    return re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s", text) is not None
+
+
+def netlist_text(path):
+    """Text of a netlist with the files that it includes put in place of their include lines."""
+    path = Path(path)
+
+    def inline(match):
+        included = Path(match.group(1))
+        if not included.is_absolute():
+            included = path.parent / included
+        if not included.is_file():
+            raise ValueError(f"{path} includes {match.group(1)}, which is not found")
+        return netlist_text(included)
+
+    return INCLUDE.sub(inline, path.read_text())
+
+
+def schematics(cells):
+    """Schematics in circuits/ of cells, a level's leaf cells coming before the level itself."""
+    leaves = [leaf for cell in cells for leaf in LEVELS.get(cell, (cell,))]
+    return [CIRCUITS / f"{name}.spice" for name in leaves + [cell for cell in cells if cell in LEVELS]]
+
+
+def level_schematics(text):
+    """Schematics of the levels whose leaf cells a netlist text holds and whose own subcircuit it lacks."""
+    found = []
+    for level, leaves in LEVELS.items():
+        held = [leaf for leaf in leaves if defines(text, leaf)]
+        if not held or defines(text, level):
+            continue
+        if len(held) != len(leaves):
+            missing = [leaf for leaf in leaves if leaf not in held]
+            raise ValueError(f"the netlist holds {', '.join(held)} but not {', '.join(missing)}, "
+                             f"which the level {level} joins")
+        found.append(CIRCUITS / f"{level}.spice")
+    return found
+
+
+def with_levels(netlist, folder):
+    """The netlist, or a copy of it in folder with the levels above its leaf cells added."""
+    levels = level_schematics(netlist_text(netlist))
+    if not levels:
+        return Path(netlist)
+    path = Path(folder) / "cells_levels.spice"
+    path.write_text("\n".join([Path(netlist).read_text().rstrip("\n")] + [level.read_text() for level in levels]))
+    return path.resolve()
 
 
 def kit_cells(cells, header, netlist, folder):
@@ -51,8 +107,14 @@ def signoff_environment(bench):
             raise SystemExit(f"{bench} bench: {name} file not found: {os.environ[name]}")
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    return (Path(os.environ["SIGNOFF_HEADER"]).resolve(), Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
-            folder, os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]))
+
+    # Add the levels above the listed leaf cells
+    try:
+        netlist = with_levels(Path(os.environ["SIGNOFF_NETLIST"]).resolve(), folder)
+    except ValueError as error:
+        raise SystemExit(f"{bench} bench: {error}") from None
+    return (Path(os.environ["SIGNOFF_HEADER"]).resolve(), netlist, folder, os.environ["SIGNOFF_CORNER"],
+            float(os.environ["SIGNOFF_VDD"]))
 
 
 def run_ngspice(deck_path, run_dir, follow):

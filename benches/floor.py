@@ -28,6 +28,9 @@ MEASURED_CYCLES = 30
 STEPS_PER_CYCLE = 50
 STATES = ("search", "settled")
 COLUMNS = ("clk", "pf", "pff", "nf", "nff")
+# The floor diodes sit inside ring_bias, the filtered nodes between it and the ring
+PROBES = {"clk": "v(clk)", "pf": "v(xvco.xring_bias.pf)", "pff": "v(xvco.pff)",
+          "nf": "v(xvco.xring_bias.nf)", "nff": "v(xvco.nff)"}
 DRIFT_LIMIT_V = 2e-3
 TIMEOUT_S = 600
 LONG_RUN_S_PER_S = 2e9
@@ -100,7 +103,7 @@ def deck(header, netlist, folder, vdd, settled_run=0.0):
         "xmux clk vss vss vss en vbench mux_out vbench vss clock_mux",
         "",
         "* start the ring from a settled bias instead of its balanced operating point",
-        ".ic v(xvco.o1)=0",
+        ".ic v(xvco.xring.o1)=0",
         "",
         ".control",
         "set num_threads=1",
@@ -125,7 +128,7 @@ def deck(header, netlist, folder, vdd, settled_run=0.0):
         "echo probe $tmax_kept $tstop_kept",
         "destroy all",
     ]
-    saved = " ".join(f"v({name})" if name == "clk" else f"v(xvco.{name})" for name in COLUMNS)
+    saved = " ".join(PROBES[name] for name in COLUMNS)
     for state in STATES:
         level = vdd if state == "search" else 0.0
         stop = "$tstop_kept" if state == "search" or not settled_run else f"{settled_run:g}"

@@ -117,8 +117,8 @@ class Setup:
         return path
 
     def _write_netlist(self):
-        parts = [(ROOT / "circuits" / f"{name}.spice").read_text()
-                 for name in CELLS if name not in self.behavioural]
+        parts = [path.read_text() for path in environment.schematics(
+            [name for name in CELLS if name not in self.behavioural])]
         path = self.folder / "cells.spice"
         path.write_text("\n".join(parts))
         return path
@@ -235,7 +235,7 @@ def circuit_lines(setup, title, code, vctrl, ref, release, preset_fall):
     """The core's deck up to its control block, started at vctrl."""
     lines = core_lines(setup, title, code, ref, release, preset_fall)
     lines.append(f".ic v(xcore.vctrl)={vctrl:.6f} v(xcore.xlf.nr)={vctrl:.6f}"
-                 + ("" if "vco" in setup.behavioural else " v(xcore.xvco.o1)=0"))
+                 + ("" if "vco" in setup.behavioural else " v(xcore.xvco.xring.o1)=0"))
     return lines
 
 
@@ -405,7 +405,7 @@ def open_loop_deck(setup):
               "sstart_nr xcore.xlf.nr start_level start_gate 0 start_switch",
               ".model start_switch sw vt=0.5 vh=0 ron=1 roff=1e12"]
     if "vco" not in setup.behavioural:
-        lines.append(".ic v(xcore.xvco.o1)=0")
+        lines.append(".ic v(xcore.xvco.xring.o1)=0")
     return session_deck(lines)
 
 

@@ -341,8 +341,9 @@ def make_setup(arguments):
     else:
         corner = arguments.corner
         header = ROOT / "build" / "headers" / f"{corner}.spice"
-        netlist = ROOT / "build" / "headers" / "cells.spice"
         folder = ROOT / "build" / "refloss" / f"{corner}{arguments.tag}"
+        folder.mkdir(parents=True, exist_ok=True)
+        netlist = environment.with_levels(ROOT / "build" / "headers" / "cells.spice", folder)
         vdd = {"tt": 1.8, "ss": 1.71, "ff": 1.89}[corner]
     return loop.Setup(corner, RATIO, header, netlist, folder, vdd)
 

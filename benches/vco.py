@@ -33,6 +33,8 @@ PROBE_TRIES = 4
 STEP_MARGIN = 1.05
 # The first edge comes within a period of the start, so this leaves one spare
 RUN_PERIODS = SKIP_EDGES + MIN_CYCLES + 1.5
+# Cells whose wire estimates --wire-scale scales, where they are schematics
+WIRE_CELLS = ("ring", "ring_bias")
 WIRE_CAP = re.compile(r"^(cw\S*\s+\S+\s+\S+\s+)(\d+(?:\.\d*)?(?:e[-+]?\d+)?)(f|p)?\s*$", re.I)
 
 
@@ -147,6 +149,10 @@ def _per_code(name, values, minimum=1):
 
 # Netlist
 
+class NoWireEstimates(ValueError):
+    pass
+
+
 def scale_wires(text, cell, scale):
     """Netlist text with every cw* capacitor of subcircuit cell multiplied by scale.
 
@@ -175,8 +181,26 @@ def scale_wires(text, cell, scale):
     if not found:
         raise ValueError(f"subcircuit {cell} not found")
     if scaled == 0:
-        raise ValueError(f"subcircuit {cell} has no wire capacitors")
+        raise NoWireEstimates(f"subcircuit {cell} has no wire capacitors")
     return "\n".join(lines) + "\n"
+
+
+def scale_cells(text, cells, scale):
+    """Netlist text with the wire estimates of cells scaled, and the cells that had some.
+
+    A drawn cell's extraction carries no cw* lines and is left as it is, but
+    every cell must be in the netlist and at least one must have estimates.
+    """
+    scaled = []
+    for cell in cells:
+        try:
+            text = scale_wires(text, cell, scale)
+        except NoWireEstimates:
+            continue
+        scaled.append(cell)
+    if not scaled:
+        raise ValueError(f"none of {', '.join(cells)} has wire capacitors to scale")
+    return text, scaled
 
 
 # Deck
@@ -288,7 +312,7 @@ def deck(header, netlist, vdd, points):
         "Xmux clk vss vss vss en vddx mux_out vddx vss clock_mux",
         "",
         "* start the ring from a settled bias instead of its balanced operating point",
-        ".ic v(xvco.o1)=0",
+        ".ic v(xvco.xring.o1)=0",
         "",
         ".control",
         "set num_threads=1",
@@ -385,7 +409,8 @@ def main():
     environment.report_cpu_time()
     parser = argparse.ArgumentParser(description="VCO band coverage, overlap and gain at one corner")
     parser.add_argument("--wire-scale", type=float, default=1.0,
-                        help="factor on every wire capacitor of the vco subcircuit")
+                        help=f"factor on every wire capacitor of {' and '.join(WIRE_CELLS)}, "
+                             "where they are schematics")
     arguments = parser.parse_args()
     header, netlist, run_dir, corner, vdd = environment.signoff_environment("vco")
     low, high = window(corner, vdd)
@@ -394,10 +419,15 @@ def main():
     # Scale the ring's wire loads in a copy of the netlist
     if arguments.wire_scale != 1.0:
         copy = run_dir / "netlist_wires.spice"
-        copy.write_text(scale_wires(netlist.read_text(), "vco", arguments.wire_scale))
+        text, scaled = scale_cells(environment.netlist_text(netlist), WIRE_CELLS, arguments.wire_scale)
+        copy.write_text(text)
         netlist = copy
-        print(f"vco {corner}: wire capacitors of vco scaled by {arguments.wire_scale:g}",
+        print(f"vco {corner}: wire capacitors of {' and '.join(scaled)} scaled by {arguments.wire_scale:g}",
               file=sys.stderr, flush=True)
+        for cell in WIRE_CELLS:
+            if cell not in scaled:
+                print(f"vco {corner}: {cell} has no wire capacitors (drawn), left as extracted",
+                      file=sys.stderr, flush=True)
 
     # Sweep the codes up at the low end of the window and down at the high end
     points = [(code, low) for code in range(CODES)] + [(code, high) for code in reversed(range(CODES))]

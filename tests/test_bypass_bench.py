@@ -259,7 +259,7 @@ def test_duty_devices_switch_in_before_their_cases():
                          f"{400e-9 - lead:.7g} 1.8 {400e-9 - lead + bypass.EDGE:.7g} 0)")
     assert low.endswith(f"pwl(0 1.8 {400e-9 - lead:.7g} 1.8 {400e-9 - lead + bypass.EDGE:.7g} 0 "
                         f"{500e-9 - lead:.7g} 0 {500e-9 - lead + bypass.EDGE:.7g} 1.8)")
-    assert any(line.startswith("xskew_n xcore.xvco.ta xcore.xvco.o3") for line in lines)
+    assert any(line.startswith("xskew_n xcore.xvco.xring.ta xcore.xvco.xring.o3") for line in lines)
     with pytest.raises(SystemExit):
         bypass.skew_lines(cases, VDD, "sf")
 

@@ -1,13 +1,16 @@
 # Tests of the noise characterisation
 
 import importlib.util
-import subprocess
 import math
+import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
-from conftest import ngspice_on_path  # noqa: E402
+from conftest import missing_probes, ngspice_on_path  # noqa: E402
+
+import environment
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -386,22 +389,147 @@ def test_resistance_lines_resolve_a_kilohm_net(tmp_path):
         assert value == pytest.approx(target, rel=1e-3)
 
 
-def test_every_device_that_sets_the_ring_current_is_a_noise_source():
-    print("ring_paths: circuits/vco.spice")
-    cells = noise.read_cells((ROOT / "circuits" / "vco.spice").read_text())
-    paths = noise.ring_paths(cells["vco"])
-    assert len(paths.nodes) == 3
-    assert {"pb", "nb"} <= set(paths.gates)
-    bias_nets = {"ibias", "vctrl", "pb", "nb"} | set(paths.gates)
-    for net in ("pf", "nf"):
-        if any(net in device.nodes for device in cells["vco"].devices):
-            bias_nets.add(net)
-    left_out = [device.name for device in cells["vco"].devices
-                if device.kind in ("fet", "res") and device.name not in paths.current_path
-                and bias_nets & set(device.nodes[:3])]
-    assert left_out == []
-    for device, _ in paths.starving:
-        assert device.name in paths.current_path
+# The ring's current path through ring and ring_bias
+
+# Nets that the drawn ring labels, besides its ports
+LABELLED = {"o1", "o2", "o3", "sp1", "sp2", "sp3", "sn1", "sn2", "sn3", "ta"}
+
+
+def vco_text(ring_text=None):
+    """The vco level with its two leaf cells, the ring's schematic or the given text."""
+    paths = environment.schematics(["vco"])
+    return "\n".join(ring_text if ring_text is not None and path.stem == "ring" else path.read_text()
+                     for path in paths)
+
+
+def extracted_ring(text, seed=3):
+    """The ring's schematic as an extractor would give it back.
+
+    Devices are renamed X0, X1, ... in a shuffled order, every net that the
+    layout does not label gets a made-up name, the transistors at odd places
+    of that order have their drain and source swapped, and the wire estimates
+    give way to parasitic capacitors. Returns the text and each new device name's schematic name.
+    """
+    cell = noise.read_cells(text)["ring"]
+    generator = np.random.default_rng(seed)
+    order = generator.permutation(len(cell.devices))
+    inner = sorted({node for device in cell.devices for node in device.nodes}
+                   - set(cell.ports) - LABELLED)
+    made_up = {net: f"a_{100 + 7 * index}_{generator.integers(1000)}#" for index, net in enumerate(inner)}
+    lines, names = [f".subckt ring {' '.join(cell.ports)}"], {}
+    for number, index in enumerate(order):
+        device = cell.devices[index]
+        if device.name.startswith("cw"):
+            continue
+        nodes = [made_up.get(node, node) for node in device.nodes]
+        if device.kind == "fet" and number % 2:
+            nodes[0], nodes[2] = nodes[2], nodes[0]
+        name = f"X{len(names)}"
+        names[name.lower()] = device.name
+        lines.append(f"{name} {' '.join(nodes)} {device.model} w=1 l=0.15")
+    lines += [f"C{index} {net} vss 0.{index + 1}f" for index, net in enumerate(["o1", "ta"] + inner[:3])]
+    return "\n".join(lines + [".ends ring", ""]), names
+
+
+def kept_groups(paths):
+    """Group that the characterisation gives each device of the flattened vco."""
+    starving = {device.name for device, _ in paths.starving}
+    return lambda name: noise.source_group(("xvco", *name.split(".")), starving, paths.current_path)
+
+
+def check_current_path(cells, paths):
+    """Every transistor and resistor of ring_bias, and every header and footer, is a kept source."""
+    group = kept_groups(paths)
+    bias = [device.name for device in cells["ring_bias"].devices if device.kind in ("fet", "res")]
+    assert len(bias) > 20
+    dropped = [name for name in bias if group(f"xring_bias.{name}") != "current_path"]
+    assert dropped == []
+    assert len(paths.starving) == 12
+    assert all(group(device.name) == "starving" for device, _ in paths.starving)
+    assert {"pb", "nb", "pff", "nff"} == set(paths.gates)
+    assert paths.nodes == ["xring.o1", "xring.o2", "xring.o3"]
+
+
+def test_every_ring_bias_device_is_a_noise_source():
+    print("ring_paths: vco level over ring and ring_bias, flattened")
+    cells = noise.read_cells(vco_text())
+    paths = noise.ring_paths(noise.flatten(cells, "vco"))
+    check_current_path(cells, paths)
+
+    # Keep the ring's own stages, bank and tap among the ring's devices
+    group = kept_groups(paths)
+    ring = [f"xring.{device.name}" for device in cells["ring"].devices if device.kind == "fet"]
+    starving = {device.name for device, _ in paths.starving}
+    assert {group(name) for name in ring if name not in starving} == {"ring"}
+    for path, expected in ((("xmux", "xn1"), "ring"), (("xbias", "xm1"), "bias_generator"),
+                           (("xbuf_enable",), "bench")):
+        assert noise.source_group(path, starving, paths.current_path) == expected
+
+
+def test_the_current_path_holds_on_an_extracted_ring():
+    print("ring_paths: ring renamed X0..Xn with made-up inner nets")
+    schematic = noise.read_cells(vco_text())
+    expected = noise.ring_paths(noise.flatten(schematic, "vco"))
+    text, names = extracted_ring((ROOT / "circuits" / "ring.spice").read_text())
+    cells = noise.read_cells(vco_text(text))
+    paths = noise.ring_paths(noise.flatten(cells, "vco"))
+    check_current_path(cells, paths)
+
+    # Find the same headers and footers, under the extractor's names
+    def schematic_name(name):
+        return "xring." + names[name.split(".")[1]] if name.startswith("xring.") else name
+
+    assert sorted((schematic_name(device.name), node) for device, node in paths.starving) == \
+        sorted((device.name, node) for device, node in expected.starving)
+    assert {schematic_name(name) for name in paths.current_path} == expected.current_path
+    assert sorted(schematic_name(device.name) for device in paths.inverters) == \
+        sorted(device.name for device in expected.inverters)
+
+
+def test_flatten_names_devices_and_nets_by_instance():
+    cells = noise.read_cells(vco_text())
+    flat = noise.flatten(cells, "vco")
+    devices = {device.name: device for device in flat.devices}
+    assert flat.ports == cells["vco"].ports
+    assert devices["xring.xphf1"].nodes == ["xring.sp1", "pff", "vdd", "vdd"]
+    assert devices["xring_bias.xnvi"].nodes == ["xring_bias.vd", "vctrl", "xring_bias.vs", "vss"]
+    assert devices["xring.cwo1"].nodes == ["xring.o1", "vss"]
+    assert not any(device.model in ("ring", "ring_bias") for device in flat.devices)
+
+
+def test_flatten_refuses_a_wrong_instance():
+    cells = noise.read_cells(".subckt top a vss\nx1 a leaf\n.ends\n.subckt leaf a b\n.ends\n")
+    with pytest.raises(ValueError, match="ports"):
+        noise.flatten(cells, "top")
+    cells = noise.read_cells(".subckt top a\nx1 a top\n.ends\n")
+    with pytest.raises(ValueError, match="itself"):
+        noise.flatten(cells, "top")
+
+
+def test_ring_decks_probe_the_ring_below_its_level(tmp_path):
+    print("noise decks: probes inside the ring and between the cells")
+    cells = noise.read_cells(vco_text() + "\n".join(
+        (ROOT / "circuits" / f"{name}.spice").read_text() for name in ("bias", "phase_splitter", "clock_mux")))
+    paths = noise.ring_paths(noise.flatten(cells, "vco"))
+    context = noise.Context(("header.spice", "cells.spice", ""), 1.8, 27.0, 12, 0.9, cells, paths)
+    nudges = noise.nudge_deck(context, 1e-9, [([0.0] * len(paths.gates), 0.9)])
+    kicks = noise.kick_deck(context, 1e-9, [10e-9, 20e-9], [2e-15, 2e-15])
+    frozen = noise.frozen_deck(context, np.full((2, 3), 0.9), np.ones(len(paths.gates)), 1e9)
+    assert "inudge0 0 xvco.nb dc 0" in nudges and "v(xvco.pff)" in nudges
+    assert ".ic v(xvco.xring.o1)=0" in kicks and "ikick 0 xvco.xring.o1 pwl(" in kicks
+    assert "wrdata kicks.txt v(xvco.xring.o1) v(xvco.xring.o2) v(xvco.xring.o3)" in kicks
+    assert "vhold2 xvco.xring.o3 0 dc 0.900000" in frozen
+    assert "print @m.xvco.xring.xphf1.msky130_fd_pr__pfet_01v8_lvt[gm]" in frozen
+    assert "print @m.xvco.xring.xnfv3.msky130_fd_pr__nfet_01v8_lvt[gm]" in frozen
+    assert "xvco vctrl band0 band1 band2 band3 band4 ibias_vco enable preset clk vdd vss vco" in frozen
+
+    # Find every name below xvco in the vco level and its leaf cells
+    names = set()
+    for text in (nudges, kicks, frozen):
+        names |= set(re.findall(r"(?<![\w.@])(xvco(?:\.\w+)+)", text))
+        names |= set(re.findall(r"@m\.xvco\.[\w.]+\[gm\]", text))
+    assert len(names) == len(paths.gates) + len(paths.nodes) + len(paths.starving)
+    assert missing_probes(sorted(names), vco_text(), {"xvco": "vco"}) == []
 
 
 # Runs that stop short

@@ -5,8 +5,10 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-BLOCKS = ["bias", "pfd", "charge_pump", "loop_filter", "vco", "phase_splitter",
+BLOCKS = ["bias", "pfd", "charge_pump", "loop_filter", "ring", "ring_bias", "phase_splitter",
           "steering_divider", "divider45", "clock_mux", "output_driver"]
+# Levels above leaf blocks, which hold nothing but one instance of each leaf
+LEVELS = {"vco": ("ring", "ring_bias")}
 TRANSISTOR = re.compile(r"sky130_fd_pr__[np]fet_01v8\w*")
 DRAWN = ("steering_divider",)
 KIT_PASSIVE = re.compile(r"sky130_fd_pr__(cap_mim_m3_[12]|res_\w+)")
@@ -44,10 +46,28 @@ def instance_nets(card):
     return positional[:-1]
 
 
-def check_block(name, drawn=False):
+def shared_estimates(name):
+    """Ports of a leaf block whose net carries its wire estimate in a sibling under the same level."""
+    for level, leaves in LEVELS.items():
+        if name not in leaves:
+            continue
+        _, body = subcircuit(level)
+        joined = {card.split()[-1]: instance_nets(card) for card in body}
+        covered = set()
+        for sibling in leaves:
+            ports, cards = subcircuit(sibling)
+            estimated = {card.split()[1] for card in cards if card.split()[0].lower().startswith("cw")}
+            if sibling != name:
+                covered |= {net for port, net in zip(ports, joined[sibling]) if port in estimated}
+        return {port for port, net in zip(subcircuit(name)[0], joined[name]) if net in covered}
+    return set()
+
+
+def check_block(name, drawn=False, shared=()):
     """Problems with one block, as text lines.
 
-    A drawn block gets its wiring from extraction, so it must carry no wire estimate.
+    A drawn block gets its wiring from extraction, so it must carry no wire
+    estimate. A port in shared carries its estimate in a sibling block.
     """
     ports, body = subcircuit(name)
     problems = []
@@ -69,7 +89,7 @@ def check_block(name, drawn=False):
             wire_caps[words[1]] = wire_caps.get(words[1], 0) + 1
         elif element[0] in "rclvieghfbsw":
             problems.append(f"{words[0]}: ideal element in a design file")
-    nets -= {"vdd", "vss"}
+    nets -= {"vdd", "vss"} | set(shared)
     if drawn:
         return problems
     for net in sorted(nets - set(wire_caps)):
@@ -80,7 +100,30 @@ def check_block(name, drawn=False):
 @pytest.mark.parametrize("name", BLOCKS)
 def test_block_follows_netlist_rules(name):
     print(f"checking {name}")
-    assert check_block(name, drawn=name in DRAWN) == []
+    assert check_block(name, drawn=name in DRAWN, shared=shared_estimates(name)) == []
+
+
+@pytest.mark.parametrize("level", LEVELS)
+def test_level_holds_only_its_leaf_blocks(level):
+    print(f"checking the level {level}")
+    ports, body = subcircuit(level)
+    assert sorted(card.split()[-1] for card in body) == sorted(LEVELS[level])
+    nets = set(ports)
+    for card in body:
+        assert card.lower().startswith("x"), f"{card.split()[0]}: not an instance"
+        leaf = card.split()[-1]
+        assert len(instance_nets(card)) == len(subcircuit(leaf)[0]), f"{card.split()[0]}: ports differ"
+        nets.update(instance_nets(card))
+
+    # Join every inner net of the level to both leaves
+    for net in nets - set(ports):
+        assert all(net in instance_nets(card) for card in body), f"net {net} reaches one leaf"
+
+
+def test_shared_ports_carry_their_estimate_in_the_sibling():
+    assert shared_estimates("ring_bias") == {"pff", "nff", "pb", "nb", "en_b"}
+    assert shared_estimates("ring") == set()
+    assert shared_estimates("bias") == set()
 
 
 def test_check_finds_each_slip(tmp_path, monkeypatch):

@@ -1,5 +1,7 @@
 """Counting code of the divider chain bench."""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -195,11 +197,14 @@ def test_highest_working_stops_at_the_first_miss():
 
 
 def test_neighbours_come_from_circuits(tmp_path):
+    print("neighbours: the vco level with its leaf cells")
     netlist = tmp_path / "netlist.spice"
     netlist.write_text(".subckt steering_divider clk_p clk_n out vdd vss\n.ends\n")
     lines = divider.neighbours(netlist).splitlines()
-    assert len(lines) == len(divider.NEIGHBOURS)
     assert all(line.startswith(".include") and line.endswith(".spice") for line in lines)
+    names = [Path(line.split()[1]).stem for line in lines]
+    assert names == ["bias", "ring", "ring_bias", "phase_splitter", "divider45", "clock_mux", "vco"]
+    assert all(Path(line.split()[1]).is_file() for line in lines)
 
 
 def test_neighbours_refuse_a_wrong_netlist(tmp_path):
@@ -209,6 +214,9 @@ def test_neighbours_refuse_a_wrong_netlist(tmp_path):
         divider.neighbours(netlist)
     netlist.write_text(".subckt steering_divider a b c d e\n.ends\n.subckt vco a\n.ends\n")
     with pytest.raises(ValueError):
+        divider.neighbours(netlist)
+    netlist.write_text(".subckt steering_divider a b c d e\n.ends\n.subckt ring a\n.ends\n")
+    with pytest.raises(ValueError, match="ring"):
         divider.neighbours(netlist)
 
 

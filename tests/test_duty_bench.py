@@ -403,7 +403,7 @@ def test_read_run_known_answer(tmp_path):
 
 
 @pytest.mark.parametrize("abort", [
-    "doAnalyses: TRAN:  Timestep too small; time = 1.2e-08, timestep = 1.25e-22: trouble with node xvco.o3",
+    "doAnalyses: TRAN:  Timestep too small; time = 1.2e-08, timestep = 1.25e-22: trouble with node xvco.xring.o3",
     "tran simulation(s) aborted",
     "Error: measure  span  trig(TARG) : out of interval",
 ])

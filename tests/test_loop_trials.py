@@ -82,7 +82,7 @@ def test_open_loop_deck_holds_the_closed_loop_circuit(setup):
     closed = path.read_text()
     assert all(line in closed for line in circuit[1:])
     assert "xcore.xlf.nr start_level" in text and "xcore.vctrl start_level" in text
-    assert ".ic v(xcore.xvco.o1)=0" in text and "v(xcore.vctrl)=" not in text
+    assert ".ic v(xcore.xvco.xring.o1)=0" in text and "v(xcore.vctrl)=" not in text
 
 
 # Trials through the stand-in

@@ -3,6 +3,7 @@
 import numpy as np
 import pytest
 
+import environment
 import vco
 
 VDD = 1.8
@@ -227,6 +228,33 @@ def test_scale_wires_raises_on_garbled_value():
         vco.scale_wires(NETLIST.replace("5.5f", "{cwire}"), "vco", 2.0)
     with pytest.raises(ValueError, match="not positive"):
         vco.scale_wires(NETLIST, "vco", 0.0)
+
+
+def test_scale_cells_doubles_both_leaf_cells():
+    print("scale_cells: every estimate of ring and ring_bias, nothing else")
+    text = "\n".join(path.read_text() for path in environment.schematics(["bias", "vco"]))
+    scaled, cells = vco.scale_cells(text, vco.WIRE_CELLS, 2.0)
+    assert cells == ["ring", "ring_bias"]
+    for cell in ("ring", "ring_bias"):
+        before, after = wire_values(text, cell), wire_values(scaled, cell)
+        assert len(before) > 5 and before.keys() == after.keys()
+        for name, value in before.items():
+            assert float(after[name][:-1]) == pytest.approx(2 * float(value[:-1]))
+    assert wire_values(scaled, "bias") == wire_values(text, "bias")
+    assert [line for line in scaled.splitlines() if not line.lower().startswith("cw")] == \
+        [line for line in text.splitlines() if not line.lower().startswith("cw")]
+
+
+def test_scale_cells_leaves_a_drawn_cell_alone():
+    drawn = ".subckt ring a vss\nX0 a a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\nC0 a vss 1f\n.ends ring\n"
+    bias = ".subckt ring_bias a vss\ncwa a vss 2f\n.ends ring_bias\n"
+    scaled, cells = vco.scale_cells(drawn + bias, vco.WIRE_CELLS, 2.0)
+    assert cells == ["ring_bias"]
+    assert "C0 a vss 1f" in scaled and wire_values(scaled, "ring_bias") == {"cwa": "4f"}
+    with pytest.raises(ValueError, match="none of ring, ring_bias"):
+        vco.scale_cells(drawn + bias.replace("cwa a vss 2f\n", ""), vco.WIRE_CELLS, 2.0)
+    with pytest.raises(ValueError, match="not found"):
+        vco.scale_cells(bias, vco.WIRE_CELLS, 2.0)
 
 
 # deck

@@ -130,13 +130,51 @@ def read_cells(text):
     return cells
 
 
+def flatten(cells, name):
+    """Cell name with every instance of another cell of the netlist opened into its devices.
+
+    An opened device is named by its instance path (xring.xphf1) and an inner
+    net by its instance and its own name (xring.o1), as ngspice names them
+    below the cell. A port takes the net that its instance joins it to.
+    """
+    by_name = {cell.name.lower(): cell for cell in cells.values()}
+    top = by_name[name.lower()]
+    flat = Cell(top.name, list(top.ports))
+
+    # Open each instance of a netlist cell in place, down to the devices
+    def add(cell, prefix, joined, trail):
+        for device in cell.devices:
+            nodes = [joined.get(node, node if node == "0" else prefix + node) for node in device.nodes]
+            inner = by_name.get(device.model.lower()) if device.name.startswith("x") else None
+            if inner is None:
+                flat.devices.append(Device(prefix + device.name, nodes, device.model))
+                continue
+            if inner.name.lower() in trail:
+                raise ValueError(f"{inner.name} instantiates itself below {top.name}")
+            if len(nodes) != len(inner.ports):
+                raise ValueError(f"{prefix + device.name} joins {len(nodes)} nets to the "
+                                 f"{len(inner.ports)} ports of {inner.name}")
+            add(inner, f"{prefix}{device.name}.", dict(zip(inner.ports, nodes)),
+                trail | {inner.name.lower()})
+
+    add(top, "", {}, {top.name.lower()})
+    return flat
+
+
+def channel(device):
+    """Drain and source, in either order, since an extractor may swap them."""
+    return device.drain, device.source
+
+
 def ring_nodes(cell):
     """The odd cycle of nodes in which each node drives the next through a gate."""
     rails = {"vdd", "vss"}
     drives = {}
     for device in cell.devices:
-        if device.kind == "fet" and device.gate not in rails and device.drain not in rails:
-            drives.setdefault(device.gate, set()).add(device.drain)
+        if device.kind == "fet" and device.gate not in rails:
+            for end in channel(device):
+                if end not in rails:
+                    drives.setdefault(device.gate, set()).add(end)
 
     # Search from every node for the shortest cycle back to it
     found = None
@@ -174,16 +212,16 @@ def ring_paths(cell):
     rails = {"vdd", "vss"}
     nodes = ring_nodes(cell)
     fets = [device for device in cell.devices if device.kind == "fet"]
-    inverters = [device for device in fets if device.gate in nodes and device.drain in nodes]
+    inverters = [device for device in fets
+                 if device.gate in nodes and any(end in nodes for end in channel(device))]
     stage_of = {}
     for device in inverters:
-        if device.source not in rails:
-            stage_of[device.source] = device.drain
-    starving = [(device, stage_of[device.drain]) for device in fets
-                if device.drain in stage_of and device not in inverters]
-    starving += [(device, stage_of[device.source]) for device in fets
-                 if device.source in stage_of and device not in inverters
-                 and device.drain not in stage_of]
+        drain, source = channel(device) if device.drain in nodes else channel(device)[::-1]
+        if source not in rails:
+            stage_of[source] = drain
+    starving = [(device, stage_of[next(end for end in channel(device) if end in stage_of)])
+                for device in fets
+                if device not in inverters and any(end in stage_of for end in channel(device))]
     if not starving:
         raise ValueError(f"no header or footer found in {cell.name}")
     gates = sorted({device.gate for device, _ in starving})
@@ -204,7 +242,7 @@ def ring_paths(cell):
     current_path = {device.name for device in cell.devices
                     if device.kind in ("fet", "res")
                     and any(node in upstream for node in device.nodes[:3])
-                    and not (device.kind == "fet" and device.drain in nodes)}
+                    and not (device.kind == "fet" and any(end in nodes for end in channel(device)))}
     current_path |= {device.name for device, _ in starving}
     return RingPaths(nodes, inverters, starving, gates, current_path)
 
@@ -931,6 +969,24 @@ def harmonic_reading(vectors, f0):
     return frequencies
 
 
+def source_group(path, starving, current_path):
+    """Group of a device by the instance path of its noise vector (xvco, xring, xphf1).
+
+    A device below xvco is named as in the flattened vco, its path below xvco
+    joined by dots. Only the bench's own buffers and fixtures fall in bench.
+    """
+    name = ".".join(path[1:])
+    if len(path) >= 2 and path[0] == "xvco" and name in starving:
+        return "starving"
+    if len(path) >= 2 and path[0] == "xvco" and name in current_path:
+        return "current_path"
+    if path and path[0] == "xbias":
+        return "bias_generator"
+    if path and path[0] in ("xvco", "xsplit", "xmux"):
+        return "ring"
+    return "bench"
+
+
 def frozen_noise(context, simulator, points, sensitivity, isf_values, f0, log=print):
     """Ring noise from the frozen cycle, and the bias path through the nets' df/dv."""
     paths, nodes = context.paths, context.paths.nodes
@@ -940,15 +996,7 @@ def frozen_noise(context, simulator, points, sensitivity, isf_values, f0, log=pr
     starving = {device.name for device, _ in paths.starving}
 
     def group(path):
-        if len(path) >= 2 and path[0] == "xvco" and path[1] in starving:
-            return "starving"
-        if len(path) >= 2 and path[0] == "xvco" and path[1] in paths.current_path:
-            return "current_path"
-        if path and path[0] == "xbias":
-            return "bias_generator"
-        if path and path[0] in ("xvco", "xsplit", "xmux"):
-            return "ring"
-        return "bench"
+        return source_group(path, starving, paths.current_path)
 
     # Read the starving devices' gm at every point from the log
     gm_table = _gm_table(log_text, len(paths.starving))
@@ -980,7 +1028,7 @@ def frozen_noise(context, simulator, points, sensitivity, isf_values, f0, log=pr
                     table[index, point] = values
             for device, stage_node in paths.starving:
                 if stage_node == node:
-                    path = ("xvco", device.name)
+                    path = ("xvco", *device.name.split("."))
                     zero = np.zeros(frequencies.size)
                     starving_psd[device.name].append(
                         (point, flicker.get(path, zero), other.get(path, zero)[at]))
@@ -1143,12 +1191,15 @@ def measure(header, netlist, folder, corner, vdd, lock_band, vlock, log=None):
         raise ValueError(f"lock band must be 0 to 31, got {lock_band!r}")
     if not (0 < vlock < vdd):
         raise ValueError(f"lock voltage {vlock!r} lies outside 0 to {vdd} V")
-    cells = read_cells(netlist.read_text())
+    cells = read_cells(environment.netlist_text(netlist))
     missing = sorted(set(RING_CELLS + PUMP_CELLS + ("loop_filter",)) - set(cells))
     if missing:
         raise ValueError(f"netlist lacks {', '.join(missing)}")
-    _check_ring_ports(cells["vco"])
-    paths = ring_paths(cells["vco"])
+
+    # Trace the ring's current through ring and ring_bias opened into one cell
+    ring = flatten(cells, "vco")
+    _check_ring_ports(ring)
+    paths = ring_paths(ring)
     folder.mkdir(parents=True, exist_ok=True)
     kit = environment.kit_cells(KIT_CELLS, header, netlist, folder)
     context = Context((header, netlist, kit), vdd, header_temperature(header), int(lock_band), vlock,
