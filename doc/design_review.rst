@@ -227,7 +227,7 @@ at the corners and at crossings of the specification's ranges.
        the ring's netlist, and narrower switches on the upper bits, whose
        junctions loaded the ring.
      - The vco bench at every corner (row ``range_high``), and the vco bench
-       at ss with every wire estimate of the ring doubled (row
+       at ss with every wire estimate of ring and ring_bias doubled (row
        ``range_high_wires``, ``make vco-wires``).
    * - RL-3
      - The divider bench stopped at 1.6 GHz while the ring reaches about

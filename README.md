@@ -127,7 +127,15 @@ Phase noise by source at 1.0 GHz comes from the model at tt, with the parameters
 | fb_o, up_o, down_o | out | divided clock and pump requests, buffered for the logic |
 | out | out | the output clock |
 
-Every block is a hand-written SPICE subcircuit in `circuits/`, with the reason for each size beside the device, junction areas on every transistor and an estimated wire capacitor (`cw*`) on every net, except the drawn divide-by-2, whose wiring comes from its extraction. The ring's wire estimates come from a floor-plan sketch of its bank, whose lengths stand in `circuits/vco.spice`. `circuits/pll_core.spice` joins the blocks. Sizes come from the gm/ID and delay tables in `benches/char/tables/`, which `make tables` writes.
+Every block is a hand-written SPICE subcircuit in `circuits/`, with the reason for each size beside the device, junction areas on every transistor and an estimated wire capacitor (`cw*`) on every net, except the drawn divide-by-2, whose wiring comes from its extraction. `circuits/pll_core.spice` joins the blocks. The oscillator is two leaf cells joined by a level, so that a drawn ring can take the place of its schematic:
+
+| cell | file | contents |
+|---|---|---|
+| ring | `circuits/ring.spice` | the three stages with their headers and footers, the band bank and its switches, the disable pull-downs, the tap buffer and the dummy buffers |
+| ring_bias | `circuits/ring_bias.spice` | the enable and preset inverters, the floor current with its diodes and filters, the V-to-I, the vctrl mirrors and the disable clamps |
+| vco | `circuits/vco.spice` | the level above them (instances xring_bias and xring), with the oscillator's ports |
+
+The sign-off lists ring and ring_bias, because a listed parent hides its child's layout, and every bench adds the vco level to the netlist that it receives (`benches/environment.py`). A node inside the ring is probed as xvco.xring.o1, one inside the bias as xvco.xring_bias.pf, and the nets between the two cells (pff, nff, pb, nb and en_b) as xvco.pff. The ring's wire estimates come from a floor-plan sketch of its bank, whose lengths stand in `circuits/ring.spice`, and the estimates of the bias's own nets stand in `circuits/ring_bias.spice`. Sizes come from the gm/ID and delay tables in `benches/char/tables/`, which `make tables` writes.
 
 ## Running it
 
@@ -176,9 +184,9 @@ The long transistor runs set the total. The loop benches run about 1 µs of the 
 | bench | what it runs |
 |---|---|
 | loop, loop8 | The whole core on transistors with N = 10 or 8. It finds the band that the logic's search keeps, open loop with the pump held, from the two codes either side of the target (a straight line of period against code places each count, and codes out of order fail the run), then the lock voltage by secant steps, presets them, starts with the reference 1.5 ns late and runs until the error has settled and for 30 more reference cycles, at 65 steps a cycle of the target frequency with trap. Every run fails on ngspice's abort messages and on data that end before its stop time. It prints locked, phase_error_ps, settle_ns, spur_dbc and power_mw, with vctrl_headroom_mv (the least distance of vctrl from the window's edges once settled) and the drift of the floor's filtered nodes. `make hold` starts it with preset high, as the band search leaves the floor. |
-| vco, vco_wires | bias and vco with their real loads, every band at both ends of the pump's compliance window; each point first probes its own period, so a bank out of order prints its overlap; vco_wires doubles every wire estimate of the ring |
-| floor | bias and vco with their real loads at band 12 and vctrl at vdd/2, once with preset high, which holds the floor filters at their diodes as during the band search, and once from the floor's own operating point with preset low, each for 30 ring cycles after 5. It prints shift_pct, the change of the ring's frequency between the two, at -40, 27 and 125 °C and 1.71 and 1.89 V |
-| divider | bias, vco, phase_splitter, steering_divider and divider45 at 0.5, 0.8, 1.05 and 1.6 GHz and at the ring's own top frequency (code 0, vctrl at vdd), with both values of five, requiring exact counts |
+| vco, vco_wires | bias, ring and ring_bias with their real loads, every band at both ends of the pump's compliance window; each point first probes its own period, so a bank out of order prints its overlap; vco_wires doubles every wire estimate of ring and ring_bias that is still a schematic |
+| floor | bias, ring and ring_bias with their real loads at band 12 and vctrl at vdd/2, once with preset high, which holds the floor filters at their diodes as during the band search, and once from the floor's own operating point with preset low, each for 30 ring cycles after 5. It prints shift_pct, the change of the ring's frequency between the two, at -40, 27 and 125 °C and 1.71 and 1.89 V |
+| divider | bias, ring, ring_bias, phase_splitter, steering_divider and divider45 at 0.5, 0.8, 1.05 and 1.6 GHz and at the ring's own top frequency (code 0, vctrl at vdd), with both values of five, requiring exact counts |
 | divider_alone | the same cases with the extracted steering_divider alone (`signoff/steering_divider.toml`), its neighbours taken as schematics from `circuits/`; it also prints the lowest level of the load nodes |
 | flow | the stock OpenROAD flow of `pll_control` on sky130hd (`flow/run.py`), printing the worst setup and hold slack over the slow and fast corners with a 5 % derate, and the routing, open-net and antenna violations |
 | bias | bias with the charge pump and ring as loads, after a 10 µs supply ramp and after enable, against its working point, at -40, 27 and 125 °C and 1.71 and 1.89 V at each corner |
@@ -187,7 +195,7 @@ The long transistor runs set the total. The loop benches run about 1 µs of the 
 | logic | the cocotb bench around the behavioural loop and the reset test, in Icarus |
 | refloss | the transistor core with the logic co-simulated through d_cosim on Icarus, found open loop at its band and lock voltage, then started at that lock point with the logic already tracking, the pump released on a divided edge; seven reference periods later the reference stops, after a falling edge in one run and after a rising edge in another, at 20 ps steps. Each run must end with the logic's finish signal high. It prints flag_periods (last reference edge to ref_lost, in reference periods) and drift_pct (the output's mean frequency over the last 10 periods of a 50-period holdover window after the flag, against N times the reference) |
 | bypass | the same co-simulated core, started at its lock point with enable, hold, preset and band held by the bench until the logic drives the same levels, switched from ring to reference and back at several ring phases over a reference period, with the ring's duty moved to about 45 % and 55 % by switched kit devices, and then with the reference stopped, with one write of bypass with enable low, and with the ring disabled, at 19.9 ps steps. It prints min_pulse_ps, the shortest pulse at the output from each write to 20 ns after it settles, with edges at 20 and 80 % of the supply, so a pulse ends only when the output reaches the other level |
-| duty, duty8 | vco, clock_mux and output_driver at the sample's own lock band and voltage, untrimmed, with the driver at its 250 fF load, one mismatch sample a run. It finds the band that the logic's search keeps from the two codes either side of the target, as the loop bench does, and its search trials are read once the ring has settled, the last trial goes on as the duty run, and that run's own frequency must lie within 2 % of the target (1.0 GHz, or 0.8 GHz for duty8, `--target-ghz 0.8`). It prints duty_pct at the output over one reference period of ring cycles |
+| duty, duty8 | ring, ring_bias, clock_mux and output_driver at the sample's own lock band and voltage, untrimmed, with the driver at its 250 fF load, one mismatch sample a run. It finds the band that the logic's search keeps from the two codes either side of the target, as the loop bench does, and its search trials are read once the ring has settled, the last trial goes on as the duty run, and that run's own frequency must lie within 2 % of the target (1.0 GHz, or 0.8 GHz for duty8, `--target-ghz 0.8`). It prints duty_pct at the output over one reference period of ring cycles |
 | cp | bias and charge_pump with vctrl held at mid-rail and at both ends of the tuning window, up and down currents measured apart, one mismatch sample a run. It prints mismatch_pct at mid-rail and the currents |
 
 The loop is locked when, over the last 20 reference cycles, every reference-to-fb edge offset lies within ±50 ps and their spread is under 20 ps. The spur is taken from an FFT of the output over the last 30 reference cycles, and the power is the supply's average over the same cycles. `benches/behavioural.spice` holds bench-only behavioural models of every block, which `benches/loop.py --behavioural NAMES` swaps in. They were used to close the loop first.

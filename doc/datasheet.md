@@ -30,7 +30,7 @@ gasket-clock is a transmit clock PLL for the SerDes lanes of a SKY130 chip. It m
 
 | part | form | state |
 |---|---|---|
-| analog core (`circuits/pll_core.spice` and one file a block) | hand-written SPICE on sky130A devices | schematic with junction areas and estimated wire loads, except the divide-by-2 |
+| analog core (`circuits/pll_core.spice` and one file a block, the ring oscillator as the cells ring and ring_bias under `circuits/vco.spice`) | hand-written SPICE on sky130A devices | schematic with junction areas and estimated wire loads, except the divide-by-2 |
 | charge-steering divide-by-2 | `layout/steering_divider.py`, a gdstk script that writes the GDS | drawn, DRC-clean in KLayout and Magic, LVS-matched, extracted for capacitance |
 | control logic (`rtl/`) | SystemVerilog | placed and routed on sky130hd by the stock OpenROAD flow (`flow/`) |
 | model (`model/`) | Python with NumPy and SciPy | takes its parameters from block simulations at each corner |
