@@ -216,7 +216,7 @@ Each fault is a slip that a designer could make, kept as a patch in `tests/cases
 
 The model takes every figure from the model bench's block simulations at the corner in hand. Its loop is discrete. At each reference edge the pump's charge lands on the filter as an impulse, and between edges the filter and the ring run freely, with the ring's phase read one divider delay before the next edge. The loop gain G(e^jωT) of that one model gives the margin and crossover, the noise rejection of every source and the step response that the compare bench holds to the transistors. The phase margin is the least over every band in which either mode can lock within the pump's measured window, over both pump directions, each with the current measured at that band's lock voltage and trim code and the ring's gain measured 50 mV either side of it. The window is the widest span around vdd/2 in which every trim code's up and down currents stay within 5 % of their mid-rail values. The trim table in `rtl/pump_trim.svh` is written by `model/trim_table.py` from model runs at the three corners, and it trims the pump on the bands where the loop gain is highest.
 
-Jitter is an estimate from simulated sensitivities and device noise, since ngspice has no periodic noise analysis and its devices are silent in transient. The ring's own noise comes from its impulse sensitivity (30 charge kicks in one transient at 200 steps a cycle) and from `.noise` at 30 frozen points of its cycle, thermal and flicker apart. The white noise is read at the ring's frequency and its harmonics up to 15 f0, each weighted by the impulse sensitivity's Fourier coefficient, because that is where it folds into phase noise. Every device that sets the ring's current, from the bias to the headers, enters through the ring's measured sensitivity to its bias nets. The pump's noise comes from `.noise` at the lock voltage, weighted by the share of the cycle in which it reaches vctrl, and the filter resistor's from `.noise` of the filter. The reference is taken as noiseless. Lock time runs the SystemVerilog logic from reset around a behavioural loop (`model/plant.py`) built from the same figures, with the preset time constant that the model bench measured, through cocotb on Icarus, and takes the worse of the two ratios.
+Jitter is an estimate from simulated sensitivities and device noise, since ngspice has no periodic noise analysis and its devices are silent in transient. The ring's own noise comes from its impulse sensitivity (30 charge kicks in one transient at 200 steps a cycle) and from `.noise` at 30 frozen points of its cycle, thermal and flicker apart. The white noise is read at the ring's frequency and its harmonics up to 15 f0, each weighted by the impulse sensitivity's Fourier coefficient, because that is where it folds into phase noise. Every device that sets the ring's current, from the bias to the headers, enters through the ring's measured sensitivity to its bias nets. The characterisation finds those devices in the netlist with ring and ring_bias opened into one cell, so a drawn ring, whose devices carry the extractor's names, is traced in the same way. The pump's noise comes from `.noise` at the lock voltage, weighted by the share of the cycle in which it reaches vctrl, and the filter resistor's from `.noise` of the filter. The reference is taken as noiseless. Lock time runs the SystemVerilog logic from reset around a behavioural loop (`model/plant.py`) built from the same figures, with the preset time constant that the model bench measured, through cocotb on Icarus, and takes the worse of the two ratios.
 
 ## Documents
 
