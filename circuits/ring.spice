@@ -97,12 +97,13 @@ Xpb2d2 d2b d2a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 Xnb2d2 d2b d2a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire loads
-* From a floor plan of three stage columns in a row at a 25 um pitch, placed in the
-* order 1, 3, 2 so that every ring node spans about 1.5 pitches to its next gates.
-* Each stage column holds its headers, inverter and footers, with its bank (about
-* 5 x 20 um of MIM) beside it and the bank switches under it. Metal is taken at
-* 0.08 fF/um, the area and fringe capacitance to substrate of met1 to met4 at
-* minimum width in the kit's extraction table.
+* The drawn ring (layout/ring.py) places three stage columns in a row at a 10 um pitch,
+* in the order 1, 3, 2, each with its headers, inverter, buffer and footers over its
+* bank. The bits are stacked under the stage over bare field, each switch beside its
+* own bit, and each ring node runs on a track of its own across all three columns.
+* The estimates below come from an earlier sketch with the bank beside each stage at a
+* 25 um pitch. Metal is taken at 0.08 fF/um, the area and fringe capacitance to
+* substrate of met1 to met4 at minimum width in the kit's extraction table.
 * o1 to o3: 6 um met1 drain strap, 37 um met2 to the next stage, 20 um met4 over
 * the bank's top plates and 5 um met1 to the buffer and pull-down gates, 68 um.
 * cb nodes: the bank's met3 bottom plate (area and fringe) and a 2 um via stack.
