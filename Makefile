@@ -4,7 +4,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv layout layout-plot divider-alone divider-sweep flow loop loop8 duty8 vco vco-wires divider bias floor floor-process floor-long hold logic model compare crossings trim-table tables plot-runs plots test check clean
+.PHONY: all venv layout layout-plot ring-top divider-alone divider-sweep flow loop loop8 duty8 vco vco-wires divider bias floor floor-process floor-long hold logic model compare crossings trim-table tables plot-runs plots test check clean
 
 all: check
 
@@ -15,13 +15,20 @@ $(VENV)/installed: requirements.txt
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# Drawn steering divider, from its script
+# Drawn steering divider and ring, from their scripts
 layout: venv
 	$(PYTHON) layout/steering_divider.py build/gds/steering_divider.gds
+	$(PYTHON) layout/ring.py build/gds/ring.gds
+	mkdir -p build/schematic && grep -v -i '^cw' circuits/ring.spice > build/schematic/ring.spice
 
-# Picture of the drawn divider
+# Pictures of the drawn divider and ring
 layout-plot: layout
 	klayout -zz -r layout/plot.py -rd gds=build/gds/steering_divider.gds -rd png=doc/steering_divider.png
+	klayout -zz -r layout/plot.py -rd gds=build/gds/ring.gds -rd png=doc/ring.png
+
+# The drawn ring's fastest band at the slow corner
+ring-top: layout
+	signoff sim signoff/ring.toml ring_top --corner ss
 
 # The drawn divider alone, extracted
 divider-alone: layout

@@ -33,6 +33,9 @@ PROBE_TRIES = 4
 STEP_MARGIN = 1.05
 # The first edge comes within a period of the start, so this leaves one spare
 RUN_PERIODS = SKIP_EDGES + MIN_CYCLES + 1.5
+CIRCUITS = Path(__file__).resolve().parents[1] / "circuits"
+# Cells around a netlist that holds the ring alone, with the vco level that joins it to its bias
+NEIGHBOURS = ("ring_bias", "vco", "bias", "phase_splitter", "clock_mux")
 WIRE_CAP = re.compile(r"^(cw\S*\s+\S+\s+\S+\s+)(\d+(?:\.\d*)?(?:e[-+]?\d+)?)(f|p)?\s*$", re.I)
 
 
@@ -242,17 +245,34 @@ def probe(index, vdd):
     ]
 
 
-def deck(header, netlist, vdd, points):
+def neighbours(netlist):
+    """Include lines for the schematic cells around a netlist that holds the ring alone, and the kit cells they use."""
+    text = Path(netlist).read_text()
+    if not re.search(r"(?im)^\.subckt\s+ring\s", text):
+        raise ValueError(f"{netlist} does not define ring")
+    lines, kit = [], set()
+    for name in NEIGHBOURS:
+        if re.search(rf"(?im)^\.subckt\s+{name}\s", text):
+            raise ValueError(f"{netlist} already defines {name}")
+        path = CIRCUITS / (name + ".spice")
+        lines.append(f".include {path}")
+        kit.update(re.findall(r"sky130_fd_sc_hd__\w+", path.read_text()))
+    return "\n".join(lines), tuple(sorted(kit))
+
+
+def deck(header, netlist, vdd, points, around="", kit=()):
     """Deck that runs one transient per (code, vctrl) point and writes clk and the supply current.
 
     Each point runs a short probe of its own period first, and its measured
-    run takes its step and length from that period.
+    run takes its step and length from that period. around holds include
+    lines for cells that the netlist lacks, and kit the kit cells that they use.
     """
     lines = [
         "* VCO bench",
         f".include {header}",
         f".include {netlist}",
-        environment.kit_cells(KIT_CELLS, header, netlist, Path(os.environ["SIGNOFF_DIR"]).resolve()),
+        around,
+        environment.kit_cells(KIT_CELLS + tuple(kit), header, netlist, Path(os.environ["SIGNOFF_DIR"]).resolve()),
         ".options method=trap klu",
         "",
         "* supplies, the bench supply feeds drivers and loads",
@@ -288,7 +308,7 @@ def deck(header, netlist, vdd, points):
         "Xmux clk vss vss vss en vddx mux_out vddx vss clock_mux",
         "",
         "* start the ring from a settled bias instead of its balanced operating point",
-        ".ic v(xvco.o1)=0",
+        ".ic v(xvco.xring.o1)=0",
         "",
         ".control",
         "set num_threads=1",
@@ -386,10 +406,31 @@ def main():
     parser = argparse.ArgumentParser(description="VCO band coverage, overlap and gain at one corner")
     parser.add_argument("--wire-scale", type=float, default=1.0,
                         help="factor on every wire capacitor of the vco subcircuit")
+    parser.add_argument("--alone", action="store_true",
+                        help="the netlist holds the ring alone; its bias and loads come from circuits/")
+    parser.add_argument("--top", action="store_true",
+                        help="run only code 0 at the high end of the window, and print its frequency")
     arguments = parser.parse_args()
+    if arguments.alone and not arguments.top:
+        parser.error("--alone runs only with --top")
     header, netlist, run_dir, corner, vdd = environment.signoff_environment("vco")
     low, high = window(corner, vdd)
     started = time.time()
+
+    # Run the fastest band alone, at the high end of the window
+    if arguments.top:
+        around, kit = neighbours(netlist) if arguments.alone else ("", ())
+        points = [(0, high)]
+
+        def on_top(index, data):
+            frequency = clock_frequency(data[:, 0], data[:, 1], vdd)
+            print(f"vco {corner}: code  0  {frequency / 1e9:.4f} GHz at {high:.2f} V", file=sys.stderr, flush=True)
+            return frequency
+
+        text = deck(header, netlist, vdd, points, around, kit)
+        f_top = run_points(header, netlist, run_dir, vdd, points, "top", on_top, text)[0]
+        report({"f_top_ghz": f_top / 1e9, "window_high_v": high, "run_time_s": time.time() - started})
+        return
 
     # Scale the ring's wire loads in a copy of the netlist
     if arguments.wire_scale != 1.0:
