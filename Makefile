@@ -24,7 +24,7 @@ layout: venv
 # Pictures of the drawn divider and ring
 layout-plot: layout
 	klayout -zz -r layout/plot.py -rd gds=build/gds/steering_divider.gds -rd png=doc/steering_divider.png
-	klayout -zz -r layout/plot.py -rd gds=build/gds/ring.gds -rd png=doc/ring.png
+	klayout -zz -r layout/plot.py -rd gds=build/gds/ring.gds -rd png=doc/ring.png -rd width=480
 
 # The drawn ring's fastest band at the slow corner
 ring-top: layout

@@ -1,10 +1,11 @@
-# Steering divider picture
+# Layout picture
 
 import os
 
 import pya
 
-WIDTH = 800
+# Width in pixels, 800 unless the caller sets width
+WIDTH = int(globals().get("width", 800))
 
 # Load the layout with the kit's layer colours when they are there
 view = pya.LayoutView()
