@@ -88,6 +88,8 @@ The loop settles more slowly at tt and ff than in the clean-clone run of commit 
 
 The drawn divide-by-2 is 22.15 by 14.53 µm (321.8 µm²), and its extraction adds 44.3 fF of wiring. It passes the kit's KLayout deck and Magic's full rules with no error, and LVS matches its 42 transistors and 6 MIM capacitors. Its row `divider_alone` drives it from the schematic phase splitter and loads it with the schematic divide-by-4/5, at the same frequencies as the divider bench and at the ring's own top frequency. Drawing it cost speed at ss (the highest working frequency fell from 2.4 to 1.8 GHz), and its first layout missed 1.6 GHz when slow and cold, so its set devices and sense inverters were widened; `doc/failures.md` gives both.
 
+The ring's stages, bank, switches and tap buffers (the cell `ring`) are drawn as well, by `layout/ring.py`, but the benches of `signoff/pll.toml` still simulate its schematic with its wire estimates until its layout key lands there. Three stage columns stand at a 10 µm pitch in the order 1, 3, 2, each with its five bits stacked under it over bare field and each switch beside its own bit, and each ring node runs on a track of its own across all three columns. The drawn ring is 29.78 by 45.41 µm (1352.5 µm²), and its extraction adds 179.8 fF of wiring, 10.7 to 10.9 fF on each ring node. It passes the kit's KLayout deck and Magic's full rules with no error, and LVS matches its 63 devices. Its own configuration, `signoff/ring.toml`, runs the extracted ring at code 0 at the high end of the tuning window, with the schematic ring_bias, vco level, bias and clock loads around it: 1.538, 1.162 and 1.971 GHz at tt, ss and ff (`signoff run signoff/ring.toml` on commit 6328226, extracted ring), where the schematic with its estimates runs at 1.254 GHz at ss.
+
 In the refloss bench the loop starts at its lock point with the logic already tracking, and the reference stops seven periods after the pump's release, after a falling last edge in one run and after a rising one in another; the row takes the worse case. The holdover is taken against N times the reference. At tt most of it comes from the pump running down between the unanswered divided edge and the hold, which moves vctrl by about -12.5 mV (development run of the refloss bench, `doc/failures.md`).
 
 In the bypass bench the shortest pulses come from the switches made with the ring's duty moved to about 55 % and 45 % (55.3 % and 44.5 % at tt) by switched kit devices. At the ring's own duty the shortest pulses come from the fifth switch to the reference (453.0, 450.1 and 457.4 ps at tt, ss and ff), and the others are 471.9 ps or longer. The stopped reference, the write of bypass with enable low and the disabled ring each hand over within their windows, and a disabled ring leaves the reference's 5 ns half periods at the output. Writes are 80 ns apart, the register transfer's round trip.
@@ -137,11 +139,11 @@ You need ngspice, Icarus Verilog, Magic, Netgen, KLayout, Yosys, OpenROAD with t
 make loop     # the transistor loop at the typical corner, printing its figures
 make model    # every block measured at the typical corner, then the model
 make logic    # the logic's self-checking bench and reset test
-make layout   # the drawn divide-by-2's GDS, from layout/steering_divider.py
+make layout   # the drawn divide-by-2's and ring's GDS, from layout/steering_divider.py and layout/ring.py
 make check    # the tests: pytest, the layout, then signoff run --release on each configuration in signoff/
 ```
 
-`make check` is the test command that CI runs. It runs `signoff run` on `signoff/pll.toml` and `signoff/steering_divider.toml`, and holds them to the release bars once no sign-off item stands open in `signoff/pending`, which CI prints. Its last line is the verdict of `signoff run`, and only SIGNOFF PASS is signed off. Other targets are `make layout-plot` (the picture of the drawn divider), `make divider-alone` (the drawn divider's own bench at tt), `make divider-sweep` (the drawn divider's and the schematic's highest working frequency at ss, outside CI), `make flow` (the logic's OpenROAD flow), `make vco`, `make vco-wires` (the ring at ss with its wire estimates doubled), `make divider`, `make bias`, `make floor` (the floor bench at tt), `make floor-process` (the floor bench at sf and fs, outside CI), `make floor-long` (the floor's settled state run for three filter time constants at ff, outside CI), `make hold` (the loop at ff, 125 °C and 1.71 V from the search's floor state for three filter time constants, outside CI), `make loop8` (the loop with N = 8), `make compare`, `make crossings` (each block's shortest bench and the model at the crossings of the specification's ranges, outside CI, which writes `doc/crossings.md`), `make trim-table` (the pump trim table from model runs at the three corners), `make tables`, `make plot-runs` and `make plots`.
+`make check` is the test command that CI runs. It runs `signoff run` on `signoff/pll.toml`, `signoff/steering_divider.toml` and `signoff/ring.toml`, and holds them to the release bars once no sign-off item stands open in `signoff/pending`, which CI prints. Its last line is the verdict of `signoff run`, and only SIGNOFF PASS is signed off. Other targets are `make layout-plot` (the pictures of the drawn divider and ring), `make ring-top` (the drawn ring's fastest band at ss), `make divider-alone` (the drawn divider's own bench at tt), `make divider-sweep` (the drawn divider's and the schematic's highest working frequency at ss, outside CI), `make flow` (the logic's OpenROAD flow), `make vco`, `make vco-wires` (the ring at ss with its wire estimates doubled), `make divider`, `make bias`, `make floor` (the floor bench at tt), `make floor-process` (the floor bench at sf and fs, outside CI), `make floor-long` (the floor's settled state run for three filter time constants at ff, outside CI), `make hold` (the loop at ff, 125 °C and 1.71 V from the search's floor state for three filter time constants, outside CI), `make loop8` (the loop with N = 8), `make compare`, `make crossings` (each block's shortest bench and the model at the crossings of the specification's ranges, outside CI, which writes `doc/crossings.md`), `make trim-table` (the pump trim table from model runs at the three corners), `make tables`, `make plot-runs` and `make plots`.
 
 ## CI time
 
@@ -180,6 +182,7 @@ The long transistor runs set the total. The loop benches run about 1 µs of the 
 | floor | bias and vco with their real loads at band 12 and vctrl at vdd/2, once with preset high, which holds the floor filters at their diodes as during the band search, and once from the floor's own operating point with preset low, each for 30 ring cycles after 5. It prints shift_pct, the change of the ring's frequency between the two, at -40, 27 and 125 °C and 1.71 and 1.89 V |
 | divider | bias, vco, phase_splitter, steering_divider and divider45 at 0.5, 0.8, 1.05 and 1.6 GHz and at the ring's own top frequency (code 0, vctrl at vdd), with both values of five, requiring exact counts |
 | divider_alone | the same cases with the extracted steering_divider alone (`signoff/steering_divider.toml`), its neighbours taken as schematics from `circuits/`; it also prints the lowest level of the load nodes |
+| ring_top | the extracted ring alone (`signoff/ring.toml`), with ring_bias, the vco level, bias, phase_splitter and clock_mux taken as schematics from `circuits/`, at code 0 and the high end of the window only (`benches/vco.py --alone --top`); it prints f_top_ghz |
 | flow | the stock OpenROAD flow of `pll_control` on sky130hd (`flow/run.py`), printing the worst setup and hold slack over the slow and fast corners with a 5 % derate, and the routing, open-net and antenna violations |
 | bias | bias with the charge pump and ring as loads, after a 10 µs supply ramp and after enable, against its working point, at -40, 27 and 125 °C and 1.71 and 1.89 V at each corner |
 | model | every block measured at the corner (ring bands and the ring 50 mV either side of every lock voltage, the pump's up and down currents at each trim code over vctrl and at every lock voltage, the window they set, the preset time constant, R, C1 and C2 with the pump and ring attached, the PFD's reset pulse, the divider's delay, and the noise of each source), then the model's phase margin, bandwidth, jitter and lock time |
@@ -203,6 +206,7 @@ Each fault is a slip that a designer could make, kept as a patch in `tests/cases
 | `search_keeps_slow_bit` | the band search keeps a bit while the ring is too slow | row `logic_bench` |
 | `band_bits_swapped` | band bits 3 and 4 exchanged at the bank switches of every ring stage | row `band_overlap` |
 | `load_capacitor_doubled` | the drawn divider's load capacitor on ma drawn at 1.41 x 1.41 um | LVS of `steering_divider` |
+| `node_plate` | a 20 x 20 um met2 plate on the drawn ring's node o1, over a met1 plate tied to vss, which LVS passes | row `ring_top` |
 
 ## The model
 
@@ -220,4 +224,4 @@ Jitter is an estimate from simulated sensitivities and device noise, since ngspi
 - `doc/crossings.md` holds the table of the runs at the crossings of the ranges, which `make crossings` writes.
 - `crossings/crossings.toml` is the sign-off command's configuration of those crossings, and `benches/cosim/` holds the logic's wrapper for co-simulation in the refloss and bypass benches.
 - `doc/lock_transient.png`, `doc/tuning_curves.png` and `doc/phase_noise.png` are drawn by `make plots` from the runs that `make plot-runs` leaves.
-- `doc/steering_divider.png` is drawn by `make layout-plot` (`layout/plot.py` in KLayout) from the GDS that `make layout` builds.
+- `doc/steering_divider.png` and `doc/ring.png` are drawn by `make layout-plot` (`layout/plot.py` in KLayout) from the GDS that `make layout` builds.

@@ -82,6 +82,12 @@ Each note gives what broke, its cause and the fix. The figures in these notes co
 
 **Swapped band bits stopped the vco bench instead of failing it.** A planted fault that swapped the gates of band bits 3 and 4 on every stage made the vco bench stop at code 8 with "8 rising edges, need 2 to settle and 7 to measure" at tt, ss and ff, in copies of the project outside CI, so it printed no overlap to fail. Cause: each code's run length and time step follow the period of the code before, so a code more than about 30 % slower runs out of edges and one more than 10 % faster trips the step check. A stop is no catch, so the short-bench circuit fault is a divide-by-4/5 slip instead, and the gap stands in `signoff/pending` (`vco_bench_code_steps`).
 
+**The first drawing of a ring stage column failed DRC in both decks.** KLayout found off-grid contacts and li in the switches' substrate tap and 0.01 um li gaps where the buffer's supply li met the footer's column li, and Magic also found each bank via2 under 0.1 um from its MIM (capm.8), because Magic grows via2 by 0.04 um on reading the GDS (`signoff run build/stage/stage.toml --only drc`, the column alone). Fix: `layout/ring.py` puts every box corner and every contact centre on the 5 nm grid, the li extensions overlap the column li, and each via2 sits 0.3 um from its MIM in a 0.5 um plate margin.
+
+**The drawn ring failed LVS on its wire estimates.** The lvs check refuses the `cw*` capacitors of `circuits/ring.spice` as ideal elements, which no layout can match, and they stay there until the ring's layout key lands in `signoff/pll.toml`. Fix: `make layout` writes a copy without them to `build/schematic/ring.spice`, and `signoff/ring.toml` matches the layout against that copy.
+
+**The ring's own bench stopped on the clock mux's flip-flops.** With the ring alone in the netlist, the vco bench took the clock mux from `circuits/`, but its deck copied only the kit buffers that the bench itself uses, so ngspice stopped on an unknown `sky130_fd_sc_hd__dfrtp_1`. Fix: the bench also copies the kit cells named in the cells it includes.
+
 ## Bias, charge pump and loop filter
 
 **The bias core sat at the wrong operating point.** The first cut used 4/4 PMOS devices, but pfet_01v8 has a threshold near 1 V at long L, so the diode needed 1.64 V and pushed the other branch into triode. Fix: 16/2 PMOS devices with about 1.2 V of gate drive.
