@@ -96,8 +96,12 @@ def kit_cells(cells, header, netlist, folder):
     return f".include {path}"
 
 
-def signoff_environment(bench):
-    """Header, netlist, run folder, corner and supply that the sign-off command sets."""
+def signoff_environment(bench, levels=True):
+    """Header, netlist, run folder, corner and supply that the sign-off command sets.
+
+    With levels, the netlist is a copy with the levels above its leaf cells
+    added; a bench that includes those itself passes levels=False.
+    """
     names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
@@ -109,8 +113,9 @@ def signoff_environment(bench):
     folder.mkdir(parents=True, exist_ok=True)
 
     # Add the levels above the listed leaf cells
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
     try:
-        netlist = with_levels(Path(os.environ["SIGNOFF_NETLIST"]).resolve(), folder)
+        netlist = with_levels(netlist, folder) if levels else netlist
     except ValueError as error:
         raise SystemExit(f"{bench} bench: {error}") from None
     return (Path(os.environ["SIGNOFF_HEADER"]).resolve(), netlist, folder, os.environ["SIGNOFF_CORNER"],
