@@ -19,7 +19,6 @@ $(VENV)/installed: requirements.txt
 layout: venv
 	$(PYTHON) layout/steering_divider.py build/gds/steering_divider.gds
 	$(PYTHON) layout/ring.py build/gds/ring.gds
-	mkdir -p build/schematic && grep -v -i '^cw' circuits/ring.spice > build/schematic/ring.spice
 
 # Pictures of the drawn divider and ring
 layout-plot: layout

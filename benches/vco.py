@@ -33,8 +33,11 @@ PROBE_TRIES = 4
 STEP_MARGIN = 1.05
 # The first edge comes within a period of the start, so this leaves one spare
 RUN_PERIODS = SKIP_EDGES + MIN_CYCLES + 1.5
-# Cells whose wire estimates --wire-scale scales, where they are schematics
-WIRE_CELLS = ("ring", "ring_bias")
+# Schematic cells whose wire estimates --wire-scale scales
+WIRE_CELLS = ("ring_bias",)
+# Drawn cells whose extracted capacitance to the substrate --substrate-scale scales
+SUBSTRATE_CELLS = ("ring",)
+SUBSTRATE = "vss"
 CIRCUITS = Path(__file__).resolve().parents[1] / "circuits"
 # Cells around a netlist that holds the ring alone, with the vco level that joins it to its bias
 NEIGHBOURS = ("ring_bias", "vco", "bias", "phase_splitter", "clock_mux")
@@ -204,6 +207,40 @@ def scale_cells(text, cells, scale):
     if not scaled:
         raise ValueError(f"none of {', '.join(cells)} has wire capacitors to scale")
     return text, scaled
+
+
+def scale_substrate(text, cell, scale):
+    """Netlist text with every capacitor of subcircuit cell that ends on the substrate multiplied by scale.
+
+    The drawn cells tie the substrate to vss. Raises when the subcircuit is
+    missing, holds no such capacitor, or one has a value that is not a number.
+    """
+    if scale <= 0:
+        raise ValueError(f"substrate scale {scale:g} is not positive")
+    lines = text.splitlines()
+    inside, found, scaled = False, False, 0
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
+            inside, found = True, True
+            continue
+        if inside and words and words[0].lower() == ".ends":
+            inside = False
+            continue
+        if inside and words and words[0][0] in "cC" and SUBSTRATE in words[1:3]:
+            if len(words) != 4:
+                raise ValueError(f"capacitor not understood: {line.strip()}")
+            try:
+                value = float(words[3])
+            except ValueError:
+                raise ValueError(f"capacitor not understood: {line.strip()}") from None
+            lines[index] = " ".join(words[:3] + [f"{value * scale:.6g}"])
+            scaled += 1
+    if not found:
+        raise ValueError(f"subcircuit {cell} not found")
+    if scaled == 0:
+        raise ValueError(f"subcircuit {cell} has no capacitor to {SUBSTRATE}")
+    return "\n".join(lines) + "\n"
 
 
 # Deck
@@ -431,6 +468,8 @@ def main():
     parser.add_argument("--wire-scale", type=float, default=1.0,
                         help=f"factor on every wire capacitor of {' and '.join(WIRE_CELLS)}, "
                              "where they are schematics")
+    parser.add_argument("--substrate-scale", type=float, default=1.0,
+                        help=f"factor on the extracted capacitance to the substrate of {' and '.join(SUBSTRATE_CELLS)}")
     parser.add_argument("--alone", action="store_true",
                         help="the netlist holds the ring alone; its bias and loads come from circuits/")
     parser.add_argument("--top", action="store_true",
@@ -457,18 +496,21 @@ def main():
         report({"f_top_ghz": f_top / 1e9, "window_high_v": high, "run_time_s": time.time() - started})
         return
 
-    # Scale the ring's wire loads in a copy of the netlist
-    if arguments.wire_scale != 1.0:
+    # Scale the wire estimates and the extracted substrate capacitance in a copy of the netlist
+    if arguments.wire_scale != 1.0 or arguments.substrate_scale != 1.0:
+        text = environment.netlist_text(netlist)
+        if arguments.wire_scale != 1.0:
+            text, scaled = scale_cells(text, WIRE_CELLS, arguments.wire_scale)
+            print(f"vco {corner}: wire estimates of {' and '.join(scaled)} scaled by {arguments.wire_scale:g}",
+                  file=sys.stderr, flush=True)
+        if arguments.substrate_scale != 1.0:
+            for cell in SUBSTRATE_CELLS:
+                text = scale_substrate(text, cell, arguments.substrate_scale)
+            print(f"vco {corner}: capacitance to the substrate of {' and '.join(SUBSTRATE_CELLS)} "
+                  f"scaled by {arguments.substrate_scale:g}", file=sys.stderr, flush=True)
         copy = run_dir / "netlist_wires.spice"
-        text, scaled = scale_cells(environment.netlist_text(netlist), WIRE_CELLS, arguments.wire_scale)
         copy.write_text(text)
         netlist = copy
-        print(f"vco {corner}: wire capacitors of {' and '.join(scaled)} scaled by {arguments.wire_scale:g}",
-              file=sys.stderr, flush=True)
-        for cell in WIRE_CELLS:
-            if cell not in scaled:
-                print(f"vco {corner}: {cell} has no wire capacitors (drawn), left as extracted",
-                      file=sys.stderr, flush=True)
 
     # Sweep the codes up at the low end of the window and down at the high end
     points = [(code, low) for code in range(CODES)] + [(code, high) for code in reversed(range(CODES))]
@@ -502,6 +544,7 @@ def main():
         "window_low_v": low,
         "window_high_v": high,
         "wire_scale": arguments.wire_scale,
+        "substrate_scale": arguments.substrate_scale,
     })
 
     # Measure the estimate's code and its neighbours at vdd/2, and the estimate's code on either side

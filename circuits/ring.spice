@@ -96,57 +96,10 @@ Xnb1d2 d2a o2 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=
 Xpb2d2 d2b d2a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xnb2d2 d2b d2a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wire loads
-* The drawn ring (layout/ring.py) places three stage columns in a row at a 10 um pitch,
-* in the order 1, 3, 2, each with its headers, inverter, buffer and footers over its
-* bank. The bits are stacked under the stage over bare field, each switch beside its
-* own bit, and each ring node runs on a track of its own across all three columns.
-* The estimates below come from an earlier sketch with the bank beside each stage at a
-* 25 um pitch. Metal is taken at 0.08 fF/um, the area and fringe capacitance to
-* substrate of met1 to met4 at minimum width in the kit's extraction table.
-* o1 to o3: 6 um met1 drain strap, 37 um met2 to the next stage, 20 um met4 over
-* the bank's top plates and 5 um met1 to the buffer and pull-down gates, 68 um.
-* cb nodes: the bank's met3 bottom plate (area and fringe) and a 2 um via stack.
-* pb, pff, nb, nff and band0 to band4: 75 um of met2 along the three stages.
-* sp and sn: 10 um met1 straps across the split headers and footers.
-cwenb en_b vss 6f
-cwpff pff vss 6f
-cwnff nff vss 6f
-cwpb pb vss 6f
-cwnb nb vss 6f
-cwsp1 sp1 vss 1.3f
-cwsn1 sn1 vss 1.3f
-cwsp2 sp2 vss 1.3f
-cwsn2 sn2 vss 1.3f
-cwsp3 sp3 vss 1.3f
-cwsn3 sn3 vss 1.3f
-cwo1 o1 vss 5.5f
-cwcb10 cb10 vss 0.6f
-cwcb11 cb11 vss 0.7f
-cwcb12 cb12 vss 0.8f
-cwcb13 cb13 vss 1.1f
-cwcb14 cb14 vss 1.5f
-cwo2 o2 vss 5.5f
-cwcb20 cb20 vss 0.6f
-cwcb21 cb21 vss 0.7f
-cwcb22 cb22 vss 0.8f
-cwcb23 cb23 vss 1.1f
-cwcb24 cb24 vss 1.5f
-cwo3 o3 vss 5.5f
-cwcb30 cb30 vss 0.6f
-cwcb31 cb31 vss 0.7f
-cwcb32 cb32 vss 0.8f
-cwcb33 cb33 vss 1.1f
-cwcb34 cb34 vss 1.5f
-cwband0 band0 vss 6f
-cwband1 band1 vss 6f
-cwband2 band2 vss 6f
-cwband3 band3 vss 6f
-cwband4 band4 vss 6f
-cwta ta vss 0.5f
-cwd1a d1a vss 0.5f
-cwd2a d2a vss 0.5f
-cwd1b d1b vss 0.5f
-cwd2b d2b vss 0.5f
-cwclk clk vss 3f
+* floor plan
+* layout/ring.py places three stage columns in a row at a 10 um pitch, in the order
+* 1, 3, 2, each with its headers, inverter, buffer and footers over its bank. The bits
+* are stacked under the stage over bare field, each switch beside its own bit, and
+* each ring node runs on a track of its own across all three columns. The benches take
+* the wiring from the drawn ring's extraction, so this cell has no wire estimates.
 .ends ring

@@ -493,7 +493,7 @@ def test_flatten_names_devices_and_nets_by_instance():
     assert flat.ports == cells["vco"].ports
     assert devices["xring.xphf1"].nodes == ["xring.sp1", "pff", "vdd", "vdd"]
     assert devices["xring_bias.xnvi"].nodes == ["xring_bias.vd", "vctrl", "xring_bias.vs", "vss"]
-    assert devices["xring.cwo1"].nodes == ["xring.o1", "vss"]
+    assert devices["xring_bias.cwvd"].nodes == ["xring_bias.vd", "vss"]
     assert not any(device.model in ("ring", "ring_bias") for device in flat.devices)
 
 

@@ -10,7 +10,7 @@ BLOCKS = ["bias", "pfd", "charge_pump", "loop_filter", "ring", "ring_bias", "pha
 # Levels above leaf blocks, which hold nothing but one instance of each leaf
 LEVELS = {"vco": ("ring", "ring_bias")}
 TRANSISTOR = re.compile(r"sky130_fd_pr__[np]fet_01v8\w*")
-DRAWN = ("steering_divider",)
+DRAWN = ("steering_divider", "ring")
 KIT_PASSIVE = re.compile(r"sky130_fd_pr__(cap_mim_m3_[12]|res_\w+)")
 
 
@@ -47,7 +47,10 @@ def instance_nets(card):
 
 
 def shared_estimates(name):
-    """Ports of a leaf block whose net carries its wire estimate in a sibling under the same level."""
+    """Ports of a leaf block whose net carries its wire estimate, or its extracted wiring, in a sibling.
+
+    A drawn sibling's extraction holds the wiring of every net that joins it.
+    """
     for level, leaves in LEVELS.items():
         if name not in leaves:
             continue
@@ -57,7 +60,9 @@ def shared_estimates(name):
         for sibling in leaves:
             ports, cards = subcircuit(sibling)
             estimated = {card.split()[1] for card in cards if card.split()[0].lower().startswith("cw")}
-            if sibling != name:
+            if sibling != name and sibling in DRAWN:
+                covered |= set(joined[sibling]) - {"vdd", "vss"}
+            elif sibling != name:
                 covered |= {net for port, net in zip(ports, joined[sibling]) if port in estimated}
         return {port for port, net in zip(subcircuit(name)[0], joined[name]) if net in covered}
     return set()

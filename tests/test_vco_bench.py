@@ -230,31 +230,63 @@ def test_scale_wires_raises_on_garbled_value():
         vco.scale_wires(NETLIST, "vco", 0.0)
 
 
-def test_scale_cells_doubles_both_leaf_cells():
-    print("scale_cells: every estimate of ring and ring_bias, nothing else")
+def test_scale_cells_doubles_the_bias_estimates():
+    print("scale_cells: every estimate of ring_bias, nothing else")
     text = "\n".join(path.read_text() for path in environment.schematics(["bias", "vco"]))
     scaled, cells = vco.scale_cells(text, vco.WIRE_CELLS, 2.0)
-    assert cells == ["ring", "ring_bias"]
-    for cell in ("ring", "ring_bias"):
-        before, after = wire_values(text, cell), wire_values(scaled, cell)
-        assert len(before) > 5 and before.keys() == after.keys()
-        for name, value in before.items():
-            assert float(after[name][:-1]) == pytest.approx(2 * float(value[:-1]))
+    assert cells == ["ring_bias"]
+    before, after = wire_values(text, "ring_bias"), wire_values(scaled, "ring_bias")
+    assert len(before) > 5 and before.keys() == after.keys()
+    for name, value in before.items():
+        assert float(after[name][:-1]) == pytest.approx(2 * float(value[:-1]))
     assert wire_values(scaled, "bias") == wire_values(text, "bias")
     assert [line for line in scaled.splitlines() if not line.lower().startswith("cw")] == \
         [line for line in text.splitlines() if not line.lower().startswith("cw")]
 
 
-def test_scale_cells_leaves_a_drawn_cell_alone():
-    drawn = ".subckt ring a vss\nX0 a a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\nC0 a vss 1f\n.ends ring\n"
+def test_scale_cells_fails_with_no_estimates():
     bias = ".subckt ring_bias a vss\ncwa a vss 2f\n.ends ring_bias\n"
-    scaled, cells = vco.scale_cells(drawn + bias, vco.WIRE_CELLS, 2.0)
-    assert cells == ["ring_bias"]
-    assert "C0 a vss 1f" in scaled and wire_values(scaled, "ring_bias") == {"cwa": "4f"}
-    with pytest.raises(ValueError, match="none of ring, ring_bias"):
-        vco.scale_cells(drawn + bias.replace("cwa a vss 2f\n", ""), vco.WIRE_CELLS, 2.0)
+    scaled, cells = vco.scale_cells(bias, vco.WIRE_CELLS, 2.0)
+    assert cells == ["ring_bias"] and wire_values(scaled, "ring_bias") == {"cwa": "4f"}
+    with pytest.raises(ValueError, match="none of ring_bias"):
+        vco.scale_cells(bias.replace("cwa a vss 2f\n", ""), vco.WIRE_CELLS, 2.0)
     with pytest.raises(ValueError, match="not found"):
-        vco.scale_cells(bias, vco.WIRE_CELLS, 2.0)
+        vco.scale_cells(".subckt ring a vss\n.ends ring\n", vco.WIRE_CELLS, 2.0)
+
+
+# scale_substrate
+
+EXTRACTED = """* ring, extracted by Magic
+.subckt ring o1 o2 vdd vss
+X0 o1 o2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+Cw0 o1 o2 1e-15
+Cw1 o1 vss 2e-15
+Cw2 vss o2 4e-15
+Cw3 o1 vdd 3e-15
+.ends ring
+.subckt ring_bias a vss
+cwa a vss 2f
+.ends ring_bias
+"""
+
+
+def test_scale_substrate_scales_only_capacitance_to_vss():
+    print("scale_substrate: the extracted ring's capacitors to vss by 1.3, coupling and vdd untouched")
+    lines = vco.scale_substrate(EXTRACTED, "ring", 1.3).splitlines()
+    assert "Cw0 o1 o2 1e-15" in lines and "Cw3 o1 vdd 3e-15" in lines
+    assert "Cw1 o1 vss 2.6e-15" in lines and "Cw2 vss o2 5.2e-15" in lines
+    assert "cwa a vss 2f" in lines
+
+
+def test_scale_substrate_refuses_what_it_cannot_read():
+    with pytest.raises(ValueError, match="no capacitor to vss"):
+        vco.scale_substrate(EXTRACTED.replace("vss o2", "o1 o2").replace("o1 vss", "o1 o2"), "ring", 1.3)
+    with pytest.raises(ValueError, match="not understood"):
+        vco.scale_substrate(EXTRACTED.replace("2e-15", "{c}"), "ring", 1.3)
+    with pytest.raises(ValueError, match="not found"):
+        vco.scale_substrate(EXTRACTED, "vco", 1.3)
+    with pytest.raises(ValueError, match="not positive"):
+        vco.scale_substrate(EXTRACTED, "ring", 0)
 
 
 # deck
