@@ -88,6 +88,21 @@ Each note gives what broke, its cause and the fix. The figures in these notes co
 
 **The ring's own bench stopped on the clock mux's flip-flops.** With the ring alone in the netlist, the vco bench took the clock mux from `circuits/`, but its deck copied only the kit buffers that the bench itself uses, so ngspice stopped on an unknown `sky130_fd_sc_hd__dfrtp_1`. Fix: the bench also copies the kit cells named in the cells it includes.
 
+**The extracted ring runs 8 to 10 % slower than the schematic with its estimates.** The estimates put 5.5 fF on each ring node and 1.3 fF on each stage's source nodes, from a sketch with the bank beside each stage. The drawing stacks the bits under the stage and runs each node on its own track across all three columns, and extraction gives 10.7 to 10.9 fF on each node, 3.6 to 5.0 fF on the source nodes and 0.8 to 3.0 fF on the bits' bottom plates. The top band at ss fell from 1.254 to 1.162 GHz, still over the 1.10 GHz at which the layout key was to land, so the ring was not resized. With the layout key in `signoff/pll.toml` every bench simulates the extraction (vco bench at each corner, extracted ring, development runs of commit cae290d):
+
+| corner | lowest band (GHz) | highest band (GHz) | least overlap (%) | Kvco near 1 GHz (MHz/V) | code nearest 1 GHz | ring power (mW) |
+|---|---|---|---|---|---|---|
+| tt, schematic with estimates | 0.566 | 1.683 | 14.8 | 243 | 12 | 1.33 |
+| tt, extracted | 0.512 | 1.538 | 16.2 | 251 | 9 | 1.29 |
+| ss, schematic with estimates | 0.429 | 1.254 | 6.3 | 149 | 4 | 1.05 |
+| ss, extracted | 0.395 | 1.162 | 6.9 | 154 | 2 | 1.02 |
+| ff, schematic with estimates | 0.713 | 2.173 | 25.2 | 331 | 23 | 1.68 |
+| ff, extracted | 0.642 | 1.971 | 27.4 | 337 | 18 | 1.63 |
+
+The schematic rows are from the clean-clone CI run of commit 30caf4e. The lock band at ss now lies two codes from the top of the bank, against four before.
+
+**The band-bit fault would have patched a schematic that no bench simulates.** Once the ring's layout key landed, every bench of `signoff/pll.toml` took the drawn ring's extraction, so swapping bits 3 and 4 in `circuits/ring.spice` alone would have changed nothing that runs (found on reading the fault before the run). Fix: the fault's patch also swaps the labels of band buses 3 and 4 in `layout/ring.py`, so the drawing carries the same slip, LVS still matches, and the extraction runs out of order.
+
 ## Bias, charge pump and loop filter
 
 **The bias core sat at the wrong operating point.** The first cut used 4/4 PMOS devices, but pfet_01v8 has a threshold near 1 V at long L, so the diode needed 1.64 V and pushed the other branch into triode. Fix: 16/2 PMOS devices with about 1.2 V of gate drive.
