@@ -57,35 +57,35 @@ loop8: venv layout
 	signoff sim signoff/pll.toml loop8 --corner tt
 
 # Output duty cycle with the ring at 0.8 GHz, nominal devices at the typical corner
-duty8: venv
+duty8: venv layout
 	signoff sim signoff/pll.toml duty8 --corner tt --samples 0
 
-vco: venv
+vco: venv layout
 	signoff sim signoff/pll.toml vco --corner tt
 
-# The ring at the slow corner with every wire estimate doubled
-vco-wires: venv
+# The extracted ring at the slow corner with its substrate capacitance scaled by 1.3 and its bias estimates doubled
+vco-wires: venv layout
 	signoff sim signoff/pll.toml vco_wires --corner ss
 
-divider: venv
+divider: venv layout
 	signoff sim signoff/pll.toml divider --corner tt
 
 # Bias start-up at the crossings of temperature and supply
-bias: venv
+bias: venv layout
 	signoff sim signoff/pll.toml bias --corner tt
 
 # Ring frequency from the search's floor state to the settled floor, over temperature and supply
-floor: venv
+floor: venv layout
 	signoff sim signoff/pll.toml floor --corner tt
 
 # The same at the skewed processes, outside CI
-floor-process: venv
+floor-process: venv layout
 	for corner in sf fs; do \
 		signoff sim crossings/floor.toml floor --corner $$corner --out build/floor-$$corner || exit 1; \
 	done
 
 # The settled floor run for three time constants at ff, against the bench's short run, outside CI
-floor-long: venv
+floor-long: venv layout
 	signoff sim crossings/floor.toml floor_long --corner ff --out build/floor-long
 
 # The loop at ff, 125 C and 1.71 V from the search's floor state for three floor time constants, outside CI
@@ -97,20 +97,20 @@ logic: venv
 	signoff sim signoff/pll.toml logic --corner tt
 
 # Block characterisation and the model at the typical corner
-model: venv
+model: venv layout
 	signoff sim signoff/pll.toml model --corner tt
 
 # The model against the transistor loop on a phase step
-compare: venv
+compare: venv layout
 	signoff sim signoff/pll.toml compare --corner tt
 
 # Block benches and the model at the crossings of the ranges, outside CI
-crossings: venv
+crossings: venv layout
 	$(PYTHON) benches/crossings.py
 
 # Pump trim table from model runs at the three corners
 TRIM_RUNS := build/trim
-trim-table: venv
+trim-table: venv layout
 	for corner in tt ss ff; do \
 		signoff sim signoff/pll.toml model --corner $$corner --out $(TRIM_RUNS)/model-$$corner || exit 1; \
 	done
@@ -122,7 +122,7 @@ tables: venv
 
 # Runs behind the plots
 PLOT_RUNS := build/plots
-plot-runs: venv
+plot-runs: venv layout
 	signoff sim signoff/pll.toml loop --corner tt --out $(PLOT_RUNS)/loop-tt
 	for corner in tt ss ff; do \
 		signoff sim signoff/pll.toml vco --corner $$corner --out $(PLOT_RUNS)/vco-$$corner || exit 1; \

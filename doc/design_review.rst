@@ -479,3 +479,46 @@ ring was rerun with its filtered floor across process, temperature and supply.
        faults rerun one corner instead of three. Every row's figure stayed the
        same to the digits that the README gives. The open item stands in
        ``signoff/pending``.
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+The plan for the drawn ring and the frequency-locked fallback was read before
+either was built. The items on the fallback stay open until it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 9 27 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - FB-4
+     - With the ring split into the leaf cells ring and ring_bias, a noise
+       characterisation that looks for the whole current path inside one cell
+       stops on the missing cell or ends at the ring's ports, dropping the
+       floor filters, V-to-I, mirrors and bias. The drawn ring also renames
+       its devices and keeps only labelled nets.
+     - high
+     - The characterisation flattens the vco level's two instances into one
+       cell before it traces the path, and the drawn ring labels o1 to o3,
+       sp1 to sp3, sn1 to sn3 and ta.
+     - ``tests/test_characterise_noise.py``: every transistor and resistor of
+       ring_bias is kept as a current-path source, on the schematic and on a
+       ring renamed as an extraction would, and the model bench's jitter by
+       source on the extracted ring at every corner (row ``jitter``).
+   * - FB-5
+     - The top band at ss was 1.254 GHz with wire estimates, so a drawn ring
+       slower than about 0.84 of that misses the range row.
+     - high
+     - One stage column was drawn and extracted first. In a development run
+       three copies of its extraction ran the top band at ss at 1.181 GHz,
+       0.94 of the schematic with its estimates, so the ring was drawn whole
+       without resizing, and the layout key landed once the extracted ring
+       held 1.162 GHz there (``signoff run signoff/ring.toml``).
+     - The vco bench on the extracted ring at every corner (rows
+       ``range_high``, ``range_low`` and ``band_overlap``), ``range_high_wires``
+       with the extracted capacitance to the substrate scaled by 1.3, and the
+       ring's own row ``ring_top`` in ``signoff/ring.toml``.

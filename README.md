@@ -88,7 +88,7 @@ The loop settles more slowly at tt and ff than in the clean-clone run of commit 
 
 The drawn divide-by-2 is 22.15 by 14.53 µm (321.8 µm²), and its extraction adds 44.3 fF of wiring. It passes the kit's KLayout deck and Magic's full rules with no error, and LVS matches its 42 transistors and 6 MIM capacitors. Its row `divider_alone` drives it from the schematic phase splitter and loads it with the schematic divide-by-4/5, at the same frequencies as the divider bench and at the ring's own top frequency. Drawing it cost speed at ss (the highest working frequency fell from 2.4 to 1.8 GHz), and its first layout missed 1.6 GHz when slow and cold, so its set devices and sense inverters were widened; `doc/failures.md` gives both.
 
-The ring's stages, bank, switches and tap buffers (the cell `ring`) are drawn as well, by `layout/ring.py`, but the benches of `signoff/pll.toml` still simulate its schematic with its wire estimates until its layout key lands there. Three stage columns stand at a 10 µm pitch in the order 1, 3, 2, each with its five bits stacked under it over bare field and each switch beside its own bit, and each ring node runs on a track of its own across all three columns. The drawn ring is 29.78 by 45.41 µm (1352.5 µm²), and its extraction adds 179.8 fF of wiring, 10.7 to 10.9 fF on each ring node. It passes the kit's KLayout deck and Magic's full rules with no error, and LVS matches its 63 devices. Its own configuration, `signoff/ring.toml`, runs the extracted ring at code 0 at the high end of the tuning window, with the schematic ring_bias, vco level, bias and clock loads around it: 1.538, 1.162 and 1.971 GHz at tt, ss and ff (`signoff run signoff/ring.toml` on commit 6328226, extracted ring), where the schematic with its estimates runs at 1.254 GHz at ss.
+The ring's stages, bank, switches and tap buffers (the cell `ring`) are drawn as well, by `layout/ring.py`, and every bench of `signoff/pll.toml` that holds the ring simulates its extraction. Three stage columns stand at a 10 µm pitch in the order 1, 3, 2, each with its five bits stacked under it over bare field and each switch beside its own bit, and each ring node runs on a track of its own across all three columns. The drawn ring is 29.78 by 45.41 µm (1352.5 µm²), and its extraction adds 179.8 fF of wiring, 10.7 to 10.9 fF on each ring node against the 5.5 fF that the schematic's estimates gave. It passes the kit's KLayout deck and Magic's full rules with no error, and LVS matches its 63 devices. One stage column was drawn and extracted first, and three copies of its extraction ran the top band at ss at 1.181 GHz, 0.94 of the schematic with its estimates, so the ring was drawn whole without resizing (development run on the extracted column). Its own configuration, `signoff/ring.toml`, runs the extracted ring at code 0 at the high end of the tuning window, with the schematic ring_bias, vco level, bias and clock loads around it (row `ring_top`). Splitting the ring into its two cells changed no device, and the vco bench at tt gave the same figures to every printed digit before and after the split (schematic, development runs on the split's branch). The extracted ring costs the loop bench little: 150 ns of the closed loop at tt took 110 s of CPU with the extracted ring against 105 s with the schematic, run side by side.
 
 In the refloss bench the loop starts at its lock point with the logic already tracking, and the reference stops seven periods after the pump's release, after a falling last edge in one run and after a rising one in another; the row takes the worse case. The holdover is taken against N times the reference. At tt most of it comes from the pump running down between the unanswered divided edge and the hold, which moves vctrl by about -12.5 mV (development run of the refloss bench, `doc/failures.md`).
 
@@ -129,7 +129,7 @@ Phase noise by source at 1.0 GHz comes from the model at tt, with the parameters
 | fb_o, up_o, down_o | out | divided clock and pump requests, buffered for the logic |
 | out | out | the output clock |
 
-Every block is a hand-written SPICE subcircuit in `circuits/`, with the reason for each size beside the device, junction areas on every transistor and an estimated wire capacitor (`cw*`) on every net, except the drawn divide-by-2, whose wiring comes from its extraction. `circuits/pll_core.spice` joins the blocks. The oscillator is two leaf cells joined by a level, so that a drawn ring can take the place of its schematic:
+Every block is a hand-written SPICE subcircuit in `circuits/`, with the reason for each size beside the device, junction areas on every transistor and an estimated wire capacitor (`cw*`) on every net, except the drawn divide-by-2 and ring, whose wiring comes from their extraction. `circuits/pll_core.spice` joins the blocks. The oscillator is two leaf cells joined by a level, so that a drawn ring can take the place of its schematic:
 
 | cell | file | contents |
 |---|---|---|
@@ -137,7 +137,7 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, with the reason f
 | ring_bias | `circuits/ring_bias.spice` | the enable and preset inverters, the floor current with its diodes and filters, the V-to-I, the vctrl mirrors and the disable clamps |
 | vco | `circuits/vco.spice` | the level above them (instances xring_bias and xring), with the oscillator's ports |
 
-The sign-off lists ring and ring_bias, because a listed parent hides its child's layout, and every bench adds the vco level to the netlist that it receives (`benches/environment.py`). A node inside the ring is probed as xvco.xring.o1, one inside the bias as xvco.xring_bias.pf, and the nets between the two cells (pff, nff, pb, nb and en_b) as xvco.pff. The ring's wire estimates come from a floor-plan sketch of its bank, whose lengths stand in `circuits/ring.spice`, and the estimates of the bias's own nets stand in `circuits/ring_bias.spice`. Sizes come from the gm/ID and delay tables in `benches/char/tables/`, which `make tables` writes.
+The sign-off lists ring and ring_bias, because a listed parent hides its child's layout, and every bench adds the vco level to the netlist that it receives (`benches/environment.py`). A node inside the ring is probed as xvco.xring.o1, one inside the bias as xvco.xring_bias.pf, and the nets between the two cells (pff, nff, pb, nb and en_b) as xvco.pff. The ring's wiring comes from its extraction, and the estimates of the bias's own nets stand in `circuits/ring_bias.spice`. Sizes come from the gm/ID and delay tables in `benches/char/tables/`, which `make tables` writes.
 
 ## Running it
 
@@ -151,7 +151,7 @@ make layout   # the drawn divide-by-2's and ring's GDS, from layout/steering_div
 make check    # the tests: pytest, the layout, then signoff run --release on each configuration in signoff/
 ```
 
-`make check` is the test command that CI runs. It runs `signoff run` on `signoff/pll.toml`, `signoff/steering_divider.toml` and `signoff/ring.toml`, and holds them to the release bars once no sign-off item stands open in `signoff/pending`, which CI prints. Its last line is the verdict of `signoff run`, and only SIGNOFF PASS is signed off. Other targets are `make layout-plot` (the pictures of the drawn divider and ring), `make ring-top` (the drawn ring's fastest band at ss), `make divider-alone` (the drawn divider's own bench at tt), `make divider-sweep` (the drawn divider's and the schematic's highest working frequency at ss, outside CI), `make flow` (the logic's OpenROAD flow), `make vco`, `make vco-wires` (the ring at ss with its wire estimates doubled), `make divider`, `make bias`, `make floor` (the floor bench at tt), `make floor-process` (the floor bench at sf and fs, outside CI), `make floor-long` (the floor's settled state run for three filter time constants at ff, outside CI), `make hold` (the loop at ff, 125 °C and 1.71 V from the search's floor state for three filter time constants, outside CI), `make loop8` (the loop with N = 8), `make compare`, `make crossings` (each block's shortest bench and the model at the crossings of the specification's ranges, outside CI, which writes `doc/crossings.md`), `make trim-table` (the pump trim table from model runs at the three corners), `make tables`, `make plot-runs` and `make plots`.
+`make check` is the test command that CI runs. It runs `signoff run` on `signoff/pll.toml`, `signoff/steering_divider.toml` and `signoff/ring.toml`, and holds them to the release bars once no sign-off item stands open in `signoff/pending`, which CI prints. Its last line is the verdict of `signoff run`, and only SIGNOFF PASS is signed off. Other targets are `make layout-plot` (the pictures of the drawn divider and ring), `make ring-top` (the drawn ring's fastest band at ss), `make divider-alone` (the drawn divider's own bench at tt), `make divider-sweep` (the drawn divider's and the schematic's highest working frequency at ss, outside CI), `make flow` (the logic's OpenROAD flow), `make vco`, `make vco-wires` (the ring at ss with its extracted capacitance to the substrate scaled by 1.3 and its bias's wire estimates doubled), `make divider`, `make bias`, `make floor` (the floor bench at tt), `make floor-process` (the floor bench at sf and fs, outside CI), `make floor-long` (the floor's settled state run for three filter time constants at ff, outside CI), `make hold` (the loop at ff, 125 °C and 1.71 V from the search's floor state for three filter time constants, outside CI), `make loop8` (the loop with N = 8), `make compare`, `make crossings` (each block's shortest bench and the model at the crossings of the specification's ranges, outside CI, which writes `doc/crossings.md`), `make trim-table` (the pump trim table from model runs at the three corners), `make tables`, `make plot-runs` and `make plots`.
 
 ## CI time
 
@@ -188,7 +188,7 @@ The long transistor runs set the total. The loop benches run about 1 µs of the 
 | bench | what it runs |
 |---|---|
 | loop, loop8 | The whole core on transistors with N = 10 or 8. It finds the band that the logic's search keeps, open loop with the pump held, from the two codes either side of the target (a straight line of period against code places each count, and codes out of order fail the run), then the lock voltage by secant steps, presets them, starts with the reference 1.5 ns late and runs until the error has settled and for 30 more reference cycles, at 65 steps a cycle of the target frequency with trap. Every run fails on ngspice's abort messages and on data that end before its stop time. It prints locked, phase_error_ps, settle_ns, spur_dbc and power_mw, with vctrl_headroom_mv (the least distance of vctrl from the window's edges once settled) and the drift of the floor's filtered nodes. `make hold` starts it with preset high, as the band search leaves the floor. |
-| vco, vco_wires | bias, ring and ring_bias with their real loads, every band at both ends of the pump's compliance window; each point first probes its own period, so a bank out of order prints its overlap; vco_wires doubles every wire estimate of ring and ring_bias that is still a schematic |
+| vco, vco_wires | bias, ring and ring_bias with their real loads, every band at both ends of the pump's compliance window; each point first probes its own period, so a bank out of order prints its overlap; vco_wires scales the extracted ring's capacitance to the substrate by 1.3, a margin for what the extraction leaves out, and doubles every wire estimate of the schematic ring_bias |
 | floor | bias, ring and ring_bias with their real loads at band 12 and vctrl at vdd/2, once with preset high, which holds the floor filters at their diodes as during the band search, and once from the floor's own operating point with preset low, each for 30 ring cycles after 5. It prints shift_pct, the change of the ring's frequency between the two, at -40, 27 and 125 °C and 1.71 and 1.89 V |
 | divider | bias, ring, ring_bias, phase_splitter, steering_divider and divider45 at 0.5, 0.8, 1.05 and 1.6 GHz and at the ring's own top frequency (code 0, vctrl at vdd), with both values of five, requiring exact counts |
 | divider_alone | the same cases with the extracted steering_divider alone (`signoff/steering_divider.toml`), its neighbours taken as schematics from `circuits/`; it also prints the lowest level of the load nodes |

@@ -30,8 +30,9 @@ gasket-clock is a transmit clock PLL for the SerDes lanes of a SKY130 chip. It m
 
 | part | form | state |
 |---|---|---|
-| analog core (`circuits/pll_core.spice` and one file a block, the ring oscillator as the cells ring and ring_bias under `circuits/vco.spice`) | hand-written SPICE on sky130A devices | schematic with junction areas and estimated wire loads, except the divide-by-2 |
+| analog core (`circuits/pll_core.spice` and one file a block, the ring oscillator as the cells ring and ring_bias under `circuits/vco.spice`) | hand-written SPICE on sky130A devices | schematic with junction areas and estimated wire loads, except the divide-by-2 and the ring |
 | charge-steering divide-by-2 | `layout/steering_divider.py`, a gdstk script that writes the GDS | drawn, DRC-clean in KLayout and Magic, LVS-matched, extracted for capacitance |
+| ring (stages, band bank, switches and tap buffers) | `layout/ring.py`, a gdstk script that writes the GDS | drawn, DRC-clean in KLayout and Magic, LVS-matched, extracted for capacitance |
 | control logic (`rtl/`) | SystemVerilog | placed and routed on sky130hd by the stock OpenROAD flow (`flow/`) |
 | model (`model/`) | Python with NumPy and SciPy | takes its parameters from block simulations at each corner |
 
@@ -125,11 +126,15 @@ The charge-steering divide-by-2 is the block whose swing is set by a ratio of ca
 
 ![Layout of the charge-steering divide-by-2](steering_divider.png)
 
+The ring's stages, band bank, switches and tap buffers are drawn too, because their wiring sets the ring's frequency. The cell is 29.78 by 45.41 µm (1352.5 µm²). Its three stage columns stand at a 10 µm pitch in the order 1, 3, 2, each with its five MIM bits stacked under it over bare field and each switch beside its own bit, and each ring node runs on a track of its own across the three columns so that the nodes carry the same load. It has no error in the kit's KLayout deck or in Magic's full rules, and LVS matches its 63 devices. Extraction adds 179.8 fF of wiring, 10.7 to 10.9 fF on each ring node, and the drawn ring runs its top band at 1.538, 1.162 and 1.971 GHz at tt, ss and ff, where the schematic with its wire estimates ran at 1.683, 1.254 and 2.173 GHz. The ring's bias (ring_bias) is still a schematic.
+
+![Layout of the ring](ring.png)
+
 The control logic is 1437 cells of sky130_fd_sc_hd (16,518 µm² of cells) after the stock OpenROAD flow. Its worst setup slack is 0.175 ns and its worst hold slack 0.070 ns, with the divided clock timed at the 3.5 ns that the band search can reach, over the ss 1.60 V 100 °C and ff 1.95 V -40 °C libraries with a 5 % derate, and it routes with no DRC, open-net or antenna violation.
 
 ## Verification
 
-Two sign-off configurations hold the IP. `signoff/pll.toml` runs every bench at tt, ss and ff, with the divide-by-2 extracted from its layout, and holds each figure to the specification's limits. `signoff/steering_divider.toml` checks the drawn divider alone (DRC, LVS, extraction and its row `divider_alone`). Five planted faults, each a slip that a designer could make, must be caught:
+Three sign-off configurations hold the IP. `signoff/pll.toml` runs every bench at tt, ss and ff, with the divide-by-2 and the ring extracted from their layouts, and holds each figure to the specification's limits. `signoff/steering_divider.toml` checks the drawn divider alone (DRC, LVS, extraction and its row `divider_alone`), and `signoff/ring.toml` the drawn ring alone (DRC, LVS, extraction and its row `ring_top`, the top band with the schematic bias around it). Six planted faults, each a slip that a designer could make, must be caught:
 
 | fault | caught by |
 |---|---|
@@ -137,11 +142,12 @@ Two sign-off configurations hold the IP. `signoff/pll.toml` runs every bench at 
 | q2 and q3 exchanged at the divide-by-4/5's first gate | the divider bench's counts |
 | the band search keeping a bit while the ring is too slow | the logic's self-checking bench |
 | a load capacitor of the drawn divider at twice its area | LVS |
-| band bits 3 and 4 exchanged on every ring stage | the vco bench's band overlap |
+| band bits 3 and 4 exchanged on every ring stage, in the schematic and the drawing | the vco bench's band overlap |
+| a metal plate on one drawn ring node, which LVS passes | the ring's own row `ring_top` |
 
 ## Limitations
 
-- Only the divide-by-2 is drawn. The other blocks are schematics with junction areas and estimated wire loads, so their figures will move once they are drawn.
+- Only the divide-by-2 and the ring are drawn. The other blocks, the ring's bias among them, are schematics with junction areas and estimated wire loads, so their figures will move once they are drawn.
 - Drawing the divider lowered its highest working frequency at ss from 2.4 to 1.8 GHz, against the 1.6 GHz that the band search needs and the ring's own top of 1.26 GHz there.
 - The duty cycle at ss, -40 °C and 1.71 V is met with little to spare (45.04 % in the worst sample).
 - At the ends of the tuning window, where the specification sets no limit, the pump's mismatch reaches 7.6 %.
