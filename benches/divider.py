@@ -28,6 +28,8 @@ RING_CEILING_HZ = 2.5e9
 SWEEP_HZ = tuple(1e9 * value for value in (1.6, 1.8, 2.0, 2.2, 2.4, 2.6, 2.8, 3.0, 3.2))
 LOAD_NODES = ("ma", "mb", "sla", "slb")
 NEIGHBOURS = ("bias", "vco", "phase_splitter", "divider45", "clock_mux")
+# Cells that the netlist of a run of the divider alone holds drawn
+DRAWN_NEIGHBOURS = ("steering_divider", "ring")
 
 
 # Cases
@@ -148,12 +150,19 @@ def low_level(t, loads, start, stop):
 # Deck
 
 def neighbours(netlist):
-    """Include lines for the schematic blocks around a netlist that holds the divider alone."""
+    """Include lines for the schematic blocks around a netlist that holds the divider and the drawn ring.
+
+    The ring must come drawn, since its schematic carries no wiring and runs
+    far faster than the ring that the divider sees.
+    """
     text = environment.netlist_text(netlist)
-    if not environment.defines(text, "steering_divider"):
-        raise ValueError(f"{netlist} does not define steering_divider")
+    for cell in DRAWN_NEIGHBOURS:
+        if not environment.defines(text, cell):
+            raise ValueError(f"{netlist} does not define {cell}")
     lines = []
     for path in environment.schematics(NEIGHBOURS):
+        if path.stem in DRAWN_NEIGHBOURS:
+            continue
         if environment.defines(text, path.stem):
             raise ValueError(f"{netlist} already defines {path.stem}")
         lines.append(f".include {path}")
@@ -386,7 +395,7 @@ def main(argv=None):
                         help="divide by 4 from 1.6 to 3.2 GHz and report the highest exact count")
     options = parser.parse_args(argv)
 
-    header, netlist, run_dir, corner, vdd = environment.signoff_environment("divider")
+    header, netlist, run_dir, corner, vdd = environment.signoff_environment("divider", levels=not options.alone)
     around = neighbours(netlist) if options.alone else ""
     started = time.time()
 

@@ -197,13 +197,14 @@ def test_highest_working_stops_at_the_first_miss():
 
 
 def test_neighbours_come_from_circuits(tmp_path):
-    print("neighbours: the vco level with its leaf cells")
+    print("neighbours: the vco level with its bias, the drawn ring taken from the netlist")
     netlist = tmp_path / "netlist.spice"
-    netlist.write_text(".subckt steering_divider clk_p clk_n out vdd vss\n.ends\n")
+    netlist.write_text(".subckt steering_divider clk_p clk_n out vdd vss\n.ends\n"
+                       ".subckt ring pff nff pb nb en_b band0 band1 band2 band3 band4 clk vdd vss\n.ends\n")
     lines = divider.neighbours(netlist).splitlines()
     assert all(line.startswith(".include") and line.endswith(".spice") for line in lines)
     names = [Path(line.split()[1]).stem for line in lines]
-    assert names == ["bias", "ring", "ring_bias", "phase_splitter", "divider45", "clock_mux", "vco"]
+    assert names == ["bias", "ring_bias", "phase_splitter", "divider45", "clock_mux", "vco"]
     assert all(Path(line.split()[1]).is_file() for line in lines)
 
 
@@ -212,11 +213,12 @@ def test_neighbours_refuse_a_wrong_netlist(tmp_path):
     netlist.write_text(".subckt divider45 clk five out vdd vss\n.ends\n")
     with pytest.raises(ValueError):
         divider.neighbours(netlist)
-    netlist.write_text(".subckt steering_divider a b c d e\n.ends\n.subckt vco a\n.ends\n")
-    with pytest.raises(ValueError):
-        divider.neighbours(netlist)
-    netlist.write_text(".subckt steering_divider a b c d e\n.ends\n.subckt ring a\n.ends\n")
+    print("neighbours: a netlist without the drawn ring is refused")
+    netlist.write_text(".subckt steering_divider a b c d e\n.ends\n")
     with pytest.raises(ValueError, match="ring"):
+        divider.neighbours(netlist)
+    netlist.write_text(".subckt steering_divider a b c d e\n.ends\n.subckt ring a\n.ends\n.subckt vco a\n.ends\n")
+    with pytest.raises(ValueError, match="vco"):
         divider.neighbours(netlist)
 
 

@@ -191,7 +191,7 @@ The long transistor runs set the total. The loop benches run about 1 µs of the 
 | vco, vco_wires | bias, ring and ring_bias with their real loads, every band at both ends of the pump's compliance window; each point first probes its own period, so a bank out of order prints its overlap; vco_wires scales the extracted ring's capacitance to the substrate by 1.3, a margin for what the extraction leaves out, and doubles every wire estimate of the schematic ring_bias |
 | floor | bias, ring and ring_bias with their real loads at band 12 and vctrl at vdd/2, once with preset high, which holds the floor filters at their diodes as during the band search, and once from the floor's own operating point with preset low, each for 30 ring cycles after 5. It prints shift_pct, the change of the ring's frequency between the two, at -40, 27 and 125 °C and 1.71 and 1.89 V |
 | divider | bias, ring, ring_bias, phase_splitter, steering_divider and divider45 at 0.5, 0.8, 1.05 and 1.6 GHz and at the ring's own top frequency (code 0, vctrl at vdd), with both values of five, requiring exact counts |
-| divider_alone | the same cases with the extracted steering_divider alone (`signoff/steering_divider.toml`), its neighbours taken as schematics from `circuits/`; it also prints the lowest level of the load nodes |
+| divider_alone | the same cases with the extracted steering_divider alone (`signoff/steering_divider.toml`), driven by the drawn ring's extraction, its other neighbours taken as schematics from `circuits/`; it also prints the lowest level of the load nodes |
 | ring_top | the extracted ring alone (`signoff/ring.toml`), with ring_bias, the vco level, bias, phase_splitter and clock_mux taken as schematics from `circuits/`, at code 0 and the high end of the window only (`benches/vco.py --alone --top`); it prints f_top_ghz |
 | flow | the stock OpenROAD flow of `pll_control` on sky130hd (`flow/run.py`), printing the worst setup and hold slack over the slow and fast corners with a 5 % derate, and the routing, open-net and antenna violations |
 | bias | bias with the charge pump and ring as loads, after a 10 µs supply ramp and after enable, against its working point, at -40, 27 and 125 °C and 1.71 and 1.89 V at each corner |

@@ -34,6 +34,8 @@ Each note gives what broke, its cause and the fix. The figures in these notes co
 
 **The mux and driver shifted the duty cycle.** The first clock gates gave 49.58 % at tt, and the first output stage (20/9) gave 109/80 ps edges and a -0.6 % shift. Fix: a 1.1 um first-stage NMOS (50.05 %) and a 21/8.5 output stage (104/84 ps edges, +0.17 %).
 
+**The output duty cycle left its window on the drawn ring.** With the extracted ring in the duty benches, 20 mismatch samples gave 49.6 to 55.4 % at tt, 50.0 to 57.1 % at ss and 50.1 to 55.1 % at ff, and 49.9 to 56.0 % at ss with the ring at 0.8 GHz, against 45 to 55 % (clean-clone CI run of commit 4bd76b3; the schematic ring gave 49.4 to 53.6 %). Two causes add up. The nominal ring's own duty at tt rose from 49.7 to 50.6 % on the extraction, which loads the tap differently, and the extraction's 120 devices (the schematic's 63, split into fingers) redrew every mismatch sample of the devices after it in the netlist, so sample 3 now lies 3 to 5 points above the median at every corner, with the output driver adding about 3 points over the ring's own duty in it. The cold row (ss, -40 °C, 1.71 V) moved up to 46.2 to 54.4 %, so moving the whole distribution down cannot hold both ends, and the spread itself must shrink. Not repaired yet; both rows stand in `signoff/pending`.
+
 ## Phase splitter and dividers
 
 **The first steering divider miscounted at 1.6 GHz at tt.** It had a tail to load ratio of about 2.6 and a NAND set-reset hold, and the divider bench counted 15 and 18 errors. Cause: the load node fell only to about 0.5 V, close to the NAND's NMOS threshold, so the NAND fought itself and the slave never set in the half period. Fix: a 5 x 5 um tail MIM against 1 x 1 um loads, which brings the low level to about 0.3 V, and a lighter output buffer.
