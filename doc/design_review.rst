@@ -477,8 +477,10 @@ ring was rerun with its filtered floor across process, temperature and supply.
        time alone at tt), the duty runs do the same (27 % less a run), the
        compare bench measures only the searched band (6 % less), and two
        faults rerun one corner instead of three. Every row's figure stayed the
-       same to the digits that the README gives. The open item stands in
-       ``signoff/pending``.
+       same to the digits that the README gives. With the drawn ring in
+       every bench that holds it, the run of commit 4bd76b3 took 453
+       CPU-minutes in the sign-off and 79 minutes, with bypass at 76.6 and a
+       longest run of 27.5. The open item stands in ``signoff/pending``.
 
 Review of the plan beyond the specification
 -------------------------------------------

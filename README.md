@@ -21,51 +21,52 @@ The logic in `rtl/` starts the loop, searches the band by counting divided clock
 
 ## Results
 
-Every figure here comes from `.ci/run` on a clean clone of commit 30caf4e. Its `signoff run --release` ended SIGNOFF PASS for `signoff/pll.toml` and for `signoff/steering_divider.toml`: every row of both configurations was met, and the four planted faults of `signoff/pll.toml` were caught. Every figure in the table is the same, to the digits shown, as in the run of commit 04a091d, before the band search, duty search and compare bench were cut for CPU time (`doc/failures.md`). The charge-steering divide-by-2 is drawn and extracted for capacitance, and every bench that holds it simulates that extraction (source "extracted divider" below). The other blocks are schematics with junction areas and estimated wire loads. Rows marked model come from the phase-domain model, whose parameters the model bench measured on those netlists at the same corner. In the refloss and bypass rows the logic of `rtl/` runs inside ngspice through d_cosim on Icarus, around the transistor core. The duty and cp rows are judged over 20 mismatch samples that the sign-off command seeds. The corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C).
+Every figure here comes from `.ci/run` on a clean clone of commit 27cedcd. Its `signoff run` ended SIGNOFF OPEN for `signoff/pll.toml`, because the two duty rows miss their limit on the drawn ring and stand in `signoff/pending`, and SIGNOFF PASS for `signoff/steering_divider.toml` and `signoff/ring.toml`. Every other row was met, and the planted faults of all three configurations were caught. The charge-steering divide-by-2 and the ring (its stages, bank, switches and tap buffers) are drawn and extracted for capacitance, and every bench that holds them simulates that extraction (source "extracted divider" and "extracted ring" below). The other blocks, the ring's bias among them, are schematics with junction areas and estimated wire loads. The figures that the drawn ring moved are given beside those of the schematic ring in the clean-clone run of commit 30caf4e, in brackets. Rows marked model come from the phase-domain model, whose parameters the model bench measured on those netlists at the same corner. In the refloss and bypass rows the logic of `rtl/` runs inside ngspice through d_cosim on Icarus, around the transistor core. The duty and cp rows are judged over 20 mismatch samples that the sign-off command seeds. The corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C).
 
 | figure | bench | source | limit | tt | ss | ff |
 |---|---|---|---|---|---|---|
-| loop locked from preset, reference 1.5 ns late | loop | schematic, extracted divider | 1 | 1 | 1 | 1 |
-| mean phase error over the last 20 reference cycles (ps) | loop | schematic, extracted divider |  | 25.0 | 7.2 | 21.8 |
-| settling to ±50 ps (ns) | loop | schematic, extracted divider |  | 525 | 385 | 485 |
-| reference spur at 100 MHz offset (dBc) | loop | schematic, extracted divider | -35 | -57.8 | -73.2 | -58.1 |
-| power of the whole core in lock (mW) | loop | schematic, extracted divider | 6 at tt | 3.62 | 3.30 | 4.10 |
-| band and lock voltage found open loop | loop | schematic, extracted divider |  | 12, 0.864 V | 4, 0.865 V | 23, 0.963 V |
-| loop locked with N = 8 | loop8 | schematic, extracted divider | 1 | 1 | 1 | 1 |
-| mean phase error with N = 8 (ps) | loop8 | schematic, extracted divider |  | 25.7 | 23.7 | 4.8 |
-| reference spur with N = 8 (dBc) | loop8 | schematic, extracted divider | -35 | -62.9 | -64.4 | -68.2 |
-| power of the whole core in lock with N = 8 (mW) | loop8 | schematic, extracted divider |  | 3.26 | 2.94 | 3.54 |
-| lowest frequency of the bands (GHz) | vco | schematic | 0.75 | 0.566 | 0.429 | 0.713 |
-| highest frequency of the bands (GHz) | vco | schematic | 1.05 | 1.682 | 1.254 | 2.173 |
-| highest frequency, ring's wire estimates doubled (GHz) | vco_wires | schematic | 1.05 at ss |  | 1.088 |  |
-| smallest overlap of adjacent bands (%) | vco | schematic | 5 | 14.7 | 6.3 | 25.2 |
-| Kvco near 1 GHz (MHz/V) | vco | schematic |  | 243 | 149 | 332 |
-| ring's frequency change from the search's floor to the settled floor, worst over -40 to 125 °C and 1.71 to 1.89 V (%) | floor | schematic | 1 | 0.263 | 0.221 | 0.296 |
-| divider cases that miscount, of 10 | divider | schematic, extracted divider | 0 | 0 | 0 | 0 |
-| divider cases that miscount at -40 °C and 1.71 V, of 10 | divider | schematic, extracted divider | 0 at ss |  | 0 |  |
-| ring's top frequency, a divider case (GHz) | divider | schematic |  | 1.713 | 1.271 | 2.229 |
-| drawn divider alone: cases that miscount, of 10 | divider_alone | extracted divider | 0 | 0 | 0 | 0 |
-| drawn divider's load nodes, lowest level at 0.5 GHz (V) | divider_alone | extracted divider |  | 0.347 | 0.315 | 0.399 |
-| least bias current after start-up, over its working point's | bias | schematic | 0.95 | 0.99999 | 0.99996 | 0.99998 |
-| least phase margin, every lockable band, both ratios and both pump directions (deg) | model | model | 55 | 68.5 | 71.0 | 57.6 |
-| crossover at 1.0 GHz (MHz) | model | model | 4 to 6 at tt | 4.16 | 3.04 | 4.69 |
-| rms jitter, 10 kHz to 40 MHz at 1.0 GHz (ps) | model | model | 12 (stretch 9) | 2.64 | 2.61 | 2.77 |
-| lock time from reset, worse ratio (µs) | model | model | 10 | 5.61 | 6.36 | 6.17 |
-| model against transistors on a 1.2 ns phase step (%) | compare | model and schematic, extracted divider | 20 | 6.3 | 4.4 | 5.5 |
-| last reference edge to ref_lost, worse of a rising and a falling last edge (periods) | refloss | schematic, extracted divider, logic co-simulated | 4 | 3.56 | 3.53 | 3.58 |
-| output frequency change over a 50-period holdover (%) | refloss | schematic, extracted divider, logic co-simulated | 2 | 0.34 | 0.03 | 0.73 |
-| shortest output pulse when the mux switches (ps) | bypass | schematic, extracted divider, logic co-simulated | 400 | 431.8 | 427.7 | 430.6 |
-| output duty cycle, 20 mismatch samples (%) | duty | schematic | 45 to 55 | 49.4 to 52.3 | 49.9 to 53.6 | 49.9 to 52.4 |
-| output duty cycle at -40 °C and 1.71 V, 20 mismatch samples (%) | duty | schematic | 45 to 55 at ss |  | 45.0 to 49.2 |  |
-| output duty cycle with the ring at 0.8 GHz, 20 mismatch samples (%) | duty8 | schematic | 45 to 55 | 49.4 to 52.1 | 49.9 to 53.1 | 49.9 to 52.3 |
+| loop locked from preset, reference 1.5 ns late | loop | schematic, extracted divider and ring | 1 | 1 | 1 | 1 |
+| mean phase error over the last 20 reference cycles (ps) | loop | schematic, extracted divider and ring |  | 26.2 (25.0) | 11.2 (7.2) | 32.9 (21.8) |
+| settling to ±50 ps (ns) | loop | schematic, extracted divider and ring |  | 525 (525) | 405 (385) | 555 (485) |
+| reference spur at 100 MHz offset (dBc) | loop | schematic, extracted divider and ring | -35 | -57.6 (-57.8) | -71.2 (-73.2) | -53.7 (-58.1) |
+| power of the whole core in lock (mW) | loop | schematic, extracted divider and ring | 6 at tt | 3.59 (3.62) | 3.28 (3.30) | 4.04 (4.10) |
+| band and lock voltage found open loop | loop | schematic, extracted divider and ring |  | 9, 0.875 V | 2, 0.897 V | 18, 0.953 V |
+| loop locked with N = 8 | loop8 | schematic, extracted divider and ring | 1 | 1 | 1 | 1 |
+| mean phase error with N = 8 (ps) | loop8 | schematic, extracted divider and ring |  | 25.9 (25.7) | 14.9 (23.7) | 24.7 (4.8) |
+| reference spur with N = 8 (dBc) | loop8 | schematic, extracted divider and ring | -35 | -62.1 (-62.9) | -65.7 (-64.4) | -58.9 (-68.2) |
+| power of the whole core in lock with N = 8 (mW) | loop8 | schematic, extracted divider and ring |  | 3.21 (3.26) | 2.87 (2.94) | 3.62 (3.54) |
+| lowest frequency of the bands (GHz) | vco | extracted ring, schematic bias | 0.75 | 0.512 (0.566) | 0.395 (0.429) | 0.642 (0.713) |
+| highest frequency of the bands (GHz) | vco | extracted ring, schematic bias | 1.05 | 1.538 (1.682) | 1.162 (1.254) | 1.971 (2.173) |
+| highest frequency, extracted ring's capacitance to the substrate × 1.3 and the bias's wire estimates × 2 (GHz) | vco_wires | extracted ring, schematic bias | 1.05 at ss |  | 1.124 (1.088 with the ring's estimates doubled) |  |
+| smallest overlap of adjacent bands (%) | vco | extracted ring, schematic bias | 5 | 16.2 (14.7) | 6.9 (6.3) | 27.4 (25.2) |
+| Kvco near 1 GHz (MHz/V) | vco | extracted ring, schematic bias |  | 251 (243) | 154 (149) | 337 (331) |
+| drawn ring alone, highest band at the top of the window (GHz) | ring_top | extracted ring, schematic bias | 1.05 | 1.538 | 1.162 | 1.971 |
+| ring's frequency change from the search's floor to the settled floor, worst over -40 to 125 °C and 1.71 to 1.89 V (%) | floor | extracted ring, schematic bias | 1 | 0.341 (0.263) | 0.304 (0.221) | 0.363 (0.296) |
+| divider cases that miscount, of 10 | divider | schematic, extracted divider and ring | 0 | 0 | 0 | 0 |
+| divider cases that miscount at -40 °C and 1.71 V, of 10 | divider | schematic, extracted divider and ring | 0 at ss |  | 0 |  |
+| ring's top frequency, a divider case (GHz) | divider | schematic, extracted divider and ring |  | 1.568 (1.713) | 1.178 (1.271) | 2.026 (2.229) |
+| drawn divider alone: cases that miscount, of 10 | divider_alone | extracted divider and ring | 0 | 0 | 0 | 0 |
+| drawn divider's load nodes, lowest level at 0.5 GHz (V) | divider_alone | extracted divider and ring |  | 0.347 | 0.315 | 0.399 |
+| least bias current after start-up, over its working point's | bias | extracted ring, schematic bias | 0.95 | 0.99999 | 0.99996 | 0.99998 |
+| least phase margin, every lockable band, both ratios and both pump directions (deg) | model | model | 55 | 65.6 (68.5) | 70.4 (71.0) | 69.7 (57.6) |
+| crossover at 1.0 GHz (MHz) | model | model | 4 to 6 at tt | 4.26 (4.16) | 3.05 (3.04) | 4.78 (4.69) |
+| rms jitter, 10 kHz to 40 MHz at 1.0 GHz (ps) | model | model | 12 (stretch 9) | 2.69 (2.64) | 2.61 (2.61) | 2.82 (2.77) |
+| lock time from reset, worse ratio (µs) | model | model | 10 | 6.06 (5.61) | 6.17 (6.36) | 6.17 (6.17) |
+| model against transistors on a 1.2 ns phase step (%) | compare | model and schematic, extracted divider and ring | 20 | 6.2 (6.3) | 4.9 (4.4) | 5.5 (5.5) |
+| last reference edge to ref_lost, worse of a rising and a falling last edge (periods) | refloss | schematic, extracted divider and ring, logic co-simulated | 4 | 3.56 | 3.54 | 3.59 |
+| output frequency change over a 50-period holdover (%) | refloss | schematic, extracted divider and ring, logic co-simulated | 2 | 0.35 (0.34) | 0.02 (0.03) | 0.76 (0.73) |
+| shortest output pulse when the mux switches (ps) | bypass | schematic, extracted divider and ring, logic co-simulated | 400 | 419.3 (431.8) | 419.3 (427.7) | 418.5 (430.6) |
+| output duty cycle, 20 mismatch samples (%) | duty | extracted ring, schematic bias | 45 to 55 | 49.6 to 55.4, not met (49.4 to 52.3) | 50.0 to 57.1, not met (49.9 to 53.6) | 50.1 to 55.1, not met (49.9 to 52.4) |
+| output duty cycle at -40 °C and 1.71 V, 20 mismatch samples (%) | duty | extracted ring, schematic bias | 45 to 55 at ss |  | 46.2 to 54.4 (45.0 to 49.2) |  |
+| output duty cycle with the ring at 0.8 GHz, 20 mismatch samples (%) | duty8 | extracted ring, schematic bias | 45 to 55 | 49.6 to 54.7 (49.4 to 52.1) | 49.9 to 56.0, not met (49.9 to 53.1) | 50.1 to 54.6 (49.9 to 52.3) |
 | pump up and down mismatch at mid-rail, 20 mismatch samples (%) | cp | schematic | 5 | 0.09 to 4.80 |  |  |
 | failed cases of the logic bench, of 263 | logic | model plant | 0 | 0 |  |  |
 | output bits unknown after reset | logic | Icarus | 0 | 0 |  |  |
-| worst setup slack, slow and fast corners, 5 % derate (ns) | flow | routed sky130hd netlist | 0 | 0.175 |  |  |
+| worst setup slack, slow and fast corners, 5 % derate (ns) | flow | routed sky130hd netlist | 0 | 0.164 |  |  |
 | worst hold slack, slow and fast corners, 5 % derate (ns) | flow | routed sky130hd netlist | 0 | 0.070 |  |  |
 | routing, open-net and antenna violations | flow | routed sky130hd netlist | 0 | 0 |  |  |
 
-The bias and floor rows are the worst over -40, 27 and 125 °C and 1.71 and 1.89 V at each corner. The floor bench holds the ring at band 12 with vctrl at vdd/2, and its worst case at every corner is -40 °C and 1.89 V, where the settled state reads faster. The same bench at sf and fs gave at most 0.29 and 0.22 % (`make floor-process`), and on the ring before its repair it gave 9.1 % at ff, 125 °C and 1.71 V (`doc/failures.md`). The floor's settled state starts from its own operating point, so the bench's short run also carries the step that the running ring couples onto the filtered nodes. Run for 2.5 µs, three time constants of the filter, the same state at ff read 0.156 % against the short run's 0.296 % (`make floor-long`, schematic). `make hold` ran the loop at ff, 125 °C and 1.71 V from the search's floor state for 2.9 µs (schematic, extracted divider, commit f5f8b20 with C1 at 16 pF): lock held for 2.5 µs after it settled in 395 ns, vctrl stayed at least 291.5 mV inside the window, and the filtered nodes moved by 0.04 and 0.41 mV.
+The bias and floor rows are the worst over -40, 27 and 125 °C and 1.71 and 1.89 V at each corner. The floor bench holds the ring at band 12 with vctrl at vdd/2, and its worst case at every corner is -40 °C and 1.89 V, where the settled state reads faster. The same bench at sf and fs gave at most 0.29 and 0.22 % (`make floor-process`), and on the ring before its repair it gave 9.1 % at ff, 125 °C and 1.71 V (`doc/failures.md`). The floor's settled state starts from its own operating point, so the bench's short run also carries the step that the running ring couples onto the filtered nodes. These three runs were made on the schematic ring with its wire estimates. Run for 2.5 µs, three time constants of the filter, the same state at ff read 0.156 % against the short run's 0.296 % (`make floor-long`, schematic). `make hold` ran the loop at ff, 125 °C and 1.71 V from the search's floor state for 2.9 µs (schematic, extracted divider, commit f5f8b20 with C1 at 16 pF): lock held for 2.5 µs after it settled in 395 ns, vctrl stayed at least 291.5 mV inside the window, and the filtered nodes moved by 0.04 and 0.41 mV.
 
 The jitter is an estimate from simulated sensitivities and device noise, with the reference taken as noiseless. The table gives it by source at tt, in ps, from the model bench at tt (`signoff sim signoff/pll.toml model --corner tt`, model from blocks simulated on the schematic) at each step of this work. Reading the ring's white noise at its harmonics changed nothing of note. The discrete loop and the measured inputs took 0.19 ps off, and the floor filter's pole at 200 kHz instead of 11 kHz added 0.46 ps, nearly all of it from the bias generator and the ring's mirrors.
 
@@ -80,13 +81,13 @@ The jitter is an estimate from simulated sensitivities and device noise, with th
 | filter resistor | 0.41 | 0.41 | 0.37 | 0.37 | 0.37 |
 | headers and footers | 0.30 | 0.30 | 0.28 | 0.28 | 0.28 |
 
-The model bench measured a pump of 69.6, 73.7 and 70.3 µA at trim code 0, R of 15.3, 18.2 and 12.9 kΩ, C1 of 20.0, 22.4 and 17.7 pF and C2 of 0.41, 0.45 and 0.38 pF at tt, ss and ff, with the pump and ring attached. The pump's window, in which every trim code's up and down currents stay within 5 % of their mid-rail values, is 0.28 to 1.48 V, 0.33 to 1.31 V and 0.34 to 1.62 V, and preset settles vctrl with a time constant of 25.3, 24.9 and 23.1 ns. The least margin is set by band 25 at N = 8 locking at 1.40 V at tt, band 9 at N = 8 at 0.67 V at ss, and band 31 at N = 10 at 1.60 V at ff, where the ring's gain falls to about a quarter of its gain at vdd/2. With C1 at 16 pF that band kept 53.1 deg, so C1 is now 20 pF.
+The model bench measured a pump of 69.6, 73.7 and 70.3 µA at trim code 0, R of 15.3, 18.2 and 12.9 kΩ, C1 of 20.0, 22.4 and 17.7 pF and C2 of 0.41, 0.45 and 0.38 pF at tt, ss and ff, with the pump and ring attached. The pump's window, in which every trim code's up and down currents stay within 5 % of their mid-rail values, is 0.28 to 1.48 V, 0.33 to 1.31 V and 0.34 to 1.62 V, and preset settles vctrl with a time constant of 25.3, 24.9 and 23.1 ns. On the drawn ring the least margin is set by band 21 at N = 8 locking at 1.45 V at tt, band 6 at N = 8 at 0.60 V at ss and band 23 at N = 8 at 0.64 V at ff. On the schematic ring it was set at ff by band 31 at N = 10 locking at 1.60 V, where the ring's gain falls to about a quarter of its gain at vdd/2, and with C1 at 16 pF that band kept 53.1 deg, so C1 is 20 pF. The pump trim table was generated again from the model bench on the drawn ring at the three corners (`make trim-table`), and moved bands 13 to 20 and 26 to 29 by one trim code.
 
-The crossover at ss lies below the 4 MHz that the typical corner must meet, because the ring's Kvco is lower there. The margin and jitter rows bound it at ss. The ring's floor current carries about 80 % of its current at lock. The ring draws 1.33 mW at tt in the vco bench, above the 1.2 mW budgeted for it, because of its sized wire loads and the current that the slow corner needs for speed. The loop8 bench runs the same closed loop with N = 8, a 0.7 µs allowance to settle and 30 reference cycles after it.
+The crossover at ss lies below the 4 MHz that the typical corner must meet, because the ring's Kvco is lower there. The margin and jitter rows bound it at ss. The ring's floor current carries about 80 % of its current at lock. The ring and its bias draw 1.29 mW at tt in the vco bench on the drawn ring (1.33 mW on the schematic with its estimates), above the 1.2 mW budgeted for them, because of the current that the slow corner needs for speed. That is 36 % of the core's 3.59 mW in lock, inside the 6 mW row. The loop8 bench runs the same closed loop with N = 8, a 0.7 µs allowance to settle and 30 reference cycles after it.
 
-The loop settles more slowly at tt and ff than in the clean-clone run of commit f5bb166 (435 and 355 ns), with C1 and the floor filter both changed since, and at tt and ff its run ends in the tail of that settling. The model puts 30 to 50 ns of it on the larger C1, and the cause of the rest was not isolated. The phase error at tt still falls from 30 to 22 ps over the last 20 reference cycles, so the mean phase error there is a residue of the step and not a static error, and the spur, taken over the last 30 cycles, reads -57.8 dBc against -70.9 dBc before. With N = 8 the ff loop now settles to 5.3 ps, against -25.7 ps in the run of commit f5bb166, most of which was the loop following the old floor filter's slow relaxation.
+The loop settles more slowly at tt and ff than in the clean-clone run of commit f5bb166 (435 and 355 ns), with C1 and the floor filter both changed since, and at tt and ff its run ends in the tail of that settling. The model puts 30 to 50 ns of it on the larger C1, and the cause of the rest was not isolated. On the schematic ring the phase error at tt still fell from 30 to 22 ps over the last 20 reference cycles, so the mean phase error there is a residue of the step and not a static error, and the spur, taken over the last 30 cycles, read -57.8 dBc against -70.9 dBc before. With N = 8 the ff loop settled to 5.3 ps on the schematic ring, against -25.7 ps in the run of commit f5bb166, most of which was the loop following the old floor filter's slow relaxation. On the drawn ring it locks on band 29 and reads 24.7 ps, and the ff loop with N = 10 reads 32.9 ps and -53.7 dBc. They settle in 535 and 555 ns, and why their residue grew on the drawn ring was not examined.
 
-The drawn divide-by-2 is 22.15 by 14.53 µm (321.8 µm²), and its extraction adds 44.3 fF of wiring. It passes the kit's KLayout deck and Magic's full rules with no error, and LVS matches its 42 transistors and 6 MIM capacitors. Its row `divider_alone` drives it from the schematic phase splitter and loads it with the schematic divide-by-4/5, at the same frequencies as the divider bench and at the ring's own top frequency. Drawing it cost speed at ss (the highest working frequency fell from 2.4 to 1.8 GHz), and its first layout missed 1.6 GHz when slow and cold, so its set devices and sense inverters were widened; `doc/failures.md` gives both.
+The drawn divide-by-2 is 22.15 by 14.53 µm (321.8 µm²), and its extraction adds 44.3 fF of wiring. It passes the kit's KLayout deck and Magic's full rules with no error, and LVS matches its 42 transistors and 6 MIM capacitors. Its row `divider_alone` drives it from the drawn ring's extraction through the schematic phase splitter and loads it with the schematic divide-by-4/5, at the same frequencies as the divider bench and at the ring's own top frequency. Drawing it cost speed at ss (the highest working frequency fell from 2.4 to 1.8 GHz), and its first layout missed 1.6 GHz when slow and cold, so its set devices and sense inverters were widened; `doc/failures.md` gives both.
 
 The ring's stages, bank, switches and tap buffers (the cell `ring`) are drawn as well, by `layout/ring.py`, and every bench of `signoff/pll.toml` that holds the ring simulates its extraction. Three stage columns stand at a 10 µm pitch in the order 1, 3, 2, each with its five bits stacked under it over bare field and each switch beside its own bit, and each ring node runs on a track of its own across all three columns. The drawn ring is 29.78 by 45.41 µm (1352.5 µm²), and its extraction adds 179.8 fF of wiring, 10.7 to 10.9 fF on each ring node against the 5.5 fF that the schematic's estimates gave. It passes the kit's KLayout deck and Magic's full rules with no error, and LVS matches its 63 devices. One stage column was drawn and extracted first, and three copies of its extraction ran the top band at ss at 1.181 GHz, 0.94 of the schematic with its estimates, so the ring was drawn whole without resizing (development run on the extracted column). Its own configuration, `signoff/ring.toml`, runs the extracted ring at code 0 at the high end of the tuning window, with the schematic ring_bias, vco level, bias and clock loads around it (row `ring_top`). Splitting the ring into its two cells changed no device, and the vco bench at tt gave the same figures to every printed digit before and after the split (schematic, development runs on the split's branch). The extracted ring costs the loop bench little: 150 ns of the closed loop at tt took 110 s of CPU with the extracted ring against 105 s with the schematic, run side by side.
 
@@ -179,6 +180,8 @@ Every bench prints its CPU time as its last line (`cpu_minutes`), and `.ci/run` 
 | faults: pump, logic, band bits, divider | 4 | 22.5 | 10.4 |
 | total | 231 | 408.9 | 21.1 |
 
+With the drawn ring in every bench that holds it, the clean-clone `.ci/run` of commit 4bd76b3 took 453 CPU-minutes in the sign-off's runs and 79 minutes, of which the last 15 shared the machine with the next CI run. Its largest benches were bypass 76.6 (27.5 in its longest run), compare 53.0, loop 48.4, model 44.2, loop8 41.2, refloss 37.2, duty 28.4 and duty8 20.3 CPU-minutes, and the faults 29.9 with the drawn ring's own bench and fault under 1. Measured side by side on one machine, 150 ns of the loop bench's closed run at tt took 110 s of CPU with the extracted ring against 105 s with the schematic, so the extraction itself costs about 5 %. The bypass bench rose from 57.1 to 76.6 CPU-minutes, more than that, and its cause was not examined.
+
 A run's CPU time depends on how loaded the machine is. On the machine of this run the same bench took about 1.4 to 1.8 times as much CPU time with all 8 cores busy as alone: the vco bench at tt took 3.7 CPU-minutes alone and 5.0 in CI, the loop bench at tt 8.8 and 17.9, and the compare bench at tt 9.6 and 19.4. The run of commit b3cfa3c, on another machine with the same 8 cores busy, took 302 CPU-minutes and 48 minutes, with the loop bench at 10.6 CPU-minutes a corner before its band search was cut. Measured alone, the cuts since then saved 14 % of the loop bench (10.2 to 8.8 CPU-minutes at tt), 6 % of the compare bench, 27 % of each duty run, and two of the four faults now rerun their bench at one corner instead of three.
 
 The long transistor runs set the total. The loop benches run about 1 µs of the whole core at 65 steps a target cycle, the bypass bench 1.9 µs at 50 steps a ring cycle, each at about 8 ms of CPU time a step when run alone, and the compare bench's phase-step run takes about 80 % of that bench's time. Cuts that moved a figure were dropped (`doc/failures.md`).
@@ -212,9 +215,9 @@ Each fault is a slip that a designer could make, kept as a patch in `tests/cases
 | fault | slip | caught by |
 |---|---|---|
 | `pump_input_diode_doubled` | the pump's input diode drawn at 40 um, the width of the reference beside it, so every mirror from ibias runs at half its ratio | row `loop_bandwidth` of the model |
-| `divider_inputs_swapped` | q2 and q3 exchanged at the divide-by-4/5's first gate, which then divides by 6 with five low | row `divider_counts` |
+| `divider_inputs_swapped` | q2 and q3 exchanged at the divide-by-4/5's first gate, which then divides by 6 with five low | row `divider_counts_typical` |
 | `search_keeps_slow_bit` | the band search keeps a bit while the ring is too slow | row `logic_bench` |
-| `band_bits_swapped` | band bits 3 and 4 exchanged at the bank switches of every ring stage | row `band_overlap` |
+| `band_bits_swapped` | band bits 3 and 4 exchanged at the bank switches of every ring stage, in the schematic and in the drawing alike, so LVS still matches | row `band_overlap_typical` |
 | `load_capacitor_doubled` | the drawn divider's load capacitor on ma drawn at 1.41 x 1.41 um | LVS of `steering_divider` |
 | `node_plate` | a 20 x 20 um met2 plate on the drawn ring's node o1, over a met1 plate tied to vss, which LVS passes | row `ring_top` |
 

@@ -36,7 +36,7 @@ gasket-clock is a transmit clock PLL for the SerDes lanes of a SKY130 chip. It m
 | control logic (`rtl/`) | SystemVerilog | placed and routed on sky130hd by the stock OpenROAD flow (`flow/`) |
 | model (`model/`) | Python with NumPy and SciPy | takes its parameters from block simulations at each corner |
 
-The GDS of the divider is built from its script (`make layout`) and is never shipped as a file. The rest of the core is not drawn, so its figures below come from schematics with estimated wire loads.
+The GDS of the divider and the ring is built from their scripts (`make layout`) and is never shipped as a file. The rest of the core is not drawn, so its figures below come from schematics with estimated wire loads.
 
 ## Pins of the core
 
@@ -96,29 +96,29 @@ If the search ends at an end code and the loop cannot lock within four windows, 
 
 ## Performance
 
-The figures below come from `.ci/run` on a clean clone of commit 04a091d, whose `signoff run --release` met every row of the specification. They are the worst over the corners tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C) unless a corner is named. The source says whether a figure comes from the model, from schematics (with the drawn divide-by-2 extracted where the bench holds it) or from the routed logic. The README gives every corner's value.
+The figures below come from `.ci/run` on a clean clone of commit 27cedcd, in which every row of the specification was met except the two duty rows, which miss their upper limit on the drawn ring and stand open. They are the worst over the corners tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C) unless a corner is named. The source says whether a figure comes from the model, from schematics (with the drawn divide-by-2 and ring extracted where the bench holds them) or from the routed logic. The README gives every corner's value.
 
 | parameter | limit | worst | corner | source |
 |---|---|---|---|---|
-| lowest band frequency | at most 0.75 GHz | 0.713 GHz | ff | schematic |
-| highest band frequency | at least 1.05 GHz | 1.254 GHz | ss | schematic |
-| overlap of adjacent bands | at least 5 % | 6.3 % | ss | schematic |
-| ring's frequency from the band search's floor to the settled floor, -40 to 125 °C, 1.71 to 1.89 V | at most 1 % | 0.30 % | ff, -40 °C, 1.89 V | schematic |
-| phase margin, every band, both ratios and both pump directions | at least 55° | 57.6° | ff | model |
-| loop bandwidth at 1.0 GHz | 4 to 6 MHz at tt | 4.16 MHz | tt | model |
-| rms jitter, 10 kHz to 40 MHz, at 1.0 GHz | at most 12 ps (9 ps stretch) | 2.77 ps | ff | model, from simulated device noise |
-| lock from reset, band search included | at most 10 µs | 6.36 µs | ss | model with the logic |
-| reference spur at 100 MHz offset | at most -35 dBc | -57.8 dBc | tt | schematic, extracted divider |
-| power of the core in lock at 1.0 GHz | at most 6 mW at tt | 3.62 mW | tt | schematic, extracted divider |
-| lock on transistors, N = 10 and N = 8 | locked | locked | every corner | schematic, extracted divider |
-| last reference edge to ref_lost | at most 4 periods | 3.58 periods | ff | schematic, extracted divider, logic co-simulated |
-| output frequency change over a 50-period holdover | at most 2 % | 0.73 % | ff | schematic, extracted divider, logic co-simulated |
-| shortest output pulse when the mux switches | at least 400 ps | 427.7 ps | ss | schematic, extracted divider, logic co-simulated |
-| output duty cycle, 20 mismatch samples, untrimmed | 45 to 55 % | 45.0 to 53.6 % | ss, and ss at -40 °C, 1.71 V | schematic |
+| lowest band frequency | at most 0.75 GHz | 0.642 GHz | ff | extracted ring, schematic bias |
+| highest band frequency | at least 1.05 GHz | 1.162 GHz | ss | extracted ring, schematic bias |
+| overlap of adjacent bands | at least 5 % | 6.9 % | ss | extracted ring, schematic bias |
+| ring's frequency from the band search's floor to the settled floor, -40 to 125 °C, 1.71 to 1.89 V | at most 1 % | 0.36 % | ff, -40 °C, 1.89 V | extracted ring, schematic bias |
+| phase margin, every band, both ratios and both pump directions | at least 55° | 65.6° | tt | model |
+| loop bandwidth at 1.0 GHz | 4 to 6 MHz at tt | 4.26 MHz | tt | model |
+| rms jitter, 10 kHz to 40 MHz, at 1.0 GHz | at most 12 ps (9 ps stretch) | 2.82 ps | ff | model, from simulated device noise |
+| lock from reset, band search included | at most 10 µs | 6.17 µs | ss and ff | model with the logic |
+| reference spur at 100 MHz offset | at most -35 dBc | -53.7 dBc | ff | schematic, extracted divider and ring |
+| power of the core in lock at 1.0 GHz | at most 6 mW at tt | 3.59 mW | tt | schematic, extracted divider and ring |
+| lock on transistors, N = 10 and N = 8 | locked | locked | every corner | schematic, extracted divider and ring |
+| last reference edge to ref_lost | at most 4 periods | 3.59 periods | ff | schematic, extracted divider and ring, logic co-simulated |
+| output frequency change over a 50-period holdover | at most 2 % | 0.76 % | ff | schematic, extracted divider and ring, logic co-simulated |
+| shortest output pulse when the mux switches | at least 400 ps | 418.5 ps | ff | schematic, extracted divider and ring, logic co-simulated |
+| output duty cycle, 20 mismatch samples, untrimmed | 45 to 55 % | 46.2 to 57.1 %, not met | ss, and ss at -40 °C, 1.71 V | extracted ring, schematic bias |
 | pump up and down mismatch at mid-rail, 20 samples | at most 5 % | 4.80 % | tt | schematic |
-| model against transistors on a 1.2 ns phase step | at most 20 % | 6.3 % | tt | model and schematic |
+| model against transistors on a 1.2 ns phase step | at most 20 % | 6.2 % | tt | model and schematic, extracted divider and ring |
 
-With N = 8 the spur is at most -62.9 dBc and the duty cycle lies between 49.4 and 53.1 %. The jitter is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the model takes the ring's impulse sensitivity and the noise of every source from `.noise` at simulated operating points, with the reference taken as noiseless. At tt the pump and its amplifier give the largest part (1.64 ps), then the bias generator through the ring's floor filter (1.46 ps).
+With N = 8 the spur is at most -58.9 dBc and the duty cycle lies between 49.6 and 56.0 %, which misses its upper limit at ss. The duty misses come from one mismatch sample at each corner that lies 3 to 5 points above the rest, and from the drawn ring's own duty, about 0.9 points higher than the schematic's; they are open. The jitter is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the model takes the ring's impulse sensitivity and the noise of every source from `.noise` at simulated operating points, with the reference taken as noiseless. At tt the pump and its amplifier give the largest part (1.66 ps), then the bias generator through the ring's floor filter (1.47 ps).
 
 ## Physical
 
@@ -148,7 +148,7 @@ Three sign-off configurations hold the IP. `signoff/pll.toml` runs every bench a
 ## Limitations
 
 - Only the divide-by-2 and the ring are drawn. The other blocks, the ring's bias among them, are schematics with junction areas and estimated wire loads, so their figures will move once they are drawn.
-- Drawing the divider lowered its highest working frequency at ss from 2.4 to 1.8 GHz, against the 1.6 GHz that the band search needs and the ring's own top of 1.26 GHz there.
-- The duty cycle at ss, -40 °C and 1.71 V is met with little to spare (45.04 % in the worst sample).
+- Drawing the divider lowered its highest working frequency at ss from 2.4 to 1.8 GHz, against the 1.6 GHz that the band search needs and the drawn ring's own top of 1.16 GHz there.
+- The duty cycle misses its upper limit of 55 % on the drawn ring (57.1 % at ss in the worst sample, 56.0 % with N = 8), and is not repaired yet.
 - At the ends of the tuning window, where the specification sets no limit, the pump's mismatch reaches 7.6 %.
-- The CI run takes about 300 CPU-minutes and 48 minutes on 8 cores, over the 240 CPU-minutes and 40 minutes aimed at.
+- The CI run takes about 450 CPU-minutes and 79 minutes on 8 cores with the drawn ring, over the 240 CPU-minutes and 40 minutes aimed at.
