@@ -194,8 +194,9 @@ def scale_wires(text, cell, scale):
 def scale_cells(text, cells, scale):
     """Netlist text with the wire estimates of cells scaled, and the cells that had some.
 
-    A drawn cell's extraction carries no cw* lines and is left as it is, but
-    every cell must be in the netlist and at least one must have estimates.
+    A cell without cw* lines is left as it is, but every cell must be in the
+    netlist and at least one must have estimates. Magic names its extracted
+    capacitors Cw0, Cw1 and so on, so a drawn cell must not be among cells.
     """
     scaled = []
     for cell in cells:
