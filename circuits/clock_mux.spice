@@ -69,20 +69,20 @@ xtfbrefp en_ref clk_ref_b latch_ref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad
 
 * gate each clock
 * Place the clock on top of the stack and the static enable below it for the faster edge.
-xngpllpa gated_pll clk_pll vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ sized with the output gate for 50 % duty at tt
-xngpllpb gated_pll en_pll vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xngpllna gated_pll clk_pll ngpll_s vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.165 pd=2.78 ps=1.1
-xngpllnb ngpll_s en_pll vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.165 as=0.319 pd=1.1 ps=2.78
+xngpllpa gated_pll clk_pll vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ wide on the ring path, for matching
+xngpllpb gated_pll en_pll vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xngpllna gated_pll clk_pll ngpll_s vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.33 pd=4.98 ps=2.2
+xngpllnb ngpll_s en_pll vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.33 as=0.638 pd=2.2 ps=4.98
 xngrefpa gated_ref clk_ref vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xngrefpb gated_ref en_ref vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xngrefna gated_ref clk_ref ngref_s vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.165 pd=2.78 ps=1.1
 xngrefnb ngref_s en_ref vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.165 as=0.319 pd=1.1 ps=2.78
 
 * merge the gated clocks
-xnoutpa out gated_pll vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ drives the 3 fF driver input
-xnoutpb out gated_ref vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xnoutna out gated_pll nout_s vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.21 pd=3.38 ps=1.4
-xnoutnb nout_s gated_ref vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.21 as=0.406 pd=1.4 ps=3.38
+xnoutpa out gated_pll vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ drives the driver's 7 fF input
+xnoutpb out gated_ref vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xnoutna out gated_pll nout_s vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.42 pd=6.18 ps=2.8
+xnoutnb nout_s gated_ref vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.42 as=0.812 pd=2.8 ps=6.18
 
 * add wire loads
 cwclkpll clk_pll vss 3f

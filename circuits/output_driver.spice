@@ -2,12 +2,12 @@
 .subckt output_driver in out vdd vss
 
 * buffer the mux output
-xp1 n1 in vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.32 as=0.32 pd=2.78 ps=2.78 $ 3 fF input, light load on the mux
-xn1 n1 in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xp1 n1 in vdd vdd sky130_fd_pr__pfet_01v8 w=3.3 l=0.15 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ wide for matching: the kit gives a 0.5 um nfet 44 mV of threshold sigma
+xn1 n1 in vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.45 as=0.45 pd=3.58 ps=3.58
 
 * taper up
-xp2 n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.93 as=0.93 pd=6.98 ps=6.98 $ taper about 3
-xn2 n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.41 as=0.41 pd=3.38 ps=3.38
+xp2 n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=6.4 l=0.15 ad=1.86 as=1.86 pd=13.38 ps=13.38 $ wide for matching, taper about 1.3 into stage 3
+xn2 n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.82 as=0.82 pd=6.18 ps=6.18
 xp3 n3 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xn3 n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.02 as=1.02 pd=7.58 ps=7.58
 

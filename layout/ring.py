@@ -401,6 +401,14 @@ def column(lib, sizes):
         box(cell, "lvtn", -0.18, rows["header_bottom"] - 0.18, header_right + 0.18, rows["header_top"] + 0.18)
     box(cell, "lvtn", xc - 0.96, nrow - 0.18, xc + 0.96, prow + wp + 0.18)
 
+    # Join the buffer nfets' implant to the inverter's, below the pfet row
+    buffers = [name for name in ("Xnb1", "Xnb2") if model(sizes, name).endswith("lvt")]
+    if buffers:
+        if buffers != ["Xnb1", "Xnb2"]:
+            raise SystemExit("the buffer's two nfets share one implant, so both or neither must be lvt")
+        buffer_top = nrow + max(sizes["Xnb1"][1], sizes["Xnb2"][1]) + 0.18
+        box(cell, "lvtn", BUFFER_X[0] - 0.29 - sizes["Xnb1"][2] / 2 - 0.18, nrow - 0.18, xc - 0.96, buffer_top)
+
     # Draw the bank, each switch beside its MIM, and take its top plates up to the stage output
     bank(cell, sizes, places)
     spine = places["spine_x"]
