@@ -90,7 +90,7 @@ SKEWED = (("high", 0.15, 0.15), ("low", 0.75, 0.75))
 # Widths of the n and p devices in um, from open-loop runs of the ring at the
 # sign-off corner of each process. A run at a crossing of the ranges takes its
 # process's widths, and the duty they give there is printed, not assumed.
-SKEW_WIDTHS = {"tt": (1.1, 1.45), "ss": (0.7, 1.3), "ff": (1.35, 1.85)}
+SKEW_WIDTHS = {"tt": (1.35, 1.2), "ss": (1.25, 0.6), "ff": (1.35, 2.1)}
 SKEW_LEAD = 8e-9
 
 # Stopped reference, in reference periods
