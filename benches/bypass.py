@@ -88,9 +88,10 @@ TO_RING_SHIFTS = (0.0, 0.3, 0.6, 0.9)
 # netlist throughout, so the ring's load does not change when they switch.
 SKEWED = (("high", 0.15, 0.15), ("low", 0.75, 0.75))
 # Widths of the n and p devices in um, from open-loop runs of the ring at the
-# sign-off corner of each process. A run at a crossing of the ranges takes its
-# process's widths, and the duty they give there is printed, not assumed.
-SKEW_WIDTHS = {"tt": (1.35, 1.2), "ss": (1.25, 0.6), "ff": (1.35, 2.1)}
+# sign-off corner of each process, then widened by what the closed loop read
+# short of 55 and 45 %. A run at a crossing of the ranges takes its process's
+# widths, and the duty they give there is printed, not assumed.
+SKEW_WIDTHS = {"tt": (1.5, 1.3), "ss": (1.3, 0.7), "ff": (1.65, 2.2)}
 SKEW_LEAD = 8e-9
 
 # Stopped reference, in reference periods

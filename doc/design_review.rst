@@ -524,3 +524,48 @@ either was built. The items on the fallback stay open until it is built.
        ``range_high``, ``range_low`` and ``band_overlap``), ``range_high_wires``
        with the extracted capacitance to the substrate scaled by 1.3, and the
        ring's own row ``ring_top`` in ``signoff/ring.toml``.
+
+Review of the drawn ring and the repairs
+----------------------------------------
+
+The drawn ring, the repaired floor, the new logic and the discrete model were
+reviewed once the ring was drawn. The items below are those that the duty
+repair covers. The others of this review are not repaired yet and stand in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 9 27 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RD-1
+     - On the extracted ring the output duty read up to 57.1 % at ss (sample
+       3) and down to 46.2 % at ss, -40 °C and 1.71 V. Its spread came from
+       minimum nfet_01v8 devices between o3 and the pin (the tap buffer, the
+       mux's gates and the driver's first stages), whose threshold sigma the
+       kit's short and narrow channel factor sets at 35 to 44 mV.
+     - high
+     - Both tap inverters' nfets are LVT (about half the threshold sigma of a
+       standard nfet of the same size, and the same load on the ring nodes),
+       the tap's second inverter nfet is 2 µm, the mux's gates on the ring
+       path are twice as wide, the driver's first stage three times and its
+       second twice. The tap's second pfet (2.3 µm) re-centres the duty.
+       Sigma over 20 samples at ss fell from 1.72 to 0.86 points, and 1.86 to
+       1.11 points cold.
+     - Rows ``duty_cycle``, ``duty_cycle_cold`` and ``duty_cycle_n8`` at 20
+       mismatch samples each (doc/failures.md gives each step's sigma).
+   * - RP-1
+     - Four times the area on the tap's first inverter and its dummies adds
+       5 to 7 fF to each ring node and can take the top band at ss and the
+       ``range_high_wires`` row under 1.05 GHz.
+     - high
+     - The tap's first inverter keeps its size and its dummies match it, so
+       the ring nodes carry the load they had. Its nfet is LVT instead of
+       wider. Only devices that do not load the ring nodes were widened.
+     - The vco, vco_wires and ring_top rows, rerun with the duty rows: top
+       band at ss 1.162 against 1.162 GHz before, ``range_high_wires``
+       1.126 against 1.124 GHz (development runs at ss).

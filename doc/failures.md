@@ -34,7 +34,20 @@ Each note gives what broke, its cause and the fix. The figures in these notes co
 
 **The mux and driver shifted the duty cycle.** The first clock gates gave 49.58 % at tt, and the first output stage (20/9) gave 109/80 ps edges and a -0.6 % shift. Fix: a 1.1 um first-stage NMOS (50.05 %) and a 21/8.5 output stage (104/84 ps edges, +0.17 %).
 
-**The output duty cycle left its window on the drawn ring.** With the extracted ring in the duty benches, 20 mismatch samples gave 49.6 to 55.4 % at tt, 50.0 to 57.1 % at ss and 50.1 to 55.1 % at ff, and 49.9 to 56.0 % at ss with the ring at 0.8 GHz, against 45 to 55 % (clean-clone CI run of commit 4bd76b3; the schematic ring gave 49.4 to 53.6 %). Two causes add up. The nominal ring's own duty at tt rose from 49.7 to 50.6 % on the extraction, which loads the tap differently, and the extraction's 120 devices (the schematic's 63, split into fingers) redrew every mismatch sample of the devices after it in the netlist, so sample 3 now lies 3 to 5 points above the median at every corner, with the output driver adding about 3 points over the ring's own duty in it. The cold row (ss, -40 °C, 1.71 V) moved up to 46.2 to 54.4 %, so moving the whole distribution down cannot hold both ends, and the spread itself must shrink. Not repaired yet; both rows stand in `signoff/pending`.
+**The output duty cycle left its window on the drawn ring.** With the extracted ring in the duty benches, 20 mismatch samples gave 49.6 to 55.4 % at tt, 50.0 to 57.1 % at ss and 50.1 to 55.1 % at ff, and 49.9 to 56.0 % at ss with the ring at 0.8 GHz, against 45 to 55 % (clean-clone CI run of commit 4bd76b3; the schematic ring gave 49.4 to 53.6 %). Two causes add up. The nominal ring's own duty at tt rose from 49.7 to 50.6 % on the extraction, which loads the tap differently, and the extraction's 120 devices (the schematic's 63, split into fingers) redrew every mismatch sample of the devices after it in the netlist, so sample 3 now lies 3 to 5 points above the median at every corner, with the output driver adding about 3 points over the ring's own duty in it. The cold row (ss, -40 °C, 1.71 V) moved up to 46.2 to 54.4 %, so moving the whole distribution down cannot hold both ends, and the spread itself must shrink.
+
+**The duty's spread came from narrow standard nfets between o3 and the pin.** The kit scales nfet_01v8 threshold mismatch by a short and narrow channel factor, and banks of 40 diode-connected devices at ss devices, 27 °C, gave 32 and 43 mV of Vgs sigma for a 0.6/0.15 nfet in two draws and 43 mV for the driver's 0.5/0.15, against 14 mV for a 0.84/0.15 pfet and 18 mV for a 0.6/0.15 nfet_01v8_lvt (development runs with seed 7). The repair took three steps, each judged by the sigma of the 20 samples at ss and at ss, -40 °C and 1.71 V (development runs of the duty bench on the extracted ring):
+
+| step | what changed | ss: out sigma, range (%) | cold: out sigma, range (%) |
+|---|---|---|---|
+| before | | 1.72, 49.95 to 57.08 | 1.86, 46.24 to 54.44 |
+| 1 | the mux's gates on the ring path 2x wide, the driver's first stage 3x and its second 2x, the tap's second inverter 2x | 1.54, 51.30 to 56.95 | 1.71, 50.18 to 56.68 |
+| 2 | both tap inverters' nfets (and their dummies') LVT | 0.88, 53.95 to 57.34 | 1.11, 53.34 to 58.14 |
+| 3 | the tap's second pfet from 4 to 2.3 µm | 0.86, 47.96 to 51.11 | 1.11, 46.17 to 50.65 |
+
+Step 1 took the spread that the mux and driver add over the ring's clock down to a near constant, but left the ring's clock at 1.45 points of sigma, so most of it was the tap's first inverter, which trips on the slow edge of o3. A wider first inverter would load every ring node (RP-1), so its nfet became LVT at the same size instead, which halved the ring clock's sigma (0.80 points) with no new load on the ring. Steps 1 and 2 raised the mean at ss from 52.6 to 55.5 %, about 1 point of it from the LVT device's lower trip point and 2 from the wider driver, and a narrower pfet in the second inverter, which loads only the tap's middle node, brought it back: 4 µm gave 55.8/55.5/56.0 % nominal at tt/ss/ff, 2.5 µm 51.7/50.6/52.3 %, 2.2 µm 50.3/49.0/51.1 % with 47.8 % cold, and 2.3 µm 50.8/49.6/51.5 % with 48.5 % cold, the balance between the cold row's low end and the 0.8 GHz row's high end at ff. Over 20 samples the three duty rows now read 49.35 to 52.32 % at tt, 47.96 to 51.11 % at ss and 50.18 to 53.12 % at ff, 46.17 to 50.65 % cold, and 49.86 to 53.57 % at 0.8 GHz (development runs of the duty and duty8 benches, extracted ring). The ring's top band at ss stayed at 1.163 GHz (`signoff run signoff/ring.toml`) and `range_high_wires` at 1.126 GHz (development run at ss with the tap's second pfet at 2.5 µm, which does not load the ring nodes). With nominal devices at every crossing of -40, 27 and 125 °C and 1.71 and 1.89 V the duty lies between 48.45 % (ss, -40 °C, 1.71 V, the cold row's point) and 52.00 % (ff, 125 °C, 1.89 V), and at 0.8 GHz it reads 52.20 % at ff, 125 °C and 1.89 V (development runs with `--samples 0`), so no crossing outside the rows' points sits nearer a limit than the rows' own points by more than half a point.
+
+**The bypass bench's duty devices no longer gave 55 and 45 %.** Its switched devices sit beside the tap's first inverter, whose nfet and load the repair changed. With their old widths the ring's clock read 55.0/45.0 % at tt but 53.7/42.9 % at ss and 55.7/45.9 % at ff. Fix: widths found again from open-loop runs of the duty bench's deck at each corner with the devices switched in (55.00/44.99 % at tt, 55.12/44.96 % at ss, 55.05/44.99 % at ff). In the closed loop those widths gave 54.53/45.11, 54.89/45.29 and 54.43/45.10 %, with shortest pulses of 442.2, 437.4 and 446.1 ps (development run of the bypass bench), so each width was raised by the shortfall over its open-loop slope.
 
 ## Phase splitter and dividers
 
