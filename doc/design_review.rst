@@ -555,7 +555,7 @@ repair covers. The others of this review are not repaired yet and stand in
        path are twice as wide, the driver's first stage three times and its
        second twice. The tap's second pfet (2.3 µm) re-centres the duty.
        Sigma over 20 samples at ss fell from 1.72 to 0.86 points, and 1.86 to
-       1.11 points cold.
+       1.11 points cold (clean-clone CI run of commit b84eb55).
      - Rows ``duty_cycle``, ``duty_cycle_cold`` and ``duty_cycle_n8`` at 20
        mismatch samples each (doc/failures.md gives each step's sigma).
    * - RP-1
@@ -567,5 +567,5 @@ repair covers. The others of this review are not repaired yet and stand in
        the ring nodes carry the load they had. Its nfet is LVT instead of
        wider. Only devices that do not load the ring nodes were widened.
      - The vco, vco_wires and ring_top rows, rerun with the duty rows: top
-       band at ss 1.162 against 1.162 GHz before, ``range_high_wires``
-       1.126 against 1.124 GHz (development runs at ss).
+       band at ss 1.163 against 1.162 GHz before, ``range_high_wires``
+       1.125 against 1.124 GHz (clean-clone CI run of commit b84eb55).

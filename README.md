@@ -21,44 +21,44 @@ The logic in `rtl/` starts the loop, searches the band by counting divided clock
 
 ## Results
 
-Every figure here comes from `.ci/run` on a clean clone of commit 27cedcd. Its `signoff run` ended SIGNOFF OPEN for `signoff/pll.toml`, because the two duty rows miss their limit on the drawn ring and stand in `signoff/pending`, and SIGNOFF PASS for `signoff/steering_divider.toml` and `signoff/ring.toml`. Every other row was met, and the planted faults of all three configurations were caught. The charge-steering divide-by-2 and the ring (its stages, bank, switches and tap buffers) are drawn and extracted for capacitance, and every bench that holds them simulates that extraction (source "extracted divider" and "extracted ring" below). The other blocks, the ring's bias among them, are schematics with junction areas and estimated wire loads. The figures that the drawn ring moved are given beside those of the schematic ring in the clean-clone run of commit 30caf4e, in brackets. Rows marked model come from the phase-domain model, whose parameters the model bench measured on those netlists at the same corner. In the refloss and bypass rows the logic of `rtl/` runs inside ngspice through d_cosim on Icarus, around the transistor core. The duty and cp rows are judged over 20 mismatch samples that the sign-off command seeds. The corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C).
+Every figure here comes from `.ci/run` on a clean clone of commit b84eb55, whose `signoff run --release` ended SIGNOFF PASS for `signoff/pll.toml`, `signoff/steering_divider.toml` and `signoff/ring.toml`. Every row was met, and the planted faults of all three configurations were caught. The charge-steering divide-by-2 and the ring (its stages, bank, switches and tap buffers) are drawn and extracted for capacitance, and every bench that holds them simulates that extraction (source "extracted divider" and "extracted ring" below). The other blocks, the ring's bias among them, are schematics with junction areas and estimated wire loads. In brackets are the figures of the clean-clone run of commit 27cedcd, on the drawn ring before the duty repair (wider and LVT devices between the ring and the pin, `doc/failures.md`), where they differ. Rows marked model come from the phase-domain model, whose parameters the model bench measured on those netlists at the same corner. In the refloss and bypass rows the logic of `rtl/` runs inside ngspice through d_cosim on Icarus, around the transistor core. The duty and cp rows are judged over 20 mismatch samples that the sign-off command seeds. The corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C).
 
 | figure | bench | source | limit | tt | ss | ff |
 |---|---|---|---|---|---|---|
 | loop locked from preset, reference 1.5 ns late | loop | schematic, extracted divider and ring | 1 | 1 | 1 | 1 |
-| mean phase error over the last 20 reference cycles (ps) | loop | schematic, extracted divider and ring |  | 26.2 (25.0) | 11.2 (7.2) | 32.9 (21.8) |
-| settling to ±50 ps (ns) | loop | schematic, extracted divider and ring |  | 525 (525) | 405 (385) | 555 (485) |
-| reference spur at 100 MHz offset (dBc) | loop | schematic, extracted divider and ring | -35 | -57.6 (-57.8) | -71.2 (-73.2) | -53.7 (-58.1) |
-| power of the whole core in lock (mW) | loop | schematic, extracted divider and ring | 6 at tt | 3.59 (3.62) | 3.28 (3.30) | 4.04 (4.10) |
-| band and lock voltage found open loop | loop | schematic, extracted divider and ring |  | 9, 0.875 V | 2, 0.897 V | 18, 0.953 V |
+| mean phase error over the last 20 reference cycles (ps) | loop | schematic, extracted divider and ring |  | 21.8 (26.2) | 10.5 (11.2) | 22.3 (32.9) |
+| settling to ±50 ps (ns) | loop | schematic, extracted divider and ring |  | 485 (525) | 405 | 475 (555) |
+| reference spur at 100 MHz offset (dBc) | loop | schematic, extracted divider and ring | -35 | -59.8 (-57.6) | -73.0 (-71.2) | -57.9 (-53.7) |
+| power of the whole core in lock (mW) | loop | schematic, extracted divider and ring | 6 at tt | 3.71 (3.59) | 3.40 (3.28) | 4.19 (4.04) |
+| band and lock voltage found open loop | loop | schematic, extracted divider and ring |  | 9, 0.873 V | 2, 0.889 V | 18, 0.951 V |
 | loop locked with N = 8 | loop8 | schematic, extracted divider and ring | 1 | 1 | 1 | 1 |
-| mean phase error with N = 8 (ps) | loop8 | schematic, extracted divider and ring |  | 25.9 (25.7) | 14.9 (23.7) | 24.7 (4.8) |
-| reference spur with N = 8 (dBc) | loop8 | schematic, extracted divider and ring | -35 | -62.1 (-62.9) | -65.7 (-64.4) | -58.9 (-68.2) |
-| power of the whole core in lock with N = 8 (mW) | loop8 | schematic, extracted divider and ring |  | 3.21 (3.26) | 2.87 (2.94) | 3.62 (3.54) |
-| lowest frequency of the bands (GHz) | vco | extracted ring, schematic bias | 0.75 | 0.512 (0.566) | 0.395 (0.429) | 0.642 (0.713) |
-| highest frequency of the bands (GHz) | vco | extracted ring, schematic bias | 1.05 | 1.538 (1.682) | 1.162 (1.254) | 1.971 (2.173) |
-| highest frequency, extracted ring's capacitance to the substrate × 1.3 and the bias's wire estimates × 2 (GHz) | vco_wires | extracted ring, schematic bias | 1.05 at ss |  | 1.124 (1.088 with the ring's estimates doubled) |  |
-| smallest overlap of adjacent bands (%) | vco | extracted ring, schematic bias | 5 | 16.2 (14.7) | 6.9 (6.3) | 27.4 (25.2) |
-| Kvco near 1 GHz (MHz/V) | vco | extracted ring, schematic bias |  | 251 (243) | 154 (149) | 337 (331) |
-| drawn ring alone, highest band at the top of the window (GHz) | ring_top | extracted ring, schematic bias | 1.05 | 1.538 | 1.162 | 1.971 |
-| ring's frequency change from the search's floor to the settled floor, worst over -40 to 125 °C and 1.71 to 1.89 V (%) | floor | extracted ring, schematic bias | 1 | 0.341 (0.263) | 0.304 (0.221) | 0.363 (0.296) |
+| mean phase error with N = 8 (ps) | loop8 | schematic, extracted divider and ring |  | 25.8 (25.9) | 14.3 (14.9) | 24.5 (24.7) |
+| reference spur with N = 8 (dBc) | loop8 | schematic, extracted divider and ring | -35 | -63.4 (-62.1) | -66.3 (-65.7) | -60.6 (-58.9) |
+| power of the whole core in lock with N = 8 (mW) | loop8 | schematic, extracted divider and ring |  | 3.31 (3.21) | 2.97 (2.87) | 3.74 (3.62) |
+| lowest frequency of the bands (GHz) | vco | extracted ring, schematic bias | 0.75 | 0.512 | 0.395 | 0.643 (0.642) |
+| highest frequency of the bands (GHz) | vco | extracted ring, schematic bias | 1.05 | 1.540 (1.538) | 1.163 (1.162) | 1.973 (1.971) |
+| highest frequency, extracted ring's capacitance to the substrate × 1.3 and the bias's wire estimates × 2 (GHz) | vco_wires | extracted ring, schematic bias | 1.05 at ss |  | 1.125 (1.124) |  |
+| smallest overlap of adjacent bands (%) | vco | extracted ring, schematic bias | 5 | 16.2 | 6.9 | 27.4 |
+| Kvco near 1 GHz (MHz/V) | vco | extracted ring, schematic bias |  | 251 | 154 | 337 |
+| drawn ring alone, highest band at the top of the window (GHz) | ring_top | extracted ring, schematic bias | 1.05 | 1.540 (1.538) | 1.163 (1.162) | 1.973 (1.971) |
+| ring's frequency change from the search's floor to the settled floor, worst over -40 to 125 °C and 1.71 to 1.89 V (%) | floor | extracted ring, schematic bias | 1 | 0.341 | 0.302 (0.304) | 0.362 (0.363) |
 | divider cases that miscount, of 10 | divider | schematic, extracted divider and ring | 0 | 0 | 0 | 0 |
 | divider cases that miscount at -40 °C and 1.71 V, of 10 | divider | schematic, extracted divider and ring | 0 at ss |  | 0 |  |
-| ring's top frequency, a divider case (GHz) | divider | schematic, extracted divider and ring |  | 1.568 (1.713) | 1.178 (1.271) | 2.026 (2.229) |
+| ring's top frequency, a divider case (GHz) | divider | schematic, extracted divider and ring |  | 1.570 (1.568) | 1.180 (1.178) | 2.029 (2.026) |
 | drawn divider alone: cases that miscount, of 10 | divider_alone | extracted divider and ring | 0 | 0 | 0 | 0 |
 | drawn divider's load nodes, lowest level at 0.5 GHz (V) | divider_alone | extracted divider and ring |  | 0.347 | 0.315 | 0.399 |
 | least bias current after start-up, over its working point's | bias | extracted ring, schematic bias | 0.95 | 0.99999 | 0.99996 | 0.99998 |
-| least phase margin, every lockable band, both ratios and both pump directions (deg) | model | model | 55 | 65.6 (68.5) | 70.4 (71.0) | 69.7 (57.6) |
-| crossover at 1.0 GHz (MHz) | model | model | 4 to 6 at tt | 4.26 (4.16) | 3.05 (3.04) | 4.78 (4.69) |
-| rms jitter, 10 kHz to 40 MHz at 1.0 GHz (ps) | model | model | 12 (stretch 9) | 2.69 (2.64) | 2.61 (2.61) | 2.82 (2.77) |
-| lock time from reset, worse ratio (µs) | model | model | 10 | 6.06 (5.61) | 6.17 (6.36) | 6.17 (6.17) |
-| model against transistors on a 1.2 ns phase step (%) | compare | model and schematic, extracted divider and ring | 20 | 6.2 (6.3) | 4.9 (4.4) | 5.5 (5.5) |
-| last reference edge to ref_lost, worse of a rising and a falling last edge (periods) | refloss | schematic, extracted divider and ring, logic co-simulated | 4 | 3.56 | 3.54 | 3.59 |
-| output frequency change over a 50-period holdover (%) | refloss | schematic, extracted divider and ring, logic co-simulated | 2 | 0.35 (0.34) | 0.02 (0.03) | 0.76 (0.73) |
-| shortest output pulse when the mux switches (ps) | bypass | schematic, extracted divider and ring, logic co-simulated | 400 | 419.3 (431.8) | 419.3 (427.7) | 418.5 (430.6) |
-| output duty cycle, 20 mismatch samples (%) | duty | extracted ring, schematic bias | 45 to 55 | 49.6 to 55.4, not met (49.4 to 52.3) | 50.0 to 57.1, not met (49.9 to 53.6) | 50.1 to 55.1, not met (49.9 to 52.4) |
-| output duty cycle at -40 °C and 1.71 V, 20 mismatch samples (%) | duty | extracted ring, schematic bias | 45 to 55 at ss |  | 46.2 to 54.4 (45.0 to 49.2) |  |
-| output duty cycle with the ring at 0.8 GHz, 20 mismatch samples (%) | duty8 | extracted ring, schematic bias | 45 to 55 | 49.6 to 54.7 (49.4 to 52.1) | 49.9 to 56.0, not met (49.9 to 53.1) | 50.1 to 54.6 (49.9 to 52.3) |
+| least phase margin, every lockable band, both ratios and both pump directions (deg) | model | model | 55 | 66.0 (65.6) | 70.5 (70.4) | 69.7 |
+| crossover at 1.0 GHz (MHz) | model | model | 4 to 6 at tt | 4.25 (4.26) | 3.10 (3.05) | 4.77 (4.78) |
+| rms jitter, 10 kHz to 40 MHz at 1.0 GHz (ps) | model | model | 12 (stretch 9) | 2.70 (2.69) | 2.61 | 2.83 (2.82) |
+| lock time from reset, worse ratio (µs) | model | model | 10 | 5.61 (6.06) | 7.00 (6.17) | 6.81 (6.17) |
+| model against transistors on a 1.2 ns phase step (%) | compare | model and schematic, extracted divider and ring | 20 | 5.9 (6.2) | 5.2 (4.9) | 4.9 (5.5) |
+| last reference edge to ref_lost, worse of a rising and a falling last edge (periods) | refloss | schematic, extracted divider and ring, logic co-simulated | 4 | 3.56 | 3.54 | 3.58 (3.59) |
+| output frequency change over a 50-period holdover (%) | refloss | schematic, extracted divider and ring, logic co-simulated | 2 | 0.35 | 0.02 | 0.76 |
+| shortest output pulse when the mux switches (ps) | bypass | schematic, extracted divider and ring, logic co-simulated | 400 | 438.4 (419.3) | 435.3 (419.3) | 440.3 (418.5) |
+| output duty cycle, 20 mismatch samples (%) | duty | extracted ring, schematic bias | 45 to 55 | 49.35 to 52.32 (49.6 to 55.4) | 47.96 to 51.11 (50.0 to 57.1) | 50.18 to 53.12 (50.1 to 55.1) |
+| output duty cycle at -40 °C and 1.71 V, 20 mismatch samples (%) | duty | extracted ring, schematic bias | 45 to 55 at ss |  | 46.17 to 50.65 (46.2 to 54.4) |  |
+| output duty cycle with the ring at 0.8 GHz, 20 mismatch samples (%) | duty8 | extracted ring, schematic bias | 45 to 55 | 49.86 to 52.69 (49.6 to 54.7) | 48.57 to 51.50 (49.9 to 56.0) | 50.73 to 53.57 (50.1 to 54.6) |
 | pump up and down mismatch at mid-rail, 20 mismatch samples (%) | cp | schematic | 5 | 0.09 to 4.80 |  |  |
 | failed cases of the logic bench, of 263 | logic | model plant | 0 | 0 |  |  |
 | output bits unknown after reset | logic | Icarus | 0 | 0 |  |  |
@@ -83,9 +83,9 @@ The jitter is an estimate from simulated sensitivities and device noise, with th
 
 The model bench measured a pump of 69.6, 73.7 and 70.3 µA at trim code 0, R of 15.3, 18.2 and 12.9 kΩ, C1 of 20.0, 22.4 and 17.7 pF and C2 of 0.41, 0.45 and 0.38 pF at tt, ss and ff, with the pump and ring attached. The pump's window, in which every trim code's up and down currents stay within 5 % of their mid-rail values, is 0.28 to 1.48 V, 0.33 to 1.31 V and 0.34 to 1.62 V, and preset settles vctrl with a time constant of 25.3, 24.9 and 23.1 ns. On the drawn ring the least margin is set by band 21 at N = 8 locking at 1.45 V at tt, band 6 at N = 8 at 0.60 V at ss and band 23 at N = 8 at 0.64 V at ff. On the schematic ring it was set at ff by band 31 at N = 10 locking at 1.60 V, where the ring's gain falls to about a quarter of its gain at vdd/2, and with C1 at 16 pF that band kept 53.1 deg, so C1 is 20 pF. The pump trim table was generated again from the model bench on the drawn ring at the three corners (`make trim-table`), and moved bands 13 to 20 and 26 to 29 by one trim code.
 
-The crossover at ss lies below the 4 MHz that the typical corner must meet, because the ring's Kvco is lower there. The margin and jitter rows bound it at ss. The ring's floor current carries about 80 % of its current at lock. The ring and its bias draw 1.29 mW at tt in the vco bench on the drawn ring (1.33 mW on the schematic with its estimates), above the 1.2 mW budgeted for them, because of the current that the slow corner needs for speed. That is 36 % of the core's 3.59 mW in lock, inside the 6 mW row. The loop8 bench runs the same closed loop with N = 8, a 0.7 µs allowance to settle and 30 reference cycles after it.
+The lock time moved by -0.46 to +0.83 µs with the duty repair. The model's logic declares lock on whole windows of 64 reference cycles (0.64 µs), so the figure moves in such steps, and the cause at each corner was not examined. The crossover at ss lies below the 4 MHz that the typical corner must meet, because the ring's Kvco is lower there. The margin and jitter rows bound it at ss. The ring's floor current carries about 80 % of its current at lock. The ring and its bias draw 1.33 mW at tt in the vco bench on the drawn ring (1.29 mW before the duty repair, whose tap buffer drives wider mux gates), above the 1.2 mW budgeted for them, because of the current that the slow corner needs for speed. That is 36 % of the core's 3.71 mW in lock, inside the 6 mW row. The duty repair's wider mux and driver stages added 0.12 mW to the core at tt. The loop8 bench runs the same closed loop with N = 8, a 0.7 µs allowance to settle and 30 reference cycles after it.
 
-The loop settles more slowly at tt and ff than in the clean-clone run of commit f5bb166 (435 and 355 ns), with C1 and the floor filter both changed since, and at tt and ff its run ends in the tail of that settling. The model puts 30 to 50 ns of it on the larger C1, and the cause of the rest was not isolated. On the schematic ring the phase error at tt still fell from 30 to 22 ps over the last 20 reference cycles, so the mean phase error there is a residue of the step and not a static error, and the spur, taken over the last 30 cycles, read -57.8 dBc against -70.9 dBc before. With N = 8 the ff loop settled to 5.3 ps on the schematic ring, against -25.7 ps in the run of commit f5bb166, most of which was the loop following the old floor filter's slow relaxation. On the drawn ring it locks on band 29 and reads 24.7 ps, and the ff loop with N = 10 reads 32.9 ps and -53.7 dBc. They settle in 535 and 555 ns, and why their residue grew on the drawn ring was not examined.
+The loop settles more slowly at tt and ff than in the clean-clone run of commit f5bb166 (435 and 355 ns), with C1 and the floor filter both changed since, and at tt and ff its run ends in the tail of that settling. The model puts 30 to 50 ns of it on the larger C1, and the cause of the rest was not isolated. On the schematic ring the phase error at tt still fell from 30 to 22 ps over the last 20 reference cycles, so the mean phase error there is a residue of the step and not a static error, and the spur, taken over the last 30 cycles, read -57.8 dBc against -70.9 dBc before. With N = 8 the ff loop settled to 5.3 ps on the schematic ring, against -25.7 ps in the run of commit f5bb166, most of which was the loop following the old floor filter's slow relaxation. On the drawn ring it locks on band 29 and reads 24.5 ps, and the ff loop with N = 10 reads 22.3 ps and -57.9 dBc (32.9 ps and -53.7 dBc before the duty repair). They settle in 515 and 475 ns, and why their residue grew on the drawn ring was not examined.
 
 The drawn divide-by-2 is 22.15 by 14.53 µm (321.8 µm²), and its extraction adds 44.3 fF of wiring. It passes the kit's KLayout deck and Magic's full rules with no error, and LVS matches its 42 transistors and 6 MIM capacitors. Its row `divider_alone` drives it from the drawn ring's extraction through the schematic phase splitter and loads it with the schematic divide-by-4/5, at the same frequencies as the divider bench and at the ring's own top frequency. Drawing it cost speed at ss (the highest working frequency fell from 2.4 to 1.8 GHz), and its first layout missed 1.6 GHz when slow and cold, so its set devices and sense inverters were widened; `doc/failures.md` gives both.
 
@@ -93,9 +93,11 @@ The ring's stages, bank, switches and tap buffers (the cell `ring`) are drawn as
 
 In the refloss bench the loop starts at its lock point with the logic already tracking, and the reference stops seven periods after the pump's release, after a falling last edge in one run and after a rising one in another; the row takes the worse case. The holdover is taken against N times the reference. At tt most of it comes from the pump running down between the unanswered divided edge and the hold, which moves vctrl by about -12.5 mV (development run of the refloss bench, `doc/failures.md`).
 
-In the bypass bench the shortest pulses come from the switches made with the ring's duty moved to about 55 % and 45 % (55.3 % and 44.5 % at tt) by switched kit devices. At the ring's own duty the shortest pulses come from the fifth switch to the reference (453.0, 450.1 and 457.4 ps at tt, ss and ff), and the others are 471.9 ps or longer. The stopped reference, the write of bypass with enable low and the disabled ring each hand over within their windows, and a disabled ring leaves the reference's 5 ns half periods at the output. Writes are 80 ns apart, the register transfer's round trip.
+In the bypass bench the shortest pulses come from the switches made with the ring's duty moved to about 55 % and 45 % (54.89 and 44.86 % at tt, 55.05 and 44.74 % at ss, 55.00 and 44.94 % at ff) by switched kit devices, whose widths were found again for the repaired tap buffer. The shortest pulses grew from about 419 ps to 435 to 440 ps with the repair, and which of its changes moved them was not examined. The stopped reference, the write of bypass with enable low and the disabled ring each hand over within their windows, and a disabled ring leaves the reference's 5 ns half periods at the output. Writes are 80 ns apart, the register transfer's round trip.
 
-Over its 20 samples the pump's up and down currents at mid-rail lay between 65.8 and 73.6 µA and between 65.5 and 71.4 µA. At the ends of the tuning window, where the specification sets no row, the worst mismatch was 7.62 % at the low end (0.45 V) and 3.20 % at the high end (1.35 V). The duty row at -40 °C and 1.71 V is met with little to spare: 45.04 % in sample 15.
+Over its 20 samples the pump's up and down currents at mid-rail lay between 65.8 and 73.6 µA and between 65.5 and 71.4 µA. At the ends of the tuning window, where the specification sets no row, the worst mismatch was 7.62 % at the low end (0.45 V) and 3.20 % at the high end (1.35 V).
+
+The duty rows' spread came from narrow standard nfets between the ring and the pin, whose threshold mismatch the kit scales far past 1/√(WL). Both tap inverters' nfets are LVT devices of the same size, which halves that mismatch without loading the ring nodes, the mux's gates on the ring path and the driver's first two stages are two to three times as wide, and the tap's second pfet re-centres the duty. Over 20 samples the sigma of the output's duty is 0.74, 0.86 and 0.70 points at tt, ss and ff, 1.11 cold and 0.68, 0.78 and 0.67 at 0.8 GHz, against 1.72 at ss and 1.86 cold before (this run, and a development run of the duty bench on commit 5942211, whose circuits are those of commit 27cedcd). The cold row's low end (46.17 %) and the 0.8 GHz row's high end at ff (53.57 %) are the nearest to their limits. With nominal devices at every crossing of -40, 27 and 125 °C and 1.71 and 1.89 V the duty lay between 48.45 and 52.00 % (development runs, extracted ring). `doc/failures.md` gives each step of the repair.
 
 The logic's flow placed and routed 1437 cells (16,518 µm² of cells) on sky130hd in 5.6 minutes. Its worst setup slack is at the slow corner and its worst hold slack at the fast one (0.175 and 0.070 ns), with fb timed at 3.5 ns, the fastest that the search can produce; `flow/README.md` gives its constraints.
 
@@ -156,31 +158,32 @@ make check    # the tests: pytest, the layout, then signoff run --release on eac
 
 ## CI time
 
-Every bench prints its CPU time as its last line (`cpu_minutes`), and `.ci/run` ends with a table of the sign-off's CPU time by bench, read from the run folders by `benches/cpu_table.py`, which fails if a run's time cannot be read. The clean-clone `.ci/run` of commit 30caf4e took 414 CPU-minutes (409 in the sign-off's runs) and 67 minutes on 8 cores, and the table below is from that run. That is over the 240 CPU-minutes and 40 minutes that a 2-core CI machine would need, and it stands in `signoff/pending`.
+Every bench prints its CPU time as its last line (`cpu_minutes`), and `.ci/run` ends with a table of the sign-off's CPU time by bench, read from the run folders by `benches/cpu_table.py`, which fails if a run's time cannot be read. The clean-clone `.ci/run` of commit b84eb55, alone on an idle machine with 8 cores, took 407 CPU-minutes (402 in the sign-off's runs) and 62 minutes, and the table below is from that run. That is over the 240 CPU-minutes and 40 minutes that a 2-core CI machine would need, and it stands in `signoff/pending`. The earlier run of commit 30caf4e, on the schematic ring, took 409 CPU-minutes in the sign-off's runs.
 
 | bench | runs | CPU minutes | longest run |
 |---|---|---|---|
-| compare | 3 | 58.1 | 20.2 |
-| bypass | 3 | 57.1 | 21.1 |
-| loop | 3 | 54.4 | 18.4 |
-| model | 3 | 45.2 | 18.3 |
-| loop8 | 3 | 41.1 | 14.5 |
-| refloss | 3 | 35.4 | 12.6 |
-| duty | 80 | 19.4 | 0.4 |
-| vco | 3 | 16.1 | 6.0 |
-| duty8 | 60 | 13.2 | 0.3 |
-| divider_alone | 3 | 12.8 | 4.6 |
-| divider | 4 | 10.0 | 2.7 |
-| floor | 18 | 7.8 | 0.5 |
+| compare | 3 | 54.7 | 19.2 |
+| loop | 3 | 54.4 | 18.7 |
+| bypass | 3 | 51.4 | 18.3 |
+| model | 3 | 44.6 | 18.4 |
+| loop8 | 3 | 42.9 | 15.7 |
+| refloss | 3 | 34.6 | 12.1 |
+| duty | 80 | 22.3 | 0.4 |
+| duty8 | 60 | 15.4 | 0.4 |
+| vco | 3 | 14.4 | 5.3 |
+| divider_alone | 3 | 10.2 | 3.6 |
+| divider | 4 | 10.2 | 2.7 |
+| floor | 18 | 8.5 | 0.6 |
 | flow | 1 | 6.3 | 6.3 |
-| logic | 1 | 4.4 | 4.4 |
-| vco_wires | 1 | 3.2 | 3.2 |
-| bias | 18 | 1.6 | 0.1 |
+| logic | 1 | 3.9 | 3.9 |
+| vco_wires | 1 | 3.9 | 3.9 |
+| bias | 18 | 2.2 | 0.1 |
+| ring_top | 3 | 0.4 | 0.1 |
 | cp | 20 | 0.3 | 0.0 |
-| faults: pump, logic, band bits, divider | 4 | 22.5 | 10.4 |
-| total | 231 | 408.9 | 21.1 |
+| faults: pump, logic, band bits, divider, node plate | 7 | 21.9 | 10.4 |
+| total | 237 | 402.3 | 19.2 |
 
-With the drawn ring in every bench that holds it, the clean-clone `.ci/run` of commit 4bd76b3 took 453 CPU-minutes in the sign-off's runs and 79 minutes, of which the last 15 shared the machine with the next CI run. Its largest benches were bypass 76.6 (27.5 in its longest run), compare 53.0, loop 48.4, model 44.2, loop8 41.2, refloss 37.2, duty 28.4 and duty8 20.3 CPU-minutes, and the faults 29.9 with the drawn ring's own bench and fault under 1. Measured side by side on one machine, 150 ns of the loop bench's closed run at tt took 110 s of CPU with the extracted ring against 105 s with the schematic, so the extraction itself costs about 5 %. The bypass bench rose from 57.1 to 76.6 CPU-minutes, more than that, and its cause was not examined.
+With the drawn ring in every bench that holds it, the clean-clone `.ci/run` of commit 4bd76b3 took 453 CPU-minutes in the sign-off's runs and 79 minutes, of which the last 15 shared the machine with the next CI run. That of commit 27cedcd took 482 in the sign-off's runs and 78 minutes, its first 12 shared with the tail of the 4bd76b3 run. The duty repair changed the duty benches' CPU time little: 20 samples at ss and 20 cold took 17.0 CPU-minutes before and 14.5 to 17.7 after, in development runs on 8 busy cores. Its largest benches were bypass 76.6 (27.5 in its longest run), compare 53.0, loop 48.4, model 44.2, loop8 41.2, refloss 37.2, duty 28.4 and duty8 20.3 CPU-minutes, and the faults 29.9 with the drawn ring's own bench and fault under 1. Measured side by side on one machine, 150 ns of the loop bench's closed run at tt took 110 s of CPU with the extracted ring against 105 s with the schematic, so the extraction itself costs about 5 %. The bypass bench rose from 57.1 to 76.6 CPU-minutes, more than that, and its cause was not examined.
 
 A run's CPU time depends on how loaded the machine is. On the machine of this run the same bench took about 1.4 to 1.8 times as much CPU time with all 8 cores busy as alone: the vco bench at tt took 3.7 CPU-minutes alone and 5.0 in CI, the loop bench at tt 8.8 and 17.9, and the compare bench at tt 9.6 and 19.4. The run of commit b3cfa3c, on another machine with the same 8 cores busy, took 302 CPU-minutes and 48 minutes, with the loop bench at 10.6 CPU-minutes a corner before its band search was cut. Measured alone, the cuts since then saved 14 % of the loop bench (10.2 to 8.8 CPU-minutes at tt), 6 % of the compare bench, 27 % of each duty run, and two of the four faults now rerun their bench at one corner instead of three.
 

@@ -96,29 +96,29 @@ If the search ends at an end code and the loop cannot lock within four windows, 
 
 ## Performance
 
-The figures below come from `.ci/run` on a clean clone of commit 27cedcd, in which every row of the specification was met except the two duty rows, which miss their upper limit on the drawn ring and stand open. They are the worst over the corners tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C) unless a corner is named. The source says whether a figure comes from the model, from schematics (with the drawn divide-by-2 and ring extracted where the bench holds them) or from the routed logic. The README gives every corner's value.
+The figures below come from `.ci/run` on a clean clone of commit b84eb55, in which every row of the specification was met. They are the worst over the corners tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C) unless a corner is named. The source says whether a figure comes from the model, from schematics (with the drawn divide-by-2 and ring extracted where the bench holds them) or from the routed logic. The README gives every corner's value.
 
 | parameter | limit | worst | corner | source |
 |---|---|---|---|---|
-| lowest band frequency | at most 0.75 GHz | 0.642 GHz | ff | extracted ring, schematic bias |
-| highest band frequency | at least 1.05 GHz | 1.162 GHz | ss | extracted ring, schematic bias |
+| lowest band frequency | at most 0.75 GHz | 0.643 GHz | ff | extracted ring, schematic bias |
+| highest band frequency | at least 1.05 GHz | 1.163 GHz | ss | extracted ring, schematic bias |
 | overlap of adjacent bands | at least 5 % | 6.9 % | ss | extracted ring, schematic bias |
 | ring's frequency from the band search's floor to the settled floor, -40 to 125 °C, 1.71 to 1.89 V | at most 1 % | 0.36 % | ff, -40 °C, 1.89 V | extracted ring, schematic bias |
-| phase margin, every band, both ratios and both pump directions | at least 55° | 65.6° | tt | model |
-| loop bandwidth at 1.0 GHz | 4 to 6 MHz at tt | 4.26 MHz | tt | model |
-| rms jitter, 10 kHz to 40 MHz, at 1.0 GHz | at most 12 ps (9 ps stretch) | 2.82 ps | ff | model, from simulated device noise |
-| lock from reset, band search included | at most 10 µs | 6.17 µs | ss and ff | model with the logic |
-| reference spur at 100 MHz offset | at most -35 dBc | -53.7 dBc | ff | schematic, extracted divider and ring |
-| power of the core in lock at 1.0 GHz | at most 6 mW at tt | 3.59 mW | tt | schematic, extracted divider and ring |
+| phase margin, every band, both ratios and both pump directions | at least 55° | 66.0° | tt | model |
+| loop bandwidth at 1.0 GHz | 4 to 6 MHz at tt | 4.25 MHz | tt | model |
+| rms jitter, 10 kHz to 40 MHz, at 1.0 GHz | at most 12 ps (9 ps stretch) | 2.83 ps | ff | model, from simulated device noise |
+| lock from reset, band search included | at most 10 µs | 7.00 µs | ss | model with the logic |
+| reference spur at 100 MHz offset | at most -35 dBc | -57.9 dBc | ff | schematic, extracted divider and ring |
+| power of the core in lock at 1.0 GHz | at most 6 mW at tt | 3.71 mW | tt | schematic, extracted divider and ring |
 | lock on transistors, N = 10 and N = 8 | locked | locked | every corner | schematic, extracted divider and ring |
-| last reference edge to ref_lost | at most 4 periods | 3.59 periods | ff | schematic, extracted divider and ring, logic co-simulated |
+| last reference edge to ref_lost | at most 4 periods | 3.58 periods | ff | schematic, extracted divider and ring, logic co-simulated |
 | output frequency change over a 50-period holdover | at most 2 % | 0.76 % | ff | schematic, extracted divider and ring, logic co-simulated |
-| shortest output pulse when the mux switches | at least 400 ps | 418.5 ps | ff | schematic, extracted divider and ring, logic co-simulated |
-| output duty cycle, 20 mismatch samples, untrimmed | 45 to 55 % | 46.2 to 57.1 %, not met | ss, and ss at -40 °C, 1.71 V | extracted ring, schematic bias |
+| shortest output pulse when the mux switches | at least 400 ps | 435.3 ps | ss | schematic, extracted divider and ring, logic co-simulated |
+| output duty cycle, 20 mismatch samples, untrimmed | 45 to 55 % | 46.17 to 53.12 % | ss at -40 °C, 1.71 V, and ff | extracted ring, schematic bias |
 | pump up and down mismatch at mid-rail, 20 samples | at most 5 % | 4.80 % | tt | schematic |
-| model against transistors on a 1.2 ns phase step | at most 20 % | 6.2 % | tt | model and schematic, extracted divider and ring |
+| model against transistors on a 1.2 ns phase step | at most 20 % | 5.9 % | tt | model and schematic, extracted divider and ring |
 
-With N = 8 the spur is at most -58.9 dBc and the duty cycle lies between 49.6 and 56.0 %, which misses its upper limit at ss. The duty misses come from one mismatch sample at each corner that lies 3 to 5 points above the rest, and from the drawn ring's own duty, about 0.9 points higher than the schematic's; they are open. The jitter is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the model takes the ring's impulse sensitivity and the noise of every source from `.noise` at simulated operating points, with the reference taken as noiseless. At tt the pump and its amplifier give the largest part (1.66 ps), then the bias generator through the ring's floor filter (1.47 ps).
+With N = 8 the spur is at most -60.6 dBc and the duty cycle lies between 48.57 and 53.57 %. The duty's spread over mismatch is held down by LVT nfets in the ring's tap buffer and wide devices on the clock's path through the mux and driver, and its sigma over 20 samples is at most 0.86 points at the corners and 1.11 points at ss, -40 °C and 1.71 V. The jitter is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the model takes the ring's impulse sensitivity and the noise of every source from `.noise` at simulated operating points, with the reference taken as noiseless. At tt the pump and its amplifier give the largest part (1.66 ps), then the bias generator through the ring's floor filter (1.47 ps).
 
 ## Physical
 
@@ -126,7 +126,7 @@ The charge-steering divide-by-2 is the block whose swing is set by a ratio of ca
 
 ![Layout of the charge-steering divide-by-2](steering_divider.png)
 
-The ring's stages, band bank, switches and tap buffers are drawn too, because their wiring sets the ring's frequency. The cell is 29.78 by 45.41 µm (1352.5 µm²). Its three stage columns stand at a 10 µm pitch in the order 1, 3, 2, each with its five MIM bits stacked under it over bare field and each switch beside its own bit, and each ring node runs on a track of its own across the three columns so that the nodes carry the same load. It has no error in the kit's KLayout deck or in Magic's full rules, and LVS matches its 63 devices. Extraction adds 179.8 fF of wiring, 10.7 to 10.9 fF on each ring node, and the drawn ring runs its top band at 1.538, 1.162 and 1.971 GHz at tt, ss and ff, where the schematic with its wire estimates ran at 1.683, 1.254 and 2.173 GHz. The ring's bias (ring_bias) is still a schematic.
+The ring's stages, band bank, switches and tap buffers are drawn too, because their wiring sets the ring's frequency. The cell is 29.78 by 45.41 µm (1352.5 µm²). Its three stage columns stand at a 10 µm pitch in the order 1, 3, 2, each with its five MIM bits stacked under it over bare field and each switch beside its own bit, and each ring node runs on a track of its own across the three columns so that the nodes carry the same load. It has no error in the kit's KLayout deck or in Magic's full rules, and LVS matches its 63 devices. Extraction adds 179.8 fF of wiring, 10.7 to 10.9 fF on each ring node, and the drawn ring runs its top band at 1.540, 1.163 and 1.973 GHz at tt, ss and ff, where the schematic with its wire estimates ran at 1.683, 1.254 and 2.173 GHz. The ring's bias (ring_bias) is still a schematic.
 
 ![Layout of the ring](ring.png)
 
@@ -149,6 +149,5 @@ Three sign-off configurations hold the IP. `signoff/pll.toml` runs every bench a
 
 - Only the divide-by-2 and the ring are drawn. The other blocks, the ring's bias among them, are schematics with junction areas and estimated wire loads, so their figures will move once they are drawn.
 - Drawing the divider lowered its highest working frequency at ss from 2.4 to 1.8 GHz, against the 1.6 GHz that the band search needs and the drawn ring's own top of 1.16 GHz there.
-- The duty cycle misses its upper limit of 55 % on the drawn ring (57.1 % at ss in the worst sample, 56.0 % with N = 8), and is not repaired yet.
 - At the ends of the tuning window, where the specification sets no limit, the pump's mismatch reaches 7.6 %.
-- The CI run takes about 450 CPU-minutes and 79 minutes on 8 cores with the drawn ring, over the 240 CPU-minutes and 40 minutes aimed at.
+- The CI run takes about 400 CPU-minutes and 62 minutes on 8 cores with the drawn ring, over the 240 CPU-minutes and 40 minutes aimed at.

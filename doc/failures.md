@@ -45,9 +45,9 @@ Each note gives what broke, its cause and the fix. The figures in these notes co
 | 2 | both tap inverters' nfets (and their dummies') LVT | 0.88, 53.95 to 57.34 | 1.11, 53.34 to 58.14 |
 | 3 | the tap's second pfet from 4 to 2.3 µm | 0.86, 47.96 to 51.11 | 1.11, 46.17 to 50.65 |
 
-Step 1 took the spread that the mux and driver add over the ring's clock down to a near constant, but left the ring's clock at 1.45 points of sigma, so most of it was the tap's first inverter, which trips on the slow edge of o3. A wider first inverter would load every ring node (RP-1), so its nfet became LVT at the same size instead, which halved the ring clock's sigma (0.80 points) with no new load on the ring. Steps 1 and 2 raised the mean at ss from 52.6 to 55.5 %, about 1 point of it from the LVT device's lower trip point and 2 from the wider driver, and a narrower pfet in the second inverter, which loads only the tap's middle node, brought it back: 4 µm gave 55.8/55.5/56.0 % nominal at tt/ss/ff, 2.5 µm 51.7/50.6/52.3 %, 2.2 µm 50.3/49.0/51.1 % with 47.8 % cold, and 2.3 µm 50.8/49.6/51.5 % with 48.5 % cold, the balance between the cold row's low end and the 0.8 GHz row's high end at ff. Over 20 samples the three duty rows now read 49.35 to 52.32 % at tt, 47.96 to 51.11 % at ss and 50.18 to 53.12 % at ff, 46.17 to 50.65 % cold, and 49.86 to 53.57 % at 0.8 GHz (development runs of the duty and duty8 benches, extracted ring). The ring's top band at ss stayed at 1.163 GHz (`signoff run signoff/ring.toml`) and `range_high_wires` at 1.126 GHz (development run at ss with the tap's second pfet at 2.5 µm, which does not load the ring nodes). With nominal devices at every crossing of -40, 27 and 125 °C and 1.71 and 1.89 V the duty lies between 48.45 % (ss, -40 °C, 1.71 V, the cold row's point) and 52.00 % (ff, 125 °C, 1.89 V), and at 0.8 GHz it reads 52.20 % at ff, 125 °C and 1.89 V (development runs with `--samples 0`), so no crossing outside the rows' points sits nearer a limit than the rows' own points by more than half a point.
+Step 1 took the spread that the mux and driver add over the ring's clock down to a near constant, but left the ring's clock at 1.45 points of sigma, so most of it was the tap's first inverter, which trips on the slow edge of o3. A wider first inverter would load every ring node (RP-1), so its nfet became LVT at the same size instead, which halved the ring clock's sigma (0.80 points) with no new load on the ring. Steps 1 and 2 raised the mean at ss from 52.6 to 55.5 %, about 1 point of it from the LVT device's lower trip point and 2 from the wider driver, and a narrower pfet in the second inverter, which loads only the tap's middle node, brought it back: 4 µm gave 55.8/55.5/56.0 % nominal at tt/ss/ff, 2.5 µm 51.7/50.6/52.3 %, 2.2 µm 50.3/49.0/51.1 % with 47.8 % cold, and 2.3 µm 50.8/49.6/51.5 % with 48.5 % cold, the balance between the cold row's low end and the 0.8 GHz row's high end at ff. Over 20 samples the three duty rows now read 49.35 to 52.32 % at tt, 47.96 to 51.11 % at ss and 50.18 to 53.12 % at ff, 46.17 to 50.65 % cold, and 49.86 to 53.57 % at 0.8 GHz (development runs of the duty and duty8 benches, extracted ring, and the clean-clone CI run of commit b84eb55, which gave the same figures to every printed digit). The ring's top band at ss stayed at 1.163 GHz (`signoff run signoff/ring.toml`) and `range_high_wires` at 1.126 GHz (development run at ss with the tap's second pfet at 2.5 µm, which does not load the ring nodes). With nominal devices at every crossing of -40, 27 and 125 °C and 1.71 and 1.89 V the duty lies between 48.45 % (ss, -40 °C, 1.71 V, the cold row's point) and 52.00 % (ff, 125 °C, 1.89 V), and at 0.8 GHz it reads 52.20 % at ff, 125 °C and 1.89 V (development runs with `--samples 0`), so no crossing outside the rows' points sits nearer a limit than the rows' own points by more than half a point.
 
-**The bypass bench's duty devices no longer gave 55 and 45 %.** Its switched devices sit beside the tap's first inverter, whose nfet and load the repair changed. With their old widths the ring's clock read 55.0/45.0 % at tt but 53.7/42.9 % at ss and 55.7/45.9 % at ff. Fix: widths found again from open-loop runs of the duty bench's deck at each corner with the devices switched in (55.00/44.99 % at tt, 55.12/44.96 % at ss, 55.05/44.99 % at ff). In the closed loop those widths gave 54.53/45.11, 54.89/45.29 and 54.43/45.10 %, with shortest pulses of 442.2, 437.4 and 446.1 ps (development run of the bypass bench), so each width was raised by the shortfall over its open-loop slope.
+**The bypass bench's duty devices no longer gave 55 and 45 %.** Its switched devices sit beside the tap's first inverter, whose nfet and load the repair changed. With their old widths the ring's clock read 55.0/45.0 % at tt but 53.7/42.9 % at ss and 55.7/45.9 % at ff. Fix: widths found again from open-loop runs of the duty bench's deck at each corner with the devices switched in (55.00/44.99 % at tt, 55.12/44.96 % at ss, 55.05/44.99 % at ff). In the closed loop those widths gave 54.53/45.11, 54.89/45.29 and 54.43/45.10 %, with shortest pulses of 442.2, 437.4 and 446.1 ps (development run of the bypass bench), so each width was raised by the shortfall over its open-loop slope. The clean-clone CI run of commit b84eb55 then read 54.89/44.86 % at tt, 55.05/44.74 % at ss and 55.00/44.94 % at ff, with shortest pulses of 438.4, 435.3 and 440.3 ps.
 
 ## Phase splitter and dividers
 
