@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Charge pump current matching at one corner or sample."""
+"""Charge pump current matching and the fallback's packet charge at one corner or sample."""
 
 import math
 import re
@@ -11,11 +11,13 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import characterise  # noqa: E402
 import environment  # noqa: E402
+from characterise import pump  # noqa: E402
 from measure import check_run_log  # noqa: E402
 
 KIT_CELLS = ("sky130_fd_sc_hd__buf_2",)
 WINDOW_MARGIN = 0.45
 LEVELS = ("low", "mid", "high")
+TRAIN_LEVELS = ("low", "high")
 DIRECTIONS = ("up", "down")
 CONTROLS = ("up", "up_b", "down", "down_b", "hold", "preset", "trim0", "trim1")
 TIMEOUT_S = 300
@@ -117,7 +119,10 @@ def figures(found):
 # Deck
 
 def deck(header, netlist, kit, vdd):
-    """bias and charge_pump as in the core, one operating point for each vctrl level and direction."""
+    """bias and charge_pump as in the core, one operating point for each vctrl level and direction.
+
+    Then both fallback packet trains run at the low and high levels.
+    """
     lines = [
         "* Pump current bench",
         f".include {header}",
@@ -131,14 +136,17 @@ def deck(header, netlist, kit, vdd):
         "",
         "* controls through kit buffers",
     ]
-    for pin in ("enable", *CONTROLS):
-        lines += [f"V{pin}_source {pin}_source 0 {vdd if pin == 'enable' else 0:g}",
+    sources = {pin: f"{vdd if pin == 'enable' else 0:g}" for pin in ("enable", *CONTROLS)}
+    sources.update({f"fll_{direction}": pump.packet_source(direction, vdd) for direction in DIRECTIONS})
+    for pin, source in sources.items():
+        lines += [f"V{pin}_source {pin}_source 0 {source}",
                   f"Xbuf_{pin} {pin}_source vss vss vbench vbench {pin} sky130_fd_sc_hd__buf_2"]
     lines += [
         "",
         "Xbias enable ibias_pump ibias_vco vmid vdd vss bias",
         "Vmpump ibias_pump pump_in 0",
-        "Xcp up up_b down down_b hold preset trim0 trim1 pump_in vmid vctrl vdd vss charge_pump",
+        "Xcp up up_b down down_b hold preset trim0 trim1 fll_up fll_down pump_in vmid vctrl vdd vss "
+        "charge_pump",
         "",
         "* the ring's bias termination, a copy of its floor mirror's diode (w=4 l=2)",
         "* Only the diode's voltage reaches the bias at DC, so the ring stays out of the cell list.",
@@ -171,6 +179,12 @@ def deck(header, netlist, kit, vdd):
                       f"echo pump {level} {direction} $&current",
                       f"echo bias {level} {direction} $&bias",
                       "destroy all"]
+
+    # Run the fallback's packet trains with the main pump held, as in the fallback
+    for pin, high in {"up": False, "up_b": True, "down": False, "down_b": True, "hold": True}.items():
+        lines.append(f"alter v{pin}_source dc = {vdd if high else 0:g}")
+    train_levels = {name: value for name, value in levels(vdd).items() if name in TRAIN_LEVELS}
+    lines += pump.packet_control(train_levels)
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -198,26 +212,39 @@ def bias_current(output):
     return min(values)
 
 
+def packet_figures(output):
+    """Charge per packet in fC of each direction at both ends of the window."""
+    charges = pump.packet_charges(pump.parse_packets(output, TRAIN_LEVELS))
+    return {f"fll_charge_{direction}_{level}_fc": charges[(level, direction)] * 1e15
+            for direction in DIRECTIONS for level in TRAIN_LEVELS}
+
+
 def read_output(output):
-    """Currents into vctrl and the least pump bias current, once the log shows no abort."""
+    """Currents into vctrl, the least pump bias current and the packet charges, once the log shows no abort."""
     check_run_log(output, "cp deck")
-    return parse(output), bias_current(output)
+    return parse(output), bias_current(output), packet_figures(output)
 
 
 def main():
     environment.report_cpu_time()
     header, netlist, run_dir, corner, vdd = environment.signoff_environment("cp")
     started = time.time()
-    print(f"cp {corner}: six operating points at vdd = {vdd:g} V", file=sys.stderr, flush=True)
-    found, ibias = read_output(simulate(header, netlist, run_dir, vdd))
+    print(f"cp {corner}: six operating points and the fallback's packet trains at vdd = {vdd:g} V",
+          file=sys.stderr, flush=True)
+    found, ibias, charges = read_output(simulate(header, netlist, run_dir, vdd))
     results, worst = figures(found)
     results["ibias_pump_ua"] = ibias * 1e6
+    results.update(charges)
     for level, vctrl in levels(vdd).items():
         suffix = "" if level == "mid" else f"_{level}"
         up, down = results[f"i_up{suffix}_ua"], results[f"i_down{suffix}_ua"]
         print(f"cp {corner}: vctrl {vctrl:.3f} V  up {up:.3f} uA  down {down:.3f} uA  "
               f"up - down {up - down:+.3f} uA", file=sys.stderr, flush=True)
     print(f"cp {corner}: largest mismatch in the window at the {worst} level", file=sys.stderr, flush=True)
+    for level in TRAIN_LEVELS:
+        up, down = (charges[f"fll_charge_{direction}_{level}_fc"] for direction in DIRECTIONS)
+        print(f"cp {corner}: vctrl {levels(vdd)[level]:.3f} V  fallback packet up {up:.2f} fC  "
+              f"down {down:.2f} fC", file=sys.stderr, flush=True)
     results["run_time_s"] = time.time() - started
     results["cpu_time_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     for name, value in results.items():

@@ -1,5 +1,5 @@
 * Charge pump
-.subckt charge_pump up up_b down down_b hold preset trim0 trim1 ibias vmid vctrl vdd vss
+.subckt charge_pump up up_b down down_b hold preset trim0 trim1 fll_up fll_down ibias vmid vctrl vdd vss
 
 * control logic
 Xiprep preset_b preset vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -138,6 +138,30 @@ Xano dump nc vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps
 * dump decoupling, holds the node through single-sided pulses
 Xcdump dump vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 
+* fallback switch drivers, off under preset
+Xfupa fup_on_b fll_up vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xfupb fup_on_b preset_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xfupna fup_on_b fll_up fup_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.126 pd=2.26 ps=2.26
+Xfupnb fup_n preset_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.126 pd=2.26 ps=2.26
+Xfupip fup_on fup_on_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xfupin fup_on fup_on_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xfdna fdn_on_b fll_down vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xfdnb fdn_on_b preset_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xfdnna fdn_on_b fll_down fdn_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.126 pd=2.26 ps=2.26
+Xfdnnb fdn_n preset_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.126 pd=2.26 ps=2.26
+Xfdnip fdn_on fdn_on_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xfdnin fdn_on fdn_on_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* fallback source and sink
+Xpfll fsrc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xnfll fsnk ibias vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=2 ad=1.305 as=1.305 pd=9.58 ps=9.58
+
+* fallback steering switches
+Xpfup vctrl fup_on_b fsrc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xpfupd dump fup_on fsrc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xnfdn vctrl fdn_on fsnk vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xnfdnd dump fdn_on_b fsnk vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
 * wire loads
 cwup up vss 2f
 cwupb up_b vss 2f
@@ -187,4 +211,14 @@ cwadnp adn_p vss 0.5f
 cwadnn adn_n vss 0.5f
 cwodnp odn_p vss 0.5f
 cwodnn odn_n vss 0.5f
+cwfllup fll_up vss 2f
+cwflldown fll_down vss 2f
+cwfupon fup_on vss 1f
+cwfuponb fup_on_b vss 1f
+cwfdnon fdn_on vss 1f
+cwfdnonb fdn_on_b vss 1f
+cwfupn fup_n vss 0.5f
+cwfdnn fdn_n vss 0.5f
+cwfsrc fsrc vss 2f
+cwfsnk fsnk vss 2f
 .ends charge_pump

@@ -1,11 +1,11 @@
 * PLL core
 .subckt pll_core ref enable reset_b preset hold bypass five band0 band1 band2 band3 band4
-+ trim0 trim1 ref_lost fb_o up_o down_o out vdd vss
++ trim0 trim1 fll_up fll_down ref_lost fb_o up_o down_o out vdd vss
 
 * Bias and loop
 xbias enable ibias_pump ibias_vco vmid vdd vss bias
 xpfd ref fb up up_b down down_b vdd vss pfd
-xcp up up_b down down_b hold preset trim0 trim1 ibias_pump vmid vctrl vdd vss charge_pump
+xcp up up_b down down_b hold preset trim0 trim1 fll_up fll_down ibias_pump vmid vctrl vdd vss charge_pump
 xlf vctrl vss loop_filter
 xvco vctrl band0 band1 band2 band3 band4 ibias_vco enable preset clk vdd vss vco
 

@@ -25,6 +25,20 @@ RAMP_START_S = 1e-6
 RAMP_S = 10e-6
 RAMP_STEP_S = 20e-9
 
+# Fallback packet trains after an idle lead, which gives the current between packets.
+# Each train's window runs on past its last packet until the next window, so that the
+# dump node's recovery, which couples back into vctrl, is counted with its packets.
+PACKETS = 8
+PACKET_S = 10e-9
+PACKET_PERIOD_S = 20e-9
+LEAD_S = 20e-9
+IDLE_S = 12e-9
+MARGIN_S = 4e-9
+PACKET_EDGE_S = 60e-12
+FLL_STEP_S = 20e-12
+FLL_MAX_STEP_S = 100e-12
+FLL_LINE = re.compile(r"^fll (\w+) (up|down) (\S+) (\S+)\s*$")
+
 
 def states():
     """(code, direction, pin levels) of every trim code and direction."""
@@ -38,12 +52,14 @@ def states():
 def circuit(header, netlist, folder, vdd, title):
     """bias and charge_pump with vctrl held by a fixture."""
     lines = heading(title, header, netlist, folder, (BUFFER,), vdd)
-    for pin in ("up", "up_b", "down", "down_b", "hold", "preset", "trim0", "trim1"):
+    for pin in ("up", "up_b", "down", "down_b", "hold", "preset", "trim0", "trim1", "fll_up",
+                "fll_down"):
         lines += driver(pin, "dc 0")
     lines += [
         *driver("enable", f"dc {vdd:g}"),
         "xbias enable ibias_pump ibias_vco vmid vdd 0 bias",
-        "xcp up up_b down down_b hold preset trim0 trim1 ibias_pump vmid vctrl vdd 0 charge_pump",
+        "xcp up up_b down down_b hold preset trim0 trim1 fll_up fll_down ibias_pump vmid vctrl "
+        "vdd 0 charge_pump",
         "* the ring's bias termination",
         "xvcoload ibias_vco ibias_vco 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 "
         "ad=0.58 as=0.58 pd=4.58 ps=4.58",
@@ -81,6 +97,136 @@ def point_deck(header, netlist, folder, vdd, voltages):
                       f"echo pump at {index} trim {code} {direction} $&current", "destroy all"]
     lines += ["quit", ".endc", ".end"]
     return lines
+
+
+def train_start(direction):
+    """Time of the first packet of the fll_up or fll_down train."""
+    return LEAD_S + (PACKETS * PACKET_PERIOD_S + LEAD_S if direction == "down" else 0.0)
+
+
+def train_stop():
+    return train_start("down") + PACKETS * PACKET_PERIOD_S + LEAD_S
+
+
+def train_window(direction):
+    """Integration window of a train, from just before its first packet to the next window."""
+    start = train_start(direction) - MARGIN_S
+    stop = train_start("down") - MARGIN_S if direction == "up" else train_stop() - MARGIN_S
+    return start, stop
+
+
+def idle_window():
+    """Window of the current between packets, before the first train."""
+    return train_start("up") - MARGIN_S - IDLE_S, train_start("up") - MARGIN_S
+
+
+def packet_source(direction, vdd, edge=PACKET_EDGE_S):
+    """PWL of one direction's train, low at the operating point."""
+    points = ["0 0"]
+    for index in range(PACKETS):
+        rise = train_start(direction) + index * PACKET_PERIOD_S
+        points += [f"{rise:.6g} 0", f"{rise + edge:.6g} {vdd:g}",
+                   f"{rise + PACKET_S:.6g} {vdd:g}", f"{rise + PACKET_S + edge:.6g} 0"]
+    return f"dc 0 pwl({' '.join(points)})"
+
+
+def packet_control(levels):
+    """Transient lines of both trains at each named vctrl, {name: volts}, with the main pump held."""
+    # Integrate with Gear, because trap rings in the current of a source on a switched node
+    idle_start, idle_stop = idle_window()
+    lines = ["option method=gear"]
+    for name, voltage in levels.items():
+        lines += [f"alter vvctrl dc = {voltage:.6f}",
+                  f"tran {FLL_STEP_S:g} {train_stop():.6g} 0 {FLL_MAX_STEP_S:g}",
+                  f"meas tran idle avg i(vvctrl) from={idle_start:.6g} to={idle_stop:.6g}"]
+        for direction in DIRECTIONS:
+            start, stop = train_window(direction)
+            lines += [f"meas tran charge_{direction} integ i(vvctrl) from={start:.6g} to={stop:.6g}",
+                      f"echo fll {name} {direction} $&charge_{direction} $&idle"]
+        lines.append("destroy all")
+    return lines
+
+
+def parse_packets(output, names):
+    """Signed charge per packet into vctrl of each (name, direction), the idle current taken off.
+
+    Each line gives the train's integral over its window and the idle
+    current before it.
+    """
+    found = {}
+    for line in output.splitlines():
+        if not line.strip().startswith("fll "):
+            continue
+        match = FLL_LINE.match(line.strip())
+        if not match or match.group(1) not in names:
+            raise ValueError(f"cannot read packet line {line.strip()!r}")
+        key = (match.group(1), match.group(2))
+        try:
+            integral, idle = float(match.group(3)), float(match.group(4))
+        except ValueError:
+            raise ValueError(f"cannot read the charge in {line.strip()!r}") from None
+        if not (math.isfinite(integral) and math.isfinite(idle)):
+            raise ValueError(f"charge in {line.strip()!r} is not finite")
+        if key in found:
+            raise ValueError(f"packet train {key} appears twice")
+        start, stop = train_window(key[1])
+        found[key] = (integral - idle * (stop - start)) / PACKETS
+    wanted = {(name, direction) for name in names for direction in DIRECTIONS}
+    if set(found) != wanted:
+        raise ValueError(f"packet trains missing: {sorted(wanted - set(found))}")
+    return found
+
+
+def packet_charges(found):
+    """Positive charge per packet of each (name, direction), failing on a swapped or dead train."""
+    charges = {}
+    for (name, direction), charge in found.items():
+        magnitude = charge if direction == "up" else -charge
+        if magnitude <= 0:
+            raise ValueError(f"{name}: fll_{direction} moves {charge:g} C a packet into vctrl, "
+                             "so the direction is swapped or dead")
+        charges[(name, direction)] = magnitude
+    return charges
+
+
+def fll_deck(header, netlist, folder, vdd, voltages):
+    """Both packet trains at each vctrl, with the main pump held as in the fallback."""
+    lines = heading("Fallback packet trains", header, netlist, folder, (BUFFER,), vdd)
+    for pin in ("up", "up_b", "down", "down_b", "hold", "preset", "trim0", "trim1"):
+        high = pin in ("up_b", "down_b", "hold")
+        lines += driver(pin, f"dc {vdd if high else 0:g}")
+    for direction in DIRECTIONS:
+        lines += driver(f"fll_{direction}", packet_source(direction, vdd))
+    lines += [
+        *driver("enable", f"dc {vdd:g}"),
+        "xbias enable ibias_pump ibias_vco vmid vdd 0 bias",
+        "xcp up up_b down down_b hold preset trim0 trim1 fll_up fll_down ibias_pump vmid vctrl "
+        "vdd 0 charge_pump",
+        "* the ring's bias termination",
+        "xvcoload ibias_vco ibias_vco 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 "
+        "ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        f"vvctrl vctrl 0 dc {vdd / 2:g}",
+        ".control",
+        "set num_threads=1",
+    ]
+    lines += packet_control({f"at{index}": voltage for index, voltage in enumerate(voltages)})
+    lines += ["quit", ".endc", ".end"]
+    return lines
+
+
+def measure_fll(header, netlist, folder, corner, vdd, voltages, log=print):
+    """Effective fallback currents, the charge of a train over its on-time, at each vctrl."""
+    voltages = sorted(set(round(float(v), 6) for v in voltages))
+    output = simulate(folder, "pump_fll", fll_deck(header, netlist, folder, vdd, voltages))
+    names = [f"at{index}" for index in range(len(voltages))]
+    charges = packet_charges(parse_packets(output, names))
+    up = [charges[(name, "up")] / PACKET_S for name in names]
+    down = [charges[(name, "down")] / PACKET_S for name in names]
+    for voltage, source, sink in zip(voltages, up, down):
+        log(f"pump {corner}: fallback at {voltage:.3f} V up {source * 1e6:.3f} uA, "
+            f"down {sink * 1e6:.3f} uA ({source * PACKET_S * 1e15:.1f} and "
+            f"{sink * PACKET_S * 1e15:.1f} fC a packet)")
+    return {"vctrl_v": voltages, "up_a": up, "down_a": down}
 
 
 def parse(output):
