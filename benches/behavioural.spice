@@ -17,11 +17,13 @@ bmid vmid vss v = v(vdd)/2
 
 * Charge pump
 * Smooth switch terms keep the current continuous for the integrator.
-.subckt charge_pump_behav up up_b down down_b hold preset trim0 trim1 ibias vmid vctrl vdd vss
+.subckt charge_pump_behav up up_b down down_b hold preset trim0 trim1 fll_up fll_down ibias vmid vctrl vdd vss
 .param icp=130u
 bcp vdd vctrl i = icp*(1 - 0.125*((v(trim0) > 0.9 ? 1 : 0) + 2*(v(trim1) > 0.9 ? 1 : 0)))
 + * (v(hold) > 0.9 ? 0 : 1)
 + * (0.5*(1 + tanh(20*(v(up) - 0.9))) - 0.5*(1 + tanh(20*(v(down) - 0.9))))
+bfll vdd vctrl i = 4.2u*(v(preset) > 0.9 ? 0 : 1)
++ * (0.5*(1 + tanh(20*(v(fll_up) - 0.9))) - 0.5*(1 + tanh(20*(v(fll_down) - 0.9))))
 spreset vctrl vmid preset vss preset_switch
 .model preset_switch sw(vt=0.9 vh=0.1 ron=1k roff=1e12)
 .ends charge_pump_behav

@@ -192,6 +192,11 @@ def core_deck(setup, title, vctrl, stop, ref, step, save=(), extra=(), vvp=None,
     lines += instance(vvp, vdd, {"ref": "ref", "fb": "fb_o", "up": "up_o", "down": "down_o"}, pins,
                       outputs=TO_CORE if ref is not None else WITH_REFERENCE, start=start)
 
+    # Tie the fallback's pump pins low while the logic's vector lacks them
+    for name in ("fll_up", "fll_down"):
+        if name not in TO_CORE:
+            lines.append(loop.pin_driver(name, "dc 0").rstrip("\n"))
+
     # Core with its loads, and the logic's status pins loaded as well
     lines += loop.core_with_loads()
     lines += ["xload_locked logic_locked 0 0 vbench vbench locked_load sky130_fd_sc_hd__inv_1",

@@ -136,10 +136,8 @@ def deck(header, netlist, kit, vdd):
         "",
         "* controls through kit buffers",
     ]
-    sources = {pin: f"{vdd if pin == 'enable' else 0:g}" for pin in ("enable", *CONTROLS)}
-    sources.update({f"fll_{direction}": pump.packet_source(direction, vdd) for direction in DIRECTIONS})
-    for pin, source in sources.items():
-        lines += [f"V{pin}_source {pin}_source 0 {source}",
+    for pin in ("enable", *CONTROLS):
+        lines += [f"V{pin}_source {pin}_source 0 {vdd if pin == 'enable' else 0:g}",
                   f"Xbuf_{pin} {pin}_source vss vss vbench vbench {pin} sky130_fd_sc_hd__buf_2"]
     lines += [
         "",
@@ -152,6 +150,16 @@ def deck(header, netlist, kit, vdd):
         "* Only the diode's voltage reaches the bias at DC, so the ring stays out of the cell list.",
         "Xvcoload ibias_vco ibias_vco vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 "
         "ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        "",
+        "* fallback packet trains through kit buffers",
+        "* These come after the other instances, so that each mismatch sample draws the same",
+        "* values for the devices that the bench held before them.",
+    ]
+    for direction in DIRECTIONS:
+        pin = f"fll_{direction}"
+        lines += [f"V{pin}_source {pin}_source 0 {pump.packet_source(direction, vdd)}",
+                  f"Xbuf_{pin} {pin}_source vss vss vbench vbench {pin} sky130_fd_sc_hd__buf_2"]
+    lines += [
         "",
         "* vctrl held by the bench",
         f"Vvctrl vctrl 0 {vdd / 2:g}",

@@ -152,7 +152,7 @@ def core_lines(setup, title, code, ref=None, release=None, preset_fall=None):
 
     # Drive the static pins
     static = {"reset_b": 1, "preset": 0, "bypass": 0, "ref_lost": 0, "trim0": 0, "trim1": 0,
-              "five": 1 if setup.ratio == 10 else 0}
+              "fll_up": 0, "fll_down": 0, "five": 1 if setup.ratio == 10 else 0}
     for bit in range(5):
         static[f"band{bit}"] = (code >> bit) & 1
     for name, level in static.items():
@@ -194,7 +194,7 @@ def core_head(setup, title):
 def core_with_loads():
     """The core, a kit inverter on each output that the logic reads, and the lane clock spine."""
     return ["xcore ref enable reset_b preset hold bypass five band0 band1 band2 band3 band4 "
-            "trim0 trim1 ref_lost fb_o up_o down_o out vdd 0 pll_core",
+            "trim0 trim1 fll_up fll_down ref_lost fb_o up_o down_o out vdd 0 pll_core",
             "xload_fb fb_o 0 0 vbench vbench fb_load sky130_fd_sc_hd__inv_1",
             "xload_up up_o 0 0 vbench vbench up_load sky130_fd_sc_hd__inv_1",
             "xload_down down_o 0 0 vbench vbench down_load sky130_fd_sc_hd__inv_1",

@@ -117,6 +117,11 @@ def characterise(header, netlist, folder, corner, vdd, figures, ratios=RATIOS, w
     blocks["pump"] = step("pump", lambda: pump.measure(
         header, netlist, folder / "pump", corner, vdd, log))
     window = blocks["pump"]["window_v"] if blocks["pump"] else None
+
+    # Leave the fallback's packets to the model bench, since the phase step never enters it
+    if not searched_only:
+        blocks["fll"] = step("fll", lambda: pump.measure_fll(
+            header, netlist, folder / "pump", corner, vdd, (window[0], vdd / 2, window[1]), log))
     blocks["ring"] = step("ring", lambda: ring.measure(
         header, netlist, folder / "ring", corner, vdd, ratios, F_REF, window, log, searched_only))
     searched = blocks["ring"]["searched"][OUTPUT_RATIO] if blocks["ring"] else 0
@@ -173,6 +178,11 @@ def parameters(blocks, corner, vdd, temp, searched_only=False):
         "trim_table": "rtl/pump_trim.svh",
         "noise": "noise/, the noise characterisation at the band searched for 1.0 GHz",
     }
+    if "fll" in blocks:
+        sources["fll"] = (f"pump/pump_fll.spice, transients of bias and charge_pump, trains of "
+                          f"{pump.PACKETS} packets of {pump.PACKET_S * 1e9:g} ns on fll_up and on "
+                          f"fll_down with the main pump held and vctrl held at the window's ends "
+                          f"and at vdd/2")
     preset_tau = None
     if "preset" in blocks:
         preset_tau = blocks["preset"]["preset_tau_s"]
@@ -186,7 +196,7 @@ def parameters(blocks, corner, vdd, temp, searched_only=False):
         c2_f=blocks["filter"]["c2_f"], pfd_reset_s=blocks["pfd"]["pfd_reset_s"],
         divider_delay_s=blocks["divider"]["divider_delay_s"], trim_table=blocks["trim_table"],
         f_ref=F_REF, pump=pump_table(blocks["pump"], {"vctrl_v": [], "up_a": [], "down_a": []}),
-        preset_tau_s=preset_tau, sources=sources)
+        preset_tau_s=preset_tau, fll=blocks.get("fll", {}), sources=sources)
 
 
 def pump_at_lock(params, blocks, header, netlist, folder, corner, vdd, ratios,
@@ -222,6 +232,9 @@ def print_blocks(blocks, params, figures, ratios=RATIOS, searched_only=False):
         figures.print("window_high_v", blocks["pump"]["window_v"][1])
     if blocks.get("preset"):
         figures.print("preset_tau_ns", blocks["preset"]["preset_tau_s"] * 1e9)
+    if blocks.get("fll") and params is not None:
+        for direction in ("up", "down"):
+            figures.print(f"fll_{direction}_ua", params.fll_current(direction, params.vdd / 2) * 1e6)
     for name, seconds in blocks["timed"].items():
         figures.print(f"cpu_{name}_s", seconds)
     if params is None:

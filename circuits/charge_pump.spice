@@ -138,6 +138,9 @@ Xano dump nc vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps
 * dump decoupling, holds the node through single-sided pulses
 Xcdump dump vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 
+* The fallback's devices stand after the others, so that every mismatch sample keeps
+* the draws of the devices above.
+
 * fallback switch drivers, off under preset
 Xfupa fup_on_b fll_up vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Xfupb fup_on_b preset_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -152,11 +155,21 @@ Xfdnnb fdn_n preset_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=
 Xfdnip fdn_on fdn_on_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Xfdnin fdn_on fdn_on_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* fallback source and sink
+* fallback source and sink, about 4.2 uA each
+* L=2 as the other mirrors, for matching and output resistance, at the reference's own
+* density, so gm/ID is near 10 for the pfet and 15 for the nfet at tt.
+* 0.2 x the reference, vsd 0.27, 0.33 and 0.23 V against vdsat 0.16, 0.19 and 0.14 V
+* at the window's top at tt, ss and ff
 Xpfll fsrc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 4.5 rather than 4, because a 4 um nfet carries about 10 % less a micron than the 20 um
+* diode; vds 0.27, 0.31 and 0.33 V against vdsat 0.12, 0.16 and 0.09 V at the bottom
 Xnfll fsnk ibias vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=2 ad=1.305 as=1.305 pd=9.58 ps=9.58
 
 * fallback steering switches
+* Between packets each current flows into the dump node, which the amplifier holds at vctrl,
+* so the mirror stays saturated and its drain does not move when a packet starts.
+* Least width for little injection and hot leakage. An off switch on vctrl leaks about 8 pA
+* through its junction at ff, 125 C, and under 2 pA through its channel.
 Xpfup vctrl fup_on_b fsrc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xpfupd dump fup_on fsrc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xnfdn vctrl fdn_on fsnk vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -8,6 +8,7 @@ import numpy as np
 
 F_REF = 100e6
 TRIM_STEP = 0.125
+FLL_DIRECTIONS = ("up", "down")
 
 
 @dataclass
@@ -90,6 +91,7 @@ class CornerParameters:
     noise: dict = field(default_factory=dict)     # noise sources, see model.noise
     pump: dict = field(default_factory=dict)      # vctrl_v, and up_a and down_a at each trim code
     preset_tau_s: float = None                    # vctrl's approach to vmid under preset
+    fll: dict = field(default_factory=dict)       # fallback pump: vctrl_v, and up_a and down_a there
 
     def __post_init__(self):
         if isinstance(self.ring, (list, tuple)):
@@ -116,6 +118,8 @@ class CornerParameters:
             raise ValueError(f"preset_tau_s must be a positive number, got {self.preset_tau_s!r}")
         if self.pump:
             self._pump_table()
+        if self.fll:
+            self._fll_table()
 
     def icp(self, band):
         """Pump current at mid-rail at the trim code that the logic's table gives this band."""
@@ -148,6 +152,35 @@ class CornerParameters:
         code = self.trim_table[band]
         return (float(np.interp(vctrl, voltages, up[:, code])),
                 float(np.interp(vctrl, voltages, down[:, code])))
+
+    def _fll_table(self):
+        try:
+            voltages = np.asarray(self.fll["vctrl_v"], dtype=float)
+            currents = {direction: np.asarray(self.fll[f"{direction}_a"], dtype=float)
+                        for direction in FLL_DIRECTIONS}
+        except (KeyError, TypeError, ValueError):
+            raise ValueError("fallback table needs vctrl_v, up_a and down_a as numbers") from None
+        unknown = set(self.fll) - {"vctrl_v", "up_a", "down_a"}
+        if unknown:
+            raise ValueError(f"fallback table has unknown keys {sorted(unknown)}")
+        if voltages.ndim != 1 or voltages.size < 2 or not np.all(np.isfinite(voltages)) \
+                or np.any(np.diff(voltages) <= 0):
+            raise ValueError("fallback table voltages must rise, two or more of them")
+        for direction, table in currents.items():
+            if table.shape != voltages.shape or not np.all(np.isfinite(table)) or np.any(table <= 0):
+                raise ValueError(f"fallback {direction}_a must hold a positive current for each voltage")
+        return voltages, currents
+
+    def fll_current(self, direction, vctrl):
+        """Fallback pump current of a direction at vctrl, linear between points and held at the ends."""
+        if direction not in FLL_DIRECTIONS:
+            raise ValueError(f"fallback direction must be up or down, not {direction!r}")
+        if not self.fll:
+            raise ValueError(f"{self.corner}: no fallback pump currents measured")
+        if not (isinstance(vctrl, (int, float)) and math.isfinite(vctrl)):
+            raise ValueError(f"vctrl must be a number, got {vctrl!r}")
+        voltages, currents = self._fll_table()
+        return float(np.interp(vctrl, voltages, currents[direction]))
 
     def to_json(self, path):
         data = asdict(self)

@@ -7,17 +7,31 @@ from pathlib import Path
 import pytest
 
 import cp
+from characterise import pump
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.8
 
 
-def echo_lines(currents, bias=20e-6):
+def packet_lines(charges=None, idle=1e-9):
+    """Packet train lines for {(level, direction): charge a packet into vctrl}, idle current added."""
+    if charges is None:
+        charges = PACKETS
+    lines = []
+    for (level, direction), charge in charges.items():
+        start, stop = pump.train_window(direction)
+        integral = charge * pump.PACKETS + idle * (stop - start)
+        lines += ["No. of Data Rows : 4200", f"fll {level} {direction} {integral:.6E} {idle:.6E}"]
+    return lines
+
+
+def echo_lines(currents, bias=20e-6, charges=None):
     """Deck output for {(level, direction): current into vctrl}, with ngspice chatter between."""
     lines = ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"]
     for (level, direction), current in currents.items():
         lines += [f"pump {level} {direction} {current:.6E}", f"bias {level} {direction} {bias:.6E}",
                   "No. of Data Rows : 1"]
+    lines += packet_lines(charges)
     return "\n".join(lines) + "\n"
 
 
@@ -31,6 +45,8 @@ def pump_states(pairs):
 
 
 BALANCED = {"low": (70e-6, 67e-6), "mid": (72e-6, 68e-6), "high": (69e-6, 70e-6)}
+PACKETS = {("low", "up"): 42e-15, ("low", "down"): -40e-15,
+           ("high", "up"): 41e-15, ("high", "down"): -43e-15}
 
 
 # Mismatch of one pair
@@ -164,10 +180,40 @@ def test_deck_runs_six_points_at_the_three_levels():
     text = cp.deck(Path("header.spice"), Path("cells.spice"), "", VDD)
     assert text.startswith("* ")
     assert "set num_threads=1" in text
-    assert re.findall(r"(?m)^alter vvctrl dc = (\S+)$", text) == ["0.45", "0.9", "1.35"]
+    assert re.findall(r"(?m)^alter vvctrl dc = (\S+)$", text) == ["0.45", "0.9", "1.35",
+                                                                  "0.450000", "1.350000"]
     assert len(re.findall(r"(?m)^op$", text)) == 6
-    assert len(re.findall(r"(?m)^destroy all$", text)) == 6
+    assert len(re.findall(r"(?m)^tran ", text)) == 2
+    assert len(re.findall(r"(?m)^destroy all$", text)) == 8
     assert "trim0 trim1" in text and "Vtrim0_source trim0_source 0 0" in text
+
+
+def test_deck_runs_the_packet_trains_with_the_main_pump_held():
+    print("deck: fll_up and fll_down trains through kit buffers, hold high before the transients")
+    text = cp.deck(Path("header.spice"), Path("cells.spice"), "", VDD)
+    control = text[text.index(".control"):]
+    assert control.index("alter vhold_source dc = 1.8") < control.index("tran ")
+    assert control.index("option method=gear") < control.index("tran ")
+    for direction in ("up", "down"):
+        source = re.search(rf"(?m)^Vfll_{direction}_source fll_{direction}_source 0 dc 0 pwl\((.*)\)$",
+                           text).group(1).split()
+        levels = [float(value) for value in source[1::2]]
+        assert levels.count(VDD) == 2 * pump.PACKETS
+        assert re.search(rf"(?m)^Xbuf_fll_{direction} fll_{direction}_source vss vss vbench vbench "
+                         rf"fll_{direction} sky130_fd_sc_hd__buf_2$", text)
+    assert len(re.findall(r"(?m)^echo fll (low|high) (up|down) ", text)) == 4
+
+
+def test_packet_buffers_come_after_the_held_instances():
+    print("deck: the new instances stand last, so the mismatch draws of the others keep their order")
+    text = cp.deck(Path("header.spice"), Path("cells.spice"), "", VDD)
+    instances = re.findall(r"(?m)^X(\w+)", text)
+    assert instances[-2:] == ["buf_fll_up", "buf_fll_down"]
+    pump_cell = (ROOT / "circuits" / "charge_pump.spice").read_text()
+    devices = re.findall(r"(?m)^X(\w+)", pump_cell)
+    fallback = [index for index, name in enumerate(devices) if name.startswith(("fup", "fdn", "pfup", "nfdn",
+                                                                                "pfll", "nfll"))]
+    assert fallback == list(range(len(devices) - len(fallback), len(devices)))
 
 
 def test_deck_instances_match_the_cell_ports():
@@ -212,13 +258,67 @@ def test_simulate_returns_a_clean_output(tmp_path, monkeypatch):
     assert (tmp_path / "cp.spice").is_file()
 
 
+# Packet trains
+
+def test_packet_figures_take_off_the_idle_current():
+    print("packets: 42, 40, 41 and 43 fC a packet, with 1 nA idle taken off")
+    charges = cp.packet_figures("\n".join(packet_lines(idle=1e-9)))
+    assert charges == pytest.approx({"fll_charge_up_low_fc": 42.0, "fll_charge_up_high_fc": 41.0,
+                                     "fll_charge_down_low_fc": 40.0, "fll_charge_down_high_fc": 43.0},
+                                    rel=1e-6)
+
+
+@pytest.mark.parametrize("missing", sorted(PACKETS))
+def test_packet_figures_fail_on_a_missing_train(missing):
+    print(f"packets: no line for {missing}")
+    charges = {key: value for key, value in PACKETS.items() if key != missing}
+    with pytest.raises(ValueError, match="missing"):
+        cp.packet_figures("\n".join(packet_lines(charges)))
+
+
+@pytest.mark.parametrize("line", ["fll low up", "fll low up 3.3E-13", "fll low up 3.3E-13 1E-9 extra",
+                                  "fll middle up 3.3E-13 1E-9", "fll low sideways 3.3E-13 1E-9",
+                                  "fll low up nan 1E-9", "fll low up 3.3E-13 charge"])
+def test_packet_figures_fail_on_a_garbled_line(line):
+    lines = packet_lines()
+    lines[1] = line
+    with pytest.raises(ValueError):
+        cp.packet_figures("\n".join(lines))
+
+
+def test_packet_figures_fail_on_a_repeated_train():
+    lines = packet_lines() + packet_lines({("high", "up"): 41e-15})
+    with pytest.raises(ValueError, match="twice"):
+        cp.packet_figures("\n".join(lines))
+
+
+@pytest.mark.parametrize("swap", sorted(PACKETS))
+def test_packet_figures_fail_on_a_swapped_or_dead_train(swap):
+    print(f"packets: {swap} reversed, then dead")
+    for value in (-PACKETS[swap], 0.0):
+        with pytest.raises(ValueError, match="swapped or dead"):
+            cp.packet_figures("\n".join(packet_lines({**PACKETS, swap: value})))
+
+
+def test_packet_windows_hold_their_trains():
+    print("windows: each train inside its own window, the idle window before both")
+    idle_start, idle_stop = pump.idle_window()
+    up, down = pump.train_window("up"), pump.train_window("down")
+    assert 0 < idle_start < idle_stop <= up[0] < pump.train_start("up")
+    assert up[1] <= down[0] < pump.train_start("down")
+    last_up = pump.train_start("up") + (pump.PACKETS - 1) * pump.PACKET_PERIOD_S + pump.PACKET_S
+    last_down = pump.train_start("down") + (pump.PACKETS - 1) * pump.PACKET_PERIOD_S + pump.PACKET_S
+    assert last_up < up[1] and last_down < down[1] <= pump.train_stop()
+
+
 # read_output
 
 def test_read_output_passes_a_whole_log():
     print("read_output: six states, each with its pump and bias line")
-    found, ibias = cp.read_output(echo_lines(pump_states(BALANCED), bias=21e-6))
+    found, ibias, charges = cp.read_output(echo_lines(pump_states(BALANCED), bias=21e-6))
     assert found[("mid", "up")] == pytest.approx(72e-6)
     assert ibias == pytest.approx(21e-6)
+    assert charges["fll_charge_down_high_fc"] == pytest.approx(43.0, rel=1e-6)
 
 
 def test_read_output_fails_an_aborted_log():
@@ -239,3 +339,11 @@ def test_read_output_fails_a_missing_value():
                     if not line.startswith("bias high down")]
     with pytest.raises(ValueError, match="bias currents"):
         cp.read_output("\n".join(without_bias) + "\n")
+
+
+def test_read_output_fails_without_the_packet_trains():
+    print("read_output: the log ends after the operating points")
+    without_trains = [line for line in echo_lines(pump_states(BALANCED)).splitlines()
+                      if not line.startswith("fll ")]
+    with pytest.raises(ValueError, match="packet trains missing"):
+        cp.read_output("\n".join(without_trains) + "\n")

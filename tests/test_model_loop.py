@@ -395,6 +395,61 @@ def test_step_response_agrees_with_continuous_time(scale, tolerance):
     assert difference < tolerance
 
 
+# Fallback pump currents
+
+FLL = {"vctrl_v": [0.28, 0.9, 1.48], "up_a": [4.2e-6, 4.19e-6, 4.1e-6],
+       "down_a": [3.93e-6, 4.18e-6, 4.2e-6]}
+
+
+def test_fallback_current_is_linear_between_points_and_held_at_the_ends():
+    print("fll_current: measured points, a midpoint and both ends held")
+    params = corner(fll=FLL)
+    assert params.fll_current("up", 0.9) == pytest.approx(4.19e-6, rel=1e-12)
+    assert params.fll_current("down", 0.59) == pytest.approx((3.93e-6 + 4.18e-6) / 2, rel=1e-12)
+    assert params.fll_current("up", 0.1) == pytest.approx(4.2e-6, rel=1e-12)
+    assert params.fll_current("down", 1.7) == pytest.approx(4.2e-6, rel=1e-12)
+
+
+def test_fallback_current_round_trips_through_json(tmp_path):
+    print("fll: written and read back with the other parameters")
+    path = tmp_path / "params.json"
+    corner(fll=FLL).to_json(path)
+    again = CornerParameters.from_json(path)
+    assert again.fll == FLL
+    assert again.fll_current("down", 1.2) == pytest.approx(corner(fll=FLL).fll_current("down", 1.2))
+
+
+def test_old_parameters_without_fallback_currents_read_as_empty():
+    print("fll: a params file from before the fallback reads with an empty table")
+    for name in ("tt", "ss", "ff"):
+        assert "fll" not in json.loads((CASES / f"model_{name}.json").read_text())
+        params = case(name)
+        assert params.fll == {}
+        with pytest.raises(ValueError, match="no fallback pump currents"):
+            params.fll_current("up", 0.9)
+
+
+@pytest.mark.parametrize("fll", [
+    {"vctrl_v": [0.28, 0.9], "up_a": [4.2e-6, 4.19e-6]},
+    {"vctrl_v": [0.9, 0.28], "up_a": [4.2e-6, 4.19e-6], "down_a": [4.2e-6, 4.19e-6]},
+    {"vctrl_v": [0.9], "up_a": [4.2e-6], "down_a": [4.2e-6]},
+    {"vctrl_v": [0.28, 0.9], "up_a": [4.2e-6], "down_a": [4.2e-6, 4.19e-6]},
+    {"vctrl_v": [0.28, 0.9], "up_a": [4.2e-6, -4.19e-6], "down_a": [4.2e-6, 4.19e-6]},
+    {"vctrl_v": [0.28, 0.9], "up_a": [4.2e-6, float("nan")], "down_a": [4.2e-6, 4.19e-6]},
+    {"vctrl_v": [0.28, 0.9], "up_a": ["4.2u", 4.19e-6], "down_a": [4.2e-6, 4.19e-6]},
+    {"vctrl_v": [0.28, 0.9], "up_a": [4.2e-6, 4.19e-6], "down_a": [4.2e-6, 4.19e-6], "mid_a": [1, 2]},
+])
+def test_garbled_fallback_table_fails(fll):
+    with pytest.raises(ValueError, match="fallback"):
+        corner(fll=fll)
+
+
+@pytest.mark.parametrize("direction, vctrl", [("sideways", 0.9), ("up", float("nan")), ("down", "0.9")])
+def test_fallback_current_refuses_a_bad_request(direction, vctrl):
+    with pytest.raises(ValueError):
+        corner(fll=FLL).fll_current(direction, vctrl)
+
+
 # Missing or garbled parameters
 
 def test_from_json_missing_parameter_fails(tmp_path):

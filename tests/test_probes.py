@@ -73,9 +73,23 @@ def setup(tmp_path):
 def check_deck(text, setup):
     top, names = deck_probes(text)
     assert top["xcore"] == "pll_core"
+    check_core_pins(text)
     netlist = setup.netlist.read_text() + setup.core.read_text()
     assert names and missing_probes(names, netlist, top) == []
     return names
+
+
+def check_core_pins(text):
+    """The core's instance has a node for every port, and a kit buffer drives each fallback pin."""
+    ports = re.search(r"(?ims)^\.subckt\s+pll_core\s+(.*?)\n(?!\+)",
+                      (ROOT / "circuits" / "pll_core.spice").read_text()).group(1)
+    ports = ports.replace("\n+", " ").split()
+    core = re.search(r"(?m)^xcore\s+(.*)$", text).group(1).split()
+    assert core[-1] == "pll_core" and len(core) - 1 == len(ports)
+    assert core[ports.index("fll_up")] == "fll_up" and core[ports.index("fll_down")] == "fll_down"
+    for pin in ("fll_up", "fll_down"):
+        drivers = re.findall(rf"(?m)^x\w+ \S+ 0 0 vbench vbench {pin} sky130_fd_sc_hd__buf_2$", text)
+        assert len(drivers) == 1, f"{pin} has {len(drivers)} drivers"
 
 
 def test_loop_decks_probe_the_split_ring(setup):

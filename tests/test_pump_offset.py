@@ -84,12 +84,15 @@ def deck(folder, header_path, netlist_path, lag):
         "vpreset preset 0 0",
         "vtrim0 trim0 0 0",
         "vtrim1 trim1 0 0",
+        "vfll_up fll_up 0 0",
+        "vfll_down fll_down 0 0",
         f"venable enable 0 {VDD}",
         "xbias enable ibias_pump ibias_vco vmid vdd 0 bias",
         "xvcoload ibias_vco ibias_vco 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 "
         "ad=0.58 as=0.58 pd=4.58 ps=4.58",
         "xpfd ref fb up up_b down down_b vdd 0 pfd",
-        "xcp up up_b down down_b hold preset trim0 trim1 ibias_pump vmid vctrl vdd 0 charge_pump",
+        "xcp up up_b down down_b hold preset trim0 trim1 fll_up fll_down ibias_pump vmid vctrl vdd 0 "
+        "charge_pump",
         "xlf vctrl 0 nr loop_filter_tap",
         f"vnr nr 0 {LOCK_VCTRL}",
         f".ic v(vctrl)={LOCK_VCTRL} v(xcp.dump)={LOCK_VCTRL}",

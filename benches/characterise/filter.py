@@ -76,7 +76,7 @@ def fit_filter(frequency, y):
 def deck(header, netlist, folder, vdd, band):
     """loop_filter with the pump's output and the ring's input on vctrl, driven by a test source."""
     lines = heading("Loop filter admittance", header, netlist, folder, (BUFFER,), vdd)
-    for pin in ("up", "down", "hold", "preset", "trim0", "trim1"):
+    for pin in ("up", "down", "hold", "preset", "trim0", "trim1", "fll_up", "fll_down"):
         lines += driver(pin, "dc 0")
     for pin in ("up_b", "down_b", "enable"):
         lines += driver(pin, f"dc {vdd:g}")
@@ -84,7 +84,8 @@ def deck(header, netlist, folder, vdd, band):
         lines += driver(f"band{bit}", f"dc {vdd if (band >> bit) & 1 else 0:g}")
     lines += [
         "xbias enable ibias_pump ibias_vco vmid vdd 0 bias",
-        "xcp up up_b down down_b hold preset trim0 trim1 ibias_pump vmid vctrl vdd 0 charge_pump",
+        "xcp up up_b down down_b hold preset trim0 trim1 fll_up fll_down ibias_pump vmid vctrl "
+        "vdd 0 charge_pump",
         "xlf vctrl 0 loop_filter",
         "xvco vctrl band0 band1 band2 band3 band4 ibias_vco enable preset clk vdd 0 vco",
         "xsplit clk split_p split_n vbench 0 phase_splitter",

@@ -785,7 +785,7 @@ def pump_deck(context, pump, pfd, end_net):
     vdd = context.vdd
     lines += ["vvdd vdd 0 {vdd}", "vbench vbench 0 {vdd}", "vvss vss 0 0", ""]
     lines += _driven("enable", "{vdd}")
-    for name in ("hold", "preset", "trim0", "trim1", "up", "down"):
+    for name in ("hold", "preset", "trim0", "trim1", "up", "down", "fll_up", "fll_down"):
         lines += _driven(name, "0")
     for name in ("up_b", "down_b"):
         lines += _driven(name, "{vdd}")

@@ -68,7 +68,7 @@ def deck(header, netlist, folder, vdd):
                            f"{period / 2 - EDGE:g} {period:g})")
     lines += driver("fb", f"pulse(0 {vdd:g} {period / 2 + FB_LAG:g} {EDGE:g} {EDGE:g} "
                           f"{period / 2 - EDGE:g} {period:g})")
-    for pin in ("hold", "preset", "trim0", "trim1"):
+    for pin in ("hold", "preset", "trim0", "trim1", "fll_up", "fll_down"):
         lines += driver(pin, "dc 0")
     lines += [
         *driver("enable", f"dc {vdd:g}"),
@@ -76,7 +76,8 @@ def deck(header, netlist, folder, vdd):
         "xvcoload ibias_vco ibias_vco 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 "
         "ad=0.58 as=0.58 pd=4.58 ps=4.58",
         "xpfd ref fb up up_b down down_b vdd 0 pfd",
-        "xcp up up_b down down_b hold preset trim0 trim1 ibias_pump vmid vctrl vdd 0 charge_pump",
+        "xcp up up_b down down_b hold preset trim0 trim1 fll_up fll_down ibias_pump vmid vctrl "
+        "vdd 0 charge_pump",
         f"vvctrl vctrl 0 {vdd / 2:g}",
         ".control",
         "set num_threads=1",

@@ -18,7 +18,7 @@ def deck(header, netlist, folder, vdd, starts):
     .ic, with hold high so that the pump leaves them alone.
     """
     lines = heading("Preset time constant", header, netlist, folder, (BUFFER,), vdd)
-    for pin in ("up", "down", "trim0", "trim1", "enable"):
+    for pin in ("up", "down", "trim0", "trim1", "fll_up", "fll_down", "enable"):
         lines += driver(pin, "dc 0")
     for pin in ("up_b", "down_b", "hold"):
         lines += driver(pin, f"dc {vdd:g}")
@@ -32,7 +32,8 @@ def deck(header, netlist, folder, vdd, starts):
     for index, start in enumerate(starts):
         vctrl = f"vctrl{index}"
         lines += [
-            f"xcp{index} up up_b down down_b hold preset trim0 trim1 ibias_pump vmid {vctrl} "
+            f"xcp{index} up up_b down down_b hold preset trim0 trim1 fll_up fll_down ibias_pump "
+            f"vmid {vctrl} "
             f"vdd 0 charge_pump",
             f"xlf{index} {vctrl} 0 loop_filter",
             f"xvco{index} {vctrl} band0 band1 band2 band3 band4 ibias_vco enable preset "

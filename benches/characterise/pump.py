@@ -36,7 +36,9 @@ IDLE_S = 12e-9
 MARGIN_S = 4e-9
 PACKET_EDGE_S = 60e-12
 FLL_STEP_S = 20e-12
-FLL_MAX_STEP_S = 100e-12
+FLL_MAX_STEP_S = 500e-12
+# A train under a tenth of the 40 fC a packet that the fallback's 4 uA gives counts as dead
+DEAD_CHARGE_C = 4e-15
 FLL_LINE = re.compile(r"^fll (\w+) (up|down) (\S+) (\S+)\s*$")
 
 
@@ -182,7 +184,7 @@ def packet_charges(found):
     charges = {}
     for (name, direction), charge in found.items():
         magnitude = charge if direction == "up" else -charge
-        if magnitude <= 0:
+        if magnitude < DEAD_CHARGE_C:
             raise ValueError(f"{name}: fll_{direction} moves {charge:g} C a packet into vctrl, "
                              "so the direction is swapped or dead")
         charges[(name, direction)] = magnitude
