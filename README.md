@@ -97,6 +97,20 @@ In the bypass bench the shortest pulses come from the switches made with the rin
 
 Over its 20 samples the pump's up and down currents at mid-rail lay between 65.8 and 73.6 µA and between 65.5 and 71.4 µA. At the ends of the tuning window, where the specification sets no row, the worst mismatch was 7.62 % at the low end (0.45 V) and 3.20 % at the high end (1.35 V).
 
+The frequency-locked fallback has a pump current of its own, about 4.2 µA, so that one reference period of correction moves vctrl by about 2 mV instead of the 40 to 49 mV of the main pump. Its source is a copy of the pump's reference vbp and its sink a copy of ibias, each a fifth of the reference at L = 2 µm, and each is steered by a pair of 0.42/0.15 µm switches between vctrl and the dump node. Between packets both currents flow into the dump node, which the replica amplifier holds at vctrl, so the mirrors stay saturated and no charge is shared onto vctrl when a packet starts. While preset is high both stay on the dump node, so preset alone drives vctrl. In the fallback the logic holds the main pump with hold. The cp bench gives the charge of one 10 ns packet over 20 mismatch samples (runs `build/cp-after-tt`, `build/cp-after-ss` and `build/cp-after-ff`, schematic):
+
+| corner | fll_up at 0.45 V (fC) | fll_up at vdd - 0.45 V (fC) | fll_down at 0.45 V (fC) | fll_down at vdd - 0.45 V (fC) |
+|---|---|---|---|---|
+| tt | 39.3 to 44.1 | 38.9 to 43.5 | 37.5 to 42.5 | 38.6 to 44.5 |
+| ss | 41.7 to 45.7 | 41.2 to 45.0 | 40.8 to 45.1 | 41.6 to 46.9 |
+| ff | 39.7 to 45.4 | 39.3 to 44.7 | 37.3 to 43.2 | 38.9 to 45.8 |
+
+The fallback's devices stand after the pump's other devices in the netlist, so every mismatch sample draws the same values as before for those, and the cp bench's current and mismatch figures at tt and ss were unchanged to the printed digits (runs `build/cp-before` and `build/cp-before-ss` on commit f1ec57e against the runs above). The source keeps a drain-source voltage of 0.27, 0.33 and 0.23 V against a saturation voltage of 0.16, 0.19 and 0.14 V at the top of the window at tt, ss and ff, and the sink 0.27, 0.31 and 0.33 V against 0.12, 0.16 and 0.09 V at the bottom. One 10 ns packet into the loop filter moved vctrl by +2.06 mV (fll_up) and -2.05 mV (fll_down) once settled at tt, 42 fC into C1 and C2 (development run, schematic). During the packet vctrl rose by up to 54 mV across R, the dump node moved by 10 mV against the packet and then followed vctrl within 41 mV, and it was back within 5 mV of its offset 55 ns after the packet ended.
+
+Each off fallback switch on vctrl leaks about 8 pA through its junction and under 2 pA through its channel at ff and 125 °C (development runs). The pump as a whole leaks 19 to 296 nA into vctrl there (from vctrl at 1.62 V down to 0.28 V), nearly all of it through the preset pull-up's switch, which sees vdd on its far side outside preset, against 6 nA at ss and 125 °C and 41 nA at tt and 125 °C. The phase loop answers that as a static offset, but in the fallback 296 nA moves vctrl by about 15 mV/µs, about three counts of a 256-cycle window at ff's Kvco. The sign-off holds ff at -40 °C, so no row sees it.
+
+With the fallback's devices in the pump, the loop bench at tt locked on band 9 at 0.8725 V with a mean phase error of 21.6 ps, settling in 485 ns, a spur of -59.8 dBc and 3.72 mW (run `build/loop-after`, schematic with the extracted divider and ring), against 21.8 ps, 485 ns, -59.8 dBc and 3.71 mW in the CI run of commit b84eb55. The fallback's two idle currents account for about 15 µW.
+
 The duty rows' spread came from narrow standard nfets between the ring and the pin, whose threshold mismatch the kit scales far past 1/√(WL). Both tap inverters' nfets are LVT devices of the same size, which halves that mismatch without loading the ring nodes, the mux's gates on the ring path and the driver's first two stages are two to three times as wide, and the tap's second pfet re-centres the duty. Over 20 samples the sigma of the output's duty is 0.74, 0.86 and 0.70 points at tt, ss and ff, 1.11 cold and 0.68, 0.78 and 0.67 at 0.8 GHz, against 1.72 at ss and 1.86 cold before (this run, and a development run of the duty bench on commit 5942211, whose circuits are those of commit 27cedcd). The cold row's low end (46.17 %) and the 0.8 GHz row's high end at ff (53.57 %) are the nearest to their limits. With nominal devices at every crossing of -40, 27 and 125 °C and 1.71 and 1.89 V the duty lay between 48.45 and 52.00 % (development runs, extracted ring). `doc/failures.md` gives each step of the repair.
 
 The logic's flow placed and routed 1437 cells (16,518 µm² of cells) on sky130hd in 5.6 minutes. Its worst setup slack is at the slow corner and its worst hold slack at the fast one (0.175 and 0.070 ns), with fb timed at 3.5 ns, the fastest that the search can produce; `flow/README.md` gives its constraints.
@@ -128,6 +142,7 @@ Phase noise by source at 1.0 GHz comes from the model at tt, with the parameters
 | five | in | divide by 5 (N = 10) when high, by 4 (N = 8) when low |
 | band0 to band4 | in | oscillator band, band4 the most significant, a higher code runs slower |
 | trim0, trim1 | in | lowers the pump current by 12.5 % an LSB |
+| fll_up, fll_down | in | frequency-locked fallback: fll_up sources about 4.2 µA into vctrl and fll_down sinks it, both ignored while preset is high |
 | ref_lost | in | clears the reference side of the mux at once |
 | fb_o, up_o, down_o | out | divided clock and pump requests, buffered for the logic |
 | out | out | the output clock |
@@ -201,13 +216,13 @@ The long transistor runs set the total. The loop benches run about 1 µs of the 
 | ring_top | the extracted ring alone (`signoff/ring.toml`), with ring_bias, the vco level, bias, phase_splitter and clock_mux taken as schematics from `circuits/`, at code 0 and the high end of the window only (`benches/vco.py --alone --top`); it prints f_top_ghz |
 | flow | the stock OpenROAD flow of `pll_control` on sky130hd (`flow/run.py`), printing the worst setup and hold slack over the slow and fast corners with a 5 % derate, and the routing, open-net and antenna violations |
 | bias | bias with the charge pump and ring as loads, after a 10 µs supply ramp and after enable, against its working point, at -40, 27 and 125 °C and 1.71 and 1.89 V at each corner |
-| model | every block measured at the corner (ring bands and the ring 50 mV either side of every lock voltage, the pump's up and down currents at each trim code over vctrl and at every lock voltage, the window they set, the preset time constant, R, C1 and C2 with the pump and ring attached, the PFD's reset pulse, the divider's delay, and the noise of each source), then the model's phase margin, bandwidth, jitter and lock time |
+| model | every block measured at the corner (ring bands and the ring 50 mV either side of every lock voltage, the pump's up and down currents at each trim code over vctrl and at every lock voltage, the window they set, the fallback pump's effective current from the cp bench's packet trains at the window's ends and at vdd/2, the preset time constant, R, C1 and C2 with the pump and ring attached, the PFD's reset pulse, the divider's delay, and the noise of each source), then the model's phase margin, bandwidth, jitter and lock time |
 | compare | the model bench's measurements for N = 10, with the ring taken to every voltage only on the codes that the search visits and paired only about the searched band's lock voltage, and the pump at that lock voltage alone, then the transistor loop from its own preset with reference phase steps of +1.2 and -1.2 ns 40 reference cycles apart, against the model's response |
 | logic | the cocotb bench around the behavioural loop and the reset test, in Icarus |
 | refloss | the transistor core with the logic co-simulated through d_cosim on Icarus, found open loop at its band and lock voltage, then started at that lock point with the logic already tracking, the pump released on a divided edge; seven reference periods later the reference stops, after a falling edge in one run and after a rising edge in another, at 20 ps steps. Each run must end with the logic's finish signal high. It prints flag_periods (last reference edge to ref_lost, in reference periods) and drift_pct (the output's mean frequency over the last 10 periods of a 50-period holdover window after the flag, against N times the reference) |
 | bypass | the same co-simulated core, started at its lock point with enable, hold, preset and band held by the bench until the logic drives the same levels, switched from ring to reference and back at several ring phases over a reference period, with the ring's duty moved to about 45 % and 55 % by switched kit devices, and then with the reference stopped, with one write of bypass with enable low, and with the ring disabled, at 19.9 ps steps. It prints min_pulse_ps, the shortest pulse at the output from each write to 20 ns after it settles, with edges at 20 and 80 % of the supply, so a pulse ends only when the output reaches the other level |
 | duty, duty8 | ring, ring_bias, clock_mux and output_driver at the sample's own lock band and voltage, untrimmed, with the driver at its 250 fF load, one mismatch sample a run. It finds the band that the logic's search keeps from the two codes either side of the target, as the loop bench does, and its search trials are read once the ring has settled, the last trial goes on as the duty run, and that run's own frequency must lie within 2 % of the target (1.0 GHz, or 0.8 GHz for duty8, `--target-ghz 0.8`). It prints duty_pct at the output over one reference period of ring cycles |
-| cp | bias and charge_pump with vctrl held at mid-rail and at both ends of the tuning window, up and down currents measured apart, one mismatch sample a run. It prints mismatch_pct at mid-rail and the currents |
+| cp | bias and charge_pump with vctrl held at mid-rail and at both ends of the tuning window, up and down currents measured apart, one mismatch sample a run. It prints mismatch_pct at mid-rail and the currents. With the main pump held it then drives trains of eight 10 ns packets, 10 ns apart, on fll_up and on fll_down through kit buffers, with vctrl at each end of the window, and prints the charge per packet (fll_charge_up_low_fc, fll_charge_up_high_fc, fll_charge_down_low_fc and fll_charge_down_high_fc), integrated from the current of the source that holds vctrl with the idle current subtracted |
 
 The loop is locked when, over the last 20 reference cycles, every reference-to-fb edge offset lies within ±50 ps and their spread is under 20 ps. The spur is taken from an FFT of the output over the last 30 reference cycles, and the power is the supply's average over the same cycles. `benches/behavioural.spice` holds bench-only behavioural models of every block, which `benches/loop.py --behavioural NAMES` swaps in. They were used to close the loop first.
 

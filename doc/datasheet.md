@@ -51,6 +51,7 @@ The GDS of the divider and the ring is built from their scripts (`make layout`) 
 | five | in | divide by 5 (N = 10) when high, by 4 (N = 8) when low |
 | band0 to band4 | in | oscillator band, band4 the most significant, a higher code runs slower |
 | trim0, trim1 | in | lowers the pump current by 12.5 % an LSB |
+| fll_up, fll_down | in | frequency-locked fallback: fll_up sources about 4.2 µA into vctrl and fll_down sinks it, both ignored while preset is high |
 | ref_lost | in | clears the reference side of the mux at once |
 | fb_o, up_o, down_o | out | divided clock and pump requests, buffered for the logic |
 | out | out | the output clock |
