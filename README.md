@@ -111,6 +111,8 @@ Each off fallback switch on vctrl leaks about 8 pA through its junction and unde
 
 With the fallback's devices in the pump, the loop bench at tt locked on band 9 at 0.8725 V with a mean phase error of 21.6 ps, settling in 485 ns, a spur of -59.8 dBc and 3.72 mW (run `build/loop-after`, schematic with the extracted divider and ring), against 21.8 ps, 485 ns, -59.8 dBc and 3.71 mW in the CI run of commit b84eb55. The fallback's two idle currents account for about 15 µW.
 
+The model bench measured the fallback's effective current, the charge of a packet train over its on-time, at the pump's window ends and at vdd/2 (runs `build/model-tt`, `build/model-ss` and `build/model-ff`, schematic). At vdd/2 it gave 4.19 µA up and 4.18 µA down at tt, 4.39 and 4.44 µA at ss and 4.28 and 4.25 µA at ff, and over the window it lay between 3.93 and 4.45 µA, the sink lowest at the window's bottom. The model's phase margin, crossover, jitter and lock time in those runs equal the CI run's figures above to the printed digits, and the preset time constant read 25.6, 25.1 and 23.3 ns against 25.3, 24.9 and 23.1 ns.
+
 The duty rows' spread came from narrow standard nfets between the ring and the pin, whose threshold mismatch the kit scales far past 1/√(WL). Both tap inverters' nfets are LVT devices of the same size, which halves that mismatch without loading the ring nodes, the mux's gates on the ring path and the driver's first two stages are two to three times as wide, and the tap's second pfet re-centres the duty. Over 20 samples the sigma of the output's duty is 0.74, 0.86 and 0.70 points at tt, ss and ff, 1.11 cold and 0.68, 0.78 and 0.67 at 0.8 GHz, against 1.72 at ss and 1.86 cold before (this run, and a development run of the duty bench on commit 5942211, whose circuits are those of commit 27cedcd). The cold row's low end (46.17 %) and the 0.8 GHz row's high end at ff (53.57 %) are the nearest to their limits. With nominal devices at every crossing of -40, 27 and 125 °C and 1.71 and 1.89 V the duty lay between 48.45 and 52.00 % (development runs, extracted ring). `doc/failures.md` gives each step of the repair.
 
 The logic's flow placed and routed 1437 cells (16,518 µm² of cells) on sky130hd in 5.6 minutes. Its worst setup slack is at the slow corner and its worst hold slack at the fast one (0.175 and 0.070 ns), with fb timed at 3.5 ns, the fastest that the search can produce; `flow/README.md` gives its constraints.
