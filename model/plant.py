@@ -3,6 +3,8 @@ import heapq
 import math
 from bisect import bisect_right
 
+import numpy as np
+
 BANDS = 32
 TRIMS = 4
 
@@ -18,19 +20,48 @@ PRESET_TAU_S = 20e-9
 # Below this across R the filter counts as settled and is stepped in one piece
 QUIET_V = 1e-9
 
+FLL_DIRECTIONS = ("up", "down")
+
+
+def fll_current(params, direction, vctrl):
+    """The fallback current of one direction at vctrl, from the parameters' own table.
+
+    Returns None when the parameters hold no measured fallback current.
+    """
+    if direction not in FLL_DIRECTIONS:
+        raise ValueError(f"direction must be up or down, got {direction!r}")
+    if not getattr(params, "fll", None):
+        return None
+    if hasattr(params, "fll_current"):
+        return float(params.fll_current(direction, vctrl))
+    table = params.fll
+    try:
+        voltages = np.asarray(table["vctrl_v"], dtype=float)
+        currents = np.asarray(table[f"{direction}_a"], dtype=float)
+    except (KeyError, TypeError, ValueError):
+        raise ValueError("fll table needs vctrl_v, up_a and down_a as numbers") from None
+    if voltages.ndim != 1 or voltages.shape != currents.shape or voltages.size == 0:
+        raise ValueError("fll table needs one current of each direction at each voltage")
+    return float(np.interp(vctrl, voltages, currents))
+
 
 class LoopPlant:
     """PFD, pump, filter, ring and divider in the time domain."""
 
-    def __init__(self, params, ratio=10, ring_scale=1.0):
+    def __init__(self, params, ratio=10, ring_scale=1.0, fll_current_a=None):
         if not (isinstance(ring_scale, (int, float)) and math.isfinite(ring_scale) and ring_scale > 0):
             raise ValueError(f"ring_scale must be a positive number, got {ring_scale!r}")
+        if fll_current_a is not None and not (
+                isinstance(fll_current_a, (int, float)) and math.isfinite(fll_current_a)
+                and fll_current_a > 0):
+            raise ValueError(f"fll_current_a must be a positive number, got {fll_current_a!r}")
         low, high = (float(value) for value in params.window_v)
         if not 0 <= low < high <= params.vdd:
             raise ValueError(f"window {params.window_v} does not lie inside 0 to vdd")
 
         self.params = params
         self.ring_scale = float(ring_scale)
+        self.fll_current_a = None if fll_current_a is None else float(fll_current_a)
         self.R = params.r_ohm
         self.C1 = params.c1_f
         self.C2 = params.c2_f
@@ -60,6 +91,9 @@ class LoopPlant:
         self.enable = False
         self.up = False
         self.down = False
+        self.fll_up = False
+        self.fll_down = False
+        self.edge_phases = None
         self._up_time = None
         self._down_time = None
         self._clearing = False
@@ -70,7 +104,8 @@ class LoopPlant:
 
     # Controls
 
-    def set_controls(self, band=None, hold=None, preset=None, enable=None, trim=None, ratio=None):
+    def set_controls(self, band=None, hold=None, preset=None, enable=None, trim=None, ratio=None,
+                     fll_up=None, fll_down=None):
         if band is not None:
             band = _integer("band", band, 0, BANDS - 1)
             if band not in self._curves:
@@ -91,6 +126,13 @@ class LoopPlant:
             self.hold = _level("hold", hold)
         if preset is not None:
             self.preset = _level("preset", preset)
+        for name, value in (("fll_up", fll_up), ("fll_down", fll_down)):
+            if value is not None:
+                level = _level(name, value)
+                if level and self.fll_current_a is None and not getattr(self.params, "fll", None):
+                    raise ValueError(f"{name} raised, but the parameters hold no fallback "
+                                     "current and none was given")
+                setattr(self, name, level)
         if enable is not None:
             enable = _level("enable", enable)
             if enable and not self.enable:
@@ -107,6 +149,17 @@ class LoopPlant:
     @property
     def frequency_hz(self):
         return self._frequency(self.vctrl) if self.enable else 0.0
+
+    def fll_drive(self, vctrl):
+        """Net fallback current into vctrl, positive while fll_up is high."""
+        total = 0.0
+        for direction, on, sign in (("up", self.fll_up, 1.0), ("down", self.fll_down, -1.0)):
+            if on:
+                current = self.fll_current_a
+                if current is None:
+                    current = fll_current(self.params, direction, vctrl)
+                total += sign * current
+        return total
 
     @property
     def Kvco(self):
@@ -153,6 +206,10 @@ class LoopPlant:
                 Icp = 0.0
             else:
                 Icp = self.Icp * (int(self.up) - int(self.down))
+
+            # Add the fallback's current, which the hold does not steer away
+            if not self.preset and (self.fll_up or self.fll_down):
+                Icp += self.fll_drive(self.vctrl)
             quiet = not self.preset and Icp == 0.0 and abs(self.vctrl - self.vc1) < QUIET_V
             h = span if quiet else min(span, MAX_STEP_S)
 
@@ -249,6 +306,8 @@ class LoopPlant:
                     events.append((self.time, name, 0))
 
     def _reference_edge(self, events):
+        if self.edge_phases is not None:
+            self.edge_phases.append((self.time, self.phase))
         if not self.up:
             self.up = True
             self._up_time = self.time

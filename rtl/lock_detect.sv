@@ -4,12 +4,14 @@
 // Lock is declared after two good windows in a row. A good window counts the
 // window length of divided edges, give or take one, and sees no pump request
 // at a falling edge of fb. Once locked, a count off by more than two or any
-// pump request is a loss of lock.
+// pump request is a loss of lock. steady pulses once lock has held for
+// STEADY_WINDOWS windows in a row.
 module lock_detect #(
-  parameter int COUNT_WIDTH  = 10,
-  parameter int PUMP_WIDTH   = 4,
-  parameter int GOOD_WINDOWS = 2,
-  parameter int FAIL_WINDOWS = 4
+  parameter int COUNT_WIDTH    = 10,
+  parameter int PUMP_WIDTH     = 4,
+  parameter int GOOD_WINDOWS   = 2,
+  parameter int FAIL_WINDOWS   = 4,
+  parameter int STEADY_WINDOWS = 16
 ) (
   input  logic                   clk,
   input  logic                   rst_n,
@@ -19,8 +21,11 @@ module lock_detect #(
   input  logic [PUMP_WIDTH-1:0]  pump_total,
   output logic                   locked,
   output logic                   lost,
-  output logic                   timeout
+  output logic                   timeout,
+  output logic                   steady
 );
+
+  localparam int STEADY_BITS = $clog2(STEADY_WINDOWS + 1);
 
   logic [6:0]             length;
   logic [6:0]             cycles;
@@ -33,6 +38,7 @@ module lock_detect #(
   logic                   pump_now;
   logic [1:0]             good;
   logic [2:0]             windows;
+  logic [STEADY_BITS-1:0] held;
   logic                   running;
   logic                   window_good;
 
@@ -61,14 +67,17 @@ module lock_detect #(
       pump_seen   <= 1'b0;
       good        <= '0;
       windows     <= '0;
+      held        <= '0;
       locked      <= 1'b0;
       lost        <= 1'b0;
       timeout     <= 1'b0;
+      steady      <= 1'b0;
     end else begin
       pump_last <= pump_total;
       running   <= run;
       lost      <= 1'b0;
       timeout   <= 1'b0;
+      steady    <= 1'b0;
 
       if (!run) begin
         locked <= 1'b0;
@@ -82,10 +91,15 @@ module lock_detect #(
         if (!running) begin
           good    <= '0;
           windows <= '0;
+          held    <= '0;
         end else if (locked) begin
           if (error > 2 || pump_seen || pump_now) begin
             locked <= 1'b0;
             lost   <= 1'b1;
+          end else if (held != STEADY_BITS'(STEADY_WINDOWS)) begin
+            // Count the windows held in lock
+            held <= held + 1'b1;
+            if (held == STEADY_BITS'(STEADY_WINDOWS - 1)) steady <= 1'b1;
           end
         end else begin
           // Judge the window that has just closed

@@ -4,7 +4,8 @@
 module pll_control #(
   parameter int WAIT_CYCLES        = 32,
   parameter int SETTLE_CYCLES      = 8,
-  parameter int BYPASS_ENABLE_HOLD = 4
+  parameter int BYPASS_ENABLE_HOLD = 4,
+  parameter int FLL_WINDOW_CYCLES  = 256
 ) (
   input  logic       ref_clk,
   input  logic       fb_clk,
@@ -29,25 +30,29 @@ module pll_control #(
   output logic       bypass,
   output logic       enable,
   output logic [1:0] trim,
+  output logic       fll_up,
+  output logic       fll_down,
   output logic       ref_lost,
   output logic       locked,
   output logic       cal_fail
 );
 
-  localparam int COUNT_WIDTH = 10;
-  localparam int PUMP_WIDTH  = 4;
+  localparam int COUNT_WIDTH  = 10;
+  localparam int PUMP_WIDTH   = 4;
+  localparam int LENGTH_WIDTH = 11;
 
   logic                   ref_rst_n;
   logic                   fb_rst_n;
   logic                   pclk_rst_n;
-  logic [14:0]            config_pclk;
-  logic [14:0]            config_sent;
+  logic [15:0]            config_pclk;
+  logic [15:0]            config_sent;
   logic                   config_busy;
-  logic [14:0]            config_ref;
+  logic [15:0]            config_ref;
   logic                   bypass_from_register;
   logic                   cfg_enable;
   logic                   cfg_five;
   logic                   cfg_bypass;
+  logic                   cfg_fll;
   logic                   bypass_ref;
   logic [4:0]             cfg_band_value;
   logic                   cfg_band_override;
@@ -66,8 +71,25 @@ module pll_control #(
   logic                   track;
   logic                   lost;
   logic                   timeout;
+  logic                   steady;
+  logic                   fll_run;
+  logic                   fll_preset;
+  logic                   fll_step;
+  logic                   fll_slower;
+  logic                   out_of_range;
+  logic                   fll_arm;
+  logic                   packet_request;
+  logic [LENGTH_WIDTH-1:0] packet_length;
+  logic                   packet_up;
+  logic                   packet_acknowledge;
+  logic                   packet_acknowledge_ref;
+  logic                   packet_up_on;
+  logic                   packet_down_on;
   logic                   sequencer_hold;
   logic                   monitor_hold;
+  logic                   monitor_held;
+  logic                   monitor_held_ref;
+  logic                   monitor_arm;
   logic                   pump_high;
   logic                   ref_lost_ref;
   logic                   searching;
@@ -77,6 +99,8 @@ module pll_control #(
   logic                   ref_lost_pclk;
   logic                   cal_fail_pclk;
   logic                   searching_pclk;
+  logic                   fll_active_pclk;
+  logic                   out_of_range_pclk;
 
   // Synchronise reset into each domain
   reset_sync ref_reset (.clk(ref_clk), .rst_n(rst_n), .rst_n_sync(ref_rst_n));
@@ -95,18 +119,20 @@ module pll_control #(
     .prdata       (prdata),
     .pready       (pready),
     .config_bus   (config_pclk),
-    .restart_sent (config_sent[14]),
+    .restart_sent (config_sent[15]),
     .locked       (locked_pclk),
     .ref_lost     (ref_lost_pclk),
     .cal_fail     (cal_fail_pclk),
     .searching    (searching_pclk),
+    .fll_active   (fll_active_pclk),
+    .out_of_range (out_of_range_pclk),
     .code         (code_pclk)
   );
 
   // Carry the controls into the reference domain
   bus_handshake #(
-    .WIDTH      (15),
-    .RESET_VALUE(15'b000_0000_0000_0011)
+    .WIDTH      (16),
+    .RESET_VALUE(16'b0000_0000_0000_0011)
   ) config_transfer (
     .source_clk       (pclk),
     .source_rst_n     (pclk_rst_n),
@@ -118,7 +144,7 @@ module pll_control #(
     .q                (config_ref)
   );
 
-  assign {cfg_restart_toggle, cfg_trim_value, cfg_trim_override, cfg_window,
+  assign {cfg_restart_toggle, cfg_fll, cfg_trim_value, cfg_trim_override, cfg_window,
           cfg_band_override, cfg_band_value, cfg_bypass, cfg_five, cfg_enable} = config_ref;
 
   // Count divided edges and pump requests
@@ -176,7 +202,8 @@ module pll_control #(
     .pump_total   (pump_total),
     .locked       (locked),
     .lost         (lost),
-    .timeout      (timeout)
+    .timeout      (timeout),
+    .steady       (steady)
   );
 
   sync_bit ref_lost_sync (.clk(ref_clk), .rst_n(ref_rst_n), .d(ref_lost), .q(ref_lost_ref));
@@ -190,6 +217,7 @@ module pll_control #(
     .enable        (cfg_enable),
     .five          (cfg_five),
     .bypass        (cfg_bypass),
+    .fll           (cfg_fll),
     .restart_toggle(cfg_restart_toggle),
     .band_override (cfg_band_override),
     .band_value    (cfg_band_value),
@@ -203,6 +231,12 @@ module pll_control #(
     .track         (track),
     .lost          (lost),
     .timeout       (timeout),
+    .steady        (steady),
+    .fll_run       (fll_run),
+    .fll_preset    (fll_preset),
+    .fll_step      (fll_step),
+    .fll_slower    (fll_slower),
+    .out_of_range  (out_of_range),
     .enable_o      (enable),
     .five_o        (five),
     .bypass_o      (bypass_ref),
@@ -215,19 +249,71 @@ module pll_control #(
     .code          (code)
   );
 
-  // Watch the reference once locked
+  // Run the frequency-locked fallback
+  frequency_loop #(
+    .SETTLE_CYCLES(SETTLE_CYCLES),
+    .WINDOW_CYCLES(FLL_WINDOW_CYCLES),
+    .COUNT_WIDTH  (COUNT_WIDTH),
+    .LENGTH_WIDTH (LENGTH_WIDTH)
+  ) fallback (
+    .clk         (ref_clk),
+    .rst_n       (ref_rst_n),
+    .run         (fll_run),
+    .five        (five),
+    .band        (band),
+    .fb_total    (fb_total),
+    .hold        (monitor_held_ref),
+    .acknowledge (packet_acknowledge_ref),
+    .request     (packet_request),
+    .length      (packet_length),
+    .up          (packet_up),
+    .preset      (fll_preset),
+    .step        (fll_step),
+    .slower      (fll_slower),
+    .out_of_range(out_of_range),
+    .arm         (fll_arm)
+  );
+
+  packet_timer #(.LENGTH_WIDTH(LENGTH_WIDTH)) packet (
+    .fb_clk     (fb_clk),
+    .rst_n      (fb_rst_n),
+    .request    (packet_request),
+    .length     (packet_length),
+    .up         (packet_up),
+    .hold       (monitor_hold),
+    .acknowledge(packet_acknowledge),
+    .up_on      (packet_up_on),
+    .down_on    (packet_down_on)
+  );
+
+  sync_bit packet_end_sync (.clk(ref_clk), .rst_n(ref_rst_n), .d(packet_acknowledge), .q(packet_acknowledge_ref));
+  sync_bit held_sync (.clk(ref_clk), .rst_n(ref_rst_n), .d(monitor_held), .q(monitor_held_ref));
+
+  // Watch the reference in lock, and in the fallback once its count is near
+  // The arm leaves a flop of its own, so that no gate feeds its synchroniser.
+  always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n) monitor_arm <= 1'b0;
+    else monitor_arm <= locked || fll_arm;
+  end
+
   ref_monitor monitor (
-    .ref_clk  (ref_clk),
-    .ref_rst_n(ref_rst_n),
-    .fb_clk   (fb_clk),
-    .fb_rst_n (fb_rst_n),
-    .arm      (locked),
-    .pump_high(pump_high),
-    .hold     (monitor_hold),
-    .ref_lost (ref_lost)
+    .ref_clk   (ref_clk),
+    .ref_rst_n (ref_rst_n),
+    .fb_clk    (fb_clk),
+    .fb_rst_n  (fb_rst_n),
+    .arm       (monitor_arm),
+    .watch_pump(locked),
+    .pump_high (pump_high),
+    .hold      (monitor_hold),
+    .held      (monitor_held),
+    .ref_lost  (ref_lost)
   );
 
   assign hold = sequencer_hold | monitor_hold;
+
+  // Gate the packet off at once when the monitor holds
+  assign fll_up   = packet_up_on & ~monitor_hold;
+  assign fll_down = packet_down_on & ~monitor_hold;
 
   // Take bypass from the register while the reference is lost
   // The reference domain is frozen then, so a write of bypass could not
@@ -246,6 +332,8 @@ module pll_control #(
   sync_bit ref_lost_status (.clk(pclk), .rst_n(pclk_rst_n), .d(ref_lost), .q(ref_lost_pclk));
   sync_bit cal_fail_sync (.clk(pclk), .rst_n(pclk_rst_n), .d(cal_fail), .q(cal_fail_pclk));
   sync_bit searching_sync (.clk(pclk), .rst_n(pclk_rst_n), .d(searching), .q(searching_pclk));
+  sync_bit fll_active_sync (.clk(pclk), .rst_n(pclk_rst_n), .d(fll_run), .q(fll_active_pclk));
+  sync_bit out_of_range_sync (.clk(pclk), .rst_n(pclk_rst_n), .d(out_of_range), .q(out_of_range_pclk));
 
   bus_handshake #(.WIDTH(5)) code_transfer (
     .source_clk       (ref_clk),

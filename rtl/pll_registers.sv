@@ -13,7 +13,7 @@ module pll_registers (
   output logic        pready,
 
   // Controls toward the reference domain
-  output logic [14:0] config_bus,
+  output logic [15:0] config_bus,
   input  logic        restart_sent,
 
   // Status, already synchronised to pclk
@@ -21,6 +21,8 @@ module pll_registers (
   input  logic        ref_lost,
   input  logic        cal_fail,
   input  logic        searching,
+  input  logic        fll_active,
+  input  logic        out_of_range,
   input  logic [4:0]  code
 );
 
@@ -33,6 +35,7 @@ module pll_registers (
   logic       enable;
   logic       five;
   logic       bypass;
+  logic       fll;
   logic       restart_toggle;
   logic [4:0] band_value;
   logic       band_override;
@@ -45,7 +48,7 @@ module pll_registers (
   assign pready     = 1'b1;
   assign write      = psel && penable && pwrite;
   assign read_setup = psel && !penable && !pwrite;
-  assign config_bus = {restart_toggle, trim_value, trim_override, window,
+  assign config_bus = {restart_toggle, fll, trim_value, trim_override, window,
                        band_override, band_value, bypass, five, enable};
 
   // Write the control registers
@@ -56,6 +59,7 @@ module pll_registers (
       enable         <= 1'b1;
       five           <= 1'b1;
       bypass         <= 1'b0;
+      fll            <= 1'b0;
       restart_toggle <= 1'b0;
       band_value     <= '0;
       band_override  <= 1'b0;
@@ -68,6 +72,7 @@ module pll_registers (
           enable <= pwdata[0];
           five   <= pwdata[1];
           bypass <= pwdata[2];
+          fll    <= pwdata[4];
           if (pwdata[3]) restart_toggle <= ~restart_sent;
         end
         BAND: begin
@@ -90,10 +95,10 @@ module pll_registers (
       prdata <= '0;
     end else if (read_setup) begin
       case (paddr)
-        CTRL:    prdata <= {5'b0, bypass, five, enable};
+        CTRL:    prdata <= {3'b0, fll, 1'b0, bypass, five, enable};
         BAND:    prdata <= {band_override, 2'b0, band_value};
         LOCK:    prdata <= {3'b0, trim_value, trim_override, window};
-        STATUS:  prdata <= {4'b0, searching, cal_fail, ref_lost, locked};
+        STATUS:  prdata <= {2'b0, out_of_range, fll_active, searching, cal_fail, ref_lost, locked};
         CODE:    prdata <= {3'b0, code};
         default: prdata <= '0;
       endcase

@@ -11,14 +11,19 @@
 // The decisions take a whole fb cycle after the sample, because half a cycle
 // does not close at the search's fastest fb, so the flag rises 3.5 reference
 // periods after the last reference edge.
+//
+// The pump-request rule runs only while watch_pump is high (in lock), since
+// the fallback ignores the PFD and its requests are then long.
 module ref_monitor (
   input  logic ref_clk,
   input  logic ref_rst_n,
   input  logic fb_clk,
   input  logic fb_rst_n,
   input  logic arm,
+  input  logic watch_pump,
   input  logic pump_high,
   output logic hold,
+  output logic held,
   output logic ref_lost
 );
 
@@ -30,7 +35,7 @@ module ref_monitor (
   logic       armed;
   logic       ref_seen;
   logic       missed;
-  logic       held;
+  logic       pump_armed;
 
   // Count reference edges
   assign ref_count_next = ref_count + 1'b1;
@@ -66,6 +71,13 @@ module ref_monitor (
     .q    (armed)
   );
 
+  sync_bit_fall watch_sync (
+    .clk  (fb_clk),
+    .rst_n(fb_rst_n),
+    .d    (watch_pump),
+    .q    (pump_armed)
+  );
+
   // Count unanswered divided edges
   always_ff @(negedge fb_clk or negedge fb_rst_n) begin
     if (!fb_rst_n) begin
@@ -92,6 +104,6 @@ module ref_monitor (
   // a divided edge has gone half a period without a reference edge. The
   // registered samples of up and down show it a cycle before the count can,
   // which halves the pump's run after the reference stops.
-  assign hold = held || (armed && pump_high);
+  assign hold = held || (armed && pump_armed && pump_high);
 
 endmodule

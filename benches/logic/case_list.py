@@ -6,6 +6,8 @@ SWEEP_POINTS = 8
 SCALE_FIRST = 0.75
 SCALE_LAST = 1.30
 SCALE_STEP = 0.005
+DITHER_RINGS = ("slow", "fast")
+STOP_MOMENTS = ("correction", "window", "first_correction", "after_step")
 
 
 def scales():
@@ -49,6 +51,30 @@ def table():
         ("reference_slowdown", "reference_slowdown", {}),
         ("restart_sweep", "restart_sweep", {}),
     ]
+    cases += fallback_table()
+    return cases
+
+
+def fallback_table():
+    """Cases of the frequency-locked fallback."""
+    cases = [(f"fll_force_{phase}", "fll_force", {"phase": phase})
+             for phase in ("wait", "search", "tracking")]
+    cases += [
+        ("fll_entry_losses", "fll_losses", {"held": False}),
+        ("fll_losses_cleared", "fll_losses", {"held": True}),
+    ]
+    for ring in DITHER_RINGS:
+        for ratio in RATIOS:
+            cases.append((f"fll_dither_{ring}_{ratio}", "fll_dither", {"ring": ring, "ratio": ratio}))
+    cases += [(f"fll_stop_{moment}", "fll_stop", {"moment": moment}) for moment in STOP_MOMENTS]
+    cases += [
+        ("fll_reference_gap", "fll_reference_gap", {}),
+        ("fll_restart", "fll_restart", {}),
+    ]
+    for ratio in RATIOS:
+        for scale in scales():
+            cases.append((f"fll_sweep_{ratio}_{round(1000 * scale):04d}", "fll_sweep",
+                          {"ratio": ratio, "scale": scale}))
     return cases
 
 

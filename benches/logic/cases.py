@@ -48,14 +48,18 @@ SWEEP_FIRST_NS = -450
 SWEEP_LAST_NS = 30
 SWEEP_STEP_NS = 10
 PCLK_DELAYS_NS = (0, 5)
-SEARCH, TRACK = 2, 3
+WAIT, SEARCH, TRACK, FALLBACK = 1, 2, 3, 4
 FULL_SEARCH_CYCLES = 5 * (8 + 3 + 64)
 
 # Cases that run longer than the default 60 us of simulated time
-TIMEOUTS_US = {"bypass_write_before_return": 200, "reference_slowdown": 200, "restart_sweep": 2500}
+TIMEOUTS_US = {"bypass_write_before_return": 200, "reference_slowdown": 200, "restart_sweep": 2500,
+               "unreachable_slow": 400, "unreachable_fast": 400, "end_code_unreachable": 400,
+               "retry": 400}
+FALLBACK_TIMEOUT_US = 300
 
-CTRL_ENABLE, CTRL_FIVE, CTRL_BYPASS, CTRL_RESTART = 0x1, 0x2, 0x4, 0x8
+CTRL_ENABLE, CTRL_FIVE, CTRL_BYPASS, CTRL_RESTART, CTRL_FLL = 0x1, 0x2, 0x4, 0x8, 0x10
 STATUS_LOCKED, STATUS_REF_LOST, STATUS_CAL_FAIL, STATUS_SEARCHING = 0x1, 0x2, 0x4, 0x8
+STATUS_FLL_ACTIVE, STATUS_OUT_OF_RANGE = 0x10, 0x20
 
 
 def parameters(ring, supply=None):
@@ -77,13 +81,20 @@ def first_change(loop, name, level, after_ps):
     return None
 
 
-async def start(dut, ring="typical", ratio=10, ring_scale=1.0, supply=None, reference=True):
+async def start(dut, ring="typical", ratio=10, ring_scale=1.0, supply=None, reference=True,
+                fll=False):
+    """Reset and start around a ring table; with fll the first write forces the fallback."""
     params = parameters(ring, supply)
-    loop = LoopHarness(dut, params, ratio=ratio, ring_scale=ring_scale)
+    loop = LoopHarness(dut, params, ratio=ratio, ring_scale=ring_scale,
+                       fll_current_a=inputs.FLL_CURRENT_A)
     await loop.start(reference=reference)
-    if ratio == 8:
-        await loop.write(CTRL, CTRL_ENABLE)
+    if ratio == 8 or fll:
+        await loop.write(CTRL, control_bits(ratio, fll))
     return loop, params
+
+
+def control_bits(ratio, fll=False):
+    return CTRL_ENABLE | (CTRL_FIVE if ratio == 10 else 0) | (CTRL_FLL if fll else 0)
 
 
 async def check_lock(dut, loop, params, ratio, ring_scale=1.0, since_ps=None):
@@ -627,6 +638,425 @@ async def restart_sweep(dut):
     assert not misses, f"{len(misses)} of {points} restarts went wrong: " + "; ".join(misses)
 
 
+# Fallback
+
+FLL_COUNT_STATE = 2
+FLL_WINDOW = 256
+FLL_SETTLE_LIMIT_NS = 100000
+FLL_RANGE_LIMIT_NS = 250000
+FLL_ENTRY_CYCLES = 4
+FLL_PACKET_LIMIT_NS = 30000
+FLL_OUT_OF_REACH = 1.15
+FLL_RING_JUMP = 1.03
+FLL_SHORTEST_STOP = 6
+STOP_SHARE = 3
+MIDDLE_CYCLE = FLL_WINDOW // 2
+DITHER_PS = REF_NS * 1000 // 2
+DITHER_SPAN = 64
+DITHER_SEED = 7
+DITHER_WINDOWS = 12
+JOLT_PS = 6000
+STEADY_NS = (16 * 64 + 64) * REF_NS
+
+
+class WindowLog:
+    """Every window of the fallback as it closes: its end, count error, band and whether it was discarded."""
+
+    def __init__(self, dut):
+        self.dut = dut
+        self.windows = []
+        cocotb.start_soon(self._run())
+
+    async def _run(self):
+        fallback = self.dut.fallback
+        closing = None
+        while True:
+            await RisingEdge(self.dut.ref_clk)
+            if closing is not None:
+                closing["end_ps"] = int(get_sim_time("ps"))
+                self.windows.append(closing)
+                closing = None
+            await Timer(1, "ps")
+            if (int(fallback.state.value) == FLL_COUNT_STATE
+                    and int(fallback.cycles.value) == FLL_WINDOW - 1):
+                closing = {"error": fallback.count_error.value.to_signed(),
+                           "discarded": bool(int(fallback.hold_seen.value)),
+                           "band": int(self.dut.band.value)}
+
+    def after(self, time_ps, kept=True):
+        return [window for window in self.windows
+                if window["end_ps"] > time_ps and not (kept and window["discarded"])]
+
+
+def watch_fallback(dut, loop):
+    """Follow the fallback's own flags as pins, and log its windows."""
+    loop.follow("fll_active", dut.control.fll_run)
+    loop.follow("out_of_range", dut.fallback.out_of_range)
+    loop.follow("monitor_hold", dut.monitor_hold)
+    loop.follow("fll_bit", dut.cfg_fll)
+    return WindowLog(dut)
+
+
+def state_at(states, time_ps):
+    """The sequencer's state at a time, from its log."""
+    before = [state for entry_ps, state in states.entries if entry_ps <= time_ps + 1]
+    return before[-1] if before else None
+
+
+def packet_rise(loop, after_ps):
+    """First rise of either fallback pin after a time."""
+    rises = [time_ps for name in ("fll_up", "fll_down")
+             for time_ps, value in loop.changes(name, after_ps) if value == 1]
+    return min(rises) if rises else None
+
+
+async def wait_packet(loop, after_ps, limit_ns):
+    deadline = loop.now_ps() + limit_ns * 1000
+    while packet_rise(loop, after_ps) is None:
+        if loop.now_ps() >= deadline:
+            return None
+        await Timer(10, "ns")
+    return packet_rise(loop, after_ps)
+
+
+async def wait_settled(loop, windows, since_ps, limit_ns, give_up=None):
+    """The first kept window after since_ps whose count is within one of 256.
+
+    Returns None after limit_ns, or at once when give_up() turns true.
+    """
+    deadline = loop.now_ps() + limit_ns * 1000
+    while True:
+        for window in windows.after(since_ps):
+            if abs(window["error"]) <= 1:
+                return window
+        if loop.now_ps() >= deadline or (give_up is not None and give_up()):
+            return None
+        await Timer(100, "ns")
+
+
+def window_summary(windows, since_ps):
+    return ", ".join(f"{window['error']:+d}{'x' if window['discarded'] else ''} (band {window['band']})"
+                     for window in windows.after(since_ps, kept=False))
+
+
+async def check_fallback(dut, loop, windows, params, ratio, ring_scale=1.0, since_ps=None,
+                         states=None, searched=True):
+    """Wait for the fallback after a completed search, then for a window within one count.
+
+    Returns the time of entry and the settling window.
+    """
+    since_ps = loop.reset_release_ps if since_ps is None else since_ps
+    entry_ps = await loop.wait_pin("fll_active", 1, LOCK_LIMIT_NS)
+    assert entry_ps is not None, f"the fallback was not entered within {LOCK_LIMIT_NS} ns"
+    band = loop.pins["band"]
+    if searched:
+        counts = counts_for(params, ratio, ring_scale)
+        assert judge.choice_is_right(band, counts), (
+            f"fallback entered on band {band}, {judge.choice_excess(band, counts):.2f} farther "
+            f"from 64 than band {best_code(counts)}")
+    if states is not None:
+        entered = [(start, end) for start, end, following in states.searches(since_ps)
+                   if following == FALLBACK and end <= entry_ps + REF_NS * 1000]
+        assert entered, "the fallback did not follow a search"
+        start_ps, end_ps = entered[-1]
+        assert end_ps - start_ps >= FULL_SEARCH_CYCLES * REF_NS * 1000, (
+            f"the fallback followed a search of {(end_ps - start_ps) // (REF_NS * 1000)} cycles")
+    await Timer(SYNC_CYCLES * REF_NS, "ns")
+    status = await loop.read(STATUS)
+    assert status & (STATUS_FLL_ACTIVE | STATUS_LOCKED | STATUS_SEARCHING) == STATUS_FLL_ACTIVE, (
+        f"STATUS reads {status:#04x} in the fallback")
+    assert loop.pins["hold"] == 1 and loop.pins["preset"] == 0, "hold low or preset high in the fallback"
+
+    settled = await wait_settled(loop, windows, entry_ps, FLL_SETTLE_LIMIT_NS)
+    dut._log.info(f"fallback entered on band {band} {(entry_ps - since_ps) * 1e-6:.2f} us after start, "
+                  f"windows {window_summary(windows, entry_ps)}")
+    assert settled is not None, f"no window within one count {FLL_SETTLE_LIMIT_NS} ns after entry"
+    dut._log.info(f"settled {(settled['end_ps'] - entry_ps) * 1e-6:.2f} us after entry on band "
+                  f"{settled['band']}")
+    assert first_change(loop, "locked", 1, entry_ps) is None, "locked rose in the fallback"
+    assert first_change(loop, "hold", 0, entry_ps) is None, "hold fell in the fallback"
+    return entry_ps, settled
+
+
+async def fll_force(dut, phase):
+    """FLL written during the wait, in a search or while tracking: a full search, then the fallback settles."""
+    loop, params = await start(dut)
+    windows = watch_fallback(dut, loop)
+    states = StateLog(dut)
+    band = None
+    if phase == "search":
+        await Timer(2000, "ns")
+    elif phase == "tracking":
+        band = await check_lock(dut, loop, params, 10)
+    write_ps = loop.now_ps()
+    await loop.write(CTRL, control_bits(10, fll=True))
+    landed_ps = await loop.wait_pin("fll_bit", 1, SYNC_CYCLES * REF_NS)
+    assert landed_ps is not None, "the FLL bit did not reach the reference domain"
+    state = state_at(states, landed_ps)
+    expected = {"wait": WAIT, "search": SEARCH, "tracking": TRACK}[phase]
+    assert state == expected, f"the write landed in state {state}, not {expected}"
+
+    if phase == "tracking":
+        entry_ps = await loop.wait_pin("fll_active", 1, SYNC_CYCLES * REF_NS)
+        assert entry_ps is not None, "the fallback was not entered from tracking"
+        cycles = (entry_ps - landed_ps) / (REF_NS * 1000)
+        dut._log.info(f"entered {cycles:.1f} reference cycles after the write landed")
+        assert cycles <= FLL_ENTRY_CYCLES, f"entry took {cycles:.1f} cycles"
+        assert loop.pins["band"] == band, f"band moved from {band} to {loop.pins['band']} at entry"
+        assert not states.searches(write_ps), "a search ran before the fallback"
+        await check_fallback(dut, loop, windows, params, 10, since_ps=write_ps, searched=False)
+    else:
+        await check_fallback(dut, loop, windows, params, 10, since_ps=write_ps, states=states)
+        if phase == "search":
+            (start_ps, _, _), = [entry for entry in states.searches(loop.reset_release_ps)
+                                 if entry[2] == FALLBACK]
+            assert start_ps < landed_ps, "the search that the write met did not run to its end"
+
+
+async def jolt_reference(loop):
+    """Move the reference 6 ns later at once; return the fall of locked."""
+    await RisingEdge(loop.dut.ref_clk)
+    loop.step_reference(REF_NS * 1000, JOLT_PS)
+    lost_ps = await loop.wait_pin("locked", 0, 2000)
+    assert lost_ps is not None, "locked stayed up after the reference phase jumped"
+    return lost_ps
+
+
+async def fll_losses(dut, held):
+    """Three losses of lock in a row lead to the fallback; a lock held for 16 windows clears the count."""
+    loop, params = await start(dut)
+    windows = watch_fallback(dut, loop)
+    states = StateLog(dut)
+    await check_lock(dut, loop, params, 10)
+    for loss in (1, 2, 3):
+        if held and loss == 3:
+            await Timer(STEADY_NS, "ns")
+            assert loop.pins["locked"] == 1, "lock not held for 16 windows"
+        lost_ps = await jolt_reference(loop)
+        dut._log.info(f"loss {loss} at {lost_ps * 1e-6:.2f} us")
+        if loss < 3 or held:
+            await check_lock(dut, loop, params, 10, since_ps=lost_ps)
+            assert first_change(loop, "fll_active", 1, lost_ps) is None, f"fallback after loss {loss}"
+        else:
+            await check_fallback(dut, loop, windows, params, 10, since_ps=lost_ps, states=states)
+
+
+async def fll_dither(dut, ring, ratio):
+    """The lowest and highest Kvco with the count dithered by one: settled within a count, and no hunting."""
+    loop, params = await start(dut, ring, ratio, fll=True)
+    loop.wander_reference(DITHER_PS, DITHER_SPAN, DITHER_SEED)
+    phases = loop.record_ring_phase()
+    windows = watch_fallback(dut, loop)
+    entry_ps, settled = await check_fallback(dut, loop, windows, params, ratio, searched=False)
+    band = settled["band"]
+
+    # Watch the windows after the settling one
+    deadline = loop.now_ps() + FLL_SETTLE_LIMIT_NS * 1000
+    while len(windows.after(settled["end_ps"], kept=False)) < DITHER_WINDOWS:
+        assert loop.now_ps() < deadline, "the fallback stopped closing windows"
+        await Timer(1000, "ns")
+    later = windows.after(settled["end_ps"], kept=False)[:DITHER_WINDOWS]
+    bands = {value for _, value in loop.changes("band", settled["end_ps"])}
+    assert bands <= {band}, f"band left {band} after settling, to {sorted(bands - {band})}"
+
+    # Take the ring's own error over each window from its phase at the reference edges
+    phase_at = {loop.sim_ps(time_s): phase for time_s, phase in phases}
+    edges = loop.ref_edges_ps
+    readings, truths = [], []
+    for window in later:
+        end = edges.index(window["end_ps"])
+        first, last = edges[end - FLL_WINDOW], edges[end]
+        frequency = (phase_at[last] - phase_at[first]) / ((last - first) * 1e-12)
+        truths.append(FLL_WINDOW * (frequency / (ratio * params.f_ref) - 1))
+        readings.append(window["error"])
+    dut._log.info(f"band {band}: counts read {readings}, ring's own "
+                  f"{[round(truth, 2) for truth in truths]}")
+    spread = max(abs(reading - truth) for reading, truth in zip(readings, truths))
+    dut._log.info(f"reading off the ring's own count by up to {spread:.2f}")
+    worst = max(abs(truth) for truth in truths)
+    assert worst <= 1.0, f"the ring strays {worst:.2f} counts from 256 after settling"
+
+
+async def fll_sweep(dut, ratio, scale):
+    """The typical ring scaled from 0.75 to 1.3 times, in the slow corner's window, in the fallback."""
+    loop, params = await start(dut, "typical", ratio, scale, supply="slow", fll=True)
+    windows = watch_fallback(dut, loop)
+    entry_ps = await loop.wait_pin("fll_active", 1, LOCK_LIMIT_NS)
+    assert entry_ps is not None, "the fallback was not entered"
+    settled = await wait_settled(loop, windows, entry_ps, FLL_RANGE_LIMIT_NS,
+                                 give_up=lambda: loop.pins["out_of_range"] == 1)
+    steps = len(loop.changes("band", entry_ps))
+    dut._log.info(f"entered on band {windows.windows[0]['band'] if windows.windows else loop.pins['band']}, "
+                  f"{steps} band steps, windows {window_summary(windows, entry_ps)}")
+    if settled is not None:
+        dut._log.info(f"settled {(settled['end_ps'] - entry_ps) * 1e-6:.2f} us after entry "
+                      f"on band {settled['band']}")
+        return
+    assert loop.pins["out_of_range"] == 1, "neither settled within one count nor out of range"
+    assert loop.pins["band"] in (0, 31), f"out of range on band {loop.pins['band']}"
+    assert loop.pins["cal_fail"] == 1, "out of range without cal_fail"
+
+
+async def stop_in_packet(dut, loop, rise_ps):
+    """Stop the reference a third of the way into the packet that rose at rise_ps."""
+    length = int(dut.fallback.length.value)
+    assert length >= FLL_SHORTEST_STOP, f"a packet of {length} fb cycles is too short to stop in"
+    await Timer(max(rise_ps + length * REF_NS * 1000 // STOP_SHARE - loop.now_ps(), 1), "ps")
+    assert loop.pins["fll_up"] or loop.pins["fll_down"], "the packet ended before the stop"
+    dut._log.info(f"stopping {(loop.now_ps() - rise_ps) * 1e-3:.0f} ns into a packet of {length} cycles, "
+                  f"{'up' if loop.pins['fll_up'] else 'down'}")
+    return loop.stop_reference()
+
+
+def filter_level(plant):
+    """The level that vctrl returns to once no current flows, from the filter's charge."""
+    return (plant.C1 * plant.vc1 + plant.C2 * plant.vctrl) / (plant.C1 + plant.C2)
+
+
+async def fll_stop(dut, moment):
+    """The reference stopped in the fallback: in and between corrections, in the first after entry and after a band step."""
+    scale = 1.0
+    if moment == "first_correction":
+        # Place the target halfway between two bands, so the first count is off by half a step
+        counts = counts_for(parameters("typical"), 10)
+        code = min(best_code(counts), 30)
+        pair = (code, code + 1) if counts[code] > judge.COUNT_CYCLES else (code - 1, code)
+        scale = judge.COUNT_CYCLES / (counts[pair[0]] * counts[pair[1]]) ** 0.5
+    loop, params = await start(dut, ring_scale=scale, fll=True)
+    windows = watch_fallback(dut, loop)
+
+    if moment == "first_correction":
+        entry_ps = await loop.wait_pin("fll_active", 1, LOCK_LIMIT_NS)
+        assert entry_ps is not None, "the fallback was not entered"
+        rise_ps = await wait_packet(loop, entry_ps, FLL_PACKET_LIMIT_NS)
+        assert rise_ps is not None, "no correction after entry"
+        assert int(dut.fallback.arm.value) == 1, "the monitor is not armed in the first correction"
+        last_ps = await stop_in_packet(dut, loop, rise_ps)
+    else:
+        entry_ps, settled = await check_fallback(dut, loop, windows, params, 10, searched=False)
+        if moment == "after_step":
+            band = loop.pins["band"]
+            loop.set_ring_scale(FLL_OUT_OF_REACH)
+            step_ps = await wait_pin_change(loop, "band", band, FLL_RANGE_LIMIT_NS)
+            assert step_ps is not None, f"no band step with the ring {FLL_OUT_OF_REACH} times faster"
+            dut._log.info(f"band stepped from {band} to {loop.pins['band']}, "
+                          f"windows {window_summary(windows, settled['end_ps'])}")
+            rise_ps = await wait_packet(loop, step_ps, FLL_PACKET_LIMIT_NS)
+            assert rise_ps is not None, "no correction after the band step"
+            last_ps = await stop_in_packet(dut, loop, rise_ps)
+        elif moment == "correction":
+            loop.set_ring_scale(FLL_RING_JUMP)
+            rise_ps = await wait_packet(loop, loop.now_ps(), FLL_PACKET_LIMIT_NS)
+            while int(dut.fallback.length.value) < FLL_SHORTEST_STOP:
+                rise_ps = await wait_packet(loop, rise_ps + 1, FLL_PACKET_LIMIT_NS)
+                assert rise_ps is not None, "no correction long enough to stop in"
+            last_ps = await stop_in_packet(dut, loop, rise_ps)
+        else:
+            await wait_window_middle(dut)
+            assert not (loop.pins["fll_up"] or loop.pins["fll_down"]), "a packet runs in the window"
+            last_ps = loop.stop_reference()
+
+    # Judge hold, flag, packet and vctrl
+    vctrl = loop.plant.vctrl
+    level = filter_level(loop.plant)
+    await Timer(LOSS_NS, "ns")
+    hold_ps = first_change(loop, "monitor_hold", 1, last_ps)
+    flag_ps = first_change(loop, "ref_lost", 1, last_ps)
+    assert hold_ps is not None and flag_ps is not None, "the monitor's hold or ref_lost never rose"
+    hold_periods = (hold_ps - last_ps) / (REF_NS * 1000)
+    flag_periods = (flag_ps - last_ps) / (REF_NS * 1000)
+    ended = [time_ps for name in ("fll_up", "fll_down")
+             for time_ps, value in loop.changes(name, last_ps) if value == 0]
+    dut._log.info(f"hold at {hold_periods:.2f} and ref_lost at {flag_periods:.2f} periods, packet ended "
+                  f"{[round((time_ps - last_ps) / (REF_NS * 1000), 2) for time_ps in ended]} periods "
+                  f"after the last edge, vctrl {1e3 * (loop.plant.vctrl - vctrl):+.1f} mV from its value "
+                  f"at the stop and {1e3 * (loop.plant.vctrl - level):+.1f} mV from the filter's level")
+    assert flag_periods < FLAG_LIMIT_PERIODS, f"ref_lost at {flag_periods:.2f} periods"
+    assert hold_ps <= flag_ps, "hold rose after ref_lost"
+    assert all(time_ps <= hold_ps for time_ps in ended), "a packet ran on after the hold"
+    assert not any(value for name in ("fll_up", "fll_down") for _, value in loop.changes(name, hold_ps)), (
+        "a packet started after the hold")
+    assert loop.pins["fll_up"] == 0 and loop.pins["fll_down"] == 0, "a fallback pin is still high"
+    assert (int(dut.packet.up_on.value), int(dut.packet.down_on.value), int(dut.packet.remaining.value)) \
+        == (0, 0, 0), "the packet counter was not cleared"
+    assert abs(loop.plant.vctrl - level) < 0.05, "vctrl drifted while held"
+    assert await loop.read(STATUS) & STATUS_REF_LOST, "STATUS does not show ref_lost"
+
+    # Search again on the reference's return, and come back to the fallback
+    return_ps = loop.now_ps()
+    loop.start_reference()
+    assert await loop.wait_pin("preset", 1, SYNC_CYCLES * REF_NS) is not None, "no new search on return"
+    assert await loop.wait_pin("ref_lost", 0, 2 * SYNC_CYCLES * REF_NS) is not None, "ref_lost stayed up"
+    assert await loop.wait_pin("fll_active", 0, 2 * SYNC_CYCLES * REF_NS) is not None, "fll_active stayed up"
+    if moment != "after_step":
+        await check_fallback(dut, loop, windows, params, 10, scale, since_ps=return_ps)
+
+
+async def wait_pin_change(loop, name, level, limit_ns):
+    """Wait until a pin leaves level; return the time, or None after limit_ns."""
+    deadline = loop.now_ps() + limit_ns * 1000
+    while loop.pins[name] == level:
+        if loop.now_ps() >= deadline:
+            return None
+        await Timer(100, "ns")
+    return loop.log[name][-1][0]
+
+
+async def wait_window_middle(dut):
+    """Wait for the middle of a counting window of the fallback."""
+    fallback = dut.fallback
+    while not (int(fallback.state.value) == FLL_COUNT_STATE
+               and int(fallback.cycles.value) == MIDDLE_CYCLE):
+        await RisingEdge(dut.ref_clk)
+        await Timer(1, "ps")
+
+
+async def fll_reference_gap(dut):
+    """One missing reference edge in a window: the window is discarded and the fallback carries on."""
+    loop, params = await start(dut, fll=True)
+    windows = watch_fallback(dut, loop)
+    entry_ps, settled = await check_fallback(dut, loop, windows, params, 10, searched=False)
+    await wait_window_middle(dut)
+    await RisingEdge(dut.ref_clk)
+    last_ps = loop.stop_reference()
+    await FallingEdge(dut.fb_clk)
+    loop.start_reference(loop.now_ps() + 3 * REF_NS * 1000 // 2)
+    await Timer(FLL_WINDOW * REF_NS, "ns")
+    hold_ps = first_change(loop, "monitor_hold", 1, last_ps)
+    assert hold_ps is not None, "the monitor's hold did not rise"
+    closed = windows.after(last_ps, kept=False)
+    assert closed, "no window closed after the gap"
+    dut._log.info(f"hold at {(hold_ps - last_ps) / (REF_NS * 1000):.2f} periods, window after the gap "
+                  f"{closed[0]}")
+    assert closed[0]["discarded"], "the window of the gap was not discarded"
+    assert first_change(loop, "ref_lost", 1, last_ps) is None, "ref_lost rose on one missing edge"
+    assert loop.pins["fll_active"] == 1, "the fallback was left"
+    assert await wait_settled(loop, windows, closed[0]["end_ps"], FLL_SETTLE_LIMIT_NS) is not None, (
+        "no window within one count after the gap")
+
+
+async def fll_restart(dut):
+    """Out of the fallback: a restart searches and returns to it, and FLL = 0 searches and locks."""
+    loop, params = await start(dut, fll=True)
+    windows = watch_fallback(dut, loop)
+    states = StateLog(dut)
+    await check_fallback(dut, loop, windows, params, 10, states=states)
+
+    # Restart with FLL still set
+    write_ps = loop.now_ps()
+    await loop.write(CTRL, control_bits(10, fll=True) | CTRL_RESTART)
+    assert await loop.wait_pin("fll_active", 0, SYNC_CYCLES * REF_NS) is not None, "restart left fll_active up"
+    await check_fallback(dut, loop, windows, params, 10, since_ps=write_ps, states=states)
+
+    # Clear FLL
+    write_ps = loop.now_ps()
+    await loop.write(CTRL, control_bits(10))
+    assert await loop.wait_pin("fll_active", 0, SYNC_CYCLES * REF_NS) is not None, "FLL = 0 left fll_active up"
+    await check_lock(dut, loop, params, 10, since_ps=write_ps)
+    tracked = [entry for entry in states.searches(write_ps) if entry[2] == TRACK]
+    assert tracked, "no search before the phase loop"
+
+
 # Register every case under its name
 CASES = {case: globals()[case] for case in {case for _, case, _ in case_list.table()}}
 
@@ -636,7 +1066,8 @@ def _register(name, case, arguments):
         await case(dut, **arguments)
     run.__name__ = run.__qualname__ = name
     run.__doc__ = case.__doc__
-    return cocotb.test(timeout_time=TIMEOUTS_US.get(name, 60), timeout_unit="us")(run)
+    limit = TIMEOUTS_US.get(name, FALLBACK_TIMEOUT_US if name.startswith("fll_") else 60)
+    return cocotb.test(timeout_time=limit, timeout_unit="us")(run)
 
 
 for _name, _case, _arguments in case_list.table():

@@ -1,5 +1,6 @@
 """The logic closed around the behavioural loop."""
 import heapq
+import random
 
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
@@ -16,18 +17,18 @@ REGISTER_WAKE_NS = 100
 
 CTRL, BAND, LOCK, STATUS, CODE = range(5)
 GRAY_NEXT = {0: 1, 1: 3, 3: 2, 2: 0}
-WATCHED = ("band", "five", "hold", "preset", "bypass", "enable", "trim",
+WATCHED = ("band", "five", "hold", "preset", "bypass", "enable", "trim", "fll_up", "fll_down",
            "ref_lost", "locked", "cal_fail")
-PLANT_INPUTS = ("band", "hold", "preset", "enable", "trim")
+PLANT_INPUTS = ("band", "hold", "preset", "enable", "trim", "fll_up", "fll_down")
 
 
 class LoopHarness:
     """Drives ref_clk, pclk, fb_clk, up and down, and follows the logic's pins."""
 
-    def __init__(self, dut, params, ratio=10, ring_scale=1.0):
+    def __init__(self, dut, params, ratio=10, ring_scale=1.0, fll_current_a=None):
         self.dut = dut
         self.params = params
-        self.plant = LoopPlant(params, ratio=ratio, ring_scale=ring_scale)
+        self.plant = LoopPlant(params, ratio=ratio, ring_scale=ring_scale, fll_current_a=fll_current_a)
         self.origin_ps = 0
         self.ref_period_ps = REF_PERIOD_PS
         self.ref_running = True
@@ -39,6 +40,7 @@ class LoopHarness:
         self.vctrl = []
         self.reset_release_ps = None
         self.sample_lead_ps = 0
+        self.wander = None
         self._lead_edge_ps = None
         self._pclk = None
         self._drive = []
@@ -73,7 +75,7 @@ class LoopHarness:
         for name in WATCHED:
             self.pins[name] = int(getattr(dut, name).value)
             self.log[name].append((self.origin_ps, self.pins[name]))
-            cocotb.start_soon(self._watch(name))
+            cocotb.start_soon(self._watch(name, getattr(dut, name)))
         cocotb.start_soon(self._run())
         await Timer(reset_ns * 1000 + 300, "ps")
         dut.rst_n.value = 1
@@ -116,14 +118,33 @@ class LoopHarness:
     def set_reference_period(self, period_ps):
         self.ref_period_ps = int(period_ps)
 
+    def wander_reference(self, amplitude_ps, span_edges, seed):
+        """Move the reference's phase along straight lines between random points.
+
+        Every span_edges edges the phase heads for a new point drawn from
+        -amplitude_ps to amplitude_ps, so that a count over a window of the
+        reference reads up to one edge either side of the ring's own count.
+        """
+        self.wander = PhaseWander(amplitude_ps, span_edges, seed)
+
+    def record_ring_phase(self):
+        """Keep the plant's ring phase at every reference edge from now on."""
+        self.plant.edge_phases = []
+        return self.plant.edge_phases
+
     def set_ring_scale(self, scale):
         """Move every ring frequency, as a supply or temperature step would."""
         self.plant.ring_scale = float(scale)
 
     # Pins
 
-    async def _watch(self, name):
-        signal = getattr(self.dut, name)
+    def follow(self, name, signal):
+        """Log an internal signal of the logic as a pin, from now on."""
+        self.pins[name] = int(signal.value)
+        self.log[name] = [(self.now_ps(), self.pins[name])]
+        cocotb.start_soon(self._watch(name, signal))
+
+    async def _watch(self, name, signal):
         while True:
             await signal.value_change
             value = int(signal.value)
@@ -172,6 +193,8 @@ class LoopHarness:
                 self._queue(edge, "ref", 1)
                 self._queue(edge + self.ref_period_ps // 2, "ref", 0)
                 self.next_ref_ps += self.ref_period_ps
+                if self.wander is not None:
+                    self.next_ref_ps += self.wander.next_move()
                 self.vctrl.append((edge, self.plant.vctrl))
 
             # Step the plant and drive what it returns
@@ -243,3 +266,31 @@ class LoopHarness:
         dut.psel.value = 0
         dut.penable.value = 0
         return value
+
+
+class PhaseWander:
+    """Offsets of successive reference edges along a seeded random path."""
+
+    def __init__(self, amplitude_ps, span_edges, seed):
+        if amplitude_ps < 0 or span_edges < 1:
+            raise ValueError("the wander needs an amplitude of zero or more and a span of an edge or more")
+        self.amplitude_ps = amplitude_ps
+        self.span = int(span_edges)
+        self.random = random.Random(seed)
+        self.start_ps = 0.0
+        self.goal_ps = self._draw()
+        self.index = 0
+        self.offset_ps = 0
+
+    def _draw(self):
+        return self.random.uniform(-self.amplitude_ps, self.amplitude_ps)
+
+    def next_move(self):
+        """How much later than one period the next edge comes, in whole ps."""
+        self.index += 1
+        if self.index > self.span:
+            self.start_ps, self.goal_ps, self.index = self.goal_ps, self._draw(), 1
+        offset = round(self.start_ps + self.index / self.span * (self.goal_ps - self.start_ps))
+        move = offset - self.offset_ps
+        self.offset_ps = offset
+        return move

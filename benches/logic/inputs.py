@@ -16,6 +16,10 @@ C2_F = 0.36e-12
 PFD_RESET_S = 300e-12
 DIVIDER_DELAY_S = 0.5e-9
 
+# The fallback's current, typed from the architecture's "about 4 uA" in the
+# same way. It stands for no measured pump.
+FLL_CURRENT_A = 4e-6
+
 # Supply, temperature and pump window that go with each ring table
 SUPPLIES = {
     "slow": (1.71, 125.0, (0.45, 1.26)),

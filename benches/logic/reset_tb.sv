@@ -26,6 +26,8 @@ module reset_tb;
   logic       bypass;
   logic       enable;
   logic [1:0] trim;
+  logic       fll_up;
+  logic       fll_down;
   logic       ref_lost;
   logic       locked;
   logic       cal_fail;
@@ -39,11 +41,12 @@ module reset_tb;
     .ref_clk, .fb_clk, .pclk, .rst_n,
     .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready,
     .up, .down,
-    .band, .five, .hold, .preset, .bypass, .enable, .trim, .ref_lost, .locked, .cal_fail
+    .band, .five, .hold, .preset, .bypass, .enable, .trim, .fll_up, .fll_down, .ref_lost, .locked,
+    .cal_fail
   );
 
-  wire [23:0] outputs = {prdata, pready, band, five, hold, preset, bypass, enable, trim,
-                         ref_lost, locked, cal_fail};
+  wire [25:0] outputs = {prdata, pready, band, five, hold, preset, bypass, enable, trim, fll_up,
+                         fll_down, ref_lost, locked, cal_fail};
 
   // Run the clocks
   // fb runs 200 ps behind the reference grid while enable is high, as a loop
@@ -65,7 +68,7 @@ module reset_tb;
   always @(ref_clk or fb_clk or pclk) begin
     if (sampling) begin
       samples = samples + 1;
-      for (int i = 0; i < 24; i++) begin
+      for (int i = 0; i < 26; i++) begin
         if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) begin
           if (unknown == 0) $display("first unknown output bit %0d at %t", i, $realtime);
           unknown = unknown + 1;
@@ -75,6 +78,20 @@ module reset_tb;
   end
   always @(posedge locked) locks = locks + 1;
   always @(posedge ref_lost) flags = flags + 1;
+
+  task automatic apb_write(input logic [3:0] address, input logic [7:0] data);
+    @(posedge pclk);
+    psel <= 1'b1;
+    pwrite <= 1'b1;
+    paddr <= address;
+    pwdata <= data;
+    @(posedge pclk);
+    penable <= 1'b1;
+    @(posedge pclk);
+    psel <= 1'b0;
+    penable <= 1'b0;
+    pwrite <= 1'b0;
+  endtask
 
   task automatic apb_read(input logic [3:0] address);
     @(posedge pclk);
@@ -107,9 +124,15 @@ module reset_tb;
     #3000;
     for (int address = 0; address < 6; address++) apb_read(address[3:0]);
 
+    // Force the fallback, which follows a new search
+    apb_write(4'h0, 8'h13);
+    #8000;
+    for (int address = 0; address < 6; address++) apb_read(address[3:0]);
+
     $display("samples = %0d", samples);
     $display("locks = %0d", locks);
     $display("flags = %0d", flags);
+    $display("fallback = %0d", dut.fll_active_pclk);
     $display("unknown_outputs = %0d", unknown);
     $display("reset test done");
     $finish;
