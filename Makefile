@@ -4,7 +4,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv layout layout-plot ring-top divider-alone divider-sweep flow loop loop8 duty8 vco vco-wires divider bias floor floor-process floor-long hold logic model compare crossings trim-table tables plot-runs plots test check clean
+.PHONY: all venv layout layout-plot ring-top divider-alone divider-sweep flow loop loop8 duty8 vco vco-wires divider bias floor floor-process floor-long hold logic model compare crossings trim-table fll-table tables plot-runs plots test check clean
 
 all: check
 
@@ -115,6 +115,14 @@ trim-table: venv layout
 		signoff sim signoff/pll.toml model --corner $$corner --out $(TRIM_RUNS)/model-$$corner || exit 1; \
 	done
 	$(PYTHON) -m model.trim_table $(TRIM_RUNS)/model-*/spec/model/*/params.json --output rtl/pump_trim.svh
+
+# Fallback packet table from model runs at the three corners
+FLL_RUNS := build/fll
+fll-table: venv layout
+	for corner in tt ss ff; do \
+		signoff sim signoff/pll.toml model --corner $$corner --out $(FLL_RUNS)/model-$$corner || exit 1; \
+	done
+	$(PYTHON) -m model.fll_table $(FLL_RUNS)/model-*/spec/model/*/params.json --output rtl/fll_table.svh
 
 # Sizing tables at the typical corner
 tables: venv

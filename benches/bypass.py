@@ -175,7 +175,7 @@ class Reference:
 PROBE = """`timescale 1ns/1ps
 module bypass_probe;
   logic [3:0]  from_core = 4'b0000;
-  logic [15:0] to_core;
+  logic [{top_bit}:0] to_core;
   pll_control_cosim logic_under_test (.from_core(from_core), .to_core(to_core));
   initial begin
     `include "probe_reference.svh"
@@ -207,7 +207,8 @@ def pin_changes(folder, writes, reference, delay=EDGE / 2 + 100e-12):
     bit = {name: len(cosim.TO_CORE) - 1 - index for index, name in enumerate(cosim.TO_CORE)}
     watches = [f'  always @(to_core[{bit[name]}]) $display("{name} %0.4f %b", $realtime, '
                f'to_core[{bit[name]}]);' for name in WATCHED]
-    (folder / "bypass_probe.sv").write_text(PROBE.format(watches="\n".join(watches)))
+    (folder / "bypass_probe.sv").write_text(PROBE.format(watches="\n".join(watches),
+                                                         top_bit=len(cosim.TO_CORE) - 1))
     rtl = cosim.ROOT / "rtl"
     sources = sorted(str(path) for path in rtl.glob("*.sv"))
     sources += [str(cosim.WRAPPER), str(folder / "bypass_probe.sv")]

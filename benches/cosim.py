@@ -13,7 +13,7 @@ WRAPPER = ROOT / "benches" / "cosim" / "pll_control_cosim.sv"
 # Vector order of the wrapper, first node = most significant bit
 FROM_CORE = ("ref", "fb", "up", "down")
 TO_CORE = ("band4", "band3", "band2", "band1", "band0", "five", "hold", "preset", "bypass",
-           "enable", "trim1", "trim0", "ref_lost", "locked", "cal_fail", "reset_b")
+           "enable", "trim1", "trim0", "fll_up", "fll_down", "ref_lost", "locked", "cal_fail", "reset_b")
 WITH_REFERENCE = TO_CORE + ("reference", "finish")
 
 # Register addresses and fields
@@ -63,11 +63,35 @@ def reference_parameters(reference):
     return options
 
 
-def build(folder, writes, reset_release_ns=5.0, reference=None, name="logic"):
+def fll_start_parameters(band, five, error, start_ns):
+    """iverilog options that start the wrapper in the fallback.
+
+    start_ns after reset is released, the wrapper gives the logic's flops
+    the state of the fallback just after a window has closed with count
+    error `error` on `band`, with five at `five` (N = 10 when 1). The first
+    packet, of |error| * fll_packet(band, five) fb cycles (|error| held to
+    127), then starts within a few reference cycles.
+    """
+    if isinstance(band, bool) or not isinstance(band, int) or not 0 <= band <= 31:
+        raise ValueError(f"cosim: fallback band {band!r} is not a code from 0 to 31")
+    if five not in (0, 1):
+        raise ValueError(f"cosim: five must be 0 or 1, got {five!r}")
+    if isinstance(error, bool) or not isinstance(error, int) or not -256 <= error <= 767:
+        raise ValueError(f"cosim: count error {error!r} is not a count of a 256-cycle window")
+    if not isinstance(start_ns, (int, float)) or not start_ns >= 0:
+        raise ValueError(f"cosim: start time {start_ns!r} ns")
+    return ["-Ppll_control_cosim.FLL_START=1", f"-Ppll_control_cosim.FLL_BAND={band}",
+            f"-Ppll_control_cosim.FLL_FIVE={int(five)}", f"-Ppll_control_cosim.FLL_ERROR={error}",
+            f"-Ppll_control_cosim.FLL_START_NS={float(start_ns)}"]
+
+
+def build(folder, writes, reset_release_ns=5.0, reference=None, name="logic", fll_start=None):
     """Compile the logic with the run's writes into folder/NAME.vvp.
 
     With reference (see reference_parameters) the wrapper also drives the
-    reference and a finish flag. Builds of one folder share its writes.
+    reference and a finish flag. With fll_start, a mapping of the arguments
+    of fll_start_parameters, it starts in the fallback. Builds of one folder
+    share its writes.
     """
     if shutil.which("iverilog") is None:
         raise SystemExit("cosim: iverilog not found")
@@ -75,6 +99,8 @@ def build(folder, writes, reset_release_ns=5.0, reference=None, name="logic"):
     folder.mkdir(parents=True, exist_ok=True)
     write_schedule(folder / "cosim_writes.svh", writes, reset_release_ns)
     options = [] if reference is None else reference_parameters(reference)
+    if fll_start is not None:
+        options += fll_start_parameters(**fll_start)
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv")) + [str(WRAPPER)]
     target = folder / f"{name}.vvp"
     log = folder / ("iverilog.log" if name == "logic" else f"{name}_iverilog.log")

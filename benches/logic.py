@@ -153,11 +153,42 @@ def lock_time(folder, params, ratio, rtl=RTL):
     return report.read_text().strip()
 
 
+# Fallback figures from reset
+
+def fll_figures(folder, params, ratio, current=None, rtl=RTL):
+    """The fallback's figures as printed lines, and whether it was entered and settled."""
+    params = Path(params).resolve()
+    if not params.is_file():
+        raise SystemExit(f"parameters not found: {params}")
+    folder.mkdir(parents=True, exist_ok=True)
+    log(f"fallback: building {TOP}")
+    runner = build(folder, rtl)
+    report = folder / f"fll_{ratio}.txt"
+    if report.exists():
+        report.unlink()
+    source = f"a given current of {current * 1e6:g} uA" if current is not None else "the parameters' currents"
+    log(f"fallback: running from reset with FLL written, N = {ratio} on {params}, {source}")
+    environment_values = {"LOGIC_PARAMS": str(params), "LOGIC_RATIO": str(ratio), "LOGIC_REPORT": str(report)}
+    if current is not None:
+        environment_values["LOGIC_FLL_CURRENT"] = repr(current)
+    run_cocotb(runner, folder, "fll_figures", extra_env=environment_values)
+    if not report.is_file():
+        raise SystemExit("fallback: the simulation wrote no result")
+    text = report.read_text()
+    figures = dict(line.split(" = ") for line in text.strip().splitlines())
+    done = figures.get("fll_entered") == "1" and "fll_settle_us" in figures
+    lines = [line for line in text.strip().splitlines() if not line.startswith("fll_entered")]
+    return lines, done
+
+
 def main():
     import environment
     environment.report_cpu_time()
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--lock-time", metavar="PARAMS.json", help="time lock from reset around these figures")
+    parser.add_argument("--fll", metavar="PARAMS.json", help="run the fallback from reset around these figures")
+    parser.add_argument("--fll-current", type=float, metavar="A",
+                        help="fallback current in both directions, for parameters that hold none")
     parser.add_argument("--ratio", type=int, choices=(8, 10), default=10)
     parser.add_argument("--rtl", type=Path, default=RTL, help="folder of the logic's sources, for a patched copy")
     arguments = parser.parse_args()
@@ -166,6 +197,19 @@ def main():
 
     if arguments.lock_time:
         print(lock_time(folder / f"lock_time_{arguments.ratio}", arguments.lock_time, arguments.ratio, rtl))
+        return 0
+    if arguments.fll_current is not None and not arguments.fll:
+        parser.error("--fll-current goes with --fll")
+    if arguments.fll_current is not None and not arguments.fll_current > 0:
+        parser.error("--fll-current must be positive")
+    if arguments.fll:
+        lines, done = fll_figures(folder / f"fll_{arguments.ratio}", arguments.fll, arguments.ratio,
+                                  arguments.fll_current, rtl)
+        for line in lines:
+            print(line, flush=True)
+        if not done:
+            log("fallback: not entered, or no window within one count within 100 us of entry")
+            return 1
         return 0
 
     failures = run_cases(folder / "cases", rtl)

@@ -100,6 +100,52 @@ def lock_time(params_path, ratio):
     return value
 
 
+# Fallback
+
+FLL_FIGURES = ("fll_window_error_pct", "fll_mean_error_pct", "fll_settle_us")
+
+
+def parse_fll_figures(output):
+    """The fallback's figures from the logic bench's output; every one must be there once."""
+    found = {}
+    for line in output.splitlines():
+        match = re.match(r"^\s*(fll_\w+)\s*=\s*(\S+)\s*$", line)
+        if match and match.group(1) in FLL_FIGURES:
+            if match.group(1) in found:
+                raise ValueError(f"{match.group(1)} printed twice")
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise ValueError(f"cannot read {line.strip()!r}") from None
+    missing = [name for name in FLL_FIGURES if name not in found]
+    if missing:
+        raise ValueError(f"the logic bench printed no {', '.join(missing)}")
+    if not all(math.isfinite(value) and value >= 0 for value in found.values()):
+        raise ValueError(f"fallback figures out of range: {found}")
+    return found
+
+
+def fll_figures(params_path, ratio):
+    script = ROOT / "benches" / "logic.py"
+    result = subprocess.run([sys.executable, str(script), "--fll", str(params_path),
+                             "--ratio", str(ratio)], cwd=ROOT, capture_output=True, text=True,
+                            timeout=LOGIC_TIMEOUT_S)
+    (params_path.parent / f"fll_n{ratio}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise RuntimeError(f"the fallback run exited with {result.returncode}, see fll_n{ratio}.log")
+    return parse_fll_figures(result.stdout)
+
+
+def run_fallback(params_path, figures):
+    """The fallback from reset for each ratio, with the worse of the two as the figures."""
+    runs = {ratio: fll_figures(params_path, ratio) for ratio in RATIOS}
+    for ratio, found in runs.items():
+        for name, value in found.items():
+            figures.print(f"{name}_n{ratio}", value)
+    for name in FLL_FIGURES:
+        figures.print(name, max(found[name] for found in runs.values()))
+
+
 # Characterisation
 
 def characterise(header, netlist, folder, corner, vdd, figures, ratios=RATIOS, with_preset=True,
@@ -337,6 +383,7 @@ def main():
             run_margin(params, figures)
             figures.step("noise and lock time", lambda: run_noise_and_lock(
                 params, params_path, header, netlist, folder, corner, vdd, figures))
+            figures.step("fallback", lambda: run_fallback(params_path, figures))
         else:
             def compare_step():
                 import compare

@@ -44,10 +44,11 @@ set_output_delay -clock ref_clk -min 0.0 $ref_outputs
 set_output_delay -clock fb_clk -clock_fall -max [expr {$fb_period * $io_share}] [get_ports ref_lost]
 set_output_delay -clock fb_clk -clock_fall -min 0.0 [get_ports ref_lost]
 
-# hold and bypass are gated from flops of two or three domains, and the core
-# takes them without a clock (the pump's switches, the mux's synchronisers).
-# Every path to them is bounded by the budget of the fastest clock instead.
-set mixed_outputs [get_ports {hold bypass}]
+# hold and bypass are gated from flops of two or three domains, and fll_up and
+# fll_down from the packet's flops and ref_lost. The core takes them without a
+# clock (the pump's switches, the mux's synchronisers), so every path to them
+# is bounded by the budget of the fastest clock instead.
+set mixed_outputs [get_ports {hold bypass fll_up fll_down}]
 set_max_delay -ignore_clock_latency [expr {$fb_period * (1 - $io_share)}] -to $mixed_outputs
 set_min_delay -ignore_clock_latency 0.0 -to $mixed_outputs
 
@@ -75,7 +76,7 @@ set_false_path -to $sync_inputs
 # bounded at zero, since no edge of the other clock relates to them.
 foreach {from to capture} {
   fb_clk ref_clk {edges_sync.meta[*]$*/D pumps_sync.meta[*]$*/D}
-  ref_clk fb_clk {monitor.sample[*]$*/D}
+  ref_clk fb_clk {monitor.sample[*]$*/D packet.counts_left[*]$*/D packet.cycles_left[*]$*/D packet.count_end$*/D packet.cycle_end$*/D packet.up_on$*/D packet.down_on$*/D}
   pclk ref_clk {config_transfer.q[*]$*/D}
   ref_clk pclk {code_transfer.q[*]$*/D}
 } {

@@ -2,90 +2,84 @@
 `timescale 1ns/1ps
 
 // Each window counts divided edges over WINDOW_CYCLES reference cycles, and a
-// count error e is answered by a packet of min(|e|, 127) * fll_packet(band,
-// five) fb cycles of the fallback current, up when the ring is too slow. The
-// next window opens GAP_CYCLES after the packet's end has crossed back, so no
-// window counts the ring while the packet's drop across R lifts vctrl.
+// count error e is answered by a packet of the fallback current, up when the
+// ring is too slow, of fll_packet(band, five) fb cycles for each of min(|e|,
+// 127) counts. The next window opens GAP_CYCLES after the packet's end has
+// crossed back, so no window counts the ring while the packet's drop across R
+// lifts vctrl. A zero count opens the next window at once.
 //
-// Eight errors of one sign in a row whose last is not smaller than the first
-// step the band toward the target and preset vctrl. An error within one count
-// clears that history, because a count that dithers by one is the loop at
-// rest and no reason to leave the band. With no code left, out_of_range is set
-// and the corrections go on at that code.
+// Errors of one sign in a row are counted from the first of a run. At the
+// eighth, the band steps toward the target and vctrl is preset when that
+// error is not smaller than the first, and otherwise a new run starts there.
+// An error within one count ends the run, because a count that dithers by one
+// is the loop at rest and no reason to leave the band. With no code left,
+// out_of_range is set and the corrections go on at that code.
 module frequency_loop #(
   parameter int SETTLE_CYCLES = 8,
   parameter int WINDOW_CYCLES = 256,
   parameter int GAP_CYCLES    = 4,
-  parameter int HISTORY       = 8,
+  parameter int RUN_WINDOWS   = 8,
   parameter int ARM_LIMIT     = 64,
-  parameter int COUNT_WIDTH   = 10,
-  parameter int LENGTH_WIDTH  = 11
+  parameter int COUNT_WIDTH   = 10
 ) (
-  input  logic                    clk,
-  input  logic                    rst_n,
-  input  logic                    run,
-  input  logic                    five,
-  input  logic [4:0]              band,
-  input  logic [COUNT_WIDTH-1:0]  fb_total,
-  input  logic                    hold,
-  input  logic                    acknowledge,
-  output logic                    request,
-  output logic [LENGTH_WIDTH-1:0] length,
-  output logic                    up,
-  output logic                    preset,
-  output logic                    step,
-  output logic                    slower,
-  output logic                    out_of_range,
-  output logic                    arm
+  input  logic                   clk,
+  input  logic                   rst_n,
+  input  logic                   run,
+  input  logic                   five,
+  input  logic [4:0]             band,
+  input  logic [COUNT_WIDTH-1:0] fb_total,
+  input  logic                   acknowledge,
+  output logic                   request,
+  output logic [6:0]             counts,
+  output logic [3:0]             per_count,
+  output logic                   up,
+  output logic                   preset,
+  output logic                   step,
+  output logic                   slower,
+  output logic                   out_of_range,
+  output logic                   arm
 );
 
   `include "fll_table.svh"
 
   localparam int CYCLE_BITS = $clog2(WINDOW_CYCLES + 1);
-  localparam int SIZE_BITS  = 7;
-  localparam logic [SIZE_BITS-1:0] SIZE_LIMIT = '1;
+  localparam int RUN_BITS   = $clog2(RUN_WINDOWS);
+  localparam logic [6:0] COUNT_LIMIT = '1;
 
   typedef enum logic [2:0] {IDLE, SETTLE, COUNT, DECIDE, PACKET, GAP, PRESET} state_t;
 
-  state_t                   state;
-  logic [CYCLE_BITS-1:0]    cycles;
-  logic [COUNT_WIDTH-1:0]   start_total;
-  logic [COUNT_WIDTH-1:0]   measured;
+  state_t                      state;
+  logic [CYCLE_BITS-1:0]       cycles;
+  logic [COUNT_WIDTH-1:0]      start_total;
+  logic [COUNT_WIDTH-1:0]      measured;
   logic signed [COUNT_WIDTH:0] count_error;
-  logic signed [COUNT_WIDTH:0] error;
-  logic [COUNT_WIDTH:0]     distance;
-  logic [SIZE_BITS-1:0]     size;
-  logic                     too_slow;
-  logic                     hold_seen;
-  logic [HISTORY-2:0]       signs;
-  logic [SIZE_BITS-1:0]     sizes [HISTORY-1];
-  logic [$clog2(HISTORY):0] filled;
-  logic                     one_sign;
-  logic                     step_due;
-  logic                     at_end;
+  logic [COUNT_WIDTH:0]        distance;
+  logic [RUN_BITS-1:0]         run_length;
+  logic                        run_slow;
+  logic [6:0]                  run_first;
+  logic                        same_run;
+  logic                        at_end;
 
-  // Judge the window that closes now, and the error held from the last one
+  // Judge the window that closes now
   assign measured    = fb_total - start_total;
   assign count_error = $signed({1'b0, measured}) - $signed((COUNT_WIDTH + 1)'(WINDOW_CYCLES));
-  assign too_slow    = error < 0;
-  assign distance    = too_slow ? (COUNT_WIDTH + 1)'(-error) : (COUNT_WIDTH + 1)'(error);
-  assign size        = distance > (COUNT_WIDTH + 1)'(SIZE_LIMIT) ? SIZE_LIMIT : distance[SIZE_BITS-1:0];
-  assign one_sign    = too_slow ? &signs : ~|signs;
-  assign step_due    = filled == ($clog2(HISTORY) + 1)'(HISTORY - 1) && one_sign && size >= sizes[HISTORY-2];
-  assign at_end      = too_slow ? band == 5'd0 : band == 5'd31;
+  assign distance    = count_error < 0 ? (COUNT_WIDTH + 1)'(-count_error) : (COUNT_WIDTH + 1)'(count_error);
+
+  // Judge the error held from the last window
+  assign same_run = run_length != '0 && run_slow == up;
+  assign at_end   = up ? band == 5'd0 : band == 5'd31;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state        <= IDLE;
       cycles       <= '0;
       start_total  <= '0;
-      error        <= '0;
-      hold_seen    <= 1'b0;
-      signs        <= '0;
-      for (int i = 0; i < HISTORY - 1; i++) sizes[i] <= '0;
-      filled       <= '0;
+      run_length   <= '0;
+      run_slow     <= 1'b0;
+      run_first    <= '0;
       request      <= 1'b0;
-      length       <= '0;
+      counts       <= '0;
+      per_count    <= '0;
       up           <= 1'b0;
       preset       <= 1'b0;
       step         <= 1'b0;
@@ -100,12 +94,10 @@ module frequency_loop #(
         state        <= IDLE;
         request      <= 1'b0;
         preset       <= 1'b0;
-        filled       <= '0;
+        run_length   <= '0;
         out_of_range <= 1'b0;
         arm          <= 1'b0;
       end else begin
-        if (hold) hold_seen <= 1'b1;
-
         case (state)
           IDLE: begin
             state  <= SETTLE;
@@ -128,55 +120,53 @@ module frequency_loop #(
               state       <= COUNT;
               cycles      <= '0;
               start_total <= fb_total;
-              hold_seen   <= hold;
             end
           end
 
           COUNT: begin
             cycles <= cycles + 1'b1;
             if (cycles == CYCLE_BITS'(WINDOW_CYCLES - 1)) begin
-              error <= count_error;
-              if (hold_seen || count_error == 0) begin
-                // Open the next window at once, discarding one the monitor held in
+              counts <= distance > (COUNT_WIDTH + 1)'(COUNT_LIMIT) ? COUNT_LIMIT : distance[6:0];
+              up     <= count_error < 0;
+              if (count_error > -ARM_LIMIT && count_error < ARM_LIMIT) arm <= 1'b1;
+              if (count_error == 0) begin
                 cycles      <= '0;
                 start_total <= fb_total;
-                hold_seen   <= hold;
-                if (!hold_seen) begin
-                  filled <= '0;
-                  arm    <= 1'b1;
-                end
+                run_length  <= '0;
               end else begin
                 state <= DECIDE;
-                if (count_error > -ARM_LIMIT && count_error < ARM_LIMIT) arm <= 1'b1;
               end
             end
           end
 
           DECIDE: begin
-            // Size the packet
-            length <= LENGTH_WIDTH'(size) * LENGTH_WIDTH'(fll_packet(band, five));
-            up     <= too_slow;
-            state  <= PACKET;
+            per_count <= fll_packet(band, five);
+            state     <= PACKET;
 
-            // Keep the signs and sizes of the last errors
-            if (size <= SIZE_BITS'(1)) begin
-              filled <= '0;
-            end else if (step_due) begin
-              filled <= '0;
+            // Count the run of one sign
+            if (counts <= 7'd1) begin
+              run_length <= '0;
+            end else if (!same_run) begin
+              run_length <= RUN_BITS'(1);
+              run_slow   <= up;
+              run_first  <= counts;
+            end else if (run_length != RUN_BITS'(RUN_WINDOWS - 1)) begin
+              run_length <= run_length + 1'b1;
+            end else if (counts < run_first) begin
+              run_length <= RUN_BITS'(1);
+              run_first  <= counts;
+            end else begin
+              // Step toward the target, or flag that no code is left
+              run_length <= '0;
               if (at_end) begin
                 out_of_range <= 1'b1;
               end else begin
                 step   <= 1'b1;
-                slower <= !too_slow;
+                slower <= !up;
                 preset <= 1'b1;
                 state  <= PRESET;
                 cycles <= '0;
               end
-            end else begin
-              signs    <= {signs[HISTORY-3:0], too_slow};
-              sizes[0] <= size;
-              for (int i = 1; i < HISTORY - 1; i++) sizes[i] <= sizes[i-1];
-              if (filled != ($clog2(HISTORY) + 1)'(HISTORY - 1)) filled <= filled + 1'b1;
             end
           end
 

@@ -37,9 +37,8 @@ module pll_control #(
   output logic       cal_fail
 );
 
-  localparam int COUNT_WIDTH  = 10;
-  localparam int PUMP_WIDTH   = 4;
-  localparam int LENGTH_WIDTH = 11;
+  localparam int COUNT_WIDTH = 10;
+  localparam int PUMP_WIDTH  = 4;
 
   logic                   ref_rst_n;
   logic                   fb_rst_n;
@@ -79,7 +78,8 @@ module pll_control #(
   logic                   out_of_range;
   logic                   fll_arm;
   logic                   packet_request;
-  logic [LENGTH_WIDTH-1:0] packet_length;
+  logic [6:0]             packet_counts;
+  logic [3:0]             packet_per_count;
   logic                   packet_up;
   logic                   packet_acknowledge;
   logic                   packet_acknowledge_ref;
@@ -87,8 +87,6 @@ module pll_control #(
   logic                   packet_down_on;
   logic                   sequencer_hold;
   logic                   monitor_hold;
-  logic                   monitor_held;
-  logic                   monitor_held_ref;
   logic                   monitor_arm;
   logic                   pump_high;
   logic                   ref_lost_ref;
@@ -253,8 +251,7 @@ module pll_control #(
   frequency_loop #(
     .SETTLE_CYCLES(SETTLE_CYCLES),
     .WINDOW_CYCLES(FLL_WINDOW_CYCLES),
-    .COUNT_WIDTH  (COUNT_WIDTH),
-    .LENGTH_WIDTH (LENGTH_WIDTH)
+    .COUNT_WIDTH  (COUNT_WIDTH)
   ) fallback (
     .clk         (ref_clk),
     .rst_n       (ref_rst_n),
@@ -262,10 +259,10 @@ module pll_control #(
     .five        (five),
     .band        (band),
     .fb_total    (fb_total),
-    .hold        (monitor_held_ref),
     .acknowledge (packet_acknowledge_ref),
     .request     (packet_request),
-    .length      (packet_length),
+    .counts      (packet_counts),
+    .per_count   (packet_per_count),
     .up          (packet_up),
     .preset      (fll_preset),
     .step        (fll_step),
@@ -274,20 +271,20 @@ module pll_control #(
     .arm         (fll_arm)
   );
 
-  packet_timer #(.LENGTH_WIDTH(LENGTH_WIDTH)) packet (
+  packet_timer packet (
     .fb_clk     (fb_clk),
     .rst_n      (fb_rst_n),
     .request    (packet_request),
-    .length     (packet_length),
+    .counts     (packet_counts),
+    .per_count  (packet_per_count),
     .up         (packet_up),
-    .hold       (monitor_hold),
+    .stop       (ref_lost),
     .acknowledge(packet_acknowledge),
     .up_on      (packet_up_on),
     .down_on    (packet_down_on)
   );
 
   sync_bit packet_end_sync (.clk(ref_clk), .rst_n(ref_rst_n), .d(packet_acknowledge), .q(packet_acknowledge_ref));
-  sync_bit held_sync (.clk(ref_clk), .rst_n(ref_rst_n), .d(monitor_held), .q(monitor_held_ref));
 
   // Watch the reference in lock, and in the fallback once its count is near
   // The arm leaves a flop of its own, so that no gate feeds its synchroniser.
@@ -305,15 +302,19 @@ module pll_control #(
     .watch_pump(locked),
     .pump_high (pump_high),
     .hold      (monitor_hold),
-    .held      (monitor_held),
     .ref_lost  (ref_lost)
   );
 
   assign hold = sequencer_hold | monitor_hold;
 
-  // Gate the packet off at once when the monitor holds
-  assign fll_up   = packet_up_on & ~monitor_hold;
-  assign fll_down = packet_down_on & ~monitor_hold;
+  // End a packet at once when the reference is lost
+  // The monitor's first unanswered edge cannot do it here. Unlike in lock, fb
+  // runs at its own rate in the fallback, and while it is faster than the
+  // reference one edge in every few goes unanswered with the reference
+  // running. Two in a row, which raise ref_lost, never do while fb stays
+  // under twice the reference, and the monitor is armed only then.
+  assign fll_up   = packet_up_on & ~ref_lost;
+  assign fll_down = packet_down_on & ~ref_lost;
 
   // Take bypass from the register while the reference is lost
   // The reference domain is frozen then, so a write of bypass could not

@@ -23,7 +23,6 @@ module ref_monitor (
   input  logic watch_pump,
   input  logic pump_high,
   output logic hold,
-  output logic held,
   output logic ref_lost
 );
 
@@ -35,6 +34,7 @@ module ref_monitor (
   logic       armed;
   logic       ref_seen;
   logic       missed;
+  logic       held;
   logic       pump_armed;
 
   // Count reference edges

@@ -310,3 +310,48 @@ def test_bench_rings_order_by_corner():
     for code in range(32):
         slow, typical, fast = (table.frequency(code, 0.45) for table in tables)
         assert slow < typical < fast
+
+
+# Fallback current
+
+@pytest.mark.parametrize("control, sign", [("fll_up", 1), ("fll_down", -1)])
+def test_fallback_current_charges_the_filter_through_the_hold(control, sign):
+    print(f"plant: {control} for 40 ns with the main pump held")
+    params = parameters(kvco=0.0)
+    plant = running(LoopPlant(params, fll_current_a=4e-6), preset=0, hold=1)
+    before = charge(plant)
+    plant.set_controls(**{control: 1})
+    run(plant, 40 * NS)
+    plant.set_controls(**{control: 0})
+    run(plant, 200 * NS)
+    assert charge(plant) - before == pytest.approx(sign * 4e-6 * 40 * NS, rel=1e-9)
+    assert plant.vctrl - plant.vc1 == pytest.approx(0.0, abs=1e-6)
+
+
+def test_preset_overrides_the_fallback_current():
+    plant = running(LoopPlant(parameters(kvco=0.0), fll_current_a=4e-6), preset=1, hold=1, fll_up=1)
+    run(plant, 500 * NS)
+    assert plant.vctrl == pytest.approx(0.9, abs=1e-9)
+
+
+def test_fallback_current_from_the_parameters_table():
+    print("plant: fallback current read from the parameters at vctrl")
+    params = parameters(kvco=0.0)
+    params.fll = {"vctrl_v": [0.5, 1.3], "up_a": [2e-6, 6e-6], "down_a": [3e-6, 3e-6]}
+    plant = running(LoopPlant(params), preset=0, hold=1)
+    assert plant.fll_drive(0.9) == 0.0
+    plant.set_controls(fll_up=1)
+    assert plant.fll_drive(0.9) == pytest.approx(4e-6)
+    assert plant.fll_drive(1.6) == pytest.approx(6e-6)
+    plant.set_controls(fll_up=0, fll_down=1)
+    assert plant.fll_drive(0.9) == pytest.approx(-3e-6)
+    given = running(LoopPlant(params, fll_current_a=5e-6), preset=0, hold=1, fll_up=1)
+    assert given.fll_drive(0.9) == pytest.approx(5e-6)
+
+
+def test_fallback_current_is_never_assumed():
+    plant = running(LoopPlant(parameters()), preset=0, hold=1)
+    with pytest.raises(ValueError, match="no fallback current"):
+        plant.set_controls(fll_down=1)
+    with pytest.raises(ValueError):
+        LoopPlant(parameters(), fll_current_a=-4e-6)

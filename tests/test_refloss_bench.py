@@ -168,30 +168,37 @@ LOOPBACK = """`timescale 1ns/1ps
 module loopback;
   logic ref_clk;
   logic fb_clk = 1'b0;
-  logic [17:0] to_core;
+  logic [{top}:0] to_core;
   pll_control_cosim #(.REFERENCE(1'b1), .REFERENCE_FIRST_NS({first}),
                       .STOP_AFTER_LOCK({stop_after}), .LOCK_ALLOWANCE({allowance}),
                       .STOP_HIGH({high}), .FINISH_AFTER_FLAG({after_flag})) dut (
     .from_core({{ref_clk, fb_clk, 2'b00}}), .to_core(to_core));
-  assign #0.4 ref_clk = to_core[1];
+  assign #0.4 ref_clk = to_core[{reference}];
   initial begin
-    wait (to_core[8]);
+    wait (to_core[{enable}]);
     #{fb_start};
     forever begin fb_clk = 1'b1; #5.0; fb_clk = 1'b0; #5.0; end
   end
-  always @(to_core[1]) $display("reference %0d %.3f", to_core[1], $realtime);
-  always @(to_core[4]) $display("locked %0d %.3f", to_core[4], $realtime);
-  always @(to_core[5]) $display("ref_lost %0d %.3f", to_core[5], $realtime);
-  always @(to_core[10]) $display("preset %0d %.3f", to_core[10], $realtime);
-  always @(to_core[11]) $display("hold %0d %.3f", to_core[11], $realtime);
-  always @(to_core[17:13]) $display("band %0d %.3f", to_core[17:13], $realtime);
-  always @(posedge to_core[0]) begin $display("finish 1 %.3f", $realtime); $finish; end
+  always @(to_core[{reference}]) $display("reference %0d %.3f", to_core[{reference}], $realtime);
+  always @(to_core[{locked}]) $display("locked %0d %.3f", to_core[{locked}], $realtime);
+  always @(to_core[{ref_lost}]) $display("ref_lost %0d %.3f", to_core[{ref_lost}], $realtime);
+  always @(to_core[{preset}]) $display("preset %0d %.3f", to_core[{preset}], $realtime);
+  always @(to_core[{hold}]) $display("hold %0d %.3f", to_core[{hold}], $realtime);
+  always @(to_core[{band4}:{band0}]) $display("band %0d %.3f", to_core[{band4}:{band0}], $realtime);
+  always @(posedge to_core[{finish}]) begin $display("finish 1 %.3f", $realtime); $finish; end
   initial #3000 $finish;
 endmodule
 """
 
 FIRST_NS = 8.5
 CODE = 12
+
+
+def wrapper_bits():
+    """Bit of each output of the wrapper with its own reference, by name, and the top bit."""
+    names = refloss.cosim.WITH_REFERENCE
+    bits = {name: len(names) - 1 - index for index, name in enumerate(names)}
+    return {"top": len(names) - 1, **bits}
 
 
 def run_wrapper(folder, high, after_flag, held=False):
@@ -202,7 +209,7 @@ def run_wrapper(folder, high, after_flag, held=False):
     (folder / "cosim_writes.svh").write_text("\n".join(schedule) + "\n")
     (folder / "loopback.sv").write_text(LOOPBACK.format(
         first=FIRST_NS, stop_after=refloss.STOP_AFTER_LOCK, allowance=refloss.LOCK_ALLOWANCE,
-        high=int(high), after_flag=after_flag, fb_start=FIRST_NS))
+        high=int(high), after_flag=after_flag, fb_start=FIRST_NS, **wrapper_bits()))
     rtl = refloss.ROOT / "rtl"
     sources = sorted(str(path) for path in rtl.glob("*.sv"))
     sources += [str(refloss.cosim.WRAPPER), str(folder / "loopback.sv")]

@@ -9,11 +9,19 @@ module pll_control_cosim #(
   parameter bit  STOP_HIGH           = 1'b1,
   parameter int  LOCK_ALLOWANCE      = 150,
   parameter int  FLAG_ALLOWANCE      = 5,
-  parameter int  FINISH_AFTER_FLAG   = 1
+  parameter int  FINISH_AFTER_FLAG   = 1,
+  parameter bit  FLL_START           = 1'b0,
+  parameter int  FLL_BAND            = 16,
+  parameter bit  FLL_FIVE            = 1'b1,
+  parameter int  FLL_ERROR           = 0,
+  parameter real FLL_START_NS        = 100.0
 ) (
   input  logic [3:0]                  from_core,
-  output logic [15 + 2 * REFERENCE:0] to_core
+  output logic [17 + 2 * REFERENCE:0] to_core
 );
+
+  `include "pump_trim.svh"
+  `include "fll_table.svh"
 
   localparam real PCLK_HALF_NS = 10.0;
 
@@ -37,6 +45,8 @@ module pll_control_cosim #(
   logic       bypass;
   logic       enable;
   logic [1:0] trim;
+  logic       fll_up;
+  logic       fll_down;
   logic       ref_lost;
   logic       locked;
   logic       cal_fail;
@@ -50,11 +60,11 @@ module pll_control_cosim #(
   // The bench's own reference and finish come last when asked for
   generate
     if (REFERENCE) begin : with_reference
-      assign to_core = {band, five, hold, preset, bypass, enable, trim, ref_lost, locked, cal_fail,
-                        rst_n, reference, finish};
+      assign to_core = {band, five, hold, preset, bypass, enable, trim, fll_up, fll_down, ref_lost,
+                        locked, cal_fail, rst_n, reference, finish};
     end else begin : without_reference
-      assign to_core = {band, five, hold, preset, bypass, enable, trim, ref_lost, locked, cal_fail,
-                        rst_n};
+      assign to_core = {band, five, hold, preset, bypass, enable, trim, fll_up, fll_down, ref_lost,
+                        locked, cal_fail, rst_n};
     end
   endgenerate
 
@@ -109,6 +119,67 @@ module pll_control_cosim #(
       if (ref_lost) #(FINISH_AFTER_FLAG * REFERENCE_PERIOD_NS);
     end
     finish = 1'b1;
+  end
+
+  // Start in the fallback, as a bench stimulus
+  // FLL_START_NS after reset is released, the logic's flops are given the
+  // state that the fallback holds just after a window has closed with count
+  // error FLL_ERROR on band FLL_BAND, with FLL written and five at FLL_FIVE.
+  // The first packet, of |FLL_ERROR| * fll_packet(band, five) fb cycles,
+  // then starts within a few reference cycles. Nothing in rtl/ takes part.
+  localparam int FLL_SIZE = FLL_ERROR < 0 ? (-FLL_ERROR > 127 ? 127 : -FLL_ERROR)
+                                          : (FLL_ERROR > 127 ? 127 : FLL_ERROR);
+  localparam bit FLL_ARMED = FLL_ERROR > -64 && FLL_ERROR < 64;
+
+  task automatic deposit_fallback();
+    // Registers and the copies that carry them, so that no write seems to move
+    logic_under_test.registers.five = FLL_FIVE;
+    logic_under_test.registers.fll = 1'b1;
+    logic_under_test.config_transfer.sent[1] = FLL_FIVE;
+    logic_under_test.config_transfer.sent[14] = 1'b1;
+    logic_under_test.config_transfer.q[1] = FLL_FIVE;
+    logic_under_test.config_transfer.q[14] = 1'b1;
+
+    // Sequencer in the fallback on the band
+    logic_under_test.control.five_last = FLL_FIVE;
+    logic_under_test.control.five_o = FLL_FIVE;
+    logic_under_test.control.fll_last = 1'b1;
+    logic_under_test.control.state = logic_under_test.control.FALLBACK;
+    logic_under_test.control.cycles = '0;
+    logic_under_test.control.band = 5'(FLL_BAND);
+    logic_under_test.control.code = 5'(FLL_BAND);
+    logic_under_test.control.end_code = FLL_BAND == 0 || FLL_BAND == 31;
+    logic_under_test.control.trim = pump_trim(5'(FLL_BAND));
+    logic_under_test.control.enable_o = 1'b1;
+    logic_under_test.control.search_run = 1'b0;
+    logic_under_test.control.track = 1'b0;
+    logic_under_test.control.searching = 1'b0;
+    logic_under_test.control.fll_run = 1'b1;
+    logic_under_test.control.hold = 1'b1;
+    logic_under_test.control.preset = 1'b0;
+    logic_under_test.control.losses = '0;
+
+    // Fallback just after the window closed, and the monitor armed near the target
+    logic_under_test.fallback.run_length = '0;
+    logic_under_test.fallback.cycles = '0;
+    logic_under_test.fallback.request = 1'b0;
+    logic_under_test.fallback.preset = 1'b0;
+    logic_under_test.fallback.out_of_range = 1'b0;
+    logic_under_test.fallback.arm = FLL_ARMED;
+    logic_under_test.monitor_arm = FLL_ARMED;
+    logic_under_test.fallback.counts = 7'(FLL_SIZE);
+    logic_under_test.fallback.per_count = fll_packet(5'(FLL_BAND), FLL_FIVE);
+    logic_under_test.fallback.up = FLL_ERROR < 0;
+    logic_under_test.fallback.state = FLL_ERROR == 0 ? logic_under_test.fallback.GAP
+                                                     : logic_under_test.fallback.PACKET;
+  endtask
+
+  initial if (FLL_START) begin
+    @(posedge rst_n);
+    #(FLL_START_NS);
+    @(posedge ref_clk);
+    #0.001;
+    deposit_fallback();
   end
 
 endmodule

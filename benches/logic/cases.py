@@ -6,9 +6,10 @@ from cocotb.triggers import FallingEdge, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 import case_list
+import harness
 import inputs
 import judge
-from harness import BAND, CODE, CTRL, LOCK, PCLK_PERIOD_NS, STATUS, LoopHarness
+from harness import BAND, CODE, CTRL, LOCK, PCLK_PERIOD_NS, STATUS, LoopHarness, WindowLog
 from model.parameters import read_trim_table
 
 TRIM_TABLE = Path(__file__).resolve().parents[2] / "rtl" / "pump_trim.svh"
@@ -142,8 +143,12 @@ async def registers(dut):
         assert await loop.read(address) == value, f"register {address} reads back wrongly"
     await loop.write(CTRL, CTRL_ENABLE | CTRL_FIVE | CTRL_RESTART)
     assert await loop.read(CTRL) == CTRL_ENABLE | CTRL_FIVE, "restart does not clear itself"
+    await loop.write(CTRL, CTRL_ENABLE | CTRL_FIVE | CTRL_FLL)
+    assert await loop.read(CTRL) == CTRL_ENABLE | CTRL_FIVE | CTRL_FLL, "FLL does not read back"
+    await loop.write(CTRL, CTRL_ENABLE | CTRL_FIVE)
     await loop.write(STATUS, 0xff)
-    assert await loop.read(STATUS) & STATUS_LOCKED == 0, "STATUS took a write"
+    taken = await loop.read(STATUS) & (STATUS_LOCKED | STATUS_FLL_ACTIVE | STATUS_OUT_OF_RANGE)
+    assert taken == 0, "STATUS took a write"
     assert await loop.read(0xf) == 0x00, "an unmapped address reads non-zero"
 
 
@@ -154,7 +159,7 @@ async def cold_start(dut, ring, ratio):
 
 
 async def unreachable(dut, direction):
-    """A ring that no band brings to the target sets cal_fail and keeps running."""
+    """A ring that no band brings to the target sets cal_fail, then out_of_range in the fallback, and keeps running."""
     params = parameters("typical")
     low, high = params.window_v
     target = 10 * params.f_ref
@@ -163,34 +168,52 @@ async def unreachable(dut, direction):
     else:
         scale, end = 0.8 * target / params.ring.frequency(0, high), 0
     loop, _ = await start(dut, "typical", 10, scale)
+    windows = watch_fallback(dut, loop)
     failed_ps = await loop.wait_pin("cal_fail", 1, FAIL_LIMIT_NS)
     assert failed_ps is not None, f"cal_fail not set within {FAIL_LIMIT_NS} ns"
     assert loop.pins["band"] == end, f"search ended on band {loop.pins['band']}, not {end}"
+    await check_out_of_range(dut, loop, windows, failed_ps, end)
+
+
+async def check_out_of_range(dut, loop, windows, failed_ps, end):
+    """The fallback follows cal_fail at once, runs out of codes at the end code and keeps correcting."""
+    entry_ps = await loop.wait_pin("fll_active", 1, SYNC_CYCLES * REF_NS)
+    assert entry_ps is not None and entry_ps - failed_ps <= REF_NS * 1000, "no fallback with cal_fail"
+    range_ps = await loop.wait_pin("out_of_range", 1, FLL_RANGE_LIMIT_NS)
+    dut._log.info(f"windows {window_summary(windows, entry_ps)}")
+    assert range_ps is not None, f"out_of_range not set within {FLL_RANGE_LIMIT_NS} ns of entry"
+    dut._log.info(f"out_of_range {(range_ps - entry_ps) * 1e-6:.2f} us after entry")
+    assert loop.pins["band"] == end and not loop.changes("band", entry_ps), "the band left its end code"
     assert first_change(loop, "locked", 1, loop.origin_ps) is None, "lock declared on a ring that cannot reach the target"
 
-    # Nothing may hang: the loop keeps trying and the registers still answer
+    # Nothing may hang: the corrections go on and the registers still answer
+    assert await wait_packet(loop, range_ps, FLL_PACKET_LIMIT_NS) is not None, "no correction after out_of_range"
     await Timer(HANG_CHECK_NS, "ns")
     assert loop.pins["cal_fail"] == 1 and loop.pins["locked"] == 0, "cal_fail or locked moved"
-    assert loop.pins["preset"] == 0 and loop.pins["hold"] == 0, "the loop stopped trying"
+    assert loop.pins["fll_active"] == 1 and loop.pins["out_of_range"] == 1, "the fallback was left"
+    assert loop.pins["preset"] == 0 and loop.pins["hold"] == 1, "preset high or hold low in the fallback"
     status = await loop.read(STATUS)
-    assert status == STATUS_CAL_FAIL, f"STATUS reads {status:#04x}"
+    expected = STATUS_CAL_FAIL | STATUS_FLL_ACTIVE | STATUS_OUT_OF_RANGE
+    assert status == expected, f"STATUS reads {status:#04x}, not {expected:#04x}"
 
 
 async def end_code(dut, reachable):
-    """A search that ends at band 0 still tries, and fails only when the band cannot reach."""
+    """A search that ends at band 0 still tries, and fails into the fallback only when the band cannot reach."""
     params = parameters("typical")
     high = params.window_v[1]
     top = (1.03 if reachable else 0.99) * 10 * params.f_ref
     scale = top / params.ring.frequency(0, high)
     loop, _ = await start(dut, "typical", 10, scale)
+    windows = watch_fallback(dut, loop)
     if reachable:
         band = await check_lock(dut, loop, params, 10, scale)
         assert band == 0, f"search ended on band {band}, not 0"
+        assert first_change(loop, "fll_active", 1, loop.origin_ps) is None, "fallback on a band that locks"
     else:
         failed_ps = await loop.wait_pin("cal_fail", 1, FAIL_LIMIT_NS)
         assert failed_ps is not None, f"cal_fail not set within {FAIL_LIMIT_NS} ns"
         assert loop.pins["band"] == 0, f"search ended on band {loop.pins['band']}, not 0"
-        assert first_change(loop, "locked", 1, loop.origin_ps) is None, "lock declared on a band that cannot reach"
+        await check_out_of_range(dut, loop, windows, failed_ps, 0)
 
 
 async def offset_sweep(dut, ratio, point):
@@ -206,8 +229,10 @@ async def offset_sweep(dut, ratio, point):
 
 
 async def retry(dut):
-    """A band that stops reaching after the search gets one new search, then cal_fail."""
+    """A band that stops reaching after the search gets one new search, then cal_fail and the fallback."""
     loop, params = await start(dut, "slow", 8)
+    windows = watch_fallback(dut, loop)
+    states = StateLog(dut)
     scale = 1.0
     for attempt in (1, 2):
         release_ps = await loop.wait_pin("preset", 0, LOCK_LIMIT_NS)
@@ -224,8 +249,19 @@ async def retry(dut):
             failed_ps = await loop.wait_pin("cal_fail", 1, FAIL_LIMIT_NS)
             assert failed_ps is not None, "cal_fail not set after the second search"
             dut._log.info(f"cal_fail {(failed_ps - release_ps) * 1e-6:.2f} us after the second release")
-            assert first_change(loop, "preset", 1, release_ps) is None, "a third search started"
     assert first_change(loop, "locked", 1, loop.origin_ps) is None, "lock declared on a band that cannot reach"
+
+    # The fallback follows at once and steps bands until the count is within one
+    entry_ps = await loop.wait_pin("fll_active", 1, SYNC_CYCLES * REF_NS)
+    assert entry_ps is not None and entry_ps - failed_ps <= REF_NS * 1000, "no fallback with cal_fail"
+    settled = await wait_settled(loop, windows, entry_ps, FLL_RANGE_LIMIT_NS)
+    dut._log.info(f"windows {window_summary(windows, entry_ps)}")
+    assert settled is not None, f"no window within one count {FLL_RANGE_LIMIT_NS} ns after entry"
+    dut._log.info(f"settled {(settled['end_ps'] - entry_ps) * 1e-6:.2f} us after entry, "
+                  f"on band {settled['band']}")
+    assert not [state for time_ps, state in states.entries if time_ps > release_ps and state in (WAIT, SEARCH)], (
+        "a third search started")
+    assert loop.pins["cal_fail"] == 1, "cal_fail cleared in the fallback"
 
 
 async def ring_sweep(dut, ratio, scale):
@@ -640,8 +676,8 @@ async def restart_sweep(dut):
 
 # Fallback
 
-FLL_COUNT_STATE = 2
-FLL_WINDOW = 256
+FLL_COUNT_STATE = harness.FLL_COUNT_STATE
+FLL_WINDOW = harness.FLL_WINDOW
 FLL_SETTLE_LIMIT_NS = 100000
 FLL_RANGE_LIMIT_NS = 250000
 FLL_ENTRY_CYCLES = 4
@@ -649,6 +685,8 @@ FLL_PACKET_LIMIT_NS = 30000
 FLL_OUT_OF_REACH = 1.15
 FLL_RING_JUMP = 1.03
 FLL_SHORTEST_STOP = 6
+FLL_HOLD_WINDOWS = 4
+FLL_GROWTH = 2
 STOP_SHARE = 3
 MIDDLE_CYCLE = FLL_WINDOW // 2
 DITHER_PS = REF_NS * 1000 // 2
@@ -657,35 +695,6 @@ DITHER_SEED = 7
 DITHER_WINDOWS = 12
 JOLT_PS = 6000
 STEADY_NS = (16 * 64 + 64) * REF_NS
-
-
-class WindowLog:
-    """Every window of the fallback as it closes: its end, count error, band and whether it was discarded."""
-
-    def __init__(self, dut):
-        self.dut = dut
-        self.windows = []
-        cocotb.start_soon(self._run())
-
-    async def _run(self):
-        fallback = self.dut.fallback
-        closing = None
-        while True:
-            await RisingEdge(self.dut.ref_clk)
-            if closing is not None:
-                closing["end_ps"] = int(get_sim_time("ps"))
-                self.windows.append(closing)
-                closing = None
-            await Timer(1, "ps")
-            if (int(fallback.state.value) == FLL_COUNT_STATE
-                    and int(fallback.cycles.value) == FLL_WINDOW - 1):
-                closing = {"error": fallback.count_error.value.to_signed(),
-                           "discarded": bool(int(fallback.hold_seen.value)),
-                           "band": int(self.dut.band.value)}
-
-    def after(self, time_ps, kept=True):
-        return [window for window in self.windows
-                if window["end_ps"] > time_ps and not (kept and window["discarded"])]
 
 
 def watch_fallback(dut, loop):
@@ -720,13 +729,16 @@ async def wait_packet(loop, after_ps, limit_ns):
 
 
 async def wait_settled(loop, windows, since_ps, limit_ns, give_up=None):
-    """The first kept window after since_ps whose count is within one of 256.
+    """The first window after since_ps whose count is within one of 256.
 
-    Returns None after limit_ns, or at once when give_up() turns true.
+    Returns None after limit_ns, or at once when give_up() turns true. Fails
+    at once when the count runs away on one band (see check_growth).
     """
     deadline = loop.now_ps() + limit_ns * 1000
     while True:
-        for window in windows.after(since_ps):
+        closed = windows.after(since_ps)
+        check_growth(closed)
+        for window in closed:
             if abs(window["error"]) <= 1:
                 return window
         if loop.now_ps() >= deadline or (give_up is not None and give_up()):
@@ -734,16 +746,31 @@ async def wait_settled(loop, windows, since_ps, limit_ns, give_up=None):
         await Timer(100, "ns")
 
 
+def check_growth(closed):
+    """Fail when the count runs away on one band.
+
+    Each correction leaves the ring nearer the target, and a count lies within
+    two of the ring's own, dither included. So a working loop's count never
+    grows by more than two to five or more between two windows of one band.
+    """
+    for before, after in zip(closed, closed[1:]):
+        if before["band"] != after["band"]:
+            continue
+        grown = abs(after["error"]) - abs(before["error"])
+        assert not (grown > FLL_GROWTH and abs(after["error"]) > 2 * FLL_GROWTH), (
+            f"the count error grew from {before['error']:+d} to {after['error']:+d} on band {after['band']}")
+
+
 def window_summary(windows, since_ps):
-    return ", ".join(f"{window['error']:+d}{'x' if window['discarded'] else ''} (band {window['band']})"
-                     for window in windows.after(since_ps, kept=False))
+    return ", ".join(f"{window['error']:+d} (band {window['band']})" for window in windows.after(since_ps))
 
 
 async def check_fallback(dut, loop, windows, params, ratio, ring_scale=1.0, since_ps=None,
-                         states=None, searched=True):
+                         states=None, searched=True, hold_windows=None):
     """Wait for the fallback after a completed search, then for a window within one count.
 
-    Returns the time of entry and the settling window.
+    The count must then stay within one for hold_windows more windows
+    (FLL_HOLD_WINDOWS unless given) on the same band. Returns the time of entry and the settling window.
     """
     since_ps = loop.reset_release_ps if since_ps is None else since_ps
     entry_ps = await loop.wait_pin("fll_active", 1, LOCK_LIMIT_NS)
@@ -773,9 +800,22 @@ async def check_fallback(dut, loop, windows, params, ratio, ring_scale=1.0, sinc
     assert settled is not None, f"no window within one count {FLL_SETTLE_LIMIT_NS} ns after entry"
     dut._log.info(f"settled {(settled['end_ps'] - entry_ps) * 1e-6:.2f} us after entry on band "
                   f"{settled['band']}")
+    hold_windows = FLL_HOLD_WINDOWS if hold_windows is None else hold_windows
+    await wait_windows(loop, windows, settled["end_ps"], hold_windows)
+    later = [window["error"] for window in windows.after(settled["end_ps"])][:hold_windows]
+    assert all(abs(error) <= 1 for error in later), f"the count left one of 256 after settling: {later}"
+    assert not loop.changes("band", settled["end_ps"]), "the band moved after settling"
     assert first_change(loop, "locked", 1, entry_ps) is None, "locked rose in the fallback"
     assert first_change(loop, "hold", 0, entry_ps) is None, "hold fell in the fallback"
     return entry_ps, settled
+
+
+async def wait_windows(loop, windows, since_ps, count):
+    """Wait until count windows have closed after since_ps."""
+    deadline = loop.now_ps() + FLL_SETTLE_LIMIT_NS * 1000
+    while len(windows.after(since_ps)) < count:
+        assert loop.now_ps() < deadline, "the fallback stopped closing windows"
+        await Timer(1000, "ns")
 
 
 async def fll_force(dut, phase):
@@ -806,11 +846,13 @@ async def fll_force(dut, phase):
         assert not states.searches(write_ps), "a search ran before the fallback"
         await check_fallback(dut, loop, windows, params, 10, since_ps=write_ps, searched=False)
     else:
-        await check_fallback(dut, loop, windows, params, 10, since_ps=write_ps, states=states)
+        await check_fallback(dut, loop, windows, params, 10, states=states)
+        (start_ps, _, _), = [entry for entry in states.searches(loop.reset_release_ps)
+                             if entry[2] == FALLBACK]
         if phase == "search":
-            (start_ps, _, _), = [entry for entry in states.searches(loop.reset_release_ps)
-                                 if entry[2] == FALLBACK]
             assert start_ps < landed_ps, "the search that the write met did not run to its end"
+        else:
+            assert start_ps > landed_ps, "the search started before the write landed"
 
 
 async def jolt_reference(loop):
@@ -847,15 +889,14 @@ async def fll_dither(dut, ring, ratio):
     loop.wander_reference(DITHER_PS, DITHER_SPAN, DITHER_SEED)
     phases = loop.record_ring_phase()
     windows = watch_fallback(dut, loop)
-    entry_ps, settled = await check_fallback(dut, loop, windows, params, ratio, searched=False)
+    # The dithered count is judged against the ring's own below
+    entry_ps, settled = await check_fallback(dut, loop, windows, params, ratio, searched=False,
+                                             hold_windows=0)
     band = settled["band"]
 
     # Watch the windows after the settling one
-    deadline = loop.now_ps() + FLL_SETTLE_LIMIT_NS * 1000
-    while len(windows.after(settled["end_ps"], kept=False)) < DITHER_WINDOWS:
-        assert loop.now_ps() < deadline, "the fallback stopped closing windows"
-        await Timer(1000, "ns")
-    later = windows.after(settled["end_ps"], kept=False)[:DITHER_WINDOWS]
+    await wait_windows(loop, windows, settled["end_ps"], DITHER_WINDOWS)
+    later = windows.after(settled["end_ps"])[:DITHER_WINDOWS]
     bands = {value for _, value in loop.changes("band", settled["end_ps"])}
     assert bands <= {band}, f"band left {band} after settling, to {sorted(bands - {band})}"
 
@@ -872,8 +913,9 @@ async def fll_dither(dut, ring, ratio):
     dut._log.info(f"band {band}: counts read {readings}, ring's own "
                   f"{[round(truth, 2) for truth in truths]}")
     spread = max(abs(reading - truth) for reading, truth in zip(readings, truths))
-    dut._log.info(f"reading off the ring's own count by up to {spread:.2f}")
     worst = max(abs(truth) for truth in truths)
+    dut._log.info(f"reading off the ring's own count by up to {spread:.2f}, ring's own count off 256 "
+                  f"by up to {worst:.2f}")
     assert worst <= 1.0, f"the ring strays {worst:.2f} counts from 256 after settling"
 
 
@@ -897,9 +939,14 @@ async def fll_sweep(dut, ratio, scale):
     assert loop.pins["cal_fail"] == 1, "out of range without cal_fail"
 
 
+def packet_length(dut):
+    """fb cycles of the packet that the fallback hands over."""
+    return int(dut.fallback.counts.value) * int(dut.fallback.per_count.value)
+
+
 async def stop_in_packet(dut, loop, rise_ps):
     """Stop the reference a third of the way into the packet that rose at rise_ps."""
-    length = int(dut.fallback.length.value)
+    length = packet_length(dut)
     assert length >= FLL_SHORTEST_STOP, f"a packet of {length} fb cycles is too short to stop in"
     await Timer(max(rise_ps + length * REF_NS * 1000 // STOP_SHARE - loop.now_ps(), 1), "ps")
     assert loop.pins["fll_up"] or loop.pins["fll_down"], "the packet ended before the stop"
@@ -947,7 +994,7 @@ async def fll_stop(dut, moment):
         elif moment == "correction":
             loop.set_ring_scale(FLL_RING_JUMP)
             rise_ps = await wait_packet(loop, loop.now_ps(), FLL_PACKET_LIMIT_NS)
-            while int(dut.fallback.length.value) < FLL_SHORTEST_STOP:
+            while packet_length(dut) < FLL_SHORTEST_STOP:
                 rise_ps = await wait_packet(loop, rise_ps + 1, FLL_PACKET_LIMIT_NS)
                 assert rise_ps is not None, "no correction long enough to stop in"
             last_ps = await stop_in_packet(dut, loop, rise_ps)
@@ -956,14 +1003,14 @@ async def fll_stop(dut, moment):
             assert not (loop.pins["fll_up"] or loop.pins["fll_down"]), "a packet runs in the window"
             last_ps = loop.stop_reference()
 
-    # Judge hold, flag, packet and vctrl
+    # Judge flag, packet and vctrl
     vctrl = loop.plant.vctrl
     level = filter_level(loop.plant)
     await Timer(LOSS_NS, "ns")
     hold_ps = first_change(loop, "monitor_hold", 1, last_ps)
     flag_ps = first_change(loop, "ref_lost", 1, last_ps)
-    assert hold_ps is not None and flag_ps is not None, "the monitor's hold or ref_lost never rose"
-    hold_periods = (hold_ps - last_ps) / (REF_NS * 1000)
+    assert flag_ps is not None, "ref_lost never rose"
+    hold_periods = (hold_ps - last_ps) / (REF_NS * 1000) if hold_ps is not None else float("nan")
     flag_periods = (flag_ps - last_ps) / (REF_NS * 1000)
     ended = [time_ps for name in ("fll_up", "fll_down")
              for time_ps, value in loop.changes(name, last_ps) if value == 0]
@@ -972,13 +1019,12 @@ async def fll_stop(dut, moment):
                   f"after the last edge, vctrl {1e3 * (loop.plant.vctrl - vctrl):+.1f} mV from its value "
                   f"at the stop and {1e3 * (loop.plant.vctrl - level):+.1f} mV from the filter's level")
     assert flag_periods < FLAG_LIMIT_PERIODS, f"ref_lost at {flag_periods:.2f} periods"
-    assert hold_ps <= flag_ps, "hold rose after ref_lost"
-    assert all(time_ps <= hold_ps for time_ps in ended), "a packet ran on after the hold"
-    assert not any(value for name in ("fll_up", "fll_down") for _, value in loop.changes(name, hold_ps)), (
-        "a packet started after the hold")
+    assert all(time_ps <= flag_ps for time_ps in ended), "a packet ran on after ref_lost"
+    assert not any(value for name in ("fll_up", "fll_down") for _, value in loop.changes(name, flag_ps)), (
+        "a packet started after ref_lost")
     assert loop.pins["fll_up"] == 0 and loop.pins["fll_down"] == 0, "a fallback pin is still high"
-    assert (int(dut.packet.up_on.value), int(dut.packet.down_on.value), int(dut.packet.remaining.value)) \
-        == (0, 0, 0), "the packet counter was not cleared"
+    left = [int(getattr(dut.packet, name).value) for name in ("up_on", "down_on", "counts_left", "cycles_left")]
+    assert left == [0, 0, 0, 0], "the packet counter was not cleared"
     assert abs(loop.plant.vctrl - level) < 0.05, "vctrl drifted while held"
     assert await loop.read(STATUS) & STATUS_REF_LOST, "STATUS does not show ref_lost"
 
@@ -1012,7 +1058,7 @@ async def wait_window_middle(dut):
 
 
 async def fll_reference_gap(dut):
-    """One missing reference edge in a window: the window is discarded and the fallback carries on."""
+    """One missing reference edge in a window: no ref_lost, and the fallback carries on."""
     loop, params = await start(dut, fll=True)
     windows = watch_fallback(dut, loop)
     entry_ps, settled = await check_fallback(dut, loop, windows, params, 10, searched=False)
@@ -1023,12 +1069,11 @@ async def fll_reference_gap(dut):
     loop.start_reference(loop.now_ps() + 3 * REF_NS * 1000 // 2)
     await Timer(FLL_WINDOW * REF_NS, "ns")
     hold_ps = first_change(loop, "monitor_hold", 1, last_ps)
-    assert hold_ps is not None, "the monitor's hold did not rise"
-    closed = windows.after(last_ps, kept=False)
+    assert hold_ps is not None, "the monitor did not see the missing edge"
+    closed = windows.after(last_ps)
     assert closed, "no window closed after the gap"
-    dut._log.info(f"hold at {(hold_ps - last_ps) / (REF_NS * 1000):.2f} periods, window after the gap "
-                  f"{closed[0]}")
-    assert closed[0]["discarded"], "the window of the gap was not discarded"
+    dut._log.info(f"monitor's hold at {(hold_ps - last_ps) / (REF_NS * 1000):.2f} periods, "
+                  f"window of the gap {closed[0]['error']:+d}")
     assert first_change(loop, "ref_lost", 1, last_ps) is None, "ref_lost rose on one missing edge"
     assert loop.pins["fll_active"] == 1, "the fallback was left"
     assert await wait_settled(loop, windows, closed[0]["end_ps"], FLL_SETTLE_LIMIT_NS) is not None, (

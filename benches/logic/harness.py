@@ -16,6 +16,8 @@ PCLK_PERIOD_NS = 20
 REGISTER_WAKE_NS = 100
 
 CTRL, BAND, LOCK, STATUS, CODE = range(5)
+FLL_COUNT_STATE = 2
+FLL_WINDOW = 256
 GRAY_NEXT = {0: 1, 1: 3, 3: 2, 2: 0}
 WATCHED = ("band", "five", "hold", "preset", "bypass", "enable", "trim", "fll_up", "fll_down",
            "ref_lost", "locked", "cal_fail")
@@ -294,3 +296,30 @@ class PhaseWander:
         move = offset - self.offset_ps
         self.offset_ps = offset
         return move
+
+
+class WindowLog:
+    """Every window of the fallback as it closes: its end, count error and band."""
+
+    def __init__(self, dut):
+        self.dut = dut
+        self.windows = []
+        cocotb.start_soon(self._run())
+
+    async def _run(self):
+        fallback = self.dut.fallback
+        closing = None
+        while True:
+            await RisingEdge(self.dut.ref_clk)
+            if closing is not None:
+                closing["end_ps"] = int(get_sim_time("ps"))
+                self.windows.append(closing)
+                closing = None
+            await Timer(1, "ps")
+            if (int(fallback.state.value) == FLL_COUNT_STATE
+                    and int(fallback.cycles.value) == FLL_WINDOW - 1):
+                closing = {"error": fallback.count_error.value.to_signed(),
+                           "band": int(self.dut.band.value)}
+
+    def after(self, time_ps):
+        return [window for window in self.windows if window["end_ps"] > time_ps]

@@ -1,0 +1,74 @@
+"""Fallback figures from reset around one corner's loop figures."""
+import os
+from pathlib import Path
+
+import cocotb
+from cocotb.triggers import Timer
+
+from harness import CTRL, FLL_WINDOW, LoopHarness, WindowLog
+from model.fll_table import read_corner
+
+ENTRY_LIMIT_NS = 30000
+SETTLE_LIMIT_NS = 100000
+WATCH_CYCLES = 4096
+POLL_NS = 100
+CTRL_ENABLE, CTRL_FIVE, CTRL_FLL = 0x1, 0x2, 0x10
+
+
+def window_errors(phases, ratio, cycles=FLL_WINDOW):
+    """Ring frequency error in % over every run of `cycles` reference cycles, from its phase at the edges."""
+    if len(phases) <= cycles:
+        raise ValueError(f"{len(phases)} edges, need more than {cycles}")
+    return [100 * ((phases[index + cycles] - phases[index]) / (cycles * ratio) - 1)
+            for index in range(len(phases) - cycles)]
+
+
+@cocotb.test(timeout_time=2 * (ENTRY_LIMIT_NS + SETTLE_LIMIT_NS) + 20 * WATCH_CYCLES, timeout_unit="ns")
+async def fll_figures(dut):
+    params = read_corner(os.environ["LOGIC_PARAMS"])
+    ratio = int(os.environ["LOGIC_RATIO"])
+    report = Path(os.environ["LOGIC_REPORT"])
+    current = os.environ.get("LOGIC_FLL_CURRENT")
+    loop = LoopHarness(dut, params, ratio=ratio, fll_current_a=float(current) if current else None)
+    await loop.start()
+    await loop.write(CTRL, CTRL_ENABLE | CTRL_FLL | (CTRL_FIVE if ratio == 10 else 0))
+    windows = WindowLog(dut)
+    loop.follow("fll_active", dut.control.fll_run)
+    phases = loop.record_ring_phase()
+
+    # Wait for the fallback after its search
+    entry_ps = await loop.wait_pin("fll_active", 1, ENTRY_LIMIT_NS)
+    if entry_ps is None:
+        report.write_text("fll_entered = 0\n")
+        return
+    dut._log.info(f"fallback entered {(entry_ps - loop.reset_release_ps) * 1e-6:.2f} us after reset "
+                  f"on band {loop.pins['band']}")
+
+    # Wait for the first window within one count
+    settled = None
+    deadline_ps = entry_ps + SETTLE_LIMIT_NS * 1000
+    while settled is None and loop.now_ps() < deadline_ps:
+        await Timer(POLL_NS, "ns")
+        settled = next((window for window in windows.after(entry_ps) if abs(window["error"]) <= 1), None)
+    errors = [window["error"] for window in windows.after(entry_ps)]
+    dut._log.info(f"window errors after entry {errors[:40]}")
+    if settled is None:
+        report.write_text("fll_entered = 1\nfll_settled = 0\n")
+        return
+    settle_us = (settled["end_ps"] - entry_ps) * 1e-6
+    dut._log.info(f"settled {settle_us:.2f} us after entry on band {settled['band']}")
+
+    # Run 4096 more reference cycles and read the ring's phase at each edge
+    start = next(index for index, (time_s, _) in enumerate(phases)
+                 if loop.sim_ps(time_s) >= settled["end_ps"])
+    while len(phases) <= start + WATCH_CYCLES:
+        await Timer(10 * POLL_NS, "ns")
+    watched = [phase for _, phase in phases[start:start + WATCH_CYCLES + 1]]
+    worst = max(abs(error) for error in window_errors(watched, ratio))
+    mean = abs(window_errors(watched, ratio, WATCH_CYCLES)[0])
+    steps = len(loop.changes("band", settled["end_ps"]))
+    dut._log.info(f"windows while watched {[window['error'] for window in windows.after(settled['end_ps'])]}")
+    dut._log.info(f"over {WATCH_CYCLES} cycles: worst window {worst:.4f} %, mean {mean:.4f} %, "
+                  f"{steps} band changes")
+    report.write_text(f"fll_entered = 1\nfll_settle_us = {settle_us:.4f}\n"
+                      f"fll_window_error_pct = {worst:.5f}\nfll_mean_error_pct = {mean:.5f}\n")

@@ -68,7 +68,7 @@ Every control input is a full-swing 1.8 V CMOS level. Connect `pll_control`'s ou
 | `pclk`, `psel`, `penable`, `pwrite`, `paddr[3:0]`, `pwdata[7:0]` | in | APB3 register port |
 | `rst_n` | in | asynchronous reset, active low |
 | `prdata[7:0]`, `pready` | out | APB3 read data, and ready (always high) |
-| `band[4:0]`, `five`, `hold`, `preset`, `bypass`, `enable`, `trim[1:0]` | out | controls of the core |
+| `band[4:0]`, `five`, `hold`, `preset`, `bypass`, `enable`, `trim[1:0]`, `fll_up`, `fll_down` | out | controls of the core |
 | `ref_lost` | out | reference lost, straight from its fb-domain flop |
 | `locked`, `cal_fail` | out | lock declared, and calibration failed |
 
@@ -76,10 +76,10 @@ Every control input is a full-swing 1.8 V CMOS level. Connect `pll_control`'s ou
 
 | address | name | bits | reset |
 |---|---|---|---|
-| 0x0 | CTRL | 0 enable, 1 five, 2 bypass, 3 restart (write only, reads 0) | 0x03 |
+| 0x0 | CTRL | 0 enable, 1 five, 2 bypass, 3 restart (write only, reads 0), 4 FLL (forces the fallback) | 0x03 |
 | 0x1 | BAND | 4:0 band value, 7 override enable | 0x00 |
 | 0x2 | LOCK | 1:0 lock window (0: 64, 1: 32, 2: 16 reference cycles, 3: 64), 2 trim override enable, 4:3 trim value | 0x00 |
-| 0x3 | STATUS | 0 locked, 1 ref_lost, 2 cal_fail, 3 searching (read only) | |
+| 0x3 | STATUS | 0 locked, 1 ref_lost, 2 cal_fail, 3 searching, 4 fll_active, 5 out_of_range (read only) | |
 | 0x4 | CODE | 4:0 band in use (read only) | 0x00 |
 
 The register block answers from the third `pclk` edge after reset is released. The registers reach the reference domain by request and acknowledge, so every write takes effect, even one made while the reference is stopped, and a write reaches the core's pins about 75 ns after its access phase. `rtl/README.md` gives the logic's operation in full.
@@ -92,7 +92,9 @@ Once locked, the reference-loss monitor counts divided clocks between reference 
 
 Writing bypass moves the output to the reference on reference edges through the glitch-free mux, and writing it back moves the output to the ring. Either switch can be made while the side being left has stopped. With BAND's override bit set, the search is skipped and the loop locks on the written band.
 
-If the search ends at an end code and the loop cannot lock within four windows, `cal_fail` is set and the loop keeps trying.
+If the search ends at an end code and the loop cannot lock within four windows, or a repeated search fails in the same way, `cal_fail` is set and the frequency-locked fallback takes over.
+
+In the fallback the logic holds the main pump and ignores the PFD. It counts divided clocks over 256 reference cycles and answers each count error with a packet of a separate pump current of about 4 µA, into vctrl (`fll_up`) when the ring is too slow and out of it (`fll_down`) when it is too fast. The packet lasts a whole number of divided clocks per count of error, from a table per band and ratio that keeps the gain per window between 0.3 and 0.9 at every corner. When eight corrections in a row keep one sign without the error shrinking, the fallback steps one band toward the target and presets vctrl. At an end code with no code left it sets `cal_fail` and `out_of_range` and keeps correcting. The fallback is also entered after the search that follows the third loss of lock in a row, and after every search while FLL is set, or at once when FLL is written in lock. A restart, a write of FLL = 0, a change of five, a lost reference or a low enable returns to the phase loop through a new search. With BAND's override set, FLL has no effect. Once a count lies within 64 of 256, the reference-loss monitor is armed in the fallback too, and `ref_lost` ends a packet at once. STATUS reads `fll_active` throughout.
 
 ## Performance
 
@@ -134,13 +136,14 @@ The control logic is 1437 cells of sky130_fd_sc_hd (16,518 µm² of cells) after
 
 ## Verification
 
-Three sign-off configurations hold the IP. `signoff/pll.toml` runs every bench at tt, ss and ff, with the divide-by-2 and the ring extracted from their layouts, and holds each figure to the specification's limits. `signoff/steering_divider.toml` checks the drawn divider alone (DRC, LVS, extraction and its row `divider_alone`), and `signoff/ring.toml` the drawn ring alone (DRC, LVS, extraction and its row `ring_top`, the top band with the schematic bias around it). Six planted faults, each a slip that a designer could make, must be caught:
+Three sign-off configurations hold the IP. `signoff/pll.toml` runs every bench at tt, ss and ff, with the divide-by-2 and the ring extracted from their layouts, and holds each figure to the specification's limits. `signoff/steering_divider.toml` checks the drawn divider alone (DRC, LVS, extraction and its row `divider_alone`), and `signoff/ring.toml` the drawn ring alone (DRC, LVS, extraction and its row `ring_top`, the top band with the schematic bias around it). Seven planted faults, each a slip that a designer could make, must be caught:
 
 | fault | caught by |
 |---|---|
 | the pump's input diode drawn at twice its width | the model's loop bandwidth at tt |
 | q2 and q3 exchanged at the divide-by-4/5's first gate | the divider bench's counts |
 | the band search keeping a bit while the ring is too slow | the logic's self-checking bench |
+| the fallback correcting with the wrong sign | the logic's self-checking bench |
 | a load capacitor of the drawn divider at twice its area | LVS |
 | band bits 3 and 4 exchanged on every ring stage, in the schematic and the drawing | the vco bench's band overlap |
 | a metal plate on one drawn ring node, which LVS passes | the ring's own row `ring_top` |

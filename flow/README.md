@@ -22,7 +22,7 @@ Each clocked port is budgeted against the clock that launches or captures it, wi
 | `band`, `five`, `preset`, `enable`, `trim`, `locked`, `cal_fail` | `ref_clk` |
 | `ref_lost` | `fb_clk`, falling edge |
 
-`hold` and `bypass` are gated from flops of several domains, and the core takes them without a clock (the pump's steering switches and the mux's synchronisers). Every path to them is bounded at 2.45 ns, 70 % of fb's period. `up` and `down` come from the PFD with no clock of the logic, and are treated as synchroniser inputs (see below).
+`hold` and `bypass` are gated from flops of several domains, and `fll_up` and `fll_down` from the fallback's packet flops and `ref_lost`. The core takes them without a clock (the pump's steering switches and the mux's synchronisers). Every path to them is bounded at 2.45 ns, 70 % of fb's period. `up` and `down` come from the PFD with no clock of the logic, and are treated as synchroniser inputs (see below).
 
 The reset `rst_n` is asynchronous. It has no clock, its arrival at the three reset synchronisers is bounded to 10 ns, and it has no removal check.
 
@@ -36,15 +36,16 @@ OpenSTA has no `-datapath_only` option, so each bound below is a `set_max_delay 
 | max delay 1.0 ns | `up`, `down` to their sample flops on the falling edge of fb (`counter.up_high`, `counter.down_high`) | they are the first flops of a synchroniser, and the bound keeps the sample at the edge that the lock test means |
 | max delay 3.5 ns | the Gray counts of divided edges and pump requests into `edges_sync` and `pumps_sync` (fb to ref) | a Gray count changes one bit an edge, and the bound keeps the skew between its bits under one fb edge |
 | max delay 3.5 ns | the reference's Gray count into the monitor's sampling flop (ref to fb) | as above |
+| max delay 3.5 ns | the fallback's packet length and direction into the packet counters and pin flops (`packet.counts_left`, `packet.cycles_left`, their end flags, `packet.up_on`, `packet.down_on`, ref to fb) | they hold still from the packet's request to its acknowledge, and the bound keeps their capture well inside that |
 | max delay 10 ns | the sent copy of CTRL, BAND and LOCK into `config_transfer.q` (pclk to ref) | the copy holds still from request to acknowledge, and the bound keeps the capture well inside that |
 | max delay 10 ns | CODE into `code_transfer.q` (ref to pclk) | as above |
-| max delay 2.45 ns | every path to `hold` and `bypass` | see Clocks |
+| max delay 2.45 ns | every path to `hold`, `bypass`, `fll_up` and `fll_down` | see Clocks |
 | `set_max_delay 10 -ignore_clock_latency -from rst_n` | reset to the reset synchronisers | reset has no clock, but its arrival is still bounded |
 | `set_false_path -hold -from rst_n` | reset | a release close to an edge is resolved by the synchronisers' second flop |
 
 Each bus is bounded by the shorter period of its two clocks. A path between two clocks that no exception names would be timed as a path of two related clocks, so it cannot be hidden.
 
-OpenSTA's `check_setup` lists `hold` and `bypass` as outputs with no output delay and the sample flops of `up` and `down` as unconstrained endpoints, because their only bounds are the max delays above. Those bounds are timed, and the paths are reported in the flow's path-delay group.
+OpenSTA's `check_setup` lists `hold`, `bypass`, `fll_up` and `fll_down` as outputs with no output delay and the sample flops of `up` and `down` as unconstrained endpoints, because their only bounds are the max delays above. Those bounds are timed, and the paths are reported in the flow's path-delay group.
 
 ## Corners
 
