@@ -75,9 +75,18 @@ def read_runs(folders):
 
 # Outputs
 
+def ring_source(folder):
+    """Whether the run's ring was the extracted layout or the schematic, from its cells.spice."""
+    cells = sorted(Path(folder).rglob("cells.spice"))
+    if not cells:
+        raise ValueError(f"{folder}: no cells.spice to tell which ring the run used")
+    text = cells[0].read_text()
+    return "the ring extracted by Magic" if "ring, extracted by Magic" in text else "the schematic"
+
+
 def write_table(path, corner, folder, points, label=""):
-    lines = [f"# Ring points of the vco bench at {corner}, both window ends of every band, from the "
-             f"schematic. Written by benches/plot_tuning.py from the bench's stderr in run {folder}"
+    lines = [f"# Ring points of the vco bench at {corner}, both window ends of every band, from "
+             f"{ring_source(folder)}. Written by benches/plot_tuning.py from the bench's stderr in run {folder}"
              + (f" ({label})" if label else "") + ".",
              "code,vctrl_v,frequency_hz"]
     lines += [f"{code:d},{vctrl:.4g},{frequency:.6g}" for code, vctrl, frequency in points]

@@ -18,11 +18,13 @@ def log_text(corner="tt", codes=range(32), window=(0.45, 1.35)):
     return "\n".join(lines) + "\n"
 
 
-def run_folder(root, corner="tt", text=None):
+def run_folder(root, corner="tt", text=None, extracted=False):
     folder = root / f"sim-vco-{corner}"
     log = folder / "spec" / "vco" / corner / "command.log"
     log.parent.mkdir(parents=True)
     log.write_text(log_text(corner) if text is None else text)
+    ring = "* ring, extracted by Magic\n" if extracted else "* ring\n"
+    (log.parent / "cells.spice").write_text(ring + ".subckt ring clk vdd vss\n.ends ring\n")
     return folder
 
 
@@ -97,6 +99,7 @@ def test_table_reads_back_as_ring(tmp_path):
     path = tmp_path / "ring.csv"
     plot_tuning.write_table(path, corner, folder, points)
     assert path.read_text().startswith("# ")
+    assert "from the schematic" in path.read_text()
     ring = Ring.from_csv(path)
     assert ring.codes == list(range(32))
     assert ring.frequency(4, 0.45) == pytest.approx(1.12e9)
@@ -113,3 +116,20 @@ def test_main_draws_png_and_fails_on_garbled_run(tmp_path):
     bad = run_folder(tmp_path / "bad", "tt", text="vco tt: code  0  1.1 GHz at 0.45 V, nan GHz at 1.35 V\n")
     with pytest.raises(ValueError):
         plot_tuning.main([str(bad), "-o", str(tmp_path / "bad.png")])
+
+
+def test_table_names_the_extracted_ring(tmp_path):
+    print("plot_tuning: a run on the extracted ring says so in the table")
+    folder = run_folder(tmp_path, "ss", extracted=True)
+    corner, points = plot_tuning.parse_log(log_text("ss"))
+    path = tmp_path / "ring.csv"
+    plot_tuning.write_table(path, corner, folder, points)
+    assert "from the ring extracted by Magic" in path.read_text().splitlines()[0]
+
+
+def test_table_without_cells_fails(tmp_path):
+    folder = run_folder(tmp_path, "tt")
+    (folder / "spec" / "vco" / "tt" / "cells.spice").unlink()
+    corner, points = plot_tuning.parse_log(log_text())
+    with pytest.raises(ValueError, match="cells.spice"):
+        plot_tuning.write_table(tmp_path / "ring.csv", corner, folder, points)

@@ -65,7 +65,7 @@ def fallback_table():
     ]
     for ring in DITHER_RINGS:
         for ratio in RATIOS:
-            cases.append((f"fll_dither_{ring}_{ratio}", "fll_dither", {"ring": ring, "ratio": ratio}))
+            cases.append((f"fll_dither_drawn_{ring}_{ratio}", "fll_dither", {"ring": ring, "ratio": ratio}))
     cases += [(f"fll_stop_{moment}", "fll_stop", {"moment": moment}) for moment in STOP_MOMENTS]
     cases += [
         ("fll_reference_gap", "fll_reference_gap", {}),

@@ -63,8 +63,9 @@ STATUS_LOCKED, STATUS_REF_LOST, STATUS_CAL_FAIL, STATUS_SEARCHING = 0x1, 0x2, 0x
 STATUS_FLL_ACTIVE, STATUS_OUT_OF_RANGE = 0x10, 0x20
 
 
-def parameters(ring, supply=None):
-    return inputs.bench_parameters(ring, supply=supply)
+def parameters(ring, supply=None, drawn=False):
+    folder = inputs.DRAWN_RING_FOLDER if drawn else inputs.RING_FOLDER
+    return inputs.bench_parameters(ring, folder, supply=supply)
 
 
 def counts_for(params, ratio, ring_scale=1.0):
@@ -83,9 +84,9 @@ def first_change(loop, name, level, after_ps):
 
 
 async def start(dut, ring="typical", ratio=10, ring_scale=1.0, supply=None, reference=True,
-                fll=False):
+                fll=False, drawn=False):
     """Reset and start around a ring table; with fll the first write forces the fallback."""
-    params = parameters(ring, supply)
+    params = parameters(ring, supply, drawn)
     loop = LoopHarness(dut, params, ratio=ratio, ring_scale=ring_scale,
                        fll_current_a=inputs.FLL_CURRENT_A)
     await loop.start(reference=reference)
@@ -884,8 +885,8 @@ async def fll_losses(dut, held):
 
 
 async def fll_dither(dut, ring, ratio):
-    """The lowest and highest Kvco with the count dithered by one: settled within a count, and no hunting."""
-    loop, params = await start(dut, ring, ratio, fll=True)
+    """The drawn ring at its slowest and fastest corner, the count dithered by one: settled within a count, no hunting."""
+    loop, params = await start(dut, ring, ratio, fll=True, drawn=True)
     loop.wander_reference(DITHER_PS, DITHER_SPAN, DITHER_SEED)
     phases = loop.record_ring_phase()
     windows = watch_fallback(dut, loop)
@@ -894,10 +895,18 @@ async def fll_dither(dut, ring, ratio):
                                              hold_windows=0)
     band = settled["band"]
 
-    # Watch the windows after the settling one
-    await wait_windows(loop, windows, settled["end_ps"], DITHER_WINDOWS)
-    later = windows.after(settled["end_ps"])[:DITHER_WINDOWS]
-    bands = {value for _, value in loop.changes("band", settled["end_ps"])}
+    # Judge from the first zero reading, as the model's figures do, since a
+    # reading of one count can leave the ring nearly two counts off
+    deadline = loop.now_ps() + FLL_SETTLE_LIMIT_NS * 1000
+    while not any(window["error"] == 0 for window in windows.after(entry_ps)):
+        assert loop.now_ps() < deadline, "no window read zero after settling"
+        await Timer(1000, "ns")
+    zero_ps = next(window["end_ps"] for window in windows.after(entry_ps) if window["error"] == 0)
+
+    # Watch the windows after it
+    await wait_windows(loop, windows, zero_ps, DITHER_WINDOWS)
+    later = windows.after(zero_ps)[:DITHER_WINDOWS]
+    bands = {value for _, value in loop.changes("band", zero_ps)}
     assert bands <= {band}, f"band left {band} after settling, to {sorted(bands - {band})}"
 
     # Take the ring's own error over each window from its phase at the reference edges

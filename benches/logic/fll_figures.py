@@ -44,30 +44,44 @@ async def fll_figures(dut):
     dut._log.info(f"fallback entered {(entry_ps - loop.reset_release_ps) * 1e-6:.2f} us after reset "
                   f"on band {loop.pins['band']}")
 
-    # Wait for the first window within one count
-    settled = None
-    deadline_ps = entry_ps + SETTLE_LIMIT_NS * 1000
-    while settled is None and loop.now_ps() < deadline_ps:
+    # Wait for a run of windows within one count that lasts the whole watch
+    # A reading of one count can leave the ring nearly two counts off, so the
+    # loop is settled from its first zero reading after its last one outside
+    # one count.
+    settled_ps = None
+    start = None
+    deadline_ps = entry_ps + (SETTLE_LIMIT_NS + 20 * WATCH_CYCLES) * 1000
+    while loop.now_ps() < deadline_ps:
         await Timer(POLL_NS, "ns")
-        settled = next((window for window in windows.after(entry_ps) if abs(window["error"]) <= 1), None)
+        closed = windows.after(entry_ps)
+        if not closed:
+            continue
+        outside = [window for window in closed if abs(window["error"]) > 1]
+        since = outside[-1]["end_ps"] if outside else entry_ps
+        zero = next((window for window in closed if window["end_ps"] > since and window["error"] == 0), None)
+        if zero is None:
+            continue
+        settled_ps = zero["end_ps"]
+        if settled_ps - entry_ps > SETTLE_LIMIT_NS * 1000:
+            break
+        start = next((index for index, (time_s, _) in enumerate(phases)
+                      if loop.sim_ps(time_s) >= settled_ps), None)
+        if start is not None and len(phases) > start + WATCH_CYCLES:
+            break
     errors = [window["error"] for window in windows.after(entry_ps)]
-    dut._log.info(f"window errors after entry {errors[:40]}")
-    if settled is None:
+    dut._log.info(f"window errors after entry {errors[:60]}")
+    if start is None or len(phases) <= start + WATCH_CYCLES or settled_ps - entry_ps > SETTLE_LIMIT_NS * 1000:
         report.write_text("fll_entered = 1\nfll_settled = 0\n")
         return
-    settle_us = (settled["end_ps"] - entry_ps) * 1e-6
-    dut._log.info(f"settled {settle_us:.2f} us after entry on band {settled['band']}")
+    settle_us = (settled_ps - entry_ps) * 1e-6
+    dut._log.info(f"settled {settle_us:.2f} us after entry on band {loop.pins['band']}")
 
-    # Run 4096 more reference cycles and read the ring's phase at each edge
-    start = next(index for index, (time_s, _) in enumerate(phases)
-                 if loop.sim_ps(time_s) >= settled["end_ps"])
-    while len(phases) <= start + WATCH_CYCLES:
-        await Timer(10 * POLL_NS, "ns")
+    # Read the ring's phase at each edge over the 4096 cycles after settling
     watched = [phase for _, phase in phases[start:start + WATCH_CYCLES + 1]]
     worst = max(abs(error) for error in window_errors(watched, ratio))
     mean = abs(window_errors(watched, ratio, WATCH_CYCLES)[0])
-    steps = len(loop.changes("band", settled["end_ps"]))
-    dut._log.info(f"windows while watched {[window['error'] for window in windows.after(settled['end_ps'])]}")
+    steps = len(loop.changes("band", settled_ps))
+    dut._log.info(f"windows while watched {[window['error'] for window in windows.after(settled_ps)]}")
     dut._log.info(f"over {WATCH_CYCLES} cycles: worst window {worst:.4f} %, mean {mean:.4f} %, "
                   f"{steps} band changes")
     report.write_text(f"fll_entered = 1\nfll_settle_us = {settle_us:.4f}\n"

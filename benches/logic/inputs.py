@@ -6,6 +6,10 @@ from model.parameters import CornerParameters, Ring
 ROOT = Path(__file__).resolve().parents[2]
 RING_FOLDER = ROOT / "tests" / "cases"
 
+# The fallback's packet table is made for the drawn ring, so the cases that
+# judge its gain run on the drawn ring's own tables.
+DRAWN_RING_FOLDER = RING_FOLDER / "drawn_ring"
+
 # These figures are the bench's own inputs, typed from the README's loop
 # figures. They are not simulated and stand for no corner.
 PUMP_A = 70e-6
