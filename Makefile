@@ -4,7 +4,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv layout layout-plot ring-top divider-alone divider-sweep flow loop loop8 duty8 vco vco-wires divider bias floor floor-process floor-long hold logic model compare crossings trim-table fll-table tables plot-runs plots test check clean
+.PHONY: all venv layout layout-plot ring-top divider-alone divider-sweep flow loop loop8 duty8 vco vco-wires divider bias floor floor-process floor-long hold logic model compare crossings trim-table fll-table fll-plot tables plot-runs plots test check clean
 
 all: check
 
@@ -123,6 +123,12 @@ fll-table: venv layout
 		signoff sim signoff/pll.toml model --corner $$corner --out $(FLL_RUNS)/model-$$corner || exit 1; \
 	done
 	$(PYTHON) -m model.fll_table $(FLL_RUNS)/model-*/spec/model/*/params.json --output rtl/fll_table.svh
+
+# Frequency error in the fallback from those runs' parameters
+fll-plot: venv
+	$(PYTHON) benches/plot_fll.py -o doc/fll_error.png --folder $(FLL_RUNS)/plot \
+		$(FLL_RUNS)/model-tt/spec/model/tt/params.json $(FLL_RUNS)/model-ss/spec/model/ss/params.json \
+		$(FLL_RUNS)/model-ff/spec/model/ff/params.json
 
 # Sizing tables at the typical corner
 tables: venv

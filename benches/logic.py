@@ -155,7 +155,7 @@ def lock_time(folder, params, ratio, rtl=RTL):
 
 # Fallback figures from reset
 
-def fll_figures(folder, params, ratio, current=None, rtl=RTL):
+def fll_figures(folder, params, ratio, current=None, rtl=RTL, trace=None):
     """The fallback's figures as printed lines, and whether it was entered and settled."""
     params = Path(params).resolve()
     if not params.is_file():
@@ -171,6 +171,8 @@ def fll_figures(folder, params, ratio, current=None, rtl=RTL):
     environment_values = {"LOGIC_PARAMS": str(params), "LOGIC_RATIO": str(ratio), "LOGIC_REPORT": str(report)}
     if current is not None:
         environment_values["LOGIC_FLL_CURRENT"] = repr(current)
+    if trace is not None:
+        environment_values["LOGIC_TRACE"] = str(Path(trace).resolve())
     run_cocotb(runner, folder, "fll_figures", extra_env=environment_values)
     if not report.is_file():
         raise SystemExit("fallback: the simulation wrote no result")
@@ -190,6 +192,8 @@ def main():
     parser.add_argument("--fll-current", type=float, metavar="A",
                         help="fallback current in both directions, for parameters that hold none")
     parser.add_argument("--ratio", type=int, choices=(8, 10), default=10)
+    parser.add_argument("--trace", type=Path, metavar="CSV",
+                        help="with --fll, write the error of every 256-cycle window from entry")
     parser.add_argument("--rtl", type=Path, default=RTL, help="folder of the logic's sources, for a patched copy")
     arguments = parser.parse_args()
     folder = run_folder()
@@ -204,7 +208,7 @@ def main():
         parser.error("--fll-current must be positive")
     if arguments.fll:
         lines, done = fll_figures(folder / f"fll_{arguments.ratio}", arguments.fll, arguments.ratio,
-                                  arguments.fll_current, rtl)
+                                  arguments.fll_current, rtl, arguments.trace)
         for line in lines:
             print(line, flush=True)
         if not done:

@@ -84,5 +84,15 @@ async def fll_figures(dut):
     dut._log.info(f"windows while watched {[window['error'] for window in windows.after(settled_ps)]}")
     dut._log.info(f"over {WATCH_CYCLES} cycles: worst window {worst:.4f} %, mean {mean:.4f} %, "
                   f"{steps} band changes")
+    # Write the error of every window from entry to the watch's end, for the plot
+    trace = os.environ.get("LOGIC_TRACE")
+    if trace:
+        first = next(index for index, (time_s, _) in enumerate(phases) if loop.sim_ps(time_s) >= entry_ps)
+        shown = phases[max(first - FLL_WINDOW, 0):start + WATCH_CYCLES + 1]
+        errors = window_errors([phase for _, phase in shown], ratio)
+        rows = [f"{(loop.sim_ps(time_s) - entry_ps) * 1e-6:.4f},{error:.5f}"
+                for (time_s, _), error in zip(shown[FLL_WINDOW:], errors)]
+        Path(trace).write_text(f"# settled_us {settle_us:.4f}\ntime_us,error_pct\n" + "\n".join(rows) + "\n")
+
     report.write_text(f"fll_entered = 1\nfll_settle_us = {settle_us:.4f}\n"
                       f"fll_window_error_pct = {worst:.5f}\nfll_mean_error_pct = {mean:.5f}\n")
