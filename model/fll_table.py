@@ -78,6 +78,12 @@ def worst_distance(packet, gains, window=GAIN_WINDOW):
     return max(abs(math.log(packet * gain / middle)) for gain, _, _ in gains)
 
 
+def longest_under(gains, ceiling):
+    """Longest length whose largest gain stays at or under ceiling, or the shortest length."""
+    fitting = [length for length in PACKETS if all(length * gain <= ceiling for gain, _, _ in gains)]
+    return max(fitting) if fitting else min(PACKETS)
+
+
 def choose(corners, current_a=None, window=GAIN_WINDOW):
     """Packet length per count of each band and ratio, and a row of figures for each.
 
@@ -86,6 +92,11 @@ def choose(corners, current_a=None, window=GAIN_WINDOW):
     length keeps every gain inside the window whenever any length does. A band
     that locks at no corner takes the length of the nearest band that locks,
     the faster one on a tie.
+
+    A band whose gains spread wider than the window takes the longest length
+    that keeps its largest gain under the window's top instead. A gain near one
+    answers a count that reads one off with a step of nearly a count and
+    overshoots, while a low gain only settles more slowly.
     """
     table, rows = {}, []
     for ratio in RATIOS:
@@ -96,6 +107,8 @@ def choose(corners, current_a=None, window=GAIN_WINDOW):
                 continue
             packet = min(PACKETS, key=lambda length: (worst_distance(length, gains, window), length))
             inside = all(window[0] <= packet * gain <= window[1] for gain, _, _ in gains)
+            if not inside:
+                packet = longest_under(gains, window[1])
             lengths[band] = packet
             rows.append({"band": band, "ratio": ratio, "packet": packet, "gains": gains,
                          "inside": inside, "from_band": band})

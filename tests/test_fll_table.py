@@ -1,6 +1,5 @@
 """Tests of the fallback's packet table."""
 import json
-import math
 from pathlib import Path
 
 import pytest
@@ -78,17 +77,21 @@ def test_no_current_fails():
         fll_table.choose([case("tt")])
 
 
-def test_a_band_with_no_length_inside_keeps_the_middle(monkeypatch):
+def test_a_band_with_no_length_inside_stays_under_the_top(monkeypatch):
     print("gains that spread four times between corners, so no length keeps both inside")
     gains = [(0.05, "tt", "up"), (0.2, "ff", "up")]
     monkeypatch.setattr(fll_table, "band_gains", lambda corners, band, ratio, current_a=None: gains)
     table, rows = fll_table.choose([case("tt")], CURRENT)
-    middle = math.sqrt(0.3 * 0.9)
-    expected = min(fll_table.PACKETS, key=lambda length: max(abs(math.log(length * gain / middle))
-                                                             for gain, _, _ in gains))
-    assert all(length == expected for lengths in table.values() for length in lengths)
+    assert all(length == 4 for lengths in table.values() for length in lengths)
     assert all(row["inside"] is False for row in rows)
-    assert expected * 0.05 < 0.3 < 0.9 < expected * 0.2
+    assert 4 * 0.2 <= 0.9 < 5 * 0.2
+
+
+def test_a_band_too_fast_for_any_length_takes_the_shortest(monkeypatch):
+    gains = [(1.2, "ff", "down")]
+    monkeypatch.setattr(fll_table, "band_gains", lambda corners, band, ratio, current_a=None: gains)
+    table, _ = fll_table.choose([case("tt")], CURRENT)
+    assert all(length == 1 for lengths in table.values() for length in lengths)
 
 
 def test_table_file_refuses_a_missing_band(tmp_path):
