@@ -486,7 +486,8 @@ Review of the plan beyond the specification
 -------------------------------------------
 
 The plan for the drawn ring and the frequency-locked fallback was read before
-either was built. The items on the fallback stay open until it is built.
+either was built. RP-3 comes from the second reading of the repair plans and
+changes FB-3, so it stands beside it.
 
 .. list-table::
    :header-rows: 1
@@ -497,6 +498,54 @@ either was built. The items on the fallback stay open until it is built.
      - Severity
      - Fix
      - Covered by
+   * - FB-1
+     - A pulse of the 70 µA pump timed in 10 ns reference periods moves the
+       ring by 1.5 to 4.1 counts of a 256-cycle window, so a one-count error
+       always overshoots, and a long pulse leaves the pump's window.
+     - high
+     - A fallback current of about 4.2 µA of its own, steered between vctrl
+       and the dump node, switched for a whole number of divided clocks per
+       count from a table per band and ratio (``rtl/fll_table.svh``, from
+       ``model/fll_table.py``) that keeps the gain per window between 0.3 and
+       0.9 at tt, ss and ff. One band, 21 at N = 8, spreads its gain five times between
+       tt and ff and keeps its gain under 0.9 instead (0.17 to 0.85).
+     - The cp bench's packet trains at both ends of the window, the logic
+       bench's ``fll_dither_drawn_*`` cases on the drawn ring's slowest and
+       fastest corner with the count dithered by one, the rows
+       ``fll_window_error`` and ``fll_mean_error`` (model with the logic at
+       every corner) and ``fll_step`` (one correction on transistors with the
+       logic co-simulated, at every corner).
+   * - FB-2
+     - The fallback acts only through the pump, so a forced entry during the
+       wait, or an end code that cannot reach the target, would hold the
+       output off frequency with fll_active set.
+     - high
+     - Entry only from a completed search. After eight windows of one sign
+       without the error shrinking, the fallback steps one band toward the
+       target and presets vctrl. At an end code it sets ``cal_fail`` and
+       ``out_of_range``.
+     - The logic bench's ``fll_force_wait``, ``fll_force_search``,
+       ``unreachable_*``, ``end_code_*``, ``retry`` and ``fll_sweep_*`` (DR-2's
+       ring sweep in the fallback, 222 points).
+   * - FB-3
+     - With the monitor armed only in lock, a reference lost in the fallback
+       left a correction on with no end.
+     - high
+     - The monitor's ``ref_lost`` ends a packet at once, by gating the
+       fallback pins and clearing the packet counter. The window of the loss
+       is discarded, and a returning reference restarts through a new search.
+     - The logic bench's ``fll_stop_correction``, ``fll_stop_window`` and
+       ``fll_reference_gap``.
+   * - RP-3
+     - Arming only once a count lies within two left the pull-in after entry
+       unwatched, and a packet timed in reference periods stays on when the
+       reference stops.
+     - high
+     - The monitor arms at the end of the first window whose error is under
+       64 of 256, and each packet is counted in divided edges, which keep
+       running when the reference stops.
+     - The logic bench's ``fll_stop_first_correction`` and
+       ``fll_stop_after_step``.
    * - FB-4
      - With the ring split into the leaf cells ring and ring_bias, a noise
        characterisation that looks for the whole current path inside one cell

@@ -36,6 +36,16 @@ module packet_timer (
     .q    (request_seen)
   );
 
+  // Take the stop one edge late, off the path into the counters
+  // The top level gates the pins with ref_lost at once, so only the clear
+  // of the counters and the acknowledge wait for this edge.
+  logic stop_seen;
+
+  always_ff @(negedge fb_clk or negedge rst_n) begin
+    if (!rst_n) stop_seen <= 1'b0;
+    else        stop_seen <= stop;
+  end
+
   // Count the cycles of each count, then the counts
   // Each counter carries a flag, set one edge ahead, that it is on its last
   // step. The end is then decided from two flops, and only a compare lies on
@@ -62,7 +72,7 @@ module packet_timer (
     end else if (!started) begin
       // Start the packet, unless the reference is already lost
       started <= 1'b1;
-      if (stop) begin
+      if (stop_seen) begin
         acknowledge <= 1'b1;
       end else begin
         counts_left <= counts;
@@ -72,7 +82,7 @@ module packet_timer (
         up_on       <= up;
         down_on     <= !up;
       end
-    end else if (stop) begin
+    end else if (stop_seen) begin
       // End the packet at once on a lost reference
       up_on       <= 1'b0;
       down_on     <= 1'b0;
