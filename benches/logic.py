@@ -212,7 +212,7 @@ def main():
         for line in lines:
             print(line, flush=True)
         if not done:
-            log("fallback: not entered, or no window within one count within 100 us of entry")
+            log("fallback: not entered, or not settled within 100 us of entry")
             return 1
         return 0
 
