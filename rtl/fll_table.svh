@@ -59,7 +59,7 @@ function automatic logic [3:0] fll_packet(input logic [4:0] band, input logic fi
       5'd18: fll_packet = 4'd4;
       5'd19: fll_packet = 4'd5;
       5'd20: fll_packet = 4'd4;
-      5'd21: fll_packet = 4'd5;
+      5'd21: fll_packet = 4'd4;
       5'd22: fll_packet = 4'd2;
       5'd23: fll_packet = 4'd2;
       5'd24: fll_packet = 4'd2;

@@ -158,6 +158,14 @@ The schematic rows are from the clean-clone CI run of commit 30caf4e. The lock b
 
 **Bypass writes queued behind the register transfer.** The bypass bench wrote every 60 ns, inside the transfer's 80 ns round trip, so each write landed 20 ns later than the one before and moved the reference edge that launched a switch. Fix: the bench writes every 80 ns, and after the stopped reference it waits until bypass has returned to the sequencer.
 
+**The fallback's first logic failed 53 of the logic bench's cases.** Its first run (`signoff sim signoff/pll.toml logic`, development commit of the fallback's first draft) stopped at the bench's 12-minute time-out at case 429 of 500. Of the 428 cases run, 53 failed: `unreachable_slow` and `unreachable_fast`, whose checks did not yet expect the fallback, four forced and dithered cases, three stop cases and 45 points of the fallback's ring sweep, which held a band reading +2 in every window without stepping it. The band-step rule (a history of eight errors, replaced by a run of one sign counted from its first error), the packet timer (one count of fb edges, replaced by counts and cycles per count) and the table (from the pump's measured currents in place of a typed 4 µA) were rewritten together, and which change mended which case was not recorded. The next run failed one case of 500 and took 7.5 minutes.
+
+**The slow dither case strayed 1.31 counts on the bench's own ring.** `fll_dither_slow_10` ran on the bench's slow table, from the schematic ring of an earlier commit, and settled on band 3, where the packet table (made for the drawn ring) gives 0.97 of a count per count of error: the drawn ring runs band 3 at about 80 MHz/V at ss and that table at 149 MHz/V. A count that read -2 with the ring 0.62 counts low was answered by a step of 1.93 counts. Fix: the dither cases run on the drawn ring's tables at ss and ff, written from the vco bench's log of the clean-clone CI run of commit f1ec57e by `benches/plot_tuning.py` (`tests/cases/drawn_ring/`), and the table must be generated again whenever the ring changes. On them the ring's own count stayed within 0.64 of 256 after the first zero count.
+
+**A count within one was taken as settled while the ring was nearly two counts off.** The model's fallback figures first judged the 4096 cycles after the first window that counted 256 ± 1. At tt with N = 8 the windows read +6, +1, +2, 0, and the worst window over the 4096 cycles was 0.449 % against the 0.39 % row, with the ring about 1.9 counts off during the window that read +1 (`benches/logic.py --fll` on the model bench's parameters at tt). Fix: the fallback is settled from its first zero count after its last count more than one away, for the model's figures and for the dither cases. The worst window is then 0.25 % over tt, ss and ff.
+
+**Band 21 at N = 8 has no packet length inside the gain window.** It locks at tt near the top of the window, where the ring's gain is about 66 MHz/V, and at ff with about 280 MHz/V, so its gain per count spreads five times. The table first took the length nearest the window's middle on a log scale (5, gains 0.21 to 1.06). A gain over 0.9 overshoots a count that reads one off, while a low gain only settles more slowly, so such a band now takes the longest length that keeps its largest gain under 0.9 (4, gains 0.17 to 0.85).
+
 ## Benches and sign-off time
 
 **Ending the closed loop early read the spur worse.** To save CPU time the loop bench paused every few reference cycles and ended once the last 31 offsets lay within 50 ps, the last 20 held lock and the error no longer grew. At tt the run then ended near 850 ns instead of 980 ns, and since the error still shrinks slowly at that point, the phase error read 31.7 ps against 25.0 and the spur -54.0 dBc against -57.8 (and -52.0 against -58.1 at ff), with lock and power unchanged (loop bench on the schematic with the extracted divider, development runs of the loop's branch). Fix: the closed loop runs to its full stop again, and the same bench at tt then gave 24.98 ps and -57.8 dBc in 10.0 CPU-minutes (`signoff sim signoff/pll.toml loop --corner tt`, run `loop_tt` of this work).
