@@ -17,7 +17,7 @@ gasket-clock is the transmit clock PLL for the SerDes lanes of a SKY130 chip. It
 
 The loop is an integer-N charge-pump PLL. A tri-state PFD drives a current-steering pump whose dump node a replica amplifier holds at vctrl. A second-order RC filter (15 kΩ, 20 pF, 0.36 pF) sets a crossover near 4.2 MHz at the typical corner. The oscillator is a three-stage current-starved ring of low-threshold devices with a 5-bit MIM bank on each stage. Its starving current has two parts: a floor, mirrored from the bias through an RC filter whose pole lies near 200 kHz, and a V-to-I part that follows vctrl. The filter keeps the noise of the bias and its mirrors out of the ring's frequency above the pole, and a gate across its resistor settles it quickly while preset is high. The filtered nodes carry no clamp or other leakage path, so the floor that the band search counts is the floor on which the loop then runs, at every process, temperature and supply. The feedback path is a phase splitter, the charge-steering divide-by-2 and a static divide-by-4/5. A glitch-free mux selects the reference as a bypass clock, and a tapered inverter chain drives the 250 fF lane clock spine. The constant-gm bias starts from a copy of its own core current, so it reaches its working point at every corner from a slow supply ramp or from enable.
 
-The logic in `rtl/` starts the loop, searches the band by counting divided clocks against the reference, declares lock, trims the pump per band, flags a lost reference and holds the registers. Its guide is `rtl/README.md`. The model in `model/` predicts the loop's margin, bandwidth, jitter and lock time from block simulations at each corner.
+The logic in `rtl/` starts the loop, searches the band by counting divided clocks against the reference, declares lock, trims the pump per band, flags a lost reference, runs a frequency-locked fallback when the phase loop cannot lock, and holds the registers. Its guide is `rtl/README.md`. The model in `model/` predicts the loop's margin, bandwidth, jitter and lock time from block simulations at each corner.
 
 ## Results
 
@@ -112,6 +112,20 @@ Each off fallback switch on vctrl leaks about 8 pA through its junction and unde
 With the fallback's devices in the pump, the loop bench at tt locked on band 9 at 0.8725 V with a mean phase error of 21.6 ps, settling in 485 ns, a spur of -59.8 dBc and 3.72 mW (run `build/loop-after`, schematic with the extracted divider and ring), against 21.8 ps, 485 ns, -59.8 dBc and 3.71 mW in the CI run of commit b84eb55. The fallback's two idle currents account for about 15 µW.
 
 The model bench measured the fallback's effective current, the charge of a packet train over its on-time, at the pump's window ends and at vdd/2 (runs `build/model-tt`, `build/model-ss` and `build/model-ff`, schematic). At vdd/2 it gave 4.19 µA up and 4.18 µA down at tt, 4.39 and 4.44 µA at ss and 4.28 and 4.25 µA at ff, and over the window it lay between 3.93 and 4.45 µA, the sink lowest at the window's bottom. The model's phase margin, crossover, jitter and lock time in those runs equal the CI run's figures above to the printed digits, and the preset time constant read 25.6, 25.1 and 23.3 ns against 25.3, 24.9 and 23.1 ns.
+
+When the phase loop cannot lock, the logic holds the output frequency with a frequency-locked fallback instead. It follows a completed search in three cases: when the repeated search still fails to lock within four windows (with `cal_fail`), after the third loss of lock in a row, and whenever the FLL bit of CTRL is set. In the fallback the main pump is held and the PFD ignored. The logic counts divided clocks over windows of 256 reference cycles and answers each count error with a packet of the fallback current, whose length per count of error comes from a table per band and ratio (`rtl/fll_table.svh`, written by `model/fll_table.py` from the model bench's parameters at tt, ss and ff, `make fll-table`). The table keeps the ring's move per count of error between 0.3 and 0.9 of a count at every corner where the band locks, except band 21 at N = 8, whose gain spreads five times between tt and ff and is kept under 0.9 (0.17 to 0.85). Eight errors of one sign that do not shrink step the band toward the target with a preset of vctrl, and at an end code the logic sets `cal_fail` and a new `out_of_range` bit instead. The reference-loss monitor arms once a count lies within 64 of 256, and `ref_lost` ends a packet at once. Each packet is counted in divided clocks, so it ends even when the reference stops. `rtl/README.md` gives the mode in full.
+
+Around the model's loop, with the fallback currents that the model bench measured, the logic settles the fallback and then holds the ring within 0.25 % of its target over every 256-cycle window (the row allows one count, 0.39 %) and within 0.07 % over 4096 cycles (the row allows 0.1 %):
+
+| corner | worst window, N = 10 / 8 (%) | mean over 4096 cycles, N = 10 / 8 (%) | entry to settling, N = 10 / 8 (µs) |
+|---|---|---|---|
+| tt | 0.235 / 0.004 | 0.034 / 0.004 | 5.44 / 11.06 |
+| ss | 0.204 / 0.202 | 0.068 / 0.013 | 5.50 / 10.94 |
+| ff | 0.252 / 0.182 | 0.000 / 0.001 | 2.69 / 5.39 |
+
+These come from the model bench's runs on this branch (`signoff sim signoff/pll.toml model`, runs `build/model-tt`, `build/model-ss` and `build/model-ff`, model with the logic, parameters measured on the schematic with the extracted divider and ring). The fallback settles from its first zero count after its last count more than one away, because a count of one either side can leave the ring nearly two counts off. The plot shows the ring's error over every 256-cycle window from entry at each corner (`make fll-plot`, from the same runs' parameters).
+
+![Frequency error in the fallback](doc/fll_error.png)
 
 The duty rows' spread came from narrow standard nfets between the ring and the pin, whose threshold mismatch the kit scales far past 1/√(WL). Both tap inverters' nfets are LVT devices of the same size, which halves that mismatch without loading the ring nodes, the mux's gates on the ring path and the driver's first two stages are two to three times as wide, and the tap's second pfet re-centres the duty. Over 20 samples the sigma of the output's duty is 0.74, 0.86 and 0.70 points at tt, ss and ff, 1.11 cold and 0.68, 0.78 and 0.67 at 0.8 GHz, against 1.72 at ss and 1.86 cold before (this run, and a development run of the duty bench on commit 5942211, whose circuits are those of commit 27cedcd). The cold row's low end (46.17 %) and the 0.8 GHz row's high end at ff (53.57 %) are the nearest to their limits. With nominal devices at every crossing of -40, 27 and 125 °C and 1.71 and 1.89 V the duty lay between 48.45 and 52.00 % (development runs, extracted ring). `doc/failures.md` gives each step of the repair.
 
@@ -237,6 +251,7 @@ Each fault is a slip that a designer could make, kept as a patch in `tests/cases
 | `pump_input_diode_doubled` | the pump's input diode drawn at 40 um, the width of the reference beside it, so every mirror from ibias runs at half its ratio | row `loop_bandwidth` of the model |
 | `divider_inputs_swapped` | q2 and q3 exchanged at the divide-by-4/5's first gate, which then divides by 6 with five low | row `divider_counts_typical` |
 | `search_keeps_slow_bit` | the band search keeps a bit while the ring is too slow | row `logic_bench` |
+| `fll_correction_sign_swapped` | the fallback's packet timer drives the current out of vctrl when the ring is too slow and into it when it is too fast | row `logic_bench` |
 | `band_bits_swapped` | band bits 3 and 4 exchanged at the bank switches of every ring stage, in the schematic and in the drawing alike, so LVS still matches | row `band_overlap_typical` |
 | `load_capacitor_doubled` | the drawn divider's load capacitor on ma drawn at 1.41 x 1.41 um | LVS of `steering_divider` |
 | `node_plate` | a 20 x 20 um met2 plate on the drawn ring's node o1, over a met1 plate tied to vss, which LVS passes | row `ring_top` |
@@ -257,4 +272,5 @@ Jitter is an estimate from simulated sensitivities and device noise, since ngspi
 - `doc/crossings.md` holds the table of the runs at the crossings of the ranges, which `make crossings` writes.
 - `crossings/crossings.toml` is the sign-off command's configuration of those crossings, and `benches/cosim/` holds the logic's wrapper for co-simulation in the refloss and bypass benches.
 - `doc/lock_transient.png`, `doc/tuning_curves.png` and `doc/phase_noise.png` are drawn by `make plots` from the runs that `make plot-runs` leaves.
+- `doc/fll_error.png` is drawn by `make fll-plot` from the parameters of the model runs that `make fll-table` leaves.
 - `doc/steering_divider.png` and `doc/ring.png` are drawn by `make layout-plot` (`layout/plot.py` in KLayout) from the GDS that `make layout` builds.
