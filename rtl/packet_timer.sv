@@ -46,69 +46,82 @@ module packet_timer (
     else        stop_seen <= stop;
   end
 
-  // Count the cycles of each count, then the counts
-  // Each counter carries a flag, set one edge ahead, that it is on its last
-  // step. The end is then decided from two flops, and only a compare lies on
-  // the paths from the reference domain's bus.
+  // Decode the edge's one action from flops alone
+  // Each counter and flag then takes a short mux of a few selects, which
+  // keeps the decode and the decrement within the fastest fb cycle.
+  logic counting;
+  logic start;
+  logic halt;
+  logic next_cycle;
+  logic next_count;
+  logic finish;
+  logic clear;
+
+  assign start      = request_seen && !started;
+  assign halt       = request_seen && started && stop_seen;
+  assign next_cycle = request_seen && counting && !stop_seen && !cycle_end;
+  assign next_count = request_seen && counting && !stop_seen && cycle_end && !count_end;
+  assign finish     = request_seen && counting && !stop_seen && cycle_end && count_end;
+  assign clear      = !request_seen || halt || finish;
+
+  // Each counter carries a flag, set one edge ahead, that it is on its last step
+  always_ff @(negedge fb_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      counts_left <= '0;
+      count_end   <= 1'b0;
+    end else if (clear) begin
+      counts_left <= '0;
+      count_end   <= 1'b0;
+    end else if (start) begin
+      counts_left <= counts;
+      count_end   <= counts == 7'd1;
+    end else if (next_count) begin
+      counts_left <= counts_left - 1'b1;
+      count_end   <= counts_left == 7'd2;
+    end
+  end
+
+  always_ff @(negedge fb_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      cycles_left <= '0;
+      cycle_end   <= 1'b0;
+    end else if (clear) begin
+      cycles_left <= '0;
+      cycle_end   <= 1'b0;
+    end else if (start || next_count) begin
+      cycles_left <= per_count;
+      cycle_end   <= per_count == 4'd1;
+    end else if (next_cycle) begin
+      cycles_left <= cycles_left - 1'b1;
+      cycle_end   <= cycles_left == 4'd2;
+    end
+  end
+
+  // Start the packet unless the reference is already lost, and end it on its last cycle or a stop
   always_ff @(negedge fb_clk or negedge rst_n) begin
     if (!rst_n) begin
       started     <= 1'b0;
-      acknowledge <= 1'b0;
+      counting    <= 1'b0;
       up_on       <= 1'b0;
       down_on     <= 1'b0;
-      counts_left <= '0;
-      cycles_left <= '0;
-      count_end   <= 1'b0;
-      cycle_end   <= 1'b0;
+      acknowledge <= 1'b0;
     end else if (!request_seen) begin
       started     <= 1'b0;
+      counting    <= 1'b0;
+      up_on       <= 1'b0;
+      down_on     <= 1'b0;
       acknowledge <= 1'b0;
+    end else if (start) begin
+      started     <= 1'b1;
+      counting    <= !stop_seen;
+      up_on       <= !stop_seen && up;
+      down_on     <= !stop_seen && !up;
+      acknowledge <= stop_seen;
+    end else if (halt || finish) begin
+      counting    <= 1'b0;
       up_on       <= 1'b0;
       down_on     <= 1'b0;
-      counts_left <= '0;
-      cycles_left <= '0;
-      count_end   <= 1'b0;
-      cycle_end   <= 1'b0;
-    end else if (!started) begin
-      // Start the packet, unless the reference is already lost
-      started <= 1'b1;
-      if (stop_seen) begin
-        acknowledge <= 1'b1;
-      end else begin
-        counts_left <= counts;
-        cycles_left <= per_count;
-        count_end   <= counts == 7'd1;
-        cycle_end   <= per_count == 4'd1;
-        up_on       <= up;
-        down_on     <= !up;
-      end
-    end else if (stop_seen) begin
-      // End the packet at once on a lost reference
-      up_on       <= 1'b0;
-      down_on     <= 1'b0;
-      counts_left <= '0;
-      cycles_left <= '0;
-      count_end   <= 1'b0;
-      cycle_end   <= 1'b0;
       acknowledge <= 1'b1;
-    end else if (up_on || down_on) begin
-      if (!cycle_end) begin
-        cycles_left <= cycles_left - 1'b1;
-        cycle_end   <= cycles_left == 4'd2;
-      end else if (!count_end) begin
-        counts_left <= counts_left - 1'b1;
-        count_end   <= counts_left == 7'd2;
-        cycles_left <= per_count;
-        cycle_end   <= per_count == 4'd1;
-      end else begin
-        up_on       <= 1'b0;
-        down_on     <= 1'b0;
-        cycles_left <= '0;
-        counts_left <= '0;
-        count_end   <= 1'b0;
-        cycle_end   <= 1'b0;
-        acknowledge <= 1'b1;
-      end
     end
   end
 
