@@ -131,7 +131,7 @@ The duty rows' spread came from narrow standard nfets between the ring and the p
 
 The logic's flow placed and routed 1437 cells (16,518 µm² of cells) on sky130hd in 5.6 minutes. Its worst setup slack is at the slow corner and its worst hold slack at the fast one (0.175 and 0.070 ns), with fb timed at 3.5 ns, the fastest that the search can produce; `flow/README.md` gives its constraints.
 
-The runs at the crossings of the specification's ranges (slow and cold, fast and hot at the low supply, and the passives against the transistors) are in `doc/crossings.md`, from `make crossings`, outside CI, on the schematic before the divider was drawn. They were not rerun on the repaired floor or on the 20 pF C1. The stretch row for jitter gates nothing. `signoff/pending` lists the frequency-locked fallback, which is not built yet, the divider start state that one development run of the compare bench met, and the CI run's CPU time, which is still over its budget.
+The runs at the crossings of the specification's ranges (slow and cold, fast and hot at the low supply, and the passives against the transistors) are in `doc/crossings.md`, from `make crossings`, outside CI, on the schematic before the divider was drawn. They were not rerun on the repaired floor or on the 20 pF C1. The stretch row for jitter gates nothing. `signoff/pending` lists the divider start state that one development run of the compare bench met, the CI run's CPU time, which is still over its budget, and the findings of the review of the drawn ring that are not mended yet.
 
 ![Lock transient at tt](doc/lock_transient.png)
 
