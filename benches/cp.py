@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Charge pump current matching and the fallback's packet charge at one corner or sample."""
+"""Charge pump currents, fallback packets and held leakage"""
 
 import math
 import re
@@ -22,7 +22,9 @@ DIRECTIONS = ("up", "down")
 CONTROLS = ("up", "up_b", "down", "down_b", "hold", "preset", "trim0", "trim1")
 TIMEOUT_S = 300
 LINE = re.compile(r"^pump\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
-FAILURE = re.compile(r"(?i:\s*error)|.*aborted|.*no such vector")
+LEAK_LINE = re.compile(r"^leak\s+(\S+)\s+(\S+)\s*$")
+# An operating point that falls back to a transient is not settled on a node that only leakage moves
+FAILURE = re.compile(r"(?i:\s*error)|.*aborted|.*no such vector|(?i:.*transient op started)")
 
 
 # Measurement
@@ -55,6 +57,37 @@ def parse(output):
     if set(found) != wanted:
         raise ValueError(f"pump states missing: {sorted(wanted - set(found))}")
     return found
+
+
+def parse_leakage(output):
+    """Current into the vctrl source at each level with the main pump held, from the leak lines."""
+    found = {}
+    for line in output.splitlines():
+        if not line.strip().startswith("leak "):
+            continue
+        match = LEAK_LINE.match(line.strip())
+        if not match or match.group(1) not in LEVELS:
+            raise ValueError(f"cannot read leak line {line.strip()!r}")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise ValueError(f"cannot read the leakage in {line.strip()!r}") from None
+        if not math.isfinite(value):
+            raise ValueError(f"leakage in {line.strip()!r} is not finite")
+        if match.group(1) in found:
+            raise ValueError(f"leak level {match.group(1)} appears twice")
+        found[match.group(1)] = value
+    missing = [level for level in LEVELS if level not in found]
+    if missing:
+        raise ValueError(f"held leakage missing at {', '.join(missing)}")
+    return found
+
+
+def leak_figures(leakage):
+    """Signed leakage into vctrl in nA at each level, and the largest magnitude."""
+    results = {f"hold_leak_{level}_na": leakage[level] * 1e9 for level in LEVELS}
+    results["hold_leak_na"] = max(abs(leakage[level]) for level in LEVELS) * 1e9
+    return results
 
 
 def mismatch_pct(up, down):
@@ -121,7 +154,8 @@ def figures(found):
 def deck(header, netlist, kit, vdd):
     """bias and charge_pump as in the core, one operating point for each vctrl level and direction.
 
-    Then both fallback packet trains run at the low and high levels.
+    Then both fallback packet trains run at the low and high levels, and one
+    operating point at each level reads the leakage of the held pump.
     """
     lines = [
         "* Pump current bench",
@@ -193,6 +227,16 @@ def deck(header, netlist, kit, vdd):
         lines.append(f"alter v{pin}_source dc = {vdd if high else 0:g}")
     train_levels = {name: value for name, value in levels(vdd).items() if name in TRAIN_LEVELS}
     lines += pump.packet_control(train_levels)
+
+    # Read the held pump's leakage last, so the points above keep their figures
+    for pin, high in {"up": False, "up_b": True, "down": False, "down_b": True, "hold": True}.items():
+        lines.append(f"alter v{pin}_source dc = {vdd if high else 0:g}")
+    for level, vctrl in levels(vdd).items():
+        lines += [f"alter vvctrl dc = {vctrl:g}",
+                  "op",
+                  "let leak = i(vvctrl)",
+                  f"echo leak {level} $&leak",
+                  "destroy all"]
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -228,18 +272,21 @@ def packet_figures(output):
 
 
 def read_output(output):
-    """Currents into vctrl, the least pump bias current and the packet charges, once the log shows no abort."""
+    """Currents into vctrl, the least pump bias current, the packet charges and the held leakage.
+
+    The log must show no abort.
+    """
     check_run_log(output, "cp deck")
-    return parse(output), bias_current(output), packet_figures(output)
+    return parse(output), bias_current(output), packet_figures(output), parse_leakage(output)
 
 
 def main():
     environment.report_cpu_time()
     header, netlist, run_dir, corner, vdd = environment.signoff_environment("cp")
     started = time.time()
-    print(f"cp {corner}: six operating points and the fallback's packet trains at vdd = {vdd:g} V",
-          file=sys.stderr, flush=True)
-    found, ibias, charges = read_output(simulate(header, netlist, run_dir, vdd))
+    print(f"cp {corner}: six operating points, the fallback's packet trains and three held points "
+          f"at vdd = {vdd:g} V", file=sys.stderr, flush=True)
+    found, ibias, charges, leakage = read_output(simulate(header, netlist, run_dir, vdd))
     results, worst = figures(found)
     results["ibias_pump_ua"] = ibias * 1e6
     results.update(charges)
@@ -253,6 +300,10 @@ def main():
         up, down = (charges[f"fll_charge_{direction}_{level}_fc"] for direction in DIRECTIONS)
         print(f"cp {corner}: vctrl {levels(vdd)[level]:.3f} V  fallback packet up {up:.2f} fC  "
               f"down {down:.2f} fC", file=sys.stderr, flush=True)
+    results.update(leak_figures(leakage))
+    for level, vctrl in levels(vdd).items():
+        print(f"cp {corner}: vctrl {vctrl:.3f} V  held pump leaks {leakage[level] * 1e9:+.3f} nA into vctrl",
+              file=sys.stderr, flush=True)
     results["run_time_s"] = time.time() - started
     results["cpu_time_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     for name, value in results.items():

@@ -25,13 +25,24 @@ def packet_lines(charges=None, idle=1e-9):
     return lines
 
 
-def echo_lines(currents, bias=20e-6, charges=None):
+def leak_lines(leakage=None):
+    """Held pump lines for {level: current into vctrl}."""
+    if leakage is None:
+        leakage = LEAKAGE
+    lines = []
+    for level, current in leakage.items():
+        lines += [f"leak {level} {current:.6E}", "No. of Data Rows : 1"]
+    return lines
+
+
+def echo_lines(currents, bias=20e-6, charges=None, leakage=None):
     """Deck output for {(level, direction): current into vctrl}, with ngspice chatter between."""
     lines = ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"]
     for (level, direction), current in currents.items():
         lines += [f"pump {level} {direction} {current:.6E}", f"bias {level} {direction} {bias:.6E}",
                   "No. of Data Rows : 1"]
     lines += packet_lines(charges)
+    lines += leak_lines(leakage)
     return "\n".join(lines) + "\n"
 
 
@@ -47,6 +58,7 @@ def pump_states(pairs):
 BALANCED = {"low": (70e-6, 67e-6), "mid": (72e-6, 68e-6), "high": (69e-6, 70e-6)}
 PACKETS = {("low", "up"): 42e-15, ("low", "down"): -40e-15,
            ("high", "up"): 41e-15, ("high", "down"): -43e-15}
+LEAKAGE = {"low": 215e-9, "mid": 84e-9, "high": -29e-9}
 
 
 # Mismatch of one pair
@@ -176,15 +188,16 @@ def test_levels_span_the_tuning_window():
     assert cp.levels(1.71)["high"] == pytest.approx(1.26)
 
 
-def test_deck_runs_six_points_at_the_three_levels():
+def test_deck_runs_nine_points_at_the_three_levels():
     text = cp.deck(Path("header.spice"), Path("cells.spice"), "", VDD)
     assert text.startswith("* ")
     assert "set num_threads=1" in text
     assert re.findall(r"(?m)^alter vvctrl dc = (\S+)$", text) == ["0.45", "0.9", "1.35",
-                                                                  "0.450000", "1.350000"]
-    assert len(re.findall(r"(?m)^op$", text)) == 6
+                                                                  "0.450000", "1.350000",
+                                                                  "0.45", "0.9", "1.35"]
+    assert len(re.findall(r"(?m)^op$", text)) == 9
     assert len(re.findall(r"(?m)^tran ", text)) == 2
-    assert len(re.findall(r"(?m)^destroy all$", text)) == 8
+    assert len(re.findall(r"(?m)^destroy all$", text)) == 11
     assert "trim0 trim1" in text and "Vtrim0_source trim0_source 0 0" in text
 
 
@@ -202,6 +215,21 @@ def test_deck_runs_the_packet_trains_with_the_main_pump_held():
         assert re.search(rf"(?m)^Xbuf_fll_{direction} fll_{direction}_source vss vss vbench vbench "
                          rf"fll_{direction} sky130_fd_sc_hd__buf_2$", text)
     assert len(re.findall(r"(?m)^echo fll (low|high) (up|down) ", text)) == 4
+
+
+def test_deck_reads_the_held_leakage_last_with_the_fallback_idle():
+    print("deck: three held points after the packet trains, hold high and every pump input idle")
+    text = cp.deck(Path("header.spice"), Path("cells.spice"), "", VDD)
+    control = text[text.index(".control"):]
+    held = control[control.rindex("tran "):]
+    held = held[held.index("destroy all"):]
+    for pin, level in (("up", 0), ("up_b", VDD), ("down", 0), ("down_b", VDD), ("hold", VDD)):
+        assert f"alter v{pin}_source dc = {level:g}" in held
+    assert "preset_source" not in held and "fll_" not in held
+    assert "Vpreset_source preset_source 0 0" in text
+    assert re.findall(r"(?m)^echo leak (\w+) \$&leak$", held) == ["low", "mid", "high"]
+    assert held.index("echo leak high") < held.index("quit")
+    assert control.index("echo pump high down") < control.index("echo fll low up") < control.index("echo leak low")
 
 
 def test_packet_buffers_come_after_the_held_instances():
@@ -314,11 +342,20 @@ def test_packet_windows_hold_their_trains():
 # read_output
 
 def test_read_output_passes_a_whole_log():
-    print("read_output: six states, each with its pump and bias line")
-    found, ibias, charges = cp.read_output(echo_lines(pump_states(BALANCED), bias=21e-6))
+    print("read_output: six states, each with its pump and bias line, and three held points")
+    found, ibias, charges, leakage = cp.read_output(echo_lines(pump_states(BALANCED), bias=21e-6))
     assert found[("mid", "up")] == pytest.approx(72e-6)
     assert ibias == pytest.approx(21e-6)
     assert charges["fll_charge_down_high_fc"] == pytest.approx(43.0, rel=1e-6)
+    assert leakage == pytest.approx(LEAKAGE, rel=1e-6)
+
+
+def test_read_output_fails_without_the_held_points():
+    print("read_output: the log ends after the packet trains")
+    without_leak = [line for line in echo_lines(pump_states(BALANCED)).splitlines()
+                    if not line.startswith("leak ")]
+    with pytest.raises(ValueError, match="held leakage missing"):
+        cp.read_output("\n".join(without_leak) + "\n")
 
 
 def test_read_output_fails_an_aborted_log():
@@ -347,3 +384,56 @@ def test_read_output_fails_without_the_packet_trains():
                       if not line.startswith("fll ")]
     with pytest.raises(ValueError, match="packet trains missing"):
         cp.read_output("\n".join(without_trains) + "\n")
+
+
+# Held leakage
+
+def test_leakage_reads_each_level_with_its_sign():
+    print("leak: 215 nA in at the low level, 29 nA out at the high level")
+    leakage = cp.parse_leakage("\n".join(leak_lines()))
+    assert leakage == pytest.approx(LEAKAGE, rel=1e-6)
+
+
+def test_leak_figures_take_the_largest_magnitude():
+    for leakage, largest in ((LEAKAGE, 215.0), ({"low": 1e-9, "mid": -2e-9, "high": -30e-9}, 30.0),
+                             ({"low": 0.0, "mid": 0.0, "high": 0.0}, 0.0)):
+        results = cp.leak_figures(leakage)
+        print(f"leak: {leakage} gives {results['hold_leak_na']:.3f} nA")
+        assert results["hold_leak_na"] == pytest.approx(largest)
+        assert results["hold_leak_na"] >= 0
+        for level in cp.LEVELS:
+            assert results[f"hold_leak_{level}_na"] == pytest.approx(leakage[level] * 1e9)
+
+
+@pytest.mark.parametrize("missing", ["low", "mid", "high"])
+def test_leakage_fails_on_a_missing_level(missing):
+    leakage = {level: value for level, value in LEAKAGE.items() if level != missing}
+    with pytest.raises(ValueError, match=f"missing at {missing}"):
+        cp.parse_leakage("\n".join(leak_lines(leakage)))
+
+
+@pytest.mark.parametrize("line", ["leak mid", "leak mid 8.4E-08 extra", "leak middle 8.4E-08",
+                                  "leak mid current", "leak mid nan", "leak mid inf"])
+def test_leakage_fails_on_a_garbled_line(line):
+    lines = leak_lines()
+    lines[2] = line
+    with pytest.raises(ValueError):
+        cp.parse_leakage("\n".join(lines))
+
+
+def test_leakage_fails_on_a_repeated_level():
+    lines = leak_lines() + leak_lines({"mid": 80e-9})
+    with pytest.raises(ValueError, match="twice"):
+        cp.parse_leakage("\n".join(lines))
+
+
+def test_simulate_fails_on_an_operating_point_from_a_transient(tmp_path, monkeypatch):
+    print("simulate: an operating point that fell back to a transient is a failure")
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n.include sky130_fd_sc_hd.spice\n")
+    netlist.write_text("* cells\n")
+    notes = "Note: Transient op started\nNote: Transient op finished successfully\n"
+    output = echo_lines(pump_states(BALANCED)) + notes
+    monkeypatch.setattr(subprocess, "run", fake_run(0, output))
+    with pytest.raises(RuntimeError, match="Transient op"):
+        cp.simulate(header, netlist, tmp_path, VDD)
