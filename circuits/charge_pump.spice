@@ -102,7 +102,9 @@ Xnfsw fd preset vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.
 Xpfol fd dump vctrl vctrl sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=120.58 ps=120.58
 * about 130 uA class-A pull-up
 Xpfsrc fs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-Xpfssw vctrl preset_b fs vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* L=0.25 is past the short-channel knee, so off it leaks about 0.1 nA at ff and 125 C, against
+* 300 nA at L=0.15. Twice as wide, so its drop at 130 uA stays within 45 mV of a 4/0.15 switch's.
+Xpfssw vctrl preset_b fs vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * replica amplifier, complementary inputs for the whole tuning window
 * 8 uA tail
