@@ -107,7 +107,7 @@ The frequency-locked fallback has a pump current of its own, about 4.2 µA, so t
 
 The fallback's devices stand after the pump's other devices in the netlist, so every mismatch sample draws the same values as before for those, and the cp bench's current and mismatch figures at tt and ss were unchanged to the printed digits (runs `build/cp-before` and `build/cp-before-ss` on commit f1ec57e against the runs above). The source keeps a drain-source voltage of 0.27, 0.33 and 0.23 V against a saturation voltage of 0.16, 0.19 and 0.14 V at the top of the window at tt, ss and ff, and the sink 0.27, 0.31 and 0.33 V against 0.12, 0.16 and 0.09 V at the bottom. One 10 ns packet into the loop filter moved vctrl by +2.06 mV (fll_up) and -2.05 mV (fll_down) once settled at tt, 42 fC into C1 and C2 (development run, schematic). During the packet vctrl rose by up to 54 mV across R, the dump node moved by 10 mV against the packet and then followed vctrl within 41 mV, and it was back within 5 mV of its offset 55 ns after the packet ended.
 
-Each off fallback switch on vctrl leaks about 8 pA through its junction and under 2 pA through its channel at ff and 125 °C (development runs). The pump as a whole leaks 19 to 296 nA into vctrl there (from vctrl at 1.62 V down to 0.28 V), nearly all of it through the preset pull-up's switch, which sees vdd on its far side outside preset, against 6 nA at ss and 125 °C and 41 nA at tt and 125 °C. The phase loop answers that as a static offset, but in the fallback 296 nA moves vctrl by about 15 mV/µs, about three counts of a 256-cycle window at ff's Kvco. The sign-off holds ff at -40 °C, so no row sees it.
+Each off fallback switch on vctrl leaks about 8 pA through its junction and under 2 pA through its channel at ff and 125 °C (development runs). With the main pump held and the fallback idle, the whole pump must leak less than 17 nA into vctrl at ff and 125 °C (row `pump_hold_leakage`, at 1.71 and 1.89 V). That is a quarter count of a 256-cycle window, 0.78 MHz at N = 8, which at ff's steepest lockable band (318 MHz/V) is 2.45 mV and over the 2.56 µs window into C1 + C2 (18.06 pF) is 17.3 nA. The preset pull-up's switch is 8/0.25 µm for that. At L = 0.15 µm it leaked 215 nA at 0.45 V, 84 nA at vdd/2 and 29 nA at 1.44 V (ff, 125 °C, 1.89 V), because outside preset it sees vdd on its far side, and 153, 70 and 30 nA at 1.71 V. The held pump now draws 0.21 to 0.99 nA out of vctrl there, mostly through the off preset follower, and at most 0.33 nA at tt and 0.11 nA at ss, both at 125 °C (runs `build/leak-ff-after`, `build/leak-tt-after` and `build/leak-ss-after` against `build/leak-*-before`, schematic). The row is judged on nominal devices, because 20 mismatch samples at ff, 125 °C and 1.89 V gave 0.78 to 1.45 nA (run `build/leak-ff125-samples`). The longer switch moved no figure of the cp bench's samples by more than 0.016 points of mismatch, against a sample sigma of 0.8 to 1.8 points. The model bench at tt read a preset time constant of 25.59 ns against 25.56 ns and a C2 1.8 fF larger, from the switch's drain (runs `build/model-leak-tt` and `build/model-tt`, schematic), and the preset deck alone gave 25.20 and 23.33 ns at ss and ff against 25.12 and 23.31 ns (development runs).
 
 With the fallback's devices in the pump, the loop bench at tt locked on band 9 at 0.8725 V with a mean phase error of 21.6 ps, settling in 485 ns, a spur of -59.8 dBc and 3.72 mW (run `build/loop-after`, schematic with the extracted divider and ring), against 21.8 ps, 485 ns, -59.8 dBc and 3.71 mW in the CI run of commit b84eb55. The fallback's two idle currents account for about 15 µW.
 
@@ -224,7 +224,7 @@ The long transistor runs set the total. The loop benches run about 1 µs of the 
 | refloss | the transistor core with the logic co-simulated through d_cosim on Icarus, found open loop at its band and lock voltage, then started at that lock point with the logic already tracking, the pump released on a divided edge; seven reference periods later the reference stops, after a falling edge in one run and after a rising edge in another, at 20 ps steps. Each run must end with the logic's finish signal high. It prints flag_periods (last reference edge to ref_lost, in reference periods) and drift_pct (the output's mean frequency over the last 10 periods of a 50-period holdover window after the flag, against N times the reference) |
 | bypass | the same co-simulated core, started at its lock point with enable, hold, preset and band held by the bench until the logic drives the same levels, switched from ring to reference and back at several ring phases over a reference period, with the ring's duty moved to about 45 % and 55 % by switched kit devices, and then with the reference stopped, with one write of bypass with enable low, and with the ring disabled, at 19.9 ps steps. It prints min_pulse_ps, the shortest pulse at the output from each write to 20 ns after it settles, with edges at 20 and 80 % of the supply, so a pulse ends only when the output reaches the other level |
 | duty, duty8 | ring, ring_bias, clock_mux and output_driver at the sample's own lock band and voltage, untrimmed, with the driver at its 250 fF load, one mismatch sample a run. It finds the band that the logic's search keeps from the two codes either side of the target, as the loop bench does, and its search trials are read once the ring has settled, the last trial goes on as the duty run, and that run's own frequency must lie within 2 % of the target (1.0 GHz, or 0.8 GHz for duty8, `--target-ghz 0.8`). It prints duty_pct at the output over one reference period of ring cycles |
-| cp | bias and charge_pump with vctrl held at mid-rail and at both ends of the tuning window, up and down currents measured apart, one mismatch sample a run. It prints mismatch_pct at mid-rail and the currents. With the main pump held it then drives trains of eight 10 ns packets, 10 ns apart, on fll_up and on fll_down through kit buffers, with vctrl at each end of the window, and prints the charge per packet (fll_charge_up_low_fc, fll_charge_up_high_fc, fll_charge_down_low_fc and fll_charge_down_high_fc), integrated from the current of the source that holds vctrl with the idle current subtracted |
+| cp | bias and charge_pump with vctrl held at mid-rail and at both ends of the tuning window, up and down currents measured apart, one mismatch sample a run. It prints mismatch_pct at mid-rail and the currents. With the main pump held it then drives trains of eight 10 ns packets, 10 ns apart, on fll_up and on fll_down through kit buffers, with vctrl at each end of the window, and prints the charge per packet (fll_charge_up_low_fc, fll_charge_up_high_fc, fll_charge_down_low_fc and fll_charge_down_high_fc), integrated from the current of the source that holds vctrl with the idle current subtracted. Last, with the main pump still held and the fallback idle, one operating point at each level gives the net current into vctrl (hold_leak_low_na, hold_leak_mid_na, hold_leak_high_na and their largest magnitude, hold_leak_na). An operating point that ngspice reaches only through its transient fallback fails the run |
 
 The loop is locked when, over the last 20 reference cycles, every reference-to-fb edge offset lies within ±50 ps and their spread is under 20 ps. The spur is taken from an FFT of the output over the last 30 reference cycles, and the power is the supply's average over the same cycles. `benches/behavioural.spice` holds bench-only behavioural models of every block, which `benches/loop.py --behavioural NAMES` swaps in. They were used to close the loop first.
 

@@ -142,6 +142,8 @@ The schematic rows are from the clean-clone CI run of commit 30caf4e. The lock b
 
 **The 0.8 GHz loop missed lock at ff with a static offset of -52 ps.** The lock point there is 0.777 V, on the slowest band (loop8 bench at ff, schematic). Cause: the pump's switch drivers broke each switch pair with 0.42 um devices, so the breaking gate edges took 300 to 400 ps. The up switch is a PMOS that turns off only once its gate passes about 0.5 V, so it conducted about 40 ps longer than the down switch and added 2 fC of up charge a cycle at ff. Gate edges coupling into the sink's large drain added a term that grows as vctrl falls. The pump and PFD alone, with the filter's capacitor held at 0.777 V, balanced their charge at -29 ps. First attempt: break pull-ups of 1.68 um, pull-downs of 0.84 um and steering switches halved to 2 and 1 um, for -38.7 ps in the loop at ff. Fix: the same with 2.52 um break pull-ups on the up switch, so that it stops with the down switch. The pump alone now balances at -9 ps at ff, +4.5 ps at tt and +7.8 ps at ss, the loop with N = 8 locks at ff with -23 ps, and the loop with N = 10 at tt gives -2.5 ps. Most of the remaining offset at ff was the charge that the loop needed to follow a slow fall (3 mV/us) of the ring's floor-filter node during the run. That fall was the 16 us floor filter relaxing after preset (see the ring's notes), and with the 0.8 us filter the loop with N = 8 at ff locks with +5.3 ps (loop8 bench at ff, run `build/c1-loop8-ff`, schematic with the extracted divider).
 
+**The held pump leaked into vctrl when hot.** With hold high, preset low and the fallback idle, the pump put 215 nA into vctrl at 0.45 V, 84 nA at vdd/2 and 29 nA at 1.44 V at ff, 125 °C and 1.89 V, and up to 36 nA at tt and 6 nA at ss, both at 125 °C (runs `build/leak-ff-before`, `build/leak-tt-before` and `build/leak-ss-before`, schematic). In the fallback the main pump is held for every 2.56 µs window, so at ff that moved the ring by about three counts a window. Cause: the preset pull-up's 4/0.15 µm switch sees vdd on its far side outside preset, and at L = 0.15 µm the kit's pfet leaks 297 nA with its gate at its source and 1.6 V across it, against 5 nA at 0.18 µm and 0.06 nA at 0.25 µm (development runs of one device). The sign-off pairs ff only with -40 °C, so no row saw it. Fix: an 8/0.25 µm switch, whose drop at 130 µA is within 45 mV of the old one's. A second switch in series or a source turned off with preset would leave a node held only by leakage, on which the operating point fell back to ngspice's transient and read a current that had not settled, and switching the source's gate would also kick vbp, which feeds the main pump and the amplifier's tails. An HVT switch of 8/0.15 µm would leak 0.7 nA. The held pump now leaks at most 0.99 nA at ff, 125 °C (row `pump_hold_leakage`, runs `build/leak-*-after`).
+
 ## Logic
 
 **The first register read after reset returned 0.** The pclk reset synchroniser releases the registers only from the third pclk edge. The bench now waits 100 ns after reset before its first access, and the logic's guide says so.
