@@ -76,7 +76,7 @@ set_false_path -to $sync_inputs
 # bounded at zero, since no edge of the other clock relates to them.
 foreach {from to capture} {
   fb_clk ref_clk {edges_sync.meta[*]$*/D pumps_sync.meta[*]$*/D}
-  ref_clk fb_clk {monitor.sample[*]$*/D packet.counts_left[*]$*/D packet.cycles_left[*]$*/D packet.count_end$*/D packet.cycle_end$*/D packet.up_on$*/D packet.down_on$*/D}
+  ref_clk fb_clk {monitor.sample[*]$*/D packet.counts_left[*]$*/D packet.counts_less[*]$*/D packet.cycles_left[*]$*/D packet.count_end$*/D packet.cycle_end$*/D packet.up_on$*/D packet.down_on$*/D}
   pclk ref_clk {config_transfer.q[*]$*/D}
   ref_clk pclk {code_transfer.q[*]$*/D}
 } {

@@ -24,6 +24,7 @@ module packet_timer (
   logic       request_seen;
   logic       started;
   logic [6:0] counts_left;
+  logic [6:0] counts_less;
   logic [3:0] cycles_left;
   logic       count_end;
   logic       cycle_end;
@@ -47,53 +48,59 @@ module packet_timer (
   end
 
   // Decode the edge's one action from flops alone
-  // Each counter and flag then takes a short mux of a few selects, which
-  // keeps the decode and the decrement within the fastest fb cycle.
+  // The counters clear on the edge after the packet ends or stops, so their
+  // decode reads neither the stop nor the request's loss, and each counter
+  // takes a short mux within the fastest fb cycle. A stop may still step a
+  // counter once, with its pins already off.
   logic counting;
   logic start;
   logic halt;
+  logic finish;
   logic next_cycle;
   logic next_count;
-  logic finish;
   logic clear;
 
   assign start      = request_seen && !started;
   assign halt       = request_seen && started && stop_seen;
-  assign next_cycle = request_seen && counting && !stop_seen && !cycle_end;
-  assign next_count = request_seen && counting && !stop_seen && cycle_end && !count_end;
-  assign finish     = request_seen && counting && !stop_seen && cycle_end && count_end;
-  assign clear      = !request_seen || halt || finish;
+  assign finish     = request_seen && counting && cycle_end && count_end;
+  assign next_cycle = counting && !cycle_end;
+  assign next_count = counting && cycle_end && !count_end;
+  assign clear      = !request_seen || (started && !counting);
 
   // Each counter carries a flag, set one edge ahead, that it is on its last step
-  always_ff @(negedge fb_clk or negedge rst_n) begin
-    if (!rst_n) begin
-      counts_left <= '0;
-      count_end   <= 1'b0;
-    end else if (clear) begin
-      counts_left <= '0;
-      count_end   <= 1'b0;
-    end else if (start) begin
-      counts_left <= counts;
-      count_end   <= counts == 7'd1;
-    end else if (next_count) begin
-      counts_left <= counts_left - 1'b1;
-      count_end   <= counts_left == 7'd2;
-    end
+  // The count also keeps its next value registered, so that no subtraction
+  // lies between the edge's decode and the count's flops. The next values
+  // are written flat, with the clear as the last gate, to keep them shallow.
+  logic       reload;
+  logic [6:0] counts_left_next;
+  logic [6:0] counts_less_next;
+  logic       count_end_next;
+  logic [3:0] cycles_left_next;
+  logic       cycle_end_next;
+
+  assign reload = start || next_count;
+
+  always_comb begin
+    counts_left_next = start ? counts : next_count ? counts_less : counts_left;
+    counts_less_next = start ? counts - 1'b1 : next_count ? counts_less - 1'b1 : counts_less;
+    count_end_next   = start ? counts == 7'd1 : next_count ? counts_less == 7'd1 : count_end;
+    cycles_left_next = reload ? per_count : next_cycle ? cycles_left - 1'b1 : cycles_left;
+    cycle_end_next   = reload ? per_count == 4'd1 : next_cycle ? cycles_left == 4'd2 : cycle_end;
   end
 
   always_ff @(negedge fb_clk or negedge rst_n) begin
     if (!rst_n) begin
+      counts_left <= '0;
+      counts_less <= '0;
+      count_end   <= 1'b0;
       cycles_left <= '0;
       cycle_end   <= 1'b0;
-    end else if (clear) begin
-      cycles_left <= '0;
-      cycle_end   <= 1'b0;
-    end else if (start || next_count) begin
-      cycles_left <= per_count;
-      cycle_end   <= per_count == 4'd1;
-    end else if (next_cycle) begin
-      cycles_left <= cycles_left - 1'b1;
-      cycle_end   <= cycles_left == 4'd2;
+    end else begin
+      counts_left <= counts_left_next & {7{!clear}};
+      counts_less <= counts_less_next & {7{!clear}};
+      count_end   <= count_end_next && !clear;
+      cycles_left <= cycles_left_next & {4{!clear}};
+      cycle_end   <= cycle_end_next && !clear;
     end
   end
 
