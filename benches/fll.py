@@ -19,13 +19,19 @@ import refloss  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from model import fll_table  # noqa: E402
+from model.fll_table import read_fll_table  # noqa: E402
+from model.parameters import read_trim_table  # noqa: E402
 
 RATIO = 10
 T_REF = loop.T_REF
 WINDOW_CYCLES = 256
 RESET_RELEASE_NS = 1.0
-STEP = refloss.STEP
+FLL_TABLE = ROOT / "rtl" / "fll_table.svh"
+TRIM_TABLE = ROOT / "rtl" / "pump_trim.svh"
+
+# Time step
+# As in the bypass bench, the step stays off the 10 ps grid of the reference's edges.
+STEP = 19.9e-12
 TRTOL = refloss.TRTOL
 
 # Start
@@ -36,21 +42,33 @@ TRTOL = refloss.TRTOL
 LOADED_LIMIT = 3
 LOADED_WHEN_EXACT = 2
 KVCO_SPAN_V = 0.03
-ENTRY_NS = 50.0
+
+# Entry
+# The ring leaves its operating point about 0.07 % slow and settles with a time
+# constant near 45 ns. In a run at tt with no packet it rose 0.17 MHz after a
+# window at 50 to 90 ns, 4 % of the step, so the entry waits until that window
+# sits 70 ns later.
+ENTRY_NS = 120.0
 
 # Windows around the packet
-# The ring's own start has settled before the entry, and the drop across R
-# that the packet leaves decays with R*C2, about 6 ns, well before the
-# second window opens.
+# After the packet the replica amplifier's recovery of the dump node rings on
+# vctrl with a period near 46 ns, 1.6 mV high 28 ns after a packet at tt and
+# 0.1 mV after 72 ns, so the second window opens 50 ns after the packet. By
+# then the drop across R has decayed over five time constants or more.
 BEFORE_S = 40e-9
 BEFORE_GAP_S = 2e-9
-AFTER_DELAY_S = 25e-9
+AFTER_DELAY_S = 50e-9
 AFTER_S = 40e-9
-TAIL_S = AFTER_DELAY_S + AFTER_S + 5e-9
+DECAY_CONSTANTS = 5
+# A window whose halves differ by more than this share of the step is still settling
+SETTLED_SHARE = 0.05
+PINS_SETTLED = 1e-9
 
 SAVE = ("v(xcore.clk)", "v(xcore.fb)", "v(fll_up)", "v(fll_down)", "v(hold)", "v(preset)",
-        "v(xcore.vctrl)")
-COLUMNS = ("t", "clk", "fb", "fll_up", "fll_down", "hold", "preset", "vctrl")
+        "v(ref_lost)", "v(xcore.vctrl)", "v(logic_preset)", "v(logic_enable)", "v(logic_five)",
+        "v(logic_trim0)", "v(logic_trim1)", "v(logic_band0)", "v(logic_band1)",
+        "v(logic_band2)", "v(logic_band3)", "v(logic_band4)")
+COLUMNS = ("t",) + tuple(name[2:-1].split(".")[-1] for name in SAVE)
 
 
 def log(text):
@@ -99,24 +117,47 @@ def model_step(kvco, current, edges, ratio, f_before, capacitance, direction):
     return sign * kvco * current * duration / capacitance
 
 
+def tie_trim(deck, trim, vdd):
+    """Drive the trim pins from bench sources at the band's code, as tie_static_pins does the others.
+
+    The logic moves trim from the reset band's code to this band's at entry,
+    which falls inside the window before the packet.
+    """
+    path, data = deck
+    text = path.read_text()
+    for bit in range(2):
+        name = f"trim{bit}"
+        line = f"xlogic_buf_{name} logic_{name} 0 0 vbench vbench {name} sky130_fd_sc_hd__buf_2\n"
+        if text.count(line) != 1:
+            raise SystemExit(f"fll: no single logic buffer on {name} in {path.name}")
+        spare = line.replace(f" {name} sky130", f" {name}_spare sky130")
+        level = vdd * ((trim >> bit) & 1)
+        text = text.replace(line, spare + loop.pin_driver(name, f"dc {level:.4f}"))
+    path.write_text(text)
+    return path, data
+
+
 # Measurement
-
-def pulses(t, trace, vdd):
-    rises = measure.rising_edges(t, trace, vdd / 2)
-    falls = measure.falling_edges(t, trace, vdd / 2)
-    return rises, falls
-
 
 def packet(columns, vdd, direction):
     """Start and end of the one packet on the direction's pin, with the other pin low throughout."""
     other = "fll_down" if direction == "up" else "fll_up"
     if np.any(columns[other] > vdd / 2):
         raise ValueError(f"{other} rose during the run")
-    rises, falls = pulses(columns["t"], columns[f"fll_{direction}"], vdd)
+    t = columns["t"]
+    pin = columns[f"fll_{direction}"]
+    rises = measure.rising_edges(t, pin, vdd / 2)
+    falls = measure.falling_edges(t, pin, vdd / 2)
     if rises.size != 1 or falls.size != 1 or falls[0] <= rises[0]:
         raise ValueError(f"fll_{direction} gave {rises.size} rises and {falls.size} falls, "
                          "expected one packet")
     return float(rises[0]), float(falls[0])
+
+
+def packet_edges(columns, vdd, start, stop):
+    """Rising edges of the divided clock within a packet."""
+    edges = measure.rising_edges(columns["t"], columns["fb"], vdd / 2)
+    return int(np.sum((edges > start) & (edges <= stop)))
 
 
 def mean_frequency(edges, start, stop, what):
@@ -124,6 +165,24 @@ def mean_frequency(edges, start, stop, what):
     if inside.size < 10:
         raise ValueError(f"{inside.size} ring edges in the {what} window, need 10")
     return (inside.size - 1) / (inside[-1] - inside[0])
+
+
+def window_drift(edges, start, stop, what):
+    """Mean frequency of a window's second half less that of its first."""
+    middle = (start + stop) / 2
+    return (mean_frequency(edges, middle, stop, f"{what} window's second")
+            - mean_frequency(edges, start, middle, f"{what} window's first"))
+
+
+def check_levels(columns, levels, vdd, start, what):
+    """Raise unless every named trace sits at its level from start to the end of the run."""
+    after = columns["t"] >= start
+    for name, level in levels.items():
+        trace = columns[name]
+        wrong = after & ((trace < vdd / 2) if level > vdd / 2 else (trace > vdd / 2))
+        if np.any(wrong):
+            raise ValueError(f"{what}: {name} was {'low' if level > vdd / 2 else 'high'} at "
+                             f"{columns['t'][np.argmax(wrong)] * 1e9:.2f} ns")
 
 
 def main():
@@ -144,26 +203,37 @@ def main():
     kvco = (f_high - f_low) / (2 * KVCO_SPAN_V)
     loaded = loaded_error(f_mid, setup.target)
     direction = "up" if loaded < 0 else "down"
-    per_count = fll_table.read_table(ROOT / "rtl" / "fll_table.svh")[(code, RATIO)]
+    per_count = read_fll_table(FLL_TABLE)[RATIO][code]
     edges = abs(loaded) * per_count
+    trim = read_trim_table(TRIM_TABLE)[code]
     log(f"fll: band {code} runs at {f_mid / 1e9:.4f} GHz at vmid, Kvco {kvco / 1e6:.1f} MHz/V, "
         f"loaded error {loaded:+d}, packet of {edges} divided edges ({direction})")
 
     # Measure the model's inputs on the same netlist
-    filter_fit = filter_bench.measure(setup.header, setup.netlist, setup.folder / "filter",
-                                      setup.corner, vdd, band=code, log=log)
+    try:
+        filter_fit = filter_bench.measure(setup.header, setup.netlist, setup.folder / "filter",
+                                          setup.corner, vdd, band=code, log=log)
+        fll = pump_bench.measure_fll(setup.header, setup.netlist, setup.folder / "pump",
+                                     setup.corner, vdd, [vmid], log=log)
+    except (ValueError, RuntimeError) as error:
+        raise SystemExit(f"fll: {error}") from None
     capacitance = filter_fit["c1_f"] + filter_fit["c2_f"]
-    fll = pump_bench.measure_fll(setup.header, setup.netlist, setup.folder / "pump",
-                                 setup.corner, vdd, [vmid], log=log)
     current = fll[f"{direction}_a"][0]
+    decay = filter_fit["r_ohm"] * filter_fit["c1_f"] * filter_fit["c2_f"] / capacitance
+    if DECAY_CONSTANTS * decay > AFTER_DELAY_S:
+        raise SystemExit(f"fll: the drop across R decays with {decay * 1e9:.2f} ns, too slowly "
+                         f"for the window {AFTER_DELAY_S * 1e9:.0f} ns after the packet")
 
     # Run the core from vmid with the logic in the fallback
-    vvp = cosim.build_fallback(setup.folder, code, RATIO, loaded, ENTRY_NS, RESET_RELEASE_NS)
-    stop = ENTRY_NS * 1e-9 + 6 * T_REF + 1.2 * edges * RATIO / f_mid + TAIL_S
+    vvp = cosim.build(setup.folder, [], reset_release_ns=RESET_RELEASE_NS, reference=None,
+                      name="fallback", fll_start={"band": code, "five": 1, "error": loaded,
+                                                  "start_ns": ENTRY_NS})
+    stop = ((RESET_RELEASE_NS + ENTRY_NS) * 1e-9 + 6 * T_REF + 1.2 * edges * RATIO / f_mid
+            + AFTER_DELAY_S + AFTER_S + 5e-9)
     reference = f"pulse(0 {vdd} {T_REF / 2:.6g} 60p 60p {T_REF / 2 - 60e-12:.6g} {T_REF:.6g})"
     deck = cosim.core_deck(setup, "fallback", vmid, stop, reference, STEP, SAVE, vvp=vvp,
                            control=[f"set xtrtol={TRTOL:g}"])
-    deck = refloss.tie_static_pins(deck, code, vdd)
+    deck = tie_trim(refloss.tie_static_pins(deck, code, vdd), trim, vdd)
     text, cpu = refloss.simulate(setup, {"fallback": deck})["fallback"]
     try:
         measure.check_run_log(text, "fll fallback run")
@@ -175,28 +245,45 @@ def main():
 
         # Check the packet against the logic's table
         t_on, t_off = packet(columns, vdd, direction)
-        fb_edges = measure.rising_edges(columns["t"], columns["fb"], vdd / 2)
-        counted = int(np.sum((fb_edges > t_on) & (fb_edges <= t_off)))
+        counted = packet_edges(columns, vdd, t_on, t_off)
         if abs(counted - edges) > 1:
-            raise ValueError(f"the packet spanned {counted} divided edges, the logic's table gives {edges}")
-        if t_on - BEFORE_S - BEFORE_GAP_S < 5e-9:
-            raise ValueError(f"the packet began at {t_on * 1e9:.1f} ns, too early for the window before it")
+            raise ValueError(f"the packet spanned {counted} divided edges, "
+                             f"where the logic's table gives {edges}")
+        window_start = t_on - BEFORE_GAP_S - BEFORE_S
+        if window_start < 5e-9:
+            raise ValueError(f"the packet began at {t_on * 1e9:.1f} ns, "
+                             "too early for the window before it")
 
-        # Read the ring before and after
+        # Check the pins that the fallback holds
+        check_levels(columns, {"hold": vdd, "preset": 0.0, "ref_lost": 0.0}, vdd, PINS_SETTLED,
+                     "the fallback's pins")
+        logic_levels = {f"logic_{name}": level
+                        for name, level in refloss.static_levels(code, vdd).items()}
+        logic_levels.update({f"logic_trim{bit}": vdd * ((trim >> bit) & 1) for bit in range(2)})
+        check_levels(columns, logic_levels, vdd, t_on, "the logic's pins")
+
+        # Read the ring and vctrl before and after
+        windows = {"before": (window_start, t_on - BEFORE_GAP_S),
+                   "after": (t_off + AFTER_DELAY_S, t_off + AFTER_DELAY_S + AFTER_S)}
         ring_edges = measure.rising_edges(columns["t"], columns["clk"], vdd / 2)
-        f_before = mean_frequency(ring_edges, t_on - BEFORE_GAP_S - BEFORE_S, t_on - BEFORE_GAP_S,
-                                  "before")
-        f_after = mean_frequency(ring_edges, t_off + AFTER_DELAY_S, t_off + AFTER_DELAY_S + AFTER_S,
-                                 "after")
-        hold_low = columns["hold"] < vdd / 2
-        if np.any(hold_low & (columns["t"] > 5e-9)):
-            raise ValueError("the logic released the main pump's hold in the fallback")
+        f_before, f_after = (mean_frequency(ring_edges, *windows[name], name)
+                             for name in ("before", "after"))
+        drift = {name: window_drift(ring_edges, *window, name) for name, window in windows.items()}
+        vctrl_before, vctrl_after = (refloss.window_mean(columns["t"], columns["vctrl"],
+                                                         *windows[name])
+                                     for name in ("before", "after"))
+        for name, change in drift.items():
+            if abs(change) > SETTLED_SHARE * abs(f_after - f_before):
+                raise ValueError(f"the ring moved {change / 1e6:+.3f} MHz within the {name} window, "
+                                 f"over {100 * SETTLED_SHARE:g} % of the step")
     except ValueError as error:
         raise SystemExit(f"fll: {error}, see fallback.log") from None
 
     step = f_after - f_before
     expected = model_step(kvco, current, edges, RATIO, f_before, capacitance, direction)
     error_pct = 100 * abs(step - expected) / abs(expected)
+    vctrl_step = vctrl_after - vctrl_before
+    charge = current * edges * RATIO / f_before
     log(f"fll: packet {t_on * 1e9:.1f} to {t_off * 1e9:.1f} ns, ring {f_before / 1e9:.5f} -> "
         f"{f_after / 1e9:.5f} GHz, step {step / 1e6:+.3f} MHz against the model's "
         f"{expected / 1e6:+.3f} MHz")
@@ -206,14 +293,19 @@ def main():
     print(f"model_step_mhz = {expected / 1e6:.4f}")
     print(f"step_counts = {step / (setup.target / WINDOW_CYCLES):.4f}")
     print(f"loaded_error_counts = {loaded}")
-    print(f"packet_edges = {edges}")
+    print(f"packet_edges = {counted}")
     print(f"packet_ns = {(t_off - t_on) * 1e9:.2f}")
     print(f"band_code = {code}")
     print(f"ring_vmid_ghz = {f_mid / 1e9:.5f}")
+    print(f"ring_before_ghz = {f_before / 1e9:.5f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
     print(f"fll_current_ua = {current * 1e6:.4f}")
     print(f"filter_c_pf = {capacitance * 1e12:.3f}")
-    print(f"vctrl_step_mv = {1e3 * (np.interp(t_off + AFTER_DELAY_S, columns['t'], columns['vctrl']) - np.interp(t_on - BEFORE_GAP_S, columns['t'], columns['vctrl'])):.3f}")
+    print(f"vctrl_step_mv = {1e3 * vctrl_step:.3f}")
+    print(f"charge_error_pct = {100 * (capacitance * abs(vctrl_step) / charge - 1):.3f}")
+    print(f"kvco_step_mhz_per_v = {step / vctrl_step / 1e6:.2f}")
+    print(f"before_drift_pct = {100 * abs(drift['before'] / step):.3f}")
+    print(f"after_drift_pct = {100 * abs(drift['after'] / step):.3f}")
     print(f"cpu_minutes_fallback = {cpu / 60:.2f}")
     print(f"run_minutes = {(time.time() - started) / 60:.2f}")
 
