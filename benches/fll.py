@@ -43,12 +43,21 @@ LOADED_LIMIT = 3
 LOADED_WHEN_EXACT = 2
 KVCO_SPAN_V = 0.03
 
-# Entry
-# The ring leaves its operating point about 0.07 % slow and settles with a time
-# constant near 45 ns. In a run at tt with no packet it rose 0.17 MHz after a
-# window at 50 to 90 ns, 4 % of the step, so the entry waits until that window
-# sits 70 ns later.
-ENTRY_NS = 120.0
+# Entry and the run without a packet
+# The ring's start leaves a slow drift on the floor's filtered nodes, which
+# relax over about 0.8 us. With no packet the ring still moved by +0.5 MHz at ss
+# and -0.6 MHz at ff between the two windows, a fifth of the step, and its size
+# follows the first nanoseconds of the run: a deck that differed only in its
+# stop time ran 0.5 MHz faster at ss for the whole run. A second run of the same
+# deck whose logic is loaded with no error therefore gives the ring's own
+# drift, which is taken off, and the entry need only clear the reset.
+ENTRY_NS = 30.0
+
+# Hold
+# The bridges start every pin low for half a nanosecond, which released the
+# pump and moved vctrl by 1.3 mV at ff. Hold is driven high from a bench source
+# until the logic's own hold has arrived.
+HOLD_HANDOVER_S = 2e-9
 
 # Windows around the packet
 # After the packet the replica amplifier's recovery of the dump node rings on
@@ -60,9 +69,9 @@ BEFORE_GAP_S = 2e-9
 AFTER_DELAY_S = 50e-9
 AFTER_S = 40e-9
 DECAY_CONSTANTS = 5
-# A window whose halves differ by more than this share of the step is still settling
+# The runs must agree before the packet, and the step must hold over the second
+# window, within this share of the step
 SETTLED_SHARE = 0.05
-PINS_SETTLED = 1e-9
 
 SAVE = ("v(xcore.clk)", "v(xcore.fb)", "v(fll_up)", "v(fll_down)", "v(hold)", "v(preset)",
         "v(ref_lost)", "v(xcore.vctrl)", "v(logic_preset)", "v(logic_enable)", "v(logic_five)",
@@ -185,6 +194,47 @@ def check_levels(columns, levels, vdd, start, what):
                              f"{columns['t'][np.argmax(wrong)] * 1e9:.2f} ns")
 
 
+def quiet(columns, vdd):
+    """Raise if either fallback pin rose in a run that should hold no packet."""
+    for name in ("fll_up", "fll_down"):
+        if np.any(columns[name] > vdd / 2):
+            raise ValueError(f"{name} rose in the run without a packet")
+
+
+def read_run(deck, text, stop):
+    """Columns of a run by name, which must reach its stop with no abort."""
+    what = f"fll {deck[0].stem} run"
+    measure.check_run_log(text, what)
+    data = measure.read_wrdata(deck[1], single_scale=True)
+    if data.shape[1] != len(COLUMNS):
+        raise ValueError(f"{what}: {data.shape[1]} columns, expected {len(COLUMNS)}")
+    columns = dict(zip(COLUMNS, data.T))
+    measure.check_run_end(columns["t"], stop, what)
+    return columns
+
+
+def check_pins(columns, code, trim, vdd, start, what):
+    """Raise unless the pump is held, preset low and the logic on the fallback's pins.
+
+    The logic's own levels are checked from start, once the fallback drives them.
+    """
+    check_levels(columns, {"hold": vdd, "preset": 0.0, "ref_lost": 0.0}, vdd, 0.0, what)
+    levels = {f"logic_{name}": level for name, level in refloss.static_levels(code, vdd).items()}
+    levels.update({f"logic_trim{bit}": vdd * ((trim >> bit) & 1) for bit in range(2)})
+    check_levels(columns, levels, vdd, start, f"{what}, the logic's pins")
+
+
+def window_figures(columns, windows, vdd):
+    """Ring frequency, its drift across each window's halves and vctrl's mean in each window."""
+    edges = measure.rising_edges(columns["t"], columns["clk"], vdd / 2)
+    figures = {}
+    for name, (start, stop) in windows.items():
+        figures[name] = {"frequency": mean_frequency(edges, start, stop, name),
+                         "drift": window_drift(edges, start, stop, name),
+                         "vctrl": refloss.window_mean(columns["t"], columns["vctrl"], start, stop)}
+    return figures
+
+
 def main():
     environment.report_cpu_time()
     arguments = parse_arguments()
@@ -224,74 +274,80 @@ def main():
         raise SystemExit(f"fll: the drop across R decays with {decay * 1e9:.2f} ns, too slowly "
                          f"for the window {AFTER_DELAY_S * 1e9:.0f} ns after the packet")
 
-    # Run the core from vmid with the logic in the fallback
-    vvp = cosim.build(setup.folder, [], reset_release_ns=RESET_RELEASE_NS, reference=None,
-                      name="fallback", fll_start={"band": code, "five": 1, "error": loaded,
-                                                  "start_ns": ENTRY_NS})
+    # Run the core from vmid with the logic in the fallback, with the error and without it
     stop = ((RESET_RELEASE_NS + ENTRY_NS) * 1e-9 + 6 * T_REF + 1.2 * edges * RATIO / f_mid
             + AFTER_DELAY_S + AFTER_S + 5e-9)
     reference = f"pulse(0 {vdd} {T_REF / 2:.6g} 60p 60p {T_REF / 2 - 60e-12:.6g} {T_REF:.6g})"
-    deck = cosim.core_deck(setup, "fallback", vmid, stop, reference, STEP, SAVE, vvp=vvp,
-                           control=[f"set xtrtol={TRTOL:g}"])
-    deck = tie_trim(refloss.tie_static_pins(deck, code, vdd), trim, vdd)
-    text, cpu = refloss.simulate(setup, {"fallback": deck})["fallback"]
-    try:
-        measure.check_run_log(text, "fll fallback run")
-        data = measure.read_wrdata(deck[1], single_scale=True)
-        if data.shape[1] != len(COLUMNS):
-            raise ValueError(f"{data.shape[1]} columns, expected {len(COLUMNS)}")
-        columns = dict(zip(COLUMNS, data.T))
-        measure.check_run_end(columns["t"], stop, "fll fallback run")
+    hold = cosim.StartPins({"hold": 1}, HOLD_HANDOVER_S)
+    runs, cpu = {}, {}
+    for name, error in (("fallback", loaded), ("baseline", 0)):
+        vvp = cosim.build(setup.folder, [], reset_release_ns=RESET_RELEASE_NS, reference=None,
+                          name=name, fll_start={"band": code, "five": 1, "error": error,
+                                                "start_ns": ENTRY_NS})
+        deck = cosim.core_deck(setup, name, vmid, stop, reference, STEP, SAVE, vvp=vvp,
+                               control=[f"set xtrtol={TRTOL:g}"], start=hold)
+        deck = tie_trim(refloss.tie_static_pins(deck, code, vdd), trim, vdd)
+        log(f"fll: {name} run of {stop * 1e9:.0f} ns")
+        text, cpu[name] = refloss.simulate(setup, {name: deck})[name]
+        try:
+            runs[name] = read_run(deck, text, stop)
+        except ValueError as error:
+            raise SystemExit(f"fll: {error}, see {name}.log") from None
+        log(f"fll: {name} run took {cpu[name] / 60:.2f} CPU minutes")
 
+    try:
         # Check the packet against the logic's table
-        t_on, t_off = packet(columns, vdd, direction)
-        counted = packet_edges(columns, vdd, t_on, t_off)
+        run, baseline = runs["fallback"], runs["baseline"]
+        t_on, t_off = packet(run, vdd, direction)
+        counted = packet_edges(run, vdd, t_on, t_off)
         if abs(counted - edges) > 1:
             raise ValueError(f"the packet spanned {counted} divided edges, "
                              f"where the logic's table gives {edges}")
-        window_start = t_on - BEFORE_GAP_S - BEFORE_S
-        if window_start < 5e-9:
-            raise ValueError(f"the packet began at {t_on * 1e9:.1f} ns, "
-                             "too early for the window before it")
+        quiet(baseline, vdd)
 
         # Check the pins that the fallback holds
-        check_levels(columns, {"hold": vdd, "preset": 0.0, "ref_lost": 0.0}, vdd, PINS_SETTLED,
-                     "the fallback's pins")
-        logic_levels = {f"logic_{name}": level
-                        for name, level in refloss.static_levels(code, vdd).items()}
-        logic_levels.update({f"logic_trim{bit}": vdd * ((trim >> bit) & 1) for bit in range(2)})
-        check_levels(columns, logic_levels, vdd, t_on, "the logic's pins")
+        check_pins(run, code, trim, vdd, t_on, "fallback run")
+        check_pins(baseline, code, trim, vdd, t_on, "baseline run")
 
-        # Read the ring and vctrl before and after
-        windows = {"before": (window_start, t_on - BEFORE_GAP_S),
+        # Read the ring and vctrl before and after in both runs
+        windows = {"before": (t_on - BEFORE_GAP_S - BEFORE_S, t_on - BEFORE_GAP_S),
                    "after": (t_off + AFTER_DELAY_S, t_off + AFTER_DELAY_S + AFTER_S)}
-        ring_edges = measure.rising_edges(columns["t"], columns["clk"], vdd / 2)
-        f_before, f_after = (mean_frequency(ring_edges, *windows[name], name)
-                             for name in ("before", "after"))
-        drift = {name: window_drift(ring_edges, *window, name) for name, window in windows.items()}
-        vctrl_before, vctrl_after = (refloss.window_mean(columns["t"], columns["vctrl"],
-                                                         *windows[name])
-                                     for name in ("before", "after"))
-        for name, change in drift.items():
-            if abs(change) > SETTLED_SHARE * abs(f_after - f_before):
-                raise ValueError(f"the ring moved {change / 1e6:+.3f} MHz within the {name} window, "
-                                 f"over {100 * SETTLED_SHARE:g} % of the step")
+        if windows["before"][0] < RESET_RELEASE_NS * 1e-9:
+            raise ValueError(f"the packet began at {t_on * 1e9:.1f} ns, "
+                             "too early for the window before it")
+        figures = {name: window_figures(columns, windows, vdd) for name, columns in runs.items()}
     except ValueError as error:
-        raise SystemExit(f"fll: {error}, see fallback.log") from None
+        raise SystemExit(f"fll: {error}") from None
 
-    step = f_after - f_before
+    # Take the ring's own drift off
+    def change(quantity):
+        return {name: figures[name]["after"][quantity] - figures[name]["before"][quantity]
+                for name in runs}
+
+    frequency_change, vctrl_change = change("frequency"), change("vctrl")
+    step = frequency_change["fallback"] - frequency_change["baseline"]
+    vctrl_step = vctrl_change["fallback"] - vctrl_change["baseline"]
+    f_before = figures["fallback"]["before"]["frequency"]
+    mismatch = f_before - figures["baseline"]["before"]["frequency"]
+    settling = figures["fallback"]["after"]["drift"] - figures["baseline"]["after"]["drift"]
+    for what, value in (("the runs differed before the packet", mismatch),
+                        ("the step moved within the second window", settling)):
+        if abs(value) > SETTLED_SHARE * abs(step):
+            raise SystemExit(f"fll: {what} by {value / 1e6:+.4f} MHz, over "
+                             f"{100 * SETTLED_SHARE:g} % of the step of {step / 1e6:+.3f} MHz")
+
     expected = model_step(kvco, current, edges, RATIO, f_before, capacitance, direction)
     error_pct = 100 * abs(step - expected) / abs(expected)
-    vctrl_step = vctrl_after - vctrl_before
     charge = current * edges * RATIO / f_before
-    log(f"fll: packet {t_on * 1e9:.1f} to {t_off * 1e9:.1f} ns, ring {f_before / 1e9:.5f} -> "
-        f"{f_after / 1e9:.5f} GHz, step {step / 1e6:+.3f} MHz against the model's "
-        f"{expected / 1e6:+.3f} MHz")
+    log(f"fll: packet {t_on * 1e9:.1f} to {t_off * 1e9:.1f} ns, ring {f_before / 1e9:.5f} GHz, "
+        f"step {step / 1e6:+.3f} MHz with the ring's own {frequency_change['baseline'] / 1e6:+.3f} "
+        f"MHz taken off, against the model's {expected / 1e6:+.3f} MHz")
 
     print(f"step_error_pct = {error_pct:.3f}")
     print(f"step_mhz = {step / 1e6:.4f}")
     print(f"model_step_mhz = {expected / 1e6:.4f}")
     print(f"step_counts = {step / (setup.target / WINDOW_CYCLES):.4f}")
+    print(f"ring_drift_mhz = {frequency_change['baseline'] / 1e6:.4f}")
     print(f"loaded_error_counts = {loaded}")
     print(f"packet_edges = {counted}")
     print(f"packet_ns = {(t_off - t_on) * 1e9:.2f}")
@@ -304,9 +360,10 @@ def main():
     print(f"vctrl_step_mv = {1e3 * vctrl_step:.3f}")
     print(f"charge_error_pct = {100 * (capacitance * abs(vctrl_step) / charge - 1):.3f}")
     print(f"kvco_step_mhz_per_v = {step / vctrl_step / 1e6:.2f}")
-    print(f"before_drift_pct = {100 * abs(drift['before'] / step):.3f}")
-    print(f"after_drift_pct = {100 * abs(drift['after'] / step):.3f}")
-    print(f"cpu_minutes_fallback = {cpu / 60:.2f}")
+    print(f"before_mismatch_pct = {100 * abs(mismatch / step):.3f}")
+    print(f"after_settling_pct = {100 * abs(settling / step):.3f}")
+    for name, seconds in cpu.items():
+        print(f"cpu_minutes_{name} = {seconds / 60:.2f}")
     print(f"run_minutes = {(time.time() - started) / 60:.2f}")
 
 
