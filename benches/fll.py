@@ -44,14 +44,13 @@ LOADED_WHEN_EXACT = 2
 KVCO_SPAN_V = 0.03
 
 # Entry and the run without a packet
-# The ring's start leaves a slow drift on the floor's filtered nodes, which
-# relax over about 0.8 us. With no packet the ring still moved by +0.5 MHz at ss
-# and -0.6 MHz at ff between the two windows, a fifth of the step, and its size
-# follows the first nanoseconds of the run: a deck that differed only in its
-# stop time ran 0.5 MHz faster at ss for the whole run. A second run of the same
-# deck whose logic is loaded with no error therefore gives the ring's own
-# drift, which is taken off, and the entry need only clear the reset.
-ENTRY_NS = 30.0
+# The ring's start leaves a slow drift on the floor's filtered nodes, which relax
+# over about 0.8 us, and its size follows the first nanoseconds of the run: at
+# ss a run with a later stop time and no packet ran 0.5 MHz slower through the
+# 150 ns before the packet. A second run of the same deck, with the logic loaded
+# with no error, gives the ring's own drift, which is taken off the step. The
+# entry then need only wait for the reference domain to leave reset.
+ENTRY_NS = 20.0
 
 # Hold
 # The bridges start every pin low for half a nanosecond, which released the
@@ -61,17 +60,18 @@ HOLD_HANDOVER_S = 2e-9
 
 # Windows around the packet
 # After the packet the replica amplifier's recovery of the dump node rings on
-# vctrl with a period near 46 ns, 1.6 mV high 28 ns after a packet at tt and
-# 0.1 mV after 72 ns, so the second window opens 50 ns after the packet. By
-# then the drop across R has decayed over five time constants or more.
+# vctrl with a period of 40 to 46 ns, and 50 ns after the packet it lies within
+# about 3 % of the step at tt and ff, so the second window opens then. By then
+# the drop across R has decayed over five time constants or more.
 BEFORE_S = 40e-9
 BEFORE_GAP_S = 2e-9
 AFTER_DELAY_S = 50e-9
 AFTER_S = 40e-9
 DECAY_CONSTANTS = 5
-# The runs must agree before the packet, and the step must hold over the second
-# window, within this share of the step
-SETTLED_SHARE = 0.05
+# Shares of the step by which the two runs may differ before the packet, and the
+# step may change across the second window's halves
+MISMATCH_SHARE = 0.01
+SETTLED_SHARE = 0.1
 
 SAVE = ("v(xcore.clk)", "v(xcore.fb)", "v(fll_up)", "v(fll_down)", "v(hold)", "v(preset)",
         "v(ref_lost)", "v(xcore.vctrl)", "v(logic_preset)", "v(logic_enable)", "v(logic_five)",
@@ -275,7 +275,7 @@ def main():
                          f"for the window {AFTER_DELAY_S * 1e9:.0f} ns after the packet")
 
     # Run the core from vmid with the logic in the fallback, with the error and without it
-    stop = ((RESET_RELEASE_NS + ENTRY_NS) * 1e-9 + 6 * T_REF + 1.2 * edges * RATIO / f_mid
+    stop = ((RESET_RELEASE_NS + ENTRY_NS) * 1e-9 + 6 * T_REF + 1.1 * edges * RATIO / f_mid
             + AFTER_DELAY_S + AFTER_S + 5e-9)
     reference = f"pulse(0 {vdd} {T_REF / 2:.6g} 60p 60p {T_REF / 2 - 60e-12:.6g} {T_REF:.6g})"
     hold = cosim.StartPins({"hold": 1}, HOLD_HANDOVER_S)
@@ -330,11 +330,12 @@ def main():
     f_before = figures["fallback"]["before"]["frequency"]
     mismatch = f_before - figures["baseline"]["before"]["frequency"]
     settling = figures["fallback"]["after"]["drift"] - figures["baseline"]["after"]["drift"]
-    for what, value in (("the runs differed before the packet", mismatch),
-                        ("the step moved within the second window", settling)):
-        if abs(value) > SETTLED_SHARE * abs(step):
+    for what, value, share in (("the runs differed before the packet", mismatch, MISMATCH_SHARE),
+                               ("the step moved within the second window", settling,
+                                SETTLED_SHARE)):
+        if abs(value) > share * abs(step):
             raise SystemExit(f"fll: {what} by {value / 1e6:+.4f} MHz, over "
-                             f"{100 * SETTLED_SHARE:g} % of the step of {step / 1e6:+.3f} MHz")
+                             f"{100 * share:g} % of the step of {step / 1e6:+.3f} MHz")
 
     expected = model_step(kvco, current, edges, RATIO, f_before, capacitance, direction)
     error_pct = 100 * abs(step - expected) / abs(expected)

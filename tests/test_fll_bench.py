@@ -24,11 +24,18 @@ def pulse(t, pairs):
     return v
 
 
-def columns(up=(), down=(), stop=400e-9):
+def columns(up=(), down=(), stop=400e-9, code=9, trim=2):
     t = np.arange(0.0, stop, STEP)
-    return {"t": t, "fb": square(100e6, t), "clk": square(1e9, t),
-            "fll_up": pulse(t, up), "fll_down": pulse(t, down),
-            "hold": np.full_like(t, VDD), "logic_preset": np.zeros_like(t)}
+    named = {"t": t, "fb": square(100e6, t), "clk": square(1e9, t),
+             "fll_up": pulse(t, up), "fll_down": pulse(t, down), "vctrl": np.full_like(t, 0.9),
+             "hold": np.full_like(t, VDD), "preset": np.zeros_like(t),
+             "ref_lost": np.zeros_like(t), "logic_preset": np.zeros_like(t),
+             "logic_enable": np.full_like(t, VDD), "logic_five": np.full_like(t, VDD)}
+    for bit in range(5):
+        named[f"logic_band{bit}"] = np.full_like(t, VDD * ((code >> bit) & 1))
+    for bit in range(2):
+        named[f"logic_trim{bit}"] = np.full_like(t, VDD * ((trim >> bit) & 1))
+    return named
 
 
 # Loaded error
@@ -136,6 +143,34 @@ def test_preset_before_the_start_is_allowed():
     fll.check_levels(named, {"logic_preset": 0.0}, VDD, 60e-9, "pins")
     with pytest.raises(ValueError, match="logic_preset was high"):
         fll.check_levels(named, {"logic_preset": 0.0}, VDD, 0.0, "pins")
+
+
+def test_fallback_pins_pass():
+    named = columns()
+    named["logic_preset"][named["t"] < 50e-9] = VDD
+    fll.check_pins(named, 9, 2, VDD, 60e-9, "run")
+
+
+def test_logic_on_another_band_fails():
+    named = columns(code=10)
+    with pytest.raises(ValueError, match="logic_band"):
+        fll.check_pins(named, 9, 2, VDD, 60e-9, "run")
+
+
+def test_run_without_a_packet():
+    fll.quiet(columns(), VDD)
+    with pytest.raises(ValueError, match="fll_down rose"):
+        fll.quiet(columns(down=[(100e-9, 120e-9)]), VDD)
+
+
+def test_window_figures():
+    named = columns()
+    named["vctrl"][named["t"] > 200e-9] = 0.88
+    figures = fll.window_figures(named, {"before": (100e-9, 140e-9), "after": (250e-9, 290e-9)},
+                                 VDD)
+    print(figures)
+    assert figures["before"]["frequency"] == pytest.approx(1e9, rel=1e-4)
+    assert figures["after"]["vctrl"] - figures["before"]["vctrl"] == pytest.approx(-0.02)
 
 
 # Deck
