@@ -44,12 +44,14 @@ LOADED_WHEN_EXACT = 2
 KVCO_SPAN_V = 0.03
 
 # Entry and the run without a packet
-# The ring's start leaves a slow drift on the floor's filtered nodes, which relax
-# over about 0.8 us, and its size follows the first nanoseconds of the run: at
-# ss a run with a later stop time and no packet ran 0.5 MHz slower through the
-# 150 ns before the packet. A second run of the same deck, with the logic loaded
-# with no error, gives the ring's own drift, which is taken off the step. The
-# entry then need only wait for the reference domain to leave reset.
+# The ring still drifts from its start for hundreds of nanoseconds. Between the
+# two windows of the runs without a packet it moved by +0.39 MHz at tt, +1.29 at
+# ss and -0.31 at ff, 9 to 62 % of the step. The drift also follows the first
+# nanoseconds of the run: at ss a run that differed only in its stop time, its
+# saved nodes and the error loaded ran 0.5 MHz slower through the 150 ns before
+# the packet. A second run of the same deck, with the logic loaded with no
+# error, therefore gives the ring's own drift, which is taken off the step, and
+# the entry need only wait for the reference domain to leave reset.
 ENTRY_NS = 20.0
 
 # Hold
