@@ -235,6 +235,7 @@ The long transistor runs set the total. The loop benches run about 1 µs of the 
 | model | every block measured at the corner (ring bands and the ring 50 mV either side of every lock voltage, the pump's up and down currents at each trim code over vctrl and at every lock voltage, the window they set, the fallback pump's effective current from the cp bench's packet trains at the window's ends and at vdd/2, the preset time constant, R, C1 and C2 with the pump and ring attached, the PFD's reset pulse, the divider's delay, and the noise of each source), then the model's phase margin, bandwidth, jitter and lock time |
 | compare | the model bench's measurements for N = 10, with the ring taken to every voltage only on the codes that the search visits and paired only about the searched band's lock voltage, and the pump at that lock voltage alone, then the transistor loop from its own preset with reference phase steps of +1.2 and -1.2 ns 40 reference cycles apart, against the model's response |
 | logic | the cocotb bench around the behavioural loop and the reset test, in Icarus |
+| fll | the same co-simulated core with the logic started in the fallback at the end of a window on the band that the search keeps, vctrl at vdd/2 and a count error loaded (the error that band reads at vdd/2, held to three counts, or two when it reads none). It measures Kvco at that point open loop, C1 + C2 and the fallback current on the same netlist, runs the packet that the logic's table gives, and runs the same deck again with no error loaded, whose ring drift it subtracts. It prints the ring's frequency step over the packet against the model's, Kvco times the packet's charge over C1 + C2, as step_error_pct |
 | refloss | the transistor core with the logic co-simulated through d_cosim on Icarus, found open loop at its band and lock voltage, then started at that lock point with the logic already tracking, the pump released on a divided edge; seven reference periods later the reference stops, after a falling edge in one run and after a rising edge in another, at 20 ps steps. Each run must end with the logic's finish signal high. It prints flag_periods (last reference edge to ref_lost, in reference periods) and drift_pct (the output's mean frequency over the last 10 periods of a 50-period holdover window after the flag, against N times the reference) |
 | bypass | the same co-simulated core, started at its lock point with enable, hold, preset and band held by the bench until the logic drives the same levels, switched from ring to reference and back at several ring phases over a reference period, with the ring's duty moved to about 45 % and 55 % by switched kit devices, and then with the reference stopped, with one write of bypass with enable low, and with the ring disabled, at 19.9 ps steps. It prints min_pulse_ps, the shortest pulse at the output from each write to 20 ns after it settles, with edges at 20 and 80 % of the supply, so a pulse ends only when the output reaches the other level |
 | duty, duty8 | ring, ring_bias, clock_mux and output_driver at the sample's own lock band and voltage, untrimmed, with the driver at its 250 fF load, one mismatch sample a run. It finds the band that the logic's search keeps from the two codes either side of the target, as the loop bench does, and its search trials are read once the ring has settled, the last trial goes on as the duty run, and that run's own frequency must lie within 2 % of the target (1.0 GHz, or 0.8 GHz for duty8, `--target-ghz 0.8`). It prints duty_pct at the output over one reference period of ring cycles |
