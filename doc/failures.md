@@ -168,6 +168,8 @@ The schematic rows are from the clean-clone CI run of commit 30caf4e. The lock b
 
 **Band 21 at N = 8 has no packet length inside the gain window.** It locks at tt near the top of the window, where the ring's gain is about 66 MHz/V, and at ff with about 280 MHz/V, so its gain per count spreads five times. The table first took the length nearest the window's middle on a log scale (5, gains 0.21 to 1.06). A gain over 0.9 overshoots a count that reads one off, while a low gain only settles more slowly, so such a band now takes the longest length that keeps its largest gain under 0.9 (4, gains 0.17 to 0.85).
 
+**The fallback's packet counters missed setup at the slow corner.** With fb timed at 3.5 ns, the first flow run on the fallback's logic missed setup by 0.18 ns on a path from `ref_lost` into the packet counters, through the priority of stop, start and count in front of every counter flop (`signoff sim signoff/pll.toml flow`, run `build/flow`). Taking the stop one divided edge late left -0.08 ns, now from the packet's start flag (run `build/flow2`), and decoding each edge's action from flops alone left -0.62 ns, because synthesis merged the count's select into its decrement (run `build/flow3`). Fix: the count keeps its next value registered, the counters' next values are written flat with the clear as their last gate, and the counters clear on the edge after a packet ends or stops. The flow then met setup by 0.080 ns and hold by 0.071 ns (run `build/flow4`, 2274 cells). The pins still fall at once, because the top level gates them with `ref_lost`.
+
 ## Benches and sign-off time
 
 **Ending the closed loop early read the spur worse.** To save CPU time the loop bench paused every few reference cycles and ended once the last 31 offsets lay within 50 ps, the last 20 held lock and the error no longer grew. At tt the run then ended near 850 ns instead of 980 ns, and since the error still shrinks slowly at that point, the phase error read 31.7 ps against 25.0 and the spur -54.0 dBc against -57.8 (and -52.0 against -58.1 at ff), with lock and power unchanged (loop bench on the schematic with the extracted divider, development runs of the loop's branch). Fix: the closed loop runs to its full stop again, and the same bench at tt then gave 24.98 ps and -57.8 dBc in 10.0 CPU-minutes (`signoff sim signoff/pll.toml loop --corner tt`, run `loop_tt` of this work).
@@ -197,6 +199,8 @@ The holdover at tt now comes mostly from the pump running down between the unans
 **The compare bench's divider came up counting by 8.** In one development run the compare bench started its transistor loop at 0.86308 V instead of 0.8638 V, and the divider came up with its divided edges 7.66 to 7.95 ns apart with five high, so the step error read 712.6 %. The lock voltage is found by the secant search again, the bench fails when the held divider's edges are not 10 ns apart, and the same bench read 6.45 % (compare bench at tt, schematic with the extracted divider). The cause in the divider chain's start state was not found, and it stays in the open items.
 
 **The vco bench ended on a jump between codes.** Each point's run length and step followed the period of the point before, so a code more than about 30 % slower or 10 % faster than the one before ended the bench with an error rather than a failing overlap. Fix: each point first runs a short probe of its own period at 50 steps a cycle of the ring it was sized for. On a copy with band bits 3 and 4 swapped on every stage, the ring fell from 1.054 GHz at code 7 to 0.794 GHz at code 8 and rose from 0.668 GHz at code 15 to 1.018 GHz at code 16, and the bench printed an overlap of -7.0 % (vco bench at tt, schematic).
+
+**The fll bench read the ring's start drift as part of the step.** With one run a corner, the step of one correction missed the model's by 26.5 % at ss and 16.8 % at ff (development runs of `benches/fll.py`). The ring was still drifting from its start while the packet ran, by +0.39, +1.29 and -0.31 MHz at tt, ss and ff between the two windows, 9 to 62 % of the step, and the drift also followed the run's first nanoseconds (at ss a run that differed only in its stop time ran 0.5 MHz slower for 150 ns). Its source was not isolated; at ss the floor's filtered node nff moved about 0.3 mV over 450 ns. Fix: the bench runs the same deck a second time with no error loaded, checks that both runs agree before the packet, and subtracts that run's drift. The step then agreed with the model's within 2.6 % at every corner, at about 6.4 to 7 CPU-minutes a corner.
 
 **CI stayed over its CPU budget after three rounds of cuts.** The first round started refloss and bypass at their lock point, let the duty runs go on from their last search trial, gave every vco point its own probe, and ran the model's noise transients with KLU (302 CPU-minutes at commit b3cfa3c, from about 450). The second tried three cuts that moved a figure and were dropped: ending the closed loop once its windows were full (spur 4 to 6 dB worse), a step margin of 1.05 in the loop (settling 50 ns later), and fewer ring points in the model (lock time at ff moved). The first and the last are noted above. The third found the band of the loop, refloss, bypass and duty benches by bracketing the target from the two codes either side of it instead of bit by bit (loop at tt 7 search trials to 5, 10.2 to 8.8 CPU-minutes alone, duty runs 27 % less), measured only the searched band in the compare bench (ring points 56 to 26 at tt, the bench 6 % less), and aimed the divider and band-bit faults at rows of one corner. Every row's figure stayed the same to the digits that the README gives. The clean-clone run of commit 30caf4e still took 414 CPU-minutes and 67 minutes on 8 cores, on a machine where a bench took 1.4 to 1.8 times its CPU time alone once every core was busy. The transistor transients of the loop, loop8, compare, refloss, bypass and model benches take 71 % of it, at the step and length that set their rows, so the budget stays open in `signoff/pending`.
 
