@@ -94,7 +94,7 @@ The fallback is entered in three ways, always after a completed search:
 
 A write of FLL = 0 while in the fallback, a restart, a change of `five`, a lost reference and a low `enable` leave the fallback through a new search, as they restart the phase loop. A write of FLL = 0 does not end a search that is running, which then ends in tracking. Under the band override no search runs, so FLL has no effect there, and neither has a failure to lock. `fll_active` and `out_of_range` clear when the fallback is left.
 
-The reference-loss monitor is armed in the fallback from the end of the first window whose error is under 64 counts, until the fallback is left, so that fb lies within a quarter of the reference when the monitor arms. The pump-request rule of the monitor does not run in the fallback. `ref_lost` rises at the second divided edge in a row without a reference edge, between 3 and 4 reference periods after the last one, because fb keeps no phase to the reference here. It ends a packet at once by gating `fll_up` and `fll_down`, the packet counter clears and acknowledges at the next falling edge of fb, and a returning reference restarts the loop through a new search as in the phase loop. The monitor's hold at the first unanswered edge cannot end a packet in the fallback. While fb runs faster than the reference, some divided edges go unanswered with the reference still running, so that hold would cut every long packet and never let a too fast ring be corrected. Two in a row never go unanswered while fb is under twice the reference. A reference that stops before the monitor is armed leaves the fallback frozen with `fll_active` set and no flag, but the packet in flight still ends by its own count.
+The reference-loss monitor is armed in the fallback from the end of the first window whose error is under 64 counts, until the fallback is left, so that fb lies within a quarter of the reference when the monitor arms. The pump-request rule of the monitor does not run in the fallback. `ref_lost` rises at the second divided edge in a row without a reference edge, between 3 and 4 reference periods after the last one, because fb keeps no phase to the reference here. It ends a packet at once by gating `fll_up` and `fll_down`, the packet counter acknowledges within two falling edges of fb and clears on the edge after, and a returning reference restarts the loop through a new search as in the phase loop. The monitor's hold at the first unanswered edge cannot end a packet in the fallback. While fb runs faster than the reference, some divided edges go unanswered with the reference still running, so that hold would cut every long packet and never let a too fast ring be corrected. Two in a row never go unanswered while fb is under twice the reference. A reference that stops before the monitor is armed leaves the fallback frozen with `fll_active` set and no flag, but the packet in flight still ends by its own count.
 
 ## Band override, trim and bypass
 
