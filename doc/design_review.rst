@@ -521,7 +521,7 @@ changes FB-3, so it stands beside it.
        output off frequency with fll_active set.
      - high
      - Entry only from a completed search. After eight windows of one sign
-       without the error shrinking, the fallback steps one band toward the
+       without the error falling to half, the fallback steps one band toward the
        target and presets vctrl. At an end code it sets ``cal_fail`` and
        ``out_of_range``.
      - The logic bench's ``fll_force_wait``, ``fll_force_search``,

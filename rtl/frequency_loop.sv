@@ -10,7 +10,10 @@
 //
 // Errors of one sign in a row are counted from the first of a run. At the
 // eighth, the band steps toward the target and vctrl is preset when that
-// error is not smaller than the first, and otherwise a new run starts there.
+// error is not under half the first, and otherwise a new run starts there.
+// Eight corrections at a gain of 0.3 or more leave under a tenth of the first
+// error, while a ring held at the window's edge reads the same error to a
+// count or two, which a test of any shrinking would take for progress.
 // An error within one count ends the run, because a count that dithers by one
 // is the loop at rest and no reason to leave the band. With no code left,
 // out_of_range is set and the corrections go on at that code.
@@ -152,7 +155,7 @@ module frequency_loop #(
               run_first  <= counts;
             end else if (run_length != RUN_BITS'(RUN_WINDOWS - 1)) begin
               run_length <= run_length + 1'b1;
-            end else if (counts < run_first) begin
+            end else if ({counts, 1'b0} < {1'b0, run_first}) begin
               run_length <= RUN_BITS'(1);
               run_first  <= counts;
             end else begin

@@ -934,6 +934,14 @@ async def fll_sweep(dut, ratio, scale):
     windows = watch_fallback(dut, loop)
     entry_ps = await loop.wait_pin("fll_active", 1, LOCK_LIMIT_NS)
     assert entry_ps is not None, "the fallback was not entered"
+
+    # Judge the search's band at entry, as ring_sweep judges it at lock
+    band = loop.pins["band"]
+    counts = counts_for(params, ratio, scale)
+    assert judge.choice_is_right(band, counts), (
+        f"fallback entered on band {band}, {judge.choice_excess(band, counts):.2f} farther "
+        f"from 64 than band {best_code(counts)}")
+
     settled = await wait_settled(loop, windows, entry_ps, FLL_RANGE_LIMIT_NS,
                                  give_up=lambda: loop.pins["out_of_range"] == 1)
     steps = len(loop.changes("band", entry_ps))

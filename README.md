@@ -113,7 +113,7 @@ With the fallback's devices in the pump, the loop bench at tt locked on band 9 a
 
 The model bench measured the fallback's effective current, the charge of a packet train over its on-time, at the pump's window ends and at vdd/2 (runs `build/model-tt`, `build/model-ss` and `build/model-ff`, schematic). At vdd/2 it gave 4.19 µA up and 4.18 µA down at tt, 4.39 and 4.44 µA at ss and 4.28 and 4.25 µA at ff, and over the window it lay between 3.93 and 4.45 µA, the sink lowest at the window's bottom. The model's phase margin, crossover, jitter and lock time in those runs equal the CI run's figures above to the printed digits, and the preset time constant read 25.6, 25.1 and 23.3 ns against 25.3, 24.9 and 23.1 ns.
 
-When the phase loop cannot lock, the logic holds the output frequency with a frequency-locked fallback instead. It follows a completed search in three cases: when the repeated search still fails to lock within four windows (with `cal_fail`), after the third loss of lock in a row, and whenever the FLL bit of CTRL is set. In the fallback the main pump is held and the PFD ignored. The logic counts divided clocks over windows of 256 reference cycles and answers each count error with a packet of the fallback current, whose length per count of error comes from a table per band and ratio (`rtl/fll_table.svh`, written by `model/fll_table.py` from the model bench's parameters at tt, ss and ff, `make fll-table`). The table keeps the ring's move per count of error between 0.3 and 0.9 of a count at every corner where the band locks, except band 21 at N = 8, whose gain spreads five times between tt and ff and is kept under 0.9 (0.17 to 0.85). Eight errors of one sign that do not shrink step the band toward the target with a preset of vctrl, and at an end code the logic sets `cal_fail` and a new `out_of_range` bit instead. The reference-loss monitor arms once a count lies within 64 of 256, and `ref_lost` ends a packet at once. Each packet is counted in divided clocks, so it ends even when the reference stops. `rtl/README.md` gives the mode in full.
+When the phase loop cannot lock, the logic holds the output frequency with a frequency-locked fallback instead. It follows a completed search in three cases: when the repeated search still fails to lock within four windows (with `cal_fail`), after the third loss of lock in a row, and whenever the FLL bit of CTRL is set. In the fallback the main pump is held and the PFD ignored. The logic counts divided clocks over windows of 256 reference cycles and answers each count error with a packet of the fallback current, whose length per count of error comes from a table per band and ratio (`rtl/fll_table.svh`, written by `model/fll_table.py` from the model bench's parameters at tt, ss and ff, `make fll-table`). The table keeps the ring's move per count of error between 0.3 and 0.9 of a count at every corner where the band locks, except band 21 at N = 8, whose gain spreads five times between tt and ff and is kept under 0.9 (0.17 to 0.85). Eight errors of one sign that do not fall to half step the band toward the target with a preset of vctrl, and at an end code the logic sets `cal_fail` and a new `out_of_range` bit instead. The reference-loss monitor arms once a count lies within 64 of 256, and `ref_lost` ends a packet at once. Each packet is counted in divided clocks, so it ends even when the reference stops. `rtl/README.md` gives the mode in full.
 
 Around the model's loop, with the fallback currents that the model bench measured, the logic settles the fallback and then holds the ring within 0.25 % of its target over every 256-cycle window (the row allows one count, 0.39 %) and within 0.07 % over 4096 cycles (the row allows 0.1 %):
 

@@ -95,7 +95,7 @@ Writing bypass moves the output to the reference on reference edges through the 
 
 If the search ends at an end code and the loop cannot lock within four windows, or a repeated search fails in the same way, `cal_fail` is set and the frequency-locked fallback takes over.
 
-In the fallback the logic holds the main pump and ignores the PFD. It counts divided clocks over 256 reference cycles and answers each count error with a packet of a separate pump current of about 4 µA, into vctrl (`fll_up`) when the ring is too slow and out of it (`fll_down`) when it is too fast. The packet lasts a whole number of divided clocks per count of error, from a table per band and ratio that keeps the gain per window between 0.3 and 0.9 at every corner. When eight corrections in a row keep one sign without the error shrinking, the fallback steps one band toward the target and presets vctrl. At an end code with no code left it sets `cal_fail` and `out_of_range` and keeps correcting. The fallback is also entered after the search that follows the third loss of lock in a row, and after every search while FLL is set, or at once when FLL is written in lock. A restart, a write of FLL = 0, a change of five, a lost reference or a low enable returns to the phase loop through a new search. With BAND's override set, FLL has no effect. Once a count lies within 64 of 256, the reference-loss monitor is armed in the fallback too, and `ref_lost` ends a packet at once. STATUS reads `fll_active` throughout.
+In the fallback the logic holds the main pump and ignores the PFD. It counts divided clocks over 256 reference cycles and answers each count error with a packet of a separate pump current of about 4 µA, into vctrl (`fll_up`) when the ring is too slow and out of it (`fll_down`) when it is too fast. The packet lasts a whole number of divided clocks per count of error, from a table per band and ratio that keeps the gain per window between 0.3 and 0.9 at every corner. When eight corrections in a row keep one sign without the error falling to half, the fallback steps one band toward the target and presets vctrl. At an end code with no code left it sets `cal_fail` and `out_of_range` and keeps correcting. The fallback is also entered after the search that follows the third loss of lock in a row, and after every search while FLL is set, or at once when FLL is written in lock. A restart, a write of FLL = 0, a change of five, a lost reference or a low enable returns to the phase loop through a new search. With BAND's override set, FLL has no effect. Once a count lies within 64 of 256, the reference-loss monitor is armed in the fallback too, and `ref_lost` ends a packet at once. STATUS reads `fll_active` throughout.
 
 ## Performance
 

@@ -82,7 +82,7 @@ In the fallback the logic holds the main pump (`hold` high), keeps `preset` low,
 
 The reference domain hands each packet to the fb domain by request and acknowledge. The number of counts, the length per count and the direction hold still from the request to the acknowledge, and `packet_timer` counts the packet down on falling edges of fb, so a packet ends even when the reference stops. It counts the cycles of each count and the counts in two short counters, whose ends decide within the fastest fb cycle of a search. A request dropped by a restart cancels the packet in flight.
 
-The fallback counts the errors of one sign in a row from the first of a run, and keeps that first error's size. At the eighth error of a run it steps one band toward the target (a lower code when the ring is too slow) if that error is not smaller than the first, asserts `preset` for 8 reference cycles (`SETTLE_CYCLES`) and counts again with the run cleared. If the eighth is smaller, a new run starts with it as the first. An error of one count or less ends the run, because a count that reads one either side of 256 is the loop at rest and no reason to leave the band. At code 0 with the ring too slow, or code 31 with it too fast, no step is taken. `out_of_range` and `cal_fail` are set instead, and the corrections go on at that code. CODE follows each band step.
+The fallback counts the errors of one sign in a row from the first of a run, and keeps that first error's size. At the eighth error of a run it steps one band toward the target (a lower code when the ring is too slow) if that error is not under half the first, asserts `preset` for 8 reference cycles (`SETTLE_CYCLES`) and counts again with the run cleared. If the eighth is under half the first, a new run starts with it as the first. Eight corrections at a gain of 0.3 or more leave under a tenth of the first error, while a ring held at the window's edge reads the same error to a count or two, which a test of any shrinking would take for progress. An error of one count or less ends the run, because a count that reads one either side of 256 is the loop at rest and no reason to leave the band. At code 0 with the ring too slow, or code 31 with it too fast, no step is taken. `out_of_range` and `cal_fail` are set instead, and the corrections go on at that code. CODE follows each band step.
 
 The fallback is entered in three ways, always after a completed search:
 
@@ -141,7 +141,7 @@ While `ref_lost` is high the reference domain is frozen, so `bypass` then follow
 | `fll_stop_after_step` | the ring stepped 15 % faster once settled, out of the band's reach: a band step, and the reference stopped in the first correction after it as in `fll_stop_correction` |
 | `fll_reference_gap` | one reference edge left out in a window: the monitor sees it, `ref_lost` stays low, and the fallback stays and settles again |
 | `fll_restart` | a restart in the fallback with FLL still set runs a full search and the fallback again, and a write of FLL = 0 runs a search after which the phase loop locks |
-| `fll_sweep_N_SCALE` | the points of `ring_sweep` with FLL written at start: each settles within 250 µs of entry, stepping bands if it must, or ends on an end code with `out_of_range` and `cal_fail` |
+| `fll_sweep_N_SCALE` | the points of `ring_sweep` with FLL written at start: the search's band at entry judged as in a cold start, then each settles within 250 µs of entry, stepping bands if it must, or ends on an end code with `out_of_range` and `cal_fail` |
 
 A fallback case settles when a window counts 256 ± 1 within 100 µs of entry. Wherever a case waits for the fallback to settle, apart from `fll_sweep_*`, `fll_dither_*`, `retry` and `end_code_unreachable`, the count must then stay within one for 4 more windows on the same band. Every fallback case also fails as soon as a count grows by more than two, to five or more, between two windows of one band, since each correction leaves the ring nearer the target and a count lies within two of the ring's own. A loop that runs away is then caught within a few windows.
 
