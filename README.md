@@ -23,6 +23,8 @@ The logic in `rtl/` starts the loop, searches the band by counting divided clock
 
 Every figure here comes from `.ci/run` on a clean clone of commit b84eb55, whose `signoff run --release` ended SIGNOFF PASS for `signoff/pll.toml`, `signoff/steering_divider.toml` and `signoff/ring.toml`. Every row was met, and the planted faults of all three configurations were caught. The charge-steering divide-by-2 and the ring (its stages, bank, switches and tap buffers) are drawn and extracted for capacitance, and every bench that holds them simulates that extraction (source "extracted divider" and "extracted ring" below). The other blocks, the ring's bias among them, are schematics with junction areas and estimated wire loads. In brackets are the figures of the clean-clone run of commit 27cedcd, on the drawn ring before the duty repair (wider and LVT devices between the ring and the pin, `doc/failures.md`), where they differ. Rows marked model come from the phase-domain model, whose parameters the model bench measured on those netlists at the same corner. In the refloss and bypass rows the logic of `rtl/` runs inside ngspice through d_cosim on Icarus, around the transistor core. The duty and cp rows are judged over 20 mismatch samples that the sign-off command seeds. The corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C).
 
+The last five rows, the fallback's and the held pump's leakage, and the logic bench's row come from the clean-clone `.ci/run` of commit cd88517, which added the fallback and lengthened the preset pull-up's switch, and which ended SIGNOFF PASS for all three configurations with every row met and the five faults of `signoff/pll.toml` caught. In that run the other rows moved from the figures above by no more than this: phase margin 66.1, 70.4 and 69.7 deg, jitter 2.70, 2.61 and 2.83 ps, crossover 4.25 MHz, model against transistors 6.0, 5.2 and 4.9 %, reference spur at ff -57.4 dBc, power 3.72 mW, reference spur with N = 8 at tt -63.7 dBc, holdover at tt 0.35 %, shortest pulse 437.7 and 435.0 ps at tt and ss, and the flow's setup slack 0.152 ns on 2362 cells (1437 before the fallback's logic), against 0.164 ns. The larger switch adds about 2 fF to vctrl (C2 read 0.414 against 0.412 pF at tt), and the fallback's idle currents about 15 µW.
+
 | figure | bench | source | limit | tt | ss | ff |
 |---|---|---|---|---|---|---|
 | loop locked from preset, reference 1.5 ns late | loop | schematic, extracted divider and ring | 1 | 1 | 1 | 1 |
@@ -60,11 +62,15 @@ Every figure here comes from `.ci/run` on a clean clone of commit b84eb55, whose
 | output duty cycle at -40 °C and 1.71 V, 20 mismatch samples (%) | duty | extracted ring, schematic bias | 45 to 55 at ss |  | 46.17 to 50.65 (46.2 to 54.4) |  |
 | output duty cycle with the ring at 0.8 GHz, 20 mismatch samples (%) | duty8 | extracted ring, schematic bias | 45 to 55 | 49.86 to 52.69 (49.6 to 54.7) | 48.57 to 51.50 (49.9 to 56.0) | 50.73 to 53.57 (50.1 to 54.6) |
 | pump up and down mismatch at mid-rail, 20 mismatch samples (%) | cp | schematic | 5 | 0.09 to 4.80 |  |  |
-| failed cases of the logic bench, of 263 | logic | model plant | 0 | 0 |  |  |
+| failed cases of the logic bench, of 500 | logic | model plant | 0 | 0 |  |  |
 | output bits unknown after reset | logic | Icarus | 0 | 0 |  |  |
 | worst setup slack, slow and fast corners, 5 % derate (ns) | flow | routed sky130hd netlist | 0 | 0.164 |  |  |
 | worst hold slack, slow and fast corners, 5 % derate (ns) | flow | routed sky130hd netlist | 0 | 0.070 |  |  |
 | routing, open-net and antenna violations | flow | routed sky130hd netlist | 0 | 0 |  |  |
+| worst frequency error over a 256-cycle window in the fallback, worse of N = 10 and 8 (%) | model | model with the logic | 0.39 | 0.235 | 0.204 | 0.252 |
+| frequency error over 4096 cycles in the fallback, worse of N = 10 and 8 (%) | model | model with the logic | 0.1 | 0.006 | 0.068 | 0.001 |
+| one fallback correction's frequency step on transistors against the model's (%) | fll | schematic, extracted divider and ring, logic co-simulated | 20 | 2.54 | 0.53 | 1.10 |
+| leakage into vctrl with the pump held, at 125 °C and 1.71 or 1.89 V (nA) | cp | schematic | 17 at ff |  |  | 0.99 |
 
 The bias and floor rows are the worst over -40, 27 and 125 °C and 1.71 and 1.89 V at each corner. The floor bench holds the ring at band 12 with vctrl at vdd/2, and its worst case at every corner is -40 °C and 1.89 V, where the settled state reads faster. The same bench at sf and fs gave at most 0.29 and 0.22 % (`make floor-process`), and on the ring before its repair it gave 9.1 % at ff, 125 °C and 1.71 V (`doc/failures.md`). The floor's settled state starts from its own operating point, so the bench's short run also carries the step that the running ring couples onto the filtered nodes. These three runs were made on the schematic ring with its wire estimates. Run for 2.5 µs, three time constants of the filter, the same state at ff read 0.156 % against the short run's 0.296 % (`make floor-long`, schematic). `make hold` ran the loop at ff, 125 °C and 1.71 V from the search's floor state for 2.9 µs (schematic, extracted divider, commit f5f8b20 with C1 at 16 pF): lock held for 2.5 µs after it settled in 395 ns, vctrl stayed at least 291.5 mV inside the window, and the filtered nodes moved by 0.04 and 0.41 mV.
 
@@ -129,7 +135,7 @@ These come from the model bench's runs on this branch (`signoff sim signoff/pll.
 
 The duty rows' spread came from narrow standard nfets between the ring and the pin, whose threshold mismatch the kit scales far past 1/√(WL). Both tap inverters' nfets are LVT devices of the same size, which halves that mismatch without loading the ring nodes, the mux's gates on the ring path and the driver's first two stages are two to three times as wide, and the tap's second pfet re-centres the duty. Over 20 samples the sigma of the output's duty is 0.74, 0.86 and 0.70 points at tt, ss and ff, 1.11 cold and 0.68, 0.78 and 0.67 at 0.8 GHz, against 1.72 at ss and 1.86 cold before (this run, and a development run of the duty bench on commit 5942211, whose circuits are those of commit 27cedcd). The cold row's low end (46.17 %) and the 0.8 GHz row's high end at ff (53.57 %) are the nearest to their limits. With nominal devices at every crossing of -40, 27 and 125 °C and 1.71 and 1.89 V the duty lay between 48.45 and 52.00 % (development runs, extracted ring). `doc/failures.md` gives each step of the repair.
 
-The logic's flow placed and routed 1437 cells (16,518 µm² of cells) on sky130hd in 5.6 minutes. Its worst setup slack is at the slow corner and its worst hold slack at the fast one (0.175 and 0.070 ns), with fb timed at 3.5 ns, the fastest that the search can produce; `flow/README.md` gives its constraints.
+With the fallback, the logic's flow placed and routed 2362 cells (24,514 µm² of cells) on sky130hd in 9.7 minutes (1437 cells before). Its worst setup slack is at the slow corner and its worst hold slack at the fast one (0.152 and 0.071 ns, clean-clone run of commit cd88517), with fb timed at 3.5 ns, the fastest that the search can produce; `flow/README.md` gives its constraints.
 
 The runs at the crossings of the specification's ranges (slow and cold, fast and hot at the low supply, and the passives against the transistors) are in `doc/crossings.md`, from `make crossings`, outside CI, on the schematic before the divider was drawn. They were not rerun on the repaired floor or on the 20 pF C1. The stretch row for jitter gates nothing. `signoff/pending` lists the divider start state that one development run of the compare bench met, the CI run's CPU time, which is still over its budget, and the findings of the review of the drawn ring that are not mended yet.
 
@@ -189,30 +195,31 @@ make check    # the tests: pytest, the layout, then signoff run --release on eac
 
 ## CI time
 
-Every bench prints its CPU time as its last line (`cpu_minutes`), and `.ci/run` ends with a table of the sign-off's CPU time by bench, read from the run folders by `benches/cpu_table.py`, which fails if a run's time cannot be read. The clean-clone `.ci/run` of commit b84eb55, alone on an idle machine with 8 cores, took 407 CPU-minutes (402 in the sign-off's runs) and 62 minutes, and the table below is from that run. That is over the 240 CPU-minutes and 40 minutes that a 2-core CI machine would need, and it stands in `signoff/pending`. The earlier run of commit 30caf4e, on the schematic ring, took 409 CPU-minutes in the sign-off's runs.
+Every bench prints its CPU time as its last line (`cpu_minutes`), and `.ci/run` ends with a table of the sign-off's CPU time by bench, read from the run folders by `benches/cpu_table.py`, which fails if a run's time cannot be read. The clean-clone `.ci/run` of commit cd88517, alone on an idle machine with 8 cores, took 424 CPU-minutes (418 in the sign-off's runs) and 65 minutes, and the table below is from that run. That is over the 240 CPU-minutes and 40 minutes that a 2-core CI machine would need, and it stands in `signoff/pending`. The fallback's own runs took about 37 CPU-minutes against that run's: the fll bench 21.8, its fault 8.5, the logic bench 3.4 more for its 237 new cases, the search-slip fault's logic bench 1.5 more and the cp bench 1.6 more. The total grew by 16, because the compare, loop and loop8 benches took 20 to 27 % less CPU time than in that run and the bypass bench 22 % more, with the same figures, as a run's CPU time depends on what shares the machine. Without the search's band judged at entry in `fll_sweep`, the search-slip fault ran past its 25 minutes (`doc/failures.md`). The run of commit b84eb55, before the fallback, took 402 CPU-minutes in the sign-off's runs and 62 minutes, and that of commit 30caf4e, on the schematic ring, 409.
 
 | bench | runs | CPU minutes | longest run |
 |---|---|---|---|
-| compare | 3 | 54.7 | 19.2 |
-| loop | 3 | 54.4 | 18.7 |
-| bypass | 3 | 51.4 | 18.3 |
-| model | 3 | 44.6 | 18.4 |
-| loop8 | 3 | 42.9 | 15.7 |
-| refloss | 3 | 34.6 | 12.1 |
-| duty | 80 | 22.3 | 0.4 |
-| duty8 | 60 | 15.4 | 0.4 |
-| vco | 3 | 14.4 | 5.3 |
+| bypass | 3 | 62.5 | 22.2 |
+| compare | 3 | 43.2 | 15.2 |
+| loop | 3 | 39.5 | 13.9 |
+| model | 3 | 39.3 | 16.9 |
+| loop8 | 3 | 34.4 | 13.3 |
+| refloss | 3 | 31.2 | 11.9 |
+| duty | 80 | 25.9 | 0.5 |
+| fll | 3 | 21.8 | 7.4 |
+| duty8 | 60 | 17.3 | 0.4 |
+| vco | 3 | 14.1 | 5.2 |
 | divider_alone | 3 | 10.2 | 3.6 |
-| divider | 4 | 10.2 | 2.7 |
-| floor | 18 | 8.5 | 0.6 |
-| flow | 1 | 6.3 | 6.3 |
-| logic | 1 | 3.9 | 3.9 |
-| vco_wires | 1 | 3.9 | 3.9 |
-| bias | 18 | 2.2 | 0.1 |
-| ring_top | 3 | 0.4 | 0.1 |
-| cp | 20 | 0.3 | 0.0 |
-| faults: pump, logic, band bits, divider, node plate | 7 | 21.9 | 10.4 |
-| total | 237 | 402.3 | 19.2 |
+| divider | 4 | 9.8 | 2.6 |
+| flow | 1 | 9.6 | 9.6 |
+| floor | 18 | 8.9 | 0.5 |
+| logic | 1 | 7.3 | 7.3 |
+| vco_wires | 1 | 3.8 | 3.8 |
+| bias | 18 | 2.6 | 0.2 |
+| cp | 22 | 1.9 | 0.1 |
+| ring_top | 3 | 0.4 | 0.2 |
+| faults: pump, fallback sign, logic, band bits, divider, node plate | 8 | 34.6 | 12.5 |
+| total | 243 | 418.3 | 22.2 |
 
 With the drawn ring in every bench that holds it, the clean-clone `.ci/run` of commit 4bd76b3 took 453 CPU-minutes in the sign-off's runs and 79 minutes, of which the last 15 shared the machine with the next CI run. That of commit 27cedcd took 482 in the sign-off's runs and 78 minutes, its first 12 shared with the tail of the 4bd76b3 run. The duty repair changed the duty benches' CPU time little: 20 samples at ss and 20 cold took 17.0 CPU-minutes before and 14.5 to 17.7 after, in development runs on 8 busy cores. Its largest benches were bypass 76.6 (27.5 in its longest run), compare 53.0, loop 48.4, model 44.2, loop8 41.2, refloss 37.2, duty 28.4 and duty8 20.3 CPU-minutes, and the faults 29.9 with the drawn ring's own bench and fault under 1. Measured side by side on one machine, 150 ns of the loop bench's closed run at tt took 110 s of CPU with the extracted ring against 105 s with the schematic, so the extraction itself costs about 5 %. The bypass bench rose from 57.1 to 76.6 CPU-minutes, more than that, and its cause was not examined.
 

@@ -99,7 +99,7 @@ In the fallback the logic holds the main pump and ignores the PFD. It counts div
 
 ## Performance
 
-The figures below come from `.ci/run` on a clean clone of commit b84eb55, in which every row of the specification was met. They are the worst over the corners tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C) unless a corner is named. The source says whether a figure comes from the model, from schematics (with the drawn divide-by-2 and ring extracted where the bench holds them) or from the routed logic. The README gives every corner's value.
+The figures below come from `.ci/run` on a clean clone of commit b84eb55, in which every row of the specification was met. The fallback's rows and the held pump's leakage come from the clean-clone run of commit cd88517, which added the fallback, and in which every row was met as well. They are the worst over the corners tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C) unless a corner is named. The source says whether a figure comes from the model, from schematics (with the drawn divide-by-2 and ring extracted where the bench holds them) or from the routed logic. The README gives every corner's value.
 
 | parameter | limit | worst | corner | source |
 |---|---|---|---|---|
@@ -120,6 +120,10 @@ The figures below come from `.ci/run` on a clean clone of commit b84eb55, in whi
 | output duty cycle, 20 mismatch samples, untrimmed | 45 to 55 % | 46.17 to 53.12 % | ss at -40 °C, 1.71 V, and ff | extracted ring, schematic bias |
 | pump up and down mismatch at mid-rail, 20 samples | at most 5 % | 4.80 % | tt | schematic |
 | model against transistors on a 1.2 ns phase step | at most 20 % | 5.9 % | tt | model and schematic, extracted divider and ring |
+| frequency error over any 256-cycle window in the fallback, after settling | at most 0.39 % | 0.252 % | ff | model with the logic |
+| frequency error over 4096 cycles in the fallback | at most 0.1 % | 0.068 % | ss | model with the logic |
+| one fallback correction on transistors against the model | at most 20 % | 2.5 % | tt | schematic, extracted divider and ring, logic co-simulated |
+| leakage into vctrl with the pump held, 125 °C, 1.71 and 1.89 V | at most 17 nA | 0.99 nA | ff | schematic |
 
 With N = 8 the spur is at most -60.6 dBc and the duty cycle lies between 48.57 and 53.57 %. The duty's spread over mismatch is held down by LVT nfets in the ring's tap buffer and wide devices on the clock's path through the mux and driver, and its sigma over 20 samples is at most 0.86 points at the corners and 1.11 points at ss, -40 °C and 1.71 V. The jitter is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the model takes the ring's impulse sensitivity and the noise of every source from `.noise` at simulated operating points, with the reference taken as noiseless. At tt the pump and its amplifier give the largest part (1.66 ps), then the bias generator through the ring's floor filter (1.47 ps).
 
@@ -133,7 +137,7 @@ The ring's stages, band bank, switches and tap buffers are drawn too, because th
 
 ![Layout of the ring](ring.png)
 
-The control logic is 1437 cells of sky130_fd_sc_hd (16,518 µm² of cells) after the stock OpenROAD flow. Its worst setup slack is 0.175 ns and its worst hold slack 0.070 ns, with the divided clock timed at the 3.5 ns that the band search can reach, over the ss 1.60 V 100 °C and ff 1.95 V -40 °C libraries with a 5 % derate, and it routes with no DRC, open-net or antenna violation.
+The control logic is 2362 cells of sky130_fd_sc_hd (24,514 µm² of cells) after the stock OpenROAD flow, in the clean-clone run of commit cd88517. Its worst setup slack is 0.152 ns and its worst hold slack 0.071 ns, with the divided clock timed at the 3.5 ns that the band search can reach, over the ss 1.60 V 100 °C and ff 1.95 V -40 °C libraries with a 5 % derate, and it routes with no DRC, open-net or antenna violation.
 
 ## Verification
 

@@ -168,7 +168,7 @@ The schematic rows are from the clean-clone CI run of commit 30caf4e. The lock b
 
 **Band 21 at N = 8 has no packet length inside the gain window.** It locks at tt near the top of the window, where the ring's gain is about 66 MHz/V, and at ff with about 280 MHz/V, so its gain per count spreads five times. The table first took the length nearest the window's middle on a log scale (5, gains 0.21 to 1.06). A gain over 0.9 overshoots a count that reads one off, while a low gain only settles more slowly, so such a band now takes the longest length that keeps its largest gain under 0.9 (4, gains 0.17 to 0.85).
 
-**The fallback's packet counters missed setup at the slow corner.** With fb timed at 3.5 ns, the first flow run on the fallback's logic missed setup by 0.18 ns on a path from `ref_lost` into the packet counters, through the priority of stop, start and count in front of every counter flop (`signoff sim signoff/pll.toml flow`, run `build/flow`). Taking the stop one divided edge late left -0.08 ns, now from the packet's start flag (run `build/flow2`), and decoding each edge's action from flops alone left -0.62 ns, because synthesis merged the count's select into its decrement (run `build/flow3`). Fix: the count keeps its next value registered, the counters' next values are written flat with the clear as their last gate, and the counters clear on the edge after a packet ends or stops. The flow then met setup by 0.080 ns and hold by 0.071 ns (run `build/flow4`, 2274 cells). The pins still fall at once, because the top level gates them with `ref_lost`.
+**The fallback's packet counters missed setup at the slow corner.** With fb timed at 3.5 ns, the first flow run on the fallback's logic missed setup by 0.18 ns on a path from `ref_lost` into the packet counters, through the priority of stop, start and count in front of every counter flop (`signoff sim signoff/pll.toml flow`, run `build/flow`). Taking the stop one divided edge late left -0.08 ns, now from the packet's start flag (run `build/flow2`), and decoding each edge's action from flops alone left -0.62 ns, because synthesis merged the count's select into its decrement (run `build/flow3`). Fix: the count keeps its next value registered, the counters' next values are written flat with the clear as their last gate, and the counters clear on the edge after a packet ends or stops. The flow then met setup by 0.080 ns and hold by 0.071 ns (run `build/flow4`, 2274 cells), and by 0.152 and 0.071 ns on 2362 cells in the clean-clone run of commit cd88517, after the band step's test changed. The pins still fall at once, because the top level gates them with `ref_lost`.
 
 **The planted search slip ran the logic bench past its time-out, so the fault was not caught.** In the clean-clone `.ci/run` of commit d5cff41 every row passed, but the copy with the search's slip (`search_keeps_slow_bit`) ran the logic bench for 25 minutes and was stopped, and a run that gives no figure does not count as a caught fault. The slip leaves the search on band 31 with the ring at half its target, and each of the 222 points of `fll_sweep` then waited the whole 250 µs for the fallback to walk the bands, 7 s each. It also showed that the band step was slow at the window's edge: the count read -135, -124, -124, -123 and so on, each a count smaller than the one before, so the test of any shrinking restarted the run and the first step came only at the fifteenth window. Fix: `fll_sweep` judges the search's band at entry as `ring_sweep` does at lock, and the fallback steps the band when the eighth error of a run is not under half the first.
 
