@@ -34,25 +34,37 @@ def levels(vdd):
     return {"low": WINDOW_MARGIN, "mid": vdd / 2, "high": vdd - WINDOW_MARGIN}
 
 
-def parse(output):
-    """Current into the vctrl source for each (level, direction) from the deck's echo lines."""
+def echo_values(output, tag, pattern, read_key, what):
+    """One finite value for each key of the deck's echo lines that start with tag.
+
+    read_key turns a line's match into its key, or None for a key the deck
+    never writes.
+    """
     found = {}
     for line in output.splitlines():
-        if not line.strip().startswith("pump "):
+        if not line.strip().startswith(f"{tag} "):
             continue
-        match = LINE.match(line.strip())
-        if not match or match.group(1) not in LEVELS or match.group(2) not in DIRECTIONS:
-            raise ValueError(f"cannot read pump line {line.strip()!r}")
-        key = (match.group(1), match.group(2))
+        match = pattern.match(line.strip())
+        key = read_key(match) if match else None
+        if key is None:
+            raise ValueError(f"cannot read {tag} line {line.strip()!r}")
         try:
-            value = float(match.group(3))
+            value = float(match.group(match.re.groups))
         except ValueError:
-            raise ValueError(f"cannot read the current in {line.strip()!r}") from None
+            raise ValueError(f"cannot read the {what} in {line.strip()!r}") from None
         if not math.isfinite(value):
-            raise ValueError(f"current in {line.strip()!r} is not finite")
+            raise ValueError(f"{what} in {line.strip()!r} is not finite")
         if key in found:
-            raise ValueError(f"pump state {key} appears twice")
+            raise ValueError(f"{tag} {key} appears twice")
         found[key] = value
+    return found
+
+
+def parse(output):
+    """Current into the vctrl source for each (level, direction) from the deck's echo lines."""
+    found = echo_values(output, "pump", LINE, lambda match: (
+        (match.group(1), match.group(2))
+        if match.group(1) in LEVELS and match.group(2) in DIRECTIONS else None), "current")
     wanted = {(level, direction) for level in LEVELS for direction in DIRECTIONS}
     if set(found) != wanted:
         raise ValueError(f"pump states missing: {sorted(wanted - set(found))}")
@@ -61,22 +73,8 @@ def parse(output):
 
 def parse_leakage(output):
     """Current into the vctrl source at each level with the main pump held, from the leak lines."""
-    found = {}
-    for line in output.splitlines():
-        if not line.strip().startswith("leak "):
-            continue
-        match = LEAK_LINE.match(line.strip())
-        if not match or match.group(1) not in LEVELS:
-            raise ValueError(f"cannot read leak line {line.strip()!r}")
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise ValueError(f"cannot read the leakage in {line.strip()!r}") from None
-        if not math.isfinite(value):
-            raise ValueError(f"leakage in {line.strip()!r} is not finite")
-        if match.group(1) in found:
-            raise ValueError(f"leak level {match.group(1)} appears twice")
-        found[match.group(1)] = value
+    found = echo_values(output, "leak", LEAK_LINE,
+                        lambda match: match.group(1) if match.group(1) in LEVELS else None, "leakage")
     missing = [level for level in LEVELS if level not in found]
     if missing:
         raise ValueError(f"held leakage missing at {', '.join(missing)}")
