@@ -151,6 +151,20 @@ def static_levels(code, vdd):
     return levels
 
 
+def tie_pins(deck, levels, bench="refloss"):
+    """Drive each named pin from a bench source at its level, its logic buffer moved to a spare node."""
+    path, data = deck
+    text = path.read_text()
+    for name, level in levels.items():
+        line = f"xlogic_buf_{name} logic_{name} 0 0 vbench vbench {name} sky130_fd_sc_hd__buf_2\n"
+        if text.count(line) != 1:
+            raise SystemExit(f"{bench}: no single logic buffer on {name} in {path.name}")
+        spare = line.replace(f" {name} sky130", f" {name}_spare sky130")
+        text = text.replace(line, spare + loop.pin_driver(name, f"dc {level:.4f}"))
+    path.write_text(text)
+    return path, data
+
+
 def tie_static_pins(deck, code, vdd):
     """Drive the pins that tracking never moves from bench sources, and start with the pump held.
 
@@ -162,14 +176,8 @@ def tie_static_pins(deck, code, vdd):
     run checks that the logic agrees. Hold stays with the logic, and is
     held at the operating point.
     """
-    path, data = deck
+    path, data = tie_pins(deck, static_levels(code, vdd))
     text = path.read_text()
-    for name, level in static_levels(code, vdd).items():
-        line = f"xlogic_buf_{name} logic_{name} 0 0 vbench vbench {name} sky130_fd_sc_hd__buf_2\n"
-        if text.count(line) != 1:
-            raise SystemExit(f"refloss: no single logic buffer on {name} in {path.name}")
-        spare = line.replace(f" {name} sky130", f" {name}_spare sky130")
-        text = text.replace(line, spare + loop.pin_driver(name, f"dc {level:.4f}"))
     if text.count("\n.control\n") != 1:
         raise SystemExit(f"refloss: no single control block in {path.name}")
     text = text.replace("\n.control\n", f"\n.ic v(hold)={vdd:.4f}\n.control\n")
