@@ -134,18 +134,7 @@ def tie_trim(deck, trim, vdd):
     The logic moves trim from the reset band's code to this band's at entry,
     which falls inside the window before the packet.
     """
-    path, data = deck
-    text = path.read_text()
-    for bit in range(2):
-        name = f"trim{bit}"
-        line = f"xlogic_buf_{name} logic_{name} 0 0 vbench vbench {name} sky130_fd_sc_hd__buf_2\n"
-        if text.count(line) != 1:
-            raise SystemExit(f"fll: no single logic buffer on {name} in {path.name}")
-        spare = line.replace(f" {name} sky130", f" {name}_spare sky130")
-        level = vdd * ((trim >> bit) & 1)
-        text = text.replace(line, spare + loop.pin_driver(name, f"dc {level:.4f}"))
-    path.write_text(text)
-    return path, data
+    return refloss.tie_pins(deck, {f"trim{bit}": vdd * ((trim >> bit) & 1) for bit in range(2)}, "fll")
 
 
 # Measurement
@@ -281,18 +270,19 @@ def main():
             + AFTER_DELAY_S + AFTER_S + 5e-9)
     reference = f"pulse(0 {vdd} {T_REF / 2:.6g} 60p 60p {T_REF / 2 - 60e-12:.6g} {T_REF:.6g})"
     hold = cosim.StartPins({"hold": 1}, HOLD_HANDOVER_S)
-    runs, cpu = {}, {}
+    decks = {}
     for name, error in (("fallback", loaded), ("baseline", 0)):
         vvp = cosim.build(setup.folder, [], reset_release_ns=RESET_RELEASE_NS, reference=None,
                           name=name, fll_start={"band": code, "five": 1, "error": error,
                                                 "start_ns": ENTRY_NS})
         deck = cosim.core_deck(setup, name, vmid, stop, reference, STEP, SAVE, vvp=vvp,
                                control=[f"set xtrtol={TRTOL:g}"], start=hold)
-        deck = tie_trim(refloss.tie_static_pins(deck, code, vdd), trim, vdd)
-        log(f"fll: {name} run of {stop * 1e9:.0f} ns")
-        text, cpu[name] = refloss.simulate(setup, {name: deck})[name]
+        decks[name] = tie_trim(refloss.tie_static_pins(deck, code, vdd), trim, vdd)
+    log(f"fll: fallback and baseline runs of {stop * 1e9:.0f} ns, side by side")
+    runs, cpu = {}, {}
+    for name, (text, cpu[name]) in refloss.simulate(setup, decks).items():
         try:
-            runs[name] = read_run(deck, text, stop)
+            runs[name] = read_run(decks[name], text, stop)
         except ValueError as error:
             raise SystemExit(f"fll: {error}, see {name}.log") from None
         log(f"fll: {name} run took {cpu[name] / 60:.2f} CPU minutes")
