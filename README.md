@@ -31,12 +31,12 @@ The last five rows, the fallback's and the held pump's leakage, and the logic be
 | mean phase error over the last 20 reference cycles (ps) | loop | schematic, extracted divider and ring |  | 21.8 (26.2) | 10.5 (11.2) | 22.3 (32.9) |
 | settling to ±50 ps (ns) | loop | schematic, extracted divider and ring |  | 485 (525) | 405 | 475 (555) |
 | reference spur at 100 MHz offset (dBc) | loop | schematic, extracted divider and ring | -35 | -59.8 (-57.6) | -73.0 (-71.2) | -57.9 (-53.7) |
-| power of the whole core in lock (mW) | loop | schematic, extracted divider and ring | 6 at tt | 3.71 (3.59) | 3.40 (3.28) | 4.19 (4.04) |
+| power of the analog core (`pll_core`) in lock, `pll_control` not included (mW) | loop | schematic, extracted divider and ring | 6 at tt | 3.71 (3.59) | 3.40 (3.28) | 4.19 (4.04) |
 | band and lock voltage found open loop | loop | schematic, extracted divider and ring |  | 9, 0.873 V | 2, 0.889 V | 18, 0.951 V |
 | loop locked with N = 8 | loop8 | schematic, extracted divider and ring | 1 | 1 | 1 | 1 |
 | mean phase error with N = 8 (ps) | loop8 | schematic, extracted divider and ring |  | 25.8 (25.9) | 14.3 (14.9) | 24.5 (24.7) |
 | reference spur with N = 8 (dBc) | loop8 | schematic, extracted divider and ring | -35 | -63.4 (-62.1) | -66.3 (-65.7) | -60.6 (-58.9) |
-| power of the whole core in lock with N = 8 (mW) | loop8 | schematic, extracted divider and ring |  | 3.31 (3.21) | 2.97 (2.87) | 3.74 (3.62) |
+| power of the analog core (`pll_core`) in lock with N = 8, `pll_control` not included (mW) | loop8 | schematic, extracted divider and ring |  | 3.31 (3.21) | 2.97 (2.87) | 3.74 (3.62) |
 | lowest frequency of the bands (GHz) | vco | extracted ring, schematic bias | 0.75 | 0.512 | 0.395 | 0.643 (0.642) |
 | highest frequency of the bands (GHz) | vco | extracted ring, schematic bias | 1.05 | 1.540 (1.538) | 1.163 (1.162) | 1.973 (1.971) |
 | highest frequency, extracted ring's capacitance to the substrate × 1.3 and the bias's wire estimates × 2 (GHz) | vco_wires | extracted ring, schematic bias | 1.05 at ss |  | 1.125 (1.124) |  |
@@ -89,7 +89,7 @@ The jitter is an estimate from simulated sensitivities and device noise, with th
 
 The model bench measured a pump of 69.6, 73.7 and 70.3 µA at trim code 0, R of 15.3, 18.2 and 12.9 kΩ, C1 of 20.0, 22.4 and 17.7 pF and C2 of 0.41, 0.45 and 0.38 pF at tt, ss and ff, with the pump and ring attached. The pump's window, in which every trim code's up and down currents stay within 5 % of their mid-rail values, is 0.28 to 1.48 V, 0.33 to 1.31 V and 0.34 to 1.62 V, and preset settles vctrl with a time constant of 25.3, 24.9 and 23.1 ns. On the drawn ring the least margin is set by band 21 at N = 8 locking at 1.45 V at tt, band 6 at N = 8 at 0.60 V at ss and band 23 at N = 8 at 0.64 V at ff. On the schematic ring it was set at ff by band 31 at N = 10 locking at 1.60 V, where the ring's gain falls to about a quarter of its gain at vdd/2, and with C1 at 16 pF that band kept 53.1 deg, so C1 is 20 pF. The pump trim table was generated again from the model bench on the drawn ring at the three corners (`make trim-table`), and moved bands 13 to 20 and 26 to 29 by one trim code.
 
-The lock time moved by -0.46 to +0.83 µs with the duty repair. The model's logic declares lock on whole windows of 64 reference cycles (0.64 µs), so the figure moves in such steps, and the cause at each corner was not examined. The crossover at ss lies below the 4 MHz that the typical corner must meet, because the ring's Kvco is lower there. The margin and jitter rows bound it at ss. The ring's floor current carries about 80 % of its current at lock. The ring and its bias draw 1.33 mW at tt in the vco bench on the drawn ring (1.29 mW before the duty repair, whose tap buffer drives wider mux gates), above the 1.2 mW budgeted for them, because of the current that the slow corner needs for speed. That is 36 % of the core's 3.71 mW in lock, inside the 6 mW row. The duty repair's wider mux and driver stages added 0.12 mW to the core at tt. The loop8 bench runs the same closed loop with N = 8, a 0.7 µs allowance to settle and 30 reference cycles after it.
+The lock time moved by -0.46 to +0.83 µs with the duty repair. The model's logic declares lock on whole windows of 64 reference cycles (0.64 µs), so the figure moves in such steps, and the cause at each corner was not examined. The crossover at ss lies below the 4 MHz that the typical corner must meet, because the ring's Kvco is lower there. The margin and jitter rows bound it at ss. The ring's floor current carries about 80 % of its current at lock. The ring and its bias draw 1.33 mW at tt in the vco bench on the drawn ring (1.29 mW before the duty repair, whose tap buffer drives wider mux gates), above the 1.2 mW budgeted for them, because of the current that the slow corner needs for speed. That is 36 % of the analog core's 3.71 mW in lock, inside the 6 mW row. The duty repair's wider mux and driver stages added 0.12 mW to the core at tt. The loop8 bench runs the same closed loop with N = 8, a 0.7 µs allowance to settle and 30 reference cycles after it.
 
 The loop settles more slowly at tt and ff than in the clean-clone run of commit f5bb166 (435 and 355 ns), with C1 and the floor filter both changed since, and at tt and ff its run ends in the tail of that settling. The model puts 30 to 50 ns of it on the larger C1, and the cause of the rest was not isolated. On the schematic ring the phase error at tt still fell from 30 to 22 ps over the last 20 reference cycles, so the mean phase error there is a residue of the step and not a static error, and the spur, taken over the last 30 cycles, read -57.8 dBc against -70.9 dBc before. With N = 8 the ff loop settled to 5.3 ps on the schematic ring, against -25.7 ps in the run of commit f5bb166, most of which was the loop following the old floor filter's slow relaxation. On the drawn ring it locks on band 29 and reads 24.5 ps, and the ff loop with N = 10 reads 22.3 ps and -57.9 dBc (32.9 ps and -53.7 dBc before the duty repair). They settle in 515 and 475 ns, and why their residue grew on the drawn ring was not examined.
 
@@ -248,7 +248,7 @@ The long transistor runs set the total. The loop benches run about 1 µs of the 
 | duty, duty8 | ring, ring_bias, clock_mux and output_driver at the sample's own lock band and voltage, untrimmed, with the driver at its 250 fF load, one mismatch sample a run. It finds the band that the logic's search keeps from the two codes either side of the target, as the loop bench does, and its search trials are read once the ring has settled, the last trial goes on as the duty run, and that run's own frequency must lie within 2 % of the target (1.0 GHz, or 0.8 GHz for duty8, `--target-ghz 0.8`). It prints duty_pct at the output over one reference period of ring cycles |
 | cp | bias and charge_pump with vctrl held at mid-rail and at both ends of the tuning window, up and down currents measured apart, one mismatch sample a run. It prints mismatch_pct at mid-rail and the currents. With the main pump held it then drives trains of eight 10 ns packets, 10 ns apart, on fll_up and on fll_down through kit buffers, with vctrl at each end of the window, and prints the charge per packet (fll_charge_up_low_fc, fll_charge_up_high_fc, fll_charge_down_low_fc and fll_charge_down_high_fc), integrated from the current of the source that holds vctrl with the idle current subtracted. Last, with the main pump still held and the fallback idle, one operating point at each level gives the net current into vctrl (hold_leak_low_na, hold_leak_mid_na, hold_leak_high_na and their largest magnitude, hold_leak_na). An operating point that ngspice reaches only through its transient fallback fails the run |
 
-The loop is locked when, over the last 20 reference cycles, every reference-to-fb edge offset lies within ±50 ps and their spread is under 20 ps. The spur is taken from an FFT of the output over the last 30 reference cycles, and the power is the supply's average over the same cycles. `benches/behavioural.spice` holds bench-only behavioural models of every block, which `benches/loop.py --behavioural NAMES` swaps in. They were used to close the loop first.
+The loop is locked when, over the last 20 reference cycles, every reference-to-fb edge offset lies within ±50 ps and their spread is under 20 ps. The spur is taken from an FFT of the output over the last 30 reference cycles, and the power is the average over the same cycles of the core's own supply, which includes the output driver's 250 fF spine. The kit buffers that drive the core's pins and the inverters that load its logic outputs run from a separate bench supply, and `pll_control` is not in the deck. `benches/behavioural.spice` holds bench-only behavioural models of every block, which `benches/loop.py --behavioural NAMES` swaps in. They were used to close the loop first.
 
 ## Planted faults
 

@@ -1,6 +1,6 @@
 # gasket-clock datasheet
 
-gasket-clock is a transmit clock PLL for the SerDes lanes of a SKY130 chip. It multiplies a 100 MHz reference by 10 to 1.0 GHz, or by 8 to 0.8 GHz, and drives a 250 fF lane clock spine. A glitch-free mux can put the reference itself on the output, and a monitor flags a lost reference within four reference periods while the ring keeps its frequency. The core is designed at transistor level on the sky130A PDK, and its control logic is synthesisable SystemVerilog.
+gasket-clock is a transmit clock PLL for the SerDes lanes of a SKY130 chip. It multiplies a 100 MHz reference by 10 to 1.0 GHz, or by 8 to 0.8 GHz, and drives a 250 fF lane clock spine. A glitch-free mux can put the reference itself on the output, and a monitor flags a lost reference within four reference periods while the ring keeps its frequency. The analog core (`pll_core`) is designed at transistor level on the sky130A PDK, and the control logic (`pll_control`) is synthesisable SystemVerilog.
 
 ```
  ref ──┬──────────────────────────────────────────────┐
@@ -112,7 +112,7 @@ The figures below come from `.ci/run` on a clean clone of commit b84eb55, in whi
 | rms jitter, 10 kHz to 40 MHz, at 1.0 GHz | at most 12 ps (9 ps stretch) | 2.83 ps | ff | model, from simulated device noise |
 | lock from reset, band search included | at most 10 µs | 7.00 µs | ss | model with the logic |
 | reference spur at 100 MHz offset | at most -35 dBc | -57.9 dBc | ff | schematic, extracted divider and ring |
-| power of the core in lock at 1.0 GHz | at most 6 mW at tt | 3.71 mW | tt | schematic, extracted divider and ring |
+| power of the analog core (`pll_core`) in lock at 1.0 GHz, driving the 250 fF spine, `pll_control` not included | at most 6 mW at tt | 3.71 mW | tt | schematic, extracted divider and ring |
 | lock on transistors, N = 10 and N = 8 | locked | locked | every corner | schematic, extracted divider and ring |
 | last reference edge to ref_lost | at most 4 periods | 3.58 periods | ff | schematic, extracted divider and ring, logic co-simulated |
 | output frequency change over a 50-period holdover | at most 2 % | 0.76 % | ff | schematic, extracted divider and ring, logic co-simulated |
@@ -137,7 +137,7 @@ The ring's stages, band bank, switches and tap buffers are drawn too, because th
 
 ![Layout of the ring](ring.png)
 
-The control logic is 2362 cells of sky130_fd_sc_hd (24,514 µm² of cells) after the stock OpenROAD flow, in the clean-clone run of commit cd88517. Its worst setup slack is 0.152 ns and its worst hold slack 0.071 ns, with the divided clock timed at the 3.5 ns that the band search can reach, over the ss 1.60 V 100 °C and ff 1.95 V -40 °C libraries with a 5 % derate, and it routes with no DRC, open-net or antenna violation.
+The control logic is 2362 cells of sky130_fd_sc_hd (24,514 µm² of cells) after the stock OpenROAD flow, in the clean-clone run of commit cd88517. Its worst setup slack is 0.152 ns and its worst hold slack 0.071 ns, with the divided clock timed at the 3.5 ns that the band search can reach, over the ss 1.60 V 100 °C and ff 1.95 V -40 °C libraries with a 5 % derate, and it routes with no DRC, open-net or antenna violation. The logic's power is not included in the power row of the performance table and has not been estimated.
 
 ## Verification
 
