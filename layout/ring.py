@@ -30,7 +30,8 @@ RAIL_GAP = 0.52        # header top to the supply rail
 # Stage column places, from the strips' left edge
 INVERTER_X = 3.3       # gate centre of the stage inverter
 BUFFER_X = (0.365, 1.525)  # gate centres of the buffer's two inverters
-TAP_X = -0.495          # substrate tap and ground strap of the bank switches
+TAP_X = -0.47          # substrate tap and ground strap of the bank switches; the 0.41 um tap then sits the implant's enclosure inside the column's left edge
+IMPLANT_ENCLOSURE = 0.125  # nsdm or psdm beyond the diffusion or tap it dopes (nsd.5a, psd.5a)
 LANE_X = (0.0, 0.5, 1.0, 1.5, 2.0)  # band lanes, bit 0 first
 SWITCH_LEFT = 2.5      # left edge of the switches' diffusion
 CAPM_LEFT = 4.3
@@ -378,10 +379,11 @@ def column(lib, sizes):
     # Draw the rails, with substrate and well taps under them
     left, right = -0.8, max(header_right, footer_right) + 0.9
     places["left"], places["right"] = left, right
+    tap_left, tap_right = left + IMPLANT_ENCLOSURE, right - IMPLANT_ENCLOSURE
     for rail in (VSS_RAIL, rows["vdd_rail"]):
-        box(cell, "tap", left + 0.1, rail[0], right - 0.1, rail[1])
-        licon_row(cell, sum(rail) / 2, left + 0.1, right - 0.1)
-        box(cell, "li", left + 0.1, rail[0], right - 0.1, rail[1])
+        box(cell, "tap", tap_left, rail[0], tap_right, rail[1])
+        licon_row(cell, sum(rail) / 2, tap_left, tap_right)
+        box(cell, "li", tap_left, rail[0], tap_right, rail[1])
         box(cell, "met1", left, rail[0], right, rail[1])
         x = left + 0.3
         while x < right - 0.3:
@@ -491,7 +493,7 @@ def bank(cell, sizes, places):
     # Tie the switch sources to the rail through a substrate tap
     lowest = min(switch_heights) - 0.1
     box(cell, "tap", TAP_X - 0.205, lowest, TAP_X + 0.205, VSS_RAIL[0] + 0.1)
-    box(cell, "psdm", places["left"], lowest - 0.125, TAP_X + 0.33, VSS_RAIL[0])
+    box(cell, "psdm", places["left"], lowest - IMPLANT_ENCLOSURE, TAP_X + 0.205 + IMPLANT_ENCLOSURE, VSS_RAIL[0])
     licon_column(cell, TAP_X, lowest, VSS_RAIL[0])
     box(cell, "li", TAP_X - 0.085, lowest + 0.05, TAP_X + 0.085, VSS_RAIL[1] - 0.05)
     vline(cell, "met1", TAP_X, lowest, VSS_RAIL[1])

@@ -95,7 +95,7 @@ The loop settles more slowly at tt and ff than in the clean-clone run of commit 
 
 The drawn divide-by-2 is 22.15 by 14.53 µm (321.8 µm²), and its extraction adds 44.3 fF of wiring. It passes the kit's KLayout deck and Magic's full rules with no error, and LVS matches its 42 transistors and 6 MIM capacitors. Its row `divider_alone` drives it from the drawn ring's extraction through the schematic phase splitter and loads it with the schematic divide-by-4/5, at the same frequencies as the divider bench and at the ring's own top frequency. Drawing it cost speed at ss (the highest working frequency fell from 2.4 to 1.8 GHz), and its first layout missed 1.6 GHz when slow and cold, so its set devices and sense inverters were widened; `doc/failures.md` gives both.
 
-The ring's stages, bank, switches and tap buffers (the cell `ring`) are drawn as well, by `layout/ring.py`, and every bench of `signoff/pll.toml` that holds the ring simulates its extraction. Three stage columns stand at a 10 µm pitch in the order 1, 3, 2, each with its five bits stacked under it over bare field and each switch beside its own bit, and each ring node runs on a track of its own across all three columns. The drawn ring is 29.78 by 45.41 µm (1352.5 µm²), and its extraction adds 179.8 fF of wiring, 10.7 to 10.9 fF on each ring node against the 5.5 fF that the schematic's estimates gave. It passes the kit's KLayout deck and Magic's full rules with no error, and LVS matches its 63 devices. One stage column was drawn and extracted first, and three copies of its extraction ran the top band at ss at 1.181 GHz, 0.94 of the schematic with its estimates, so the ring was drawn whole without resizing (development run on the extracted column). Its own configuration, `signoff/ring.toml`, runs the extracted ring at code 0 at the high end of the tuning window, with the schematic ring_bias, vco level, bias and clock loads around it (row `ring_top`). Splitting the ring into its two cells changed no device, and the vco bench at tt gave the same figures to every printed digit before and after the split (schematic, development runs on the split's branch). The extracted ring costs the loop bench little: 150 ns of the closed loop at tt took 110 s of CPU with the extracted ring against 105 s with the schematic, run side by side.
+The ring's stages, bank, switches and tap buffers (the cell `ring`) are drawn as well, by `layout/ring.py`, and every bench of `signoff/pll.toml` that holds the ring simulates its extraction. Three stage columns stand at a 10 µm pitch in the order 1, 3, 2, each with its five bits stacked under it over bare field and each switch beside its own bit, and each ring node runs on a track of its own across all three columns. The drawn ring is 29.78 by 45.41 µm (1352.5 µm²), and its extraction adds 179.8 fF of wiring, 10.7 to 10.9 fF on each ring node against the 5.5 fF that the schematic's estimates gave. It passes the kit's KLayout deck and Magic's full rules with no error, and LVS matches its 63 devices. Neither deck measures how far nsdm and psdm reach beyond the diffusion and tap they dope (nsd.5a and psd.5a, 0.125 µm, butted junctions aside), and the sign-off's DRC, which runs both, passes the planted case below with no violation. So `tests/test_layout_implants.py` measures both rules with a KLayout script (`tests/implant_enclosure.py`) on the drawn ring and the drawn divider, and finds no violation in either. One stage column was drawn and extracted first, and three copies of its extraction ran the top band at ss at 1.181 GHz, 0.94 of the schematic with its estimates, so the ring was drawn whole without resizing (development run on the extracted column). Its own configuration, `signoff/ring.toml`, runs the extracted ring at code 0 at the high end of the tuning window, with the schematic ring_bias, vco level, bias and clock loads around it (row `ring_top`). Splitting the ring into its two cells changed no device, and the vco bench at tt gave the same figures to every printed digit before and after the split (schematic, development runs on the split's branch). The extracted ring costs the loop bench little: 150 ns of the closed loop at tt took 110 s of CPU with the extracted ring against 105 s with the schematic, run side by side.
 
 In the refloss bench the loop starts at its lock point with the logic already tracking, and the reference stops seven periods after the pump's release, after a falling last edge in one run and after a rising one in another; the row takes the worse case. The holdover is taken against N times the reference. At tt most of it comes from the pump running down between the unanswered divided edge and the hold, which moves vctrl by about -12.5 mV (development run of the refloss bench, `doc/failures.md`).
 
@@ -263,6 +263,8 @@ Each fault is a slip that a designer could make, kept as a patch in `tests/cases
 | `band_bits_swapped` | band bits 3 and 4 exchanged at the bank switches of every ring stage, in the schematic and in the drawing alike, so LVS still matches | row `band_overlap_typical` |
 | `load_capacitor_doubled` | the drawn divider's load capacitor on ma drawn at 1.41 x 1.41 um | LVS of `steering_divider` |
 | `node_plate` | a 20 x 20 um met2 plate on the drawn ring's node o1, over a met1 plate tied to vss, which LVS passes | row `ring_top` |
+
+One more patch, `tests/cases/fault_layout_tap_enclosure.patch`, draws the ring's rail taps 0.1 µm inside their implant. `tests/test_layout_implants.py` applies it, not the sign-off command, and its implant check must find nsd.5a and psd.5a violations in the result (it finds 6 of each).
 
 ## The model
 

@@ -31,8 +31,8 @@ gasket-clock is a transmit clock PLL for the SerDes lanes of a SKY130 chip. It m
 | part | form | state |
 |---|---|---|
 | analog core (`circuits/pll_core.spice` and one file a block, the ring oscillator as the cells ring and ring_bias under `circuits/vco.spice`) | hand-written SPICE on sky130A devices | schematic with junction areas and estimated wire loads, except the divide-by-2 and the ring |
-| charge-steering divide-by-2 | `layout/steering_divider.py`, a gdstk script that writes the GDS | drawn, DRC-clean in KLayout and Magic, LVS-matched, extracted for capacitance |
-| ring (stages, band bank, switches and tap buffers) | `layout/ring.py`, a gdstk script that writes the GDS | drawn, DRC-clean in KLayout and Magic, LVS-matched, extracted for capacitance |
+| charge-steering divide-by-2 | `layout/steering_divider.py`, a gdstk script that writes the GDS | drawn, DRC-clean in KLayout and Magic and in the project's implant enclosure check, LVS-matched, extracted for capacitance |
+| ring (stages, band bank, switches and tap buffers) | `layout/ring.py`, a gdstk script that writes the GDS | drawn, DRC-clean in KLayout and Magic and in the project's implant enclosure check, LVS-matched, extracted for capacitance |
 | control logic (`rtl/`) | SystemVerilog | placed and routed on sky130hd by the stock OpenROAD flow (`flow/`) |
 | model (`model/`) | Python with NumPy and SciPy | takes its parameters from block simulations at each corner |
 
@@ -133,7 +133,7 @@ The charge-steering divide-by-2 is the block whose swing is set by a ratio of ca
 
 ![Layout of the charge-steering divide-by-2](steering_divider.png)
 
-The ring's stages, band bank, switches and tap buffers are drawn too, because their wiring sets the ring's frequency. The cell is 29.78 by 45.41 µm (1352.5 µm²). Its three stage columns stand at a 10 µm pitch in the order 1, 3, 2, each with its five MIM bits stacked under it over bare field and each switch beside its own bit, and each ring node runs on a track of its own across the three columns so that the nodes carry the same load. It has no error in the kit's KLayout deck or in Magic's full rules, and LVS matches its 63 devices. Extraction adds 179.8 fF of wiring, 10.7 to 10.9 fF on each ring node, and the drawn ring runs its top band at 1.540, 1.163 and 1.973 GHz at tt, ss and ff, where the schematic with its wire estimates ran at 1.683, 1.254 and 2.173 GHz. The ring's bias (ring_bias) is still a schematic.
+The ring's stages, band bank, switches and tap buffers are drawn too, because their wiring sets the ring's frequency. The cell is 29.78 by 45.41 µm (1352.5 µm²). Its three stage columns stand at a 10 µm pitch in the order 1, 3, 2, each with its five MIM bits stacked under it over bare field and each switch beside its own bit, and each ring node runs on a track of its own across the three columns so that the nodes carry the same load. It has no error in the kit's KLayout deck or in Magic's full rules, and LVS matches its 63 devices. Neither deck measures the enclosure of diffusion and tap by nsdm and psdm (nsd.5a and psd.5a, 0.125 µm), so a KLayout script of the project's own measures it on both drawn cells and finds no violation. Extraction adds 179.8 fF of wiring, 10.7 to 10.9 fF on each ring node, and the drawn ring runs its top band at 1.540, 1.163 and 1.973 GHz at tt, ss and ff, where the schematic with its wire estimates ran at 1.683, 1.254 and 2.173 GHz. The ring's bias (ring_bias) is still a schematic.
 
 ![Layout of the ring](ring.png)
 

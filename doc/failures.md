@@ -99,6 +99,8 @@ Step 1 took the spread that the mux and driver add over the ring's clock down to
 
 **The first drawing of a ring stage column failed DRC in both decks.** KLayout found off-grid contacts and li in the switches' substrate tap and 0.01 um li gaps where the buffer's supply li met the footer's column li, and Magic also found each bank via2 under 0.1 um from its MIM (capm.8), because Magic grows via2 by 0.04 um on reading the GDS (`signoff run build/stage/stage.toml --only drc`, the column alone). Fix: `layout/ring.py` puts every box corner and every contact centre on the 5 nm grid, the li extensions overlap the column li, and each via2 sits 0.3 um from its MIM in a 0.5 um plate margin.
 
+**The drawn ring's taps sat too close to the edge of their implant.** The rail taps of every stage column ended 0.1 um inside the column's nsdm and psdm, and so did the left edge of the bank switches' substrate tap, against the 0.125 um of nsd.5a and psd.5a. A KLayout check of the ring's GDS at commit 680382c reported 6 violations of each. Neither the kit's KLayout deck nor Magic's full rules measure this enclosure away from a butted junction, so the sign-off's DRC passed the cell. Fix: the rail taps stop 0.125 um inside the column's edges and the bank tap sits 25 nm further right, and `tests/test_layout_implants.py` measures both rules on both drawn cells. The extraction's wiring stays at 179.66 fF, and no net moved by more than 0.008 fF (`signoff run signoff/ring.toml --only pex` before and after the fix).
+
 **The drawn ring failed LVS on its wire estimates.** The lvs check refuses the `cw*` capacitors of `circuits/ring.spice` as ideal elements, which no layout can match, and they stay there until the ring's layout key lands in `signoff/pll.toml`. Fix: `make layout` writes a copy without them to `build/schematic/ring.spice`, and `signoff/ring.toml` matches the layout against that copy.
 
 **The ring's own bench stopped on the clock mux's flip-flops.** With the ring alone in the netlist, the vco bench took the clock mux from `circuits/`, but its deck copied only the kit buffers that the bench itself uses, so ngspice stopped on an unknown `sky130_fd_sc_hd__dfrtp_1`. Fix: the bench also copies the kit cells named in the cells it includes.
