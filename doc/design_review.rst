@@ -251,7 +251,8 @@ at the corners and at crossings of the specification's ranges.
        the cores.
      - medium
      - The vco bench runs fewer settling and probe cycles where no figure moves,
-       and every bench's time-out is at least twice its measured time.
+       and every bench's time-out is at least three times its longest wall
+       time on 8 fully busy cores (clean-clone run of commit 399bc8d).
      - The whole ``signoff run`` in CI, whose per-bench times are recorded in
        its report.
    * - RL-6
