@@ -225,7 +225,7 @@ With the drawn ring in every bench that holds it, the clean-clone `.ci/run` of c
 
 A run's CPU time depends on how loaded the machine is. On the machine of this run the same bench took about 1.4 to 1.8 times as much CPU time with all 8 cores busy as alone: the vco bench at tt took 3.7 CPU-minutes alone and 5.0 in CI, the loop bench at tt 8.8 and 17.9, and the compare bench at tt 9.6 and 19.4. The run of commit b3cfa3c, on another machine with the same 8 cores busy, took 302 CPU-minutes and 48 minutes, with the loop bench at 10.6 CPU-minutes a corner before its band search was cut. Measured alone, the cuts since then saved 14 % of the loop bench (10.2 to 8.8 CPU-minutes at tt), 6 % of the compare bench, 27 % of each duty run, and two of the four faults now rerun their bench at one corner instead of three.
 
-Each bench's time-out (`minutes` in `signoff/pll.toml` and `signoff/steering_divider.toml`) is at least three times the longest wall time of its runs in the clean-clone `.ci/run` of commit 399bc8d, in which the three configurations shared 8 busy cores. That machine was slower than the one above, and the run took at least 607.5 CPU-minutes in the sign-off and 93 minutes. The longest runs were bypass 34.4, loop 27.4, compare 25.8, model 25.3, loop8 23.5 and refloss 17.0 minutes of wall time, and the vco and divider_alone benches at ff ran past their old time-outs of 10 and 8 minutes, so that run failed. No run confined to two cores has been made, so these time-outs are not known to hold on such a machine.
+Each bench's time-out (`minutes` in `signoff/pll.toml` and `signoff/steering_divider.toml`) is at least three times the longest wall time of its runs in the clean-clone `.ci/run` of commit 399bc8d, in which the three configurations shared 8 busy cores. That run took at least 607.5 CPU-minutes in the sign-off and 93 minutes, while the clean-clone run of commit 26af20f on the same machine took 438.8 CPU-minutes and 66 minutes, so a whole run's cost can vary by that much from one run to the next. In the run of 399bc8d the longest runs were bypass 34.4, loop 27.4, compare 25.8, model 25.3, loop8 23.5 and refloss 17.0 minutes of wall time, and the vco and divider_alone benches at ff ran past their old time-outs of 10 and 8 minutes, so that run failed. In the run of 26af20f the longest were bypass 22.4, model 18.7, compare 18.3 and loop 18.1 minutes. No run confined to two cores has been made, so these time-outs are not known to hold on such a machine.
 
 The long transistor runs set the total. The loop benches run about 1 µs of the whole core at 65 steps a target cycle, the bypass bench 1.9 µs at 50 steps a ring cycle, each at about 8 ms of CPU time a step when run alone, and the compare bench's phase-step run takes about 80 % of that bench's time. Cuts that moved a figure were dropped (`doc/failures.md`).
 
